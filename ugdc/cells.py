@@ -1,0 +1,51 @@
+"""The cell list and the build of one cell's GDS from its source module."""
+import importlib.util
+
+import gdstk
+
+from . import cell_name, paths
+from .canvas import Canvas
+from .errors import UgdcError
+
+
+def all_cells() -> list:
+    return sorted(d.name for d in paths.CELLS.iterdir()
+                  if (d / f"{cell_name(d.name)}.py").is_file())
+
+
+def check(cell: str) -> str:
+    if cell not in all_cells():
+        raise UgdcError(f"unknown cell '{cell}'; cells are: {', '.join(all_cells())}")
+    return cell
+
+
+def source(cell: str):
+    path = paths.CELLS / cell / f"{cell_name(cell)}.py"
+    spec = importlib.util.spec_from_file_location(f"ugdc_cell_{cell}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def canvas(cell: str) -> Canvas:
+    mod = source(check(cell))
+    cv = Canvas(cell, mod.SITES)
+    mod.draw(cv)
+    cv.finish()
+    return cv
+
+
+def gds_path(cell: str):
+    return paths.cell_build(cell) / f"{cell_name(cell)}.gds"
+
+
+def build_gds(cell: str):
+    """Write build/<cell>/<lib>__<cell>.gds atomically (never a half-written file)."""
+    cv = canvas(cell)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cv.gds)
+    out = gds_path(cell)
+    tmp = out.with_suffix(".gds.tmp")
+    lib.write_gds(tmp)
+    tmp.replace(out)
+    return out

@@ -1,0 +1,2 @@
+class UgdcError(Exception):
+    """An error the user can act on; the CLI prints it as one line."""

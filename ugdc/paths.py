@@ -1,0 +1,64 @@
+"""Where the repo, the build folder and the kit's files are. One place for every path."""
+import os
+import shutil
+from pathlib import Path
+
+from .errors import UgdcError
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("UGDC_BUILD", REPO / "build"))
+CELLS = REPO / "cells"
+FLOW = REPO / "flow"
+REPORTS = REPO / "reports"
+TEMPLATE = REPO / "template" / "sky130hs.yaml"
+
+
+def _env_dir(name: str, default: str) -> Path:
+    p = Path(os.environ.get(name, default))
+    if not p.is_dir():
+        raise UgdcError(f"${name} ({p}) is not a directory; set {name} to the kit's install")
+    return p
+
+
+def pdk_root() -> Path:
+    return _env_dir("PDK_ROOT", "/opt/pdk") / os.environ.get("PDK", "sky130A")
+
+
+def flow_home() -> Path:
+    return _env_dir("FLOW_HOME", "/opt/orfs/flow")
+
+
+def kit_file(rel: str, base: str = "flow") -> Path:
+    p = (flow_home() if base == "flow" else pdk_root()) / rel
+    if not p.is_file():
+        raise UgdcError(f"kit file missing: {p}")
+    return p
+
+
+def magicrc() -> Path:
+    return kit_file("libs.tech/magic/sky130A.magicrc", base="pdk")
+
+
+def magic_tech() -> Path:
+    return kit_file("libs.tech/magic/sky130A.tech", base="pdk")
+
+
+def netgen_setup() -> Path:
+    return kit_file("libs.tech/netgen/sky130A_setup.tcl", base="pdk")
+
+
+def klayout_deck() -> Path:
+    return kit_file("libs.tech/klayout/drc/sky130A_mr.drc", base="pdk")
+
+
+def tool(name: str) -> str:
+    p = shutil.which(name)
+    if p is None:
+        raise UgdcError(f"tool '{name}' not found on PATH")
+    return p
+
+
+def cell_build(cell: str) -> Path:
+    d = BUILD / cell
+    d.mkdir(parents=True, exist_ok=True)
+    return d
