@@ -67,13 +67,19 @@ class Canvas:
         h = self.r.li_w / 2
         return self.li(x - h, min(ya, yb) - h, x + h, max(ya, yb) + h)
 
-    def mcon(self, x, y):
+    def _li_pad(self, x, y, horizontal):
+        """li over a contact: 0.08 enclosure along the pad's length (x if horizontal)."""
+        h, e = self.r.licon_w / 2, self.r.licon_li_enc[1]
+        ex, ey = (e, 0) if horizontal else (0, e)
+        self.li(x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+
+    def mcon(self, x, y, horizontal=False):
         """li -> met1 contact centred on (x, y) with a minimum met1 pad."""
         r = self.r
         h = r.mcon_w / 2
         self.rect("mcon", x - h, y - h, x + h, y + h)
         ex, ey = r.mcon_m1_enc
-        self.li(x - h, y - h - r.licon_li_enc[1], x + h, y + h + r.licon_li_enc[1])
+        self._li_pad(x, y, horizontal)
         self.m1(x - h - ex, y - h - ey, x + h + ex, y + h + ey)
 
     def via(self, x, y):
@@ -86,7 +92,7 @@ class Canvas:
         ex, ey = r.via_m2_enc
         self.rect("m2", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
 
-    def polycon(self, x, y):
+    def polycon(self, x, y, horizontal=False):
         """poly contact centred on (x, y): poly pad, licon, npc and an li pad."""
         r = self.r
         h = r.licon_w / 2
@@ -95,7 +101,7 @@ class Canvas:
         self.rect("poly", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
         e = r.npc_licon_enc
         self.rect("npc", x - h - e, y - h - e, x + h + e, y + h + e)
-        self.li(x - h, y - h - r.licon_li_enc[1], x + h, y + h + r.licon_li_enc[1])
+        self._li_pad(x, y, horizontal)
 
     def poly_vline(self, x, ya, yb, l=None):
         h = (l or self.r.poly_w) / 2
@@ -184,6 +190,19 @@ class Canvas:
         self.gds.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                  layer=ln, texttype=dt))
 
+    def label(self, layer, net, x, y):
+        """Name an internal net (a label that is not a pin)."""
+        ln, dt = self.L[layer + ".label"]
+        self.gds.add(gdstk.Label(net, (snap(x), snap(y)), layer=ln, texttype=dt))
+
+    def body_pins(self, x0=0, x1=None):
+        """The kit's body pins: VPB on the row's nwell, VNB on the substrate, as strips
+        under the rails over x0..x1 (keep them off any VDDL island and its cut)."""
+        t = self.t
+        x1 = self.w if x1 is None else x1
+        self.pin("nwm", "VPB", x0, t.m1_vpwr[0], x1, t.height)
+        self.pin("pwell", "VNB", x0, 0, x1, t.m1_vgnd[1])
+
     def vddl_strap(self):
         """The shared met2 VDDL strap across the whole cell, with its pin."""
         y0, y1 = self.t.strap
@@ -209,6 +228,10 @@ class Canvas:
         o = t.nwell_overhang
         well = [gdstk.rectangle((-o, t.nwell_bottom), (w + o, t.nwell_top))]
         for xa, xb in self.no_vpwr_well:
+            # a cut reaching within the overhang of an edge takes the rest of it too:
+            # no nwell sliver may be left to meet a flipped twin's
+            xa = -o - 1 if xa <= o + 1e-6 else xa
+            xb = w + o + 1 if xb >= w - o - 1e-6 else xb
             well = gdstk.boolean(well, [gdstk.rectangle((xa, t.nwell_bottom - 1),
                                                         (xb, t.nwell_top + 1))], "not")
         ln, dt = self.L["nwm"]

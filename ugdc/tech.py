@@ -19,6 +19,8 @@ def layers() -> dict:
         num = d[name][0]
         d[name + ".label"] = (num, 5)  # x.label: the text purpose Magic reads as a pin name
     d["nwm.label"] = (64, 5)
+    d["nwm.pin"] = (64, 16)
+    d["pwell.pin"] = (122, 16)
     d["pwell.label"] = (64, 59)
     return d
 

@@ -2,6 +2,8 @@
 carries the shared met2 VDDL strap, so that pdngen can reach it and domain-crossing
 cells pick VDDL up by abutment."""
 SITES = 2
+PINS = {}
+WELLTAP = True
 
 
 def draw(cv):

@@ -1,0 +1,34 @@
+# ugdomaincross. `make` builds the library; `make test` runs every check.
+VENV   := .venv
+PY     := $(VENV)/bin/python
+UGDC   := $(VENV)/bin/ugdc
+PYTHON ?= python3
+CELL   ?=
+
+.PHONY: all venv build drc lvs summary test clean
+all: build summary
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	$(VENV)/bin/pip install -q --no-deps -e .
+	touch $@
+
+build: venv
+	$(UGDC) build $(CELL)
+
+drc: venv
+	$(UGDC) drc $(CELL)
+
+lvs: venv
+	$(UGDC) lvs $(CELL)
+
+summary: venv
+	$(UGDC) summary $(CELL)
+
+test: venv
+	$(VENV)/bin/pytest -q
+
+clean:
+	rm -rf build

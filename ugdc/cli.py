@@ -1,0 +1,77 @@
+"""ugdc: build and check the ugdomaincross cells.  `ugdc --help` lists the commands."""
+import argparse
+import shutil
+import sys
+
+from . import cell_name, paths
+from .errors import UgdcError
+
+
+def _cells(names):
+    from .cells import all_cells, check
+    return [check(c) for c in names] if names else all_cells()
+
+
+def cmd_build(a):
+    from . import lef
+    from .cells import build_gds
+    for c in _cells(a.cells):
+        gds = build_gds(c)
+        tmp, dest = lef.write(c)
+        shutil.copyfile(tmp, dest)
+        print(f"{c}: {gds.relative_to(paths.REPO)}, {dest.relative_to(paths.REPO)}")
+
+
+def _drc(c):
+    from . import benches, drc
+    g = benches.between_taps(c)
+    top = f"drc_taps_{c}"
+    return drc.magic(g, top), drc.klayout(g, top)
+
+
+def cmd_drc(a):
+    bad = 0
+    for c in _cells(a.cells):
+        (nm, rm), (nk, rk) = _drc(c)
+        print(f"{c}: magic {nm} errors {rm or ''}; klayout {nk} errors {rk or ''}")
+        bad += nm + nk
+    return 1 if bad else 0
+
+
+def cmd_lvs(a):
+    from . import lvs
+    bad = 0
+    for c in _cells(a.cells):
+        r = lvs.run(c)
+        print(f"{c}: LVS {'match' if r.match else 'MISMATCH'}")
+        if not r.match:
+            print("\n".join("  " + m for m in r.messages))
+            bad += 1
+    return 1 if bad else 0
+
+
+def cmd_summary(a):
+    from . import summary
+    print(summary.write(_cells(a.cells)).relative_to(paths.REPO))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="ugdc", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name, fn, hlp in (("build", cmd_build, "GDS (build/) and LEF (cells/) of cells"),
+                          ("drc", cmd_drc, "Magic and KLayout DRC of cells between kit taps"),
+                          ("lvs", cmd_lvs, "extract and run netgen LVS against the CDL"),
+                          ("summary", cmd_summary, "write reports/summary.md")):
+        p = sub.add_parser(name, help=hlp)
+        p.add_argument("cells", nargs="*", help="cell names (default: all)")
+        p.set_defaults(fn=fn)
+    a = ap.parse_args(argv)
+    try:
+        return a.fn(a) or 0
+    except UgdcError as e:
+        print(f"ugdc: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
