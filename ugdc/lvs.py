@@ -26,17 +26,17 @@ def summary_class_mismatches(report: str) -> list:
                 continue
             a, b = (s.strip() for s in line.split("|", 1))
             for side, cell in ((left, a), (right, b)):
-                m = re.match(r"^(\S+) \((\d+)(?:->\d+)?\)$", cell)
+                m = re.match(r"^(\S+) \((\d+)\)", cell)
                 if m:
                     side[m.group(1)] = int(m.group(2))
             if line.startswith("Number of devices"):
                 break
-        only_l = [k for k in left if left[k] != right.get(k, 0)]
-        only_r = [k for k in right if right[k] != left.get(k, 0)]
-        for a in only_l:
-            for b in only_r:
-                if a != b:
-                    msgs.append(f"device class mismatch: layout {a} vs schematic {b}")
+        # a class the layout has more of, against one the schematic has more of
+        more_l = [k for k in left if left[k] > right.get(k, 0)]
+        more_r = [k for k in right if right[k] > left.get(k, 0)]
+        for a in more_l:
+            for b in more_r:
+                msgs.append(f"device class mismatch: layout {a} vs schematic {b}")
     return msgs
 
 
@@ -47,12 +47,14 @@ def _deviceless_match(layout, schematic, name) -> bool:
     return not devices and sorted(subckt_pins(layout, name)) == sorted(subckt_pins(schematic, name))
 
 
-def run(cell: str, layout=None) -> LvsResult:
+def run(cell: str, layout=None, schematic=None) -> LvsResult:
+    """LVS of layout (default: a fresh extraction) against schematic (default: the CDL)."""
     name = cell_name(cell)
     layout = layout or lvs_netlist(cell)
+    schematic = schematic or cdl(cell)
     out = layout.with_suffix(".netgen.txt")
     out.unlink(missing_ok=True)
-    cmd = [paths.tool("netgen"), "-batch", "lvs", f"{layout} {name}", f"{cdl(cell)} {name}",
+    cmd = [paths.tool("netgen"), "-batch", "lvs", f"{layout} {name}", f"{schematic} {name}",
            str(paths.netgen_setup()), str(out)]
     try:
         subprocess.run(cmd, cwd=layout.parent, capture_output=True, text=True, timeout=600,
@@ -66,7 +68,7 @@ def run(cell: str, layout=None) -> LvsResult:
         and "property error" not in rep.lower()
     if "has no elements and/or nodes" in rep:
         # netgen does not compare device-less cells (a tap): compare pins and devices here
-        ok = _deviceless_match(layout, cdl(cell), name)
+        ok = _deviceless_match(layout, schematic, name)
         return LvsResult(ok, rep, ["device-less cell: pin lists and zero devices compared"
                                    + ("" if ok else ": they differ")])
     msgs = summary_class_mismatches(rep)

@@ -1,0 +1,52 @@
+"""Magic drc(full) and the kit's KLayout deck: zero errors between taps and in the
+abutment array; and a negative control that each deck must catch."""
+import gdstk
+import pytest
+
+from ugdc import benches, drc
+
+# Known and open: ls_lh_1's VPWR-nwell cut leaves nwell jogs that fail nwell.1 / npc.2
+# against some neighbours in the array. Strict: this test fails once the cell is fixed.
+ARRAY_KNOWN_BAD = {"ls_lh_1"}
+
+
+def test_between_taps_magic(cell):
+    n, rules = drc.magic(benches.between_taps(cell), f"drc_taps_{cell}")
+    assert n == 0, rules
+
+
+def test_between_taps_klayout(cell):
+    n, rules = drc.klayout(benches.between_taps(cell), f"drc_taps_{cell}")
+    assert n == 0, rules
+
+
+def test_array(cell):
+    g = benches.abutment_array([cell])
+    counts = (drc.magic(g, "drc_array"), drc.klayout(g, "drc_array"))
+    if cell in ARRAY_KNOWN_BAD:
+        pytest.xfail(f"{cell} array DRC is known to fail: {counts}") if any(
+            n for n, _ in counts) else pytest.fail(f"{cell} passes now: drop it from ARRAY_KNOWN_BAD")
+    assert counts[0][0] == 0 and counts[1][0] == 0, counts
+
+
+@pytest.fixture(scope="module")
+def li_spacing_cut(tmp_path_factory):
+    """A copy of tap_vddl between taps with two li1 shapes 0.10 um apart (rule 0.17)."""
+    g = benches.between_taps("tap_vddl")
+    lib = gdstk.read_gds(str(g))
+    top = next(c for c in lib.cells if c.name == "drc_taps_tap_vddl")
+    top.add(gdstk.rectangle((0.60, 1.20), (0.90, 1.40), layer=67, datatype=20))
+    top.add(gdstk.rectangle((0.60, 1.50), (0.90, 1.70), layer=67, datatype=20))
+    out = tmp_path_factory.mktemp("drc") / "bad.gds"
+    lib.write_gds(str(out))
+    return out
+
+
+def test_magic_catches_spacing_cut(li_spacing_cut):
+    n, rules = drc.magic(li_spacing_cut, "drc_taps_tap_vddl")
+    assert any("li.3" in r for r in rules), rules
+
+
+def test_klayout_catches_spacing_cut(li_spacing_cut):
+    n, rules = drc.klayout(li_spacing_cut, "drc_taps_tap_vddl")
+    assert rules.get("li.3", 0) >= 1, rules

@@ -1,0 +1,63 @@
+"""The template table agrees with the kit, and every generated cell agrees with the table."""
+import pytest
+
+from ugdc import paths, template
+from ugdc.cells import canvas, source
+from ugdc.template_check import disagreements
+from ugdc.tech import layers
+
+T = template.load()
+
+
+def _boxes(cell, layer):
+    ln, dt = layers()[layer]
+    return [tuple(round(v, 3) for xy in p.bounding_box() for v in xy)
+            for p in cell.get_polygons() if (p.layer, p.datatype) == (ln, dt)]
+
+
+def test_table_agrees_with_kit():
+    assert disagreements(T) == []
+
+
+@pytest.mark.parametrize("old,new,what", [
+    ("[3.085, 3.575]", "[3.095, 3.575]", "met1 VPWR rail"),
+    ("bottom: 1.66", "bottom: 1.70", "nwell rows"),
+    ("pitch: 0.37", "pitch: 0.34", "met1 pitch"),
+    ("nsdm: [-0.19, 1.655]", "nsdm: [-0.19, 1.66]", "fill nsdm"),
+])
+def test_table_check_catches_a_wrong_value(tmp_path, old, new, what):
+    text = paths.TEMPLATE.read_text()
+    assert old in text
+    bad = tmp_path / "t.yaml"
+    bad.write_text(text.replace(old, new))
+    assert any(d.startswith(what) or what in d for d in disagreements(template.load(bad)))
+
+
+def frame_errors(c, w) -> list:
+    """Every way cell c's boundary, rails, wells and strap disagree with the table."""
+    w = round(w, 3)
+    bad = []
+    if _boxes(c, "prBoundary") != [(0, 0, w, T.height)]:
+        bad.append("boundary")
+    for layer, rails in (("m1", (T.m1_vgnd, T.m1_vpwr)), ("li", (T.li_vgnd, T.li_vpwr))):
+        for y0, y1 in rails:
+            if (0, y0, w, y1) not in _boxes(c, layer):
+                bad.append(f"{layer} rail {y0}..{y1}")
+    for b in _boxes(c, "nwm"):   # the VPWR nwell, where the cell keeps it
+        if b[3] == T.nwell_top and b[1] != T.nwell_bottom:
+            bad.append(f"nwell bottom {b[1]}")
+    for impl, (y0, y1) in (("nsdm", T.nsdm), ("psdm", T.psdm)):
+        if any(b[1] < T.nsdm[0] or b[3] > T.psdm[1] for b in _boxes(c, impl)):
+            bad.append(f"{impl} outside the row's implant bands")
+    if (0, T.strap[0], w, T.strap[1]) not in _boxes(c, "m2"):
+        bad.append("VDDL strap")
+    return bad
+
+
+def test_cell_frame_matches_table(cell):
+    assert frame_errors(canvas(cell).gds, source(cell).SITES * T.site_w) == []
+
+
+def test_frame_check_catches_a_wrong_width():
+    c = canvas("tap_vddl").gds
+    assert "boundary" in frame_errors(c, (source("tap_vddl").SITES + 1) * T.site_w)

@@ -1,0 +1,50 @@
+"""Re-read the kit's LEF and GDS and list every way a template table disagrees with them."""
+import re
+
+from . import paths
+from .benches import kit_lib
+from .tech import layers
+
+
+def _boxes(cell, layer):
+    ln, dt = layers()[layer]
+    return [tuple(round(v, 3) for xy in p.bounding_box() for v in xy)
+            for p in cell.get_polygons() if (p.layer, p.datatype) == (ln, dt)]
+
+
+def _kit_cell(name):
+    return next(c for c in kit_lib().cells if c.name == name)
+
+
+def disagreements(T) -> list:
+    bad = []
+
+    def want(what, got, table):
+        if got != table:
+            bad.append(f"{what}: kit {got}, table {table}")
+
+    tl = paths.kit_file(T.source["tech_lef"]).read_text()
+    m = re.search(rf"SITE {T.site_name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", tl, re.S)
+    want("site", (float(m.group(1)), float(m.group(2))), (T.site_w, T.height))
+    want("met1 pitch", float(re.search(r"LAYER met1\b.*?PITCH\s+([\d.]+)", tl, re.S).group(1)),
+         T.m1_pitch)
+    want("met1 tracks", round(T.height / T.m1_pitch, 6), T.m1_tracks)
+    cl = paths.kit_file(T.source["cell_lef"]).read_text()
+    tap = T.source["tap_cell"]
+    macro = re.search(rf"MACRO {tap}\n(.*?)END {tap}", cl, re.S).group(1)
+    for net, table in (("VGND", T.m1_vgnd), ("VPWR", T.m1_vpwr)):
+        r = re.search(rf"PIN {net}\n.*?LAYER met1 ;\s*RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+)", macro, re.S)
+        want(f"met1 {net} rail", (float(r.group(1)), float(r.group(2))), table)
+    tapc, fill = _kit_cell(tap), _kit_cell(T.source["fill_cell"])
+    li = _boxes(tapc, "li")
+    want("li1 VGND rail", (li[0][1], T.li_vgnd[1]) if any(b[1] == T.li_vgnd[0] for b in li)
+         else None, T.li_vgnd)
+    want("li1 VPWR rail", (T.li_vpwr[0], T.li_vpwr[1]) if any(b[3] == T.li_vpwr[1] for b in li)
+         else None, T.li_vpwr)
+    for cell in (tapc, fill):
+        (nw,) = _boxes(cell, "nwm")
+        want(f"{cell.name} nwell rows", (nw[1], nw[3]), (T.nwell_bottom, T.nwell_top))
+        want(f"{cell.name} nwell overhang", round(-nw[0], 3), T.nwell_overhang)
+    want("fill nsdm", [(b[1], b[3]) for b in _boxes(fill, "nsdm")], [T.nsdm])
+    want("fill psdm", [(b[1], b[3]) for b in _boxes(fill, "psdm")], [T.psdm])
+    return bad

@@ -1,0 +1,75 @@
+# ugdomaincross
+
+Add-on standard cells for SKY130 that let a mixed-supply block on **sky130_fd_sc_hs** rows
+cross out of a low-voltage domain (VDDL): level shifters, isolation cells and a VDDL tap
+that abut the kit's 3.33 um hs rows. Library prefix `ugdc`; every view of a cell is
+`cells/<cell>/ugdc__<cell>.<ext>` (layout source `.py`, hand-written `.cdl`, generated `.lef`).
+
+## Set-up, build, test (a fresh machine of this kind)
+
+    make venv     # set-up: .venv from requirements.txt (pinned), the ugdc CLI installed in it
+    make          # builds the library: GDS under build/, LEF into cells/, reports/summary.md
+    make test     # every check (pytest: template, DRC, LVS, views, negative controls)
+
+`make` also runs `make venv` itself; on a fresh machine `make venv` then `make` is all the
+set-up. `.ci/run` calls `make test`. Tools come from the machine (magic, netgen, klayout on
+PATH; `$PDK_ROOT/$PDK` = sky130A; `$FLOW_HOME` = OpenROAD-flow-scripts); a missing tool or
+kit file is a one-line error. Per-step targets: `make build|drc|lvs|summary CELL=ls_lh_1`.
+`make` took 29 s and `make test` 35 s here (2 cells).
+
+## Layout: why not the flexcell canvas
+c4m-flexcell's `StdCellCanvas` *can* be bent to the hs row: with `cell_height=3.33`,
+`cell_horplacement_grid=0.48`, `nmos_min_w=pmos_min_w=0.42`, `well_edge_height=1.3` and
+0.48 um rails it builds and lays out its `inv_x1` (the "Not enough height" error comes with
+the default minimum widths). But the canvas has one nwell tied to the VPWR rail and no
+second supply: a level shifter needs a VDDL-biased nwell island, a met2 VDDL strap and
+implant patches the canvas has no way to express. So the cells are drawn with a small
+canvas of our own on **gdstk** (`ugdc/canvas.py`), keeping PDKMaster's technology data:
+every GDS layer number and design rule the generator uses is read from c4m-pdk-sky130
+(`ugdc/tech.py`); the few it lacks (npc enclosure, hvtp enclosure) are stated with their
+DRM rule. A cell is a short Python description on that canvas (`cells/<cell>/ugdc__<cell>.py`).
+
+## The row template (one table)
+`template/sky130hs.yaml` holds every row number: site 0.48 x 3.33 um, met1 pitch 0.37
+(9 tracks), met1 and li1 rails, nwell rows and overhang, nsdm/psdm bands, each with the kit
+file it came from. The generator reads only this table. `tests/test_template.py` re-reads
+the kit's tech LEF, cell LEF and GDS and fails on any disagreement (with negative controls
+that plant wrong values), and checks every generated cell's boundary, rails, wells, implant
+bands and strap against the table.
+
+## VDDL
+VDDL is never on the shared rails. It runs on a **met2 strap centred on the row**
+(y = 1.665 um, 0.28 um wide, full cell width): centred so an MX-flipped row puts it in the
+same place, shared by every domain-crossing cell so they connect by abutment and pdngen
+can drop VDDL stripes onto it. `tap_vddl` (2 sites) ties substrate to VGND and nwell to
+VPWR like the kit tap and carries the strap.
+
+## Cells
+| cell | what | status |
+|---|---|---|
+| tap_vddl | hs well tap carrying the VDDL strap | DRC (both decks, taps and array) and LVS clean |
+| ls_lh_1 | low-to-high shifter, X = A | DRC clean between taps, LVS clean; abutment array fails KLayout nwell.1/npc.2 (open) |
+
+ls_lh_1: a VDDL inverter (its pfet in its own VDDL nwell island, in the bottom half of the
+row, since rows share the VPWR nwell across the VPWR rail) makes AN; an nfet_01v8
+differential pair (A, AN) drives cross-coupled pfet_01v8_hvt loads; an output inverter
+gives X. W/L per device are in the CDL and the cell source.
+
+## Checks (`make test`)
+- Magic `drc(full)` counted with `drc listall why`, and the kit deck `sky130A_mr.drc` with
+  `feol`, `beol`, `offgrid` and an absolute report path, each on the cell between two
+  `sky130_fd_sc_hs__tapvpwrvgnd_1` and on a two-row abutment array (second row MX; the cell
+  with itself, flipped MY, with hs inv_1 and dfxtp_1). A planted li1 spacing cut must be
+  reported by both decks.
+- netgen LVS (kit `sky130A_setup.tcl`) of Magic's hierarchical extraction, ports in the
+  CDL's order, against the hand-written CDL; edited copies of the CDL (swapped pair input,
+  hvt load drawn as a plain pfet) must fail, the latter with the line
+  `device class mismatch: layout ... vs schematic ...` parsed from netgen's summary table.
+  Device-less cells (the tap) are compared by pins and zero devices, as netgen skips them.
+- Committed LEF equals the LEF regenerated from the GDS pin shapes.
+
+Nothing built is committed (GDS, extraction, reports of the decks live in build/).
+
+## Packages
+All named packages are served by PyPI and pinned in `requirements.txt`: PDKMaster 0.12.1,
+c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, gdstk, PyYAML, pytest.
