@@ -1,13 +1,9 @@
 # Magic DRC, style drc(full), of one GDS top cell; run by ugdc.drc with the kit magicrc.
 # Writes "<count>" then one line per error type to $::env(UGDC_OUT).
 # Counting uses `drc listall why`, which sees errors inside subcells too.
-set gds $::env(UGDC_GDS)
 set top $::env(UGDC_TOP)
 set out $::env(UGDC_OUT)
-gds readonly true
-gds read $gds
-load $top
-select top cell
+source [file join [file dirname [info script]] load_gds.tcl]
 drc style drc(full)
 drc check
 drc catchup

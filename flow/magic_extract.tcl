@@ -1,13 +1,9 @@
 # Magic batch extraction of one cell; run by ugdc.extract with the kit magicrc.
 # UGDC_GDS, UGDC_TOP: input; UGDC_PORTS: port names in the CDL's order; UGDC_DIR: output dir.
 # 1. LVS netlist: indexed ports, extract all, ext2spice lvs; hierarchical, unflattened.
-set gds $::env(UGDC_GDS)
 set top $::env(UGDC_TOP)
 set dir $::env(UGDC_DIR)
-gds readonly true
-gds read $gds
-load $top
-select top cell
+source [file join [file dirname [info script]] load_gds.tcl]
 # every pin label from the GDS is a port already; give them the CDL's order
 set i 1
 foreach name $::env(UGDC_PORTS) {

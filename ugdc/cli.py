@@ -22,17 +22,11 @@ def cmd_build(a):
         print(f"{c}: {gds.relative_to(paths.REPO)}, {dest.relative_to(paths.REPO)}")
 
 
-def _drc(c):
-    from . import benches, drc
-    g = benches.between_taps(c)
-    top = f"drc_taps_{c}"
-    return drc.magic(g, top), drc.klayout(g, top)
-
-
 def cmd_drc(a):
+    from . import drc
     bad = 0
     for c in _cells(a.cells):
-        (nm, rm), (nk, rk) = _drc(c)
+        (nm, rm), (nk, rk) = drc.between_taps(c)
         print(f"{c}: magic {nm} errors {rm or ''}; klayout {nk} errors {rk or ''}")
         bad += nm + nk
     return 1 if bad else 0

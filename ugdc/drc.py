@@ -53,6 +53,13 @@ def klayout(gds: Path, top: str) -> tuple:
     return parse_lyrdb(report)
 
 
+def between_taps(cell: str) -> tuple:
+    """(magic, klayout) results for the cell placed between two kit taps."""
+    from . import benches
+    g = benches.between_taps(cell)
+    return magic(g, f"drc_taps_{cell}"), klayout(g, f"drc_taps_{cell}")
+
+
 def parse_lyrdb(report: Path) -> tuple:
     text = report.read_text()
     rules = {}

@@ -40,12 +40,12 @@ def write(cell: str):
     top = lib.top_level()[0]
     mod = source(cell)
     w = round(mod.SITES * t.site_w, 6)
+    name = cell_name(cell)
     pins = pins_from_gds(top)
     missing = [n for n in list(mod.PINS) + ["VGND", "VPWR"] if n not in pins]
     if missing:
         raise UgdcError(f"{name}: no pin shape for {', '.join(missing)}")
     body = [n for n in BODY if any(l.text == n for l in top.labels)]
-    name = cell_name(cell)
     out = [f"MACRO {name}", "  CLASS CORE ;" if not getattr(mod, "WELLTAP", False)
            else "  CLASS CORE WELLTAP ;",
            "  ORIGIN 0.000000 0.000000 ;", f"  SIZE {_f(w)} BY {_f(t.height)} ;",

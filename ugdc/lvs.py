@@ -64,8 +64,7 @@ def run(cell: str, layout=None, schematic=None) -> LvsResult:
     if not out.is_file():
         raise UgdcError(f"{cell}: netgen wrote no report")
     rep = out.read_text()
-    ok = "Final result: Circuits match uniquely." in rep and "Property errors" not in rep \
-        and "property error" not in rep.lower()
+    ok = "Final result: Circuits match uniquely." in rep and "property error" not in rep.lower()
     if "has no elements and/or nodes" in rep:
         # netgen does not compare device-less cells (a tap): compare pins and devices here
         ok = _deviceless_match(layout, schematic, name)

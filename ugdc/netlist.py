@@ -1,5 +1,4 @@
 """Just enough SPICE/CDL reading for the flow: subcircuit pin orders."""
-import re
 from pathlib import Path
 
 from .errors import UgdcError

@@ -9,10 +9,10 @@ def write(cells):
             "|---|---|---|---|---|"]
     for c in cells:
         area = source(c).SITES * t.site_w * t.height
-        g = benches.between_taps(c)
+        (mt, _), (kt, _) = drc.between_taps(c)
         arr = benches.abutment_array([c])
-        m = (drc.magic(g, f"drc_taps_{c}")[0], drc.magic(arr, "drc_array")[0])
-        k = (drc.klayout(g, f"drc_taps_{c}")[0], drc.klayout(arr, "drc_array")[0])
+        m = (mt, drc.magic(arr, "drc_array")[0])
+        k = (kt, drc.klayout(arr, "drc_array")[0])
         ok = lvs.run(c).match
         rows.append(f"| {c} | {area:.2f} | {m[0]} / {m[1]} errors | {k[0]} / {k[1]} errors "
                     f"| {'match' if ok else 'MISMATCH'} |")
