@@ -4,11 +4,7 @@ import gdstk
 import pytest
 
 from ugdc import benches, drc
-
-# Known and open: ls_lh_1's VPWR-nwell cut leaves nwell jogs that fail nwell.1 / npc.2
-# against some neighbours in the array. Strict: this test fails once the cell is fixed.
-ARRAY_KNOWN_BAD = {"ls_lh_1"}
-
+from ugdc.cells import all_cells
 
 def test_between_taps_magic(cell):
     n, rules = drc.magic(benches.between_taps(cell), f"drc_taps_{cell}")
@@ -20,12 +16,11 @@ def test_between_taps_klayout(cell):
     assert n == 0, rules
 
 
-def test_array(cell):
-    g = benches.abutment_array([cell])
+def test_array_of_all_cells():
+    """Every cell of the library in one array: abutting each other, flipped, beside kit
+    inv_1/dfxtp_1 and taps, in a row and its MX twin sharing the rail."""
+    g = benches.abutment_array(all_cells())
     counts = (drc.magic(g, "drc_array"), drc.klayout(g, "drc_array"))
-    if cell in ARRAY_KNOWN_BAD:
-        pytest.xfail(f"{cell} array DRC is known to fail: {counts}") if any(
-            n for n, _ in counts) else pytest.fail(f"{cell} passes now: drop it from ARRAY_KNOWN_BAD")
     assert counts[0][0] == 0 and counts[1][0] == 0, counts
 
 

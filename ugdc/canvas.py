@@ -178,10 +178,15 @@ class Canvas:
         self.patches[impl].append((x0 - e, y0 - e, x1 + e, y1 + e))
 
     def nwell_island(self, x0, y0, x1, y1):
-        """A separate nwell (for a VDDL body) cut out of the row's VPWR nwell."""
-        self.nwells.append((x0, y0, x1, y1))
+        """A separate nwell (for a VDDL body) in the bottom half, cut out of the row's VPWR
+        nwell for nwell_sp around it. Above y1 + nwell_sp the VPWR nwell keeps its full width,
+        so every cell's nwell spans the rail band and neighbours in either row merge into one
+        band with no narrow necks between offset cuts."""
         s = self.r.nwell_sp
-        self.no_vpwr_well.append((x0 - s, x1 + s))
+        top = snap(y1 + s)
+        assert self.t.nwell_top - top >= self.r.nwell_w, "VDDL island too tall for the row"
+        self.nwells.append((x0, y0, x1, y1))
+        self.no_vpwr_well.append((x0 - s, x1 + s, top))
 
     # -- pins -----------------------------------------------------------------------------
     def pin(self, layer, net, x0, y0, x1, y1):
@@ -227,13 +232,13 @@ class Canvas:
         # VPWR nwell along the row, less the gaps that keep VDDL islands apart
         o = t.nwell_overhang
         well = [gdstk.rectangle((-o, t.nwell_bottom), (w + o, t.nwell_top))]
-        for xa, xb in self.no_vpwr_well:
+        for xa, xb, ytop in self.no_vpwr_well:
             # a cut reaching within the overhang of an edge takes the rest of it too:
             # no nwell sliver may be left to meet a flipped twin's
             xa = -o - 1 if xa <= o + 1e-6 else xa
             xb = w + o + 1 if xb >= w - o - 1e-6 else xb
             well = gdstk.boolean(well, [gdstk.rectangle((xa, t.nwell_bottom - 1),
-                                                        (xb, t.nwell_top + 1))], "not")
+                                                        (xb, ytop))], "not")
         ln, dt = self.L["nwm"]
         for p in well + [gdstk.rectangle(a[:2], a[2:]) for a in self.nwells]:
             p.layer, p.datatype = ln, dt

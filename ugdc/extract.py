@@ -1,4 +1,5 @@
-"""Magic batch extraction (flow/magic_extract.tcl): the hierarchical LVS netlist."""
+"""Magic batch extraction (flow/magic_extract.tcl), one Magic run per cell: the
+hierarchical LVS netlist and the flattened parasitic (PEX) netlist, both in build/."""
 import os
 import subprocess
 
@@ -15,15 +16,16 @@ def cdl(cell):
     return p
 
 
-def lvs_netlist(cell: str, gds=None):
-    """Extract build/<cell>/<lib>__<cell>.lvs.spice (or from another GDS, e.g. a damaged copy)."""
+def extract(cell: str, gds=None):
+    """Extract <lib>__<cell>.lvs.spice and .pex.spice beside the GDS (build/<cell>/ for the
+    real cell, or beside a damaged copy). Returns (lvs, pex) paths."""
     name = cell_name(cell)
     gds = gds or build_gds(cell)
-    out_dir = gds.parent / "ext"
-    out_dir.mkdir(exist_ok=True)
-    out = out_dir / f"{name}.lvs.spice"
-    out.unlink(missing_ok=True)
-    env = dict(os.environ, UGDC_GDS=str(gds), UGDC_TOP=name, UGDC_DIR=str(out_dir),
+    out_dir = gds.parent
+    outs = [out_dir / f"{name}.{k}.spice" for k in ("lvs", "pex")]
+    for o in outs:
+        o.unlink(missing_ok=True)
+    env = dict(os.environ, UGDC_GDS=str(gds), UGDC_TOP=name, UGDC_OUT=str(out_dir),
                UGDC_PORTS=" ".join(subckt_pins(cdl(cell), name)))
     try:
         p = subprocess.run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile",
@@ -32,8 +34,24 @@ def lvs_netlist(cell: str, gds=None):
                            stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise UgdcError(f"{cell}: magic extraction timed out")
-    errs = [l for l in (p.stdout + p.stderr).splitlines() if "UGDC-ERROR" in l]
-    if errs or p.returncode != 0 or not out.is_file():
-        why = errs[0] if errs else f"exit {p.returncode}, no netlist written"
+    log = p.stdout + p.stderr
+    (out_dir / "ext").mkdir(exist_ok=True)
+    (out_dir / "ext" / "magic_extract.log").write_text(log)
+    errs = [l for l in log.splitlines() if "UGDC-ERROR" in l]
+    missing = [o.name for o in outs if not o.is_file() or o.stat().st_size == 0]
+    if errs or p.returncode != 0 or missing:
+        why = (errs[0] if errs else
+               f"magic exit {p.returncode}" + (" (crashed)" if p.returncode < 0 else "")
+               + (f", not written: {', '.join(missing)}" if missing else ""))
+        for o in outs:       # never leave half the outputs behind
+            o.unlink(missing_ok=True)
         raise UgdcError(f"{cell}: extraction failed: {why}")
-    return out
+    return tuple(outs)
+
+
+def lvs_netlist(cell: str, gds=None):
+    return extract(cell, gds)[0]
+
+
+def pex_netlist(cell: str, gds=None):
+    return extract(cell, gds)[1]

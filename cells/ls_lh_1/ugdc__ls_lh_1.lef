@@ -9,7 +9,7 @@ MACRO ugdc__ls_lh_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.215000 1.015000 0.385000 2.085000 ;
+        RECT 0.370000 1.235000 0.540000 1.935000 ;
     END
   END A
   PIN VDDL
@@ -64,26 +64,25 @@ MACRO ugdc__ls_lh_1
     LAYER li1 ;
       RECT 0.000000 -0.085000 7.200000 0.085000 ;
       RECT 0.000000 3.245000 7.200000 3.415000 ;
-      RECT 0.215000 0.935000 0.385000 1.265000 ;
       RECT 0.240000 -0.085000 0.410000 0.645000 ;
       RECT 0.240000 0.405000 0.410000 0.735000 ;
-      RECT 0.655000 2.035000 0.825000 2.705000 ;
-      RECT 0.655000 2.435000 0.825000 2.765000 ;
+      RECT 0.370000 1.155000 0.540000 1.485000 ;
       RECT 0.670000 0.405000 0.840000 0.735000 ;
       RECT 0.670000 0.505000 1.850000 0.675000 ;
-      RECT 1.085000 2.035000 1.255000 2.365000 ;
-      RECT 1.085000 2.035000 1.255000 2.705000 ;
-      RECT 1.280000 1.515000 1.610000 1.685000 ;
-      RECT 1.360000 1.515000 1.850000 1.685000 ;
-      RECT 1.515000 2.035000 1.685000 2.705000 ;
-      RECT 1.515000 2.240000 1.685000 2.570000 ;
       RECT 1.680000 0.445000 1.850000 0.775000 ;
-      RECT 1.680000 0.525000 1.850000 1.685000 ;
       RECT 2.110000 0.445000 2.280000 0.775000 ;
       RECT 2.110000 0.525000 2.820000 0.695000 ;
       RECT 2.650000 0.445000 2.820000 0.775000 ;
       RECT 2.650000 0.525000 2.820000 1.685000 ;
       RECT 2.650000 1.435000 2.820000 1.765000 ;
+      RECT 3.440000 0.425000 3.610000 1.095000 ;
+      RECT 3.440000 0.875000 3.610000 2.685000 ;
+      RECT 3.440000 2.435000 3.610000 2.765000 ;
+      RECT 3.870000 -0.085000 4.040000 0.645000 ;
+      RECT 3.870000 0.425000 4.040000 1.095000 ;
+      RECT 4.085000 1.285000 4.255000 1.615000 ;
+      RECT 4.300000 0.425000 4.470000 1.095000 ;
+      RECT 4.300000 0.435000 4.470000 0.765000 ;
       RECT 4.550000 1.885000 4.720000 2.215000 ;
       RECT 4.550000 1.955000 4.720000 2.490000 ;
       RECT 4.550000 2.240000 4.720000 2.570000 ;
@@ -106,17 +105,20 @@ MACRO ugdc__ls_lh_1
       RECT 6.450000 0.515000 6.620000 0.845000 ;
       RECT 6.450000 2.005000 6.620000 2.675000 ;
     LAYER met1 ;
-      RECT 0.625000 2.455000 0.855000 2.745000 ;
-      RECT 0.670000 2.600000 0.810000 2.775000 ;
-      RECT 0.670000 2.705000 6.265000 2.845000 ;
-      RECT 1.055000 2.055000 1.285000 2.345000 ;
-      RECT 1.100000 0.000000 1.240000 2.200000 ;
-      RECT 1.485000 2.260000 1.715000 2.550000 ;
-      RECT 1.600000 2.335000 4.635000 2.475000 ;
+      RECT 1.650000 0.465000 1.880000 0.755000 ;
+      RECT 1.695000 0.610000 1.835000 1.170000 ;
+      RECT 1.695000 1.030000 4.240000 1.170000 ;
       RECT 2.605000 1.505000 2.865000 1.825000 ;
       RECT 2.620000 1.455000 2.850000 1.745000 ;
+      RECT 3.410000 2.455000 3.640000 2.745000 ;
+      RECT 3.455000 2.600000 3.595000 2.775000 ;
+      RECT 3.455000 2.705000 6.265000 2.845000 ;
+      RECT 4.055000 1.030000 4.285000 1.450000 ;
+      RECT 4.055000 1.305000 4.285000 1.595000 ;
+      RECT 4.270000 0.455000 4.500000 0.745000 ;
+      RECT 4.385000 0.455000 4.705000 0.745000 ;
       RECT 4.520000 2.260000 4.750000 2.550000 ;
-      RECT 4.565000 0.855000 4.705000 2.405000 ;
+      RECT 4.565000 0.530000 4.705000 2.405000 ;
       RECT 4.565000 0.855000 5.630000 0.995000 ;
       RECT 4.855000 1.305000 5.085000 1.595000 ;
       RECT 4.900000 1.450000 5.040000 2.775000 ;

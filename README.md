@@ -48,18 +48,20 @@ VPWR like the kit tap and carries the strap.
 | cell | what | status |
 |---|---|---|
 | tap_vddl | hs well tap carrying the VDDL strap | DRC (both decks, taps and array) and LVS clean |
-| ls_lh_1 | low-to-high shifter, X = A | DRC clean between taps, LVS clean; abutment array fails KLayout nwell.1/npc.2 (open) |
+| ls_lh_1 | low-to-high shifter, X = A | DRC (both decks, taps and array) and LVS clean; not yet sized for VDDL 0.8 V at ss |
 
 ls_lh_1: a VDDL inverter (its pfet in its own VDDL nwell island, in the bottom half of the
 row, since rows share the VPWR nwell across the VPWR rail) makes AN; an nfet_01v8
 differential pair (A, AN) drives cross-coupled pfet_01v8_hvt loads; an output inverter
-gives X. W/L per device are in the CDL and the cell source.
+gives X. The VPWR nwell is cut out 1.27 um around the island only up to 1.27 um above it;
+above that every cell keeps the full-width nwell band over the VPWR rail, so cut edges of
+neighbouring cells in either row never leave narrow nwell necks (nwell.1). W/L per device are in the CDL and the cell source.
 
 ## Checks (`make test`)
 - Magic `drc(full)` counted with `drc listall why`, and the kit deck `sky130A_mr.drc` with
   `feol`, `beol`, `offgrid` and an absolute report path, each on the cell between two
-  `sky130_fd_sc_hs__tapvpwrvgnd_1` and on a two-row abutment array (second row MX; the cell
-  with itself, flipped MY, with hs inv_1 and dfxtp_1). A planted li1 spacing cut must be
+  `sky130_fd_sc_hs__tapvpwrvgnd_1` and on a two-row abutment array (second row MX; every cell of the
+  library with itself, flipped MY, with the others, and with hs inv_1 and dfxtp_1). A planted li1 spacing cut must be
   reported by both decks.
 - netgen LVS (kit `sky130A_setup.tcl`) of Magic's hierarchical extraction, ports in the
   CDL's order, against the hand-written CDL; edited copies of the CDL (swapped pair input,
