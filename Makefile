@@ -5,8 +5,8 @@ UGDC   := $(VENV)/bin/ugdc
 PYTHON ?= python3
 CELL   ?=
 
-.PHONY: all venv build drc lvs summary test clean
-all: build summary
+.PHONY: all venv build drc lvs extract audit summary test clean
+all: build extract summary
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt pyproject.toml
@@ -23,6 +23,13 @@ drc: venv
 
 lvs: venv
 	$(UGDC) lvs $(CELL)
+
+extract: venv
+	$(UGDC) extract $(CELL)
+
+# every netlist the flow wrote, and every hand-written CDL
+audit: extract
+	$(UGDC) audit build/*/ugdc__*.lvs.spice build/*/ugdc__*.pex.spice cells/*/ugdc__*.cdl
 
 summary: venv
 	$(UGDC) summary $(CELL)

@@ -6,6 +6,7 @@ set top $::env(UGDC_TOP)
 set out $::env(UGDC_OUT)
 set ext [file join $out ext]
 file mkdir $ext
+set ugdc_writable 1
 source [file join [file dirname [info script]] load_gds.tcl]
 
 # Ports are made on the top cell (the GDS pin labels) and given the CDL's order, before
@@ -44,7 +45,10 @@ write_netlist $top lvs
 # 2. Parasitic netlist from a flattened copy. The hierarchical cell is renamed so the
 #    flat copy keeps the cell's own name (the subckt name simulation benches call).
 load $top
-cellname rename $top ${top}_hier
+if {[catch {cellname rename $top ${top}_hier} err] || [cellname list exists $top] != 0} {
+    puts stderr "UGDC-ERROR: cannot rename $top before flattening: $err"
+    quit -noprompt
+}
 select top cell
 flatten $top
 load $top

@@ -44,6 +44,14 @@ def cmd_lvs(a):
     return 1 if bad else 0
 
 
+def cmd_extract(a):
+    from . import extract, resistors
+    for c in _cells(a.cells):
+        lvs, pex = extract.extract(c)
+        rep = resistors.write_resistor_report(c)
+        print(f"{c}: {lvs.relative_to(paths.REPO)}, {pex.name}, {rep.relative_to(paths.REPO)}")
+
+
 def cmd_summary(a):
     from . import summary
     print(summary.write(_cells(a.cells)).relative_to(paths.REPO))
@@ -55,10 +63,14 @@ def main(argv=None):
     for name, fn, hlp in (("build", cmd_build, "GDS (build/) and LEF (cells/) of cells"),
                           ("drc", cmd_drc, "Magic and KLayout DRC of cells between kit taps"),
                           ("lvs", cmd_lvs, "extract and run netgen LVS against the CDL"),
+                          ("extract", cmd_extract, "Magic LVS and PEX netlists, resistor reports"),
                           ("summary", cmd_summary, "write reports/summary.md")):
         p = sub.add_parser(name, help=hlp)
         p.add_argument("cells", nargs="*", help="cell names (default: all)")
         p.set_defaults(fn=fn)
+    p = sub.add_parser("audit", help="audit SPICE/CDL netlists (ugdc audit -h)", add_help=False)
+    p.add_argument("args", nargs=argparse.REMAINDER)
+    p.set_defaults(fn=lambda a: __import__("ugdc.audit").audit.main(a.args))
     a = ap.parse_args(argv)
     try:
         return a.fn(a) or 0

@@ -1,0 +1,4 @@
+* a MOSFET without l
+.subckt nl d g s b
+X1 d g s b sky130_fd_pr__nfet_01v8 w=0.42
+.ends

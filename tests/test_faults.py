@@ -1,0 +1,28 @@
+"""Planted faults in damaged copies of ls_lh_1's layout: each must be caught by LVS with
+the specific failure. (The swapped pair inputs and the zero-sized device are in
+test_lvs.py and test_audit.py.)"""
+from ugdc import damage, lvs
+from ugdc.extract import lvs_netlist
+
+
+def _lvs_of(gds):
+    return lvs.run("ls_lh_1", layout=lvs_netlist("ls_lh_1", gds))
+
+
+def test_cut_cross_coupled_node_names_the_net(tmp_path):
+    # a slit across OUT's met1, just right of the pair's drain (where its label sits),
+    # parts the pair's drain from the loads it cross-couples
+    x, y = damage.label_at("ls_lh_1", "OUT")
+    gds = damage.cut("ls_lh_1", "m1", (x + 0.14, y - 0.2, x + 0.17, y + 0.2), tmp_path)
+    r = _lvs_of(gds)
+    assert not r.match
+    assert any(m.startswith("Net:") and "OUT" in m for m in r.messages), r.messages
+
+
+def test_hvtp_removed_from_one_pull_up_names_the_class(tmp_path):
+    x0, y0, x1, y1 = damage.layer_bbox("ls_lh_1", "hvtp")
+    gds = damage.cut("ls_lh_1", "hvtp", (x0, y0, (x0 + x1) / 2, y1), tmp_path)
+    r = _lvs_of(gds)
+    assert not r.match
+    assert ("device class mismatch: layout sky130_fd_pr__pfet_01v8 vs schematic "
+            "sky130_fd_pr__pfet_01v8_hvt") in r.messages, r.messages

@@ -8,13 +8,14 @@ that abut the kit's 3.33 um hs rows. Library prefix `ugdc`; every view of a cell
 ## Set-up, build, test (a fresh machine of this kind)
 
     make venv     # set-up: .venv from requirements.txt (pinned), the ugdc CLI installed in it
-    make          # builds the library: GDS under build/, LEF into cells/, reports/summary.md
-    make test     # every check (pytest: template, DRC, LVS, views, negative controls)
+    make          # builds the library: GDS and netlists under build/, LEF into cells/, reports/
+    make test     # every check (pytest: template, DRC, LVS, extraction, audit, planted faults)
 
 `make` also runs `make venv` itself; on a fresh machine `make venv` then `make` is all the
 set-up. `.ci/run` calls `make test`. Tools come from the machine (magic, netgen, klayout on
 PATH; `$PDK_ROOT/$PDK` = sky130A; `$FLOW_HOME` = OpenROAD-flow-scripts); a missing tool or
-kit file is a one-line error. Per-step targets: `make build|drc|lvs|summary CELL=ls_lh_1`.
+kit file is a one-line error. Per-step targets: `make build|drc|lvs|extract|summary CELL=ls_lh_1`, and `make audit`
+(every netlist the flow wrote and every CDL).
 `make` took 29 s and `make test` 35 s here (2 cells).
 
 ## Layout: why not the flexcell canvas
@@ -71,6 +72,27 @@ neighbouring cells in either row never leave narrow nwell necks (nwell.1). W/L p
 - Committed LEF equals the LEF regenerated from the GDS pin shapes.
 
 Nothing built is committed (GDS, extraction, reports of the decks live in build/).
+
+## Extraction and audit
+`flow/magic_extract.tcl` (one Magic run per cell, kit magicrc, `make extract CELL=...`) writes
+`build/<cell>/ugdc__<cell>.lvs.spice` (ports indexed in the CDL's `.subckt` order before any
+flattening, `extract all`, `ext2spice lvs`; hierarchical) and `.pex.spice` (the cell renamed,
+a flattened copy under the cell's own name, its ports re-indexed without `port makeall`,
+`ext2sim labels on`, `extresist tolerance 10`, `extresist`, `ext2spice lvs`, `cthresh 0.01`,
+`extresist on`). A Magic error, a missing port, a missing or empty netlist, or ports out of
+the CDL's order fail the extraction with a reason, and no netlist is left behind.
+
+`ugdc audit PATH...` (`ugdc.audit`) rejects zero or missing MOSFET w/l (any SI form), '#' or
+unnamed ports and labelled nets (labels read from the cell's GDS), a hierarchical PEX netlist
+and a flattened LVS netlist; bad input is a one-line error, exit 2. `ugdc.resistors` writes
+`reports/resistors/<cell>.md`: every extracted resistor with its layer (found from the
+`.res.ext` node positions and the GDS), squares, and squares x sheet resistance read from
+`sky130A.tech`; report-only, '?' where the layer cannot be told.
+
+Planted faults (`tests/test_faults.py`, `test_lvs.py`, `test_audit.py`, `test_extract.py`),
+each from a copy (`ugdc.damage`): pair inputs swapped (LVS fails), OUT's met1 slit (LVS fails
+naming OUT), hvtp cut off one pull-up (LVS names the device-class mismatch), a `w=0u l=0u`
+device injected (audit names device and value), a pin label dropped (extraction fails).
 
 ## Packages
 All named packages are served by PyPI and pinned in `requirements.txt`: PDKMaster 0.12.1,
