@@ -18,6 +18,10 @@ cross-coupled loads and the output stage sit right of the cut.
 """
 SITES = 15
 PINS = {"A": "INPUT", "X": "OUTPUT"}   # signal pins; supplies are named by the library
+KIND = "level_shifter_lh"
+FUNCTION = {"X": "A"}                  # Liberty syntax, one entry per output
+DOMAIN = {"A": "VDDL", "X": "VPWR"}    # the supply each signal pin swings to
+VDDL_MIN = 1.00   # stated lowest VDDL (V) it switches at, at ss; measured by the tests
 
 L = 0.15
 W_INV_N, W_INV_P = 0.42, 0.42        # VDDL inverter

@@ -3,6 +3,7 @@ carries the shared met2 VDDL strap, so that pdngen can reach it and domain-cross
 cells pick VDDL up by abutment."""
 SITES = 2
 PINS = {}
+KIND = "tap"
 WELLTAP = True
 
 
