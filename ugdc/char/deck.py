@@ -1,0 +1,154 @@
+"""The ngspice deck of one corner: every cell's flattened PEX netlist on its own bench
+(own supplies, so each cell's currents are measured apart), driven by its vector
+sequence; a .control block that loads the models once and runs one transient per
+(slew, load), with explicit `meas` lines whose results are echoed as
+`UGDC <cell> <quantity> <key...> <value>` lines for ugdc.char.engine to read."""
+from .. import cell_name
+from ..cells import source
+from . import conditions
+from .stimulus import inputs, outputs, plan
+
+SUPPLIES = ("VPWR", "VDDL")
+
+
+def _n(cell, pin):
+    """A bench node: ngspice folds case, so keep it lower-case and unique per cell."""
+    return f"{pin.lower()}_{cell}"
+
+
+def _pwl(cell, pin, vectors, slot):
+    """Levels as the supply parameter, so the VDDL sweep moves the inputs with VDDL."""
+    high = "{" + source(cell).DOMAIN[pin].lower() + "}"
+    lvl = lambda b: high if b else "0"
+    pts = [f"0 {lvl(vectors[0][pin])}"]
+    for k in range(1, len(vectors)):
+        a, b = vectors[k - 1][pin], vectors[k][pin]
+        if a != b:
+            t = k * slot
+            pts.append(f"{t:.4e} {lvl(a)}")
+            pts.append(f"{{{t:.4e}+ramp}} {lvl(b)}")
+    return " ".join(pts)
+
+
+def swing(cell, pin, c):
+    return c.vddl if source(cell).DOMAIN[pin] == "VDDL" else c.vpwr
+
+
+def bench(cell, c, slot):
+    """Netlist lines of one cell's bench."""
+    name = cell_name(cell)
+    vectors, _ = plan(cell)
+    pins = _ports(cell)
+    lines = [f"* bench {cell}"]
+    for s in SUPPLIES:
+        lines.append(f"V{_n(cell, s)} {_n(cell, s)} 0 {{{s.lower()}}}")
+    for p in inputs(cell):
+        lines.append(f"V{_n(cell, p)} {_n(cell, p)} 0 PWL({_pwl(cell, p, vectors, slot)})")
+    for o in outputs(cell):
+        lines.append(f"C{_n(cell, o)} {_n(cell, o)} 0 {{cload}}")
+    node = {"VGND": "0", "VNB": "0", "VPB": _n(cell, "VPWR")}
+    lines.append(f"X{cell} " + " ".join(node.get(p, _n(cell, p)) for p in pins) + f" {name}")
+    return lines
+
+
+def _ports(cell):
+    from ..extract import cdl
+    from ..netlist import subckt_pins
+    return subckt_pins(cdl(cell), cell_name(cell))
+
+
+def measures(cell, c, slot, tag, th):
+    """meas + echo lines for one transient; tag = 'i j' indices of (slew, load)."""
+    vectors, arcs = plan(cell)
+    out = []
+
+    def echo(q, key, m):
+        out.append(f'echo "UGDC {cell} {q} {key} $&{m}"')
+
+    for a in arcs:
+        vin, vout = swing(cell, a.related, c), swing(cell, a.pin, c)
+        pi, po = _n(cell, a.related), _n(cell, a.pin)
+        for edge, k in (("rise", a.rise_slot), ("fall", a.fall_slot)):
+            t0 = k * slot
+            din = "RISE" if vectors[k][a.related] else "FALL"
+            dout = edge.upper()
+            m = f"d{edge[0]}_{cell}_{a.related}_{a.pin}".lower()
+            out.append(f"meas tran {m} TRIG v({pi}) VAL={th['delay'] * vin:.6g} TD={t0:.4e} "
+                       f"{din}=1 TARG v({po}) VAL={th['delay'] * vout:.6g} TD={t0:.4e} {dout}=1")
+            echo(f"cell_{edge}", f"{a.related} {a.pin} {tag}", m)
+            lo, hi = th["slew_low"] * vout, th["slew_high"] * vout
+            first, second = (lo, hi) if edge == "rise" else (hi, lo)
+            m2 = f"t{edge[0]}_{cell}_{a.related}_{a.pin}".lower()
+            out.append(f"meas tran {m2} TRIG v({po}) VAL={first:.6g} TD={t0:.4e} {dout}=1 "
+                       f"TARG v({po}) VAL={second:.6g} TD={t0:.4e} {dout}=1")
+            echo(f"{edge}_transition", f"{a.related} {a.pin} {tag}", m2)
+            for s in SUPPLIES:
+                m3 = f"e{edge[0]}_{cell}_{a.related}_{a.pin}_{s}".lower()
+                out.append(f"meas tran {m3} INTEG i(v{_n(cell, s)}) FROM={t0:.4e} "
+                           f"TO={t0 + slot:.4e}")
+                echo(f"charge_{edge}_{s}", f"{a.related} {a.pin} {tag}", m3)
+            m4 = f"q{edge[0]}_{cell}_{a.related}_{a.pin}".lower()
+            out.append(f"meas tran {m4} INTEG i(v{pi}) FROM={t0:.4e} TO={t0 + slot:.4e}")
+            echo(f"input_charge_{edge}", f"{a.related} {a.pin} {tag}", m4)
+    return out
+
+
+def states(cell, slot, key, after=None):
+    """Output levels and supply currents in every slot, `after` s past its input edge
+    (default: at its end, settled): the truth table, the leakage per input state, and
+    the minimum-VDDL check."""
+    vectors, _ = plan(cell)
+    out = []
+    for k in range(len(vectors)):
+        t = k * slot + after if after else (k + 1) * slot - 0.2e-9
+        for o in outputs(cell):
+            m = f"v_{cell}_{o}_{k}".lower()
+            out.append(f"meas tran {m} FIND v({_n(cell, o)}) AT={t:.4e}")
+            out.append(f'echo "UGDC {cell} level {o} {k} {key} $&{m}"')
+        for s in SUPPLIES:
+            m = f"i_{cell}_{s}_{k}".lower()
+            out.append(f"meas tran {m} AVG i(v{_n(cell, s)}) FROM={t - 1e-9:.4e} TO={t:.4e}")
+            out.append(f'echo "UGDC {cell} current {s} {k} {key} $&{m}"')
+    return out
+
+
+def render(corner: str, cells: list, pex: dict) -> str:
+    """The whole deck of one corner for cells, pex[cell] their PEX netlist paths."""
+    c = conditions.corner(corner)
+    t = conditions.table()
+    slot = t["slot_ns"] * 1e-9
+    th = t["thresholds"]
+    span = (th["slew_high"] - th["slew_low"])
+    n_slots = max(len(plan(x)[0]) for x in cells) + 1
+    lines = [f"* ugdc characterization, corner {corner}",
+             f".lib {conditions.models_lib()} {c.models}",
+             f".temp {c.temp}",
+             f".param vpwr={c.vpwr} vddl={c.vddl} ramp=1e-11 cload=1e-15",
+             ".option method=gear"]
+    for x in cells:
+        lines.append(f".include {pex[x]}")
+    for x in cells:
+        lines += bench(x, c, slot)
+    ctl = [".control", "set noaskquit"]
+    sweep = t["vddl_sweep"]
+    for i, sl in enumerate(t["slews"]):
+        for j, ld in enumerate(t["loads"]):
+            ctl += [f"alterparam ramp={sl * 1e-9 / span:.6e}", f"alterparam cload={ld * 1e-12:.6e}",
+                    "reset", f"tran {slot / 500:.3e} {n_slots * slot:.4e}"]
+            for x in cells:
+                ctl += measures(x, c, slot, f"{i} {j}", th)
+                if i == 0 and j == 0:
+                    ctl += states(x, slot, "nom")
+            ctl.append("destroy all")
+    if corner == sweep["corner"]:
+        ctl += [f"alterparam ramp={t['slews'][0] * 1e-9 / span:.6e}",
+                f"alterparam cload={t['loads'][0] * 1e-12:.6e}"]
+        v = c.vddl
+        while v > 0.3 + 1e-9:
+            v = round(v - sweep["step"], 4)
+            ctl += [f"alterparam vddl={v}", "reset", f"tran {slot / 500:.3e} {n_slots * slot:.4e}"]
+            for x in cells:
+                ctl += states(x, slot, f"vddl={v}", sweep["settle_ns"] * 1e-9)
+            ctl.append("destroy all")
+    ctl += ["echo UGDC-DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"

@@ -1,0 +1,163 @@
+"""Run one ngspice session per corner (corners in parallel), read its UGDC lines and write
+build/char/<corner>.json in the contract ugdc.liberty reads."""
+import json
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+from .. import paths
+from ..cells import all_cells
+from ..errors import UgdcError
+from . import conditions, deck
+from .stimulus import inputs, outputs, plan
+
+TIMEOUT = 1800
+
+
+def char_cells(cells=None) -> list:
+    """Cells with signal inputs (a tap has nothing to characterize)."""
+    return [c for c in (cells or all_cells()) if inputs(c)]
+
+
+def result_path(corner: str):
+    return paths.BUILD / "char" / f"{corner}.json"
+
+
+def _run_ngspice(deck_text: str, name: str) -> str:
+    d = paths.BUILD / "char"
+    d.mkdir(parents=True, exist_ok=True)
+    sp = d / f"{name}.sp"
+    sp.write_text(deck_text)
+    try:
+        p = subprocess.run([paths.tool("ngspice"), "-b", str(sp)], cwd=d, capture_output=True,
+                           text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise UgdcError(f"ngspice {name}: timed out after {TIMEOUT} s")
+    out = p.stdout + p.stderr
+    (d / f"{name}.log").write_text(out)
+    if "UGDC-DONE" not in out:
+        last = [l for l in out.splitlines() if l.strip()][-1:] or ["no output"]
+        raise UgdcError(f"ngspice {name} stopped early (exit {p.returncode}): {last[0]}")
+    return out
+
+
+def _values(out: str) -> dict:
+    """{(cell, quantity, *keys): float} from the echoed lines; a failed meas echoes no
+    value, and is a failure of that cell's characterization, named."""
+    vals, bad = {}, []
+    for line in out.splitlines():
+        if not line.startswith("UGDC ") or line.startswith("UGDC-"):
+            continue
+        f = line.split()
+        key = tuple(f[1:-1])
+        try:
+            vals[key] = float(f[-1])
+        except ValueError:
+            bad.append(" ".join(f[1:]))
+            vals[tuple(f[1:])] = None
+    return vals, bad
+
+
+def run(corner: str, cells=None) -> dict:
+    c = conditions.corner(corner)
+    t = conditions.table()
+    cells = char_cells(cells)
+    from ..extract import pex_netlist
+    pex = {x: pex_netlist(x) for x in cells}
+    out = _run_ngspice(deck.render(corner, cells, pex), f"char_{corner}")
+    vals, bad = _values(out)
+    res = {"corner": corner, "models": c.models, "temp": c.temp, "vpwr": c.vpwr,
+           "vddl": c.vddl, "lib": c.lib, "slews": t["slews"], "loads": t["loads"],
+           "thresholds": t["thresholds"], "cells": {}}
+    for x in cells:
+        res["cells"][x] = _cell(x, c, t, vals, bad)
+    return res
+
+
+def _grid(vals, cell, q, a, t, scale=1.0, f=None):
+    rows = []
+    for i in range(len(t["slews"])):
+        row = []
+        for j in range(len(t["loads"])):
+            v = vals.get((cell, q, a.related, a.pin, str(i), str(j)))
+            if v is None:
+                raise UgdcError(f"{cell}: {q} {a.related}->{a.pin} not measured at slew "
+                                f"{t['slews'][i]} ns, load {t['loads'][j]} pF")
+            row.append(f(v, i, j) if f else v * scale)
+        rows.append(row)
+    return rows
+
+
+def _cell(x, c, t, vals, bad):
+    vectors, arcs = plan(x)
+    mine = [b for b in bad if b.split()[0] == x and not b.split()[-1].startswith("vddl=")]
+    if mine:
+        raise UgdcError(f"{x} ({c.name}): measurement failed: {mine[0]}")
+    volts = {"VPWR": c.vpwr, "VDDL": c.vddl}
+    loads = t["loads"]
+    cell = {"pins": {}, "arcs": [], "leakage": [], "truth": [], "vddl_sweep": {}}
+    for a in arcs:
+        arc = {"related_pin": a.related, "pin": a.pin, "timing_sense": a.sense,
+               "when": None}
+        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            arc[q] = _grid(vals, x, q, a, t, 1e9)
+        ip = {}
+        for s in deck.SUPPLIES:
+            ip[s] = {}
+            for edge in ("rise", "fall"):
+                out_v = deck.swing(x, a.pin, c)
+                # energy drawn from the supply (its current flows out of +) less, on a
+                # rising output, the load's C*V^2 that Liberty counts as switching power
+                load_e = (lambda j: loads[j] * 1e-12 * out_v ** 2) if (
+                    edge == "rise" and deck.source(x).DOMAIN[a.pin] == s) else (lambda j: 0.0)
+                ip[s][edge] = _grid(vals, x, f"charge_{edge}_{s}", a, t,
+                                    f=lambda v, i, j: (-v * volts[s] - load_e(j)) * 1e12)
+        arc["internal_power"] = ip
+        cell["arcs"].append(arc)
+        # input capacitance: charge into the pin on its edge over its swing, at the
+        # second slew and the smallest load
+        vin = deck.swing(x, a.related, c)
+        pin = cell["pins"].setdefault(a.related, {})
+        for edge, cap in (("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
+            # the input's own edge: rise_slot is the output's rise; for a negative-unate
+            # arc that is the input's fall
+            in_edge = edge if a.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            q = vals[(x, f"input_charge_{edge}", a.related, a.pin, "1", "0")]
+            pin.setdefault({"rise": "rise_capacitance", "fall": "fall_capacitance"}[in_edge],
+                           abs(q) / vin * 1e12)
+    for k, v in enumerate(vectors):
+        when = "&".join(p if v[p] else f"!{p}" for p in inputs(x))
+        lk = {"when": when}
+        for s in deck.SUPPLIES:
+            lk[s] = -vals[(x, "current", s, str(k), "nom")] * volts[s] * 1e9
+        if when not in [l["when"] for l in cell["leakage"]]:
+            cell["leakage"].append(lk)
+        outs = {o: vals[(x, "level", o, str(k), "nom")] for o in outputs(x)}
+        cell["truth"].append({"inputs": v, "volts": outs})
+    cell["vddl_sweep"] = _sweep(x, c, vals)
+    return cell
+
+
+def _sweep(x, c, vals) -> dict:
+    """{vddl: [[output volts per slot]]} from the ss sweep lines (None where unmeasured)."""
+    sweep = {}
+    for key, v in vals.items():
+        if len(key) == 5 and key[0] == x and key[1] == "level" and key[4].startswith("vddl="):
+            vd = key[4].split("=")[1]
+            sweep.setdefault(vd, {}).setdefault(key[2], {})[int(key[3])] = v
+    return sweep
+
+
+def write(corner: str, cells=None):
+    res = run(corner, cells)
+    out = result_path(corner)
+    tmp = out.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(res, indent=1, sort_keys=True))
+    tmp.replace(out)
+    return out
+
+
+def write_all(cells=None):
+    """Every corner, one ngspice process each, in parallel."""
+    names = conditions.corners()
+    with ThreadPoolExecutor(len(names)) as ex:
+        return list(ex.map(lambda n: write(n, cells), names))
