@@ -10,18 +10,18 @@ def _lvs_of(gds):
 
 
 def test_cut_cross_coupled_node_names_the_net(tmp_path):
-    # a slit across OUT's met1, just right of the pair's drain (where its label sits),
-    # parts the pair's drain from the loads it cross-couples
+    # a slit across OUT's li column where its label sits, between the nfet and pfet
+    # drains: parts MN2's drain from the load it cross-couples
     x, y = damage.label_at("ls_lh_1", "OUT")
-    gds = damage.cut("ls_lh_1", "m1", (x + 0.14, y - 0.2, x + 0.17, y + 0.2), tmp_path)
+    gds = damage.cut("ls_lh_1", "li", (x - 0.2, y - 0.02, x + 0.2, y + 0.02), tmp_path)
     r = _lvs_of(gds)
     assert not r.match
     assert any(m.startswith("Net:") and "OUT" in m for m in r.messages), r.messages
 
 
 def test_hvtp_removed_from_one_pull_up_names_the_class(tmp_path):
-    x0, y0, x1, y1 = damage.layer_bbox("ls_lh_1", "hvtp")
-    gds = damage.cut("ls_lh_1", "hvtp", (x0, y0, (x0 + x1) / 2, y1), tmp_path)
+    x0, y0, x1, y1 = damage.layer_bbox("ls_lh_1", "hvtp")   # one load's hvtp
+    gds = damage.cut("ls_lh_1", "hvtp", (x0, y0, x1, y1), tmp_path)
     r = _lvs_of(gds)
     assert not r.match
     assert ("device class mismatch: layout sky130_fd_pr__pfet_01v8 vs schematic "

@@ -23,14 +23,17 @@ def _with_schematic(tmp_path, cell, old, new):
 
 
 def test_lvs_catches_swapped_pair_inputs(tmp_path):
-    r = _with_schematic(tmp_path, "ls_lh_1", "XMN1 OUTB A VGND", "XMN1 OUTB AN VGND")
+    # the true input on the complement's device and back: MN1 gated by VDDL, MN2 by A
+    r = _with_schematic(tmp_path, "ls_lh_1", "XMN1 OUTB A VGND", "XMN1 OUTB VDDL VGND")
+    assert not r.match
+    r = _with_schematic(tmp_path, "ls_lh_1", "XMN2 OUT VDDL A", "XMN2 OUT A VDDL")
     assert not r.match
 
 
 def test_lvs_names_device_class_mismatch(tmp_path):
     r = _with_schematic(tmp_path, "ls_lh_1",
-                        "XMP1 OUT OUTB VPWR VPB sky130_fd_pr__pfet_01v8_hvt",
-                        "XMP1 OUT OUTB VPWR VPB sky130_fd_pr__pfet_01v8")
+                        "XMP1 P1 OUTB VPWR VPB sky130_fd_pr__pfet_01v8_hvt",
+                        "XMP1 P1 OUTB VPWR VPB sky130_fd_pr__pfet_01v8")
     assert not r.match
     assert ("device class mismatch: layout sky130_fd_pr__pfet_01v8_hvt vs schematic "
             "sky130_fd_pr__pfet_01v8") in r.messages, r.messages

@@ -129,11 +129,14 @@ class Canvas:
     # -- devices ------------------------------------------------------------------------
     def strip(self, kind, x0, y0, w, seq) -> Strip:
         """MOSFETs sharing one diffusion, left edge at x0, bottom at y0, width w.
-        seq alternates terminals and gates: [net|None, (gate_net, l), net|None, ...];
-        a terminal of None has no contact (a series node)."""
+        seq alternates terminals and gates: [net|None|gap, (gate_net, l[, kind]), ...];
+        a terminal of None is an uncontacted series node at minimum poly spacing, a number
+        one of that length (room for an implant edge between its gates); a gate's own
+        kind (e.g. pfet_01v8_hvt in a pfet_01v8 strip) gets its hvtp."""
         r = self.r
         terms, gates = seq[0::2], seq[1::2]
         assert len(terms) == len(gates) + 1, "a strip starts and ends on a terminal"
+        assert isinstance(terms[0], str) and isinstance(terms[-1], str), "strip ends need contacts"
         ex = r.licon_diff_enc[0]
         end = max(r.sd_w, r.contact_gate + r.licon_w + ex)
         y1 = snap(y0 + w)
@@ -145,9 +148,9 @@ class Canvas:
                 gate_left = x + end
             else:
                 gate_right = gx + gates[i - 1][1] / 2
-                if term is None:
+                if not isinstance(term, str):
                     cx = None
-                    gate_left = gate_right + r.poly_sp
+                    gate_left = gate_right + (term if term is not None else r.poly_sp)
                 else:
                     cx = gate_right + r.contact_gate + r.licon_w / 2
                     gate_left = cx + r.licon_w / 2 + r.contact_gate
@@ -156,16 +159,17 @@ class Canvas:
             if cx is not None:
                 self._contact_column(cx, y0, y1)
             if i < len(gates):
-                gl = gates[i][1]
+                net, gl = gates[i][:2]
+                gkind = gates[i][2] if len(gates[i]) > 2 else kind
                 gx = snap(gate_left + gl / 2)
                 st.gx.append(gx)
                 self.poly_vline(gx, y0 - r.gate_ext, y1 + r.gate_ext, gl)
-                self.devices.append((kind, snap(w), gl, gates[i][0]))
+                self.devices.append((gkind, snap(w), gl, net))
+                if gkind == "pfet_01v8_hvt":
+                    e = r.hvtp_pfet_enc
+                    self.rect("hvtp", gx - gl / 2 - e, y0 - e, gx + gl / 2 + e, y1 + e)
         st.x1 = snap(gx + gates[-1][1] / 2 + end)
         self.rect("difftap", x0, y0, st.x1, y1)
-        if kind == "pfet_01v8_hvt":
-            e = self.r.hvtp_pfet_enc
-            self.rect("hvtp", x0 - e, y0 - e, st.x1 + e, y1 + e)
         return st
 
     def tap(self, impl, x0, y0, x1, y1):

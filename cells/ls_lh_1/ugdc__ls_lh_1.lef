@@ -1,7 +1,7 @@
 MACRO ugdc__ls_lh_1
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
-  SIZE 7.200000 BY 3.330000 ;
+  SIZE 3.840000 BY 3.330000 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN A
@@ -9,7 +9,7 @@ MACRO ugdc__ls_lh_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.370000 1.235000 0.540000 1.935000 ;
+        RECT 1.535000 1.370000 1.705000 1.700000 ;
     END
   END A
   PIN VDDL
@@ -17,7 +17,7 @@ MACRO ugdc__ls_lh_1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000000 1.525000 7.200000 1.805000 ;
+        RECT 0.000000 1.525000 3.840000 1.805000 ;
     END
   END VDDL
   PIN VGND
@@ -25,7 +25,7 @@ MACRO ugdc__ls_lh_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 -0.245000 7.200000 0.245000 ;
+        RECT 0.000000 -0.245000 3.840000 0.245000 ;
     END
   END VGND
   PIN VNB
@@ -49,7 +49,7 @@ MACRO ugdc__ls_lh_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 3.085000 7.200000 3.575000 ;
+        RECT 0.000000 3.085000 3.840000 3.575000 ;
     END
   END VPWR
   PIN X
@@ -57,78 +57,55 @@ MACRO ugdc__ls_lh_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.450000 0.595000 6.620000 2.425000 ;
+        RECT 0.240000 0.485000 0.410000 2.445000 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000000 -0.085000 7.200000 0.085000 ;
-      RECT 0.000000 3.245000 7.200000 3.415000 ;
-      RECT 0.240000 -0.085000 0.410000 0.645000 ;
+      RECT 0.000000 -0.085000 3.840000 0.085000 ;
+      RECT 0.000000 3.245000 3.840000 3.415000 ;
       RECT 0.240000 0.405000 0.410000 0.735000 ;
-      RECT 0.370000 1.155000 0.540000 1.485000 ;
+      RECT 0.240000 2.025000 0.410000 2.695000 ;
+      RECT 0.585000 1.370000 0.755000 1.700000 ;
+      RECT 0.585000 1.450000 1.360000 1.620000 ;
+      RECT 0.670000 -0.085000 0.840000 0.535000 ;
       RECT 0.670000 0.405000 0.840000 0.735000 ;
-      RECT 0.670000 0.505000 1.850000 0.675000 ;
-      RECT 1.680000 0.445000 1.850000 0.775000 ;
-      RECT 2.110000 0.445000 2.280000 0.775000 ;
-      RECT 2.110000 0.525000 2.820000 0.695000 ;
-      RECT 2.650000 0.445000 2.820000 0.775000 ;
-      RECT 2.650000 0.525000 2.820000 1.685000 ;
-      RECT 2.650000 1.435000 2.820000 1.765000 ;
-      RECT 3.440000 0.425000 3.610000 1.095000 ;
-      RECT 3.440000 0.875000 3.610000 2.685000 ;
-      RECT 3.440000 2.435000 3.610000 2.765000 ;
-      RECT 3.870000 -0.085000 4.040000 0.645000 ;
-      RECT 3.870000 0.425000 4.040000 1.095000 ;
-      RECT 4.085000 1.285000 4.255000 1.615000 ;
-      RECT 4.300000 0.425000 4.470000 1.095000 ;
-      RECT 4.300000 0.435000 4.470000 0.765000 ;
-      RECT 4.550000 1.885000 4.720000 2.215000 ;
-      RECT 4.550000 1.955000 4.720000 2.490000 ;
-      RECT 4.550000 2.240000 4.720000 2.570000 ;
-      RECT 4.625000 1.365000 4.955000 1.535000 ;
-      RECT 4.705000 1.365000 5.055000 1.535000 ;
-      RECT 4.885000 1.285000 5.055000 1.615000 ;
-      RECT 4.980000 1.885000 5.150000 2.215000 ;
-      RECT 4.980000 1.975000 5.150000 3.415000 ;
-      RECT 5.235000 1.365000 5.565000 1.535000 ;
-      RECT 5.315000 1.365000 5.645000 1.535000 ;
-      RECT 5.395000 1.365000 5.725000 1.535000 ;
-      RECT 5.410000 1.885000 5.580000 2.215000 ;
-      RECT 5.410000 1.955000 5.580000 2.685000 ;
-      RECT 5.410000 2.435000 5.580000 2.765000 ;
-      RECT 6.020000 -0.085000 6.190000 0.645000 ;
-      RECT 6.020000 0.515000 6.190000 0.845000 ;
-      RECT 6.020000 2.005000 6.190000 2.675000 ;
-      RECT 6.020000 2.555000 6.190000 3.415000 ;
-      RECT 6.110000 1.285000 6.280000 1.615000 ;
-      RECT 6.450000 0.515000 6.620000 0.845000 ;
-      RECT 6.450000 2.005000 6.620000 2.675000 ;
+      RECT 0.670000 2.025000 0.840000 2.695000 ;
+      RECT 0.670000 2.575000 0.840000 3.415000 ;
+      RECT 1.190000 0.415000 1.360000 1.085000 ;
+      RECT 1.190000 0.665000 1.360000 2.490000 ;
+      RECT 1.190000 1.905000 1.360000 2.235000 ;
+      RECT 1.190000 2.240000 1.360000 2.570000 ;
+      RECT 1.620000 -0.085000 1.790000 0.535000 ;
+      RECT 1.620000 0.415000 1.790000 1.085000 ;
+      RECT 1.825000 2.435000 1.995000 2.765000 ;
+      RECT 1.825000 2.515000 1.995000 2.860000 ;
+      RECT 1.825000 2.610000 1.995000 2.940000 ;
+      RECT 2.170000 1.905000 2.340000 2.235000 ;
+      RECT 2.170000 1.995000 2.340000 3.415000 ;
+      RECT 2.515000 2.240000 2.685000 2.570000 ;
+      RECT 2.515000 2.435000 2.685000 2.765000 ;
+      RECT 2.720000 0.415000 2.890000 1.085000 ;
+      RECT 2.720000 0.760000 2.890000 1.090000 ;
+      RECT 2.805000 1.370000 2.975000 1.700000 ;
+      RECT 3.150000 0.415000 3.320000 1.085000 ;
+      RECT 3.150000 0.665000 3.320000 2.860000 ;
+      RECT 3.150000 1.905000 3.320000 2.235000 ;
+      RECT 3.150000 2.610000 3.320000 2.940000 ;
     LAYER met1 ;
-      RECT 1.650000 0.465000 1.880000 0.755000 ;
-      RECT 1.695000 0.610000 1.835000 1.170000 ;
-      RECT 1.695000 1.030000 4.240000 1.170000 ;
-      RECT 2.605000 1.505000 2.865000 1.825000 ;
-      RECT 2.620000 1.455000 2.850000 1.745000 ;
-      RECT 3.410000 2.455000 3.640000 2.745000 ;
-      RECT 3.455000 2.600000 3.595000 2.775000 ;
-      RECT 3.455000 2.705000 6.265000 2.845000 ;
-      RECT 4.055000 1.030000 4.285000 1.450000 ;
-      RECT 4.055000 1.305000 4.285000 1.595000 ;
-      RECT 4.270000 0.455000 4.500000 0.745000 ;
-      RECT 4.385000 0.455000 4.705000 0.745000 ;
-      RECT 4.520000 2.260000 4.750000 2.550000 ;
-      RECT 4.565000 0.530000 4.705000 2.405000 ;
-      RECT 4.565000 0.855000 5.630000 0.995000 ;
-      RECT 4.855000 1.305000 5.085000 1.595000 ;
-      RECT 4.900000 1.450000 5.040000 2.775000 ;
-      RECT 5.380000 2.455000 5.610000 2.745000 ;
-      RECT 5.425000 2.600000 5.565000 2.775000 ;
-      RECT 5.445000 1.305000 5.675000 1.595000 ;
-      RECT 5.490000 0.855000 5.630000 1.450000 ;
-      RECT 6.080000 1.305000 6.310000 1.595000 ;
-      RECT 6.125000 1.450000 6.265000 2.775000 ;
+      RECT 1.160000 2.260000 1.390000 2.550000 ;
+      RECT 1.275000 2.335000 2.600000 2.475000 ;
+      RECT 1.505000 1.390000 1.735000 1.680000 ;
+      RECT 1.550000 0.855000 2.805000 0.995000 ;
+      RECT 1.550000 0.925000 1.690000 1.535000 ;
+      RECT 1.795000 2.630000 2.025000 2.920000 ;
+      RECT 1.910000 2.705000 3.235000 2.845000 ;
+      RECT 2.485000 2.260000 2.715000 2.550000 ;
+      RECT 2.690000 0.780000 2.920000 1.070000 ;
+      RECT 2.760000 1.505000 3.020000 1.825000 ;
+      RECT 2.775000 1.390000 3.005000 1.680000 ;
+      RECT 3.120000 2.630000 3.350000 2.920000 ;
     LAYER met2 ;
-      RECT 2.605000 1.505000 2.865000 1.825000 ;
+      RECT 2.760000 1.505000 3.020000 1.825000 ;
   END
 END ugdc__ls_lh_1

@@ -1,0 +1,293 @@
+"""Liberty from characterization results: every multi-rail attribute, the tap, compare()
+catching planted differences, and bad results as one-line errors."""
+import copy
+import dataclasses
+import json
+from pathlib import Path
+
+import pytest
+
+from ugdc import liberty, paths
+from ugdc.cells import all_cells
+from ugdc.errors import UgdcError
+
+SAMPLE = Path(__file__).parent / "cases" / "char" / "sample_tt.json"
+
+
+@pytest.fixture(scope="module")
+def results():
+    return json.loads(SAMPLE.read_text())
+
+
+@pytest.fixture(scope="module")
+def text(results):
+    return liberty.render(results)
+
+
+@pytest.fixture(scope="module")
+def lib(text):
+    return liberty.parse(text)
+
+
+def cell(lib, name):
+    (c,) = [g for g in lib.groups("cell") if g.args == [f"ugdc__{name}"]]
+    return c
+
+
+def group(node, name, arg):
+    (g,) = [g for g in node.groups(name) if g.args == [arg]]
+    return g
+
+
+def complex_attr(node, name):
+    (c,) = [c for c in node.children if c.kind == "complex" and c.name == name]
+    return c.args
+
+
+def test_header(lib):
+    assert lib.args == ["ugdc__tt_025C_1v80"]
+    for k, v in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1nW"),
+                 ("current_unit", "1mA"), ("nom_voltage", "1.8"), ("nom_temperature", "25"),
+                 ("input_threshold_pct_rise", "50"), ("output_threshold_pct_fall", "50"),
+                 ("slew_lower_threshold_pct_rise", "20"), ("slew_upper_threshold_pct_fall", "80"),
+                 ("default_operating_conditions", "tt_025C_1v80")):
+        assert lib.attr(k) == v, k
+    assert complex_attr(lib, "capacitive_load_unit") == ["1", "pf"]
+    vmap = {c.args[0]: c.args[1] for c in lib.children if c.name == "voltage_map"}
+    assert vmap == {"VPWR": "1.8", "VGND": "0", "VDDL": "1.2", "VPB": "1.8", "VNB": "0"}
+    oc = group(lib, "operating_conditions", "tt_025C_1v80")
+    assert (oc.attr("voltage"), oc.attr("temperature")) == ("1.8", "25")
+    t = group(lib, "lu_table_template", liberty.DELAY_T)
+    assert complex_attr(t, "index_1") == ["0.01, 0.04, 0.15, 0.5, 1.5"]
+    assert complex_attr(t, "index_2") == ["0.0005, 0.002, 0.008, 0.03, 0.1"]
+    assert group(lib, "power_lut_template", liberty.POWER_T)
+
+
+def test_every_cell_is_in_the_library(lib):
+    assert sorted(g.args[0] for g in lib.groups("cell")) == [f"ugdc__{c}" for c in all_cells()]
+
+
+def check_pg_pins(c, want):
+    got = {g.args[0]: (g.attr("pg_type"), g.attr("voltage_name"), g.attr("related_bias_pin"),
+                       g.attr("physical_connection")) for g in c.groups("pg_pin")}
+    assert got == want
+
+
+def test_level_shifter_attributes(lib):
+    c = cell(lib, "ls_lh_1")
+    s = liberty.spec("ls_lh_1")
+    assert float(c.attr("area")) == pytest.approx(s.sites * 0.48 * 3.33)
+    assert c.attr("is_level_shifter") == "true" and c.attr("level_shifter_type") == "LH"
+    assert complex_attr(c, "input_voltage_range") == [liberty.fmt(s.vddl_min), "1.8"]
+    assert complex_attr(c, "output_voltage_range") == ["1.8", "1.8"]
+    # mean over the two states of the rails' sum
+    assert float(c.attr("cell_leakage_power")) == pytest.approx(
+        (0.01873 + 0.00412 + 0.00946 + 0.00188) / 2)
+    leak = {(g.attr("when"), g.attr("related_pg_pin")): g.attr("value")
+            for g in c.groups("leakage_power")}
+    assert leak == {("A", "VPWR"): "0.01873", ("A", "VDDL"): "0.00412",
+                    ("!A", "VPWR"): "0.00946", ("!A", "VDDL"): "0.00188"}
+    check_pg_pins(c, {
+        "VPWR": ("primary_power", "VPWR", "VPB", None),
+        "VGND": ("primary_ground", "VGND", "VNB", None),
+        "VDDL": ("primary_power", "VDDL", None, None),
+        "VPB": ("nwell", "VPB", None, "device_layer"),
+        "VNB": ("pwell", "VNB", None, "device_layer")})
+    a = group(c, "pin", "A")
+    for k, v in (("direction", "input"), ("related_power_pin", "VDDL"),
+                 ("related_ground_pin", "VGND"), ("input_signal_level", "VDDL"),
+                 ("level_shifter_data_pin", "true"), ("clock", "false"),
+                 ("rise_capacitance", "0.00214"), ("fall_capacitance", "0.00197"),
+                 ("capacitance", "0.002055"), ("max_transition", "1.5")):
+        assert a.attr(k) == v, k
+    x = group(c, "pin", "X")
+    for k, v in (("direction", "output"), ("function", "A"), ("related_power_pin", "VPWR"),
+                 ("related_ground_pin", "VGND"), ("max_capacitance", "0.1"),
+                 ("power_down_function", "!VDDL + !VPWR + VGND")):
+        assert x.attr(k) == v, k
+    (t,) = x.groups("timing")
+    assert (t.attr("related_pin"), t.attr("timing_sense"), t.attr("timing_type")) == \
+        ("A", "positive_unate", "combinational")
+    for name in liberty.TABLES:
+        (tab,) = t.groups(name)
+        assert tab.args == [liberty.DELAY_T]
+        assert len(complex_attr(tab, "values")) == 5
+    assert group(t, "cell_rise", liberty.DELAY_T).children[0].args[0].startswith("0.23541, ")
+    ip = {g.attr("related_pg_pin"): g for g in x.groups("internal_power")}
+    assert sorted(ip) == ["VDDL", "VPWR"]
+    for g in ip.values():
+        assert g.attr("related_pin") == "A"
+        assert g.groups("rise_power") and g.groups("fall_power")
+
+
+def test_tap_is_physical_only(lib):
+    c = cell(lib, "tap_vddl")
+    assert float(c.attr("area")) == pytest.approx(liberty.spec("tap_vddl").sites * 0.48 * 3.33)
+    # its CDL has VDDL VGND VPWR only: the wells are tied in-cell, so no bias pins
+    check_pg_pins(c, {"VPWR": ("primary_power", "VPWR", None, None),
+                      "VGND": ("primary_ground", "VGND", None, None),
+                      "VDDL": ("primary_power", "VDDL", None, None)})
+    assert not c.groups("pin") and not c.groups("leakage_power")
+    assert all(c.attr(k) is None for k in ("dont_touch", "dont_use", "is_level_shifter"))
+
+
+def test_render_is_deterministic_and_lint_clean(results, text):
+    assert liberty.render(copy.deepcopy(results)) == text
+    assert liberty.lint(text) == []
+    assert liberty.compare(text, text, 0.0) == []
+
+
+# ---- compare() ------------------------------------------------------------------------
+
+def test_compare_catches_a_halved_delay(text):
+    bad = text.replace('"0.23541, 0.24236,', '"0.23541, 0.12118,', 1)
+    assert bad != text
+    (d,) = liberty.compare(text, bad, 0.02)
+    assert "cell_rise" in d and "values[0][1]" in d and "0.24236 vs 0.12118" in d
+
+
+def test_compare_takes_a_difference_within_tolerance(text):
+    near = text.replace('"0.23541, 0.24236,', '"0.23541, 0.24478,', 1)   # +1 %
+    assert liberty.compare(text, near, 0.02) == []
+    assert len(liberty.compare(text, near, 0.005)) == 1
+
+
+def test_compare_absolute_floor_near_zero(text):
+    zero = text.replace("value : 0.00412;", "value : 0;", 1)
+    tiny = text.replace("value : 0.00412;", "value : 5e-07;", 1)
+    small = text.replace("value : 0.00412;", "value : 5e-06;", 1)
+    assert liberty.compare(zero, tiny, 0.01) == []           # within ABS_FLOOR
+    assert len(liberty.compare(zero, small, 0.01)) == 1
+
+
+def test_compare_catches_a_missing_attribute(text):
+    bad = text.replace('      input_signal_level : "VDDL";\n', "", 1)
+    (d,) = liberty.compare(text, bad, 0.02)
+    assert "pin(A)/input_signal_level: only in the first" in d
+
+
+def test_compare_is_exact_outside_measured_numbers(text):
+    area = liberty.parse(text).groups("cell")[0].attr("area")
+    assert liberty.compare(text, text.replace(f"area : {area};", f"area : {area}1;"), 0.5)
+    assert liberty.compare(text, text.replace('"0.01, 0.04,', '"0.01, 0.041,', 1), 0.5)
+    assert liberty.compare(text, text.replace('timing_sense : "positive_unate"',
+                                              'timing_sense : "negative_unate"'), 0.5)
+
+
+def test_compare_rejects_a_broken_file(text):
+    with pytest.raises(UgdcError, match="not closed"):
+        liberty.compare(text, text.rstrip().rstrip("}"), 0.01)
+
+
+# ---- functions, arcs, kinds -------------------------------------------------------------
+
+def test_function_precedence_and_senses():
+    f = liberty.parse_function("A+B C^D'", ["A", "B", "C", "D"])
+    assert f == ("or", ("var", "A"), ("and", ("var", "B"),
+                                       ("xor", ("var", "C"), ("not", ("var", "D")))))
+    s = dataclasses.replace(liberty.spec("ls_lh_1"), cell="t", pins={
+        "A": "INPUT", "B": "INPUT", "S": "INPUT", "X": "OUTPUT"},
+        function={"X": "(A ^ B) & !S"}, domain={"A": "VDDL", "B": "VDDL", "S": "VDDL",
+                                                "X": "VDDL"})
+    assert liberty.spec_arcs(s) == [("A", "X", "non_unate"), ("B", "X", "non_unate"),
+                                    ("S", "X", "negative_unate")]
+    with pytest.raises(UgdcError, match="'Q' is not an input pin"):
+        liberty.parse_function("A & Q", ["A"])
+    with pytest.raises(UgdcError, match="missing"):
+        liberty.parse_function("(A", ["A"])
+
+
+def iso_spec(clamp):
+    return dataclasses.replace(
+        liberty.spec("ls_lh_1"), cell="iso_t", kind="isolation",
+        pins={"A": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}, function={"X": "!SLEEP&A"},
+        domain={"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}, enable_pin="SLEEP", clamp=clamp,
+        vddl_min=None)
+
+
+def test_isolation_cell(results):
+    s = iso_spec(0)
+    arc = results["cells"]["ls_lh_1"]["arcs"][0]
+    r = copy.deepcopy(results)
+    r["cells"] = {"iso_t": {
+        "pins": {p: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for p in ("A", "SLEEP")},
+        "arcs": [arc, {**arc, "related_pin": "SLEEP", "timing_sense": "negative_unate"}],
+        "leakage": [{"when": "SLEEP", "VPWR": 0.01}]}}
+    c = liberty.parse(liberty.render(r, specs=[s])).groups("cell")[0]
+    assert c.attr("is_isolation_cell") == "true" and c.attr("is_level_shifter") is None
+    assert group(c, "pin", "A").attr("isolation_cell_data_pin") == "true"
+    assert group(c, "pin", "SLEEP").attr("isolation_cell_enable_pin") == "true"
+    assert group(c, "pin", "SLEEP").attr("input_signal_level") == "VPWR"
+    # it holds X while A's domain (VDDL) is off: only its own rail powers it down
+    assert group(c, "pin", "X").attr("power_down_function") == "!VPWR + VGND"
+    with pytest.raises(UgdcError, match="no value of SLEEP clamps the outputs to 1"):
+        liberty.render(r, specs=[iso_spec(1)])
+
+
+# ---- bad input --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("plant, message", [
+    (lambda r: r["cells"].update(no_such=r["cells"]["ls_lh_1"]), "unknown cell"),
+    (lambda r: r["cells"].pop("ls_lh_1"), "no data for ugdc__ls_lh_1"),
+    (lambda r: r["cells"].update(tap_vddl={}), "has no signal pins"),
+    (lambda r: r.pop("vddl"), "has no 'vddl'"),
+    (lambda r: r["cells"]["ls_lh_1"]["arcs"][0]["cell_rise"].pop(), "must be a 5x5 table"),
+    (lambda r: r["cells"]["ls_lh_1"]["arcs"][0].update(timing_sense="negative_unate"),
+     "differ from the arcs of its FUNCTION"),
+    (lambda r: r["cells"]["ls_lh_1"]["arcs"].clear(), "differ from the arcs of its FUNCTION"),
+    (lambda r: r["cells"]["ls_lh_1"]["leakage"][0].update(VFOO=1.0), "rails must be"),
+    (lambda r: r["cells"]["ls_lh_1"]["pins"]["A"].update(rise_capacitance="0.1"),
+     "finite number"),
+    (lambda r: r.update(slews=[0.5, 0.1, 1, 2, 3]), "increasing"),
+    (lambda r: r.update(vddl=liberty.spec("ls_lh_1").vddl_min - 0.05),
+     "below its VDDL_MIN"),
+])
+def test_bad_results_are_one_line_errors(results, plant, message):
+    r = copy.deepcopy(results)
+    plant(r)
+    with pytest.raises(UgdcError, match=message) as e:
+        liberty.render(r)
+    assert "\n" not in str(e.value)
+
+
+def test_write(tmp_path):
+    out = liberty.write("tt", SAMPLE, tmp_path)
+    assert out == tmp_path / "ugdc__tt_025C_1v80.lib"
+    assert out.read_text() == liberty.render(json.loads(SAMPLE.read_text()))
+    assert [p.name for p in tmp_path.iterdir()] == [out.name]
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "results file missing"),
+    ('{"corner": "tt", ', "not valid JSON"),
+    ("[1, 2]", "not a JSON object"),
+])
+def test_write_bad_file(tmp_path, content, message):
+    src = tmp_path / "in.json"
+    if content is not None:
+        src.write_text(content)
+    dest = tmp_path / "lib"
+    with pytest.raises(UgdcError, match=message):
+        liberty.write("tt", src, dest)
+    assert not dest.exists() or not any(dest.iterdir())
+
+
+def test_write_checks_the_corner_table(tmp_path, results):
+    r = copy.deepcopy(results)
+    r["vpwr"] = 1.7
+    src = tmp_path / "in.json"
+    src.write_text(json.dumps(r))
+    with pytest.raises(UgdcError, match="vpwr is 1.7, corners.yaml says 1.8"):
+        liberty.write("tt", src, tmp_path)
+    with pytest.raises(UgdcError, match="unknown corner 'ff'"):
+        liberty.write("ff", SAMPLE, tmp_path)
+    # tt results are not ss's
+    with pytest.raises(UgdcError, match="corner is 'tt', corners.yaml says 'ss'"):
+        liberty.write("ss", SAMPLE, tmp_path)
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_missing_default_results_file(monkeypatch, tmp_path):
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    with pytest.raises(UgdcError, match="results file missing"):
+        liberty.write("tt", dest_dir=tmp_path)

@@ -1,0 +1,81 @@
+"""OpenSTA reads the Liberty rendered from the sample results beside the kit's hs Liberty
+without a word about ours and times a path through every arc; broken Liberty is refused."""
+import json
+from pathlib import Path
+
+import pytest
+
+from ugdc import liberty, paths, sta
+from ugdc.cells import all_cells
+from ugdc.errors import UgdcError
+
+SAMPLE = Path(__file__).parent / "cases" / "char" / "sample_tt.json"
+
+
+@pytest.fixture(scope="module")
+def text():
+    return liberty.render(json.loads(SAMPLE.read_text()))
+
+
+@pytest.fixture
+def lib(tmp_path, text):
+    p = tmp_path / "ugdc__tt_025C_1v80.lib"
+    p.write_text(text)
+    return p
+
+
+def test_paths_through_every_cell(lib):
+    got = sta.check([lib])
+    cells = [c for c in all_cells() if liberty.spec(c).pins]
+    assert sorted(got) == sorted(cells)
+    for c, r in got.items():
+        arcs = {f"{rel}->{pin}" for rel, pin, _ in liberty.spec_arcs(liberty.spec(c))}
+        assert set(r["arcs"]) == arcs
+        # two hs buffers plus our cell: more than our cell's smallest table entry
+        assert 0.19 < r["path_delay"] < 2
+    log = (paths.BUILD / "sta" / "sta.log").read_text()
+    assert str(lib) not in log          # not one warning about our file
+
+
+@pytest.mark.parametrize("plant, message", [
+    (lambda t: t.rstrip()[:-1], "group 'library' .* is not closed"),
+    (lambda t: t.replace('related_power_pin : "VDDL"', 'related_power_pin : "VFOO"'),
+     "related_power_pin VFOO is not a pg_pin"),
+    (lambda t: t.replace('pg_pin ("VDDL")', 'pg_pin ("VFOO")', 1),
+     "related_pg_pin VDDL is not a pg_pin"),
+    (lambda t: t.replace('cell_rise ("ugdc_delay_template")', 'cell_rise ("nope")'),
+     "undeclared template nope"),
+    (lambda t: t.replace('function : "A"', 'function : "B"'), "function names B"),
+])
+def test_broken_liberty_is_rejected(lib, text, plant, message):
+    lib.write_text(plant(text))
+    assert lib.read_text() != text
+    with pytest.raises(UgdcError, match=message) as e:
+        sta.check([lib])
+    assert str(lib) in str(e.value) and "\n" not in str(e.value)
+
+
+def test_sta_warning_about_our_file_is_rejected(lib, text, monkeypatch):
+    # past our lint, OpenSTA's own warning must still stop the check
+    monkeypatch.setattr(sta, "lint", lambda _: [])
+    lib.write_text(text.replace('pg_pin ("VDDL")', 'pg_pin ("VFOO")', 1))
+    with pytest.raises(UgdcError, match=r"sta: Warning .*ugdc__tt_025C_1v80\.lib line \d+, "
+                                        r"port VDDL not found"):
+        sta.check([lib])
+    lib.write_text(text.rstrip()[:-1])
+    with pytest.raises(UgdcError, match=r"sta: Error: .*line \d+, syntax error"):
+        sta.check([lib])
+
+
+def test_no_path_is_rejected(lib, text):
+    # an arc OpenSTA cannot time: the timing group gone, the cell is a dead end
+    start = text.index("      timing () {")
+    end = text.index("      internal_power () {", start)
+    lib.write_text(text[:start] + text[end:])
+    with pytest.raises(UgdcError, match="No paths found through ugdc__ls_lh_1 A -> X"):
+        sta.check([lib])
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(UgdcError, match="Liberty file missing"):
+        sta.check([tmp_path / "none.lib"])

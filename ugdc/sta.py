@@ -1,0 +1,107 @@
+"""OpenSTA reads our Liberty beside the kit's hs Liberty and times a path through every
+arc of every cell: input port -> hs buf -> our cell -> hs buf -> output port."""
+import re
+import subprocess
+from pathlib import Path
+
+from . import cell_name, paths
+from .cells import all_cells
+from .errors import UgdcError
+from .liberty import lint, spec, spec_arcs, write_text_atomic
+
+KIT_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"   # under $FLOW_HOME
+BUF = "sky130_fd_sc_hs__buf_1"
+TOP = "ugdc_sta_top"
+
+
+def _cells():
+    return [c for c in all_cells() if spec(c).pins]
+
+
+def netlist(cells) -> str:
+    """Each cell's inputs from ports through an hs buffer, its outputs to ports likewise."""
+    ports, body = [], []
+    for c in cells:
+        s = spec(c)
+        pins = []
+        for p in s.inputs + s.outputs:
+            port, net = f"{c}_{p}", f"n_{c}_{p}"
+            inp = p in s.inputs
+            ports.append((("input " if inp else "output ") + port, port))
+            body.append(f"  wire {net};")
+            a, x = (port, net) if inp else (net, port)
+            body.append(f"  {BUF} b_{c}_{p} (.A({a}), .X({x}));")
+            pins.append(f".{p}({net})")
+        body.append(f"  {cell_name(c)} u_{c} ({', '.join(pins)});")
+    return "\n".join([f"module {TOP} ({', '.join(p for _, p in ports)});",
+                      *(f"  {d};" for d, _ in ports), *body, "endmodule", ""])
+
+
+def _tcl_list(items):
+    return "{" + " ".join("{" + str(i) + "}" for i in items) + "}"
+
+
+def check(liberty_paths) -> dict:
+    """{cell: {"path_delay": worst arrival (ns), "arcs": {"A->X": arrival}}}. A Liberty
+    fault (our lint, or any OpenSTA warning or error about our files), a failed run, or
+    an arc with no path is a UgdcError."""
+    libs = [Path(p).resolve() for p in liberty_paths]
+    if not libs:
+        raise UgdcError("sta: no Liberty file given")
+    for lib in libs:
+        if not lib.is_file():
+            raise UgdcError(f"sta: Liberty file missing: {lib}")
+        try:
+            faults = lint(lib.read_text())
+        except UgdcError as e:
+            raise UgdcError(f"{lib}: {e}") from None
+        if faults:
+            raise UgdcError(f"{lib}: {faults[0]}" + (f" (and {len(faults) - 1} more)"
+                                                     if len(faults) > 1 else ""))
+    kit = paths.kit_file(KIT_LIB)
+    sta = paths.tool("sta")
+    cells = _cells()
+    d = paths.BUILD / "sta"
+    net = write_text_atomic(d / f"{TOP}.v", netlist(cells))
+    arcs = [(c, rel, pin) for c in cells for rel, pin, _ in spec_arcs(spec(c))]
+    script = write_text_atomic(d / "run.tcl", "\n".join([
+        f"set kit_lib {{{kit}}}", f"set ugdc_libs {_tcl_list(libs)}",
+        f"set netlist {{{net}}}", f"set top {TOP}",
+        "set arcs {" + " ".join(f"{{u_{c} {rel} {pin}}}" for c, rel, pin in arcs) + "}",
+        f"source {{{paths.FLOW / 'sta_check.tcl'}}}", ""]))
+    try:
+        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise UgdcError("sta: timed out after 600 s") from None
+    out = run.stdout + run.stderr
+    (d / "sta.log").write_text(out)
+    lines = out.splitlines()
+    ours = [ln for ln in lines if re.match(r"(Warning|Error)\b", ln)
+            and (any(str(lib) in ln for lib in libs) or ln.startswith("Error"))]
+    if ours:
+        raise UgdcError(f"sta: {ours[0].strip()}")
+    if run.returncode != 0 or "UGDC_DONE" not in lines:
+        raise UgdcError(f"sta failed (exit {run.returncode}) before the end of its script; "
+                        f"see {d / 'sta.log'}")
+    return _delays(lines, arcs)
+
+
+def _delays(lines, arcs) -> dict:
+    result, k = {}, 0
+    for c, rel, pin in arcs:
+        k = lines.index(f"UGDC_ARC u_{c} {rel} {pin}", k)
+        end = next(j for j in range(k + 1, len(lines))
+                   if lines[j].startswith(("UGDC_ARC", "UGDC_DONE")))
+        block = lines[k + 1:end]
+        if any("No paths found" in ln for ln in block):
+            raise UgdcError(f"sta: No paths found through {cell_name(c)} {rel} -> {pin}")
+        arr = [float(m.group(1)) for ln in block
+               if (m := re.match(r"\s+(-?\d+\.\d+)\s+data arrival time", ln))]
+        if not arr:
+            raise UgdcError(f"sta: no data arrival time for {cell_name(c)} {rel} -> {pin}")
+        r = result.setdefault(c, {"path_delay": 0.0, "arcs": {}})
+        r["arcs"][f"{rel}->{pin}"] = arr[0]
+        r["path_delay"] = max(r["path_delay"], arr[0])
+        k = end
+    return result

@@ -4,5 +4,5 @@ Written by `make` (ugdc summary); DRC 'taps' is the cell between two sky130_fd_s
 
 | cell | area um^2 | Magic DRC (taps / array) | KLayout DRC (taps / array) | LVS |
 |---|---|---|---|---|
-| ls_lh_1 | 23.98 | 0 / 0 errors | 0 / 0 errors | match |
+| ls_lh_1 | 12.79 | 0 / 0 errors | 0 / 0 errors | match |
 | tap_vddl | 3.20 | 0 / 0 errors | 0 / 0 errors | match |
