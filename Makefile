@@ -5,8 +5,8 @@ UGDC   := $(VENV)/bin/ugdc
 PYTHON ?= python3
 CELL   ?=
 
-.PHONY: all venv build drc lvs extract audit summary test clean
-all: build extract summary
+.PHONY: all venv build drc lvs extract audit char bench-char summary test clean
+all: build extract char summary
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt pyproject.toml
@@ -30,6 +30,13 @@ extract: venv
 # every netlist the flow wrote, and every hand-written CDL
 audit: extract
 	$(UGDC) audit build/*/ugdc__*.lvs.spice build/*/ugdc__*.pex.spice cells/*/ugdc__*.cdl
+
+# every corner in one ngspice session each; Liberty into lib/, Verilog models into cells/
+char: venv
+	$(UGDC) char
+
+bench-char: venv
+	$(UGDC) bench-char
 
 summary: venv
 	$(UGDC) summary $(CELL)

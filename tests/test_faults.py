@@ -26,3 +26,23 @@ def test_hvtp_removed_from_one_pull_up_names_the_class(tmp_path):
     assert not r.match
     assert ("device class mismatch: layout sky130_fd_pr__pfet_01v8 vs schematic "
             "sky130_fd_pr__pfet_01v8_hvt") in r.messages, r.messages
+
+
+def test_swapped_pair_inputs_fail_lvs_and_the_truth_table(tmp_path):
+    """A copy of the layout whose true and complement inputs trade gate contacts: the A
+    contact on the VDDL gate column, the VDDL contact on the A column."""
+    from test_char import _truth
+    from ugdc import verilog
+    from ugdc.char import engine
+    from ugdc.extract import extract
+    gds = damage.from_source("ls_lh_1", [("x_pa = g_a + PAD_OFF", "x_pa = g_vddl - PAD_OFF"),
+                                          ("x_pv = g_vddl - PAD_OFF", "x_pv = g_a + PAD_OFF")],
+                             tmp_path)
+    lvs_net, pex = extract("ls_lh_1", gds)
+    assert not lvs.run("ls_lh_1", layout=lvs_net).match
+    res = {"cells": {"ls_lh_1": {"truth": engine.truth("tt", "ls_lh_1", pex,
+                                                      "fault_swapped_inputs")}}}
+    model = {tuple(sorted(i.items())): o for i, o in verilog.truth_table("ls_lh_1")}
+    wrong = [(i, o) for i, o in _truth(res, "ls_lh_1", "tt")
+             if o != model[tuple(sorted(i.items()))]]
+    assert wrong, "the damaged copy still shifts A correctly"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ugdc import liberty, paths
+from ugdc import liberty, libread, paths, spec
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
@@ -26,7 +26,7 @@ def text(results):
 
 @pytest.fixture(scope="module")
 def lib(text):
-    return liberty.parse(text)
+    return libread.parse(text)
 
 
 def cell(lib, name):
@@ -75,10 +75,10 @@ def check_pg_pins(c, want):
 
 def test_level_shifter_attributes(lib):
     c = cell(lib, "ls_lh_1")
-    s = liberty.spec("ls_lh_1")
+    s = spec.spec("ls_lh_1")
     assert float(c.attr("area")) == pytest.approx(s.sites * 0.48 * 3.33)
     assert c.attr("is_level_shifter") == "true" and c.attr("level_shifter_type") == "LH"
-    assert complex_attr(c, "input_voltage_range") == [liberty.fmt(s.vddl_min), "1.8"]
+    assert complex_attr(c, "input_voltage_range") == [libread.fmt(s.vddl_min), "1.8"]
     assert complex_attr(c, "output_voltage_range") == ["1.8", "1.8"]
     # mean over the two states of the rails' sum
     assert float(c.attr("cell_leakage_power")) == pytest.approx(
@@ -108,7 +108,7 @@ def test_level_shifter_attributes(lib):
     (t,) = x.groups("timing")
     assert (t.attr("related_pin"), t.attr("timing_sense"), t.attr("timing_type")) == \
         ("A", "positive_unate", "combinational")
-    for name in liberty.TABLES:
+    for name in libread.TABLES:
         (tab,) = t.groups(name)
         assert tab.args == [liberty.DELAY_T]
         assert len(complex_attr(tab, "values")) == 5
@@ -122,7 +122,7 @@ def test_level_shifter_attributes(lib):
 
 def test_tap_is_physical_only(lib):
     c = cell(lib, "tap_vddl")
-    assert float(c.attr("area")) == pytest.approx(liberty.spec("tap_vddl").sites * 0.48 * 3.33)
+    assert float(c.attr("area")) == pytest.approx(spec.spec("tap_vddl").sites * 0.48 * 3.33)
     # its CDL has VDDL VGND VPWR only: the wells are tied in-cell, so no bias pins
     check_pg_pins(c, {"VPWR": ("primary_power", "VPWR", None, None),
                       "VGND": ("primary_ground", "VGND", None, None),
@@ -133,8 +133,8 @@ def test_tap_is_physical_only(lib):
 
 def test_render_is_deterministic_and_lint_clean(results, text):
     assert liberty.render(copy.deepcopy(results)) == text
-    assert liberty.lint(text) == []
-    assert liberty.compare(text, text, 0.0) == []
+    assert libread.lint(text) == []
+    assert libread.compare(text, text, 0.0) == []
 
 
 # ---- compare() ------------------------------------------------------------------------
@@ -142,64 +142,64 @@ def test_render_is_deterministic_and_lint_clean(results, text):
 def test_compare_catches_a_halved_delay(text):
     bad = text.replace('"0.23541, 0.24236,', '"0.23541, 0.12118,', 1)
     assert bad != text
-    (d,) = liberty.compare(text, bad, 0.02)
+    (d,) = libread.compare(text, bad, 0.02)
     assert "cell_rise" in d and "values[0][1]" in d and "0.24236 vs 0.12118" in d
 
 
 def test_compare_takes_a_difference_within_tolerance(text):
     near = text.replace('"0.23541, 0.24236,', '"0.23541, 0.24478,', 1)   # +1 %
-    assert liberty.compare(text, near, 0.02) == []
-    assert len(liberty.compare(text, near, 0.005)) == 1
+    assert libread.compare(text, near, 0.02) == []
+    assert len(libread.compare(text, near, 0.005)) == 1
 
 
 def test_compare_absolute_floor_near_zero(text):
     zero = text.replace("value : 0.00412;", "value : 0;", 1)
     tiny = text.replace("value : 0.00412;", "value : 5e-07;", 1)
     small = text.replace("value : 0.00412;", "value : 5e-06;", 1)
-    assert liberty.compare(zero, tiny, 0.01) == []           # within ABS_FLOOR
-    assert len(liberty.compare(zero, small, 0.01)) == 1
+    assert libread.compare(zero, tiny, 0.01) == []           # within ABS_FLOOR
+    assert len(libread.compare(zero, small, 0.01)) == 1
 
 
 def test_compare_catches_a_missing_attribute(text):
     bad = text.replace('      input_signal_level : "VDDL";\n', "", 1)
-    (d,) = liberty.compare(text, bad, 0.02)
+    (d,) = libread.compare(text, bad, 0.02)
     assert "pin(A)/input_signal_level: only in the first" in d
 
 
 def test_compare_is_exact_outside_measured_numbers(text):
-    area = liberty.parse(text).groups("cell")[0].attr("area")
-    assert liberty.compare(text, text.replace(f"area : {area};", f"area : {area}1;"), 0.5)
-    assert liberty.compare(text, text.replace('"0.01, 0.04,', '"0.01, 0.041,', 1), 0.5)
-    assert liberty.compare(text, text.replace('timing_sense : "positive_unate"',
+    area = libread.parse(text).groups("cell")[0].attr("area")
+    assert libread.compare(text, text.replace(f"area : {area};", f"area : {area}1;"), 0.5)
+    assert libread.compare(text, text.replace('"0.01, 0.04,', '"0.01, 0.041,', 1), 0.5)
+    assert libread.compare(text, text.replace('timing_sense : "positive_unate"',
                                               'timing_sense : "negative_unate"'), 0.5)
 
 
 def test_compare_rejects_a_broken_file(text):
     with pytest.raises(UgdcError, match="not closed"):
-        liberty.compare(text, text.rstrip().rstrip("}"), 0.01)
+        libread.compare(text, text.rstrip().rstrip("}"), 0.01)
 
 
 # ---- functions, arcs, kinds -------------------------------------------------------------
 
 def test_function_precedence_and_senses():
-    f = liberty.parse_function("A+B C^D'", ["A", "B", "C", "D"])
+    f = spec.parse_function("A+B C^D'", ["A", "B", "C", "D"])
     assert f == ("or", ("var", "A"), ("and", ("var", "B"),
                                        ("xor", ("var", "C"), ("not", ("var", "D")))))
-    s = dataclasses.replace(liberty.spec("ls_lh_1"), cell="t", pins={
+    s = dataclasses.replace(spec.spec("ls_lh_1"), cell="t", pins={
         "A": "INPUT", "B": "INPUT", "S": "INPUT", "X": "OUTPUT"},
         function={"X": "(A ^ B) & !S"}, domain={"A": "VDDL", "B": "VDDL", "S": "VDDL",
                                                 "X": "VDDL"})
-    assert liberty.spec_arcs(s) == [("A", "X", "non_unate"), ("B", "X", "non_unate"),
+    assert spec.spec_arcs(s) == [("A", "X", "non_unate"), ("B", "X", "non_unate"),
                                     ("S", "X", "negative_unate")]
     with pytest.raises(UgdcError, match="'Q' is not an input pin"):
-        liberty.parse_function("A & Q", ["A"])
+        spec.parse_function("A & Q", ["A"])
     with pytest.raises(UgdcError, match="missing"):
-        liberty.parse_function("(A", ["A"])
+        spec.parse_function("(A", ["A"])
 
 
 def iso_spec(clamp):
     return dataclasses.replace(
-        liberty.spec("ls_lh_1"), cell="iso_t", kind="isolation",
+        spec.spec("ls_lh_1"), cell="iso_t", kind="isolation",
         pins={"A": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}, function={"X": "!SLEEP&A"},
         domain={"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}, enable_pin="SLEEP", clamp=clamp,
         vddl_min=None)
@@ -213,7 +213,7 @@ def test_isolation_cell(results):
         "pins": {p: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for p in ("A", "SLEEP")},
         "arcs": [arc, {**arc, "related_pin": "SLEEP", "timing_sense": "negative_unate"}],
         "leakage": [{"when": "SLEEP", "VPWR": 0.01}]}}
-    c = liberty.parse(liberty.render(r, specs=[s])).groups("cell")[0]
+    c = libread.parse(liberty.render(r, specs=[s])).groups("cell")[0]
     assert c.attr("is_isolation_cell") == "true" and c.attr("is_level_shifter") is None
     assert group(c, "pin", "A").attr("isolation_cell_data_pin") == "true"
     assert group(c, "pin", "SLEEP").attr("isolation_cell_enable_pin") == "true"
@@ -239,7 +239,7 @@ def test_isolation_cell(results):
     (lambda r: r["cells"]["ls_lh_1"]["pins"]["A"].update(rise_capacitance="0.1"),
      "finite number"),
     (lambda r: r.update(slews=[0.5, 0.1, 1, 2, 3]), "increasing"),
-    (lambda r: r.update(vddl=liberty.spec("ls_lh_1").vddl_min - 0.05),
+    (lambda r: r.update(vddl=spec.spec("ls_lh_1").vddl_min - 0.05),
      "below its VDDL_MIN"),
 ])
 def test_bad_results_are_one_line_errors(results, plant, message):

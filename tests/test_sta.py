@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ugdc import liberty, paths, sta
+from ugdc import liberty, paths, spec, sta
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
@@ -26,10 +26,10 @@ def lib(tmp_path, text):
 
 def test_paths_through_every_cell(lib):
     got = sta.check([lib])
-    cells = [c for c in all_cells() if liberty.spec(c).pins]
+    cells = [c for c in all_cells() if spec.spec(c).pins]
     assert sorted(got) == sorted(cells)
     for c, r in got.items():
-        arcs = {f"{rel}->{pin}" for rel, pin, _ in liberty.spec_arcs(liberty.spec(c))}
+        arcs = {f"{rel}->{pin}" for rel, pin, _ in spec.spec_arcs(spec.spec(c))}
         assert set(r["arcs"]) == arcs
         # two hs buffers plus our cell: more than our cell's smallest table entry
         assert 0.19 < r["path_delay"] < 2

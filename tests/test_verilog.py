@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ugdc import cell_name, liberty, verilog
+from ugdc import cell_name, liberty, spec, verilog
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
@@ -20,11 +20,11 @@ def test_committed_model_equals_rendered(cell):
 
 def test_model_has_the_supply_ports(cell):
     text = verilog.render(cell)
-    s = liberty.spec(cell)
+    s = spec.spec(cell)
     assert "`ifdef USE_POWER_PINS" in text
     for p in s.supplies:
         assert f"    input  {p};" in text
-    assert set(s.supplies) <= set(liberty.SUPPLIES)
+    assert set(s.supplies) <= set(spec.SUPPLIES)
 
 
 def test_verilog_arcs_equal_liberty_arcs():

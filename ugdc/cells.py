@@ -19,16 +19,17 @@ def check(cell: str) -> str:
     return cell
 
 
-def source(cell: str):
-    path = paths.CELLS / cell / f"{cell_name(cell)}.py"
+def source(cell: str, path=None):
+    """The cell's source module (or a copy of it at path, for a damaged copy)."""
+    path = path or paths.CELLS / cell / f"{cell_name(cell)}.py"
     spec = importlib.util.spec_from_file_location(f"ugdc_cell_{cell}", path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
 
 
-def canvas(cell: str) -> Canvas:
-    mod = source(check(cell))
+def canvas(cell: str, mod=None) -> Canvas:
+    mod = mod or source(check(cell))
     cv = Canvas(cell, mod.SITES)
     mod.draw(cv)
     cv.finish()
@@ -39,12 +40,13 @@ def gds_path(cell: str):
     return paths.cell_build(cell) / f"{cell_name(cell)}.gds"
 
 
-def build_gds(cell: str):
-    """Write build/<cell>/<lib>__<cell>.gds atomically (never a half-written file)."""
-    cv = canvas(cell)
+def build_gds(cell: str, mod=None, out=None):
+    """Write build/<cell>/<lib>__<cell>.gds (or out, from another module) atomically
+    (never a half-written file)."""
+    cv = canvas(cell, mod)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cv.gds)
-    out = gds_path(cell)
+    out = out or gds_path(cell)
     tmp = out.with_suffix(".gds.tmp")
     lib.write_gds(tmp)
     tmp.replace(out)

@@ -52,6 +52,27 @@ def cmd_extract(a):
         print(f"{c}: {lvs.relative_to(paths.REPO)}, {pex.name}, {rep.relative_to(paths.REPO)}")
 
 
+def cmd_char(a):
+    """Every corner (one ngspice session each), then the Liberty and Verilog views."""
+    from . import liberty, verilog
+    from .cells import all_cells
+    from .char import engine
+    if a.cells:
+        raise UgdcError("char takes no cell names: a Liberty file holds every cell")
+    for r in engine.write_all():
+        print(r.relative_to(paths.REPO))
+    from .char import conditions
+    for corner in conditions.corners():
+        print(liberty.write(corner).relative_to(paths.REPO))
+    for c in all_cells():
+        print(verilog.write(c).relative_to(paths.REPO))
+
+
+def cmd_bench_char(a):
+    from .char import bench
+    bench.main()
+
+
 def cmd_summary(a):
     from . import summary
     print(summary.write(_cells(a.cells)).relative_to(paths.REPO))
@@ -64,6 +85,8 @@ def main(argv=None):
                           ("drc", cmd_drc, "Magic and KLayout DRC of cells between kit taps"),
                           ("lvs", cmd_lvs, "extract and run netgen LVS against the CDL"),
                           ("extract", cmd_extract, "Magic LVS and PEX netlists, resistor reports"),
+                          ("char", cmd_char, "characterize (ngspice), write Liberty and Verilog"),
+                          ("bench-char", cmd_bench_char, "one session per corner vs one per point"),
                           ("summary", cmd_summary, "write reports/summary.md")):
         p = sub.add_parser(name, help=hlp)
         p.add_argument("cells", nargs="*", help="cell names (default: all)")

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import cell_name, tech
-from .cells import build_gds
+from . import cell_name, paths, tech
+from .cells import build_gds, source
 from .errors import UgdcError
 
 
@@ -66,3 +66,18 @@ def drop_label(cell: str, net: str, dest_dir: Path) -> Path:
     for lb in gone:
         top.remove(lb)
     return _write(lib, cell, dest_dir)
+
+
+def from_source(cell: str, edits, dest_dir: Path) -> Path:
+    """The GDS of a copy of the cell's source with each (old, new) of edits applied; each
+    old must appear exactly once."""
+    text = (paths.CELLS / cell / f"{cell_name(cell)}.py").read_text()
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise UgdcError(f"{cell}: '{old}' is not in its source exactly once")
+        text = text.replace(old, new)
+    dest_dir = Path(dest_dir)
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    copy = dest_dir / f"damaged_{cell}.py"
+    copy.write_text(text)
+    return build_gds(cell, source(cell, copy), dest_dir / f"{cell_name(cell)}.gds")

@@ -7,7 +7,9 @@ from pathlib import Path
 from . import cell_name, paths
 from .cells import all_cells
 from .errors import UgdcError
-from .liberty import lint, spec, spec_arcs, write_text_atomic
+from .liberty import write_text_atomic
+from .libread import lint
+from .spec import spec, spec_arcs
 
 KIT_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"   # under $FLOW_HOME
 BUF = "sky130_fd_sc_hs__buf_1"

@@ -6,8 +6,9 @@ from pathlib import Path
 
 from . import cell_name, paths
 from .errors import UgdcError
-from .liberty import (assignments, evaluate, parse, parse_function, power_down_rails,
-                      spec, spec_arcs, write_text_atomic)
+from .liberty import write_text_atomic
+from .libread import parse
+from .spec import assignments, evaluate, parse_function, power_down_rails, spec, spec_arcs
 
 GROUNDS = ("VGND", "VNB")
 PATH_OP = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}

@@ -16,18 +16,61 @@ def _n(cell, pin):
     return f"{pin.lower()}_{cell}"
 
 
+def _start(cell, pin):
+    """The parameter holding an input's level before its first edge (0/1): the DC state
+    the operating point sees, set per input state for the leakage."""
+    return f"s_{pin}_{cell}".lower()
+
+
 def _pwl(cell, pin, vectors, slot):
-    """Levels as the supply parameter, so the VDDL sweep moves the inputs with VDDL."""
-    high = "{" + source(cell).DOMAIN[pin].lower() + "}"
-    lvl = lambda b: high if b else "0"
-    pts = [f"0 {lvl(vectors[0][pin])}"]
+    """Levels as the supply parameter, so the VDDL sweep moves the inputs with VDDL; the
+    level before the first edge is the start parameter (the operating point's)."""
+    dom = source(cell).DOMAIN[pin].lower()
+    lvl = lambda k: (f"{{{_start(cell, pin)}*{dom}}}" if all(
+        vectors[j][pin] == vectors[0][pin] for j in range(k + 1))
+        else (f"{{{dom}}}" if vectors[k][pin] else "0"))
+    pts = [f"0 {lvl(0)}"]
     for k in range(1, len(vectors)):
-        a, b = vectors[k - 1][pin], vectors[k][pin]
-        if a != b:
+        if vectors[k - 1][pin] != vectors[k][pin]:
             t = k * slot
-            pts.append(f"{t:.4e} {lvl(a)}")
-            pts.append(f"{{{t:.4e}+ramp}} {lvl(b)}")
+            pts.append(f"{t:.4e} {lvl(k - 1)}")
+            pts.append(f"{{{t:.4e}+ramp}} {lvl(k)}")
     return " ".join(pts)
+
+
+def states_of(cell):
+    """The distinct input states, in the order the bench visits them."""
+    seen = []
+    for v in plan(cell)[0]:
+        if v not in seen:
+            seen.append(v)
+    return seen
+
+
+def leakage_rounds(cells):
+    """Operating points, one round per input state (cells with fewer states repeat their
+    last): supply currents and output levels, settled (unlike the end of a slot, where
+    a weakly driven node may still be moving). Ends with every start state restored."""
+    out = []
+    n = max(len(states_of(x)) for x in cells)
+    for r in range(n):
+        for x in cells:
+            st = states_of(x)
+            v = st[min(r, len(st) - 1)]
+            out += [f"alterparam {_start(x, p)}={v[p]}" for p in inputs(x)]
+        out += ["reset", "op"]
+        for x in cells:
+            k = min(r, len(states_of(x)) - 1)
+            for sup in SUPPLIES:
+                m = f"lk_{x}_{sup}".lower()
+                out += [f"let {m} = i(v{_n(x, sup)})", f'echo "UGDC {x} leak {sup} {k} $&{m}"']
+            for o in outputs(x):
+                m = f"dc_{x}_{o}".lower()
+                out += [f"let {m} = v({_n(x, o)})", f'echo "UGDC {x} dc {o} {k} $&{m}"']
+        out.append("destroy all")
+    for x in cells:
+        out += [f"alterparam {_start(x, p)}={plan(x)[0][0][p]}" for p in inputs(x)]
+    return out
 
 
 def swing(cell, pin, c):
@@ -112,8 +155,10 @@ def states(cell, slot, key, after=None):
     return out
 
 
-def render(corner: str, cells: list, pex: dict) -> str:
-    """The whole deck of one corner for cells, pex[cell] their PEX netlist paths."""
+def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> str:
+    """The deck of one corner for cells, pex[cell] their PEX netlist paths: every (slew,
+    load) point, or only `points` [(i, j)]; with extras, the operating points and (at the
+    sweep corner) the VDDL sweep too."""
     c = conditions.corner(corner)
     t = conditions.table()
     slot = t["slot_ns"] * 1e-9
@@ -124,28 +169,32 @@ def render(corner: str, cells: list, pex: dict) -> str:
              f".lib {conditions.models_lib()} {c.models}",
              f".temp {c.temp}",
              f".param vpwr={c.vpwr} vddl={c.vddl} ramp=1e-11 cload=1e-15",
+             ".param " + " ".join(f"{_start(x, p)}={plan(x)[0][0][p]}"
+                                  for x in cells for p in inputs(x)),
              ".option method=gear"]
     for x in cells:
         lines.append(f".include {pex[x]}")
     for x in cells:
         lines += bench(x, c, slot)
-    ctl = [".control", "set noaskquit"]
+    ctl = [".control", "set noaskquit"] + (leakage_rounds(cells) if extras else [])
     sweep = t["vddl_sweep"]
     for i, sl in enumerate(t["slews"]):
         for j, ld in enumerate(t["loads"]):
+            if points is not None and (i, j) not in points:
+                continue
             ctl += [f"alterparam ramp={sl * 1e-9 / span:.6e}", f"alterparam cload={ld * 1e-12:.6e}",
                     "reset", f"tran {slot / 500:.3e} {n_slots * slot:.4e}"]
             for x in cells:
                 ctl += measures(x, c, slot, f"{i} {j}", th)
-                if i == 0 and j == 0:
+                if i == 0 and j == 0 and extras:
                     ctl += states(x, slot, "nom")
             ctl.append("destroy all")
-    if corner == sweep["corner"]:
+    if corner == sweep["corner"] and extras:
         ctl += [f"alterparam ramp={t['slews'][0] * 1e-9 / span:.6e}",
                 f"alterparam cload={t['loads'][0] * 1e-12:.6e}"]
-        v = c.vddl
-        while v > 0.3 + 1e-9:
-            v = round(v - sweep["step"], 4)
+        n = int(round((c.vddl - sweep["floor"]) / sweep["step"]))
+        for k in range(n + 1):
+            v = round(c.vddl - k * sweep["step"], 4)
             ctl += [f"alterparam vddl={v}", "reset", f"tran {slot / 500:.3e} {n_slots * slot:.4e}"]
             for x in cells:
                 ctl += states(x, slot, f"vddl={v}", sweep["settle_ns"] * 1e-9)

@@ -57,13 +57,20 @@ def _values(out: str) -> dict:
     return vals, bad
 
 
-def run(corner: str, cells=None) -> dict:
+def run(corner: str, cells=None, pex=None, name=None) -> dict:
+    """Characterize cells at corner; pex maps a cell to another PEX netlist (a damaged
+    copy), run as a deck of its own name."""
     c = conditions.corner(corner)
     t = conditions.table()
     cells = char_cells(cells)
     from ..extract import pex_netlist
-    pex = {x: pex_netlist(x) for x in cells}
-    out = _run_ngspice(deck.render(corner, cells, pex), f"char_{corner}")
+    from .. import cell_name
+    pex = dict(pex or {})
+    for x in cells:
+        if x not in pex:
+            p = paths.BUILD / x / f"{cell_name(x)}.pex.spice"
+            pex[x] = p if p.is_file() else pex_netlist(x)
+    out = _run_ngspice(deck.render(corner, cells, pex), name or f"char_{corner}")
     vals, bad = _values(out)
     res = {"corner": corner, "models": c.models, "temp": c.temp, "vpwr": c.vpwr,
            "vddl": c.vddl, "lib": c.lib, "slews": t["slews"], "loads": t["loads"],
@@ -71,6 +78,21 @@ def run(corner: str, cells=None) -> dict:
     for x in cells:
         res["cells"][x] = _cell(x, c, t, vals, bad)
     return res
+
+
+def truth(corner: str, cell: str, pex, name: str) -> list:
+    """Only the post-layout truth table of one cell's PEX netlist (e.g. a damaged copy,
+    whose arcs may not switch at all): output volts at the end of every slot."""
+    c = conditions.corner(corner)
+    out = _run_ngspice(deck.render(corner, [cell], {cell: pex}, points=[(0, 0)]), name)
+    vals, _ = _values(out)
+    rows = []
+    for k, v in enumerate(plan(cell)[0]):
+        volts = {o: vals.get((cell, "level", o, str(k), "nom")) for o in outputs(cell)}
+        if any(x is None for x in volts.values()):
+            raise UgdcError(f"{cell} ({c.name}): no output level in slot {k}")
+        rows.append({"inputs": v, "volts": volts})
+    return rows
 
 
 def _grid(vals, cell, q, a, t, scale=1.0, f=None):
@@ -94,7 +116,7 @@ def _cell(x, c, t, vals, bad):
         raise UgdcError(f"{x} ({c.name}): measurement failed: {mine[0]}")
     volts = {"VPWR": c.vpwr, "VDDL": c.vddl}
     loads = t["loads"]
-    cell = {"pins": {}, "arcs": [], "leakage": [], "truth": [], "vddl_sweep": {}}
+    cell = {"pins": {}, "arcs": [], "leakage": [], "dc": [], "truth": [], "vddl_sweep": {}}
     for a in arcs:
         arc = {"related_pin": a.related, "pin": a.pin, "timing_sense": a.sense,
                "when": None}
@@ -124,13 +146,14 @@ def _cell(x, c, t, vals, bad):
             q = vals[(x, f"input_charge_{edge}", a.related, a.pin, "1", "0")]
             pin.setdefault({"rise": "rise_capacitance", "fall": "fall_capacitance"}[in_edge],
                            abs(q) / vin * 1e12)
+    for k, v in enumerate(deck.states_of(x)):
+        lk = {"when": "&".join(p if v[p] else f"!{p}" for p in inputs(x))}
+        for s in deck.SUPPLIES:   # current out of the supply's + terminal, as power
+            lk[s] = -vals[(x, "leak", s, str(k))] * volts[s] * 1e9
+        cell["leakage"].append(lk)
+        cell["dc"].append({"inputs": v, "volts": {o: vals[(x, "dc", o, str(k))]
+                                                   for o in outputs(x)}})
     for k, v in enumerate(vectors):
-        when = "&".join(p if v[p] else f"!{p}" for p in inputs(x))
-        lk = {"when": when}
-        for s in deck.SUPPLIES:
-            lk[s] = -vals[(x, "current", s, str(k), "nom")] * volts[s] * 1e9
-        if when not in [l["when"] for l in cell["leakage"]]:
-            cell["leakage"].append(lk)
         outs = {o: vals[(x, "level", o, str(k), "nom")] for o in outputs(x)}
         cell["truth"].append({"inputs": v, "volts": outs})
     cell["vddl_sweep"] = _sweep(x, c, vals)
@@ -157,7 +180,10 @@ def write(corner: str, cells=None):
 
 
 def write_all(cells=None):
-    """Every corner, one ngspice process each, in parallel."""
+    """Every corner, one ngspice process each, in parallel (extracted first, once)."""
+    from ..extract import pex_netlist
+    for x in char_cells(cells):
+        pex_netlist(x)
     names = conditions.corners()
     with ThreadPoolExecutor(len(names)) as ex:
         return list(ex.map(lambda n: write(n, cells), names))

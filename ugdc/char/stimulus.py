@@ -2,10 +2,9 @@
 every input combination and toggles every input in both directions wherever that toggles
 an output; and the arcs to measure on those toggles. Derived from the cell's FUNCTION."""
 import itertools
-import re
 from dataclasses import dataclass
 
-from ..cells import source
+from ..spec import evaluate, parse_function, spec
 
 
 @dataclass(frozen=True)
@@ -18,31 +17,19 @@ class Arc:
     fall_slot: int
 
 
-def evaluate(expr: str, values: dict) -> int:
-    """A Liberty boolean expression (!, &, |, *, +, ^, parentheses) on 0/1 values."""
-    py = expr.replace("!", " not ").replace("&", " and ").replace("*", " and ")
-    py = py.replace("|", " or ").replace("+", " or ").replace("^", " != ")
-    names = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr)), key=len, reverse=True)
-    for n in names:
-        py = re.sub(rf"\b{n}\b", str(int(values[n])), py)
-    return int(bool(eval(py, {"__builtins__": {}})))
-
-
 def inputs(cell: str) -> list:
-    return [p for p, d in source(cell).PINS.items() if d == "INPUT"]
+    return spec(cell).inputs
 
 
 def outputs(cell: str) -> list:
-    return [p for p, d in source(cell).PINS.items() if d == "OUTPUT"]
-
-
-def function(cell: str) -> dict:
-    return dict(getattr(source(cell), "FUNCTION", {}))
+    return spec(cell).outputs
 
 
 def plan(cell: str):
     """(vectors, arcs): vectors[k] is the input assignment of slot k (slot 0 the start)."""
-    ins, fn = inputs(cell), function(cell)
+    s_ = spec(cell)
+    ins = s_.inputs
+    fn = {o: parse_function(e, ins) for o, e in s_.function.items()}
     vectors = [{p: 0 for p in ins}]
     arcs = []
 

@@ -1,0 +1,98 @@
+"""Characterization on the PEX netlists: the post-layout truth table at every corner
+against the Verilog model run by Icarus, the minimum VDDL at ss against the stated one,
+the committed Liberty against a fresh one, and OpenSTA timing a path through every cell."""
+import json
+
+import pytest
+
+from ugdc import liberty, libread, paths, sta, verilog
+from ugdc.char import conditions, engine
+from ugdc.spec import spec
+
+# committed Liberty vs regenerated: table values, capacitances and leakage may differ by
+# this much (relative); everything else must be equal. Stated once, never raised.
+LIB_REL_TOL = 0.01
+
+
+@pytest.fixture(scope="session")
+def results():
+    """Every corner characterized once for the session."""
+    return {p.stem: json.loads(p.read_text()) for p in engine.write_all()}
+
+
+def _logic(v, rail, frac):
+    if v >= (1 - frac) * rail:
+        return 1
+    if v <= frac * rail:
+        return 0
+    return None
+
+
+def _truth(res, cell, corner, key="truth"):
+    c = conditions.corner(corner)
+    frac = conditions.table()["vddl_sweep"]["rail_frac"]
+    s = spec(cell)
+    rows = []
+    for row in res["cells"][cell][key]:
+        outs = {o: _logic(v, c.vddl if s.domain[o] == "VDDL" else c.vpwr, frac)
+                for o, v in row["volts"].items()}
+        rows.append((row["inputs"], outs))
+    return rows
+
+
+@pytest.mark.parametrize("corner", conditions.corners())
+def test_post_layout_truth_table_matches_verilog(results, corner):
+    for cell in engine.char_cells():
+        model = {tuple(sorted(i.items())): o for i, o in verilog.truth_table(cell)}
+        for key in ("truth", "dc"):       # after every edge, and at every operating point
+            for ins, outs in _truth(results[corner], cell, corner, key):
+                assert outs == model[tuple(sorted(ins.items()))], (cell, corner, key, ins, outs)
+
+
+def lowest_vddl(res, cell):
+    """The lowest VDDL down to which, from the nominal, every output in every slot
+    reaches its rail within the sweep's settle time."""
+    frac = conditions.table()["vddl_sweep"]["rail_frac"]
+    c = conditions.corner(res["corner"])
+    s = spec(cell)
+    model = {tuple(sorted(i.items())): o for i, o in verilog.truth_table(cell)}
+    from ugdc.char.stimulus import plan
+    vectors, _ = plan(cell)
+    sweep = res["cells"][cell]["vddl_sweep"]
+    low = None
+    for vd in sorted(sweep, key=float, reverse=True):
+        for o, by_slot in sweep[vd].items():
+            rail = float(vd) if s.domain[o] == "VDDL" else c.vpwr
+            for k, v in by_slot.items():
+                want = model[tuple(sorted(vectors[int(k)].items()))][o]
+                if v is None or _logic(v, rail, frac) != want:
+                    return low
+        low = float(vd)
+    return low
+
+
+def test_minimum_vddl_at_ss(results):
+    corner = conditions.table()["vddl_sweep"]["corner"]
+    for cell in engine.char_cells():
+        s = spec(cell)
+        if not s.kind.startswith("level_shifter"):
+            continue
+        low = lowest_vddl(results[corner], cell)
+        assert low is not None and low <= s.vddl_min, (cell, low, s.vddl_min)
+
+
+@pytest.mark.parametrize("corner", conditions.corners())
+def test_committed_liberty_equals_regenerated(results, corner, tmp_path):
+    src = tmp_path / f"{corner}.json"
+    src.write_text(json.dumps(results[corner]))
+    fresh = liberty.write(corner, results_path=src, dest_dir=tmp_path)
+    committed = paths.REPO / "lib" / fresh.name
+    diffs = libread.compare(committed.read_text(), fresh.read_text(), LIB_REL_TOL)
+    assert diffs == [], diffs[:5]
+
+
+def test_sta_times_every_cell_in_the_committed_liberty():
+    for lib in sorted((paths.REPO / "lib").glob("ugdc__*.lib")):
+        got = sta.check([lib])
+        for cell in engine.char_cells():
+            assert got[cell]["path_delay"] > 0, (lib.name, cell)
