@@ -3,20 +3,22 @@
 Add-on standard cells for SKY130 that let a mixed-supply block on **sky130_fd_sc_hs** rows
 cross out of a low-voltage domain (VDDL): level shifters, isolation cells and a VDDL tap
 that abut the kit's 3.33 um hs rows. Library prefix `ugdc`; every view of a cell is
-`cells/<cell>/ugdc__<cell>.<ext>` (layout source `.py`, hand-written `.cdl`, generated `.lef`).
+`cells/<cell>/ugdc__<cell>.<ext>` (layout source `.py`, hand-written `.cdl`, generated `.lef`
+and `.v`); Liberty per corner in `lib/ugdc__<corner>.lib`.
 
 ## Set-up, build, test (a fresh machine of this kind)
 
     make venv     # set-up: .venv from requirements.txt (pinned), the ugdc CLI installed in it
-    make          # builds the library: GDS and netlists under build/, LEF into cells/, reports/
-    make test     # every check (pytest: template, DRC, LVS, extraction, audit, planted faults)
+    make          # builds the library: GDS, netlists under build/; LEF, Verilog, Liberty, reports
+    make test     # every check (pytest: template, DRC, LVS, extraction, audit, characterization,
+                  # planted faults)
 
 `make` also runs `make venv` itself; on a fresh machine `make venv` then `make` is all the
 set-up. `.ci/run` calls `make test`. Tools come from the machine (magic, netgen, klayout on
 PATH; `$PDK_ROOT/$PDK` = sky130A; `$FLOW_HOME` = OpenROAD-flow-scripts); a missing tool or
-kit file is a one-line error. Per-step targets: `make build|drc|lvs|extract|summary CELL=ls_lh_1`, and `make audit`
-(every netlist the flow wrote and every CDL).
-`make` took 29 s and `make test` 35 s here (2 cells).
+kit file is a one-line error. Per-step targets: `make build|drc|lvs|extract|summary CELL=ls_lh_1`, `make audit`
+(every netlist the flow wrote and every CDL), `make char` (all cells, all corners) and
+`make bench-char`. `make test` took 75 s here (2 cells, 2 cores).
 
 ## Layout: why not the flexcell canvas
 c4m-flexcell's `StdCellCanvas` *can* be bent to the hs row: with `cell_height=3.33`,
@@ -51,12 +53,13 @@ VPWR like the kit tap and carries the strap.
 | tap_vddl | hs well tap carrying the VDDL strap | DRC (both decks, taps and array) and LVS clean |
 | ls_lh_1 | low-to-high shifter, X = A | DRC (both decks, taps and array) and LVS clean; not yet sized for VDDL 0.8 V at ss |
 
-ls_lh_1: a VDDL inverter (its pfet in its own VDDL nwell island, in the bottom half of the
-row, since rows share the VPWR nwell across the VPWR rail) makes AN; an nfet_01v8
-differential pair (A, AN) drives cross-coupled pfet_01v8_hvt loads; an output inverter
-gives X. The VPWR nwell is cut out 1.27 um around the island only up to 1.27 um above it;
-above that every cell keeps the full-width nwell band over the VPWR rail, so cut edges of
-neighbouring cells in either row never leave narrow nwell necks (nwell.1). W/L per device are in the CDL and the cell source.
+ls_lh_1 (8 sites, 12.8 um^2): MN1 (gate A) pulls OUTB low; the complement comes from MN2,
+gate at VDDL and source at A, which pulls OUT low when A is low, so no pfet ever runs on
+VDDL's gate drive (a VDDL inverter's pfet is what stops a shifter near 1 V at ss -40 C) and
+the cell needs no VDDL nwell. The cross-coupled pfet_01v8_hvt loads are each in series with
+a pfet_01v8 gated by that side's input, which weakens a load exactly while its nfet fights
+it and leaves no static path once settled. Post-layout at ss it switches down to VDDL
+0.74 V (stated 0.80 V). W/L per device are in the CDL.
 
 ## Checks (`make test`)
 - Magic `drc(full)` counted with `drc listall why`, and the kit deck `sky130A_mr.drc` with
@@ -69,7 +72,8 @@ neighbouring cells in either row never leave narrow nwell necks (nwell.1). W/L p
   hvt load drawn as a plain pfet) must fail, the latter with the line
   `device class mismatch: layout ... vs schematic ...` parsed from netgen's summary table.
   Device-less cells (the tap) are compared by pins and zero devices, as netgen skips them.
-- Committed LEF equals the LEF regenerated from the GDS pin shapes.
+- Committed LEF equals the LEF regenerated from the GDS pin shapes; committed Verilog models
+  equal the regenerated ones.
 
 Nothing built is committed (GDS, extraction, reports of the decks live in build/).
 
@@ -90,9 +94,35 @@ and a flattened LVS netlist; bad input is a one-line error, exit 2. `ugdc.resist
 `sky130A.tech`; report-only, '?' where the layer cannot be told.
 
 Planted faults (`tests/test_faults.py`, `test_lvs.py`, `test_audit.py`, `test_extract.py`),
-each from a copy (`ugdc.damage`): pair inputs swapped (LVS fails), OUT's met1 slit (LVS fails
+each from a copy (`ugdc.damage`): true and complement inputs swapped in a copy of the layout
+source (LVS fails and the post-layout truth table is wrong), OUT's li column slit (LVS fails
 naming OUT), hvtp cut off one pull-up (LVS names the device-class mismatch), a `w=0u l=0u`
 device injected (audit names device and value), a pin label dropped (extraction fails).
+
+## Characterization (`make char`)
+`char/corners.yaml` is the one table of conditions: tt (models tt, 25 C, VPWR 1.80 V) and
+ss (ss, -40 C, 1.60 V), as the kit's hd `tt_025C_1v80` and `ss_n40C_1v60`. VDDL is 1.20 V
+at tt (the lowest supply the kit characterizes its lpflow shifters at) and 1.08 V at ss
+(10 % down, as ss VPWR is from tt); both in each Liberty's `voltage_map`. 5 x 5 NLDM index
+(0.01..1.5 ns, 0.5..100 fF), thresholds 50 % / 20-80 %.
+
+`ugdc.char` writes one ngspice deck per corner holding every cell's flattened PEX netlist
+on its own bench (own supplies, so currents are per cell), and runs both corners in
+parallel: the combined `sky130.lib.spice` is loaded once per corner, then one transient
+per (slew, load) point measures every arc of every cell at once (delay, 20-80 transition,
+supply charge -> internal energy less C_L V^2 on a rising output, input charge -> pin
+capacitance), operating points per input state give leakage, and at ss a VDDL sweep
+(0.02 V steps) gives each shifter's lowest VDDL (outputs at 10 %/90 % of their rail
+within 5 ns). Results go to `build/char/<corner>.json`; `ugdc.liberty` writes
+`lib/ugdc__tt_025C_1v80.lib` and `lib/ugdc__ss_n40C_1v60.lib` (voltage_map, pg_pin,
+related_power_pin, input_signal_level, level-shifter and isolation attributes,
+power_down_function), `ugdc.verilog` the models with specify blocks.
+Tests: post-layout truth table at tt and ss (after every edge and at every operating point)
+against the Verilog model run by Icarus; minimum VDDL at ss against the stated one; the
+committed Liberty against a fresh run (table values, capacitances and leakage within 1 %,
+all else equal); OpenSTA reading each Liberty with the hs one and timing a path through
+every cell. `make bench-char` here: 25 points of 1 cell at tt in one session 9.7 s, one
+ngspice process per point 131.1 s, ratio 13.4.
 
 ## Packages
 All named packages are served by PyPI and pinned in `requirements.txt`: PDKMaster 0.12.1,
