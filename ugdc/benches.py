@@ -79,7 +79,8 @@ def between_taps(cell):
     return _write(top, top.name)
 
 
-def abutment_array(cells):
+def abutment_array(cells, name="drc_array"):
+    """The two-row array of cells (written to build/drc/<name>.gds, top cell <name>)."""
     tap = _kit_cell(KIT_TAP)
     inv, dff = (_kit_cell(n) for n in KIT_MIX)
     own = [_own(c) for c in cells]
@@ -94,7 +95,7 @@ def abutment_array(cells):
     for a, b in zip(own, own[1:]):
         row1 += [(a, False), (b, False), (a, True)]
     row1 += [(tap, False)]
-    top = gdstk.Cell("drc_array")
+    top = gdstk.Cell(name)
     _row(top, row0, 0, False)
     _row(top, row1, template.load().height, True)
     return _write(top, top.name)

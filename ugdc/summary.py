@@ -10,9 +10,9 @@ def write(cells):
     for c in cells:
         area = source(c).SITES * t.site_w * t.height
         (mt, _), (kt, _) = drc.between_taps(c)
-        arr = benches.abutment_array([c])
-        m = (mt, drc.magic(arr, "drc_array")[0])
-        k = (kt, drc.klayout(arr, "drc_array")[0])
+        arr = benches.abutment_array([c], f"drc_array_{c}")
+        m = (mt, drc.magic(arr, f"drc_array_{c}")[0])
+        k = (kt, drc.klayout(arr, f"drc_array_{c}")[0])
         ok = lvs.run(c).match
         rows.append(f"| {c} | {area:.2f} | {m[0]} / {m[1]} errors | {k[0]} / {k[1]} errors "
                     f"| {'match' if ok else 'MISMATCH'} |")
