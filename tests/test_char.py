@@ -7,6 +7,7 @@ import pytest
 
 from ugdc import liberty, libread, paths, sta, verilog
 from ugdc.char import conditions, engine
+from ugdc.cells import all_cells
 from ugdc.spec import spec
 
 # committed Liberty vs regenerated: table values, capacitances and leakage may differ by
@@ -96,3 +97,30 @@ def test_sta_times_every_cell_in_the_committed_liberty():
         got = sta.check([lib])
         for cell in engine.char_cells():
             assert got[cell]["path_delay"] > 0, (lib.name, cell)
+
+
+def test_cells_without_logic_pass_no_dc_current(tmp_path):
+    """The stated DC test of the tap and the filler: on their PEX netlists, with VPWR,
+    VDDL and VGND at the tt corner's voltages, no supply sources or sinks current (the
+    VDDL strap is its own net, the rails and wells draw nothing)."""
+    import subprocess
+    from ugdc import cell_name
+    from ugdc.extract import pex_netlist
+    from ugdc.netlist import subckt_pins
+    c = conditions.corner("tt")
+    level = {"VPWR": c.vpwr, "VPB": c.vpwr, "VDDL": c.vddl, "VGND": 0.0, "VNB": 0.0}
+    for cell in (x for x in all_cells() if spec(x).kind in ("tap", "fill")):
+        pex = pex_netlist(cell)
+        pins = subckt_pins(pex, cell_name(cell))
+        deck = [f"* dc {cell}", f".include {pex}"]
+        deck += [f"V{p} n{p} 0 {level[p]}" for p in pins]
+        deck += [f"X1 {' '.join('n' + p for p in pins)} {cell_name(cell)}",
+                 ".control", "op"] + [f'echo "I {p} $&i(v{p.lower()})"' for p in pins] + [
+                 "quit", ".endc", ".end"]
+        sp = tmp_path / f"{cell}.sp"
+        sp.write_text("\n".join(deck) + "\n")
+        out = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True).stdout
+        currents = {l.split()[1]: float(l.split()[2]) for l in out.splitlines()
+                    if l.startswith("I ")}
+        assert set(currents) == set(pins), (cell, out[-500:])
+        assert all(abs(i) < 1e-12 for i in currents.values()), (cell, currents)
