@@ -37,11 +37,19 @@ def test_paths_through_every_cell(lib):
     assert str(lib) not in log          # not one warning about our file
 
 
+def in_shifter(t, old, new):
+    """Replace old by new once, inside ls_lh_1's cell group (other cells, e.g. the
+    physical-only tap and filler, also have a VDDL pg_pin)."""
+    at = t.index('cell ("ugdc__ls_lh_1")')
+    assert old in t[at:]
+    return t[:at] + t[at:].replace(old, new, 1)
+
+
 @pytest.mark.parametrize("plant, message", [
     (lambda t: t.rstrip()[:-1], "group 'library' .* is not closed"),
     (lambda t: t.replace('related_power_pin : "VDDL"', 'related_power_pin : "VFOO"'),
      "related_power_pin VFOO is not a pg_pin"),
-    (lambda t: t.replace('pg_pin ("VDDL")', 'pg_pin ("VFOO")', 1),
+    (lambda t: in_shifter(t, 'pg_pin ("VDDL")', 'pg_pin ("VFOO")'),
      "related_pg_pin VDDL is not a pg_pin"),
     (lambda t: t.replace('cell_rise ("ugdc_delay_template")', 'cell_rise ("nope")'),
      "undeclared template nope"),
@@ -58,7 +66,7 @@ def test_broken_liberty_is_rejected(lib, text, plant, message):
 def test_sta_warning_about_our_file_is_rejected(lib, text, monkeypatch):
     # past our lint, OpenSTA's own warning must still stop the check
     monkeypatch.setattr(sta, "lint", lambda _: [])
-    lib.write_text(text.replace('pg_pin ("VDDL")', 'pg_pin ("VFOO")', 1))
+    lib.write_text(in_shifter(text, 'pg_pin ("VDDL")', 'pg_pin ("VFOO")'))
     with pytest.raises(UgdcError, match=r"sta: Warning .*ugdc__tt_025C_1v80\.lib line \d+, "
                                         r"port VDDL not found"):
         sta.check([lib])
