@@ -6,7 +6,7 @@ import json
 import pytest
 
 from ugdc import liberty, libread, paths, sta, verilog
-from ugdc.char import conditions, engine
+from ugdc.char import conditions, engine, metrics
 from ugdc.cells import all_cells
 from ugdc.spec import spec
 
@@ -50,35 +50,13 @@ def test_post_layout_truth_table_matches_verilog(results, corner):
                 assert outs == model[tuple(sorted(ins.items()))], (cell, corner, key, ins, outs)
 
 
-def lowest_vddl(res, cell):
-    """The lowest VDDL down to which, from the nominal, every output in every slot
-    reaches its rail within the sweep's settle time."""
-    frac = conditions.table()["vddl_sweep"]["rail_frac"]
-    c = conditions.corner(res["corner"])
-    s = spec(cell)
-    model = {tuple(sorted(i.items())): o for i, o in verilog.truth_table(cell)}
-    from ugdc.char.stimulus import plan
-    vectors, _ = plan(cell)
-    sweep = res["cells"][cell]["vddl_sweep"]
-    low = None
-    for vd in sorted(sweep, key=float, reverse=True):
-        for o, by_slot in sweep[vd].items():
-            rail = float(vd) if s.domain[o] == "VDDL" else c.vpwr
-            for k, v in by_slot.items():
-                want = model[tuple(sorted(vectors[int(k)].items()))][o]
-                if v is None or _logic(v, rail, frac) != want:
-                    return low
-        low = float(vd)
-    return low
-
-
 def test_minimum_vddl_at_ss(results):
     corner = conditions.table()["vddl_sweep"]["corner"]
     for cell in engine.char_cells():
         s = spec(cell)
         if not s.kind.startswith("level_shifter"):
             continue
-        low = lowest_vddl(results[corner], cell)
+        low = metrics.lowest_vddl(results[corner], cell)
         assert low is not None and low <= s.vddl_min, (cell, low, s.vddl_min)
 
 

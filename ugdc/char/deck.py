@@ -3,9 +3,8 @@
 sequence; a .control block that loads the models once and runs one transient per
 (slew, load), with explicit `meas` lines whose results are echoed as
 `UGDC <cell> <quantity> <key...> <value>` lines for ugdc.char.engine to read."""
-from .. import cell_name
-from ..cells import source
 from . import conditions
+from .dut import dut
 from .stimulus import inputs, outputs, plan
 
 SUPPLIES = ("VPWR", "VDDL")
@@ -25,7 +24,7 @@ def _start(cell, pin):
 def _pwl(cell, pin, vectors, slot):
     """Levels as the supply parameter, so the VDDL sweep moves the inputs with VDDL; the
     level before the first edge is the start parameter (the operating point's)."""
-    dom = source(cell).DOMAIN[pin].lower()
+    dom = dut(cell).domain[pin].lower()
     lvl = lambda k: (f"{{{_start(cell, pin)}*{dom}}}" if all(
         vectors[j][pin] == vectors[0][pin] for j in range(k + 1))
         else (f"{{{dom}}}" if vectors[k][pin] else "0"))
@@ -74,14 +73,13 @@ def leakage_rounds(cells):
 
 
 def swing(cell, pin, c):
-    return c.vddl if source(cell).DOMAIN[pin] == "VDDL" else c.vpwr
+    return c.vddl if dut(cell).domain[pin] == "VDDL" else c.vpwr
 
 
 def bench(cell, c, slot):
     """Netlist lines of one cell's bench."""
-    name = cell_name(cell)
+    d = dut(cell)
     vectors, _ = plan(cell)
-    pins = _ports(cell)
     lines = [f"* bench {cell}"]
     for s in SUPPLIES:
         lines.append(f"V{_n(cell, s)} {_n(cell, s)} 0 {{{s.lower()}}}")
@@ -89,15 +87,10 @@ def bench(cell, c, slot):
         lines.append(f"V{_n(cell, p)} {_n(cell, p)} 0 PWL({_pwl(cell, p, vectors, slot)})")
     for o in outputs(cell):
         lines.append(f"C{_n(cell, o)} {_n(cell, o)} 0 {{cload}}")
-    node = {"VGND": "0", "VNB": "0", "VPB": _n(cell, "VPWR")}
-    lines.append(f"X{cell} " + " ".join(node.get(p, _n(cell, p)) for p in pins) + f" {name}")
+    node = {p: "0" if s == "VGND" else _n(cell, s) for p, s in d.supplies.items()}
+    lines.append(f"X{cell} " + " ".join(node.get(p, _n(cell, p)) for p in d.ports)
+                 + f" {d.subckt}")
     return lines
-
-
-def _ports(cell):
-    from ..extract import cdl
-    from ..netlist import subckt_pins
-    return subckt_pins(cdl(cell), cell_name(cell))
 
 
 def measures(cell, c, slot, tag, th):
@@ -172,8 +165,8 @@ def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> str
              ".param " + " ".join(f"{_start(x, p)}={plan(x)[0][0][p]}"
                                   for x in cells for p in inputs(x)),
              ".option method=gear"]
-    for x in cells:
-        lines.append(f".include {pex[x]}")
+    for f in dict.fromkeys(str(pex[x]) for x in cells):   # kit cells share one file
+        lines.append(f".include {f}")
     for x in cells:
         lines += bench(x, c, slot)
     ctl = [".control", "set noaskquit"] + (leakage_rounds(cells) if extras else [])

@@ -8,6 +8,7 @@ from .. import paths
 from ..cells import all_cells
 from ..errors import UgdcError
 from . import conditions, deck
+from .dut import dut, is_kit, kit_netlist
 from .stimulus import inputs, outputs, plan
 
 TIMEOUT = 1800
@@ -15,7 +16,7 @@ TIMEOUT = 1800
 
 def char_cells(cells=None) -> list:
     """Cells with signal inputs (a tap has nothing to characterize)."""
-    return [c for c in (cells or all_cells()) if inputs(c)]
+    return [c for c in (cells or all_cells()) if is_kit(c) or inputs(c)]
 
 
 def result_path(corner: str):
@@ -67,7 +68,9 @@ def run(corner: str, cells=None, pex=None, name=None) -> dict:
     from .. import cell_name
     pex = dict(pex or {})
     for x in cells:
-        if x not in pex:
+        if is_kit(x):
+            pex[x] = kit_netlist()
+        elif x not in pex:
             p = paths.BUILD / x / f"{cell_name(x)}.pex.spice"
             pex[x] = p if p.is_file() else pex_netlist(x)
     out = _run_ngspice(deck.render(corner, cells, pex), name or f"char_{corner}")
@@ -130,7 +133,7 @@ def _cell(x, c, t, vals, bad):
                 # energy drawn from the supply (its current flows out of +) less, on a
                 # rising output, the load's C*V^2 that Liberty counts as switching power
                 load_e = (lambda j: loads[j] * 1e-12 * out_v ** 2) if (
-                    edge == "rise" and deck.source(x).DOMAIN[a.pin] == s) else (lambda j: 0.0)
+                    edge == "rise" and dut(x).domain[a.pin] == s) else (lambda j: 0.0)
                 ip[s][edge] = _grid(vals, x, f"charge_{edge}_{s}", a, t,
                                     f=lambda v, i, j: (-v * volts[s] - load_e(j)) * 1e12)
         arc["internal_power"] = ip
@@ -171,7 +174,11 @@ def _sweep(x, c, vals) -> dict:
 
 
 def write(corner: str, cells=None):
-    res = run(corner, cells)
+    """build/char/<corner>.json: our cells under "cells", the kit's nearest cells
+    (char/kit.yaml), simulated in the same session, under "kit"."""
+    from .dut import kit_keys
+    res = run(corner, char_cells(cells) + kit_keys())
+    res["kit"] = {k: res["cells"].pop(k) for k in kit_keys()}
     out = result_path(corner)
     tmp = out.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(res, indent=1, sort_keys=True))
@@ -184,6 +191,7 @@ def write_all(cells=None):
     from ..extract import pex_netlist
     for x in char_cells(cells):
         pex_netlist(x)
+    kit_netlist()
     names = conditions.corners()
     with ThreadPoolExecutor(len(names)) as ex:
         return list(ex.map(lambda n: write(n, cells), names))

@@ -4,7 +4,8 @@ an output; and the arcs to measure on those toggles. Derived from the cell's FUN
 import itertools
 from dataclasses import dataclass
 
-from ..spec import evaluate, parse_function, spec
+from ..spec import evaluate, parse_function
+from .dut import dut
 
 
 @dataclass(frozen=True)
@@ -17,19 +18,19 @@ class Arc:
     fall_slot: int
 
 
-def inputs(cell: str) -> list:
-    return spec(cell).inputs
+def inputs(key: str) -> list:
+    return list(dut(key).inputs)
 
 
-def outputs(cell: str) -> list:
-    return spec(cell).outputs
+def outputs(key: str) -> list:
+    return list(dut(key).outputs)
 
 
 def plan(cell: str):
     """(vectors, arcs): vectors[k] is the input assignment of slot k (slot 0 the start)."""
-    s_ = spec(cell)
-    ins = s_.inputs
-    fn = {o: parse_function(e, ins) for o, e in s_.function.items()}
+    d = dut(cell)
+    ins = list(d.inputs)
+    fn = {o: parse_function(e, ins) for o, e in d.function.items()}
     vectors = [{p: 0 for p in ins}]
     arcs = []
 
