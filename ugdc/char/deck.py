@@ -192,5 +192,18 @@ def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> str
             for x in cells:
                 ctl += states(x, slot, f"vddl={v}", sweep["settle_ns"] * 1e-9)
             ctl.append("destroy all")
+    if extras:
+        # the quoted point (second slew, third load) at each VDDL of the datasheet plots;
+        # a cell that does not switch at some VDDL leaves its meas empty there
+        import dataclasses
+        ctl += [f"alterparam ramp={t['slews'][1] * 1e-9 / span:.6e}",
+                f"alterparam cload={t['loads'][2] * 1e-12:.6e}"]
+        for vd in t["vddl_points"]:
+            cv = dataclasses.replace(c, vddl=vd)
+            ctl += [f"alterparam vddl={vd}", "reset", f"tran {slot / 500:.3e} {n_slots * slot:.4e}"]
+            for x in cells:
+                ctl += measures(x, cv, slot, f"vddl={vd} _", th)
+            ctl.append("destroy all")
+        ctl.append(f"alterparam vddl={c.vddl}")
     ctl += ["echo UGDC-DONE", "quit", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"

@@ -114,7 +114,8 @@ def _grid(vals, cell, q, a, t, scale=1.0, f=None):
 
 def _cell(x, c, t, vals, bad):
     vectors, arcs = plan(x)
-    mine = [b for b in bad if b.split()[0] == x and not b.split()[-1].startswith("vddl=")]
+    # the sweeps may fail by design (a cell stops switching at low VDDL): not here
+    mine = [b for b in bad if b.split()[0] == x and "vddl=" not in b]
     if mine:
         raise UgdcError(f"{x} ({c.name}): measurement failed: {mine[0]}")
     volts = {"VPWR": c.vpwr, "VDDL": c.vddl}
@@ -160,7 +161,35 @@ def _cell(x, c, t, vals, bad):
         outs = {o: vals[(x, "level", o, str(k), "nom")] for o in outputs(x)}
         cell["truth"].append({"inputs": v, "volts": outs})
     cell["vddl_sweep"] = _sweep(x, c, vals)
+    cell["vs_vddl"] = _vs_vddl(x, c, t, vals, arcs)
     return cell
+
+
+def _vs_vddl(x, c, t, vals, arcs):
+    """{vddl: {arc 'A->X': {cell_rise, cell_fall (ns), energy (pJ per cycle)}}} at the
+    quoted slew and load; None where the cell did not switch."""
+    load = t["loads"][2] * 1e-12
+    out = {}
+    for vd in t["vddl_points"]:
+        volts = {"VPWR": c.vpwr, "VDDL": vd}
+        row = {}
+        for a in arcs:
+            k = (a.related, a.pin, f"vddl={vd}", "_")
+            d = {q: vals.get((x, q) + k) for q in ("cell_rise", "cell_fall")}
+            q = [vals.get((x, f"charge_{e}_{s}") + k) for e in ("rise", "fall")
+                 for s in deck.SUPPLIES]
+            # a delay past the slot is a later edge's crossing: it did not switch in time
+            ok = all(v is not None for v in list(d.values()) + q) and all(
+                v < t["slot_ns"] * 1e-9 for v in d.values())
+            v_out = volts[dut(x).domain[a.pin]]
+            row[f"{a.related}->{a.pin}"] = {
+                "cell_rise": d["cell_rise"] * 1e9 if ok else None,
+                "cell_fall": d["cell_fall"] * 1e9 if ok else None,
+                # supply energy over a rise and a fall; the load's C V^2 is in it
+                "energy": sum(-v * volts[s] for v, s in zip(q, deck.SUPPLIES * 2)) * 1e12
+                if ok else None}
+        out[str(vd)] = row
+    return out
 
 
 def _sweep(x, c, vals) -> dict:
