@@ -5,8 +5,8 @@ UGDC   := $(VENV)/bin/ugdc
 PYTHON ?= python3
 CELL   ?=
 
-.PHONY: all venv build drc lvs extract audit char bench-char summary test clean
-all: build extract char summary
+.PHONY: all venv build drc lvs extract audit char datasheets bench-char summary test clean
+all: build extract char datasheets summary
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt pyproject.toml
@@ -34,6 +34,9 @@ audit: extract
 # every corner in one ngspice session each; Liberty into lib/, Verilog models into cells/
 char: venv
 	$(UGDC) char
+
+datasheets: venv
+	$(UGDC) datasheets
 
 bench-char: venv
 	$(UGDC) bench-char

@@ -59,13 +59,24 @@ def cmd_char(a):
     from .char import engine
     if a.cells:
         raise UgdcError("char takes no cell names: a Liberty file holds every cell")
-    for r in engine.write_all():
+    from .char import figures, metrics
+    res = engine.write_all()
+    for r in res:
         print(r.relative_to(paths.REPO))
+    print(figures.write({r.stem: metrics.results(r.stem) for r in res}).relative_to(paths.REPO))
     from .char import conditions
     for corner in conditions.corners():
         print(liberty.write(corner).relative_to(paths.REPO))
     for c in all_cells():
         print(verilog.write(c).relative_to(paths.REPO))
+
+
+def cmd_datasheets(a):
+    from . import datasheet
+    if a.cells:
+        raise UgdcError("datasheets takes no cell names: the index lists every cell")
+    for p in datasheet.write_all():
+        print(p.relative_to(paths.REPO))
 
 
 def cmd_bench_char(a):
@@ -86,6 +97,7 @@ def main(argv=None):
                           ("lvs", cmd_lvs, "extract and run netgen LVS against the CDL"),
                           ("extract", cmd_extract, "Magic LVS and PEX netlists, resistor reports"),
                           ("char", cmd_char, "characterize (ngspice), write Liberty and Verilog"),
+                          ("datasheets", cmd_datasheets, "one-page datasheets and cells/INDEX.md"),
                           ("bench-char", cmd_bench_char, "one session per corner vs one per point"),
                           ("summary", cmd_summary, "write reports/summary.md")):
         p = sub.add_parser(name, help=hlp)

@@ -1,0 +1,76 @@
+# ugdc__ls_lh_1
+
+low-to-high level shifter: X = A. 8 sites, 3.84 x 3.33 um = 12.79 um^2.
+
+![layout](ugdc__ls_lh_1.layout.png)
+
+| pin | direction | swings to / supply | layer |
+|---|---|---|---|
+| A | input | VDDL | li1 |
+| X | output | VPWR | li1 |
+| VDDL | supply | - | met2 strap, y = 1.665 um, full width |
+| VGND | supply | - | met1 |
+| VNB | supply | - | met1 |
+| VPB | supply | - | met1 |
+| VPWR | supply | - | met1 |
+
+Stated VDDL range: 0.8 V to 1.8 V (ss: minimum VDDL measured below).
+
+## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.086 | 0.138 | 0.715 |
+| A -> X | cell_fall (ns) | 0.257 | 0.322 | 0.698 |
+| A -> X | rise_transition (ns) | 0.032 | 0.094 | 0.959 |
+| A -> X | fall_transition (ns) | 0.047 | 0.092 | 0.510 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.42 | -1.42 | -1.42 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.20 | 1.20 | 1.20 |
+| A -> X | internal energy rise, VPWR (fJ) | 12.79 | 13.53 | 14.02 |
+| A -> X | internal energy fall, VPWR (fJ) | 15.83 | 15.79 | 16.30 |
+
+Input capacitance: A 6.33 fF. Leakage (mean over input states): 0.264 nW.
+
+## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.146 | 0.227 | 1.161 |
+| A -> X | cell_fall (ns) | 0.462 | 0.549 | 1.032 |
+| A -> X | rise_transition (ns) | 0.044 | 0.142 | 1.474 |
+| A -> X | fall_transition (ns) | 0.068 | 0.123 | 0.634 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.78 | -0.78 | -0.78 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.67 | 0.67 | 0.67 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.52 | 6.84 | 7.11 |
+| A -> X | internal energy fall, VPWR (fJ) | 10.88 | 11.18 | 11.59 |
+
+Input capacitance: A 5.55 fF. Leakage (mean over input states): 0.00866 nW.
+
+Minimum VDDL at ss (outputs at their rails within 5 ns): 0.74 V; stated 0.8 V.
+
+![delay and energy vs VDDL](ugdc__ls_lh_1.vddl.png)
+
+## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
+
+| corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
+|---|---|---|---|---|---|---|
+| tt | ugdc__ls_lh_1 | 12.79 | 6.33 (A) | 0.138 / 0.322 | 54.8 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.18 (A) | 0.191 / 0.388 | 130.5 | - |
+| ss | ugdc__ls_lh_1 | 12.79 | 5.55 (A) | 0.227 / 0.549 | 38.4 | 0.74 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.312 / 4.35 | 258.9 | 1.08 |
+
+The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Devices (from the CDL)
+
+| device | model | nets | W um | L um |
+|---|---|---|---|---|
+| XMN1 | sky130_fd_pr__nfet_01v8 | OUTB A VGND VNB | 1.00 | 0.15 |
+| XMN2 | sky130_fd_pr__nfet_01v8 | OUT VDDL A VNB | 1.00 | 0.15 |
+| XMP1 | sky130_fd_pr__pfet_01v8_hvt | P1 OUTB VPWR VPB | 0.42 | 0.15 |
+| XMP1S | sky130_fd_pr__pfet_01v8 | OUT VDDL P1 VPB | 0.42 | 0.15 |
+| XMP2 | sky130_fd_pr__pfet_01v8_hvt | P2 OUT VPWR VPB | 0.42 | 0.15 |
+| XMP2S | sky130_fd_pr__pfet_01v8 | OUTB A P2 VPB | 0.42 | 0.15 |
+| XMN3 | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.64 | 0.15 |
+| XMP3 | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 1.00 | 0.15 |
+

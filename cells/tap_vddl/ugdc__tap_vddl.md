@@ -1,0 +1,19 @@
+# ugdc__tap_vddl
+
+well tap carrying the VDDL strap. 2 sites, 0.96 x 3.33 um = 3.20 um^2.
+
+![layout](ugdc__tap_vddl.layout.png)
+
+| pin | direction | swings to / supply | layer |
+|---|---|---|---|
+| VDDL | supply | - | met2 strap, y = 1.665 um, full width |
+| VGND | supply | - | met1 |
+| VPWR | supply | - | met1 |
+
+No logic: the tests check that no supply sources or sinks DC current in its extracted netlist.
+
+## Devices (from the CDL)
+
+| device | model | nets | W um | L um |
+|---|---|---|---|---|
+
