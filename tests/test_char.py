@@ -102,3 +102,22 @@ def test_cells_without_logic_pass_no_dc_current(tmp_path):
                     if l.startswith("I ")}
         assert set(currents) == set(pins), (cell, out[-500:])
         assert all(abs(i) < 1e-12 for i in currents.values()), (cell, currents)
+
+
+def _close_tree(a, b, path=""):
+    """Differences between two JSON trees: numbers within LIB_REL_TOL (and 1e-6 absolute,
+    the Liberty's last digit), all else equal."""
+    if isinstance(a, dict) and isinstance(b, dict):
+        out = [f"{path}: keys {sorted(set(a) ^ set(b))}"] if set(a) != set(b) else []
+        return out + [d for k in set(a) & set(b) for d in _close_tree(a[k], b[k], f"{path}/{k}")]
+    if isinstance(a, (int, float)) and isinstance(b, (int, float)) and not isinstance(a, bool):
+        ok = abs(a - b) <= max(LIB_REL_TOL * max(abs(a), abs(b)), 1e-6)
+        return [] if ok else [f"{path}: {a} vs {b}"]
+    return [] if a == b else [f"{path}: {a!r} vs {b!r}"]
+
+
+def test_committed_figures_equal_regenerated(results):
+    from ugdc.char import figures
+    fresh = json.loads(json.dumps(figures.build(results)))
+    diffs = _close_tree(figures.load(), fresh)
+    assert diffs == [], diffs[:5]
