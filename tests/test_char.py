@@ -80,7 +80,8 @@ def test_sta_times_every_cell_in_the_committed_liberty():
 def test_cells_without_logic_pass_no_dc_current(tmp_path):
     """The stated DC test of the tap and the filler: on their PEX netlists, with VPWR,
     VDDL and VGND at the tt corner's voltages, no supply sources or sinks current (the
-    VDDL strap is its own net, the rails and wells draw nothing)."""
+    VDDL strap is its own net, the rails and wells draw nothing, the filler's VDDL
+    decoupling gate passes no DC)."""
     import subprocess
     from ugdc import cell_name
     from ugdc.extract import pex_netlist
@@ -90,7 +91,8 @@ def test_cells_without_logic_pass_no_dc_current(tmp_path):
     for cell in (x for x in all_cells() if spec(x).kind in ("tap", "fill")):
         pex = pex_netlist(cell)
         pins = subckt_pins(pex, cell_name(cell))
-        deck = [f"* dc {cell}", f".include {pex}"]
+        deck = [f"* dc {cell}", f".lib {conditions.models_lib()} {c.models}",
+                f".include {pex}"]
         deck += [f"V{p} n{p} 0 {level[p]}" for p in pins]
         deck += [f"X1 {' '.join('n' + p for p in pins)} {cell_name(cell)}",
                  ".control", "op"] + [f'echo "I {p} $&i(v{p.lower()})"' for p in pins] + [
