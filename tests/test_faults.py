@@ -46,3 +46,12 @@ def test_swapped_pair_inputs_fail_lvs_and_the_truth_table(tmp_path):
     wrong = [(i, o) for i, o in _truth(res, "ls_lh_1", "tt")
              if o != model[tuple(sorted(i.items()))]]
     assert wrong, "the damaged copy still shifts A correctly"
+
+
+def test_only_contact_of_a_node_removed_fails_lvs(tmp_path):
+    """The one mcon joining A's met1 to MN2's source, left out of a copy: MN2's source
+    becomes a net of its own and LVS names the mismatch."""
+    gds = damage.from_source("ls_lh_1", [("    cv.mcon(mn2.cx[0], M1_A)\n", "")], tmp_path)
+    r = _lvs_of(gds)
+    assert not r.match
+    assert any(m.startswith("Net:") for m in r.messages), r.messages
