@@ -45,7 +45,7 @@ summary: venv
 	$(UGDC) summary $(CELL)
 
 test: venv
-	$(VENV)/bin/pytest -q
+	UGDC_CI_TIMES=1 $(VENV)/bin/pytest -q
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ def pytest_generate_tests(metafunc):
 
 
 # reports/ci-times.md: the time of each stage (test file) on every run, so the CI budget
-# is visible; written whatever the outcome
+# is visible; written whatever the outcome, by the full run `make test` (not a -k subset)
 _times = {}
 
 
@@ -27,7 +27,7 @@ def pytest_sessionfinish(session, exitstatus):
     import os
     import time
     from ugdc import paths
-    if not _times or os.environ.get("PYTEST_XDIST_WORKER"):
+    if not _times or not os.environ.get("UGDC_CI_TIMES"):   # set by `make test` only
         return
     rows = [f"| {s} | {t:.1f} |" for s, t in sorted(_times.items())]
     out = paths.REPORTS / "ci-times.md"
