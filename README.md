@@ -51,6 +51,7 @@ VPWR like the kit tap and carries the strap.
 | cell | what | status |
 |---|---|---|
 | tap_vddl | hs well tap carrying the VDDL strap | DRC (both decks, taps and array) and LVS clean |
+| fill_vddl | 3-site filler carrying the strap, with a VDDL decoupling nfet (W 1.0, L 0.5) | DRC, LVS clean; DC test |
 | ls_lh_1 | low-to-high shifter, X = A | DRC (both decks, taps and array) and LVS clean; not yet sized for VDDL 0.8 V at ss |
 
 ls_lh_1 (8 sites, 12.8 um^2): MN1 (gate A) pulls OUTB low; the complement comes from MN2,
@@ -124,6 +125,30 @@ all else equal); OpenSTA reading each Liberty with the hs one and timing a path 
 every cell. `make bench-char` here: 25 points of 1 cell at tt in one session 9.7 s, one
 ngspice process per point 131.1 s, ratio 13.4.
 
+## Kit comparison and datasheets (`make datasheets`)
+The kit's nearest cells (`char/kit.yaml`: hd lpflow_lsbuf_lh_isowell_4, inputiso0p_1,
+inputiso1p_1, isobufsrc_1) sit on benches in the same ngspice sessions as ours: their
+netlists are read in place from the hd CDL (M devices adapted in memory into
+build/char/kit_cells.spice), their function, area and pin supplies from the hd Liberty.
+Note that they are schematic netlists (no parasitics) while ours are PEX. `ugdc char`
+writes `reports/figures.json` (minimum VDDL, delay and energy over VDDL 0.8..1.3 V at both
+corners, the kit figures); `make datasheets` writes `cells/<cell>/ugdc__<cell>.md` with a
+KLayout picture of the layout and a matplotlib plot, and `cells/INDEX.md`. Every number
+on a page comes from the committed Liberty, figures.json, CDL or LEF; a test regenerates
+each page and compares.
+
+## More checks
+- `ugdc.lefcheck`: every LEF port lies on a labelled GDS pin shape (VPB/VNB: the kit's
+  corner square, and a labelled body pin in the GDS); a pin moved off its shape is named.
+- `ugdc.xor` (flow/xor_kit.py, KLayout): diffusion, poly, li1 and met1 of every cell XORed
+  against every hs and hd cell of the same width in R0/MX/MY/R180; none may be equal (a
+  copied kit inv_1 is found). A rails-only filler equals the kit's fill_1, so fill_vddl
+  carries a VDDL decoupling capacitor.
+- `tests/test_resim.py`: one point of every arc re-simulated from PEX within 10 % of the
+  committed Liberty; a halved Liberty delay is caught.
+- `reports/ci-times.md`: seconds per test file of the last `make test`.
+
 ## Packages
 All named packages are served by PyPI and pinned in `requirements.txt`: PDKMaster 0.12.1,
-c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, gdstk, PyYAML, pytest.
+c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, gdstk, PyYAML, pytest, matplotlib (datasheet
+plots).
