@@ -12,9 +12,9 @@ def _verdicts(c):
     m = (mt, drc.magic(arr, f"drc_array_{c}")[0])
     k = (kt, drc.klayout(arr, f"drc_array_{c}")[0])
     ok = lvs.run(c).match
-    nets = extract(c)
-    problems = [p for f in (*nets, cdl(c)) for p in audit.audit_file(f, audit.layout_labels(c)
-                                                                      if f != cdl(c) else None)]
+    labels, hier = audit.layout_labels(c)
+    problems = [p for f in extract(c) for p in audit.audit_file(f, labels, hier)]
+    problems += audit.audit_file(cdl(c))
     return m, k, ok, problems
 
 
