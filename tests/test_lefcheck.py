@@ -17,4 +17,4 @@ def test_a_moved_pin_is_caught(tmp_path):
     bad = tmp_path / lef.name
     bad.write_text(text[:r] + moved + text[end:])
     (err,) = lefcheck.check("ls_lh_1", bad)
-    assert "LEF pin A li1" in err and "not on a GDS li1 pin shape of A" in err
+    assert "LEF pin A li1" in err and "not on GDS li1 of A" in err

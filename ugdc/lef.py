@@ -34,6 +34,38 @@ def pins_from_gds(cell_gds: gdstk.Cell) -> dict:
     return pins
 
 
+CUT = {67: (67, 44), 68: (68, 44)}   # the cut from a routing layer up to the next: mcon, via
+
+
+def same_net_metal(top: gdstk.Cell, seeds: dict) -> dict:
+    """GDS layer -> drawn shapes electrically joined to the seed pin shapes of one net,
+    through li1/met1/met2 overlaps and mcon/via cuts: the metal a router may land on
+    (written as pin geometry, not OBS, or it would hide the pin)."""
+    draw = {gl: [p for p in top.polygons if p.layer == gl and p.datatype == DRAW_DT]
+            for gl in LEF_LAYER}
+    cuts = {gl: [p for p in top.polygons if (p.layer, p.datatype) == c] for gl, c in CUT.items()}
+    got = {gl: [] for gl in LEF_LAYER}
+    frontier = [(gl, s) for gl, ss in seeds.items() for s in ss]
+    while frontier:
+        gl, shape = frontier.pop()
+        for q in draw[gl]:
+            if q not in got[gl] and gdstk.boolean([shape], [q], "and"):
+                got[gl].append(q)
+                frontier.append((gl, q))
+        for up, down in ((gl, gl + 1), (gl - 1, gl)):   # cuts above and below this layer
+            if up not in cuts or down not in draw:
+                continue
+            for c in cuts[up]:
+                if gdstk.boolean([shape], [c], "and"):
+                    for other in (up, down):
+                        if other != gl:
+                            for q in draw[other]:
+                                if q not in got[other] and gdstk.boolean([c], [q], "and"):
+                                    got[other].append(q)
+                                    frontier.append((other, q))
+    return got
+
+
 def write(cell: str):
     t = template.load()
     lib = gdstk.read_gds(str(build_gds(cell)))
@@ -46,7 +78,8 @@ def write(cell: str):
     if missing:
         raise UgdcError(f"{name}: no pin shape for {', '.join(missing)}")
     body = [n for n in BODY if any(l.text == n for l in top.labels)]
-    out = [f"MACRO {name}", "  CLASS CORE ;" if not getattr(mod, "WELLTAP", False)
+    pin_metal = set()
+    out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}", "  CLASS CORE ;" if not getattr(mod, "WELLTAP", False)
            else "  CLASS CORE WELLTAP ;",
            "  ORIGIN 0.000000 0.000000 ;", f"  SIZE {_f(w)} BY {_f(t.height)} ;",
            "  SYMMETRY X Y ;", f"  SITE {t.site_name} ;"]
@@ -57,11 +90,20 @@ def write(cell: str):
             y0 = 0.0 if BODY[net] == "bottom" else round(t.height - 0.25, 6)
             out += ["      LAYER met1 ;", f"        {_rect(((0, y0), (0.25, y0 + 0.25)))}"]
         else:
-            for layer, bb in sorted(pins[net]):
+            geom = set((layer, tuple(map(tuple, bb))) for layer, bb in pins[net])
+            if net in mod.PINS:      # a signal pin: all its metal is pin geometry
+                seeds = {gl: [p for p in top.polygons if p.layer == gl and p.datatype == PIN_DT
+                              and any(tuple(map(tuple, p.bounding_box())) == b
+                                      for l, b in geom if l == LEF_LAYER[gl])]
+                         for gl in LEF_LAYER}
+                for gl, shapes in same_net_metal(top, seeds).items():
+                    geom |= {(LEF_LAYER[gl], tuple(map(tuple, q.bounding_box()))) for q in shapes}
+                pin_metal.update(geom)
+            for layer, bb in sorted(geom):
                 out += [f"      LAYER {layer} ;", f"        {_rect(bb)}"]
         out += ["    END", f"  END {net}"]
     obs = []
-    pin_boxes = {(l, tuple(map(tuple, b))) for v in pins.values() for l, b in v}
+    pin_boxes = {(l, tuple(map(tuple, b))) for v in pins.values() for l, b in v} | pin_metal
     for gl, layer in LEF_LAYER.items():
         rects = sorted({tuple(map(tuple, p.bounding_box())) for p in top.polygons
                         if p.layer == gl and p.datatype == DRAW_DT}
@@ -71,7 +113,7 @@ def write(cell: str):
             obs += [f"      {_rect(b)}" for b in rects]
     if obs:
         out += ["  OBS"] + obs + ["  END"]
-    out.append(f"END {name}")
+    out += [f"END {name}", "", "END LIBRARY"]
     text = "\n".join(out) + "\n"
     dest = paths.CELLS / cell / f"{name}.lef"
     tmp = paths.cell_build(cell) / f"{name}.lef"

@@ -1,5 +1,6 @@
-"""LEF against GDS: every PORT rectangle of a committed LEF lies on a GDS pin shape of the
-same layer that carries that pin's label. VPB and VNB are written the kit's way, as a
+"""LEF against GDS: every PORT rectangle of a committed LEF lies on the GDS metal of that
+pin: a pin shape of the same layer carrying the pin's label, or drawn metal joined to it
+(a signal pin's whole net is pin geometry, so a router can reach it). VPB and VNB are written the kit's way, as a
 0.25 um met1 square in a corner that is not a shape (the hs LEF does the same); for
 them the GDS must carry the body pin (labelled nwell / pwell pin shape) and the LEF
 square must be the kit's. Independent of the LEF writer."""
@@ -9,7 +10,7 @@ import gdstk
 
 from . import cell_name, paths, template, tech
 from .cells import build_gds
-from .lef import BODY, LABEL_DT, LEF_LAYER, PIN_DT
+from .lef import BODY, LABEL_DT, LEF_LAYER, PIN_DT, same_net_metal
 
 BODY_LAYER = {"VPB": "nwm", "VNB": "pwell"}     # where the GDS carries the body pins
 
@@ -60,12 +61,14 @@ def check(cell: str, lef_path=None) -> list:
             if [r for _, r in rects] != [body_square(pin)]:
                 bad.append(f"{cell_name(cell)}: LEF pin {pin} is not the kit's corner square")
             continue
+        seeds = {gl: shapes.get((pin, LEF_LAYER[gl]), []) for gl in LEF_LAYER}
+        joined = same_net_metal(top, seeds)
         for layer, r in rects:
             net = pin
-            under = shapes.get((net, layer), [])
+            gl = {v: k for k, v in LEF_LAYER.items()}[layer]
+            under = shapes.get((net, layer), []) + joined[gl]
             box = gdstk.rectangle(r[:2], r[2:])
             if not under or gdstk.boolean([box], under, "not"):
                 bad.append(f"{cell_name(cell)}: LEF pin {pin} {layer} RECT "
-                           f"{' '.join(f'{v:g}' for v in r)} is not on a GDS {layer} pin "
-                           f"shape of {net}")
+                           f"{' '.join(f'{v:g}' for v in r)} is not on GDS {layer} of {net}")
     return bad

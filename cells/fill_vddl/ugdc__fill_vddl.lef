@@ -1,3 +1,7 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
 MACRO ugdc__fill_vddl
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
@@ -60,3 +64,5 @@ MACRO ugdc__fill_vddl
       RECT 0.585000 1.505000 0.845000 1.825000 ;
   END
 END ugdc__fill_vddl
+
+END LIBRARY

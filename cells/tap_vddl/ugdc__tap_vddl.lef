@@ -1,3 +1,7 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
 MACRO ugdc__tap_vddl
   CLASS CORE WELLTAP ;
   ORIGIN 0.000000 0.000000 ;
@@ -38,3 +42,5 @@ MACRO ugdc__tap_vddl
       RECT 0.395000 2.515000 0.565000 3.415000 ;
   END
 END ugdc__tap_vddl
+
+END LIBRARY
