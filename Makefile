@@ -5,7 +5,7 @@ UGDC   := $(VENV)/bin/ugdc
 PYTHON ?= python3
 CELL   ?=
 
-.PHONY: all venv build drc lvs extract audit char datasheets bench-char summary test clean
+.PHONY: all venv build drc lvs extract audit char datasheets bench-char block summary test clean
 all: build extract char datasheets summary
 
 venv: $(VENV)/.done
@@ -37,6 +37,10 @@ char: venv
 
 datasheets: venv
 	$(UGDC) datasheets
+
+# the OpenROAD block on sky130hs (build/block/, never committed) and its checks
+block: venv
+	$(VENV)/bin/python -m ugdc.block all
 
 bench-char: venv
 	$(UGDC) bench-char

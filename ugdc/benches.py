@@ -40,6 +40,24 @@ def _write(top, name):
     return out
 
 
+TAP_EVERY = 14.0   # um: the sky130hs platform's `tapcell -distance 14`
+
+
+def _tapped(cells, tap):
+    """The row with a kit tap put in wherever the run since the last tap would pass
+    TAP_EVERY, as the flow's tapcell step does (latch-up rules LU.2/LU.3)."""
+    out, run = [], 0.0
+    for c, flip in cells:
+        if c is tap:
+            run = 0.0
+        elif run + _width(c) > TAP_EVERY:
+            out.append((tap, False))
+            run = 0.0
+        out.append((c, flip))
+        run = 0.0 if c is tap else run + _width(c)
+    return out
+
+
 def _row(top, cells, y, mirror_x):
     """Place (cell, flip_y) in a row from x=0; a row with mirror_x is MX about y+h."""
     t = template.load()
@@ -96,6 +114,6 @@ def abutment_array(cells, name="drc_array"):
         row1 += [(a, False), (b, False), (a, True)]
     row1 += [(tap, False)]
     top = gdstk.Cell(name)
-    _row(top, row0, 0, False)
-    _row(top, row1, template.load().height, True)
+    _row(top, _tapped(row0, tap), 0, False)
+    _row(top, _tapped(row1, tap), template.load().height, True)
     return _write(top, top.name)

@@ -1,0 +1,17 @@
+* ugdc__isoclk_2: clock isolation, X = CLK & !SLEEP (SLEEP = 1 holds X low), VPWR domain, x2.
+* Hand-written reference schematic (not derived from layout). W/L in um.
+.SUBCKT ugdc__isoclk_2 CLK SLEEP VDDL VGND VNB VPB VPWR X
+* SLEEP inverter
+XMNS SB SLEEP VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPS SB SLEEP VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
+* NAND2(CLK, SB) into Y: CLK's nfet at Y, in series with SB's, so SLEEP = 1 cuts it from VGND
+XMNC Y CLK NB VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMNB NB SB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPC Y CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
+XMPB Y SB VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
+* output inverter, two fingers
+XMNO1 X Y VGND VNB sky130_fd_pr__nfet_01v8 W=0.60 L=0.15
+XMNO2 X Y VGND VNB sky130_fd_pr__nfet_01v8 W=0.60 L=0.15
+XMPO1 X Y VPWR VPB sky130_fd_pr__pfet_01v8 W=1.12 L=0.15
+XMPO2 X Y VPWR VPB sky130_fd_pr__pfet_01v8 W=1.12 L=0.15
+.ENDS
