@@ -148,6 +148,24 @@ each page and compares.
   committed Liberty; a halved Liberty delay is caught.
 - `reports/ci-times.md`: seconds per test file of the last `make test`.
 
+## The block (`make block`, issue 7)
+`block/` holds a small design for OpenROAD-flow-scripts on sky130hs (`block/config.mk`,
+outputs under build/block/): a VDDL clock through a shifter into 32 hs flip-flops, VDDL
+data through shifters, outputs through explicit cells. Our cells come in through
+ADDITIONAL_LEFS/LIBS/GDS and are dont_use for synthesis, kept by dont_touch.
+VDDL from pdngen: instance grids are only for BLOCK masters and a core grid never sees
+instance pins, so `block/place_crossing.tcl` stacks the shifters in a column, each
+abutting a tap_vddl, before pdngen; pdngen lays a met2 VDDL stripe on the taps (the
+straps continue into the shifters by abutment) and met5 VDDL stripes above, with
+`add_global_connection -net VDDL` and `-secondary_power VDDL`. Checks (`ugdc.block`,
+tests/test_block.py): STA through the clock shifter, detailed-router DRC 0, Magic and
+KLayout DRC of 6_final.gds (after checking the routing is on sky130 layers: the
+platform's .lyt map does not match this KLayout, so config.mk sets GDS_LAYER_MAP to the
+kit's map), netgen LVS of Magic's extraction against the routed netlist (our CDLs, hs
+cells extracted from the kit GDS at build time), and an Icarus gate-level simulation
+(the hs Verilog models are not installed here: zero-delay models are generated from the
+hs Liberty into build/). The flow took 74 s on 2 cores here; all checks ~2 min.
+
 ## Packages
 All named packages are served by PyPI and pinned in `requirements.txt`: PDKMaster 0.12.1,
 c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, gdstk, PyYAML, pytest, matplotlib (datasheet
