@@ -289,3 +289,63 @@ def or_type(cv, w, fingers=1):
         rail_up(cv, p.cx[4], p.li[4])
     frame(cv)
     cv.label("li", "Y", xn, Y_MID)
+
+
+def and_b_type(cv, w, fingers=1, x0=0.135, gap=0.465):
+    """X = A & SLEEP_B (active-low enable, no internal inverter): NAND2(A, SLEEP_B) into Y,
+    output inverter. w: widths {"nn", "pn" (NAND), "no", "po" (output, per finger)}. The
+    NAND's nfets are A (at Y) over SLEEP_B (at VGND): SLEEP_B = 0 cuts A's only path to
+    VGND while SLEEP_B's pfet holds Y at VPWR. The dual of or_type; floorplan:
+      pfets  VPWR|A|Y|SLEEP_B|VPWR ....|Y|X(|Y|VPWR)
+      nfets  Y|A|.|SLEEP_B|VGND .......|Y|X(|Y|VGND)
+    A and SLEEP_B contact under their short nfets (A's pulled left of its gate, one npc
+    over both), the output gate in the band left of it; Y runs in the band from the nfet
+    drain (left end) past the pfet drain column to the output gate. gap (the long
+    VGND/VPWR region) >= 0.465 keeps SLEEP_B's licon 0.19 off the output nfet's wider
+    diffusion (and the output pad's poly 0.21 off SLEEP_B's gate)."""
+    r = cv.r
+    tail_p = [("VPWR", gap, "right"), ("Y", w["po"]), "X"]
+    tail_n = [("VGND", gap, "right"), ("Y", w["no"]), "X"]
+    if fingers == 2:
+        tail_p += [("Y", w["po"]), "VPWR"]
+        tail_n += [("Y", w["no"]), "VGND"]
+    p = strip(cv, "pfet_01v8", x0, ["VPWR", ("A", w["pn"]), "Y", ("SLEEP_B", w["pn"])] + tail_p)
+    n = strip(cv, "nfet_01v8", x0, ["Y", ("A", w["nn"]), CONTACT, ("SLEEP_B", w["nn"])] + tail_n)
+    assert p.gx == n.gx
+    for g in n.gx:
+        cv.poly_vline(g, N_TOP, P_BOT)
+    g_a, g_s, g_o = n.gx[:3]
+
+    # A and SLEEP_B under their nfets: SLEEP_B's on its gate line, A's poly pad 0.21 off
+    # it; their npc joined (no 0.27 gap fits)
+    bot = N_TOP - w["nn"]
+    xa, xs = g_a - 0.11, g_s
+    a_pin = low_pad(cv, g_a, bot, x=xa)
+    s_pin = low_pad(cv, g_s, bot)
+    e = r.licon_w / 2 + r.npc_licon_enc
+    cv.rect("npc", xa, Y_LOW - e, xs, Y_LOW + e)
+    x_po = g_o - PAD
+    pad(cv, x_po, Y_MID, g_o)
+    if fingers == 2:
+        cv.poly_hline(n.gx[2], n.gx[3], Y_MID)
+    # Y: nfet drain (left end) up into the band, along it to the output gate's pad; the
+    # pfet drain column down onto it
+    xn, xp = n.cx[0], p.cx[1]
+    cv.li_vline(xn, n.li[0][0] + 0.085, Y_MID)
+    cv.li_vline(xp, Y_MID, p.li[1][0] + 0.085)
+    cv.li_hline(xn, x_po, Y_MID)
+    # X: one li column joining the drains, the pin
+    xx = n.cx[3]
+    cv.li(xx - 0.085, n.li[3][0], xx + 0.085, p.li[3][1])
+    cv.pin("li", "X", xx - 0.085, n.li[3][0], xx + 0.085, p.li[3][1])
+    cv.pin("li", "A", *a_pin)
+    cv.pin("li", "SLEEP_B", *s_pin)
+
+    rail_up(cv, p.cx[0], p.li[0])
+    rail_down(cv, n.cx[2], n.li[2])
+    rail_up(cv, p.cx[2], p.li[2])
+    if fingers == 2:
+        rail_down(cv, n.cx[4], n.li[4])
+        rail_up(cv, p.cx[4], p.li[4])
+    frame(cv)
+    cv.label("li", "Y", xp, Y_MID)

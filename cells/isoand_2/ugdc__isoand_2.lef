@@ -1,0 +1,102 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ugdc__isoand_2
+  CLASS CORE ;
+  ORIGIN 0.000000 0.000000 ;
+  SIZE 2.880000 BY 3.330000 ;
+  SYMMETRY X Y ;
+  SITE unit ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.505000 0.320000 0.675000 0.650000 ;
+    END
+  END A
+  PIN SLEEP_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.045000 0.320000 1.215000 0.650000 ;
+    END
+  END SLEEP_B
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000000 1.525000 2.880000 1.805000 ;
+    END
+  END VDDL
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 -0.245000 2.880000 0.245000 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 0.000000 0.250000 0.250000 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 3.080000 0.250000 3.330000 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 3.085000 2.880000 3.575000 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.875000 0.530000 2.045000 1.200000 ;
+      LAYER li1 ;
+        RECT 1.875000 0.530000 2.045000 2.910000 ;
+      LAYER li1 ;
+        RECT 1.875000 1.900000 2.045000 2.910000 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000000 -0.085000 2.880000 0.085000 ;
+      RECT 0.000000 3.245000 2.880000 3.415000 ;
+      RECT 0.400000 0.870000 0.570000 1.200000 ;
+      RECT 0.400000 0.870000 0.570000 1.620000 ;
+      RECT 0.400000 1.450000 1.695000 1.620000 ;
+      RECT 0.400000 1.900000 0.570000 2.230000 ;
+      RECT 0.400000 1.900000 0.570000 3.415000 ;
+      RECT 0.830000 1.450000 1.000000 2.070000 ;
+      RECT 0.830000 1.900000 1.000000 2.230000 ;
+      RECT 1.445000 -0.085000 1.615000 1.200000 ;
+      RECT 1.445000 0.530000 1.615000 1.200000 ;
+      RECT 1.445000 1.900000 1.615000 2.910000 ;
+      RECT 1.445000 1.900000 1.615000 3.415000 ;
+      RECT 1.525000 1.370000 1.695000 1.700000 ;
+      RECT 2.305000 -0.085000 2.475000 1.200000 ;
+      RECT 2.305000 0.530000 2.475000 1.200000 ;
+      RECT 2.305000 1.900000 2.475000 2.910000 ;
+      RECT 2.305000 1.900000 2.475000 3.415000 ;
+  END
+END ugdc__isoand_2
+
+END LIBRARY
