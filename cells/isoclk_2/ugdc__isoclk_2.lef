@@ -1,3 +1,7 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
 MACRO ugdc__isoclk_2
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
@@ -65,7 +69,11 @@ MACRO ugdc__isoclk_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 2.520000 0.870000 2.690000 1.200000 ;
+      LAYER li1 ;
         RECT 2.520000 0.870000 2.690000 2.910000 ;
+      LAYER li1 ;
+        RECT 2.520000 1.900000 2.690000 2.910000 ;
     END
   END X
   OBS
@@ -92,11 +100,11 @@ MACRO ugdc__isoclk_2
       RECT 2.090000 1.900000 2.260000 2.910000 ;
       RECT 2.090000 1.900000 2.260000 3.415000 ;
       RECT 2.170000 1.370000 2.340000 1.700000 ;
-      RECT 2.520000 0.870000 2.690000 1.200000 ;
-      RECT 2.520000 1.900000 2.690000 2.910000 ;
       RECT 2.950000 -0.085000 3.120000 1.200000 ;
       RECT 2.950000 0.870000 3.120000 1.200000 ;
       RECT 2.950000 1.900000 3.120000 2.910000 ;
       RECT 2.950000 1.900000 3.120000 3.415000 ;
   END
 END ugdc__isoclk_2
+
+END LIBRARY

@@ -1,3 +1,7 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
 MACRO ugdc__isoor_1
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
@@ -65,7 +69,11 @@ MACRO ugdc__isoor_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 1.970000 0.530000 2.140000 1.200000 ;
+      LAYER li1 ;
         RECT 1.970000 0.530000 2.140000 2.910000 ;
+      LAYER li1 ;
+        RECT 1.970000 1.900000 2.140000 2.910000 ;
     END
   END X
   OBS
@@ -85,7 +93,7 @@ MACRO ugdc__isoor_1
       RECT 1.540000 1.900000 1.710000 2.910000 ;
       RECT 1.540000 1.900000 1.710000 3.415000 ;
       RECT 1.620000 1.370000 1.790000 1.700000 ;
-      RECT 1.970000 0.530000 2.140000 1.200000 ;
-      RECT 1.970000 1.900000 2.140000 2.910000 ;
   END
 END ugdc__isoor_1
+
+END LIBRARY

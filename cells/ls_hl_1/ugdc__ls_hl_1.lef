@@ -1,3 +1,7 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
 MACRO ugdc__ls_hl_1
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
@@ -57,16 +61,35 @@ MACRO ugdc__ls_hl_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.240000 0.405000 0.410000 0.735000 ;
+      LAYER li1 ;
         RECT 0.240000 0.485000 0.410000 3.075000 ;
+      LAYER li1 ;
+        RECT 0.240000 2.025000 0.410000 2.695000 ;
+      LAYER li1 ;
+        RECT 0.240000 2.905000 1.270000 3.075000 ;
+      LAYER li1 ;
+        RECT 1.100000 2.025000 1.270000 2.695000 ;
+      LAYER li1 ;
+        RECT 1.100000 2.275000 1.270000 3.075000 ;
+      LAYER li1 ;
+        RECT 1.620000 0.405000 1.790000 0.735000 ;
+      LAYER li1 ;
+        RECT 2.480000 0.405000 2.650000 0.735000 ;
+      LAYER met1 ;
+        RECT 0.210000 0.425000 0.440000 0.715000 ;
+      LAYER met1 ;
+        RECT 0.325000 0.425000 2.565000 0.715000 ;
+      LAYER met1 ;
+        RECT 1.590000 0.425000 1.820000 0.715000 ;
+      LAYER met1 ;
+        RECT 2.450000 0.425000 2.680000 0.715000 ;
     END
   END X
   OBS
     LAYER li1 ;
       RECT 0.000000 -0.085000 2.880000 0.085000 ;
       RECT 0.000000 3.245000 2.880000 3.415000 ;
-      RECT 0.240000 0.405000 0.410000 0.735000 ;
-      RECT 0.240000 2.025000 0.410000 2.695000 ;
-      RECT 0.240000 2.905000 1.270000 3.075000 ;
       RECT 0.670000 -0.085000 0.840000 0.535000 ;
       RECT 0.670000 0.405000 0.840000 0.735000 ;
       RECT 0.670000 1.335000 0.840000 1.665000 ;
@@ -76,9 +99,6 @@ MACRO ugdc__ls_hl_1
       RECT 0.670000 2.035000 0.840000 2.365000 ;
       RECT 1.100000 0.405000 1.270000 0.735000 ;
       RECT 1.100000 0.485000 1.270000 1.685000 ;
-      RECT 1.100000 2.025000 1.270000 2.695000 ;
-      RECT 1.100000 2.275000 1.270000 3.075000 ;
-      RECT 1.620000 0.405000 1.790000 0.735000 ;
       RECT 1.620000 1.515000 1.790000 2.265000 ;
       RECT 1.620000 2.015000 1.790000 2.345000 ;
       RECT 2.050000 0.405000 2.220000 0.735000 ;
@@ -86,20 +106,17 @@ MACRO ugdc__ls_hl_1
       RECT 2.050000 0.835000 2.220000 1.165000 ;
       RECT 2.050000 2.015000 2.220000 2.345000 ;
       RECT 2.050000 2.215000 2.220000 3.415000 ;
-      RECT 2.480000 0.405000 2.650000 0.735000 ;
     LAYER met1 ;
-      RECT 0.210000 0.425000 0.440000 0.715000 ;
-      RECT 0.325000 0.425000 2.565000 0.715000 ;
       RECT 0.625000 1.505000 0.885000 1.825000 ;
       RECT 0.625000 1.665000 0.885000 2.200000 ;
       RECT 0.640000 2.055000 0.870000 2.345000 ;
-      RECT 1.590000 0.425000 1.820000 0.715000 ;
       RECT 2.005000 1.000000 2.265000 1.665000 ;
       RECT 2.005000 1.505000 2.265000 1.825000 ;
       RECT 2.020000 0.855000 2.250000 1.145000 ;
-      RECT 2.450000 0.425000 2.680000 0.715000 ;
     LAYER met2 ;
       RECT 0.625000 1.505000 0.885000 1.825000 ;
       RECT 2.005000 1.505000 2.265000 1.825000 ;
   END
 END ugdc__ls_hl_1
+
+END LIBRARY

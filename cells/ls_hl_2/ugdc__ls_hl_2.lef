@@ -1,3 +1,7 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
 MACRO ugdc__ls_hl_2
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
@@ -57,16 +61,47 @@ MACRO ugdc__ls_hl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.240000 0.405000 0.410000 0.735000 ;
+      LAYER li1 ;
         RECT 0.240000 0.485000 0.410000 3.075000 ;
+      LAYER li1 ;
+        RECT 0.240000 2.025000 0.410000 2.695000 ;
+      LAYER li1 ;
+        RECT 0.240000 2.905000 2.130000 3.075000 ;
+      LAYER li1 ;
+        RECT 1.100000 0.405000 1.270000 0.735000 ;
+      LAYER li1 ;
+        RECT 1.100000 2.025000 1.270000 2.695000 ;
+      LAYER li1 ;
+        RECT 1.100000 2.275000 1.270000 3.075000 ;
+      LAYER li1 ;
+        RECT 1.960000 2.025000 2.130000 2.695000 ;
+      LAYER li1 ;
+        RECT 1.960000 2.275000 2.130000 3.075000 ;
+      LAYER li1 ;
+        RECT 2.480000 0.405000 2.650000 0.735000 ;
+      LAYER li1 ;
+        RECT 3.340000 0.405000 3.510000 0.735000 ;
+      LAYER li1 ;
+        RECT 4.200000 0.405000 4.370000 0.735000 ;
+      LAYER met1 ;
+        RECT 0.210000 0.425000 0.440000 0.715000 ;
+      LAYER met1 ;
+        RECT 0.325000 0.425000 4.285000 0.715000 ;
+      LAYER met1 ;
+        RECT 1.070000 0.425000 1.300000 0.715000 ;
+      LAYER met1 ;
+        RECT 2.450000 0.425000 2.680000 0.715000 ;
+      LAYER met1 ;
+        RECT 3.310000 0.425000 3.540000 0.715000 ;
+      LAYER met1 ;
+        RECT 4.170000 0.425000 4.400000 0.715000 ;
     END
   END X
   OBS
     LAYER li1 ;
       RECT 0.000000 -0.085000 4.800000 0.085000 ;
       RECT 0.000000 3.245000 4.800000 3.415000 ;
-      RECT 0.240000 0.405000 0.410000 0.735000 ;
-      RECT 0.240000 2.025000 0.410000 2.695000 ;
-      RECT 0.240000 2.905000 2.130000 3.075000 ;
       RECT 0.670000 -0.085000 0.840000 0.535000 ;
       RECT 0.670000 0.405000 0.840000 0.735000 ;
       RECT 0.670000 1.335000 0.840000 1.665000 ;
@@ -74,18 +109,12 @@ MACRO ugdc__ls_hl_2
       RECT 0.670000 1.515000 2.650000 1.685000 ;
       RECT 0.670000 2.025000 0.840000 2.695000 ;
       RECT 0.670000 2.035000 0.840000 2.365000 ;
-      RECT 1.100000 0.405000 1.270000 0.735000 ;
-      RECT 1.100000 2.025000 1.270000 2.695000 ;
-      RECT 1.100000 2.275000 1.270000 3.075000 ;
       RECT 1.530000 -0.085000 1.700000 0.535000 ;
       RECT 1.530000 0.405000 1.700000 0.735000 ;
       RECT 1.530000 2.025000 1.700000 2.695000 ;
       RECT 1.530000 2.035000 1.700000 2.365000 ;
       RECT 1.960000 0.405000 2.130000 0.735000 ;
       RECT 1.960000 0.485000 2.130000 1.685000 ;
-      RECT 1.960000 2.025000 2.130000 2.695000 ;
-      RECT 1.960000 2.275000 2.130000 3.075000 ;
-      RECT 2.480000 0.405000 2.650000 0.735000 ;
       RECT 2.480000 1.515000 2.650000 2.445000 ;
       RECT 2.480000 2.025000 2.650000 2.695000 ;
       RECT 2.910000 0.405000 3.080000 0.735000 ;
@@ -93,30 +122,22 @@ MACRO ugdc__ls_hl_2
       RECT 2.910000 0.835000 3.080000 1.165000 ;
       RECT 2.910000 2.025000 3.080000 2.695000 ;
       RECT 2.910000 2.575000 3.080000 3.415000 ;
-      RECT 3.340000 0.405000 3.510000 0.735000 ;
       RECT 3.770000 0.405000 3.940000 0.735000 ;
       RECT 3.770000 0.485000 3.940000 1.085000 ;
       RECT 3.770000 0.835000 3.940000 1.165000 ;
-      RECT 4.200000 0.405000 4.370000 0.735000 ;
     LAYER met1 ;
-      RECT 0.210000 0.425000 0.440000 0.715000 ;
-      RECT 0.325000 0.425000 4.285000 0.715000 ;
       RECT 0.625000 1.505000 0.885000 1.825000 ;
       RECT 0.625000 1.665000 0.885000 2.200000 ;
       RECT 0.640000 2.055000 0.870000 2.345000 ;
-      RECT 1.070000 0.425000 1.300000 0.715000 ;
       RECT 1.485000 1.505000 1.745000 1.825000 ;
       RECT 1.485000 1.665000 1.745000 2.200000 ;
       RECT 1.500000 2.055000 1.730000 2.345000 ;
-      RECT 2.450000 0.425000 2.680000 0.715000 ;
       RECT 2.865000 1.000000 3.125000 1.665000 ;
       RECT 2.865000 1.505000 3.125000 1.825000 ;
       RECT 2.880000 0.855000 3.110000 1.145000 ;
-      RECT 3.310000 0.425000 3.540000 0.715000 ;
       RECT 3.725000 1.000000 3.985000 1.665000 ;
       RECT 3.725000 1.505000 3.985000 1.825000 ;
       RECT 3.740000 0.855000 3.970000 1.145000 ;
-      RECT 4.170000 0.425000 4.400000 0.715000 ;
     LAYER met2 ;
       RECT 0.625000 1.505000 0.885000 1.825000 ;
       RECT 1.485000 1.505000 1.745000 1.825000 ;
@@ -124,3 +145,5 @@ MACRO ugdc__ls_hl_2
       RECT 3.725000 1.505000 3.985000 1.825000 ;
   END
 END ugdc__ls_hl_2
+
+END LIBRARY

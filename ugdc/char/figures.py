@@ -6,6 +6,7 @@ import json
 import re
 
 from .. import paths
+from ..errors import UgdcError
 from ..spec import spec
 from . import conditions, metrics
 from .dut import kit_area, kit_table
@@ -32,7 +33,9 @@ def hs_area(name: str) -> float:
     """SIZE of an hs cell from the kit's merged LEF, read in place."""
     from .. import template
     lef = paths.kit_file(template.load().source["cell_lef"]).read_text()
-    m = re.search(rf"MACRO {name}\b.*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)
+    m = re.search(rf"MACRO {name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef, re.S)
+    if m is None:
+        raise UgdcError(f"{name}: no SIZE in the hs LEF")
     return round(float(m.group(1)) * float(m.group(2)), 4)
 
 

@@ -1,6 +1,6 @@
 # ugdc__fill_vddl
 
-filler carrying the VDDL strap. 1 sites, 0.48 x 3.33 um = 1.60 um^2.
+filler carrying the VDDL strap. 3 sites, 1.44 x 3.33 um = 4.80 um^2.
 
 ![layout](ugdc__fill_vddl.layout.png)
 
@@ -18,4 +18,5 @@ No logic: the tests check that no supply sources or sinks DC current in its extr
 
 | device | model | nets | W um | L um |
 |---|---|---|---|---|
+| XMC | sky130_fd_pr__nfet_01v8 | VGND VDDL VGND VNB | 1.00 | 0.50 |
 

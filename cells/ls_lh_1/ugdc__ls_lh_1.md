@@ -20,14 +20,14 @@ Stated VDDL range: 0.8 V to 1.8 V (ss: minimum VDDL measured below).
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.086 | 0.138 | 0.715 |
+| A -> X | cell_rise (ns) | 0.086 | 0.138 | 0.716 |
 | A -> X | cell_fall (ns) | 0.257 | 0.322 | 0.698 |
-| A -> X | rise_transition (ns) | 0.032 | 0.094 | 0.959 |
+| A -> X | rise_transition (ns) | 0.033 | 0.094 | 0.959 |
 | A -> X | fall_transition (ns) | 0.047 | 0.092 | 0.510 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.42 | -1.42 | -1.42 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.42 | -1.42 | -1.43 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.20 | 1.20 | 1.20 |
-| A -> X | internal energy rise, VPWR (fJ) | 12.79 | 13.53 | 14.02 |
-| A -> X | internal energy fall, VPWR (fJ) | 15.83 | 15.79 | 16.30 |
+| A -> X | internal energy rise, VPWR (fJ) | 12.45 | 13.33 | 13.85 |
+| A -> X | internal energy fall, VPWR (fJ) | 15.83 | 15.80 | 16.30 |
 
 Input capacitance: A 6.33 fF. Leakage (mean over input states): 0.264 nW.
 
@@ -35,14 +35,14 @@ Input capacitance: A 6.33 fF. Leakage (mean over input states): 0.264 nW.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.146 | 0.227 | 1.161 |
+| A -> X | cell_rise (ns) | 0.146 | 0.227 | 1.162 |
 | A -> X | cell_fall (ns) | 0.462 | 0.549 | 1.032 |
 | A -> X | rise_transition (ns) | 0.044 | 0.142 | 1.474 |
 | A -> X | fall_transition (ns) | 0.068 | 0.123 | 0.634 |
 | A -> X | internal energy rise, VDDL (fJ) | -0.78 | -0.78 | -0.78 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.67 | 0.67 | 0.67 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.52 | 6.84 | 7.11 |
-| A -> X | internal energy fall, VPWR (fJ) | 10.88 | 11.18 | 11.59 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.52 | 6.85 | 7.21 |
+| A -> X | internal energy fall, VPWR (fJ) | 10.87 | 11.18 | 11.59 |
 
 Input capacitance: A 5.55 fF. Leakage (mean over input states): 0.00866 nW.
 

@@ -1,0 +1,64 @@
+# ugdc__ls_hl_1
+
+high-to-low level shifter: X = A. 6 sites, 2.88 x 3.33 um = 9.59 um^2.
+
+![layout](ugdc__ls_hl_1.layout.png)
+
+| pin | direction | swings to / supply | layer |
+|---|---|---|---|
+| A | input | VPWR | li1 |
+| X | output | VDDL | li1 |
+| VDDL | supply | - | met2 strap, y = 1.665 um, full width |
+| VGND | supply | - | met1 |
+| VNB | supply | - | met1 |
+| VPB | supply | - | met1 |
+| VPWR | supply | - | met1 |
+
+Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
+
+## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.040 | 0.054 | 0.223 |
+| A -> X | cell_fall (ns) | 0.102 | 0.128 | 0.371 |
+| A -> X | rise_transition (ns) | 0.058 | 0.092 | 0.695 |
+| A -> X | fall_transition (ns) | 0.036 | 0.063 | 0.400 |
+| A -> X | internal energy rise, VDDL (fJ) | 9.46 | 8.45 | 7.35 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.61 | 0.43 | 0.21 |
+| A -> X | internal energy rise, VPWR (fJ) | -0.90 | -0.91 | -0.84 |
+| A -> X | internal energy fall, VPWR (fJ) | 15.50 | 15.46 | 15.43 |
+
+Input capacitance: A 3.55 fF. Leakage (mean over input states): 0.113 nW.
+
+## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.060 | 0.084 | 0.462 |
+| A -> X | cell_fall (ns) | 0.160 | 0.195 | 0.449 |
+| A -> X | rise_transition (ns) | 0.285 | 0.678 | 5.507 |
+| A -> X | fall_transition (ns) | 0.048 | 0.081 | 0.483 |
+| A -> X | internal energy rise, VDDL (fJ) | 7.07 | 6.38 | -4.57 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.56 | 0.47 | 0.68 |
+| A -> X | internal energy rise, VPWR (fJ) | -0.33 | -0.37 | -0.06 |
+| A -> X | internal energy fall, VPWR (fJ) | 11.37 | 11.41 | 11.04 |
+
+Input capacitance: A 3.38 fF. Leakage (mean over input states): 0.0106 nW.
+
+Minimum VDDL at ss (outputs at their rails within 5 ns): 0.3 V; stated 0.8 V.
+
+![delay and energy vs VDDL](ugdc__ls_hl_1.vddl.png)
+
+## Devices (from the CDL)
+
+| device | model | nets | W um | L um |
+|---|---|---|---|---|
+| XMN1 | sky130_fd_pr__nfet_01v8 | AB A VGND VNB | 0.64 | 0.15 |
+| XMP1 | sky130_fd_pr__pfet_01v8 | AB A VPWR VPB | 0.64 | 0.15 |
+| XMN2 | sky130_fd_pr__nfet_01v8 | X AB VGND VNB | 0.64 | 0.15 |
+| XMP2A | sky130_fd_pr__pfet_01v8 | X AB VDDL VPB | 1.00 | 0.15 |
+| XMP2B | sky130_fd_pr__pfet_01v8 | X AB VDDL VPB | 1.00 | 0.15 |
+| XMUA | sky130_fd_pr__nfet_01v8 | VDDL A X VNB | 0.64 | 0.15 |
+| XMUB | sky130_fd_pr__nfet_01v8 | VDDL A X VNB | 0.64 | 0.15 |
+

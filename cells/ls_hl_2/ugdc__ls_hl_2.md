@@ -1,0 +1,70 @@
+# ugdc__ls_hl_2
+
+high-to-low level shifter: X = A. 10 sites, 4.80 x 3.33 um = 15.98 um^2.
+
+![layout](ugdc__ls_hl_2.layout.png)
+
+| pin | direction | swings to / supply | layer |
+|---|---|---|---|
+| A | input | VPWR | li1 |
+| X | output | VDDL | li1 |
+| VDDL | supply | - | met2 strap, y = 1.665 um, full width |
+| VGND | supply | - | met1 |
+| VNB | supply | - | met1 |
+| VPB | supply | - | met1 |
+| VPWR | supply | - | met1 |
+
+Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
+
+## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.050 | 0.057 | 0.142 |
+| A -> X | cell_fall (ns) | 0.103 | 0.115 | 0.213 |
+| A -> X | rise_transition (ns) | 0.081 | 0.096 | 0.371 |
+| A -> X | fall_transition (ns) | 0.032 | 0.044 | 0.160 |
+| A -> X | internal energy rise, VDDL (fJ) | 27.22 | 25.47 | 18.77 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.20 | 0.96 | 0.42 |
+| A -> X | internal energy rise, VPWR (fJ) | 0.10 | 0.08 | 0.17 |
+| A -> X | internal energy fall, VPWR (fJ) | 28.77 | 28.71 | 28.68 |
+
+Input capacitance: A 5.08 fF. Leakage (mean over input states): 0.28 nW.
+
+## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.072 | 0.084 | 0.263 |
+| A -> X | cell_fall (ns) | 0.156 | 0.172 | 0.297 |
+| A -> X | rise_transition (ns) | 0.297 | 0.477 | 2.869 |
+| A -> X | fall_transition (ns) | 0.042 | 0.054 | 0.192 |
+| A -> X | internal energy rise, VDDL (fJ) | 19.54 | 18.30 | 13.08 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.10 | 0.95 | 0.75 |
+| A -> X | internal energy rise, VPWR (fJ) | 1.01 | 0.98 | 0.84 |
+| A -> X | internal energy fall, VPWR (fJ) | 20.65 | 20.70 | 20.71 |
+
+Input capacitance: A 4.86 fF. Leakage (mean over input states): 0.0189 nW.
+
+Minimum VDDL at ss (outputs at their rails within 5 ns): 0.3 V; stated 0.8 V.
+
+![delay and energy vs VDDL](ugdc__ls_hl_2.vddl.png)
+
+## Devices (from the CDL)
+
+| device | model | nets | W um | L um |
+|---|---|---|---|---|
+| XMN1 | sky130_fd_pr__nfet_01v8 | AB A VGND VNB | 0.64 | 0.15 |
+| XMP1 | sky130_fd_pr__pfet_01v8 | AB A VPWR VPB | 1.00 | 0.15 |
+| XMN2A | sky130_fd_pr__nfet_01v8 | X AB VGND VNB | 0.64 | 0.15 |
+| XMN2B | sky130_fd_pr__nfet_01v8 | X AB VGND VNB | 0.64 | 0.15 |
+| XMN2C | sky130_fd_pr__nfet_01v8 | X AB VGND VNB | 0.64 | 0.15 |
+| XMP2A | sky130_fd_pr__pfet_01v8 | X AB VDDL VPB | 1.00 | 0.15 |
+| XMP2B | sky130_fd_pr__pfet_01v8 | X AB VDDL VPB | 1.00 | 0.15 |
+| XMP2C | sky130_fd_pr__pfet_01v8 | X AB VDDL VPB | 1.00 | 0.15 |
+| XMP2D | sky130_fd_pr__pfet_01v8 | X AB VDDL VPB | 1.00 | 0.15 |
+| XMUA | sky130_fd_pr__nfet_01v8 | VDDL A X VNB | 0.64 | 0.15 |
+| XMUB | sky130_fd_pr__nfet_01v8 | VDDL A X VNB | 0.64 | 0.15 |
+| XMUC | sky130_fd_pr__nfet_01v8 | VDDL A X VNB | 0.64 | 0.15 |
+| XMUD | sky130_fd_pr__nfet_01v8 | VDDL A X VNB | 0.64 | 0.15 |
+
