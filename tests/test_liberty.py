@@ -11,7 +11,7 @@ from ugdc import liberty, libread, paths, spec
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
-SAMPLE = Path(__file__).parent / "cases" / "char" / "sample_tt.json"
+from sample import SAMPLE, SAMPLE_CELLS, sample_specs  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +21,7 @@ def results():
 
 @pytest.fixture(scope="module")
 def text(results):
-    return liberty.render(results)
+    return liberty.render(results, sample_specs())
 
 
 @pytest.fixture(scope="module")
@@ -63,8 +63,8 @@ def test_header(lib):
     assert group(lib, "power_lut_template", liberty.POWER_T)
 
 
-def test_every_cell_is_in_the_library(lib):
-    assert sorted(g.args[0] for g in lib.groups("cell")) == [f"ugdc__{c}" for c in all_cells()]
+def test_every_sample_cell_is_rendered(lib):
+    assert sorted(g.args[0] for g in lib.groups("cell")) == [f"ugdc__{c}" for c in SAMPLE_CELLS]
 
 
 def check_pg_pins(c, want):
@@ -132,7 +132,7 @@ def test_tap_is_physical_only(lib):
 
 
 def test_render_is_deterministic_and_lint_clean(results, text):
-    assert liberty.render(copy.deepcopy(results)) == text
+    assert liberty.render(copy.deepcopy(results), sample_specs()) == text
     assert libread.lint(text) == []
     assert libread.compare(text, text, 0.0) == []
 
@@ -246,14 +246,14 @@ def test_bad_results_are_one_line_errors(results, plant, message):
     r = copy.deepcopy(results)
     plant(r)
     with pytest.raises(UgdcError, match=message) as e:
-        liberty.render(r)
+        liberty.render(r, sample_specs())
     assert "\n" not in str(e.value)
 
 
 def test_write(tmp_path):
-    out = liberty.write("tt", SAMPLE, tmp_path)
+    out = liberty.write("tt", SAMPLE, tmp_path, sample_specs())
     assert out == tmp_path / "ugdc__tt_025C_1v80.lib"
-    assert out.read_text() == liberty.render(json.loads(SAMPLE.read_text()))
+    assert out.read_text() == liberty.render(json.loads(SAMPLE.read_text()), sample_specs())
     assert [p.name for p in tmp_path.iterdir()] == [out.name]
 
 

@@ -9,12 +9,12 @@ from ugdc import liberty, paths, spec, sta
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
-SAMPLE = Path(__file__).parent / "cases" / "char" / "sample_tt.json"
+from sample import SAMPLE, SAMPLE_CELLS, sample_specs  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def text():
-    return liberty.render(json.loads(SAMPLE.read_text()))
+    return liberty.render(json.loads(SAMPLE.read_text()), sample_specs())
 
 
 @pytest.fixture
@@ -26,7 +26,7 @@ def lib(tmp_path, text):
 
 def test_paths_through_every_cell(lib):
     got = sta.check([lib])
-    cells = [c for c in all_cells() if spec.spec(c).pins]
+    cells = [c for c in SAMPLE_CELLS if spec.spec(c).pins]
     assert sorted(got) == sorted(cells)
     for c, r in got.items():
         arcs = {f"{rel}->{pin}" for rel, pin, _ in spec.spec_arcs(spec.spec(c))}

@@ -9,7 +9,7 @@ from ugdc import cell_name, liberty, spec, verilog
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
-SAMPLE = Path(__file__).parent / "cases" / "char" / "sample_tt.json"
+from sample import SAMPLE, SAMPLE_CELLS, sample_specs  # noqa: E402
 
 
 def test_committed_model_equals_rendered(cell):
@@ -28,15 +28,15 @@ def test_model_has_the_supply_ports(cell):
 
 
 def test_verilog_arcs_equal_liberty_arcs():
-    lib = liberty.render(json.loads(SAMPLE.read_text()))
-    models = "".join(verilog.render(c) for c in all_cells())
+    lib = liberty.render(json.loads(SAMPLE.read_text()), sample_specs())
+    models = "".join(verilog.render(c) for c in SAMPLE_CELLS)
     arcs = verilog.arcs_from_verilog(models)
     assert arcs == {("ugdc__ls_lh_1", "A", "X", "positive_unate")}
     assert arcs == verilog.arcs_from_liberty(lib)
 
 
 def test_arc_readers_see_a_difference():
-    lib = liberty.render(json.loads(SAMPLE.read_text()))
+    lib = liberty.render(json.loads(SAMPLE.read_text()), sample_specs())
     model = verilog.render("ls_lh_1")
     assert verilog.arcs_from_verilog(model.replace("+=>", "-=>")) != \
         verilog.arcs_from_liberty(lib)

@@ -362,9 +362,9 @@ def write_text_atomic(path: Path, text: str) -> Path:
     return path
 
 
-def write(corner: str, results_path=None, dest_dir=None) -> Path:
-    """lib/ugdc__<lib>.lib from build/char/<corner>.json; the results must be of the
-    conditions char/corners.yaml states for the corner."""
+def write(corner: str, results_path=None, dest_dir=None, specs=None) -> Path:
+    """lib/ugdc__<lib>.lib from build/char/<corner>.json (for every cell, or specs); the
+    results must be of the conditions char/corners.yaml states for the corner."""
     want = corner_table(corner)
     results = load_results(results_path or paths.BUILD / "char" / f"{corner}.json")
     if not isinstance(results, dict):
@@ -373,7 +373,7 @@ def write(corner: str, results_path=None, dest_dir=None) -> Path:
         if not _same(results.get(k), v):
             raise UgdcError(f"results: {k} is {results.get(k)!r}, corners.yaml says {v!r} "
                             f"for corner {corner}")
-    text = render(results)
+    text = render(results, specs)
     return write_text_atomic(Path(dest_dir or paths.REPO / "lib") / f"{cell_name(want['lib'])}.lib",
                              text)
 

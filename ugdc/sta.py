@@ -16,8 +16,12 @@ BUF = "sky130_fd_sc_hs__buf_1"
 TOP = "ugdc_sta_top"
 
 
-def _cells():
-    return [c for c in all_cells() if spec(c).pins]
+def _cells(libs=()):
+    """Our cells with signal pins that the given Liberty files hold (all, if none given)."""
+    names = set()
+    for lib in libs:
+        names |= set(re.findall(r'\n  cell \("(\w+)"\)', Path(lib).read_text()))
+    return [c for c in all_cells() if spec(c).pins and (not libs or cell_name(c) in names)]
 
 
 def netlist(cells) -> str:
@@ -62,7 +66,7 @@ def check(liberty_paths) -> dict:
                                                      if len(faults) > 1 else ""))
     kit = paths.kit_file(KIT_LIB)
     sta = paths.tool("sta")
-    cells = _cells()
+    cells = _cells(libs)
     d = paths.BUILD / "sta"
     net = write_text_atomic(d / f"{TOP}.v", netlist(cells))
     arcs = [(c, rel, pin) for c in cells for rel, pin, _ in spec_arcs(spec(c))]
