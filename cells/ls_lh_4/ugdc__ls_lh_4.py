@@ -1,0 +1,47 @@
+"""ls_lh_4: low-to-high level shifter, A in the VDDL domain, X = A in the VPWR domain,
+output drive as the kit's sky130_fd_sc_hs__buf_4.
+
+Circuit (the hand-written CDL beside this file is the reference): ls_lh_1's latch
+topology with its OUTB side tripled, so OUTB can swing the 4x output gate.
+  MN1A-C     nfet_01v8 1.00 each, gate A, pull OUTB low.
+  MN2        nfet_01v8 1.00, gate VDDL, source A (the complement: VDDL - A of drive),
+             pulls OUT low. No pfet ever runs on VDDL's gate drive; no VDDL nwell.
+  MP2A-C     pfet_01v8_hvt 0.59 each, gate OUT, each in series with
+  MP2SA-C    pfet_01v8 0.59, gate A: OUTB's pull-up, weakened while MN1 fights it.
+  MP1/MP1S   pfet_01v8_hvt 0.42 (gate OUTB) in series with pfet_01v8 0.42 (gate VDDL):
+             OUT's pull-up, as in ls_lh_1 (OUT drives only MP2's gates; a wider MP1
+             would slow MN2's fight).
+  MN3A-D/MP3A-D  output inverter from OUTB, 4 fingers of 0.50 / 0.95.
+  No static path in either settled state: the load in series with each side's
+  weakening pfet is off then.
+Sizing (tt 25 C, VPWR 1.8 V, schematic bench): the kit's hs buf_4 at 0.04 ns slew adds
+1.46 ns/pF (rise) and 1.05 ns/pF (fall) of delay between 8 and 30 fF; an inverter of
+2.00 / 3.80 um adds 1.45 / 0.99. A->X fall is OUTB's rise through the hvt stacks into
+that gate: ls_lh_1's 0.42 + 0.42 stack gave 0.36 ns (schematic), two stacks of 0.59
+0.19 ns, three (with MN1 3 x 1.00 to keep the low-VDDL fight) 0.16 ns, the ss sweep
+(-40 C, VPWR 1.6 V) switching at VDDL 0.72 V. Pfets of 0.59 are the widest whose hvt
+gate contact fits above them on the OUT track.
+Post-layout (PEX, tt, 0.04 ns, 8 fF): A->X rise 0.092 ns, fall 0.214 ns; the ss sweep
+switches down to VDDL 0.74 V (stated 0.76).
+Bodies: nfets on VNB, pfets on VPB (VPWR); VDDL reaches only gates and MN2's source.
+Floorplan (ugdc.cellkit.shifter): the output stage V|OUTB|X|OUTB|V|OUTB|X|OUTB|V on
+the left (X pin on its first X column), pfets VPWR|OUT*|gap|A|OUTB|A|gap|OUT*|VPWR|
+OUT*|gap|A|OUTB over MN1 VGND|A|OUTB|A|VGND and VGND|A|OUTB, then MP1/MP1S over MN2
+as in ls_lh_1. A's contacts in the middle band, met1 to MN2's source on 0.925; OUTB on
+met1 2.405, OUT on met1 2.775; VDDL one via down from the strap onto its gate contact.
+"""
+from ugdc.cellkit import shifter
+
+SITES = 16
+PINS = {"A": "INPUT", "X": "OUTPUT"}
+KIND = "level_shifter_lh"
+FUNCTION = {"X": "A"}
+DOMAIN = {"A": "VDDL", "X": "VPWR"}
+VDDL_MIN = 0.76   # stated lowest VDDL (V) at ss: measured 0.74 post-layout, one step up
+
+
+def draw(cv):
+    shifter.draw(cv, out_fingers=4, w_out_n=0.50, w_out_p=0.95,
+                 latch_fingers=3, w_n1=1.00, w_p2=0.59)
+    cv.vddl_strap()
+    cv.body_pins()

@@ -1,0 +1,51 @@
+"""ls_lh_en_1: enabled low-to-high level shifter, X = A & !SLEEP. A is in the VDDL
+domain, SLEEP and X in the VPWR domain; SLEEP = 1 clamps X to 0 (CLAMP) whatever A
+does, A floating with VDDL off included, and draws no current beyond leakage.
+
+Circuit (the hand-written CDL beside this file is the reference): ls_lh_1's latch and
+output inverter (same devices and sizes) plus the enable:
+  MNI/MPI    inverter SLEEP -> SB on VPWR (nfet 0.64, pfet 0.64): SLEEP is a VPWR
+             input, so SB is a full-swing 0/VPWR whatever VDDL is.
+  MNS        nfet_01v8 1.00, gate SB, between MN1's source (NS) and VGND. It has
+             VPWR of gate drive, so in series with MN1 (1.00) it costs the low-VDDL
+             fight little: 0.76 V at ss against ls_lh_1's 0.74 (schematic and PEX).
+  MPC        pfet_01v8 0.64, gate SB, pulls OUTB to VPWR.
+The clamp, SLEEP = 1: SB = 0, so MNS is off and MN1 has no path to VGND whatever A
+is (0, VDDL or floating), and MPC is on, holding OUTB at VPWR. Every other device on
+OUTB (the MP2/MP2S stack) only pulls it up, so OUTB = VPWR, MP3 is off, MN3 on: X = 0.
+No static current: a path from VPWR to VGND would have to go through MN1-MNS (MNS
+off), MN3-MP3 (MP3's gate at VPWR), the SB inverter (SLEEP at a rail) or MN2 into A;
+OUT has no pull-up then (MP1's gate is OUTB = VPWR), so MN2 carries no DC current from
+VPWR whatever A is. With VDDL off, MN2 (gate VDDL = 0) is off and MP2S (gate A,
+floating) sits between MP2 and OUTB = VPWR, with no voltage across the stack.
+SLEEP = 0: SB = VPWR, MNS on, MPC off: the cell is ls_lh_1, X = A.
+Checked on the PEX netlist: SLEEP = 1, VDDL 0 or 1.2 V, A swept 0..VPWR (a floating A
+may sit anywhere): X stays under 0.25 mV and VPWR draws leakage only, at most 0.40 nA at
+tt (under 1 % apart over A), 9 pA at ss, 121 nA at ff 100 C.
+Post-layout (PEX, tt, 0.04 ns, 8 fF): A->X rise 0.172 ns, fall 0.376 ns; SLEEP->X
+rise 0.232 ns, fall 0.194 ns; the ss sweep switches down to VDDL 0.76 V (stated 0.78).
+Bodies: nfets on VNB, pfets on VPB (VPWR); VDDL reaches only gates and MN2's source.
+Floorplan (ugdc.cellkit.shifter): X|OUTB|V output inverter, pfets VPWR|OUT*|gap|A|OUTB
+over MN1 NS|A|OUTB, MP1/MP1S over MN2 (ls_lh_1's right half), then the SB inverter
+V|SLEEP|SB and MNS VGND|SB|NS under MPC VPWR|SB|OUTB. met1: NS on 0.555 (MN1's source
+to MNS), A on 0.925, OUTB on 2.405, OUT on 2.775; SB crosses the middle band on li.
+"""
+from ugdc.cellkit import shifter
+
+SITES = 13
+PINS = {"A": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}
+KIND = "level_shifter_lh"
+FUNCTION = {"X": "A&!SLEEP"}
+DOMAIN = {"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}
+ENABLE_PIN = "SLEEP"
+CLAMP = 0
+VDDL_MIN = 0.78   # stated lowest VDDL (V) at ss: measured 0.76 post-layout, one step up
+
+
+def draw(cv):
+    shifter.draw(cv, out_fingers=1, w_out_n=0.64, w_out_p=1.00,
+                 latch_fingers=1, w_n1=1.00, w_p2=0.42,
+                 enable={"w_n": 1.00, "w_p": 0.64, "ns_fingers": 1,
+                         "w_in": 0.64, "w_ip": 0.64})
+    cv.vddl_strap()
+    cv.body_pins()

@@ -1,0 +1,30 @@
+* ugdc__ls_lh_en_2: enabled low-to-high level shifter, X = A & !SLEEP; A in the VDDL
+* domain, SLEEP and X in VPWR; SLEEP = 1 clamps X to 0; output drive as hs buf_2.
+* Hand-written reference schematic (not derived from layout). W/L in um.
+.SUBCKT ugdc__ls_lh_en_2 A SLEEP VDDL VGND VNB VPB VPWR X
+* true input A pulls OUTB low (two fingers), through MNS while SB = !SLEEP is high
+XMN1A OUTB A NS VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+XMN1B OUTB A NS VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+XMNSA NS SB VGND VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+XMNSB NS SB VGND VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+* complement: gate at VDDL, source at A, pulls OUT low
+XMN2 OUT VDDL A VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+* OUT's pull-up: hvt load (gate OUTB) in series with a pfet gated by VDDL
+XMP1 P1 OUTB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMP1S OUT VDDL P1 VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* OUTB's pull-up, two stacks: hvt load (gate OUT) in series with a pfet gated by A
+XMP2A P2A OUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.59 L=0.15
+XMP2SA OUTB A P2A VPB sky130_fd_pr__pfet_01v8 W=0.59 L=0.15
+XMP2B P2B OUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.59 L=0.15
+XMP2SB OUTB A P2B VPB sky130_fd_pr__pfet_01v8 W=0.59 L=0.15
+* clamp: SB low holds OUTB at VPWR
+XMPC OUTB SB VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
+* SB = !SLEEP on VPWR
+XMNI SB SLEEP VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
+XMPI SB SLEEP VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
+* output inverter X = !OUTB, two fingers
+XMN3A X OUTB VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
+XMN3B X OUTB VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
+XMP3A X OUTB VPWR VPB sky130_fd_pr__pfet_01v8 W=1.00 L=0.15
+XMP3B X OUTB VPWR VPB sky130_fd_pr__pfet_01v8 W=1.00 L=0.15
+.ENDS

@@ -1,0 +1,234 @@
+"""Drawing shared by the low-to-high shifters ls_lh_2/4 and ls_lh_en_1/2: ls_lh_1's latch
+(MN1 on A pulls OUTB low, MN2 gated by VDDL with its source on A pulls OUT low, cross-
+coupled pfet_01v8_hvt loads each in series with a pfet_01v8 on its side's input), its
+OUTB side drawn as N stacks (a bigger output gate needs a stronger OUTB pull-up and
+pull-down), an N-finger output inverter from OUTB,
+and the enable of the ls_lh_en cells (a VPWR inverter SLEEP -> SB, an nfet on SB under
+MN1's source, a pfet on SB pulling OUTB to VPWR). Only canvas primitives are used.
+
+Floorplan, left to right (y: nfets from Y_N, pfets from Y_P, gate contacts of the
+row's middle at Y_MID; met1 tracks at 0.185 + k * 0.37):
+  output stage  V|OUTB|X|OUTB|V... nfet over pfet, gates joined by poly at Y_MID,
+                contacted right of the last gate; X columns joined by li in the middle
+  left pair     pfets VPWR|OUT*|gap|A|OUTB(|A|gap|OUT*|VPWR|OUT*|gap|A|OUTB...),
+                * = hvt, over MN1 S|A|OUTB(|A|S) under each OUTB column,
+                S = VGND (or NS with an enable)
+  right pair    pfets VPWR|OUTB*|gap|VDDL|OUT over MN2 A|VDDL|OUT
+  enable        inverter VGND/VPWR|SLEEP|SB, then MNS VGND|SB|NS(|SB|VGND) under
+                MPC VPWR|SB|OUTB
+met1: A on 0.925 (its contact down to MN2's source), NS on 0.555, OUTB on 2.405,
+OUT on 2.775; VDDL comes down from the met2 strap by one via onto its gate contact.
+"""
+from ..canvas import snap
+
+L = 0.15
+HVT = "pfet_01v8_hvt"
+GAP = 0.40          # series node between an hvt and a plain pfet gate (hvtp edge room)
+Y_N = 0.25          # bottom of the nfets (tops <= 1.25: 0.19 under Y_MID's licon)
+Y_P = 1.86          # bottom of the pfets: 0.235 clear of the middle gate contacts
+Y_MID = 1.535       # gate contacts between the bands
+Y_TOP_R = 2.60      # MP1's gate contact over the 0.42 right-pair pfets (as ls_lh_1)
+M1_NS, M1_A, M1_OUTB, M1_OUT = 0.555, 0.925, 2.405, 2.775
+PAD_OFF = 0.13      # gate contact offset from its gate, clear of a contact column
+EDGE = 0.20         # diffusion from the cell edge
+
+
+SB_SP = 0.43        # inverter to MNS: room for SB's li between their contact columns
+
+
+def draw(cv, *, out_fingers, w_out_n, w_out_p, latch_fingers, w_n1, w_p2,
+         w_n2=1.00, w_p1=0.42, enable=None):
+    """Draw the shifter. enable = None, or for the SLEEP-gated version dict(w_n, w_p,
+    ns_fingers, w_in, w_ip): MNS finger and MPC widths, MNS fingers, inverter widths. Returns the named x positions (for labels and checks)."""
+    r = cv.r
+    h = r.m1_w / 2
+    en_n = (enable["w_n"], enable["w_in"]) if enable else ()
+    assert max(w_n1, w_n2, w_out_n, *en_n) <= 1.00 + 1e-9, \
+        "nfets reach the middle band's gate contacts"
+    src = "NS" if enable else "VGND"
+
+    # ---- output stage: V|OUTB|X|OUTB|V..., supply at the right end -------------------
+    seq_n, seq_p = [], []
+    for k in range(out_fingers):
+        # terminals from the right: V, X, V, X, ...
+        t = "X" if (out_fingers - k) % 2 else None
+        seq_n += [t or "VGND", ("OUTB", L)]
+        seq_p += [t or "VPWR", ("OUTB", L)]
+    seq_n.append("VGND")
+    seq_p.append("VPWR")
+    on = cv.strip("nfet_01v8", EDGE, Y_N, w_out_n, seq_n)
+    op = cv.strip("pfet_01v8", EDGE, Y_P, w_out_p, seq_p)
+    for g in on.gx:
+        cv.poly_vline(g, on.y1, op.y0)
+    if out_fingers > 1:
+        cv.poly_hline(on.gx[0], on.gx[-1], Y_MID)
+    x_cols = [x for t, x in zip(on.terms, on.cx) if t == "X"]
+    for x in x_cols:
+        cv.li_vline(x, (on.y0 + on.y1) / 2, (op.y0 + op.y1) / 2)
+    if len(x_cols) > 1:
+        # X columns joined in the middle, over the nfet supply columns' li ends
+        y_xj = snap(on.y1 + 0.23)
+        cv.li_hline(x_cols[0], x_cols[-1], y_xj)
+    cv.pin("li", "X", x_cols[0] - r.li_w / 2, Y_MID - 0.165, x_cols[0] + r.li_w / 2,
+           Y_MID + 0.165)
+    # the output gate's contact, right of its last gate over the supply columns' gap
+    x_o = snap(on.gx[-1] + PAD_OFF)
+    cv.polycon(x_o, Y_MID)
+    cv.mcon(x_o, Y_MID)
+    # up to the OUTB track on met1 only: an mcon here would land on the VPWR column's li
+    cv.m1(x_o - h, Y_MID, x_o + h, M1_OUTB + h)
+    outb_m1 = [x_o - h]
+
+    # ---- left pair: MP2/MP2S stacks over MN1 ------------------------------------------
+    # `latch_fingers` units VPWR|OUT*|gap|A|OUTB, every other one mirrored so that
+    # neighbours share their OUTB or VPWR column
+    x0 = snap(on.x1 + r.diff_sp)
+    seq = ["VPWR"]
+    for k in range(latch_fingers):
+        seq += ([("OUT", L, HVT), GAP, ("A", L), "OUTB"] if k % 2 == 0 else
+                [("A", L), GAP, ("OUT", L, HVT), "VPWR"])
+    pl = cv.strip("pfet_01v8", x0, Y_P, w_p2, seq)
+    # MN1: one nfet strip under each OUTB column's A gate(s), sharing its drain column
+    x_pa, nls, outb_cols = [], [], []
+    for i, t in enumerate(pl.terms):
+        if t != "OUTB":
+            continue
+        ga = [pl.gx[j] for j in (i - 1, i) if 0 <= j < len(pl.gx) and pl.gates[j] == "A"]
+        nseq = [src, ("A", L), "OUTB"] + ([("A", L), src] if len(ga) > 1 else [])
+        nl = cv.strip("nfet_01v8", snap(ga[0] - 0.34), Y_N, w_n1, nseq)
+        assert all(abs(a - b) < 1e-6 for a, b in zip(nl.gx, ga))
+        assert abs(nl.cx[1] - pl.cx[i]) < 1e-6
+        for g in ga:
+            cv.poly_vline(g, nl.y1, pl.y0)
+        if len(ga) > 1:
+            cv.poly_hline(ga[0], ga[-1], Y_MID)
+        # OUTB: the nfet and pfet drains share a column; li up to the OUTB track
+        cv.li_vline(pl.cx[i], (nl.y0 + nl.y1) / 2, M1_OUTB)
+        cv.mcon(pl.cx[i], M1_OUTB)
+        outb_cols.append(pl.cx[i])
+        # A: contact left of the first A gate (over the gap / the nfet source's li end)
+        xa = snap(ga[0] - PAD_OFF)
+        cv.polycon(xa, Y_MID)
+        cv.mcon(xa, Y_MID)
+        cv.m1(xa - h, M1_A, xa + h, Y_MID)
+        x_pa.append(xa)
+        nls.append(nl)
+    outb_m1 += outb_cols
+    x_outb = outb_cols[0]
+    cv.pin("li", "A", x_pa[0] - r.li_w / 2, Y_MID - 0.165, x_pa[0] + r.li_w / 2,
+           Y_MID + 0.165)
+    # the hvt loads' gates (OUT), contacted above the pfets on the OUT track, each
+    # toward its gap (away from the VPWR column's li)
+    # on the OUT track itself: its licon 0.235 clear of pfets up to 0.59 wide, and the
+    # mcon's met1 0.14 under the VPWR rail
+    y_top = M1_OUT
+    assert Y_P + w_p2 + 0.235 + 0.085 <= y_top + 1e-6, "pfets too wide for the OUT contact"
+    out_m1 = []
+    for j, g in enumerate(pl.gx):
+        if pl.gates[j] != "OUT":
+            continue
+        side = 1 if pl.terms[j] == "VPWR" else -1
+        xp = snap(g + side * PAD_OFF)
+        cv.poly_vline(g, pl.y1, y_top)
+        cv.polycon(xp, y_top)
+        cv.mcon(xp, y_top)
+        out_m1.append(xp)
+    ns_cols = [x for nl in nls for t, x in zip(nl.terms, nl.cx) if t == "NS"]
+    vgnd_cols_n = [(x, s) for s in [on] + nls for t, x in zip(s.terms, s.cx) if t == "VGND"]
+    vpwr_cols_p = [(x, s) for s in (op, pl) for t, x in zip(s.terms, s.cx) if t == "VPWR"]
+    nl = nls[-1]
+
+    # ---- right pair: MP1/MP1S pfets over MN2 (as ls_lh_1's right half) ------------------
+    x0 = snap(pl.x1 + r.diff_sp)
+    pr = cv.strip("pfet_01v8", x0, Y_P, w_p1,
+                  ["VPWR", ("OUTB", L, HVT), GAP, ("VDDL", L), "OUT"])
+    g_outb, g_vddl = pr.gx
+    mn2 = cv.strip("nfet_01v8", snap(g_vddl - 0.34), Y_N, w_n2, ["A", ("VDDL", L), "OUT"])
+    assert abs(mn2.gx[0] - g_vddl) < 1e-6 and mn2.x0 >= nl.x1 + r.diff_sp - 1e-6
+    cv.poly_vline(g_vddl, mn2.y1, pr.y0)
+    vpwr_cols_p.append((pr.cx[0], pr))
+    # OUT: MN2/MP1S drains down the right column, up to the OUT track
+    x_out = pr.cx[-1]
+    cv.li_vline(x_out, (mn2.y0 + mn2.y1) / 2, M1_OUT)
+    cv.mcon(x_out, M1_OUT)
+    out_m1.append(x_out)
+    # A over to MN2's source on its track
+    cv.m1(x_pa[0] - h, M1_A - h, mn2.cx[0], M1_A + h)
+    cv.mcon(mn2.cx[0], M1_A)
+    # VDDL: middle contact stacked under the via to the met2 strap
+    x_pv = snap(g_vddl - PAD_OFF)
+    cv.polycon(x_pv, Y_MID)
+    cv.mcon(x_pv, Y_MID)
+    cv.via(x_pv, cv.t.strap_center)
+    # MP1's gate (OUTB) above the right pair, down to the OUTB track
+    x_pob = snap(g_outb + PAD_OFF)
+    cv.poly_vline(g_outb, pr.y1, Y_TOP_R)
+    cv.polycon(x_pob, Y_TOP_R)
+    cv.mcon(x_pob, M1_OUTB)
+    outb_m1.append(x_pob)
+    x_end = pr.x1
+
+    # ---- enable: SLEEP -> SB inverter, MNS under MN1's source, MPC on OUTB -----------
+    if enable:
+        wn, wp, nf = enable["w_n"], enable["w_p"], enable.get("ns_fingers", 1)
+        x0 = snap(pr.x1 + r.diff_sp)
+        inv_n = cv.strip("nfet_01v8", x0, Y_N, enable["w_in"], ["VGND", ("SLEEP", L), "SB"])
+        inv_p = cv.strip("pfet_01v8", x0, Y_P, enable["w_ip"], ["VPWR", ("SLEEP", L), "SB"])
+        g_sl = inv_n.gx[0]
+        cv.poly_vline(g_sl, inv_n.y1, inv_p.y0)
+        x_ps = snap(g_sl - PAD_OFF)
+        cv.polycon(x_ps, Y_MID)
+        cv.pin("li", "SLEEP", x_ps - r.li_w / 2, Y_MID - 0.165, x_ps + r.li_w / 2,
+               Y_MID + 0.165)
+        x_sb = inv_n.cx[-1]
+        cv.li_vline(x_sb, (inv_n.y0 + inv_n.y1) / 2, (inv_p.y0 + inv_p.y1) / 2)
+        vgnd_cols_n.append((inv_n.cx[0], inv_n))
+        vpwr_cols_p.append((inv_p.cx[0], inv_p))
+        x0 = snap(inv_n.x1 + SB_SP)
+        seq = ["VGND"]
+        for k in range(nf):
+            seq += [("SB", L), "NS" if k % 2 == 0 else "VGND"]
+        mns = cv.strip("nfet_01v8", x0, Y_N, wn, seq)
+        mpc = cv.strip("pfet_01v8", x0, Y_P, wp, ["VPWR", ("SB", L), "OUTB"])
+        cv.poly_vline(mns.gx[0], mns.y1, mpc.y0)
+        for g in mns.gx[1:]:
+            cv.poly_vline(g, mns.y1, Y_MID)
+        if nf > 1:
+            cv.poly_hline(mns.gx[0], mns.gx[-1], Y_MID)
+        # SB's contact left of MNS's gate (over the supply columns' gap), li to the
+        # inverter's output column across the middle
+        x_psb = snap(mns.gx[0] - PAD_OFF)
+        cv.polycon(x_psb, Y_MID)
+        cv.li_hline(x_sb, x_psb, Y_MID)
+        for t, x in zip(mns.terms, mns.cx):
+            if t == "NS":
+                ns_cols.append(x)
+            elif t == "VGND":
+                vgnd_cols_n.append((x, mns))
+        vpwr_cols_p.append((mpc.cx[0], mpc))
+        x_mo = mpc.cx[-1]
+        cv.li_vline(x_mo, (mpc.y0 + mpc.y1) / 2, M1_OUTB)
+        cv.mcon(x_mo, M1_OUTB)
+        outb_m1.append(x_mo)
+        # NS: MN1's sources to MNS's drain on the NS track
+        for x in ns_cols:
+            cv.mcon(x, M1_NS)
+        cv.m1(min(ns_cols), M1_NS - h, max(ns_cols), M1_NS + h)
+        cv.label("li", "SB", x_sb, Y_MID)
+        cv.label("li", "NS", ns_cols[-1], M1_NS)
+        x_end = max(mns.x1, mpc.x1)
+
+    # ---- met1 cross-couplings -------------------------------------------------------
+    cv.m1(min(outb_m1), M1_OUTB - h, max(outb_m1), M1_OUTB + h)
+    cv.m1(min(out_m1), M1_OUT - h, max(out_m1), M1_OUT + h)
+
+    # ---- rails ------------------------------------------------------------------------
+    for x, s in vgnd_cols_n:
+        cv.li_vline(x, 0, s.y0 + 0.2)
+    for x, s in vpwr_cols_p:
+        cv.li_vline(x, s.y1 - 0.2, cv.h)
+
+    assert x_end + EDGE <= cv.w + 1e-6, f"cell needs {x_end + EDGE:.3f} um, has {cv.w}"
+    cv.label("li", "OUTB", x_outb, Y_MID)
+    cv.label("li", "OUT", x_out, Y_MID)
+    return {"x_end": x_end, "x_a": x_pa[0], "x_outb": x_outb, "x_out": x_out}
