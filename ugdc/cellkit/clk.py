@@ -1,0 +1,358 @@
+"""Drawing shared by the ls_hl_* and lsclk_lh_* cells: small wiring helpers and the
+high-to-low shifter's floorplan, parametrized by finger counts. Only canvas primitives
+are used; the circuits and sizes are stated in each cell's own module and CDL."""
+
+L = 0.15
+Y_N = 0.25          # bottom of the nfets (W 0.64: contact li stays 0.15+ off the rail li)
+Y_P = 1.86          # bottom of the pfets: nwell bottom + 0.2
+M1_LOW = 0.57       # met1 bar across the nfets (pads 0.18 clear of the VGND rail)
+Y_VDDL_MCON = 1.00  # li -> met1 over an nfet VDDL column: its pad 0.14 over that bar
+Y_X_TOP = 2.99      # li over the pfets joining output columns (0.17 under the rail li)
+
+
+def m1_bar(cv, xs, y):
+    """mcons at each x, joined by met1 as tall as their pads (no notch)."""
+    hy = cv.r.mcon_w / 2 + cv.r.mcon_m1_enc[1]
+    for x in xs:
+        cv.mcon(x, y)
+    cv.m1(min(xs), y - hy, max(xs), y + hy)
+
+
+def via_to_strap(cv, x, y):
+    """An li column at (x, y) to the met2 VDDL strap: mcon, met1 as wide as the via pad."""
+    r = cv.r
+    yc = cv.t.strap_center
+    cv.mcon(x, y)
+    cv.via(x, yc)
+    hx = r.via_w / 2 + r.via_m1_enc[0]
+    cv.m1(x - hx, min(y, yc), x + hx, max(y, yc))
+
+
+def draw_hl(cv, x0, nf, nu, w_n, w_p2, w_p1, w_u):
+    """High-to-low shifter X = A (VPWR in, VDDL out), left to right:
+      S1 nfets X|AB|VGND|AB|X..|A|AB : nf-1 MN2 fingers (gate AB), then MN1 (gate A)
+      P2 pfets X|AB|VDDL|AB|X..      : nf MP2 fingers over S1 (source VDDL, VPWR nwell)
+      P1 pfet  AB|A|VPWR             : MP1, right of P2
+      MU nfets X|A|VDDL|A|X..        : nu pull-up fingers under P1 (drain VDDL, gate A)
+    The first nf-1 AB gates run straight through; the last P2 gate sits over MN1's A gate
+    and turns onto a poly line (Y_AB) joining the AB gates; A runs on one poly line just
+    above the nfets (MN1, MU, MP1). nf and nu are even, so every strip ends on X or AB."""
+    r = cv.r
+    assert nf % 2 == 0 and nu % 2 == 0
+    y_a, y_ab_pad, y_ab_li, y_apad = 1.05, 1.50, 1.60, 1.17
+    s1_seq = ["X"]
+    for k in range(nf - 1):
+        s1_seq += [("AB", L), "VGND" if k % 2 == 0 else "X"]
+    s1_seq += [("A", L), "AB"]
+    assert s1_seq[-3] == "VGND"
+    p2_seq = ["X"]
+    for k in range(nf):
+        p2_seq += [("AB", L), "VDDL" if k % 2 == 0 else "X"]
+    mu_seq = ["X"]
+    for k in range(nu):
+        mu_seq += [("A", L), "VDDL" if k % 2 == 0 else "X"]
+    s1 = cv.strip("nfet_01v8", x0, Y_N, w_n, s1_seq)
+    p2 = cv.strip("pfet_01v8", x0, Y_P, w_p2, p2_seq)
+    p1 = cv.strip("pfet_01v8", p2.x1 + r.diff_sp, Y_P, w_p1, ["AB", ("A", L), "VPWR"])
+    mu = cv.strip("nfet_01v8", p1.x0, Y_N, w_u, mu_seq)
+    assert mu.x0 >= s1.x1 + r.diff_sp - 1e-6 and mu.x1 <= cv.w - 0.19
+    y_n, y_p1, y_p2 = ((s.y0 + s.y1) / 2 for s in (s1, p1, p2))
+
+    def cols(st, net):
+        return [x for x, t in zip(st.cx, st.terms) if t == net]
+
+    # X: the pin column (first S1/P2 contact); P2's output columns joined over the pfets
+    # on li; S1's and MU's output columns on a met1 bar across the nfets
+    pin_x = cv.li_vline(s1.cx[0], y_n, Y_X_TOP)
+    cv.pin("li", "X", *pin_x)
+    xs = cols(p2, "X")
+    for x in xs[1:]:
+        cv.li_vline(x, y_p2, Y_X_TOP)
+    cv.li_hline(xs[0], xs[-1], Y_X_TOP)
+    m1_bar(cv, cols(s1, "X") + cols(mu, "X"), M1_LOW)
+
+    # AB: straight gates, the last P2 gate down to the AB line, a contact on it under
+    # P2's first VDDL column, li to MN1's and MP1's drains
+    for g in s1.gx[:-1]:
+        cv.poly_vline(g, s1.y1, p2.y0)
+    cv.poly_vline(p2.gx[-1], y_ab_pad, p2.y0)
+    cv.poly_hline(p2.gx[0], p2.gx[-1], y_ab_pad)
+    x_abpad = p2.cx[1]
+    cv.polycon(x_abpad, y_ab_pad)
+    # a pad between two gates 0.43 apart leaves 0.005 slits: fill gate to gate
+    e = r.licon_w / 2 + r.licon_poly_enc[1]
+    cv.rect("poly", p2.gx[0], y_ab_pad - e, p2.gx[1], y_ab_pad + e)
+    cv.li_vline(x_abpad, y_ab_pad, y_ab_li)
+    cv.li_vline(s1.cx[-1], y_n, y_ab_li)
+    cv.li_hline(x_abpad, p1.cx[0], y_ab_li)
+    cv.li_vline(p1.cx[0], y_ab_li, y_p1)
+    cv.label("li", "AB", s1.cx[-1], y_ab_li)
+
+    # A: one poly line over MN1 and the MU gates, up to MP1; the pin above MU's first
+    # (output) column, whose li ends in the nfet
+    cv.poly_hline(s1.gx[-1], mu.gx[-1], y_a)
+    cv.poly_vline(p1.gx[0], y_a, p1.y0)
+    x_apad = mu.cx[0]
+    cv.polycon(x_apad, y_apad)
+    cv.rect("poly", x_apad, y_apad - e, mu.gx[0], y_apad + e)   # no slit to the gate
+    h = r.li_w / 2
+    cv.pin("li", "A", x_apad - h, y_apad - 0.165, x_apad + h, y_apad + 0.165)
+
+    # VDDL: every source column to the strap; P2's from inside the pfet, MU's from just
+    # above its nfets (over the X bar)
+    for x in cols(p2, "VDDL"):
+        via_to_strap(cv, x, y_p2 - 0.16)
+    for x in cols(mu, "VDDL"):
+        cv.li_vline(x, y_n, Y_VDDL_MCON)
+        via_to_strap(cv, x, Y_VDDL_MCON)
+    cv.vddl_strap()
+
+    # rails
+    for x in cols(s1, "VGND"):
+        cv.li_vline(x, 0, s1.y0 + 0.2)
+    cv.li_vline(p1.cx[1], p1.y1 - 0.2, cv.h)
+    cv.body_pins()
+
+
+# -- lsclk: a strip whose gates may differ in width and length ------------------------
+
+class Strip:
+    def __init__(self, kind):
+        self.kind, self.cx, self.gx, self.terms, self.bounds = kind, [], [], [], []
+        self.x0 = self.x1 = self.y0 = 0.0
+        self.ws = []
+
+
+def plan(r, x0, seq, kind=None):
+    """Where strip() puts each contact and gate (nothing drawn). seq alternates
+    terminals and gates: a terminal is a net (contacted), (net, extra) (contacted, with
+    `extra` more room on its right: lines two strips' gates up, or keeps a plain gate
+    clear of an hvt implant), None (uncontacted, minimum poly spacing) or a number (an
+    uncontacted node of that length); a gate is (net, l, w[, kind])."""
+    from ..canvas import snap
+    terms, gates = seq[0::2], seq[1::2]
+    assert len(terms) == len(gates) + 1 and terms[0] is not None and terms[-1] is not None, \
+        "a strip starts and ends on a contact"
+    ex = r.licon_diff_enc[0]
+    end = max(r.sd_w, r.contact_gate + r.licon_w + ex)
+    st = Strip(kind)
+    st.x0 = x0
+    st.bounds = [x0]
+    gx = None
+    for i, term in enumerate(terms):
+        net, extra = (term if isinstance(term, tuple) else (term, 0.0))
+        if i == 0:
+            cx, gate_left = x0 + ex + r.licon_w / 2, x0 + end + extra
+        else:
+            gate_right = gx + gates[i - 1][1] / 2
+            if not isinstance(net, str):
+                cx = None
+                gate_left = gate_right + (net if net is not None else r.poly_sp)
+                st.bounds.append((gate_right + gate_left) / 2)
+            else:
+                cx = gate_right + r.contact_gate + r.licon_w / 2
+                gate_left = cx + r.licon_w / 2 + r.contact_gate + extra
+                wa, wb = gates[i - 1][2], gates[i][2] if i < len(gates) else None
+                if wb is None:
+                    pass                       # the strip's end: x1 closes it
+                elif abs(wa - wb) < 1e-9:
+                    st.bounds.append(cx)
+                else:
+                    # a width step: the wider gate keeps its 0.25 overhang over its full
+                    # width, the narrower gate 0.075 (diff to poly) from the step
+                    b = gate_right + r.sd_w if wa > wb else gate_left - r.sd_w
+                    assert gate_left - gate_right >= r.sd_w + r.diff_poly_sp - 1e-6, \
+                        "a width step needs 0.325 between the gates"
+                    st.bounds.append(b)
+        st.cx.append(None if cx is None else snap(cx))
+        st.terms.append(net if isinstance(net, str) else None)
+        if i < len(gates):
+            gx = snap(gate_left + gates[i][1] / 2)
+            st.gx.append(gx)
+    st.x1 = snap(gx + gates[-1][1] / 2 + end)
+    st.bounds.append(st.x1)
+    st.ws = [g[2] for g in gates]
+    return st
+
+
+def strip(cv, kind, x0, y0, seq):
+    """MOSFETs on one diffusion (see plan()), bottom edge at y0, widths growing upwards.
+    A width step sits at a contact's centre; that contact column fits the narrower side."""
+    from ..canvas import snap
+    r = cv.r
+    st = plan(r, x0, seq, kind)
+    st.y0 = y0
+    gates = seq[1::2]
+    for i, g in enumerate(gates):
+        gnet, gl, w = g[:3]
+        gkind = g[3] if len(g) > 3 else kind
+        y1 = snap(y0 + w)
+        cv.rect("difftap", st.bounds[i], y0, st.bounds[i + 1], y1)
+        cv.poly_vline(st.gx[i], y0 - r.gate_ext, y1 + r.gate_ext, gl)
+        cv.devices.append((gkind, snap(w), gl, gnet))
+        if gkind == "pfet_01v8_hvt":
+            e = r.hvtp_pfet_enc
+            cv.rect("hvtp", st.gx[i] - gl / 2 - e, y0 - e, st.gx[i] + gl / 2 + e, y1 + e)
+    ws = st.ws
+    for i, cx in enumerate(st.cx):
+        if cx is not None:
+            w = min(ws[max(0, i - 1)], ws[min(i, len(ws) - 1)])
+            cv._contact_column(cx, y0, snap(y0 + w))
+    return st
+
+
+def mid(st, i):
+    """y centre of a strip's contact i (sized for the narrower neighbouring gate)."""
+    ws = st.ws
+    return st.y0 + min(ws[max(0, i - 1)], ws[min(i, len(ws) - 1)]) / 2
+
+
+def draw_lsclk(cv, p):
+    """Low-to-high clock shifter X = A (the circuit: lsclk_lh_2's docstring). p: widths
+    and lengths w_mn1, w_mn2, w_nb1, w_nb2, l_nb2, w_pb2, w_nb3, w_pb3 (per finger) and
+    nf3 (output fingers, 1 or 2). Left to right:
+      H  hvt pfets OUTB|A|.|OUT|VPWR (MP2S, MP2)  over NA nfet OUTB|A|VGND (MN1)
+      H2 hvt pfet  P1|VDDL|OUT (MP1S)             over NC nfet A|VDDL|OUT (MN2)
+      S  pfets OUT|X|P1|OUTB|VPWR|OUTB|S1 (MP1X, MP1, PB1), NB1 VGND|OUTB|S1 under PB1
+      T  pfets S2|S1|VPWR|S2|X(|S2|VPWR) (PB2, PB3) over N3 S2|S1|VGND|S2|X(|S2|VGND)
+    A, VDDL, PB1/NB1's OUTB and the S1 and S2 gates run straight from nfet to pfet; one
+    hvtp covers H and H2."""
+    r = cv.r
+    h = r.li_w / 2
+    P, N, HV = "pfet_01v8", "nfet_01v8", "pfet_01v8_hvt"
+    W = 0.42                       # every latch pfet and PB1
+    X0 = 0.20
+    Y_APAD, Y_A_LI = 1.20, 1.00    # A pin pad; A on li across to MN2's source
+    Y_VPAD = 1.45                  # VDDL gate pad, its mcon and via up to the strap
+    Y_OUT_LI = 1.30                # OUT across to MP1X's drain
+    Y_TOP = 2.80                   # pads over the pfets (MP2's and MP1X's gates) + met1
+    Y_BRIDGE = 2.50                # poly joining MP1's and PB1's OUTB gates
+    M1_OUTB, M1_P1 = 1.00, 2.13    # met1: OUTB across the nfets, P1 through the pfets
+    Y_OUTBPAD, Y_S2LI, Y_S2PAD, Y_S1 = 1.00, 1.10, 1.30, 1.54
+    PAD = 0.13                     # a gate pad beside its gate, clear of a contact column
+
+    def pad_fill(xp, g, y):
+        """poly from a pad to its gate line: no slit between them."""
+        e = r.licon_w / 2 + r.licon_poly_enc[1]
+        cv.rect("poly", xp, y - e, g, y + e)
+
+    # latch, left: MP2S/MP2 over MN1 (A straight through), MP1S over MN2 (VDDL)
+    hh = strip(cv, P, X0, Y_P, ["OUTB", ("A", L, W, HV), None, ("OUT", L, W, HV), "VPWR"])
+    na = strip(cv, N, X0, Y_N, ["OUTB", ("A", L, p["w_mn1"]), "VGND"])
+    x2 = hh.x1 + r.diff_sp
+    h2 = strip(cv, P, x2, Y_P, ["P1", ("VDDL", L, W, HV), "OUT"])
+    nc = strip(cv, N, x2, Y_N, ["A", ("VDDL", L, p["w_mn2"]), "OUT"])
+    e = r.hvtp_pfet_enc
+    cv.rect("hvtp", hh.gx[0] - L / 2 - e, Y_P - e, h2.gx[0] + L / 2 + e, Y_P + W + e)
+    for g in (na.gx[0], nc.gx[0]):
+        cv.poly_vline(g, Y_N + 0.1, Y_P)
+    s = strip(cv, P, h2.x1 + r.diff_sp, Y_P, ["OUT", ("X", L, W), "P1", ("OUTB", L, W),
+                                               "VPWR", ("OUTB", L, W), "S1"])
+    nb = strip(cv, N, s.gx[2] - 0.34, Y_N, ["VGND", ("OUTB", L, p["w_nb1"]), "S1"])
+    cv.poly_vline(s.gx[2], Y_N + 0.1, Y_P)
+
+    # buffer stages 2 and 3: NB2's long gate under PB2, NB3 under PB3
+    l2, nf3 = p["l_nb2"], p["nf3"]
+    step = r.sd_w + r.diff_poly_sp - (2 * r.contact_gate + r.licon_w)   # 0.045
+    n3seq = ["S2", ("S1", l2, p["w_nb2"]), ("VGND", step)]
+    tseq_tail = []
+    for k in range(nf3):
+        n3seq += [("S2", L, p["w_nb3"]), "X" if k % 2 == 0 else "VGND"]
+        tseq_tail += [("S2", L, p["w_pb3"]), "X" if k % 2 == 0 else "VPWR"]
+    n3p = plan(r, nb.x1 + r.diff_sp, n3seq)
+    t_x0 = n3p.gx[0] - 0.34
+    extra = n3p.gx[1] - (n3p.gx[0] + 0.43)
+    tseq = ["S2", ("S1", L, p["w_pb2"]), ("VPWR", extra)] + tseq_tail
+    assert t_x0 >= s.x1 + r.diff_sp - 1e-6 and extra >= 0
+    n3 = strip(cv, N, n3p.x0, Y_N, n3seq)
+    t = strip(cv, P, t_x0, Y_P, tseq)
+    assert all(abs(a - b) < 1e-6 for a, b in zip(n3.gx, t.gx)) and t.x1 <= cv.w - 0.19
+    for g in n3.gx:
+        cv.poly_vline(g, Y_N + 0.1, Y_P)
+    ymid_n = lambda st, i: mid(st, i)
+
+    # A: the pin pad right of MN1's gate; li over to MN2's source
+    xa = na.gx[0] + PAD
+    cv.polycon(xa, Y_APAD)
+    pad_fill(xa, na.gx[0], Y_APAD)
+    cv.pin("li", "A", xa - h, Y_APAD - 0.165, xa + h, Y_APAD + 0.165)
+    cv.li_hline(xa, nc.cx[0], Y_A_LI)
+    cv.li_vline(nc.cx[0], mid(nc, 0), Y_A_LI)
+
+    # VDDL: pad left of the MN2/MP1S gate, mcon and via up to the strap
+    xv = nc.gx[0] - PAD
+    cv.polycon(xv, Y_VPAD)
+    pad_fill(xv, nc.gx[0], Y_VPAD)
+    cv.mcon(xv, Y_VPAD)
+    cv.via(xv, cv.t.strap_center)
+    cv.vddl_strap()
+
+    # OUTB: the MN1/MP2S column, met1 across to the NB1/PB1 gate; MP1's gate joins PB1's
+    # over the pfets
+    cv.li_vline(na.cx[0], mid(na, 0), mid(hh, 0))
+    xo = s.gx[2] - 0.14
+    cv.polycon(xo, Y_OUTBPAD)
+    pad_fill(xo, s.gx[2], Y_OUTBPAD)
+    m1_bar(cv, [na.cx[0], xo], M1_OUTB)
+    for g in (s.gx[1], s.gx[2]):
+        cv.poly_vline(g, Y_P + W, Y_BRIDGE + L / 2)
+    cv.poly_hline(s.gx[1], s.gx[2], Y_BRIDGE)
+    cv.label("li", "OUTB", na.cx[0], M1_OUTB)
+
+    # OUT: the MN2/MP1S column, li over to MP1X's drain, met1 up to MP2's gate
+    x_out = nc.cx[1]
+    cv.li_vline(x_out, mid(nc, 1), Y_TOP)
+    cv.li_vline(s.cx[0], Y_OUT_LI, mid(s, 0))
+    cv.li_hline(x_out, s.cx[0], Y_OUT_LI)
+    xg = hh.gx[1] - 0.15
+    cv.poly_vline(hh.gx[1], Y_P + W, Y_TOP)
+    cv.polycon(xg, Y_TOP)
+    pad_fill(xg, hh.gx[1], Y_TOP)
+    m1_bar(cv, [xg, x_out], Y_TOP)
+    cv.label("li", "OUT", x_out, Y_OUT_LI)
+
+    # P1: MP1's drain to the MP1S/MP1X sources, met1 through the pfets
+    m1_bar(cv, [h2.cx[0], s.cx[1]], M1_P1)
+    cv.label("li", "P1", h2.cx[0], M1_P1)
+
+    # S1: NB1/PB1 column, li over to the NB2/PB2 gate (pad left of it)
+    cv.li_vline(nb.cx[1], mid(nb, 1), mid(s, 3))
+    x_s1 = n3.gx[0] - 0.08
+    cv.polycon(x_s1, Y_S1)
+    cv.li_hline(nb.cx[1], x_s1, Y_S1)
+    cv.label("li", "S1", nb.cx[1], Y_S1)
+
+    # S2: NB2's drain, li to the NB3/PB3 gate pad; PB2's drain down on met1
+    x_s2 = n3.gx[1] - PAD
+    cv.polycon(x_s2, Y_S2PAD)
+    pad_fill(x_s2, n3.gx[1], Y_S2PAD)
+    if nf3 > 1:
+        cv.poly_hline(n3.gx[1], n3.gx[2], Y_S2PAD)
+    en = r.npc_licon_enc + r.licon_w / 2    # one npc over the S1 and S2 pads: no npc.2 gap
+    cv.rect("npc", x_s1 - en, Y_S2PAD - en, x_s2 + en, Y_S1 + en)
+    cv.li_vline(n3.cx[0], mid(n3, 0), Y_S2LI)
+    cv.li_hline(n3.cx[0], x_s2, Y_S2LI)
+    cv.mcon(t.cx[0], Y_S2LI, horizontal=True)
+    cv.mcon(t.cx[0], mid(t, 0))
+    hx = r.mcon_w / 2 + r.mcon_m1_enc[0]
+    cv.m1(t.cx[0] - hx, Y_S2LI, t.cx[0] + hx, mid(t, 0))
+    cv.label("li", "S2", n3.cx[0], Y_S2LI)
+
+    # X: the output column (the pin), met1 back to MP1X's gate (pad over the pfets)
+    ix = t.terms.index("X")
+    pin_x = cv.li_vline(t.cx[ix], mid(n3, ix), Y_TOP)
+    cv.pin("li", "X", *pin_x)
+    cv.poly_vline(s.gx[0], Y_P + W, Y_TOP)
+    cv.polycon(s.gx[0], Y_TOP)
+    m1_bar(cv, [s.gx[0], t.cx[ix]], Y_TOP)
+
+    # rails
+    for st in (na, nb, n3):
+        for x, net in zip(st.cx, st.terms):
+            if net == "VGND":
+                cv.li_vline(x, 0, st.y0 + 0.2)
+    for st in (hh, s, t):
+        for i, (x, net) in enumerate(zip(st.cx, st.terms)):
+            if net == "VPWR":
+                cv.li_vline(x, mid(st, i), cv.h)
+    cv.body_pins()
