@@ -48,11 +48,26 @@ can drop VDDL stripes onto it. `tap_vddl` (2 sites) ties substrate to VGND and n
 VPWR like the kit tap and carries the strap.
 
 ## Cells
-| cell | what | status |
-|---|---|---|
-| tap_vddl | hs well tap carrying the VDDL strap | DRC (both decks, taps and array) and LVS clean |
-| fill_vddl | 3-site filler carrying the strap, with a VDDL decoupling nfet (W 1.0, L 0.5) | DRC, LVS clean; DC test |
-| ls_lh_1 | low-to-high shifter, X = A | DRC (both decks, taps and array) and LVS clean; not yet sized for VDDL 0.8 V at ss |
+`cells/INDEX.md` lists every cell with its figures and links to its one-page datasheet;
+`reports/summary.md` has each cell's DRC/LVS/audit verdicts and the kit ratios.
+
+| cell | what |
+|---|---|
+| ls_lh_1/2/4 | low-to-high shifters, X = A (A swings to VDDL); drives like hs buf_1/2/4 |
+| ls_lh_en_1/2 | enabled low-to-high shifters, X = A & !SLEEP (SLEEP on VPWR); SLEEP=1 holds X=0 whatever A does, VDDL off included |
+| ls_hl_1/2 | high-to-low shifters, X = A, output swing 0..VDDL |
+| isoand_1/2 | isolation, X = A & SLEEP_B (clamp 0) |
+| isoor_1/2 | isolation, X = A \| SLEEP (clamp 1) |
+| isoclk_2 | clock isolation, X = CLK & !SLEEP (held low); SLEEP may change only while CLK is low |
+| tap_vddl | hs well tap carrying the VDDL strap |
+| fill_vddl | 3-site filler carrying the strap, with a VDDL decoupling nfet |
+
+Enable convention: an isolation enable is named for its active level, SLEEP (1 isolates)
+or SLEEP_B (0 isolates); each cell takes the polarity that needs no internal inverter
+(isoand: SLEEP_B, like the kit's inputiso0n; isoor, isoclk, ls_lh_en: SLEEP). Isolation
+cells live in the VPWR domain: they clamp VPWR-level nets whose driver may be off, and a
+floating A draws only leakage while isolated (A's devices are in series with a device
+the enable turns off). Shared drawing code for families is in `ugdc/cellkit/`.
 
 ls_lh_1 (8 sites, 12.8 um^2): MN1 (gate A) pulls OUTB low; the complement comes from MN2,
 gate at VDDL and source at A, which pulls OUT low when A is low, so no pfet ever runs on
