@@ -34,9 +34,9 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 | SLEEP_B -> X | rise_transition (ns) | 0.032 | 0.085 | 0.827 |
 | SLEEP_B -> X | fall_transition (ns) | 0.030 | 0.058 | 0.412 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
-| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
+| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.03 | -0.03 |
 | SLEEP_B -> X | internal energy rise, VPWR (fJ) | 7.90 | 8.47 | 8.79 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.37 | 13.75 | 13.97 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.57 | 13.76 | 13.95 |
 
 Input capacitance: A 1.75 fF, SLEEP_B 1.80 fF. Leakage (mean over input states): 0.413 nW.
 

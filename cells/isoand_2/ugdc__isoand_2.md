@@ -34,9 +34,9 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 | SLEEP_B -> X | rise_transition (ns) | 0.033 | 0.061 | 0.432 |
 | SLEEP_B -> X | fall_transition (ns) | 0.027 | 0.044 | 0.217 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.04 | 0.04 |
-| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
+| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.04 | -0.04 |
 | SLEEP_B -> X | internal energy rise, VPWR (fJ) | 14.51 | 14.86 | 15.78 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 19.94 | 20.28 | 21.04 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 20.26 | 20.32 | 21.01 |
 
 Input capacitance: A 2.04 fF, SLEEP_B 2.09 fF. Leakage (mean over input states): 0.895 nW.
 

@@ -23,11 +23,11 @@ Isolated while SLEEP = 1: outputs held at 0.
 |---|---|---|---|---|
 | CLK -> X | cell_rise (ns) | 0.101 | 0.134 | 0.394 |
 | CLK -> X | cell_fall (ns) | 0.100 | 0.129 | 0.323 |
-| CLK -> X | rise_transition (ns) | 0.033 | 0.062 | 0.429 |
+| CLK -> X | rise_transition (ns) | 0.033 | 0.060 | 0.429 |
 | CLK -> X | fall_transition (ns) | 0.029 | 0.048 | 0.282 |
 | CLK -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | CLK -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| CLK -> X | internal energy rise, VPWR (fJ) | 13.89 | 14.58 | 15.43 |
+| CLK -> X | internal energy rise, VPWR (fJ) | 13.89 | 14.01 | 15.54 |
 | CLK -> X | internal energy fall, VPWR (fJ) | 16.33 | 16.78 | 17.42 |
 | SLEEP -> X | cell_rise (ns) | 0.152 | 0.185 | 0.444 |
 | SLEEP -> X | cell_fall (ns) | 0.137 | 0.167 | 0.363 |
@@ -36,7 +36,7 @@ Isolated while SLEEP = 1: outputs held at 0.
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.01 | 0.01 | 0.01 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.01 | -0.01 | -0.01 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 23.37 | 23.84 | 24.47 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 16.95 | 17.70 | 18.71 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 16.89 | 17.71 | 18.74 |
 
 Input capacitance: CLK 1.96 fF, SLEEP 2.03 fF. Leakage (mean over input states): 0.995 nW.
 
@@ -71,7 +71,7 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.134 / 0.129 | 57.3 | - |
+| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.134 / 0.129 | 56.7 | - |
 | tt | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 1.07 (A) | 0.179 / 0.12 | 38.6 | - |
 | ss | ugdc__isoclk_2 | 11.19 | 1.83 (CLK) | 0.204 / 0.208 | 43.7 | 0.3 |
 | ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.96 (A) | 0.352 / 0.188 | 30.1 | 0.3 |

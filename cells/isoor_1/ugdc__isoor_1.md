@@ -27,16 +27,16 @@ Isolated while SLEEP = 1: outputs held at 1.
 | A -> X | fall_transition (ns) | 0.033 | 0.066 | 0.414 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 7.73 | 8.85 | 9.50 |
+| A -> X | internal energy rise, VPWR (fJ) | 7.73 | 8.73 | 9.39 |
 | A -> X | internal energy fall, VPWR (fJ) | 12.68 | 12.99 | 13.26 |
 | SLEEP -> X | cell_rise (ns) | 0.075 | 0.119 | 0.616 |
 | SLEEP -> X | cell_fall (ns) | 0.137 | 0.180 | 0.474 |
 | SLEEP -> X | rise_transition (ns) | 0.031 | 0.083 | 0.826 |
-| SLEEP -> X | fall_transition (ns) | 0.035 | 0.066 | 0.414 |
+| SLEEP -> X | fall_transition (ns) | 0.034 | 0.066 | 0.414 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.03 | -0.03 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 8.71 | 9.46 | 9.76 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.02 | 14.30 | 14.46 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.01 | 14.30 | 14.47 |
 
 Input capacitance: A 1.92 fF, SLEEP 1.97 fF. Leakage (mean over input states): 0.216 nW.
 
@@ -71,7 +71,7 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.114 / 0.167 | 47.8 | - |
+| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.114 / 0.167 | 47.6 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.192 | 38.1 | - |
 | ss | ugdc__isoor_1 | 7.99 | 1.80 (A) | 0.17 / 0.287 | 37.2 | 0.3 |
 | ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.185 / 0.346 | 29.9 | 0.3 |

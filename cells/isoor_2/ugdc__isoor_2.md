@@ -21,13 +21,13 @@ Isolated while SLEEP = 1: outputs held at 1.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.076 | 0.105 | 0.360 |
+| A -> X | cell_rise (ns) | 0.076 | 0.104 | 0.360 |
 | A -> X | cell_fall (ns) | 0.139 | 0.170 | 0.341 |
-| A -> X | rise_transition (ns) | 0.029 | 0.054 | 0.431 |
+| A -> X | rise_transition (ns) | 0.029 | 0.053 | 0.431 |
 | A -> X | fall_transition (ns) | 0.033 | 0.053 | 0.227 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 13.60 | 15.23 | 16.85 |
+| A -> X | internal energy rise, VPWR (fJ) | 13.60 | 14.69 | 16.66 |
 | A -> X | internal energy fall, VPWR (fJ) | 19.75 | 19.60 | 20.46 |
 | SLEEP -> X | cell_rise (ns) | 0.083 | 0.110 | 0.364 |
 | SLEEP -> X | cell_fall (ns) | 0.153 | 0.184 | 0.355 |
@@ -36,7 +36,7 @@ Isolated while SLEEP = 1: outputs held at 1.
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.05 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 15.02 | 16.35 | 17.08 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 21.34 | 21.39 | 22.04 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 21.42 | 21.39 | 22.03 |
 
 Input capacitance: A 2.27 fF, SLEEP 2.30 fF. Leakage (mean over input states): 0.414 nW.
 
@@ -71,7 +71,7 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_2 | 9.59 | 2.27 (A) | 0.105 / 0.17 | 60.7 | - |
+| tt | ugdc__isoor_2 | 9.59 | 2.27 (A) | 0.104 / 0.17 | 60.2 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.192 | 38.1 | - |
 | ss | ugdc__isoor_2 | 9.59 | 2.10 (A) | 0.149 / 0.292 | 46.6 | 0.3 |
 | ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.185 / 0.346 | 29.9 | 0.3 |

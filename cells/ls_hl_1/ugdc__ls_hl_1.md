@@ -20,13 +20,13 @@ Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.040 | 0.054 | 0.223 |
+| A -> X | cell_rise (ns) | 0.040 | 0.054 | 0.224 |
 | A -> X | cell_fall (ns) | 0.102 | 0.128 | 0.371 |
-| A -> X | rise_transition (ns) | 0.058 | 0.092 | 0.695 |
+| A -> X | rise_transition (ns) | 0.058 | 0.094 | 0.695 |
 | A -> X | fall_transition (ns) | 0.036 | 0.063 | 0.400 |
-| A -> X | internal energy rise, VDDL (fJ) | 9.46 | 8.45 | 7.35 |
+| A -> X | internal energy rise, VDDL (fJ) | 9.46 | 8.62 | 7.34 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.61 | 0.43 | 0.21 |
-| A -> X | internal energy rise, VPWR (fJ) | -0.90 | -0.91 | -0.84 |
+| A -> X | internal energy rise, VPWR (fJ) | -0.90 | -0.91 | -0.76 |
 | A -> X | internal energy fall, VPWR (fJ) | 15.50 | 15.46 | 15.43 |
 
 Input capacitance: A 3.55 fF. Leakage (mean over input states): 0.113 nW.

@@ -22,11 +22,11 @@ Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.050 | 0.057 | 0.142 |
 | A -> X | cell_fall (ns) | 0.103 | 0.115 | 0.213 |
-| A -> X | rise_transition (ns) | 0.081 | 0.096 | 0.371 |
+| A -> X | rise_transition (ns) | 0.081 | 0.097 | 0.371 |
 | A -> X | fall_transition (ns) | 0.032 | 0.044 | 0.160 |
-| A -> X | internal energy rise, VDDL (fJ) | 27.22 | 25.47 | 18.77 |
+| A -> X | internal energy rise, VDDL (fJ) | 27.22 | 25.70 | 18.65 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.20 | 0.96 | 0.42 |
-| A -> X | internal energy rise, VPWR (fJ) | 0.10 | 0.08 | 0.17 |
+| A -> X | internal energy rise, VPWR (fJ) | 0.10 | 0.25 | 0.21 |
 | A -> X | internal energy fall, VPWR (fJ) | 28.77 | 28.71 | 28.68 |
 
 Input capacitance: A 5.08 fF. Leakage (mean over input states): 0.28 nW.

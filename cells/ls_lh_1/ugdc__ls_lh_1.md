@@ -20,13 +20,13 @@ Stated VDDL range: 0.8 V to 1.8 V (ss: minimum VDDL measured below).
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.086 | 0.138 | 0.716 |
+| A -> X | cell_rise (ns) | 0.086 | 0.137 | 0.716 |
 | A -> X | cell_fall (ns) | 0.257 | 0.322 | 0.698 |
-| A -> X | rise_transition (ns) | 0.033 | 0.094 | 0.959 |
+| A -> X | rise_transition (ns) | 0.033 | 0.093 | 0.959 |
 | A -> X | fall_transition (ns) | 0.047 | 0.092 | 0.510 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.42 | -1.42 | -1.43 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.42 | -1.41 | -1.42 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.20 | 1.20 | 1.20 |
-| A -> X | internal energy rise, VPWR (fJ) | 12.45 | 13.33 | 13.85 |
+| A -> X | internal energy rise, VPWR (fJ) | 12.45 | 13.14 | 13.76 |
 | A -> X | internal energy fall, VPWR (fJ) | 15.83 | 15.80 | 16.30 |
 
 Input capacitance: A 6.33 fF. Leakage (mean over input states): 0.264 nW.
@@ -54,8 +54,8 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.74 V; stated 0.8 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_1 | 12.79 | 6.33 (A) | 0.138 / 0.322 | 54.8 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.18 (A) | 0.191 / 0.388 | 130.5 | - |
+| tt | ugdc__ls_lh_1 | 12.79 | 6.33 (A) | 0.137 / 0.322 | 54.7 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.18 (A) | 0.191 / 0.388 | 130.7 | - |
 | ss | ugdc__ls_lh_1 | 12.79 | 5.55 (A) | 0.227 / 0.549 | 38.4 | 0.74 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.312 / 4.35 | 258.9 | 1.08 |
 

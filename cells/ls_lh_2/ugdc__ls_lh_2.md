@@ -1,0 +1,81 @@
+# ugdc__ls_lh_2
+
+low-to-high level shifter: X = A. 12 sites, 5.76 x 3.33 um = 19.18 um^2.
+
+![layout](ugdc__ls_lh_2.layout.png)
+
+| pin | direction | swings to / supply | layer |
+|---|---|---|---|
+| A | input | VDDL | li1 |
+| X | output | VPWR | li1 |
+| VDDL | supply | - | met2 strap, y = 1.665 um, full width |
+| VGND | supply | - | met1 |
+| VNB | supply | - | met1 |
+| VPB | supply | - | met1 |
+| VPWR | supply | - | met1 |
+
+Stated VDDL range: 0.76 V to 1.8 V (ss: minimum VDDL measured below).
+
+## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.074 | 0.103 | 0.397 |
+| A -> X | cell_fall (ns) | 0.173 | 0.208 | 0.409 |
+| A -> X | rise_transition (ns) | 0.027 | 0.055 | 0.494 |
+| A -> X | fall_transition (ns) | 0.034 | 0.057 | 0.271 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.24 | -1.22 | -1.23 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.03 | 1.03 | 1.03 |
+| A -> X | internal energy rise, VPWR (fJ) | 31.09 | 32.69 | 33.96 |
+| A -> X | internal energy fall, VPWR (fJ) | 28.15 | 28.44 | 29.46 |
+
+Input capacitance: A 10.51 fF. Leakage (mean over input states): 0.524 nW.
+
+## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.123 | 0.168 | 0.640 |
+| A -> X | cell_fall (ns) | 0.326 | 0.374 | 0.637 |
+| A -> X | rise_transition (ns) | 0.034 | 0.081 | 0.751 |
+| A -> X | fall_transition (ns) | 0.047 | 0.077 | 0.339 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.68 | -0.68 | -0.68 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.57 | 0.57 | 0.57 |
+| A -> X | internal energy rise, VPWR (fJ) | 9.11 | 9.70 | 10.71 |
+| A -> X | internal energy fall, VPWR (fJ) | 19.74 | 20.24 | 21.11 |
+
+Input capacitance: A 9.37 fF. Leakage (mean over input states): 0.0145 nW.
+
+Minimum VDDL at ss (outputs at their rails within 5 ns): 0.74 V; stated 0.76 V.
+
+![delay and energy vs VDDL](ugdc__ls_lh_2.vddl.png)
+
+## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
+
+| corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
+|---|---|---|---|---|---|---|
+| tt | ugdc__ls_lh_2 | 19.18 | 10.51 (A) | 0.103 / 0.208 | 86.8 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.18 (A) | 0.191 / 0.388 | 130.7 | - |
+| ss | ugdc__ls_lh_2 | 19.18 | 9.37 (A) | 0.168 / 0.374 | 50.3 | 0.74 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.312 / 4.35 | 258.9 | 1.08 |
+
+The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Devices (from the CDL)
+
+| device | model | nets | W um | L um |
+|---|---|---|---|---|
+| XMN1A | sky130_fd_pr__nfet_01v8 | OUTB A VGND VNB | 1.00 | 0.15 |
+| XMN1B | sky130_fd_pr__nfet_01v8 | OUTB A VGND VNB | 1.00 | 0.15 |
+| XMN2 | sky130_fd_pr__nfet_01v8 | OUT VDDL A VNB | 1.00 | 0.15 |
+| XMP1 | sky130_fd_pr__pfet_01v8_hvt | P1 OUTB VPWR VPB | 0.42 | 0.15 |
+| XMP1S | sky130_fd_pr__pfet_01v8 | OUT VDDL P1 VPB | 0.42 | 0.15 |
+| XMP2A | sky130_fd_pr__pfet_01v8_hvt | P2A OUT VPWR VPB | 0.59 | 0.15 |
+| XMP2SA | sky130_fd_pr__pfet_01v8 | OUTB A P2A VPB | 0.59 | 0.15 |
+| XMP2B | sky130_fd_pr__pfet_01v8_hvt | P2B OUT VPWR VPB | 0.59 | 0.15 |
+| XMP2SB | sky130_fd_pr__pfet_01v8 | OUTB A P2B VPB | 0.59 | 0.15 |
+| XMN3A | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.64 | 0.15 |
+| XMN3B | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.64 | 0.15 |
+| XMP3A | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 1.00 | 0.15 |
+| XMP3B | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 1.00 | 0.15 |
+

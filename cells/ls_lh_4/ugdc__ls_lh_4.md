@@ -1,0 +1,88 @@
+# ugdc__ls_lh_4
+
+low-to-high level shifter: X = A. 16 sites, 7.68 x 3.33 um = 25.57 um^2.
+
+![layout](ugdc__ls_lh_4.layout.png)
+
+| pin | direction | swings to / supply | layer |
+|---|---|---|---|
+| A | input | VDDL | li1 |
+| X | output | VPWR | li1 |
+| VDDL | supply | - | met2 strap, y = 1.665 um, full width |
+| VGND | supply | - | met1 |
+| VNB | supply | - | met1 |
+| VPB | supply | - | met1 |
+| VPWR | supply | - | met1 |
+
+Stated VDDL range: 0.76 V to 1.8 V (ss: minimum VDDL measured below).
+
+## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.074 | 0.092 | 0.253 |
+| A -> X | cell_fall (ns) | 0.189 | 0.214 | 0.364 |
+| A -> X | rise_transition (ns) | 0.026 | 0.041 | 0.273 |
+| A -> X | fall_transition (ns) | 0.035 | 0.052 | 0.197 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.24 | -1.23 | -1.24 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.05 | 1.04 | 1.04 |
+| A -> X | internal energy rise, VPWR (fJ) | 50.82 | 52.88 | 55.54 |
+| A -> X | internal energy fall, VPWR (fJ) | 44.75 | 44.51 | 46.55 |
+
+Input capacitance: A 14.52 fF. Leakage (mean over input states): 0.966 nW.
+
+## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.126 | 0.152 | 0.411 |
+| A -> X | cell_fall (ns) | 0.365 | 0.401 | 0.605 |
+| A -> X | rise_transition (ns) | 0.034 | 0.058 | 0.416 |
+| A -> X | fall_transition (ns) | 0.053 | 0.074 | 0.258 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.71 | -0.71 | -0.70 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.60 | 0.60 | 0.60 |
+| A -> X | internal energy rise, VPWR (fJ) | 16.73 | 17.42 | 19.14 |
+| A -> X | internal energy fall, VPWR (fJ) | 31.63 | 32.14 | 33.92 |
+
+Input capacitance: A 13.07 fF. Leakage (mean over input states): 0.0231 nW.
+
+Minimum VDDL at ss (outputs at their rails within 5 ns): 0.74 V; stated 0.76 V.
+
+![delay and energy vs VDDL](ugdc__ls_lh_4.vddl.png)
+
+## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
+
+| corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
+|---|---|---|---|---|---|---|
+| tt | ugdc__ls_lh_4 | 25.57 | 14.52 (A) | 0.0918 / 0.214 | 123.1 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.18 (A) | 0.191 / 0.388 | 130.7 | - |
+| ss | ugdc__ls_lh_4 | 25.57 | 13.07 (A) | 0.152 / 0.401 | 69.9 | 0.74 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.312 / 4.35 | 258.9 | 1.08 |
+
+The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Devices (from the CDL)
+
+| device | model | nets | W um | L um |
+|---|---|---|---|---|
+| XMN1A | sky130_fd_pr__nfet_01v8 | OUTB A VGND VNB | 1.00 | 0.15 |
+| XMN1B | sky130_fd_pr__nfet_01v8 | OUTB A VGND VNB | 1.00 | 0.15 |
+| XMN1C | sky130_fd_pr__nfet_01v8 | OUTB A VGND VNB | 1.00 | 0.15 |
+| XMN2 | sky130_fd_pr__nfet_01v8 | OUT VDDL A VNB | 1.00 | 0.15 |
+| XMP1 | sky130_fd_pr__pfet_01v8_hvt | P1 OUTB VPWR VPB | 0.42 | 0.15 |
+| XMP1S | sky130_fd_pr__pfet_01v8 | OUT VDDL P1 VPB | 0.42 | 0.15 |
+| XMP2A | sky130_fd_pr__pfet_01v8_hvt | P2A OUT VPWR VPB | 0.59 | 0.15 |
+| XMP2SA | sky130_fd_pr__pfet_01v8 | OUTB A P2A VPB | 0.59 | 0.15 |
+| XMP2B | sky130_fd_pr__pfet_01v8_hvt | P2B OUT VPWR VPB | 0.59 | 0.15 |
+| XMP2SB | sky130_fd_pr__pfet_01v8 | OUTB A P2B VPB | 0.59 | 0.15 |
+| XMP2C | sky130_fd_pr__pfet_01v8_hvt | P2C OUT VPWR VPB | 0.59 | 0.15 |
+| XMP2SC | sky130_fd_pr__pfet_01v8 | OUTB A P2C VPB | 0.59 | 0.15 |
+| XMN3A | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.50 | 0.15 |
+| XMN3B | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.50 | 0.15 |
+| XMN3C | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.50 | 0.15 |
+| XMN3D | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.50 | 0.15 |
+| XMP3A | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 0.95 | 0.15 |
+| XMP3B | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 0.95 | 0.15 |
+| XMP3C | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 0.95 | 0.15 |
+| XMP3D | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 0.95 | 0.15 |
+
