@@ -26,6 +26,14 @@ def netlists(tmp_path_factory):
     return get
 
 
+def _case(tmp_path, name):
+    """A netlist case (kept as tests/cases/audit/<stem>.<kind>.case, since *.lvs.spice and
+    *.pex.spice are build output the repository ignores) under the name the auditor
+    reads its kind from: <stem>.<kind>.spice."""
+    src = CASES / (name.removesuffix(".spice") + ".case")
+    return _copy(tmp_path, src, name=name)
+
+
 def _copy(tmp_path, src, text=None, name=None):
     dest = tmp_path / (name or src.name)
     dest.write_text(src.read_text() if text is None else text)
@@ -117,31 +125,31 @@ def test_zero_or_missing_size(case, line, message, capsys):
     assert capsys.readouterr().out == f"{path}:{line}: {message}\n"
 
 
-def test_hash_on_port_and_port_split_net():
-    msgs = [(p.line, p.message) for p in audit.audit_file(CASES / "hash_net.lvs.spice")]
+def test_hash_on_port_and_port_split_net(tmp_path):
+    msgs = [(p.line, p.message) for p in audit.audit_file(_case(tmp_path, "hash_net.lvs.spice"))]
     assert msgs == [(2, "port 'B#1' of bad carries '#'"),
                     (3, "labelled net 'OUT#0' (of X0) carries '#'"),
                     (4, "labelled net 'OUT#0' (of X1) carries '#'")]
 
 
-def test_hash_is_an_error_only_on_labelled_nets():
-    assert audit.audit_file(CASES / "ok_autoname.lvs.spice") == []
+def test_hash_is_an_error_only_on_labelled_nets(tmp_path):
+    assert audit.audit_file(_case(tmp_path, "ok_autoname.lvs.spice")) == []
     # the same auto-name is an error once the layout labels that net
-    msgs = [p.message for p in audit.audit_file(CASES / "ok_autoname.lvs.spice",
+    msgs = [p.message for p in audit.audit_file(_case(tmp_path, "ok_autoname.lvs.spice"),
                                                 labels=["a_12_34"])]
     assert "labelled net 'a_12_34#' (of X0) carries '#'" in msgs
 
 
 def test_small_hier_and_flat_cases(tmp_path):
-    hier = [p.message for p in audit.audit_file(CASES / "hier.pex.spice")]
+    hier = [p.message for p in audit.audit_file(_case(tmp_path, "hier.pex.spice"))]
     assert hier == ["parasitic netlist is hierarchical: Xinv instantiates subckt 'inv'",
                     "parasitic netlist is hierarchical: 2 subckts (top, inv)"]
-    flat = [p.message for p in audit.audit_file(CASES / "flat.lvs.spice")]
+    flat = [p.message for p in audit.audit_file(_case(tmp_path, "flat.lvs.spice"))]
     assert flat == ["LVS netlist is flattened: net 'Y.t0' of X0 is a split parasitic name (3 in all)",
                     "LVS netlist is flattened: R0 is a parasitic element (2 R/C/L in all)",
                     "LVS netlist is flattened: 'inv1/Y' is a flattened instance path"]
     # as a schematic the same file only gets the size and port checks, which it passes
-    assert audit.audit_file(_copy(tmp_path, CASES / "flat.lvs.spice", name="flat.cdl")) == []
+    assert audit.audit_file(_copy(tmp_path, CASES / "flat.lvs.case", name="flat.cdl")) == []
 
 
 @pytest.mark.parametrize("text,value", [
