@@ -41,8 +41,6 @@ class Canvas:
         self.h = self.t.height
         self.gds = gdstk.Cell(self.name)
         self.patches = {N_IMPL: [], P_IMPL: []}  # opposite-type implant islands in a band
-        self.no_vpwr_well = []   # x ranges cut out of the VPWR nwell (for VDDL wells)
-        self.nwells = []         # extra nwell rects (VDDL islands)
         self.devices = []        # (kind, w, l) per gate: read by tests and datasheets
 
     # -- primitive shapes ---------------------------------------------------------------
@@ -181,17 +179,6 @@ class Canvas:
         e = r.impl_enc
         self.patches[impl].append((x0 - e, y0 - e, x1 + e, y1 + e))
 
-    def nwell_island(self, x0, y0, x1, y1):
-        """A separate nwell (for a VDDL body) in the bottom half, cut out of the row's VPWR
-        nwell for nwell_sp around it. Above y1 + nwell_sp the VPWR nwell keeps its full width,
-        so every cell's nwell spans the rail band and neighbours in either row merge into one
-        band with no narrow necks between offset cuts."""
-        s = self.r.nwell_sp
-        top = snap(y1 + s)
-        assert self.t.nwell_top - top >= self.r.nwell_w, "VDDL island too tall for the row"
-        self.nwells.append((x0, y0, x1, y1))
-        self.no_vpwr_well.append((x0 - s, x1 + s, top))
-
     # -- pins -----------------------------------------------------------------------------
     def pin(self, layer, net, x0, y0, x1, y1):
         self.rect(layer + ".pin", x0, y0, x1, y1)
@@ -204,13 +191,12 @@ class Canvas:
         ln, dt = self.L[layer + ".label"]
         self.gds.add(gdstk.Label(net, (snap(x), snap(y)), layer=ln, texttype=dt))
 
-    def body_pins(self, x0=0, x1=None):
+    def body_pins(self):
         """The kit's body pins: VPB on the row's nwell, VNB on the substrate, as strips
-        under the rails over x0..x1 (keep them off any VDDL island and its cut)."""
+        under the rails across the cell."""
         t = self.t
-        x1 = self.w if x1 is None else x1
-        self.pin("nwm", "VPB", x0, t.m1_vpwr[0], x1, t.height)
-        self.pin("pwell", "VNB", x0, 0, x1, t.m1_vgnd[1])
+        self.pin("nwm", "VPB", 0, t.m1_vpwr[0], self.w, t.height)
+        self.pin("pwell", "VNB", 0, 0, self.w, t.m1_vgnd[1])
 
     def vddl_strap(self):
         """The shared met2 VDDL strap across the whole cell, with its pin."""
@@ -233,20 +219,9 @@ class Canvas:
                 h = self.r.mcon_w / 2
                 xc = (k + 0.5) * t.site_w
                 self.rect("mcon", xc - h, yc - h, xc + h, yc + h)
-        # VPWR nwell along the row, less the gaps that keep VDDL islands apart
+        # the VPWR nwell along the row, with the kit's overhang past the cell edges
         o = t.nwell_overhang
-        well = [gdstk.rectangle((-o, t.nwell_bottom), (w + o, t.nwell_top))]
-        for xa, xb, ytop in self.no_vpwr_well:
-            # a cut reaching within the overhang of an edge takes the rest of it too:
-            # no nwell sliver may be left to meet a flipped twin's
-            xa = -o - 1 if xa <= o + 1e-6 else xa
-            xb = w + o + 1 if xb >= w - o - 1e-6 else xb
-            well = gdstk.boolean(well, [gdstk.rectangle((xa, t.nwell_bottom - 1),
-                                                        (xb, ytop))], "not")
-        ln, dt = self.L["nwm"]
-        for p in well + [gdstk.rectangle(a[:2], a[2:]) for a in self.nwells]:
-            p.layer, p.datatype = ln, dt
-            self.gds.add(p)
+        self.rect("nwm", -o, t.nwell_bottom, w + o, t.nwell_top)
         # implant bands, each less the other type's patches, the patches themselves
         for impl, other, (y0, y1) in ((N_IMPL, P_IMPL, t.nsdm), (P_IMPL, N_IMPL, t.psdm)):
             band = [gdstk.rectangle((0, y0), (w, y1))]

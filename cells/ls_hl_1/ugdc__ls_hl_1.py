@@ -17,7 +17,7 @@ MP2's source is at VDDL under a reverse-biased body. Both options were simulated
 (body at VDDL) gives MP2 more drive in the last 10 % of the rise (8 fF to 90 % of VDDL:
 2.7 ns worst vs 8.7 ns worst, both near VDDL 0.92 V where MU has stopped; 0.5 fF: 0.6 vs
 1.5 ns); the 50 % delay is the same (MU's). Both reach VDDL at every VDDL. Chosen: the
-VPWR nwell. An island does not fit a legal pfet: Canvas.nwell_island must end at
+VPWR nwell. An island does not fit a legal pfet: an island (the canvas once drew one) must end at
 y <= 1.41 (a full 0.84 VPWR nwell band above its 1.27 cut) and must start 0.635 um above
 the cell's bottom edge (half the 1.27 um well spacing to its MX twin in the next row),
 0.775 um, too little for a 0.42 um pfet plus 0.18 um well enclosure both sides; it would

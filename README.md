@@ -25,8 +25,9 @@ c4m-flexcell's `StdCellCanvas` *can* be bent to the hs row: with `cell_height=3.
 `cell_horplacement_grid=0.48`, `nmos_min_w=pmos_min_w=0.42`, `well_edge_height=1.3` and
 0.48 um rails it builds and lays out its `inv_x1` (the "Not enough height" error comes with
 the default minimum widths). But the canvas has one nwell tied to the VPWR rail and no
-second supply: a level shifter needs a VDDL-biased nwell island, a met2 VDDL strap and
-implant patches the canvas has no way to express. So the cells are drawn with a small
+second supply: the cells need a met2 VDDL strap, VDDL gate contacts stacked under vias,
+hvt implant on single gates of a shared strip and implant patches, none of which the
+canvas can express (the first ls_lh_1 also needed a VDDL nwell island; no cell does now). So the cells are drawn with a small
 canvas of our own on **gdstk** (`ugdc/canvas.py`), keeping PDKMaster's technology data:
 every GDS layer number and design rule the generator uses is read from c4m-pdk-sky130
 (`ugdc/tech.py`); the few it lacks (npc enclosure, hvtp enclosure) are stated with their
