@@ -21,21 +21,13 @@ def results():
     return {p.stem: json.loads(p.read_text()) for p in engine.write_all()}
 
 
-def _logic(v, rail, frac):
-    if v >= (1 - frac) * rail:
-        return 1
-    if v <= frac * rail:
-        return 0
-    return None
-
-
 def _truth(res, cell, corner, key="truth"):
     c = conditions.corner(corner)
     frac = conditions.table()["vddl_sweep"]["rail_frac"]
     s = spec(cell)
     rows = []
     for row in res["cells"][cell][key]:
-        outs = {o: _logic(v, c.vddl if s.domain[o] == "VDDL" else c.vpwr, frac)
+        outs = {o: metrics.logic(v, c.vddl if s.domain[o] == "VDDL" else c.vpwr, frac)
                 for o, v in row["volts"].items()}
         rows.append((row["inputs"], outs))
     return rows

@@ -3,6 +3,8 @@
 sequence; a .control block that loads the models once and runs one transient per
 (slew, load), with explicit `meas` lines whose results are echoed as
 `UGDC <cell> <quantity> <key...> <value>` lines for ugdc.char.engine to read."""
+import dataclasses
+
 from . import conditions
 from .dut import dut
 from .stimulus import inputs, outputs, plan
@@ -195,7 +197,6 @@ def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> str
     if extras:
         # the quoted point (second slew, third load) at each VDDL of the datasheet plots;
         # a cell that does not switch at some VDDL leaves its meas empty there
-        import dataclasses
         ctl += [f"alterparam ramp={t['slews'][1] * 1e-9 / span:.6e}",
                 f"alterparam cload={t['loads'][2] * 1e-12:.6e}"]
         for vd in t["vddl_points"]:

@@ -160,7 +160,7 @@ def _cell(x, c, t, vals, bad):
     for k, v in enumerate(vectors):
         outs = {o: vals[(x, "level", o, str(k), "nom")] for o in outputs(x)}
         cell["truth"].append({"inputs": v, "volts": outs})
-    cell["vddl_sweep"] = _sweep(x, c, vals)
+    cell["vddl_sweep"] = _sweep(x, vals)
     cell["vs_vddl"] = _vs_vddl(x, c, t, vals, arcs)
     return cell
 
@@ -192,7 +192,7 @@ def _vs_vddl(x, c, t, vals, arcs):
     return out
 
 
-def _sweep(x, c, vals) -> dict:
+def _sweep(x, vals) -> dict:
     """{vddl: [[output volts per slot]]} from the ss sweep lines (None where unmeasured)."""
     sweep = {}
     for key, v in vals.items():
