@@ -26,8 +26,8 @@ export SDC_FILE      = $(UGDC_BLOCK)/constraint.sdc
 # Verilog); dfxtp_2/4 out so the register bank stays dfxtp_1.
 export DONT_USE_CELLS += ugdc__* sky130_fd_sc_hs__dfxtp_2 sky130_fd_sc_hs__dfxtp_4
 
-# Fixed die: the VDDL column and stripe positions (block/crossing.tcl) are offsets
-# from the core.
+# Fixed die: the VDDL columns are the core's left and right edges (block/tapcell.tcl),
+# the met5 VDDL stripe positions (block/crossing.tcl) offsets from the core.
 export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5.28 6.66 64.8 63.27
 export PLACE_DENSITY = 0.45
@@ -37,8 +37,10 @@ export PLACE_DENSITY = 0.45
 export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(UGDC_BLOCK)/dont_touch.tcl
 export IO_CONSTRAINTS    = $(UGDC_BLOCK)/io.tcl
-# Before pdngen, the crossing cells go in columns beside VDDL taps, which pdngen's met2
-# VDDL stripes then lie on (block/pdn.tcl says why).
+# The tapcell step puts ugdc__tap_vddl at both ends of every row (two VDDL tap columns);
+# before pdngen the crossing cells are chained onto those taps, and pdngen's met2 VDDL
+# stripes lie on the columns (block/pdn.tcl says why).
+export TAPCELL_TCL       = $(UGDC_BLOCK)/tapcell.tcl
 export PRE_PDN_TCL       = $(UGDC_BLOCK)/place_crossing.tcl
 export PDN_TCL           = $(UGDC_BLOCK)/pdn.tcl
 

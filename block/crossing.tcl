@@ -1,12 +1,17 @@
-# Shared procs for the ugdc hooks: which instances cross domains, where the VDDL
-# columns and stripes go, and where on a cell's met2 VDDL strap a stripe may lie.
+# Shared procs for the ugdc hooks: which instances cross domains, which of their nets are
+# VDDL-level, where the VDDL columns are, and where on a cell's met2 VDDL strap a
+# stripe may lie.
 
-# The VDDL tap the stripe lands on (block/place_crossing.tcl puts one beside each
-# crossing cell; its strap continues into the cell's by abutment).
-set ::ugdc_vddl_tap ugdc__tap_vddl
+# The VDDL tap: the tapcell step (block/tapcell.tcl) puts one at each end of every row;
+# the two columns they make carry pdngen's met2 VDDL stripes (block/pdn.tcl).
+set ::ugdc_vddl_tap  ugdc__tap_vddl
+# The tapcell step's distance (um) for the hs well taps (as the platform's tapcell.tcl).
+set ::ugdc_tap_distance 14
+# The VDDL filler (decoupling on VDDL): block/place_crossing.tcl adds one per column.
+set ::ugdc_vddl_fill ugdc__fill_vddl
 
-# Every instance of a ugdc cell with a VDDL pin and a signal pin (shifters now,
-# isolation cells later; not the VDDL tap or filler).
+# Every instance of a ugdc cell with a VDDL pin and a signal pin: the shifters and the
+# isolation cells (not the VDDL tap or filler).
 proc ugdc_crossing_insts {} {
   set out {}
   foreach inst [[ord::get_db_block] getInsts] {
@@ -21,52 +26,42 @@ proc ugdc_crossing_insts {} {
   return $out
 }
 
-# The explicit output cells of the design (buffers now, isolation cells later).
-proc ugdc_output_insts {} {
-  set out {}
-  foreach inst [[ord::get_db_block] getInsts] {
-    if { [string match "*u_out*" [$inst getName]] } {
-      lappend out $inst
-    }
+# The signal pins of a ugdc master that swing 0..VDDL (Liberty: input_signal_level /
+# output_signal_level VDDL): the input of a low-to-high shifter, the output of a
+# high-to-low one. The nets on them are VDDL-domain nets: no VPWR buffer may go on them.
+proc ugdc_vddl_pins {master_name} {
+  if { [string match "ugdc__ls_lh*" $master_name] || [string match "ugdc__lsclk_lh*" $master_name] } {
+    return {A}
   }
-  return $out
+  if { [string match "ugdc__ls_hl*" $master_name] } {
+    return {X}
+  }
+  return {}
 }
 
-# VDDL stripe geometry, in um: met2, vertical, one per crossing column. The stripe
-# crosses only the VDDL taps: detailed placement fails any cell with a met1/met2 signal
-# pin under a vertical met2 supply wire (DPL-0010 "Blocked layers check failed"), so it
-# must not cross a crossing cell; 0.8 keeps it inside the 0.96 um (2-site) tap.
-# Column 0 sits 3 um into the core, by the input pins; columns are a met4 pitch apart.
+# Which VDDL column a crossing instance goes to: the low-to-high shifters take the block's
+# inputs (left edge, block/io.tcl), the isolation cells and high-to-low shifters drive its
+# outputs (right edge).
+proc ugdc_side {inst} {
+  set m [[$inst getMaster] getName]
+  if { [string match "ugdc__ls_lh*" $m] || [string match "ugdc__lsclk_lh*" $m] } {
+    return left
+  }
+  return right
+}
+
+# VDDL stripe width (um, met2, vertical): it lies on the taps only: detailed placement
+# fails any cell with a met1/met2 signal pin under a vertical met2 supply wire (DPL-0010
+# "Blocked layers check failed"); 0.8 keeps it inside the 0.96 um (2-site) tap.
 set ::ugdc_vddl_width  0.8
-set ::ugdc_col_offset  3.0
-set ::ugdc_col_pitch   27.14
 # met5 VDDL stripes (horizontal, 1.6 = met5 minimum width): half way between the
 # platform's VDD/VSS met5 stripes (pitch 27.2, offset 13.6, VSS half a pitch above VDD).
-# pdngen trims a stripe past its last via, so the met2 column stripe only runs between
-# the lowest and highest met5 VDDL stripe: crossing cells go only in rows inside that.
 set ::ugdc_m5_width  1.6
 set ::ugdc_m5_offset 6.8
 set ::ugdc_m5_pitch  13.6
 
 proc ugdc_dbu {um} { return [expr {round($um * [[ord::get_db_block] getDbUnitsPerMicron])}] }
 proc ugdc_um {dbu} { return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}] }
-
-# x (um, absolute) of the centre of VDDL column k.
-proc ugdc_column_x {k} {
-  set core [[ord::get_db_block] getCoreArea]
-  return [expr {[ugdc_um [$core xMin]] + $::ugdc_col_offset + $k * $::ugdc_col_pitch}]
-}
-
-# {y0 y1} (dbu): rows wholly inside this span get crossing cells (see above).
-proc ugdc_m5_span {} {
-  set core [[ord::get_db_block] getCoreArea]
-  set y0 [ugdc_um [$core yMin]]
-  set y1 [ugdc_um [$core yMax]]
-  set c0 [expr {$y0 + $::ugdc_m5_offset}]
-  set n [expr {int(floor(($y1 - $::ugdc_m5_width / 2 - $c0) / $::ugdc_m5_pitch))}]
-  set c1 [expr {$c0 + $n * $::ugdc_m5_pitch}]
-  return [list [ugdc_dbu $c0] [ugdc_dbu $c1]]
-}
 
 # {a b} (dbu, from the cell origin, R0): where a VDDL stripe may cross the cell, the
 # widest stretch of its met2 VDDL pin clear of the cell's met2 obstructions (its own
@@ -132,4 +127,45 @@ proc ugdc_via_span {master} {
 # off-grid stripe offset)
 proc ugdc_span_mid {a b} {
   return [expr {5 * int(round(($a + $b) / 10.0))}]
+}
+
+# Absolute x (dbu) where a VDDL stripe crosses a placed instance: the middle of
+# ugdc_via_span, mirrored for a cell flipped about its y axis (MY, R180).
+proc ugdc_stripe_x {inst} {
+  set m [$inst getMaster]
+  lassign [ugdc_via_span $m] a b
+  if { [$inst getOrient] in {MY R180} } {
+    set w [$m getWidth]
+    lassign [list [expr {$w - $b}] [expr {$w - $a}]] a b
+  }
+  set half [expr {[ugdc_dbu $::ugdc_vddl_width] / 2}]
+  set mid [ugdc_span_mid $a $b]
+  if { $mid - $half < $a || $mid + $half > $b } {
+    error "ugdc: the VDDL stripe ($::ugdc_vddl_width um) does not fit on [$m getName]"
+  }
+  return [expr {[[$inst getBBox] xMin] + $mid}]
+}
+
+# The VDDL taps the tapcell step placed, as {left right}: each a list of instances, one
+# per row, all at one x. An error unless every row has one at each end.
+proc ugdc_tap_columns {} {
+  set block [ord::get_db_block]
+  set taps {}
+  foreach inst [$block getInsts] {
+    if { [[$inst getMaster] getName] eq $::ugdc_vddl_tap } { lappend taps $inst }
+  }
+  set nrows [llength [$block getRows]]
+  set core [$block getCoreArea]
+  set left {}
+  set right {}
+  foreach t $taps {
+    set bb [$t getBBox]
+    if { [$bb xMin] == [$core xMin] } { lappend left $t }
+    if { [$bb xMax] == [$core xMax] } { lappend right $t }
+  }
+  if { [llength $left] != $nrows || [llength $right] != $nrows } {
+    error "ugdc: expected a $::ugdc_vddl_tap at both ends of each of the $nrows rows\
+      (block/tapcell.tcl), found [llength $left] left, [llength $right] right"
+  }
+  return [list $left $right]
 }

@@ -1,13 +1,13 @@
 # PDN for ugdc_block: the sky130hs platform grid (platforms/sky130hs/pdn.tcl: met1
 # followpins, met4/met5 VDD/VSS stripes, met5 pins) plus a third supply, VDDL.
-# The crossing cells carry VDDL on a met2 strap mid-row (y = 1.665 um), where no
-# followpin can go (followpins sit on the row edges). pdngen vias down onto instance
-# pins only in an instance grid, and it takes only BLOCK masters for those ("PDN-1041
-# Ignoring non-block cell"); a core grid sees no instance pins ("PDN-0112 Cannot find
-# shapes to connect to on met2"). So block/place_crossing.tcl stacks the crossing cells
-# in columns, each beside a ugdc__tap_vddl, and each column gets a vertical met2 VDDL
-# stripe lying on the taps' straps, which abut the cells' straps: the connection is
-# same-layer overlap, drawn by pdngen.
+# The ugdc cells carry VDDL on a met2 strap mid-row (y = 1.665 um), where no followpin
+# can go (followpins sit on the row edges). pdngen vias down onto instance pins only in an
+# instance grid, and it takes only BLOCK masters for those ("PDN-1041 Ignoring non-block
+# cell"); a core grid sees no instance pins ("PDN-0112 Cannot find shapes to connect to on
+# met2"). So the tapcell step (block/tapcell.tcl) puts a ugdc__tap_vddl at both ends of
+# every row, block/place_crossing.tcl chains the crossing cells onto them, and each of the
+# two tap columns gets a vertical met2 VDDL stripe lying on the taps' straps, which abut
+# the cells' straps: the connection is same-layer overlap, drawn by pdngen.
 source [file join [file dirname [info script]] crossing.tcl]
 
 ####################################
@@ -16,7 +16,7 @@ source [file join [file dirname [info script]] crossing.tcl]
 # add_global_connection connects at once and skips dont_touch instances
 # (block/dont_touch.tcl): lift dont_touch while the supply pins are tied, then restore
 set ugdc_kept {}
-foreach inst [concat [ugdc_crossing_insts] [ugdc_output_insts]] {
+foreach inst [ugdc_crossing_insts] {
   if { [$inst isDoNotTouch] } { lappend ugdc_kept $inst; $inst setDoNotTouch 0 }
 }
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VDD$} -power
@@ -52,14 +52,20 @@ add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset
 add_pdn_connect -grid {grid} -layers {met1 met4}
 add_pdn_connect -grid {grid} -layers {met4 met5}
 
-# VDDL: one vertical met2 stripe per crossing column, over the column's VDDL taps so it
-# overlaps (same layer) their met2 straps (offset: to its centre).
+# VDDL: one vertical met2 stripe per tap column, over the column's VDDL taps so it
+# overlaps (same layer) their met2 straps (offset: to its centre). -extend_to_boundary
+# keeps it over the whole column: pdngen would otherwise trim it to its outermost met5
+# via and leave the taps of the top and bottom rows off VDDL. -allow_out_of_core: the
+# right column's stripe ends 0.08 um inside the core, but pdngen's room check counts its
+# whole width from its centre.
 if { ![info exists ::env(UGDC_VDDL_XS)] } {
   error "ugdc: no VDDL column positions; block/place_crossing.tcl (PRE_PDN_TCL) must run first"
 }
+# (one strap each: -pitch only has to exceed the width)
 foreach x $::env(UGDC_VDDL_XS) {
   add_pdn_stripe -grid {grid} -layer {met2} -width $::ugdc_vddl_width \
-    -pitch $::ugdc_col_pitch -offset $x -number_of_straps 1 -nets {VDDL}
+    -pitch 10.0 -offset $x -number_of_straps 1 -nets {VDDL} \
+    -allow_out_of_core -extend_to_boundary
 }
 # met5 VDDL between the VDD/VSS met5 stripes: ties the columns together, and is the
 # block's VDDL pin; via stacks met2 to met5 where they cross

@@ -1,11 +1,13 @@
 """A small mixed-supply block (block/) built with OpenROAD-flow-scripts on sky130hs rows
-with our cells, and its checks: STA through the clock shifter, the detailed router's DRC,
-Magic and KLayout DRC of the merged GDS, netgen LVS of its Magic extraction against the
-routed netlist, and a gate-level simulation of the routed netlist.
+with every cell of our library, and its checks: every cell used, every VDDL pin on
+pdngen's VDDL stripes, STA through the clock shifter, the detailed router's DRC, Magic
+and KLayout DRC of the merged GDS, netgen LVS of its Magic extraction against the routed
+netlist, and a gate-level simulation of the routed netlist.
 
-Everything is written under build/block/ (ORFS's WORK_HOME and our own lvs/, sim/, drc/),
-never committed. Entry points: flow(), then sta(), router_drc(), gds_drc(), lvs(), sim();
-`python -m ugdc.block all` runs them in that order and prints one line each.
+Everything is written under build/block/ (ORFS's WORK_HOME and our own lvs/, sim/, drc/,
+vddl/), never committed. Entry points: flow(), then cell_usage(), vddl_reach(), sta(),
+router_drc(), gds_drc(), lvs(), sim(); `python -m ugdc.block all` runs them in that order
+and prints one line each.
 """
 import os
 import re
@@ -16,7 +18,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cell_name, paths
+from . import cell_name, kitextract, paths
 from .errors import UgdcError
 
 DESIGN = "ugdc_block"
@@ -25,10 +27,12 @@ CONFIG = BLOCK / "config.mk"
 LIB = paths.REPO / "lib" / "ugdc__tt_025C_1v80.lib"
 HS_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"   # under $FLOW_HOME
 HS_GDS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
-FLOW_TIMEOUT = 15 * 60       # the budget issue 7 sets for the whole flow (2 cores)
+BUDGET = 15 * 60             # issue 7: the whole flow and every check, on 2 cores
+FLOW_TIMEOUT = BUDGET        # the flow alone may not take more
 NUM_CORES = 2
-# the physical-only cells: no devices, nothing for LVS or simulation
-PHYSICAL = re.compile(r"sky130_fd_sc_hs__(fill|tapvpwrvgnd)_\d+$|ugdc__(tap|fill)_vddl$")
+# the physical-only cells without devices: nothing for LVS or simulation (fill_vddl is
+# not one: it holds the VDDL decoupling nfet, which LVS compares)
+PHYSICAL = re.compile(r"sky130_fd_sc_hs__(fill|tapvpwrvgnd)_\d+$|ugdc__tap_vddl$")
 
 
 def out_dir() -> Path:
@@ -125,18 +129,23 @@ def final(name: str) -> Path:
 
 # ---- STA --------------------------------------------------------------------------------
 
+CLOCK_SHIFTER = re.compile(r"ugdc__lsclk_lh_\d+$")
+
+
 @dataclass
 class StaResult:
     report: str
-    clock_path: list           # pins of the capture clock path to a flop
+    clock_path: list           # (pin, cell) of the capture clock path to a flop
     setup_slack: float
     hold_slack: float
 
     @property
     def through_shifter(self) -> bool:
-        """The clock reaches the flops through the clock shifter's A -> X."""
-        return any(p.endswith("u_ls_clk/A") for p in self.clock_path) and \
-            any(p.endswith("u_ls_clk/X") for p in self.clock_path)
+        """The clock reaches the flops through the clock shifter's A -> X, and that shifter
+        is one of our clock level shifters (lsclk_lh_*)."""
+        pins = {p: c for p, c in self.clock_path}
+        return all(p in pins and CLOCK_SHIFTER.match(pins[p])
+                   for p in ("u_ls_clk/A", "u_ls_clk/X"))
 
 
 def sta() -> StaResult:
@@ -171,7 +180,7 @@ def sta() -> StaResult:
     # capture clock path of the data check: the lines after "data required"'s clock edge
     data = sec["data"]
     capture = data.split("data arrival time", 1)[1].split("library setup time")[0]
-    pins = re.findall(r"[v^] (\S+) \(", capture)
+    pins = re.findall(r"[v^] (\S+) \((\S+)\)", capture)
     return StaResult(rep, pins, slack(sec["setup"]), slack(sec["hold"]))
 
 
@@ -236,25 +245,150 @@ def gds_drc() -> dict:
     return {"magic": drc.magic(g, DESIGN), "klayout": drc.klayout(g, DESIGN)}
 
 
+# ---- VDDL reach -------------------------------------------------------------------------
+
+VDDL_TCL = r"""
+read_db {odb}
+set block [ord::get_db_block]
+set net [$block findNet VDDL]
+if {{ $net eq "NULL" }} {{ puts "UGDC-VDDL-ERROR no net VDDL"; exit }}
+foreach {{name dx}} {{{shift}}} {{
+  set i [$block findInst $name]
+  if {{ $i eq "NULL" }} {{ puts "UGDC-VDDL-ERROR no instance $name to shift"; exit }}
+  set loc [$i getLocation]
+  $i setPlacementStatus PLACED
+  $i setLocation [expr {{[lindex $loc 0] + $dx}}] [lindex $loc 1]
+}}
+# met2 rectangles: pdngen's VDDL stripes, then every instance's VDDL pin (placed)
+set rects {{}}
+set owner {{}}
+foreach sw [$net getSWires] {{
+  foreach w [$sw getWires] {{
+    if {{ ![$w isVia] && [[$w getTechLayer] getName] eq "met2" }} {{
+      lappend rects [list [$w xMin] [$w yMin] [$w xMax] [$w yMax]]
+      lappend owner {{}}
+    }}
+  }}
+}}
+set nstripes [llength $rects]
+set insts {{}}
+foreach i [$block getInsts] {{
+  set m [$i getMaster]
+  set mt [$m findMTerm VDDL]
+  if {{ $mt eq "NULL" }} {{ continue }}
+  lappend insts $i
+  set bb [$i getBBox]
+  set W [$m getWidth]; set H [$m getHeight]
+  set o [$i getOrient]
+  foreach mp [$mt getMPins] {{
+    foreach g [$mp getGeometry] {{
+      if {{ [[$g getTechLayer] getName] ne "met2" }} {{ continue }}
+      set x0 [$g xMin]; set x1 [$g xMax]; set y0 [$g yMin]; set y1 [$g yMax]
+      if {{ $o in {{MY R180}} }} {{ lassign [list [expr {{$W - $x1}}] [expr {{$W - $x0}}]] x0 x1 }}
+      if {{ $o in {{MX R180}} }} {{ lassign [list [expr {{$H - $y1}}] [expr {{$H - $y0}}]] y0 y1 }}
+      if {{ $o ni {{R0 MX MY R180}} }} {{ puts "UGDC-VDDL-ERROR [$i getName]: orientation $o" }}
+      lappend rects [list [expr {{[$bb xMin] + $x0}}] [expr {{[$bb yMin] + $y0}}] \
+                          [expr {{[$bb xMin] + $x1}}] [expr {{[$bb yMin] + $y1}}]]
+      lappend owner [$i getName]
+    }}
+  }}
+}}
+# flood from the stripes over touching (overlapping or abutting) rectangles
+set n [llength $rects]
+set reached {{}}
+for {{set k 0}} {{$k < $n}} {{incr k}} {{ lappend reached [expr {{$k < $nstripes}}] }}
+set todo {{}}
+for {{set k 0}} {{$k < $nstripes}} {{incr k}} {{ lappend todo $k }}
+while {{ [llength $todo] > 0 }} {{
+  set a [lindex $rects [lindex $todo 0]]
+  set todo [lrange $todo 1 end]
+  for {{set k 0}} {{$k < $n}} {{incr k}} {{
+    if {{ [lindex $reached $k] }} {{ continue }}
+    set b [lindex $rects $k]
+    if {{ [lindex $a 0] <= [lindex $b 2] && [lindex $b 0] <= [lindex $a 2]
+         && [lindex $a 1] <= [lindex $b 3] && [lindex $b 1] <= [lindex $a 3] }} {{
+      lset reached $k 1
+      lappend todo $k
+    }}
+  }}
+}}
+set on {{}}
+for {{set k $nstripes}} {{$k < $n}} {{incr k}} {{
+  if {{ [lindex $reached $k] }} {{ dict set on [lindex $owner $k] 1 }}
+}}
+foreach i $insts {{
+  set v [expr {{[dict exists $on [$i getName]] ? "on" : "off"}}]
+  set it [$i findITerm VDDL]
+  set lnet [expr {{[$it getNet] eq "NULL" ? "-" : [[$it getNet] getName]}}]
+  puts "UGDC-VDDL [$i getName] [[$i getMaster] getName] $v $lnet"
+}}
+puts "UGDC-VDDL-NET stripes=$nstripes routed_wire=[expr {{[$net getWire] ne "NULL"}}]"
+"""
+
+
+@dataclass
+class VddlReach:
+    cells: dict               # instance -> (master, reached by the stripes, logical net)
+    stripes: int              # met2 VDDL stripes pdngen drew
+    routed: bool              # the VDDL net has router-drawn (non-pdngen) wiring
+
+    @property
+    def off(self) -> list:
+        return sorted(i for i, (m, on, net) in self.cells.items() if not on or net != "VDDL")
+
+    @property
+    def ok(self) -> bool:
+        return self.stripes > 0 and not self.routed and bool(self.cells) and not self.off
+
+
+def vddl_reach(shift: dict = None) -> VddlReach:
+    """Which instances with a VDDL pin (shifters, isolation cells, tap_vddl, fill_vddl) have
+    that pin's met2 strap joined to pdngen's met2 VDDL stripes in 6_final.odb, through
+    touching met2 alone (stripe on tap strap, strap on strap by abutment); and that VDDL
+    has no router-drawn wire. LVS sees only cells with devices; this sees the taps too.
+    shift ({instance: dbu}) moves instances first, in memory (a planted fault)."""
+    d = out_dir() / "vddl"
+    d.mkdir(parents=True, exist_ok=True)
+    script = d / "vddl_reach.tcl"
+    pairs = " ".join(f"{{{k}}} {int(v)}" for k, v in (shift or {}).items())
+    script.write_text(VDDL_TCL.format(odb=final("6_final.odb"), shift=pairs))
+    p = _run([paths.tool("openroad"), "-no_init", "-exit", str(script)], "vddl check")
+    out = p.stdout + p.stderr
+    (d / "vddl_reach.log").write_text(out)
+    err = re.findall(r"UGDC-VDDL-ERROR (.*)", out)
+    net = re.search(r"UGDC-VDDL-NET stripes=(\d+) routed_wire=(\d)", out)
+    if err or not net:
+        raise UgdcError(f"vddl check: {err[0] if err else out.strip().splitlines()[-1:]}")
+    cells = {i: (m, v == "on", n) for i, m, v, n in
+             re.findall(r"^UGDC-VDDL (\S+) (\S+) (on|off) (\S+)$", out, re.M)}
+    return VddlReach(cells, int(net.group(1)), net.group(2) == "1")
+
+
+def cell_usage() -> dict:
+    """Instances per ugdc master in 6_final.odb (physical cells included)."""
+    d = out_dir() / "vddl"
+    d.mkdir(parents=True, exist_ok=True)
+    script = d / "usage.tcl"
+    script.write_text(f"read_db {final('6_final.odb')}\n"
+                      "foreach i [[ord::get_db_block] getInsts] "
+                      "{ puts \"UGDC-INST [[$i getMaster] getName]\" }\n")
+    p = _run([paths.tool("openroad"), "-no_init", "-exit", str(script)], "cell usage")
+    masters = re.findall(r"^UGDC-INST (ugdc__\w+)$", p.stdout, re.M)
+    if p.returncode != 0 or "UGDC-INST" not in p.stdout:
+        raise UgdcError(f"cell usage: {(p.stdout + p.stderr).strip().splitlines()[-1:]}")
+    out = {}
+    for m in masters:
+        out[m] = out.get(m, 0) + 1
+    return out
+
+
+def unused_cells(usage: dict) -> list:
+    """Cells of the library (every cells/<cell>/ with a LEF) with no instance in the block."""
+    lib = sorted(p.parent.name for p in paths.CELLS.glob("*/ugdc__*.lef"))
+    return [c for c in lib if usage.get(cell_name(c), 0) == 0]
+
+
 # ---- LVS --------------------------------------------------------------------------------
-
-def _magic_extract(gds: Path, cells, out: Path, make_ports=()):
-    out.mkdir(parents=True, exist_ok=True)
-    for c in cells:
-        (out / f"{c}.spice").unlink(missing_ok=True)
-    env = dict(os.environ, UGDC_GDS=str(gds), UGDC_CELLS=" ".join(cells), UGDC_OUT=str(out),
-               UGDC_MAKEPORTS=" ".join(make_ports))
-    p = _run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(paths.magicrc()),
-              str(BLOCK / "magic_extract.tcl")], "magic extraction", timeout=900,
-             env=env, cwd=out)
-    (out / "magic.log").write_text(p.stdout + p.stderr)
-    errs = [l for l in (p.stdout + p.stderr).splitlines() if "UGDC-ERROR" in l]
-    missing = [c for c in cells if not (out / f"{c}.spice").is_file()]
-    if errs or missing:
-        raise UgdcError(f"magic extraction of {gds.name}: "
-                        f"{errs[0] if errs else 'no netlist for ' + ', '.join(missing)}")
-    return [out / f"{c}.spice" for c in cells]
-
 
 def power_netlist() -> Path:
     """The routed netlist with supply pins (write_verilog -include_pwr_gnd from
@@ -280,7 +414,7 @@ def power_netlist() -> Path:
 
 def layout_netlist() -> Path:
     """Magic's hierarchical extraction of 6_final.gds (build/block/lvs/layout/)."""
-    return _magic_extract(final("6_final.gds"), [DESIGN], out_dir() / "lvs" / "layout",
+    return kitextract.extract(final("6_final.gds"), [DESIGN], out_dir() / "lvs" / "layout",
                           make_ports=[DESIGN])[0]
 
 
@@ -319,7 +453,7 @@ def lvs(verilog: Path = None, layout: Path = None) -> BlockLvs:
     masters = _masters(verilog)
     hs = [m for m in masters if m.startswith("sky130_fd_sc_hs__")]
     ours = [m for m in masters if m.startswith("ugdc__")]
-    schem = _magic_extract(paths.kit_file(HS_GDS), hs, d / "hs") if hs else []
+    schem = kitextract.extract(paths.kit_file(HS_GDS), hs, d / "hs") if hs else []
     for m in ours:
         cdl = paths.CELLS / m.split("__", 1)[1] / f"{m}.cdl"
         if not cdl.is_file():
@@ -396,34 +530,80 @@ def liberty_models(masters, lib: Path) -> str:
 
 TESTBENCH = """\
 `timescale 1ns / 1ps
-// Drives the VDDL-side clock and data of ugdc_block and checks q against the pipeline
-// d -> s1 -> s2 -> s3 = s2 ^ rotl(s2) -> s4 -> q, every cycle once it is full.
+// Drives ugdc_block: the VDDL-side clock (clk_l, and the same clock on clkf_l) and data,
+// and the VPWR enables, in phases: all awake; the enabled shifters asleep (d[7:5] = 0);
+// all outputs isolated; each isolation enable alone; then random enables. Stimulus
+// changes just after the falling clock edge (isoclk_2: SLEEP only while CLK is low).
+// Checked every cycle once the pipeline d -> s1 -> s2 -> s3 = s2 ^ rotl(s2) -> s4 is full:
+//   q[3:0] = s4 & iso_sleep_b (isoand), q[7:4] = s4 | iso_sleep (isoor),
+//   q_l = {s4[5], s4[0]} (ls_hl), clk_o = clk & !iso_sleep (isoclk, high phase and low).
 module tb;
     reg clk_l = 0;
+    wire clkf_l = clk_l;
     reg [7:0] d_l = 0;
+    reg ls_sleep = 0, iso_sleep = 0, iso_sleep_b = 1;
     wire [7:0] q;
-    ugdc_block dut (.clk_l(clk_l), .d_l(d_l), .q(q));
-    reg [7:0] e1, e2, e3, e4;
-    integer i, errors = 0, checked = 0, clk_edges = 0;
+    wire clk_o;
+    wire [1:0] q_l;
+    ugdc_block dut (.clk_l(clk_l), .clkf_l(clkf_l), .d_l(d_l), .ls_sleep(ls_sleep),
+                    .iso_sleep(iso_sleep), .iso_sleep_b(iso_sleep_b),
+                    .q(q), .clk_o(clk_o), .q_l(q_l));
+    reg [7:0] e1, e2, e3, e4, eq;
+    integer i, checked = 0, clk_edges = 0, clamped = 0, fwd = 0, held = 0, slept = 0;
+    integer err_q = 0, err_clamp = 0, err_ql = 0, err_clk = 0;
     always #5 clk_l = ~clk_l;
     always @(posedge dut.clk) clk_edges = clk_edges + 1;   // the shifted clock
     initial begin
         e1 = 0; e2 = 0; e3 = 0; e4 = 0;
-        for (i = 0; i < 200; i = i + 1) begin
-            @(negedge clk_l) d_l = $random;
+        for (i = 0; i < 240; i = i + 1) begin
+            @(negedge clk_l) begin
+                d_l = $random;
+                ls_sleep    = (i >= 40 && i < 70)  || (i >= 200 && $random % 2);
+                iso_sleep   = (i >= 90 && i < 120) || (i >= 150 && i < 170)
+                              || (i >= 200 && $random % 2);
+                iso_sleep_b = !((i >= 90 && i < 120) || (i >= 130 && i < 150)
+                              || (i >= 200 && $random % 2));
+            end
+            #1 if (clk_o !== 1'b0) begin
+                err_clk = err_clk + 1;
+                if (err_clk < 5) $display("CLK_O cycle %0d: %b while clk_l is low", i, clk_o);
+            end
             @(posedge clk_l) begin
-                e4 = e3; e3 = e2 ^ {e2[6:0], e2[7]}; e2 = e1; e1 = d_l;
+                e4 = e3; e3 = e2 ^ {e2[6:0], e2[7]}; e2 = e1;
+                e1 = ls_sleep ? (d_l & 8'h1f) : d_l;
+                slept = slept + (ls_sleep && (d_l & 8'he0) != 0);
             end
             #1;
+            if (clk_o !== !iso_sleep) begin
+                err_clk = err_clk + 1;
+                if (err_clk < 5) $display("CLK_O cycle %0d: %b, iso_sleep %b", i, clk_o, iso_sleep);
+            end
+            if (iso_sleep) held = held + 1; else fwd = fwd + 1;
             if (i >= 4) begin
                 checked = checked + 1;
-                if (q !== e4) begin
-                    errors = errors + 1;
-                    if (errors < 5) $display("MISMATCH cycle %0d: q=%h expected %h", i, q, e4);
+                eq = {e4[7:4] | {4{iso_sleep}}, e4[3:0] & {4{iso_sleep_b}}};
+                if (!iso_sleep_b || iso_sleep) begin
+                    clamped = clamped + 1;
+                    if ((!iso_sleep_b && q[3:0] !== 4'h0) || (iso_sleep && q[7:4] !== 4'hf)) begin
+                        err_clamp = err_clamp + 1;
+                        if (err_clamp < 5) $display("CLAMP cycle %0d: q=%h sleep=%b sleep_b=%b",
+                                                    i, q, iso_sleep, iso_sleep_b);
+                    end
+                end
+                if (q !== eq) begin
+                    err_q = err_q + 1;
+                    if (err_q < 5) $display("MISMATCH cycle %0d: q=%h expected %h", i, q, eq);
+                end
+                if (q_l !== {e4[5], e4[0]}) begin
+                    err_ql = err_ql + 1;
+                    if (err_ql < 5) $display("Q_L cycle %0d: q_l=%b expected %b", i, q_l,
+                                             {e4[5], e4[0]});
                 end
             end
         end
-        $display("UGDC-SIM checked=%0d errors=%0d clk_edges=%0d", checked, errors, clk_edges);
+        $display("UGDC-SIM checked=%0d errors=%0d clk_edges=%0d clamped=%0d fwd=%0d held=%0d slept=%0d",
+                 checked, err_q + err_clamp + err_ql + err_clk, clk_edges, clamped, fwd, held, slept);
+        $display("UGDC-SIM-ERRORS q=%0d clamp=%0d q_l=%0d clk_o=%0d", err_q, err_clamp, err_ql, err_clk);
         $finish;
     end
 endmodule
@@ -436,10 +616,16 @@ class SimResult:
     errors: int
     clk_edges: int
     log: str
+    clamped: int = 0       # cycles checked with an output isolated
+    fwd: int = 0           # cycles clk_o was checked to follow the clock
+    held: int = 0          # cycles clk_o was checked held low
+    slept: int = 0         # cycles the enabled shifters blocked a 1
+    kinds: dict = field(default_factory=dict)   # errors by kind: q, clamp, q_l, clk_o
 
     @property
     def ok(self) -> bool:
-        return self.checked > 0 and self.errors == 0 and self.clk_edges >= self.checked
+        return (self.checked > 0 and self.errors == 0 and self.clk_edges >= self.checked
+                and min(self.clamped, self.fwd, self.held, self.slept) > 0)
 
 
 def sim(netlist: Path = None) -> SimResult:
@@ -470,10 +656,14 @@ def sim(netlist: Path = None) -> SimResult:
     r = _run([paths.tool("vvp"), "-n", str(vvp)], "vvp", cwd=d)
     log = r.stdout + r.stderr
     (d / f"{netlist.stem}.sim.log").write_text(log)
-    m = re.search(r"UGDC-SIM checked=(\d+) errors=(\d+) clk_edges=(\d+)", log)
-    if not m:
+    m = re.search(r"UGDC-SIM checked=(\d+) errors=(\d+) clk_edges=(\d+) clamped=(\d+) "
+                  r"fwd=(\d+) held=(\d+) slept=(\d+)", log)
+    k = re.search(r"UGDC-SIM-ERRORS (.*)", log)
+    if not m or not k:
         raise UgdcError(f"simulation gave no result: {log.strip().splitlines()[-3:]}")
-    return SimResult(int(m.group(1)), int(m.group(2)), int(m.group(3)), log)
+    kinds = {a: int(b) for a, b in re.findall(r"(\w+)=(\d+)", k.group(1))}
+    n = [int(g) for g in m.groups()]
+    return SimResult(n[0], n[1], n[2], log, n[3], n[4], n[5], n[6], kinds)
 
 
 # ---- command line -----------------------------------------------------------------------
@@ -482,8 +672,9 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     steps = argv or ["all"]
     if steps == ["all"]:
-        steps = ["flow", "sta", "router-drc", "gds-drc", "lvs", "sim"]
+        steps = ["flow", "usage", "vddl", "sta", "router-drc", "gds-drc", "lvs", "sim"]
     bad = 0
+    t0 = time.monotonic()
     try:
         for s in steps:
             if s == "flow":
@@ -492,11 +683,25 @@ def main(argv=None) -> int:
                       + ("" if r.ok else f"\n{r.tail}"))
                 if not r.ok:
                     return 1
+            elif s == "usage":
+                u = cell_usage()
+                missing = unused_cells(u)
+                bad += bool(missing)
+                print("cells: " + ", ".join(f"{m.split('__', 1)[1]} {n}" for m, n in sorted(u.items()))
+                      + (f"; UNUSED: {', '.join(missing)}" if missing else "; every cell used"))
+            elif s == "vddl":
+                r = vddl_reach()
+                bad += not r.ok
+                taps = sum(m == "ugdc__tap_vddl" for m, _, _ in r.cells.values())
+                print(f"vddl: {len(r.cells) - len(r.off)}/{len(r.cells)} VDDL pins ({taps} tap_vddl) "
+                      f"on {r.stripes} pdngen met2 stripes, routed wire: {r.routed}"
+                      + (f"; OFF: {', '.join(r.off)}" if r.off else ""))
             elif s == "sta":
                 r = sta()
                 good = r.through_shifter and r.setup_slack >= 0 and r.hold_slack >= 0
                 bad += not good
-                print(f"sta: clock through u_ls_clk: {r.through_shifter}; setup slack "
+                cell = dict(r.clock_path).get("u_ls_clk/X", "?")
+                print(f"sta: clock through u_ls_clk ({cell}): {r.through_shifter}; setup slack "
                       f"{r.setup_slack:.3f} ns, hold slack {r.hold_slack:.3f} ns")
             elif s == "router-drc":
                 n = router_drc()
@@ -514,15 +719,19 @@ def main(argv=None) -> int:
             elif s == "sim":
                 r = sim()
                 bad += not r.ok
-                print(f"sim: {r.checked} cycles checked, {r.errors} errors, "
-                      f"{r.clk_edges} shifted-clock edges")
+                print(f"sim: {r.checked} cycles checked, {r.errors} errors {r.kinds}, "
+                      f"{r.clk_edges} shifted-clock edges, {r.clamped} isolated, clk_o "
+                      f"{r.fwd} forwarded / {r.held} held, {r.slept} blocked by SLEEP")
             else:
-                print(f"unknown step {s}; steps: flow sta router-drc gds-drc lvs sim all")
+                print(f"unknown step {s}; steps: flow usage vddl sta router-drc gds-drc lvs sim all")
                 return 2
     except UgdcError as e:
         print(f"error: {e}")
         return 2
-    return 1 if bad else 0
+    spent = time.monotonic() - t0
+    over = spent >= BUDGET and "flow" in steps
+    print(f"total: {spent:.0f} s" + (f" (over the {BUDGET} s budget)" if over else ""))
+    return 1 if bad or over else 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ committed Liberty (tt, ss), reports/figures.json, the cell's CDL and LEF; none i
 import re
 import subprocess
 
-from . import cell_name, paths, template
+from . import cell_name, paths, targets, template
 from .cells import all_cells
 from .char import conditions
 from .char import figures as figs
@@ -145,6 +145,7 @@ def render(cell: str, fig=None) -> str:
                     f"Minimum VDDL at {corner}: {_fmt(f['min_vddl_V'])} V.", ""]
     out += [f"![delay and energy vs VDDL]({name}.vddl.png)", ""]
     out += _kit_table(cell, fig)
+    out += targets.markdown(cell, fig)
     out += _device_table(cell)
     return "\n".join(out) + "\n"
 

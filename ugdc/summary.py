@@ -1,6 +1,6 @@
 """reports/summary.md: per cell, area, the DRC/LVS/audit verdicts and the figures (from
 reports/figures.json) beside the kit's nearest cell, written by the flow."""
-from . import audit, benches, drc, lvs, paths
+from . import audit, benches, drc, lvs, paths, targets
 from .char import figures as figs
 from .extract import cdl, extract
 from .spec import spec
@@ -26,8 +26,9 @@ def write(cells):
     fig = figs.load()
     rows = ["| cell | area um^2 | Magic DRC taps / array | KLayout DRC taps / array | LVS "
             "| audit | tt rise / fall ns | ss rise / fall ns | input cap fF (tt) "
-            "| energy / cycle fJ (tt) | min VDDL V (ss) | vs kit: area, delay, energy |",
-            "|" + "---|" * 12]
+            "| energy / cycle fJ (tt) | min VDDL V (ss) | vs kit: area, delay, energy "
+            "| targets missed |",
+            "|" + "---|" * 13]
     for c in cells:
         s = spec(c)
         m, k, ok, problems = _verdicts(c)
@@ -54,6 +55,9 @@ def write(cells):
                 cols.append("-")
         else:
             cols += ["-"] * 6
+        vs = targets.verdicts(c, fig)
+        missed = [f"{v.target} {v.measured:.3g} > {v.limit:g}" for v in vs if not v.met]
+        cols.append("; ".join(missed) if missed else ("none" if vs else "-"))
         rows.append("| " + " | ".join(cols) + " |")
     out = paths.REPORTS / "summary.md"
     out.parent.mkdir(exist_ok=True)
@@ -64,6 +68,8 @@ def write(cells):
         "array with itself, flipped, and kit cells. Figures from reports/figures.json at "
         f"input transition {q['slew_ns']} ns and load {q['load_pF'] * 1000:g} fF; 'vs kit' "
         "are ratios ours / kit (area, worse edge delay, energy per cycle) against the kit "
-        "cell simulated in the same tt session (schematic netlist; ours PEX).\n\n"
+        "cell simulated in the same tt session (schematic netlist; ours PEX); 'targets "
+        "missed': issue 5's targets (char/targets.yaml) this cell misses, with the reason "
+        "on its datasheet.\n\n"
         + "\n".join(rows) + "\n")
     return out

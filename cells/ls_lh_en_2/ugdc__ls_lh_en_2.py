@@ -44,6 +44,14 @@ ENABLE_PIN = "SLEEP"
 CLAMP = 0
 VDDL_MIN = 0.78   # stated lowest VDDL (V) at ss: measured 0.76 post-layout, one step up
 
+# the targets this cell misses, and why (char/targets.yaml; shown on the datasheet)
+TARGET_NOTES = {
+    "leakage_vs_hs": (
+        "the enable costs leakage a buffer does not have: the SLEEP inverter (MNI/MPI) "
+        "and the clamp pfet MPC each leave a standard-Vt pfet off across VPWR in some "
+        "state, and while isolated (SLEEP = 1) they add to the output's off pfet. hvt "
+        "devices for MPI and MPC would cut this; not done in this release.")}
+
 
 def draw(cv):
     shifter.draw(cv, out_fingers=2, w_out_n=0.64, w_out_p=1.00,

@@ -213,7 +213,7 @@ def draw_lsclk(cv, p):
     nf3 (output fingers, 1 or 2). Left to right:
       H  hvt pfets OUTB|A|.|OUT|VPWR (MP2S, MP2)  over NA nfet OUTB|A|VGND (MN1)
       H2 hvt pfet  P1|VDDL|OUT (MP1S)             over NC nfet A|VDDL|OUT (MN2)
-      S  pfets OUT|X|P1|OUTB|VPWR|OUTB|S1 (MP1X, MP1, PB1), NB1 VGND|OUTB|S1 under PB1
+      S  pfets P1|OUTB|VPWR|OUTB|S1 (MP1, PB1)     NB1 VGND|OUTB|S1 under PB1
       T  pfets S2|S1|VPWR|S2|X(|S2|VPWR) (PB2, PB3) over N3 S2|S1|VGND|S2|X(|S2|VGND)
     A, VDDL, PB1/NB1's OUTB and the S1 and S2 gates run straight from nfet to pfet; one
     hvtp covers H and H2."""
@@ -224,11 +224,10 @@ def draw_lsclk(cv, p):
     X0 = 0.20
     Y_APAD, Y_A_LI = 1.20, 1.00    # A pin pad; A on li across to MN2's source
     Y_VPAD = 1.45                  # VDDL gate pad, its mcon and via up to the strap
-    Y_OUT_LI = 1.30                # OUT across to MP1X's drain
-    Y_TOP = 2.80                   # pads over the pfets (MP2's and MP1X's gates) + met1
+    Y_TOP = 2.80                   # MP2's OUT gate pad over the pfets, and its met1
     Y_BRIDGE = 2.50                # poly joining MP1's and PB1's OUTB gates
     M1_OUTB, M1_P1 = 1.00, 2.13    # met1: OUTB across the nfets, P1 through the pfets
-    Y_OUTBPAD, Y_S2LI, Y_S2PAD, Y_S1 = 1.00, 1.10, 1.30, 1.54
+    Y_OUTBPAD, Y_S2LI, Y_S1 = 1.20, 1.10, 1.54
     PAD = 0.13                     # a gate pad beside its gate, clear of a contact column
 
     def pad_fill(xp, g, y):
@@ -246,15 +245,16 @@ def draw_lsclk(cv, p):
     cv.rect("hvtp", hh.gx[0] - L / 2 - e, Y_P - e, h2.gx[0] + L / 2 + e, Y_P + W + e)
     for g in (na.gx[0], nc.gx[0]):
         cv.poly_vline(g, Y_N + 0.1, Y_P)
-    s = strip(cv, P, h2.x1 + r.diff_sp, Y_P, ["OUT", ("X", L, W), "P1", ("OUTB", L, W),
-                                               "VPWR", ("OUTB", L, W), "S1"])
-    nb = strip(cv, N, s.gx[2] - 0.34, Y_N, ["VGND", ("OUTB", L, p["w_nb1"]), "S1"])
-    cv.poly_vline(s.gx[2], Y_N + 0.1, Y_P)
+    s = strip(cv, P, h2.x1 + r.diff_sp, Y_P, ["P1", ("OUTB", L, W), "VPWR", ("OUTB", L, W),
+                                               "S1"])
+    nb = strip(cv, N, s.gx[1] - 0.34, Y_N, ["VGND", ("OUTB", L, p["w_nb1"]), "S1"])
+    cv.poly_vline(s.gx[1], Y_N + 0.1, Y_P)
 
-    # buffer stages 2 and 3: NB2's long gate under PB2, NB3 under PB3
+    # buffer stages 2 and 3: NB2's long gate under PB2, NB3 under PB3; the gap after
+    # NB2 leaves room for the S1 and S2 gate pads side by side (poly 0.21 apart)
     l2, nf3 = p["l_nb2"], p["nf3"]
-    step = r.sd_w + r.diff_poly_sp - (2 * r.contact_gate + r.licon_w)   # 0.045
-    n3seq = ["S2", ("S1", l2, p["w_nb2"]), ("VGND", step)]
+    gap = 0.74 - (l2 / 2 + 2 * r.contact_gate + r.licon_w + L / 2)
+    n3seq = ["S2", ("S1", l2, p["w_nb2"]), ("VGND", gap)]
     tseq_tail = []
     for k in range(nf3):
         n3seq += [("S2", L, p["w_nb3"]), "X" if k % 2 == 0 else "VGND"]
@@ -269,7 +269,6 @@ def draw_lsclk(cv, p):
     assert all(abs(a - b) < 1e-6 for a, b in zip(n3.gx, t.gx)) and t.x1 <= cv.w - 0.19
     for g in n3.gx:
         cv.poly_vline(g, Y_N + 0.1, Y_P)
-    ymid_n = lambda st, i: mid(st, i)
 
     # A: the pin pad right of MN1's gate; li over to MN2's source
     xa = na.gx[0] + PAD
@@ -287,64 +286,63 @@ def draw_lsclk(cv, p):
     cv.via(xv, cv.t.strap_center)
     cv.vddl_strap()
 
-    # OUTB: the MN1/MP2S column, met1 across to the NB1/PB1 gate; MP1's gate joins PB1's
-    # over the pfets
+    # OUTB: the MN1/MP2S column, met1 under the VDDL pad across to the NB1/PB1 gate;
+    # MP1's gate joins PB1's over the pfets
     cv.li_vline(na.cx[0], mid(na, 0), mid(hh, 0))
-    xo = s.gx[2] - 0.14
+    xo = s.gx[1] - 0.20              # 0.14 of met1 clear of the S1 bar's pad
     cv.polycon(xo, Y_OUTBPAD)
-    pad_fill(xo, s.gx[2], Y_OUTBPAD)
-    m1_bar(cv, [na.cx[0], xo], M1_OUTB)
-    for g in (s.gx[1], s.gx[2]):
+    pad_fill(xo, s.gx[1], Y_OUTBPAD)
+    cv.mcon(na.cx[0], M1_OUTB)
+    cv.mcon(xo, Y_OUTBPAD)
+    hx, hy = (r.mcon_w / 2 + e_ for e_ in r.mcon_m1_enc)
+    cv.m1(na.cx[0], M1_OUTB - hy, xo + hx, M1_OUTB + hy)
+    cv.m1(xo - hx, M1_OUTB - hy, xo + hx, Y_OUTBPAD)
+    for g in (s.gx[0], s.gx[1]):
         cv.poly_vline(g, Y_P + W, Y_BRIDGE + L / 2)
-    cv.poly_hline(s.gx[1], s.gx[2], Y_BRIDGE)
+    cv.poly_hline(s.gx[0], s.gx[1], Y_BRIDGE)
     cv.label("li", "OUTB", na.cx[0], M1_OUTB)
 
-    # OUT: the MN2/MP1S column, li over to MP1X's drain, met1 up to MP2's gate
+    # OUT: the MN2/MP1S column, met1 over the pfets to MP2's gate
     x_out = nc.cx[1]
     cv.li_vline(x_out, mid(nc, 1), Y_TOP)
-    cv.li_vline(s.cx[0], Y_OUT_LI, mid(s, 0))
-    cv.li_hline(x_out, s.cx[0], Y_OUT_LI)
     xg = hh.gx[1] - 0.15
     cv.poly_vline(hh.gx[1], Y_P + W, Y_TOP)
     cv.polycon(xg, Y_TOP)
     pad_fill(xg, hh.gx[1], Y_TOP)
     m1_bar(cv, [xg, x_out], Y_TOP)
-    cv.label("li", "OUT", x_out, Y_OUT_LI)
+    cv.label("li", "OUT", x_out, mid(nc, 1))
 
-    # P1: MP1's drain to the MP1S/MP1X sources, met1 through the pfets
-    m1_bar(cv, [h2.cx[0], s.cx[1]], M1_P1)
+    # P1: MP1's drain to MP1S's source, met1 through the pfets
+    m1_bar(cv, [h2.cx[0], s.cx[0]], M1_P1)
     cv.label("li", "P1", h2.cx[0], M1_P1)
 
-    # S1: NB1/PB1 column, li over to the NB2/PB2 gate (pad left of it)
-    cv.li_vline(nb.cx[1], mid(nb, 1), mid(s, 3))
-    x_s1 = n3.gx[0] - 0.08
+    # S1: NB1/PB1 column, met1 over to the NB2/PB2 gate (pad right of it)
+    cv.li_vline(nb.cx[1], mid(nb, 1), mid(s, 2))
+    x_s1 = n3.gx[0] + PAD
     cv.polycon(x_s1, Y_S1)
-    cv.li_hline(nb.cx[1], x_s1, Y_S1)
+    pad_fill(x_s1, n3.gx[0], Y_S1)
+    m1_bar(cv, [nb.cx[1], x_s1], Y_S1)
     cv.label("li", "S1", nb.cx[1], Y_S1)
 
-    # S2: NB2's drain, li to the NB3/PB3 gate pad; PB2's drain down on met1
+    # S2: NB2's drain, li up to PB2's drain and across to the NB3/PB3 gate pad
     x_s2 = n3.gx[1] - PAD
-    cv.polycon(x_s2, Y_S2PAD)
-    pad_fill(x_s2, n3.gx[1], Y_S2PAD)
+    y_s2pad = n3.y0 + max(n3.ws[1:]) + r.polylicon_diff_sp + r.licon_w / 2
+    cv.polycon(x_s2, y_s2pad)
+    pad_fill(x_s2, n3.gx[1], y_s2pad)
     if nf3 > 1:
-        cv.poly_hline(n3.gx[1], n3.gx[2], Y_S2PAD)
+        cv.poly_hline(n3.gx[1], n3.gx[2], y_s2pad)
     en = r.npc_licon_enc + r.licon_w / 2    # one npc over the S1 and S2 pads: no npc.2 gap
-    cv.rect("npc", x_s1 - en, Y_S2PAD - en, x_s2 + en, Y_S1 + en)
+    cv.rect("npc", x_s1 - en, min(Y_S1, y_s2pad) - en, x_s2 + en, max(Y_S1, y_s2pad) + en)
     cv.li_vline(n3.cx[0], mid(n3, 0), Y_S2LI)
     cv.li_hline(n3.cx[0], x_s2, Y_S2LI)
-    cv.mcon(t.cx[0], Y_S2LI, horizontal=True)
-    cv.mcon(t.cx[0], mid(t, 0))
-    hx = r.mcon_w / 2 + r.mcon_m1_enc[0]
-    cv.m1(t.cx[0] - hx, Y_S2LI, t.cx[0] + hx, mid(t, 0))
+    cv.li_vline(x_s2, Y_S2LI, y_s2pad)
+    cv.li_vline(t.cx[0], Y_S2LI, mid(t, 0))
     cv.label("li", "S2", n3.cx[0], Y_S2LI)
 
-    # X: the output column (the pin), met1 back to MP1X's gate (pad over the pfets)
+    # X: the output column (the pin)
     ix = t.terms.index("X")
-    pin_x = cv.li_vline(t.cx[ix], mid(n3, ix), Y_TOP)
+    pin_x = cv.li_vline(t.cx[ix], mid(n3, ix), mid(t, ix))
     cv.pin("li", "X", *pin_x)
-    cv.poly_vline(s.gx[0], Y_P + W, Y_TOP)
-    cv.polycon(s.gx[0], Y_TOP)
-    m1_bar(cv, [s.gx[0], t.cx[ix]], Y_TOP)
 
     # rails
     for st in (na, nb, n3):
@@ -356,3 +354,27 @@ def draw_lsclk(cv, p):
             if net == "VPWR":
                 cv.li_vline(x, mid(st, i), cv.h)
     cv.body_pins()
+
+
+# Why lsclk_lh_2/4 miss issue 5's targets (char/targets.yaml); printed on their datasheets
+# beside the measured values.
+LSCLK_TARGET_NOTES = {
+    "clock_pin_cap": (
+        "A drives MN1's and MP2S's gates and is also the source of MN2, the complement "
+        "device (gate at VDDL) that pulls OUT low when A falls: OUT's charge returns "
+        "through the A pin, and that charge is most of the pin's capacitance. The "
+        "alternative, a VDDL inverter for the complement, puts a pfet on VDDL's gate drive, "
+        "which does not switch at ss -40 C near 0.8 V, and a VDDL nwell island for it does "
+        "not fit the hs row beside the VPWR nwell (see ls_hl_1). Missed rather than give "
+        "up the 0.8 V minimum."),
+    "energy_vs_kit": (
+        "at the quoted load the load's own C V^2 is about a third of the cycle's energy; "
+        "the rest is the latch (OUT swings to VPWR at low VDDL) and the three-stage "
+        "output buffer that balances the edges."),
+    "duty": (
+        "the duty error is the rising edge at the low end of VDDL at ss (see the table "
+        "above and the plot): there MN1 is in weak inversion and the rise delay grows "
+        "several-fold while the falling edge (MN2, then VPWR-only stages) does not. "
+        "Within 2 points wherever the table shows it; a user needing a 50 % clock at ss "
+        "should keep VDDL where it does."),
+}

@@ -14,6 +14,7 @@ from ..netlist import subckt_pins
 
 KIT_TABLE = paths.REPO / "char" / "kit.yaml"
 KIT_PREFIX = "sky130_fd_sc_hd__"
+HS_PREFIX = "sky130_fd_sc_hs__"
 
 
 @dataclass(frozen=True)
@@ -53,16 +54,33 @@ def kit_table() -> dict:
 
 
 def kit_keys() -> list:
-    return [f"kit_{n}" for n in kit_table()["cells"]]
+    """hd cells as kit_<name>, the hs reference cells as kit_hs_<name>."""
+    return ([f"kit_{n}" for n in kit_table()["cells"]]
+            + [f"kit_hs_{n}" for n in kit_table()["hs"]["cells"]])
+
+
+def _is_hs(name):
+    return name.startswith("hs_")
+
+
+def _subckt(name):
+    return HS_PREFIX + name[3:] if _is_hs(name) else KIT_PREFIX + name
+
+
+@lru_cache(maxsize=None)
+def _liberty_text(hs: bool) -> str:
+    if hs:
+        return paths.kit_file(kit_table()["hs"]["liberty"]).read_text()
+    return paths.pdk_root().joinpath(kit_table()["liberty"]).read_text()
 
 
 def _liberty_cell(name):
     """function per output, direction and supply per pin, area of a kit cell, from the
-    kit Liberty: the few attributes needed, read by pattern."""
-    text = paths.pdk_root().joinpath(kit_table()["liberty"]).read_text()
-    m = re.search(r'\n    cell \("' + re.escape(KIT_PREFIX + name) + r'"\) \{(.*?)\n    \}\n', text, re.S)
+    kit Liberty (hd, or hs for hs_<name>): the few attributes needed, read by pattern."""
+    text = _liberty_text(_is_hs(name))
+    m = re.search(r'\n    cell \("' + re.escape(_subckt(name)) + r'"\) \{(.*?)\n    \}\n', text, re.S)
     if not m:
-        raise UgdcError(f"kit cell {name} not in {kit_table()['liberty']}")
+        raise UgdcError(f"kit cell {_subckt(name)} not in its Liberty")
     body = m.group(1)
     pins = {}
     for pm in re.finditer(r'\n        pin \("(\w+)"\) \{(.*?)\n        \}', body, re.S):
@@ -77,11 +95,16 @@ def kit_area(key: str) -> float:
 
 
 def _kit(name):
-    conf = kit_table()["cells"].get(name)
-    if conf is None:
-        raise UgdcError(f"kit cell {name} is not in {KIT_TABLE.name}")
+    if _is_hs(name):
+        if name[3:] not in kit_table()["hs"]["cells"]:
+            raise UgdcError(f"hs cell {name[3:]} is not in {KIT_TABLE.name}")
+        conf = {}
+    else:
+        conf = kit_table()["cells"].get(name, False)
+        if conf is False:
+            raise UgdcError(f"kit cell {name} is not in {KIT_TABLE.name}")
     pins, _ = _liberty_cell(name)
-    ports = tuple(subckt_pins(kit_cdl(), KIT_PREFIX + name))
+    ports = tuple(subckt_pins(kit_netlist(f"kit_{name}"), _subckt(name)))
     inputs = tuple(p for p in ports if pins.get(p, {}).get("direction") == "input")
     outputs = tuple(p for p in ports if pins.get(p, {}).get("direction") == "output")
     smap = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND",
@@ -89,15 +112,36 @@ def _kit(name):
     dom = {p: smap[pins[p]["related_power_pin"]] for p in inputs + outputs}
     fn = {o: pins[o]["function"] for o in outputs}
     sup = {p: smap[p] for p in ports if p not in pins}
-    return Dut(f"kit_{name}", KIT_PREFIX + name, ports, inputs, outputs, fn, dom, sup)
+    return Dut(f"kit_{name}", _subckt(name), ports, inputs, outputs, fn, dom, sup)
 
 
 def kit_cdl():
     return paths.pdk_root() / kit_table()["cdl"]
 
 
+def kit_netlist(key: str) -> "Path":
+    """The netlist that holds a kit cell's subckt: hd cells from the kit CDL, hs cells
+    from Magic's extraction of the hs GDS."""
+    return hs_netlist() if _is_hs(key[4:]) else hd_netlist()
+
+
 @lru_cache(maxsize=None)
-def kit_netlist() -> "Path":
+def hs_netlist() -> "Path":
+    """build/char/hs/hs_cells.spice: the table's hs cells extracted by Magic from the
+    kit's hs GDS (read in place; `ext2spice lvs`, no parasitics, like the hd CDL)."""
+    from ..kitextract import extract
+    names = [HS_PREFIX + n for n in kit_table()["hs"]["cells"]]
+    d = paths.BUILD / "char" / "hs"
+    nets = extract(paths.kit_file(kit_table()["hs"]["gds"]), names, d)
+    dest = d / "hs_cells.spice"
+    tmp = dest.with_suffix(".tmp")
+    tmp.write_text("".join(n.read_text() for n in nets))
+    tmp.replace(dest)
+    return dest
+
+
+@lru_cache(maxsize=None)
+def hd_netlist() -> "Path":
     """build/char/kit_cells.spice: the table's kit subckts, adapted in memory from the
     kit CDL (M devices with short model names -> X devices with sky130_fd_pr__ names;
     layout-only parameters dropped). A run-time copy outside git."""

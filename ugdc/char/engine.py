@@ -8,7 +8,7 @@ from .. import paths
 from ..cells import all_cells
 from ..errors import UgdcError
 from . import conditions, deck
-from .dut import dut, is_kit, kit_netlist
+from .dut import dut, is_kit, kit_keys, kit_netlist
 from .stimulus import inputs, outputs, plan
 
 TIMEOUT = 1800
@@ -69,7 +69,7 @@ def run(corner: str, cells=None, pex=None, name=None) -> dict:
     pex = dict(pex or {})
     for x in cells:
         if is_kit(x):
-            pex[x] = kit_netlist()
+            pex[x] = kit_netlist(x)
         elif x not in pex:
             p = paths.BUILD / x / f"{cell_name(x)}.pex.spice"
             pex[x] = p if p.is_file() else pex_netlist(x)
@@ -205,7 +205,6 @@ def _sweep(x, vals) -> dict:
 def write(corner: str, cells=None):
     """build/char/<corner>.json: our cells under "cells", the kit's nearest cells
     (char/kit.yaml), simulated in the same session, under "kit"."""
-    from .dut import kit_keys
     res = run(corner, char_cells(cells) + kit_keys())
     res["kit"] = {k: res["cells"].pop(k) for k in kit_keys()}
     out = result_path(corner)
@@ -220,7 +219,8 @@ def write_all(cells=None):
     from ..extract import pex_netlist
     for x in char_cells(cells):
         pex_netlist(x)
-    kit_netlist()
+    for k in kit_keys():
+        kit_netlist(k)
     names = conditions.corners()
     with ThreadPoolExecutor(len(names)) as ex:
         return list(ex.map(lambda n: write(n, cells), names))

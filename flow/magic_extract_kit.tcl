@@ -1,9 +1,10 @@
-# Magic batch extraction for the block's LVS (run by ugdc.block with the kit magicrc).
+# Magic batch extraction of whole GDS cells (run by ugdc.kitextract with the kit magicrc).
 # In:  UGDC_GDS (read-only), UGDC_CELLS (cells to extract, each to its own netlist),
 #      UGDC_OUT (directory), UGDC_MAKEPORTS (cells whose labels are to become ports:
 #      ORFS writes the block's pins as plain text labels). Out: UGDC_OUT/<cell>.spice, hierarchical, `ext2spice lvs`.
-# Used twice: on the block's 6_final.gds (cell ugdc_block) and on the kit's hs GDS (the
-# hs cells the routed netlist uses: their schematic, since the kit ships no hs CDL here).
+# Used on the block's 6_final.gds (cell ugdc_block) and on the kit's hs GDS (the hs cells
+# the routed netlist uses, and the hs buffers characterization compares leakage with:
+# the kit ships no hs schematic here).
 # Every failure prints a UGDC-ERROR line; the caller treats a missing netlist as failure.
 set out $::env(UGDC_OUT)
 set ext [file join $out ext]

@@ -166,21 +166,53 @@ each page and compares.
 
 ## The block (`make block`, issue 7)
 `block/` holds a small design for OpenROAD-flow-scripts on sky130hs (`block/config.mk`,
-outputs under build/block/): a VDDL clock through a shifter into 32 hs flip-flops, VDDL
-data through shifters, outputs through explicit cells. Our cells come in through
-ADDITIONAL_LEFS/LIBS/GDS and are dont_use for synthesis, kept by dont_touch.
-VDDL from pdngen: instance grids are only for BLOCK masters and a core grid never sees
-instance pins, so `block/place_crossing.tcl` stacks the shifters in a column, each
-abutting a tap_vddl, before pdngen; pdngen lays a met2 VDDL stripe on the taps (the
-straps continue into the shifters by abutment) and met5 VDDL stripes above, with
-`add_global_connection -net VDDL` and `-secondary_power VDDL`. Checks (`ugdc.block`,
-tests/test_block.py): STA through the clock shifter, detailed-router DRC 0, Magic and
-KLayout DRC of 6_final.gds (after checking the routing is on sky130 layers: the
-platform's .lyt map does not match this KLayout, so config.mk sets GDS_LAYER_MAP to the
-kit's map), netgen LVS of Magic's extraction against the routed netlist (our CDLs, hs
-cells extracted from the kit GDS at build time), and an Icarus gate-level simulation
-(the hs Verilog models are not installed here: zero-delay models are generated from the
-hs Liberty into build/). The flow took 74 s on 2 cores here; all checks ~2 min.
+outputs under build/block/) that uses every cell of the library: a VDDL clock `clk_l`
+through `lsclk_lh_4` into 32 hs flip-flops (a 4-stage, 8-bit pipeline; CTS builds the tree
+after the shifter); the VDDL bus `d_l[7:0]` up through `ls_lh_1` x2, `ls_lh_2` x2, `ls_lh_4`,
+`ls_lh_en_1` x2 and `ls_lh_en_2` (SLEEP from the VPWR input `ls_sleep`); `q[7:0]` out through
+`isoand_1`/`isoand_2` x2 each (enable `iso_sleep_b`) and `isoor_1`/`isoor_2` x2 each
+(`iso_sleep`); two bits back down through `ls_hl_1` and `ls_hl_2` to the VDDL outputs
+`q_l[1:0]`; a forwarded clock `clk_o` through `lsclk_lh_2` and `isoclk_2` (`iso_sleep`, timed
+off the falling edge). The forwarded clock has its own VDDL input `clkf_l` (the same clock in
+the SDC): with two shifters on one VDDL clock net, CTS buffers that net with VPWR buffers
+(it skips a one-sink net). Our cells come in through ADDITIONAL_LEFS/LIBS/GDS, are
+dont_use for synthesis and dont_touch with their VDDL-swing nets (`block/dont_touch.tcl`).
+
+VDDL: pdngen vias onto instance pins only for BLOCK masters and a core grid never sees
+instance pins, so the VDDL stripes must lie on the met2 strap itself. The flow's tapcell
+step (`block/tapcell.tcl`) runs the platform's hs tapcell with `ugdc__tap_vddl` as the
+`-endcap_master`: a tap_vddl at both ends of every row (34), i.e. two columns of VDDL taps
+at the core's edges. tap_vddl cannot be the `-tapcell_master`: tapcell staggers its taps
+(alternate rows offset by the distance), so no vertical stripe could lie on one in every
+row. tap_vddl is a full well tap, so rows whose ends need no VDDL lose nothing by it.
+Before pdngen, `block/place_crossing.tcl` chains the crossing cells onto the taps, FIRM
+(low-to-high shifters on the left, by the inputs; isolation cells and high-to-low
+shifters on the right, by the outputs; one `fill_vddl` ends a chain on each side), the
+straps joining by abutment; an hs tap in a chain's way is removed only if no two taps of
+its row end up more than 28 um (2 x the tapcell distance) apart (2 removed). pdngen
+(`block/pdn.tcl`, `add_global_connection -net VDDL`, `-secondary_power VDDL`) lays one
+0.8 um met2 VDDL stripe on each tap column (`-extend_to_boundary`, else it trims the
+stripe to its last met5 via and the end rows' taps lose VDDL) and met5 VDDL stripes
+between the VDD/VSS ones; the router draws no VDDL wire.
+
+Checks (`ugdc.block`, tests/test_block.py): every library cell has an instance (read from
+6_final.odb); every VDDL pin (57: 21 crossing cells, 2 fillers, 34 taps) reaches pdngen's
+met2 stripes through touching met2 alone and VDDL has no routed wire (a cell moved one site
+off its chain is caught); OpenSTA (our Liberty with the hs one) times the flops' clock
+path through `u_ls_clk` and it must be an lsclk_lh cell; detailed-router DRC 0; Magic
+`drc(full)` and the kit KLayout deck on 6_final.gds, 0 each (after checking the routing is
+on sky130 layers: the platform's .lyt map does not match this KLayout, so config.mk sets
+GDS_LAYER_MAP to the kit's map); netgen LVS of Magic's extraction against the routed
+netlist (our CDLs, fill_vddl's decoupling nfet included; hs cells extracted from the kit
+GDS at build time); an Icarus gate-level simulation of 6_final.v (zero-delay hs models
+generated from the hs Liberty, as the hs Verilog models are not installed; our models),
+240 cycles in phases (awake, ls_sleep, both isolations, each alone, random), checking
+data through the pipeline, `q` clamped to 0/1 while isolated, `clk_o` following the clock
+or held low, and `q_l`. Planted faults: swapped data inputs (LVS and simulation), swapped
+isolation enables (clamp and clk_o errors), swapped `q_l`. Measured here (pinned to 2 cores
+with `taskset -c 0,1`): `make block` 99 s, of which the flow 65 s; `pytest
+tests/test_block.py` 133 s (18 tests); issue 7's budget of 15 minutes for flow and checks
+is a test.
 
 ## Packages
 All named packages are served by PyPI and pinned in `requirements.txt`: PDKMaster 0.12.1,

@@ -21,13 +21,13 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.078 | 0.125 | 0.623 |
+| A -> X | cell_rise (ns) | 0.078 | 0.124 | 0.623 |
 | A -> X | cell_fall (ns) | 0.103 | 0.140 | 0.425 |
-| A -> X | rise_transition (ns) | 0.033 | 0.086 | 0.827 |
+| A -> X | rise_transition (ns) | 0.031 | 0.084 | 0.827 |
 | A -> X | fall_transition (ns) | 0.029 | 0.058 | 0.412 |
-| A -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
+| A -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.03 | 0.02 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 8.16 | 8.79 | 9.19 |
+| A -> X | internal energy rise, VPWR (fJ) | 7.88 | 8.21 | 9.19 |
 | A -> X | internal energy fall, VPWR (fJ) | 11.68 | 11.96 | 12.28 |
 | SLEEP_B -> X | cell_rise (ns) | 0.082 | 0.129 | 0.626 |
 | SLEEP_B -> X | cell_fall (ns) | 0.113 | 0.151 | 0.436 |
@@ -50,7 +50,7 @@ Input capacitance: A 1.75 fF, SLEEP_B 1.80 fF. Leakage (mean over input states):
 | A -> X | fall_transition (ns) | 0.038 | 0.073 | 0.504 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.02 | -0.02 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.36 | 6.69 | 6.86 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.36 | 6.63 | 6.86 |
 | A -> X | internal energy fall, VPWR (fJ) | 8.72 | 9.15 | 9.35 |
 | SLEEP_B -> X | cell_rise (ns) | 0.120 | 0.192 | 0.998 |
 | SLEEP_B -> X | cell_fall (ns) | 0.192 | 0.240 | 0.596 |
@@ -71,14 +71,20 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoand_1 | 7.99 | 1.75 (A) | 0.125 / 0.14 | 46.7 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.07 (A) | 0.126 / 0.123 | 38.5 | - |
-| ss | ugdc__isoand_1 | 7.99 | 1.64 (A) | 0.185 / 0.221 | 36.3 | 0.3 |
+| tt | ugdc__isoand_1 | 7.99 | 1.75 (A) | 0.124 / 0.14 | 46.1 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.1 | - |
+| ss | ugdc__isoand_1 | 7.99 | 1.64 (A) | 0.185 / 0.221 | 36.2 | 0.3 |
 | ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | 0.3 |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Targets (issue 5; char/targets.yaml)
+
+| target | measured | limit | verdict |
+|---|---|---|---|
+| area / hs cell's | 1 | 1 | met |
 
 ## Devices (from the CDL)
 

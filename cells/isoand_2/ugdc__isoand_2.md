@@ -21,13 +21,13 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.097 | 0.129 | 0.388 |
+| A -> X | cell_rise (ns) | 0.097 | 0.128 | 0.388 |
 | A -> X | cell_fall (ns) | 0.105 | 0.129 | 0.286 |
-| A -> X | rise_transition (ns) | 0.034 | 0.061 | 0.432 |
+| A -> X | rise_transition (ns) | 0.033 | 0.059 | 0.432 |
 | A -> X | fall_transition (ns) | 0.027 | 0.045 | 0.217 |
-| A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.04 | 0.04 |
+| A -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 14.50 | 14.78 | 15.67 |
+| A -> X | internal energy rise, VPWR (fJ) | 14.12 | 13.97 | 15.67 |
 | A -> X | internal energy fall, VPWR (fJ) | 18.43 | 18.61 | 19.57 |
 | SLEEP_B -> X | cell_rise (ns) | 0.102 | 0.134 | 0.392 |
 | SLEEP_B -> X | cell_fall (ns) | 0.108 | 0.133 | 0.288 |
@@ -38,7 +38,7 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 | SLEEP_B -> X | internal energy rise, VPWR (fJ) | 14.51 | 14.86 | 15.78 |
 | SLEEP_B -> X | internal energy fall, VPWR (fJ) | 20.26 | 20.32 | 21.01 |
 
-Input capacitance: A 2.04 fF, SLEEP_B 2.09 fF. Leakage (mean over input states): 0.895 nW.
+Input capacitance: A 2.03 fF, SLEEP_B 2.09 fF. Leakage (mean over input states): 0.895 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
@@ -46,11 +46,11 @@ Input capacitance: A 2.04 fF, SLEEP_B 2.09 fF. Leakage (mean over input states):
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.145 | 0.189 | 0.601 |
 | A -> X | cell_fall (ns) | 0.178 | 0.211 | 0.408 |
-| A -> X | rise_transition (ns) | 0.039 | 0.083 | 0.658 |
+| A -> X | rise_transition (ns) | 0.039 | 0.082 | 0.658 |
 | A -> X | fall_transition (ns) | 0.036 | 0.056 | 0.268 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 10.71 | 11.03 | 11.60 |
+| A -> X | internal energy rise, VPWR (fJ) | 10.71 | 10.81 | 11.60 |
 | A -> X | internal energy fall, VPWR (fJ) | 13.35 | 13.97 | 14.68 |
 | SLEEP_B -> X | cell_rise (ns) | 0.151 | 0.196 | 0.607 |
 | SLEEP_B -> X | cell_fall (ns) | 0.186 | 0.218 | 0.414 |
@@ -71,9 +71,9 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoand_2 | 9.59 | 2.04 (A) | 0.129 / 0.129 | 59.3 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.07 (A) | 0.126 / 0.123 | 38.5 | - |
-| ss | ugdc__isoand_2 | 9.59 | 1.90 (A) | 0.189 / 0.21 | 45.5 | 0.3 |
+| tt | ugdc__isoand_2 | 9.59 | 2.03 (A) | 0.128 / 0.129 | 58.5 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.1 | - |
+| ss | ugdc__isoand_2 | 9.59 | 1.90 (A) | 0.189 / 0.21 | 45.3 | 0.3 |
 | ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | 0.3 |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.

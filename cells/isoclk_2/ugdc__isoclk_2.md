@@ -22,13 +22,13 @@ Isolated while SLEEP = 1: outputs held at 0.
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | CLK -> X | cell_rise (ns) | 0.101 | 0.134 | 0.394 |
-| CLK -> X | cell_fall (ns) | 0.100 | 0.129 | 0.323 |
-| CLK -> X | rise_transition (ns) | 0.033 | 0.060 | 0.429 |
-| CLK -> X | fall_transition (ns) | 0.029 | 0.048 | 0.282 |
+| CLK -> X | cell_fall (ns) | 0.101 | 0.128 | 0.323 |
+| CLK -> X | rise_transition (ns) | 0.032 | 0.060 | 0.429 |
+| CLK -> X | fall_transition (ns) | 0.028 | 0.045 | 0.282 |
 | CLK -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | CLK -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| CLK -> X | internal energy rise, VPWR (fJ) | 13.89 | 14.01 | 15.54 |
-| CLK -> X | internal energy fall, VPWR (fJ) | 16.33 | 16.78 | 17.42 |
+| CLK -> X | internal energy rise, VPWR (fJ) | 14.04 | 14.42 | 15.50 |
+| CLK -> X | internal energy fall, VPWR (fJ) | 16.16 | 16.57 | 17.42 |
 | SLEEP -> X | cell_rise (ns) | 0.152 | 0.185 | 0.444 |
 | SLEEP -> X | cell_fall (ns) | 0.137 | 0.167 | 0.363 |
 | SLEEP -> X | rise_transition (ns) | 0.035 | 0.062 | 0.429 |
@@ -47,10 +47,10 @@ Input capacitance: CLK 1.96 fF, SLEEP 2.03 fF. Leakage (mean over input states):
 | CLK -> X | cell_rise (ns) | 0.156 | 0.204 | 0.617 |
 | CLK -> X | cell_fall (ns) | 0.171 | 0.208 | 0.454 |
 | CLK -> X | rise_transition (ns) | 0.042 | 0.083 | 0.654 |
-| CLK -> X | fall_transition (ns) | 0.036 | 0.062 | 0.348 |
+| CLK -> X | fall_transition (ns) | 0.036 | 0.061 | 0.348 |
 | CLK -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | CLK -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.03 | -0.03 |
-| CLK -> X | internal energy rise, VPWR (fJ) | 10.16 | 10.58 | 11.34 |
+| CLK -> X | internal energy rise, VPWR (fJ) | 10.16 | 10.75 | 11.53 |
 | CLK -> X | internal energy fall, VPWR (fJ) | 12.00 | 12.62 | 13.16 |
 | SLEEP -> X | cell_rise (ns) | 0.246 | 0.294 | 0.706 |
 | SLEEP -> X | cell_fall (ns) | 0.227 | 0.265 | 0.514 |
@@ -71,9 +71,9 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.134 / 0.129 | 56.7 | - |
-| tt | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 1.07 (A) | 0.179 / 0.12 | 38.6 | - |
-| ss | ugdc__isoclk_2 | 11.19 | 1.83 (CLK) | 0.204 / 0.208 | 43.7 | 0.3 |
+| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.134 / 0.128 | 56.9 | - |
+| tt | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 1.07 (A) | 0.179 / 0.119 | 38.6 | - |
+| ss | ugdc__isoclk_2 | 11.19 | 1.83 (CLK) | 0.204 / 0.208 | 43.9 | 0.3 |
 | ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.96 (A) | 0.352 / 0.188 | 30.1 | 0.3 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.

@@ -21,14 +21,14 @@ Isolated while SLEEP = 1: outputs held at 1.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.070 | 0.114 | 0.612 |
+| A -> X | cell_rise (ns) | 0.069 | 0.113 | 0.612 |
 | A -> X | cell_fall (ns) | 0.124 | 0.167 | 0.460 |
-| A -> X | rise_transition (ns) | 0.030 | 0.082 | 0.826 |
-| A -> X | fall_transition (ns) | 0.033 | 0.066 | 0.414 |
+| A -> X | rise_transition (ns) | 0.029 | 0.082 | 0.826 |
+| A -> X | fall_transition (ns) | 0.032 | 0.065 | 0.414 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 7.73 | 8.73 | 9.39 |
-| A -> X | internal energy fall, VPWR (fJ) | 12.68 | 12.99 | 13.26 |
+| A -> X | internal energy rise, VPWR (fJ) | 7.63 | 8.52 | 9.31 |
+| A -> X | internal energy fall, VPWR (fJ) | 12.78 | 12.95 | 13.26 |
 | SLEEP -> X | cell_rise (ns) | 0.075 | 0.119 | 0.616 |
 | SLEEP -> X | cell_fall (ns) | 0.137 | 0.180 | 0.474 |
 | SLEEP -> X | rise_transition (ns) | 0.031 | 0.083 | 0.826 |
@@ -38,20 +38,20 @@ Isolated while SLEEP = 1: outputs held at 1.
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 8.71 | 9.46 | 9.76 |
 | SLEEP -> X | internal energy fall, VPWR (fJ) | 14.01 | 14.30 | 14.47 |
 
-Input capacitance: A 1.92 fF, SLEEP 1.97 fF. Leakage (mean over input states): 0.216 nW.
+Input capacitance: A 1.93 fF, SLEEP 1.97 fF. Leakage (mean over input states): 0.216 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.100 | 0.170 | 0.978 |
-| A -> X | cell_fall (ns) | 0.231 | 0.287 | 0.658 |
+| A -> X | cell_rise (ns) | 0.100 | 0.169 | 0.977 |
+| A -> X | cell_fall (ns) | 0.231 | 0.288 | 0.658 |
 | A -> X | rise_transition (ns) | 0.038 | 0.125 | 1.276 |
 | A -> X | fall_transition (ns) | 0.045 | 0.085 | 0.509 |
-| A -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
+| A -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.27 | 6.79 | 7.09 |
-| A -> X | internal energy fall, VPWR (fJ) | 9.63 | 9.98 | 10.20 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.27 | 6.69 | 7.03 |
+| A -> X | internal energy fall, VPWR (fJ) | 9.63 | 9.99 | 10.20 |
 | SLEEP -> X | cell_rise (ns) | 0.106 | 0.175 | 0.981 |
 | SLEEP -> X | cell_fall (ns) | 0.250 | 0.307 | 0.678 |
 | SLEEP -> X | rise_transition (ns) | 0.039 | 0.125 | 1.276 |
@@ -71,14 +71,20 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.114 / 0.167 | 47.6 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.192 | 38.1 | - |
-| ss | ugdc__isoor_1 | 7.99 | 1.80 (A) | 0.17 / 0.287 | 37.2 | 0.3 |
-| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.185 / 0.346 | 29.9 | 0.3 |
+| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.113 / 0.167 | 47.4 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.193 | 38.0 | - |
+| ss | ugdc__isoor_1 | 7.99 | 1.80 (A) | 0.169 / 0.288 | 37.2 | 0.3 |
+| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.8 | 0.3 |
 
 In our own row, sky130_fd_sc_hs__or2_1 is 7.99 um^2.
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Targets (issue 5; char/targets.yaml)
+
+| target | measured | limit | verdict |
+|---|---|---|---|
+| area / hs cell's | 1 | 1 | met |
 
 ## Devices (from the CDL)
 

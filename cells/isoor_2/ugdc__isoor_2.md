@@ -21,14 +21,14 @@ Isolated while SLEEP = 1: outputs held at 1.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.076 | 0.104 | 0.360 |
-| A -> X | cell_fall (ns) | 0.139 | 0.170 | 0.341 |
-| A -> X | rise_transition (ns) | 0.029 | 0.053 | 0.431 |
-| A -> X | fall_transition (ns) | 0.033 | 0.053 | 0.227 |
+| A -> X | cell_rise (ns) | 0.077 | 0.104 | 0.360 |
+| A -> X | cell_fall (ns) | 0.140 | 0.170 | 0.341 |
+| A -> X | rise_transition (ns) | 0.028 | 0.052 | 0.431 |
+| A -> X | fall_transition (ns) | 0.032 | 0.052 | 0.227 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
-| A -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 13.60 | 14.69 | 16.66 |
-| A -> X | internal energy fall, VPWR (fJ) | 19.75 | 19.60 | 20.46 |
+| A -> X | internal energy fall, VDDL (fJ) | -0.05 | -0.04 | -0.04 |
+| A -> X | internal energy rise, VPWR (fJ) | 13.53 | 14.21 | 16.46 |
+| A -> X | internal energy fall, VPWR (fJ) | 19.70 | 19.63 | 20.46 |
 | SLEEP -> X | cell_rise (ns) | 0.083 | 0.110 | 0.364 |
 | SLEEP -> X | cell_fall (ns) | 0.153 | 0.184 | 0.355 |
 | SLEEP -> X | rise_transition (ns) | 0.029 | 0.055 | 0.431 |
@@ -46,11 +46,11 @@ Input capacitance: A 2.27 fF, SLEEP 2.30 fF. Leakage (mean over input states): 0
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.109 | 0.149 | 0.559 |
 | A -> X | cell_fall (ns) | 0.253 | 0.292 | 0.510 |
-| A -> X | rise_transition (ns) | 0.034 | 0.075 | 0.656 |
+| A -> X | rise_transition (ns) | 0.034 | 0.074 | 0.656 |
 | A -> X | fall_transition (ns) | 0.046 | 0.069 | 0.282 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 10.70 | 11.35 | 12.32 |
+| A -> X | internal energy rise, VPWR (fJ) | 10.70 | 11.28 | 12.24 |
 | A -> X | internal energy fall, VPWR (fJ) | 14.34 | 14.79 | 15.52 |
 | SLEEP -> X | cell_rise (ns) | 0.115 | 0.154 | 0.563 |
 | SLEEP -> X | cell_fall (ns) | 0.271 | 0.311 | 0.529 |
@@ -71,10 +71,10 @@ Minimum VDDL at ss: 0.3 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_2 | 9.59 | 2.27 (A) | 0.104 / 0.17 | 60.2 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.192 | 38.1 | - |
+| tt | ugdc__isoor_2 | 9.59 | 2.27 (A) | 0.103 / 0.17 | 59.8 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.193 | 38.0 | - |
 | ss | ugdc__isoor_2 | 9.59 | 2.10 (A) | 0.149 / 0.292 | 46.6 | 0.3 |
-| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.185 / 0.346 | 29.9 | 0.3 |
+| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.8 | 0.3 |
 
 In our own row, sky130_fd_sc_hs__or2_1 is 7.99 um^2.
 

@@ -21,13 +21,13 @@ Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.040 | 0.054 | 0.224 |
-| A -> X | cell_fall (ns) | 0.102 | 0.128 | 0.371 |
-| A -> X | rise_transition (ns) | 0.058 | 0.094 | 0.695 |
-| A -> X | fall_transition (ns) | 0.036 | 0.063 | 0.400 |
-| A -> X | internal energy rise, VDDL (fJ) | 9.46 | 8.62 | 7.34 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.61 | 0.43 | 0.21 |
-| A -> X | internal energy rise, VPWR (fJ) | -0.90 | -0.91 | -0.76 |
-| A -> X | internal energy fall, VPWR (fJ) | 15.50 | 15.46 | 15.43 |
+| A -> X | cell_fall (ns) | 0.103 | 0.127 | 0.371 |
+| A -> X | rise_transition (ns) | 0.059 | 0.097 | 0.695 |
+| A -> X | fall_transition (ns) | 0.037 | 0.062 | 0.400 |
+| A -> X | internal energy rise, VDDL (fJ) | 9.51 | 8.75 | 7.33 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.58 | 0.38 | 0.21 |
+| A -> X | internal energy rise, VPWR (fJ) | -0.86 | -0.78 | -0.72 |
+| A -> X | internal energy fall, VPWR (fJ) | 15.45 | 15.49 | 15.43 |
 
 Input capacitance: A 3.55 fF. Leakage (mean over input states): 0.113 nW.
 
@@ -35,14 +35,14 @@ Input capacitance: A 3.55 fF. Leakage (mean over input states): 0.113 nW.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.060 | 0.084 | 0.462 |
-| A -> X | cell_fall (ns) | 0.160 | 0.195 | 0.449 |
-| A -> X | rise_transition (ns) | 0.285 | 0.678 | 5.507 |
-| A -> X | fall_transition (ns) | 0.048 | 0.081 | 0.483 |
-| A -> X | internal energy rise, VDDL (fJ) | 7.07 | 6.38 | -4.57 |
+| A -> X | cell_rise (ns) | 0.060 | 0.085 | 0.462 |
+| A -> X | cell_fall (ns) | 0.160 | 0.194 | 0.449 |
+| A -> X | rise_transition (ns) | 0.285 | 0.684 | 5.507 |
+| A -> X | fall_transition (ns) | 0.048 | 0.080 | 0.483 |
+| A -> X | internal energy rise, VDDL (fJ) | 7.07 | 6.57 | -4.55 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.56 | 0.47 | 0.68 |
-| A -> X | internal energy rise, VPWR (fJ) | -0.33 | -0.37 | -0.06 |
-| A -> X | internal energy fall, VPWR (fJ) | 11.37 | 11.41 | 11.04 |
+| A -> X | internal energy rise, VPWR (fJ) | -0.33 | -0.22 | 0.05 |
+| A -> X | internal energy fall, VPWR (fJ) | 11.37 | 11.40 | 11.04 |
 
 Input capacitance: A 3.38 fF. Leakage (mean over input states): 0.0106 nW.
 

@@ -20,14 +20,14 @@ Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.050 | 0.057 | 0.142 |
-| A -> X | cell_fall (ns) | 0.103 | 0.115 | 0.213 |
-| A -> X | rise_transition (ns) | 0.081 | 0.097 | 0.371 |
-| A -> X | fall_transition (ns) | 0.032 | 0.044 | 0.160 |
-| A -> X | internal energy rise, VDDL (fJ) | 27.22 | 25.70 | 18.65 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.20 | 0.96 | 0.42 |
-| A -> X | internal energy rise, VPWR (fJ) | 0.10 | 0.25 | 0.21 |
-| A -> X | internal energy fall, VPWR (fJ) | 28.77 | 28.71 | 28.68 |
+| A -> X | cell_rise (ns) | 0.050 | 0.056 | 0.142 |
+| A -> X | cell_fall (ns) | 0.104 | 0.115 | 0.213 |
+| A -> X | rise_transition (ns) | 0.082 | 0.097 | 0.371 |
+| A -> X | fall_transition (ns) | 0.031 | 0.039 | 0.160 |
+| A -> X | internal energy rise, VDDL (fJ) | 27.23 | 25.63 | 18.57 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.12 | 0.82 | 0.42 |
+| A -> X | internal energy rise, VPWR (fJ) | 0.06 | 0.23 | 0.26 |
+| A -> X | internal energy fall, VPWR (fJ) | 28.75 | 28.67 | 28.68 |
 
 Input capacitance: A 5.08 fF. Leakage (mean over input states): 0.28 nW.
 
@@ -35,14 +35,14 @@ Input capacitance: A 5.08 fF. Leakage (mean over input states): 0.28 nW.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.072 | 0.084 | 0.263 |
+| A -> X | cell_rise (ns) | 0.072 | 0.085 | 0.263 |
 | A -> X | cell_fall (ns) | 0.156 | 0.172 | 0.297 |
-| A -> X | rise_transition (ns) | 0.297 | 0.477 | 2.869 |
+| A -> X | rise_transition (ns) | 0.297 | 0.478 | 2.870 |
 | A -> X | fall_transition (ns) | 0.042 | 0.054 | 0.192 |
-| A -> X | internal energy rise, VDDL (fJ) | 19.54 | 18.30 | 13.08 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.10 | 0.95 | 0.75 |
-| A -> X | internal energy rise, VPWR (fJ) | 1.01 | 0.98 | 0.84 |
-| A -> X | internal energy fall, VPWR (fJ) | 20.65 | 20.70 | 20.71 |
+| A -> X | internal energy rise, VDDL (fJ) | 19.54 | 18.32 | 13.04 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.10 | 0.94 | 0.75 |
+| A -> X | internal energy rise, VPWR (fJ) | 1.01 | 0.92 | 0.91 |
+| A -> X | internal energy fall, VPWR (fJ) | 20.65 | 20.64 | 20.71 |
 
 Input capacitance: A 4.86 fF. Leakage (mean over input states): 0.0189 nW.
 

@@ -24,13 +24,13 @@ Stated VDDL range: 0.78 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.115 | 0.172 | 0.749 |
-| A -> X | cell_fall (ns) | 0.305 | 0.376 | 0.770 |
-| A -> X | rise_transition (ns) | 0.039 | 0.097 | 0.954 |
+| A -> X | cell_fall (ns) | 0.305 | 0.375 | 0.770 |
+| A -> X | rise_transition (ns) | 0.037 | 0.098 | 0.954 |
 | A -> X | fall_transition (ns) | 0.053 | 0.101 | 0.521 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.14 | -1.14 | -1.14 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.94 | 0.94 | 0.94 |
-| A -> X | internal energy rise, VPWR (fJ) | 14.99 | 15.11 | 15.95 |
-| A -> X | internal energy fall, VPWR (fJ) | 18.17 | 17.93 | 18.43 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.96 | 0.97 | 0.94 |
+| A -> X | internal energy rise, VPWR (fJ) | 14.94 | 15.21 | 15.84 |
+| A -> X | internal energy fall, VPWR (fJ) | 18.19 | 18.03 | 18.43 |
 | SLEEP -> X | cell_rise (ns) | 0.175 | 0.231 | 0.806 |
 | SLEEP -> X | cell_fall (ns) | 0.149 | 0.194 | 0.537 |
 | SLEEP -> X | rise_transition (ns) | 0.040 | 0.098 | 0.954 |
@@ -40,7 +40,7 @@ Stated VDDL range: 0.78 V to 1.8 V (ss: minimum VDDL measured below).
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 25.86 | 25.98 | 26.51 |
 | SLEEP -> X | internal energy fall, VPWR (fJ) | 18.57 | 19.13 | 19.44 |
 
-Input capacitance: A 6.97 fF, SLEEP 2.32 fF. Leakage (mean over input states): 0.54 nW.
+Input capacitance: A 7.00 fF, SLEEP 2.32 fF. Leakage (mean over input states): 0.54 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
@@ -50,9 +50,9 @@ Input capacitance: A 6.97 fF, SLEEP 2.32 fF. Leakage (mean over input states): 0
 | A -> X | cell_fall (ns) | 0.558 | 0.658 | 1.169 |
 | A -> X | rise_transition (ns) | 0.054 | 0.146 | 1.470 |
 | A -> X | fall_transition (ns) | 0.078 | 0.138 | 0.649 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.58 | -0.58 | -0.58 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.58 | -0.57 | -0.58 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.47 | 0.47 | 0.47 |
-| A -> X | internal energy rise, VPWR (fJ) | 8.27 | 8.55 | 8.92 |
+| A -> X | internal energy rise, VPWR (fJ) | 8.27 | 8.56 | 8.95 |
 | A -> X | internal energy fall, VPWR (fJ) | 12.33 | 12.62 | 13.06 |
 | SLEEP -> X | cell_rise (ns) | 0.311 | 0.397 | 1.330 |
 | SLEEP -> X | cell_fall (ns) | 0.243 | 0.301 | 0.734 |
@@ -73,12 +73,21 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.76 V; stated 0.78 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_en_1 | 20.78 | 6.97 (A) | 0.172 / 0.376 | 58.8 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.18 (A) | 0.191 / 0.388 | 130.7 | - |
-| ss | ugdc__ls_lh_en_1 | 20.78 | 6.15 (A) | 0.293 / 0.658 | 41.5 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.312 / 4.35 | 258.9 | 1.08 |
+| tt | ugdc__ls_lh_en_1 | 20.78 | 7.00 (A) | 0.172 / 0.376 | 59.0 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
+| ss | ugdc__ls_lh_en_1 | 20.78 | 6.15 (A) | 0.293 / 0.658 | 41.6 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Targets (issue 5; char/targets.yaml)
+
+| target | measured | limit | verdict |
+|---|---|---|---|
+| lowest VDDL that switches at ss (V) | 0.76 | 0.8 | met |
+| leakage / hs buffer's (tt) buf_1 | 1.17 | 1 | missed by 0.172 |
+
+- leakage_vs_hs: the enable costs leakage a buffer does not have: the SLEEP inverter (MNI/MPI) and the clamp pfet MPC each leave a standard-Vt pfet off across VPWR in some state, and while isolated (SLEEP = 1) they add to the output's off pfet. hvt devices for MPI and MPC would cut this; not done in this release.
 
 ## Devices (from the CDL)
 

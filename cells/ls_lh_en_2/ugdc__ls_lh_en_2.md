@@ -25,12 +25,12 @@ Stated VDDL range: 0.78 V to 1.8 V (ss: minimum VDDL measured below).
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.092 | 0.124 | 0.420 |
 | A -> X | cell_fall (ns) | 0.186 | 0.222 | 0.428 |
-| A -> X | rise_transition (ns) | 0.030 | 0.059 | 0.495 |
-| A -> X | fall_transition (ns) | 0.033 | 0.059 | 0.274 |
+| A -> X | rise_transition (ns) | 0.031 | 0.059 | 0.495 |
+| A -> X | fall_transition (ns) | 0.034 | 0.057 | 0.274 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.09 | -1.08 | -1.09 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.91 | 0.91 | 0.91 |
-| A -> X | internal energy rise, VPWR (fJ) | 34.04 | 34.39 | 36.15 |
-| A -> X | internal energy fall, VPWR (fJ) | 29.52 | 29.57 | 30.63 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.93 | 0.95 | 0.91 |
+| A -> X | internal energy rise, VPWR (fJ) | 34.23 | 34.41 | 35.88 |
+| A -> X | internal energy fall, VPWR (fJ) | 29.59 | 29.77 | 30.63 |
 | SLEEP -> X | cell_rise (ns) | 0.164 | 0.196 | 0.489 |
 | SLEEP -> X | cell_fall (ns) | 0.199 | 0.232 | 0.429 |
 | SLEEP -> X | rise_transition (ns) | 0.031 | 0.060 | 0.494 |
@@ -40,7 +40,7 @@ Stated VDDL range: 0.78 V to 1.8 V (ss: minimum VDDL measured below).
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 42.81 | 42.65 | 43.91 |
 | SLEEP -> X | internal energy fall, VPWR (fJ) | 29.22 | 29.47 | 30.53 |
 
-Input capacitance: A 10.94 fF, SLEEP 2.34 fF. Leakage (mean over input states): 0.927 nW.
+Input capacitance: A 10.99 fF, SLEEP 2.34 fF. Leakage (mean over input states): 0.927 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
@@ -50,9 +50,9 @@ Input capacitance: A 10.94 fF, SLEEP 2.34 fF. Leakage (mean over input states): 
 | A -> X | cell_fall (ns) | 0.353 | 0.405 | 0.676 |
 | A -> X | rise_transition (ns) | 0.039 | 0.085 | 0.751 |
 | A -> X | fall_transition (ns) | 0.049 | 0.080 | 0.344 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.57 | -0.58 | -0.58 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.57 | -0.57 | -0.57 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.48 | 0.48 | 0.48 |
-| A -> X | internal energy rise, VPWR (fJ) | 10.89 | 11.37 | 12.18 |
+| A -> X | internal energy rise, VPWR (fJ) | 10.89 | 11.51 | 12.34 |
 | A -> X | internal energy fall, VPWR (fJ) | 20.55 | 21.03 | 21.91 |
 | SLEEP -> X | cell_rise (ns) | 0.292 | 0.340 | 0.811 |
 | SLEEP -> X | cell_fall (ns) | 0.329 | 0.374 | 0.626 |
@@ -73,12 +73,21 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.76 V; stated 0.78 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_en_2 | 27.17 | 10.94 (A) | 0.124 / 0.222 | 89.7 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.18 (A) | 0.191 / 0.388 | 130.7 | - |
-| ss | ugdc__ls_lh_en_2 | 27.17 | 9.77 (A) | 0.209 / 0.405 | 52.8 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.312 / 4.35 | 258.9 | 1.08 |
+| tt | ugdc__ls_lh_en_2 | 27.17 | 10.99 (A) | 0.124 / 0.222 | 90.0 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
+| ss | ugdc__ls_lh_en_2 | 27.17 | 9.77 (A) | 0.209 / 0.405 | 52.9 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Targets (issue 5; char/targets.yaml)
+
+| target | measured | limit | verdict |
+|---|---|---|---|
+| lowest VDDL that switches at ss (V) | 0.76 | 0.8 | met |
+| leakage / hs buffer's (tt) buf_2 | 1.17 | 1 | missed by 0.173 |
+
+- leakage_vs_hs: the enable costs leakage a buffer does not have: the SLEEP inverter (MNI/MPI) and the clamp pfet MPC each leave a standard-Vt pfet off across VPWR in some state, and while isolated (SLEEP = 1) they add to the output's off pfet. hvt devices for MPI and MPC would cut this; not done in this release.
 
 ## Devices (from the CDL)
 

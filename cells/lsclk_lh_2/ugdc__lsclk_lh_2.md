@@ -1,0 +1,104 @@
+# ugdc__lsclk_lh_2
+
+low-to-high level shifter: X = A. 12 sites, 5.76 x 3.33 um = 19.18 um^2.
+
+![layout](ugdc__lsclk_lh_2.layout.png)
+
+| pin | direction | swings to / supply | layer |
+|---|---|---|---|
+| A | input | VDDL | li1 |
+| X | output | VPWR | li1 |
+| VDDL | supply | - | met2 strap, y = 1.665 um, full width |
+| VGND | supply | - | met1 |
+| VNB | supply | - | met1 |
+| VPB | supply | - | met1 |
+| VPWR | supply | - | met1 |
+
+Stated VDDL range: 0.8 V to 1.8 V (ss: minimum VDDL measured below).
+
+## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.269 | 0.347 | 1.248 |
+| A -> X | cell_fall (ns) | 0.317 | 0.344 | 0.567 |
+| A -> X | rise_transition (ns) | 0.045 | 0.146 | 1.508 |
+| A -> X | fall_transition (ns) | 0.026 | 0.044 | 0.326 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.61 | -0.61 | -0.61 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.48 | 0.49 | 0.48 |
+| A -> X | internal energy rise, VPWR (fJ) | 21.20 | 21.46 | 21.46 |
+| A -> X | internal energy fall, VPWR (fJ) | 28.29 | 28.52 | 28.29 |
+
+Input capacitance: A 4.35 fF. Leakage (mean over input states): 0.381 nW.
+
+## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
+
+| arc | quantity | 0.5 fF | 8 fF | 100 fF |
+|---|---|---|---|---|
+| A -> X | cell_rise (ns) | 0.454 | 0.589 | 2.177 |
+| A -> X | cell_fall (ns) | 0.617 | 0.650 | 0.925 |
+| A -> X | rise_transition (ns) | 0.061 | 0.239 | 2.487 |
+| A -> X | fall_transition (ns) | 0.027 | 0.053 | 0.394 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.33 | -0.33 | -0.33 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.26 | 0.26 | 0.26 |
+| A -> X | internal energy rise, VPWR (fJ) | 16.26 | 16.58 | 16.61 |
+| A -> X | internal energy fall, VPWR (fJ) | 20.90 | 21.03 | 21.02 |
+
+Input capacitance: A 3.83 fF. Leakage (mean over input states): 0.0135 nW.
+
+Minimum VDDL at ss (outputs at their rails within 5 ns): 0.76 V; stated 0.8 V.
+
+![delay and energy vs VDDL](ugdc__lsclk_lh_2.vddl.png)
+
+## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
+
+| corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
+|---|---|---|---|---|---|---|
+| tt | ugdc__lsclk_lh_2 | 19.18 | 4.35 (A) | 0.347 / 0.344 | 75.8 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
+| ss | ugdc__lsclk_lh_2 | 19.18 | 3.83 (A) | 0.589 / 0.65 | 58.0 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
+
+In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
+
+The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+
+## Targets (issue 5; char/targets.yaml)
+
+| target | measured | limit | verdict |
+|---|---|---|---|
+| lowest VDDL that switches at ss (V) | 0.76 | 0.8 | met |
+| clock pin capacitance, tt (fF) | 4.35 | 2 | missed by 2.35 |
+| energy per cycle / kit cell's (tt) | 0.586 | 0.5 | missed by 0.0857 |
+| |rise - fall| / slower edge (tt) | 0.00749 | 0.05 | met |
+| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 20.6 | 2 | missed by 18.6 |
+| leakage / hs buffer's (tt) clkbuf_2 | 0.477 | 1 | met |
+
+Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
+
+| corner | VDDL 0.8 V | VDDL 0.9 V | VDDL 1.0 V | VDDL 1.1 V | VDDL 1.2 V | VDDL 1.3 V |
+|---|---|---|---|---|---|---|
+| tt | 49.7 | 49.8 | 50.0 | 49.8 | 50.0 | 50.2 |
+| ss | 29.4 | 46.1 | 49.7 | 50.8 | 51.2 | 51.5 |
+
+- clock_pin_cap: A drives MN1's and MP2S's gates and is also the source of MN2, the complement device (gate at VDDL) that pulls OUT low when A falls: OUT's charge returns through the A pin, and that charge is most of the pin's capacitance. The alternative, a VDDL inverter for the complement, puts a pfet on VDDL's gate drive, which does not switch at ss -40 C near 0.8 V, and a VDDL nwell island for it does not fit the hs row beside the VPWR nwell (see ls_hl_1). Missed rather than give up the 0.8 V minimum.
+- energy_vs_kit: at the quoted load the load's own C V^2 is about a third of the cycle's energy; the rest is the latch (OUT swings to VPWR at low VDDL) and the three-stage output buffer that balances the edges.
+- duty: the duty error is the rising edge at the low end of VDDL at ss (see the table above and the plot): there MN1 is in weak inversion and the rise delay grows several-fold while the falling edge (MN2, then VPWR-only stages) does not. Within 2 points wherever the table shows it; a user needing a 50 % clock at ss should keep VDDL where it does.
+
+## Devices (from the CDL)
+
+| device | model | nets | W um | L um |
+|---|---|---|---|---|
+| XMN1 | sky130_fd_pr__nfet_01v8 | OUTB A VGND VNB | 0.64 | 0.15 |
+| XMN2 | sky130_fd_pr__nfet_01v8 | OUT VDDL A VNB | 0.50 | 0.15 |
+| XMP2 | sky130_fd_pr__pfet_01v8_hvt | P2 OUT VPWR VPB | 0.42 | 0.15 |
+| XMP2S | sky130_fd_pr__pfet_01v8_hvt | OUTB A P2 VPB | 0.42 | 0.15 |
+| XMP1 | sky130_fd_pr__pfet_01v8 | P1 OUTB VPWR VPB | 0.42 | 0.15 |
+| XMP1S | sky130_fd_pr__pfet_01v8_hvt | OUT VDDL P1 VPB | 0.42 | 0.15 |
+| XNB1 | sky130_fd_pr__nfet_01v8 | S1 OUTB VGND VNB | 0.64 | 0.15 |
+| XPB1 | sky130_fd_pr__pfet_01v8 | S1 OUTB VPWR VPB | 0.42 | 0.15 |
+| XNB2 | sky130_fd_pr__nfet_01v8 | S2 S1 VGND VNB | 0.42 | 0.30 |
+| XPB2 | sky130_fd_pr__pfet_01v8 | S2 S1 VPWR VPB | 1.00 | 0.15 |
+| XNB3 | sky130_fd_pr__nfet_01v8 | X S2 VGND VNB | 1.00 | 0.15 |
+| XPB3 | sky130_fd_pr__pfet_01v8 | X S2 VPWR VPB | 0.64 | 0.15 |
+
