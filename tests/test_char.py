@@ -52,6 +52,23 @@ def test_minimum_vddl_at_ss(results):
         assert low is not None and low <= s.vddl_min, (cell, low, s.vddl_min)
 
 
+# a reduced-swing output's stated swing is 0 to VDDL; at the operating points it must
+# reach both within this fraction of VDDL
+SWING_FRAC = 0.01
+
+
+@pytest.mark.parametrize("corner", conditions.corners())
+def test_reduced_swing_outputs_reach_the_stated_swing(results, corner):
+    vddl = conditions.corner(corner).vddl
+    checked = 0
+    for cell in engine.char_cells():
+        for o, (lo, hi) in metrics.vddl_swing(results[corner], cell).items():
+            checked += 1
+            assert lo <= SWING_FRAC * vddl and hi >= (1 - SWING_FRAC) * vddl, (cell, o, lo, hi)
+            assert hi <= vddl * (1 + SWING_FRAC), (cell, o, hi)   # never above its rail
+    assert checked, "no reduced-swing output was checked"
+
+
 @pytest.mark.parametrize("corner", conditions.corners())
 def test_committed_liberty_equals_regenerated(results, corner, tmp_path):
     src = tmp_path / f"{corner}.json"

@@ -71,6 +71,12 @@ def _fmt(x, unit_scale=1.0, nd=3):
     return "-" if x is None else f"{x * unit_scale:.{nd}g}"
 
 
+def vddl_text(v) -> str:
+    """A minimum VDDL; at the sweep's floor it is only a bound: the sweep went no lower."""
+    floor = conditions.table()["vddl_sweep"]["floor"]
+    return f"<= {_fmt(v)} (sweep floor)" if v is not None and v <= floor else _fmt(v)
+
+
 def render(cell: str, fig=None) -> str:
     s = spec(cell)
     fig = fig or figs.load()
@@ -100,10 +106,13 @@ def render(cell: str, fig=None) -> str:
         return "\n".join(out) + "\n"
     # VDDL range, from the Liberty
     lib_tt, c_tt = _cell_group("tt", cell)
-    rng = [c for c in c_tt.children if c.name == "input_voltage_range"]
+    # the VDDL side's range: the input's for a low-to-high shifter, the output's for hl
+    side = "output" if s.kind == "level_shifter_hl" else "input"
+    rng = [c for c in c_tt.children if c.name == f"{side}_voltage_range"]
     if rng:
         lo, hi = rng[0].args
-        out += [f"Stated VDDL range: {lo} V to {hi} V (ss: minimum VDDL measured below).", ""]
+        out += [f"Stated VDDL range ({side}): {lo} V to {hi} V (ss: minimum VDDL measured "
+                "below).", ""]
     # tables per corner
     for corner in conditions.corners():
         c = conditions.corner(corner)
@@ -138,11 +147,14 @@ def render(cell: str, fig=None) -> str:
         out += [f"Input capacitance: {caps}. Leakage (mean over input states): "
                 f"{float(g.attr('cell_leakage_power')):.3g} nW.", ""]
         f = fig[corner]["cells"][cell]
+        for o, (lo, hi) in sorted(f.get("swing_V", {}).items()):
+            out += [f"Output swing of {o} (stated: 0 to VDDL; operating points): "
+                    f"{lo:.3f} V to {hi:.3f} V at VDDL {c.vddl} V.", ""]
         if "min_vddl_V" in f:
             out += [f"Minimum VDDL at {corner} (outputs at their rails within "
                     f"{conditions.table()['vddl_sweep']['settle_ns']} ns): "
-                    f"{_fmt(f['min_vddl_V'])} V; stated {s.vddl_min} V." if s.vddl_min else
-                    f"Minimum VDDL at {corner}: {_fmt(f['min_vddl_V'])} V.", ""]
+                    f"{vddl_text(f['min_vddl_V'])} V; stated {s.vddl_min} V." if s.vddl_min else
+                    f"Minimum VDDL at {corner}: {vddl_text(f['min_vddl_V'])} V.", ""]
     out += [f"![delay and energy vs VDDL]({name}.vddl.png)", ""]
     out += _kit_table(cell, fig)
     out += targets.markdown(cell, fig)
@@ -169,7 +181,7 @@ def _kit_table(cell, fig):
             out.append(f"| {corner} | {nm} | {f['area_um2']:.2f} | "
                        f"{f['input_cap_pF'][pin] * 1000:.2f} ({pin}) | "
                        f"{_fmt(arc['cell_rise_ns'])} / {_fmt(arc['cell_fall_ns'])} | "
-                       f"{arc['energy_per_cycle_pJ'] * 1000:.1f} | {_fmt(f.get('min_vddl_V'))} |")
+                       f"{arc['energy_per_cycle_pJ'] * 1000:.1f} | {vddl_text(f.get('min_vddl_V'))} |")
     if f0.get("area_ref"):
         out.append(f"\nIn our own row, {f0['area_ref']} is {f0['area_ref_um2']:.2f} um^2.")
     out += ["", "The kit's netlists are schematic (no parasitics); ours are Magic PEX.", ""]
@@ -240,7 +252,7 @@ def index(fig=None) -> str:
         low = fig["ss"]["cells"][cell].get("min_vddl_V")
         out.append(f"| {link} | {KIND_WORDS.get(s.kind, s.kind)} | {s.area:.2f} | "
                    f"{_fmt(arc['cell_rise_ns'])} / {_fmt(arc['cell_fall_ns'])} | "
-                   f"{cap * 1000:.2f} | {_fmt(low) if s.kind.startswith('level') else '-'} |")
+                   f"{cap * 1000:.2f} | {vddl_text(low) if s.kind.startswith('level') else '-'} |")
     return "\n".join(out) + "\n"
 
 

@@ -2,6 +2,7 @@
 reports/figures.json) beside the kit's nearest cell, written by the flow."""
 from . import audit, benches, drc, lvs, paths, targets
 from .char import figures as figs
+from .datasheet import vddl_text
 from .extract import cdl, extract
 from .spec import spec
 
@@ -41,7 +42,7 @@ def write(cells):
                      f"{a_ss['cell_rise_ns']} / {a_ss['cell_fall_ns']}",
                      f"{max(f_tt['input_cap_pF'].values()) * 1000:.2f}",
                      f"{a_tt['energy_per_cycle_pJ'] * 1000:.1f}",
-                     str(f_ss.get("min_vddl_V")) if s.kind.startswith("level") else "-"]
+                     vddl_text(f_ss.get("min_vddl_V")) if s.kind.startswith("level") else "-"]
             kit = f_tt.get("kit")
             if kit:
                 kf = fig["tt"]["kit"][kit]

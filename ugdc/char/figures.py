@@ -52,6 +52,9 @@ def _entry(res, key):
            "leakage_nW": sig(metrics.leakage(res, key)),
            "vs_vddl": {vd: {k: {q: sig(v) for q, v in row.items()} for k, row in r.items()}
                        for vd, r in d["vs_vddl"].items()}}
+    swing = metrics.vddl_swing(res, key)
+    if swing:
+        fig["swing_V"] = {o: [sig(lo), sig(hi)] for o, (lo, hi) in swing.items()}
     if res["corner"] == conditions.table()["vddl_sweep"]["corner"]:
         fig["min_vddl_V"] = metrics.lowest_vddl(res, key)
     return fig

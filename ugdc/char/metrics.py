@@ -88,3 +88,13 @@ def leakage(res, key):
     """nW, mean over the input states of the sum over supplies."""
     lk = entry(res, key)["leakage"]
     return sum(sum(v for k, v in l.items() if k != "when") for l in lk) / len(lk)
+
+
+def vddl_swing(res, key) -> dict:
+    """{output: (lowest, highest) volts over the operating points} for each output in
+    the VDDL domain (a reduced-swing output); {} for a cell without one."""
+    d = dut(key)
+    outs = [o for o in d.outputs if d.domain[o] == "VDDL"]
+    dc = entry(res, key).get("dc", [])
+    return {o: (min(r["volts"][o] for r in dc), max(r["volts"][o] for r in dc))
+            for o in outs if dc}

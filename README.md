@@ -57,6 +57,7 @@ VPWR like the kit tap and carries the strap.
 | ls_lh_1/2/4 | low-to-high shifters, X = A (A swings to VDDL); drives like hs buf_1/2/4 |
 | ls_lh_en_1/2 | enabled low-to-high shifters, X = A & !SLEEP (SLEEP on VPWR); SLEEP=1 holds X=0 whatever A does, VDDL off included |
 | ls_hl_1/2 | high-to-low shifters, X = A, output swing 0..VDDL |
+| lsclk_lh_2/4 | low-to-high clock shifters, X = A (A a clock pin, swings to VDDL); balanced edges |
 | isoand_1/2 | isolation, X = A & SLEEP_B (clamp 0) |
 | isoor_1/2 | isolation, X = A \| SLEEP (clamp 1) |
 | isoclk_2 | clock isolation, X = CLK & !SLEEP (held low); SLEEP may change only while CLK is low |
@@ -78,6 +79,15 @@ a pfet_01v8 gated by that side's input, which weakens a load exactly while its n
 it and leaves no static path once settled. Post-layout at ss it switches down to VDDL
 0.74 V (stated 0.80 V). W/L per device are in the CDL.
 
+lsclk_lh_2/4 keep ls_lh_1's complement (MN2, gate VDDL, source A) and put the hvt
+pull-up of OUTB in series with an hvt pfet gated by A, so MN1 never fights on the rising
+edge; a three-stage VPWR buffer evens the edges (rise and fall within 1 % / 3 % at tt).
+They miss three of issue 5's targets, stated with the reasons on their datasheets: the A
+pin is about twice the 2.0 fF aimed at (OUT's charge returns through A), the energy per
+cycle is 0.59 x the kit lsbuf's against 0.5 x, and at ss the duty cycle of a 100 MHz
+clock holds within 2 points only from VDDL 1.0 V up (the rising edge slows several-fold
+at 0.8-0.9 V). The figures are in `reports/summary.md` and each datasheet.
+
 ## Checks (`make test`)
 - Magic `drc(full)` counted with `drc listall why`, and the kit deck `sky130A_mr.drc` with
   `feol`, `beol`, `offgrid` and an absolute report path, each on the cell between two
@@ -91,6 +101,11 @@ it and leaves no static path once settled. Post-layout at ss it switches down to
   Device-less cells (the tap) are compared by pins and zero devices, as netgen skips them.
 - Committed LEF equals the LEF regenerated from the GDS pin shapes; committed Verilog models
   equal the regenerated ones.
+- No glitch entering or leaving isolation (`tests/test_glitch.py`): on the PEX netlist of
+  every cell with an enable, in each input state whose output is the clamp value either
+  way (isoclk_2: CLK low), the enable switches on and off with 20 ps edges at tt and ss,
+  and the output must stay within 10 % of its rail; a negative control (CLK high) must
+  see the output move.
 
 Nothing built is committed (GDS, extraction, reports of the decks live in build/).
 
@@ -135,7 +150,9 @@ within 5 ns). Results go to `build/char/<corner>.json`; `ugdc.liberty` writes
 related_power_pin, input_signal_level, level-shifter and isolation attributes,
 power_down_function), `ugdc.verilog` the models with specify blocks.
 Tests: post-layout truth table at tt and ss (after every edge and at every operating point)
-against the Verilog model run by Icarus; minimum VDDL at ss against the stated one; the
+against the Verilog model run by Icarus; minimum VDDL at ss against the stated one;
+each reduced-swing (VDDL-domain) output reaching its stated swing, 0 to VDDL within 1 %,
+at the operating points of both corners (printed on the datasheet); the
 committed Liberty against a fresh run (table values, capacitances and leakage within 1 %,
 all else equal); OpenSTA reading each Liberty with the hs one and timing a path through
 every cell. `make bench-char` here: 25 points of 1 cell at tt in one session 9.7 s, one
@@ -146,7 +163,20 @@ The kit's nearest cells (`char/kit.yaml`: hd lpflow_lsbuf_lh_isowell_4, inputiso
 inputiso1p_1, isobufsrc_1) sit on benches in the same ngspice sessions as ours: their
 netlists are read in place from the hd CDL (M devices adapted in memory into
 build/char/kit_cells.spice), their function, area and pin supplies from the hd Liberty.
-Note that they are schematic netlists (no parasitics) while ours are PEX. `ugdc char`
+Note that they are schematic netlists (no parasitics) while ours are PEX. The hs buffers
+buf_1/2/4 and clkbuf_2/4 sit on benches too, as the shifters' leakage reference: no hs
+schematic ships here, so Magic extracts them from the hs GDS at build time
+(`ugdc.kitextract`, shared with the block's LVS; build/char/hs/). (The hs Liberty's own
+leakage figures are not comparable: they come from older models; a pfet_01v8 of W 1 um
+alone leaks more here than the Liberty gives buf_1.)
+
+Issue 5's targets are one table, `char/targets.yaml` (area, delay and energy against the
+kit cell, clock-pin capacitance, edge balance, duty cycle of a 100 MHz clock over the VDDL
+points at tt and ss, minimum VDDL, leakage against the hs buffer of equal drive);
+`ugdc.targets` measures each from figures.json and every datasheet and
+`reports/summary.md` print measured value, limit and verdict. A missed target needs its
+reason in the cell's source (`TARGET_NOTES`), printed beside it, or no datasheet is
+written (tests/test_targets.py). `ugdc char`
 writes `reports/figures.json` (minimum VDDL, delay and energy over VDDL 0.8..1.3 V at both
 corners, the kit figures); `make datasheets` writes `cells/<cell>/ugdc__<cell>.md` with a
 KLayout picture of the layout and a matplotlib plot, and `cells/INDEX.md`. Every number

@@ -10,8 +10,8 @@ One line per cell; figures at tt (quoted slew and load), minimum VDDL at ss. Wri
 | [isoclk_2](isoclk_2/ugdc__isoclk_2.md) | isolation cell | 11.19 | 0.134 / 0.128 | 2.03 | - |
 | [isoor_1](isoor_1/ugdc__isoor_1.md) | isolation cell | 7.99 | 0.113 / 0.167 | 1.97 | - |
 | [isoor_2](isoor_2/ugdc__isoor_2.md) | isolation cell | 9.59 | 0.103 / 0.17 | 2.30 | - |
-| [ls_hl_1](ls_hl_1/ugdc__ls_hl_1.md) | high-to-low level shifter | 9.59 | 0.0543 / 0.127 | 3.55 | 0.3 |
-| [ls_hl_2](ls_hl_2/ugdc__ls_hl_2.md) | high-to-low level shifter | 15.98 | 0.0565 / 0.115 | 5.08 | 0.3 |
+| [ls_hl_1](ls_hl_1/ugdc__ls_hl_1.md) | high-to-low level shifter | 9.59 | 0.0543 / 0.127 | 3.55 | <= 0.3 (sweep floor) |
+| [ls_hl_2](ls_hl_2/ugdc__ls_hl_2.md) | high-to-low level shifter | 15.98 | 0.0565 / 0.115 | 5.08 | <= 0.3 (sweep floor) |
 | [ls_lh_1](ls_lh_1/ugdc__ls_lh_1.md) | low-to-high level shifter | 12.79 | 0.137 / 0.322 | 6.36 | 0.74 |
 | [ls_lh_2](ls_lh_2/ugdc__ls_lh_2.md) | low-to-high level shifter | 19.18 | 0.102 / 0.208 | 10.55 | 0.74 |
 | [ls_lh_4](ls_lh_4/ugdc__ls_lh_4.md) | low-to-high level shifter | 25.57 | 0.0911 / 0.214 | 14.59 | 0.74 |

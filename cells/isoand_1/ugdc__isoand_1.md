@@ -63,7 +63,7 @@ Input capacitance: A 1.75 fF, SLEEP_B 1.80 fF. Leakage (mean over input states):
 
 Input capacitance: A 1.64 fF, SLEEP_B 1.67 fF. Leakage (mean over input states): 0.00727 nW.
 
-Minimum VDDL at ss: 0.3 V.
+Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 ![delay and energy vs VDDL](ugdc__isoand_1.vddl.png)
 
@@ -73,8 +73,8 @@ Minimum VDDL at ss: 0.3 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__isoand_1 | 7.99 | 1.75 (A) | 0.124 / 0.14 | 46.1 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.1 | - |
-| ss | ugdc__isoand_1 | 7.99 | 1.64 (A) | 0.185 / 0.221 | 36.2 | 0.3 |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | 0.3 |
+| ss | ugdc__isoand_1 | 7.99 | 1.64 (A) | 0.185 / 0.221 | 36.2 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.
 

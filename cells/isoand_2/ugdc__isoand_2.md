@@ -63,7 +63,7 @@ Input capacitance: A 2.03 fF, SLEEP_B 2.09 fF. Leakage (mean over input states):
 
 Input capacitance: A 1.90 fF, SLEEP_B 1.94 fF. Leakage (mean over input states): 0.00991 nW.
 
-Minimum VDDL at ss: 0.3 V.
+Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 ![delay and energy vs VDDL](ugdc__isoand_2.vddl.png)
 
@@ -73,8 +73,8 @@ Minimum VDDL at ss: 0.3 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__isoand_2 | 9.59 | 2.03 (A) | 0.128 / 0.129 | 58.5 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.1 | - |
-| ss | ugdc__isoand_2 | 9.59 | 1.90 (A) | 0.189 / 0.21 | 45.3 | 0.3 |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | 0.3 |
+| ss | ugdc__isoand_2 | 9.59 | 1.90 (A) | 0.189 / 0.21 | 45.3 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.
 

@@ -63,7 +63,7 @@ Input capacitance: CLK 1.96 fF, SLEEP 2.03 fF. Leakage (mean over input states):
 
 Input capacitance: CLK 1.83 fF, SLEEP 1.90 fF. Leakage (mean over input states): 0.0127 nW.
 
-Minimum VDDL at ss: 0.3 V.
+Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 ![delay and energy vs VDDL](ugdc__isoclk_2.vddl.png)
 
@@ -73,8 +73,8 @@ Minimum VDDL at ss: 0.3 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.134 / 0.128 | 56.9 | - |
 | tt | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 1.07 (A) | 0.179 / 0.119 | 38.6 | - |
-| ss | ugdc__isoclk_2 | 11.19 | 1.83 (CLK) | 0.204 / 0.208 | 43.9 | 0.3 |
-| ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.96 (A) | 0.352 / 0.188 | 30.1 | 0.3 |
+| ss | ugdc__isoclk_2 | 11.19 | 1.83 (CLK) | 0.204 / 0.208 | 43.9 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.96 (A) | 0.352 / 0.188 | 30.1 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 

@@ -63,7 +63,7 @@ Input capacitance: A 2.27 fF, SLEEP 2.30 fF. Leakage (mean over input states): 0
 
 Input capacitance: A 2.11 fF, SLEEP 2.13 fF. Leakage (mean over input states): 0.00962 nW.
 
-Minimum VDDL at ss: 0.3 V.
+Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 ![delay and energy vs VDDL](ugdc__isoor_2.vddl.png)
 
@@ -73,8 +73,8 @@ Minimum VDDL at ss: 0.3 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__isoor_2 | 9.59 | 2.27 (A) | 0.103 / 0.17 | 59.8 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.193 | 38.0 | - |
-| ss | ugdc__isoor_2 | 9.59 | 2.10 (A) | 0.149 / 0.292 | 46.6 | 0.3 |
-| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.8 | 0.3 |
+| ss | ugdc__isoor_2 | 9.59 | 2.10 (A) | 0.149 / 0.292 | 46.6 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.8 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__or2_1 is 7.99 um^2.
 

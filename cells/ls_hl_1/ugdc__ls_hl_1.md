@@ -14,7 +14,7 @@ high-to-low level shifter: X = A. 6 sites, 2.88 x 3.33 um = 9.59 um^2.
 | VPB | supply | - | met1 |
 | VPWR | supply | - | met1 |
 
-Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
+Stated VDDL range (output): 0.8 V to 1.8 V (ss: minimum VDDL measured below).
 
 ## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
 
@@ -31,6 +31,8 @@ Stated VDDL range: 1.8 V to 1.8 V (ss: minimum VDDL measured below).
 
 Input capacitance: A 3.55 fF. Leakage (mean over input states): 0.113 nW.
 
+Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.200 V at VDDL 1.2 V.
+
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
@@ -46,7 +48,9 @@ Input capacitance: A 3.55 fF. Leakage (mean over input states): 0.113 nW.
 
 Input capacitance: A 3.38 fF. Leakage (mean over input states): 0.0106 nW.
 
-Minimum VDDL at ss (outputs at their rails within 5 ns): 0.3 V; stated 0.8 V.
+Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.080 V at VDDL 1.08 V.
+
+Minimum VDDL at ss (outputs at their rails within 5 ns): <= 0.3 (sweep floor) V; stated 0.8 V.
 
 ![delay and energy vs VDDL](ugdc__ls_hl_1.vddl.png)
 

@@ -17,7 +17,7 @@ Isolated while SLEEP = 1: outputs held at 0.
 | VPB | supply | - | met1 |
 | VPWR | supply | - | met1 |
 
-Stated VDDL range: 0.78 V to 1.8 V (ss: minimum VDDL measured below).
+Stated VDDL range (input): 0.78 V to 1.8 V (ss: minimum VDDL measured below).
 
 ## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
 

@@ -14,7 +14,7 @@ low-to-high level shifter: X = A. 13 sites, 6.24 x 3.33 um = 20.78 um^2.
 | VPB | supply | - | met1 |
 | VPWR | supply | - | met1 |
 
-Stated VDDL range: 0.8 V to 1.8 V (ss: minimum VDDL measured below).
+Stated VDDL range (input): 0.8 V to 1.8 V (ss: minimum VDDL measured below).
 
 ## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
 
