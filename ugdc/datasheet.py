@@ -181,10 +181,12 @@ def _kit_table(cell, fig):
             out.append(f"| {corner} | {nm} | {f['area_um2']:.2f} | "
                        f"{f['input_cap_pF'][pin] * 1000:.2f} ({pin}) | "
                        f"{_fmt(arc['cell_rise_ns'])} / {_fmt(arc['cell_fall_ns'])} | "
-                       f"{arc['energy_per_cycle_pJ'] * 1000:.1f} | {vddl_text(f.get('min_vddl_V'))} |")
+                       f"{_fmt(arc['energy_per_cycle_pJ'], 1000, 4)} | {vddl_text(f.get('min_vddl_V'))} |")
     if f0.get("area_ref"):
         out.append(f"\nIn our own row, {f0['area_ref']} is {f0['area_ref_um2']:.2f} um^2.")
-    out += ["", "The kit's netlists are schematic (no parasitics); ours are Magic PEX.", ""]
+    out += ["", "The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit "
+            "cell may be outside its own rated supply range here (see its Liberty); '-' "
+            "is a figure it did not reach.", ""]
     return out
 
 

@@ -48,7 +48,8 @@ def write(cells):
                 kf = fig["tt"]["kit"][kit]
                 ka = next(iter(kf["arcs"].values()))
                 worst = max(a_tt["cell_rise_ns"], a_tt["cell_fall_ns"])
-                kworst = max(ka["cell_rise_ns"], ka["cell_fall_ns"])
+                kd = (ka["cell_rise_ns"], ka["cell_fall_ns"])
+                kworst = None if None in kd else max(kd)
                 cols.append(f"{kit[4:]}: {_ratio(s.area, kf['area_um2'])}, "
                             f"{_ratio(worst, kworst)}, "
                             f"{_ratio(a_tt['energy_per_cycle_pJ'], ka['energy_per_cycle_pJ'])}")

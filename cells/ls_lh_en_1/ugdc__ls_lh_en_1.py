@@ -4,12 +4,14 @@ does, A floating with VDDL off included, and draws no current beyond leakage.
 
 Circuit (the hand-written CDL beside this file is the reference): ls_lh_1's latch and
 output inverter (same devices and sizes) plus the enable:
-  MNI/MPI    inverter SLEEP -> SB on VPWR (nfet 0.64, pfet 0.64): SLEEP is a VPWR
+  MNI/MPI    inverter SLEEP -> SB on VPWR (nfet 0.64, hvt pfet 0.64): SLEEP is a VPWR
              input, so SB is a full-swing 0/VPWR whatever VDDL is.
   MNS        nfet_01v8 1.00, gate SB, between MN1's source (NS) and VGND. It has
              VPWR of gate drive, so in series with MN1 (1.00) it costs the low-VDDL
              fight little: 0.76 V at ss against ls_lh_1's 0.74 (schematic and PEX).
-  MPC        pfet_01v8 0.64, gate SB, pulls OUTB to VPWR.
+  MPC        pfet_01v8_hvt 0.64, gate SB, pulls OUTB to VPWR. MPI and MPC are hvt:
+             each is off across VPWR in some state, and the enable must leak no
+             more than an hs buffer of equal drive (char/targets.yaml).
 The clamp, SLEEP = 1: SB = 0, so MNS is off and MN1 has no path to VGND whatever A
 is (0, VDDL or floating), and MPC is on, holding OUTB at VPWR. Every other device on
 OUTB (the MP2/MP2S stack) only pulls it up, so OUTB = VPWR, MP3 is off, MN3 on: X = 0.
@@ -40,15 +42,6 @@ DOMAIN = {"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}
 ENABLE_PIN = "SLEEP"
 CLAMP = 0
 VDDL_MIN = 0.78   # stated lowest VDDL (V) at ss: measured 0.76 post-layout, one step up
-
-# the targets this cell misses, and why (char/targets.yaml; shown on the datasheet)
-TARGET_NOTES = {
-    "leakage_vs_hs": (
-        "the enable costs leakage a buffer does not have: the SLEEP inverter (MNI/MPI) "
-        "and the clamp pfet MPC each leave a standard-Vt pfet off across VPWR in some "
-        "state, and while isolated (SLEEP = 1) they add to the output's off pfet. hvt "
-        "devices for MPI and MPC would cut this; not done in this release.")}
-
 
 def draw(cv):
     shifter.draw(cv, out_fingers=1, w_out_n=0.64, w_out_p=1.00,

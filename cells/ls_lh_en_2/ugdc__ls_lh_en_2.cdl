@@ -17,11 +17,11 @@ XMP2A P2A OUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.59 L=0.15
 XMP2SA OUTB A P2A VPB sky130_fd_pr__pfet_01v8 W=0.59 L=0.15
 XMP2B P2B OUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.59 L=0.15
 XMP2SB OUTB A P2B VPB sky130_fd_pr__pfet_01v8 W=0.59 L=0.15
-* clamp: SB low holds OUTB at VPWR
-XMPC OUTB SB VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
-* SB = !SLEEP on VPWR
+* clamp: SB low holds OUTB at VPWR (hvt: off across VPWR while OUTB is low)
+XMPC OUTB SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+* SB = !SLEEP on VPWR (hvt pfet: off across VPWR while isolated)
 XMNI SB SLEEP VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
-XMPI SB SLEEP VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
+XMPI SB SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 * output inverter X = !OUTB, two fingers
 XMN3A X OUTB VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XMN3B X OUTB VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15

@@ -7,12 +7,14 @@ Circuit (the hand-written CDL beside this file is the reference): ls_lh_2's latc
 2-finger output inverter (same devices and sizes: MN1A/B 1.00, MN2 1.00, MP2/MP2S
 2 x 0.59 with MP2 hvt, MP1/MP1S 0.42 with MP1 hvt, MN3 2 x 0.64, MP3 2 x 1.00) plus
 the enable:
-  MNI/MPI    inverter SLEEP -> SB on VPWR (nfet 0.64, pfet 0.64): SLEEP is a VPWR
+  MNI/MPI    inverter SLEEP -> SB on VPWR (nfet 0.64, hvt pfet 0.64): SLEEP is a VPWR
              input, so SB is a full-swing 0/VPWR whatever VDDL is.
   MNSA/B     nfet_01v8 1.00 each, gate SB, between MN1A/B's sources (NS) and VGND:
              as wide as MN1 and with VPWR of gate drive, they cost the low-VDDL fight
              little (0.74 V at ss in the schematic, 0.76 V post-layout).
-  MPC        pfet_01v8 0.64, gate SB, pulls OUTB to VPWR.
+  MPC        pfet_01v8_hvt 0.64, gate SB, pulls OUTB to VPWR. MPI and MPC are hvt:
+             each is off across VPWR in some state, and the enable must leak no
+             more than an hs buffer of equal drive (char/targets.yaml).
 The clamp, SLEEP = 1: SB = 0, so MNSA/B are off and MN1A/B have no path to VGND
 whatever A is (0, VDDL or floating), and MPC is on, holding OUTB at VPWR. Every other
 device on OUTB (the MP2/MP2S stacks) only pulls it up, so OUTB = VPWR, MP3A/B are off,
@@ -43,15 +45,6 @@ DOMAIN = {"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}
 ENABLE_PIN = "SLEEP"
 CLAMP = 0
 VDDL_MIN = 0.78   # stated lowest VDDL (V) at ss: measured 0.76 post-layout, one step up
-
-# the targets this cell misses, and why (char/targets.yaml; shown on the datasheet)
-TARGET_NOTES = {
-    "leakage_vs_hs": (
-        "the enable costs leakage a buffer does not have: the SLEEP inverter (MNI/MPI) "
-        "and the clamp pfet MPC each leave a standard-Vt pfet off across VPWR in some "
-        "state, and while isolated (SLEEP = 1) they add to the output's off pfet. hvt "
-        "devices for MPI and MPC would cut this; not done in this release.")}
-
 
 def draw(cv):
     shifter.draw(cv, out_fingers=2, w_out_n=0.64, w_out_p=1.00,

@@ -173,7 +173,9 @@ def draw(cv, *, out_fingers, w_out_n, w_out_p, latch_fingers, w_n1, w_p2,
         wn, wp, nf = enable["w_n"], enable["w_p"], enable.get("ns_fingers", 1)
         x0 = snap(pr.x1 + r.diff_sp)
         inv_n = cv.strip("nfet_01v8", x0, Y_N, enable["w_in"], ["VGND", ("SLEEP", L), "SB"])
-        inv_p = cv.strip("pfet_01v8", x0, Y_P, enable["w_ip"], ["VPWR", ("SLEEP", L), "SB"])
+        # MPI and MPC hvt: each is off across VPWR in some state (MPI while isolated, MPC
+        # while OUTB is low), and the enable must not leak more than a buffer does
+        inv_p = cv.strip("pfet_01v8", x0, Y_P, enable["w_ip"], ["VPWR", ("SLEEP", L, HVT), "SB"])
         g_sl = inv_n.gx[0]
         cv.poly_vline(g_sl, inv_n.y1, inv_p.y0)
         x_ps = snap(g_sl - PAD_OFF)
@@ -189,7 +191,7 @@ def draw(cv, *, out_fingers, w_out_n, w_out_p, latch_fingers, w_n1, w_p2,
         for k in range(nf):
             seq += [("SB", L), "NS" if k % 2 == 0 else "VGND"]
         mns = cv.strip("nfet_01v8", x0, Y_N, wn, seq)
-        mpc = cv.strip("pfet_01v8", x0, Y_P, wp, ["VPWR", ("SB", L), "OUTB"])
+        mpc = cv.strip("pfet_01v8", x0, Y_P, wp, ["VPWR", ("SB", L, HVT), "OUTB"])
         cv.poly_vline(mns.gx[0], mns.y1, mpc.y0)
         for g in mns.gx[1:]:
             cv.poly_vline(g, mns.y1, Y_MID)

@@ -64,10 +64,10 @@ def leakage_rounds(cells):
             k = min(r, len(states_of(x)) - 1)
             for sup in SUPPLIES:
                 m = f"lk_{x}_{sup}".lower()
-                out += [f"let {m} = i(v{_n(x, sup)})", f'echo "UGDC {x} leak {sup} {k} $&{m}"']
+                out += [f"let {m} = i(v{_n(x, sup)})", f'echo "UGDC {x} leak {sup} {k} = $&{m}"']
             for o in outputs(x):
                 m = f"dc_{x}_{o}".lower()
-                out += [f"let {m} = v({_n(x, o)})", f'echo "UGDC {x} dc {o} {k} $&{m}"']
+                out += [f"let {m} = v({_n(x, o)})", f'echo "UGDC {x} dc {o} {k} = $&{m}"']
         out.append("destroy all")
     for x in cells:
         out += [f"alterparam {_start(x, p)}={plan(x)[0][0][p]}" for p in inputs(x)]
@@ -101,7 +101,7 @@ def measures(cell, c, slot, tag, th):
     out = []
 
     def echo(q, key, m):
-        out.append(f'echo "UGDC {cell} {q} {key} $&{m}"')
+        out.append(f'echo "UGDC {cell} {q} {key} = $&{m}"')
 
     for a in arcs:
         vin, vout = swing(cell, a.related, c), swing(cell, a.pin, c)
@@ -142,11 +142,11 @@ def states(cell, slot, key, after=None):
         for o in outputs(cell):
             m = f"v_{cell}_{o}_{k}".lower()
             out.append(f"meas tran {m} FIND v({_n(cell, o)}) AT={t:.4e}")
-            out.append(f'echo "UGDC {cell} level {o} {k} {key} $&{m}"')
+            out.append(f'echo "UGDC {cell} level {o} {k} {key} = $&{m}"')
         for s in SUPPLIES:
             m = f"i_{cell}_{s}_{k}".lower()
             out.append(f"meas tran {m} AVG i(v{_n(cell, s)}) FROM={t - 1e-9:.4e} TO={t:.4e}")
-            out.append(f'echo "UGDC {cell} current {s} {k} {key} $&{m}"')
+            out.append(f'echo "UGDC {cell} current {s} {k} {key} = $&{m}"')
     return out
 
 

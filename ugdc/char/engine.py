@@ -42,19 +42,20 @@ def _run_ngspice(deck_text: str, name: str) -> str:
 
 
 def _values(out: str) -> dict:
-    """{(cell, quantity, *keys): float} from the echoed lines; a failed meas echoes no
-    value, and is a failure of that cell's characterization, named."""
+    """{(cell, quantity, *keys): float} from the echoed lines ('UGDC keys = value'); a
+    failed meas echoes no value, and is a failure of that cell's characterization, named
+    (ours; a kit cell outside its own rated range may leave points unmeasured)."""
     vals, bad = {}, []
     for line in out.splitlines():
         if not line.startswith("UGDC ") or line.startswith("UGDC-"):
             continue
-        f = line.split()
-        key = tuple(f[1:-1])
+        left, _, right = line.partition(" = ")
+        key = tuple(left.split()[1:])
         try:
-            vals[key] = float(f[-1])
+            vals[key] = float(right.strip())
         except ValueError:
-            bad.append(" ".join(f[1:]))
-            vals[tuple(f[1:])] = None
+            bad.append(" ".join(key))
+            vals[key] = None
     return vals, bad
 
 
@@ -104,6 +105,9 @@ def _grid(vals, cell, q, a, t, scale=1.0, f=None):
         row = []
         for j in range(len(t["loads"])):
             v = vals.get((cell, q, a.related, a.pin, str(i), str(j)))
+            if v is None and is_kit(cell):
+                row.append(None)     # the kit cell did not switch here (outside its range)
+                continue
             if v is None:
                 raise UgdcError(f"{cell}: {q} {a.related}->{a.pin} not measured at slew "
                                 f"{t['slews'][i]} ns, load {t['loads'][j]} pF")
@@ -115,7 +119,7 @@ def _grid(vals, cell, q, a, t, scale=1.0, f=None):
 def _cell(x, c, t, vals, bad):
     vectors, arcs = plan(x)
     # the sweeps may fail by design (a cell stops switching at low VDDL): not here
-    mine = [b for b in bad if b.split()[0] == x and "vddl=" not in b]
+    mine = [b for b in bad if b.split()[0] == x and "vddl=" not in b and not is_kit(x)]
     if mine:
         raise UgdcError(f"{x} ({c.name}): measurement failed: {mine[0]}")
     volts = {"VPWR": c.vpwr, "VDDL": c.vddl}

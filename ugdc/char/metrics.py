@@ -79,9 +79,11 @@ def energy_per_cycle(res, key, related=None, i=SLEW_I, j=LOAD_J):
     a = arc(res, key, related)
     c = conditions.corner(res["corner"])
     v_out = c.vddl if dut(key).domain[a["pin"]] == "VDDL" else c.vpwr
-    e = sum(a["internal_power"][s][edge][i][j] for s in a["internal_power"]
-            for edge in ("rise", "fall"))
-    return e + res["loads"][j] * v_out ** 2
+    parts = [a["internal_power"][s][edge][i][j] for s in a["internal_power"]
+             for edge in ("rise", "fall")]
+    if None in parts:        # a kit cell that did not switch at this point
+        return None
+    return sum(parts) + res["loads"][j] * v_out ** 2
 
 
 def leakage(res, key):

@@ -159,8 +159,9 @@ every cell. `make bench-char` here: 25 points of 1 cell at tt in one session 9.7
 ngspice process per point 131.1 s, ratio 13.4.
 
 ## Kit comparison and datasheets (`make datasheets`)
-The kit's nearest cells (`char/kit.yaml`: hd lpflow_lsbuf_lh_isowell_4, inputiso0p_1,
-inputiso1p_1, isobufsrc_1) sit on benches in the same ngspice sessions as ours: their
+The kit's nearest cells (`char/kit.yaml`: hd lpflow_lsbuf_lh_isowell_4, inputiso0n_1,
+inputiso0p_1, inputiso1p_1, isobufsrc_1, and lpflow_lsbuf_lh_hl_isowell_tap_1 used
+high-to-low beside ls_hl: its input side on VPWR, its output side on VDDL) sit on benches in the same ngspice sessions as ours: their
 netlists are read in place from the hd CDL (M devices adapted in memory into
 build/char/kit_cells.spice), their function, area and pin supplies from the hd Liberty.
 Note that they are schematic netlists (no parasitics) while ours are PEX. The hs buffers

@@ -34,9 +34,9 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 | SLEEP_B -> X | rise_transition (ns) | 0.032 | 0.085 | 0.827 |
 | SLEEP_B -> X | fall_transition (ns) | 0.030 | 0.058 | 0.412 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
-| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.03 | -0.03 |
+| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
 | SLEEP_B -> X | internal energy rise, VPWR (fJ) | 7.90 | 8.47 | 8.79 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.57 | 13.76 | 13.95 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.37 | 13.75 | 13.97 |
 
 Input capacitance: A 1.75 fF, SLEEP_B 1.80 fF. Leakage (mean over input states): 0.413 nW.
 
@@ -71,14 +71,14 @@ Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoand_1 | 7.99 | 1.75 (A) | 0.124 / 0.14 | 46.1 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.1 | - |
-| ss | ugdc__isoand_1 | 7.99 | 1.64 (A) | 0.185 / 0.221 | 36.2 | <= 0.3 (sweep floor) |
+| tt | ugdc__isoand_1 | 7.99 | 1.75 (A) | 0.124 / 0.14 | 46.09 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.09 | - |
+| ss | ugdc__isoand_1 | 7.99 | 1.64 (A) | 0.185 / 0.221 | 36.25 | <= 0.3 (sweep floor) |
 | ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Targets (issue 5; char/targets.yaml)
 

@@ -34,9 +34,9 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 | SLEEP_B -> X | rise_transition (ns) | 0.033 | 0.061 | 0.432 |
 | SLEEP_B -> X | fall_transition (ns) | 0.027 | 0.044 | 0.217 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.04 | 0.04 |
-| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.04 | -0.04 |
+| SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
 | SLEEP_B -> X | internal energy rise, VPWR (fJ) | 14.51 | 14.86 | 15.78 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 20.26 | 20.32 | 21.01 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 19.94 | 20.28 | 21.04 |
 
 Input capacitance: A 2.03 fF, SLEEP_B 2.09 fF. Leakage (mean over input states): 0.895 nW.
 
@@ -72,13 +72,13 @@ Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
 | tt | ugdc__isoand_2 | 9.59 | 2.03 (A) | 0.128 / 0.129 | 58.5 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.1 | - |
-| ss | ugdc__isoand_2 | 9.59 | 1.90 (A) | 0.189 / 0.21 | 45.3 | <= 0.3 (sweep floor) |
+| tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.08 (A) | 0.125 / 0.123 | 38.09 | - |
+| ss | ugdc__isoand_2 | 9.59 | 1.90 (A) | 0.189 / 0.21 | 45.26 | <= 0.3 (sweep floor) |
 | ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.97 (A) | 0.208 / 0.195 | 29.7 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Devices (from the CDL)
 

@@ -36,7 +36,7 @@ Isolated while SLEEP = 1: outputs held at 0.
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.01 | 0.01 | 0.01 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.01 | -0.01 | -0.01 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 23.37 | 23.84 | 24.47 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 16.89 | 17.71 | 18.74 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 16.89 | 17.70 | 18.74 |
 
 Input capacitance: CLK 1.96 fF, SLEEP 2.03 fF. Leakage (mean over input states): 0.995 nW.
 
@@ -71,14 +71,14 @@ Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.134 / 0.128 | 56.9 | - |
-| tt | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 1.07 (A) | 0.179 / 0.119 | 38.6 | - |
-| ss | ugdc__isoclk_2 | 11.19 | 1.83 (CLK) | 0.204 / 0.208 | 43.9 | <= 0.3 (sweep floor) |
-| ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.96 (A) | 0.352 / 0.188 | 30.1 | <= 0.3 (sweep floor) |
+| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.134 / 0.128 | 56.91 | - |
+| tt | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 1.07 (A) | 0.179 / 0.119 | 38.61 | - |
+| ss | ugdc__isoclk_2 | 11.19 | 1.83 (CLK) | 0.204 / 0.208 | 43.85 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.96 (A) | 0.352 / 0.188 | 30.13 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Devices (from the CDL)
 

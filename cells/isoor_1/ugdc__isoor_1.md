@@ -32,7 +32,7 @@ Isolated while SLEEP = 1: outputs held at 1.
 | SLEEP -> X | cell_rise (ns) | 0.075 | 0.119 | 0.616 |
 | SLEEP -> X | cell_fall (ns) | 0.137 | 0.180 | 0.474 |
 | SLEEP -> X | rise_transition (ns) | 0.031 | 0.083 | 0.826 |
-| SLEEP -> X | fall_transition (ns) | 0.034 | 0.066 | 0.414 |
+| SLEEP -> X | fall_transition (ns) | 0.035 | 0.066 | 0.414 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.03 | -0.03 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 8.71 | 9.46 | 9.76 |
@@ -71,14 +71,14 @@ Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.113 / 0.167 | 47.4 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.193 | 38.0 | - |
-| ss | ugdc__isoor_1 | 7.99 | 1.80 (A) | 0.169 / 0.288 | 37.2 | <= 0.3 (sweep floor) |
-| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.8 | <= 0.3 (sweep floor) |
+| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.113 / 0.167 | 47.39 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.193 | 38.05 | - |
+| ss | ugdc__isoor_1 | 7.99 | 1.80 (A) | 0.169 / 0.288 | 37.15 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.82 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__or2_1 is 7.99 um^2.
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Targets (issue 5; char/targets.yaml)
 

@@ -71,14 +71,14 @@ Minimum VDDL at ss: <= 0.3 (sweep floor) V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_2 | 9.59 | 2.27 (A) | 0.103 / 0.17 | 59.8 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.193 | 38.0 | - |
-| ss | ugdc__isoor_2 | 9.59 | 2.10 (A) | 0.149 / 0.292 | 46.6 | <= 0.3 (sweep floor) |
-| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.8 | <= 0.3 (sweep floor) |
+| tt | ugdc__isoor_2 | 9.59 | 2.27 (A) | 0.103 / 0.17 | 59.75 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.08 (A) | 0.107 / 0.193 | 38.05 | - |
+| ss | ugdc__isoor_2 | 9.59 | 2.10 (A) | 0.149 / 0.292 | 46.55 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.97 (A) | 0.184 / 0.346 | 29.82 | <= 0.3 (sweep floor) |
 
 In our own row, sky130_fd_sc_hs__or2_1 is 7.99 um^2.
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Devices (from the CDL)
 

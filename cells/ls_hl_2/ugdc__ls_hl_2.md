@@ -54,6 +54,17 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): <= 0.3 (sweep floor) V;
 
 ![delay and energy vs VDDL](ugdc__ls_hl_2.vddl.png)
 
+## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
+
+| corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
+|---|---|---|---|---|---|---|
+| tt | ugdc__ls_hl_2 | 15.98 | 5.08 (A) | 0.0565 / 0.115 | 66.87 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.40 (A) | 0.611 / 0.284 | 49.81 | - |
+| ss | ugdc__ls_hl_2 | 15.98 | 4.87 (A) | 0.0848 / 0.172 | 50.15 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 4.97 (A) | 8.09 / 2.13 | 42.84 | 1.08 |
+
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
+
 ## Devices (from the CDL)
 
 | device | model | nets | W um | L um |

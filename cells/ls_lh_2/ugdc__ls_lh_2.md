@@ -54,12 +54,12 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.74 V; stated 0.76 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_2 | 19.18 | 10.55 (A) | 0.102 / 0.208 | 86.5 | - |
+| tt | ugdc__ls_lh_2 | 19.18 | 10.55 (A) | 0.102 / 0.208 | 86.51 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
-| ss | ugdc__ls_lh_2 | 19.18 | 9.37 (A) | 0.169 / 0.374 | 50.5 | 0.74 |
+| ss | ugdc__ls_lh_2 | 19.18 | 9.37 (A) | 0.169 / 0.374 | 50.49 | 0.74 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Targets (issue 5; char/targets.yaml)
 

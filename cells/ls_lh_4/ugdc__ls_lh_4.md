@@ -56,10 +56,10 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.74 V; stated 0.76 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__ls_lh_4 | 25.57 | 14.59 (A) | 0.0911 / 0.214 | 122.4 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
-| ss | ugdc__ls_lh_4 | 25.57 | 13.07 (A) | 0.153 / 0.401 | 70.3 | 0.74 |
+| ss | ugdc__ls_lh_4 | 25.57 | 13.07 (A) | 0.153 / 0.401 | 70.27 | 0.74 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Targets (issue 5; char/targets.yaml)
 

@@ -26,44 +26,44 @@ Stated VDDL range (input): 0.78 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | cell_rise (ns) | 0.092 | 0.124 | 0.420 |
 | A -> X | cell_fall (ns) | 0.186 | 0.222 | 0.428 |
 | A -> X | rise_transition (ns) | 0.031 | 0.059 | 0.495 |
-| A -> X | fall_transition (ns) | 0.034 | 0.057 | 0.274 |
+| A -> X | fall_transition (ns) | 0.035 | 0.057 | 0.274 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.09 | -1.08 | -1.09 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.93 | 0.95 | 0.91 |
-| A -> X | internal energy rise, VPWR (fJ) | 34.23 | 34.41 | 35.88 |
+| A -> X | internal energy rise, VPWR (fJ) | 34.28 | 34.45 | 35.92 |
 | A -> X | internal energy fall, VPWR (fJ) | 29.59 | 29.77 | 30.63 |
-| SLEEP -> X | cell_rise (ns) | 0.164 | 0.196 | 0.489 |
-| SLEEP -> X | cell_fall (ns) | 0.199 | 0.232 | 0.429 |
-| SLEEP -> X | rise_transition (ns) | 0.031 | 0.060 | 0.494 |
-| SLEEP -> X | fall_transition (ns) | 0.032 | 0.054 | 0.269 |
-| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.35 | 0.33 | 0.34 |
+| SLEEP -> X | cell_rise (ns) | 0.184 | 0.217 | 0.510 |
+| SLEEP -> X | cell_fall (ns) | 0.245 | 0.282 | 0.486 |
+| SLEEP -> X | rise_transition (ns) | 0.032 | 0.060 | 0.494 |
+| SLEEP -> X | fall_transition (ns) | 0.035 | 0.061 | 0.273 |
+| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.34 | 0.34 | 0.35 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.49 | -0.49 | -0.49 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 42.81 | 42.65 | 43.91 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 29.22 | 29.47 | 30.53 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 42.43 | 42.71 | 43.88 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 29.43 | 29.40 | 30.46 |
 
-Input capacitance: A 10.99 fF, SLEEP 2.34 fF. Leakage (mean over input states): 0.927 nW.
+Input capacitance: A 10.99 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0.783 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.161 | 0.209 | 0.682 |
-| A -> X | cell_fall (ns) | 0.353 | 0.405 | 0.676 |
+| A -> X | cell_fall (ns) | 0.354 | 0.405 | 0.676 |
 | A -> X | rise_transition (ns) | 0.039 | 0.085 | 0.751 |
 | A -> X | fall_transition (ns) | 0.049 | 0.080 | 0.344 |
 | A -> X | internal energy rise, VDDL (fJ) | -0.57 | -0.57 | -0.57 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.48 | 0.48 | 0.48 |
-| A -> X | internal energy rise, VPWR (fJ) | 10.89 | 11.51 | 12.34 |
+| A -> X | internal energy rise, VPWR (fJ) | 10.93 | 11.54 | 12.38 |
 | A -> X | internal energy fall, VPWR (fJ) | 20.55 | 21.03 | 21.91 |
-| SLEEP -> X | cell_rise (ns) | 0.292 | 0.340 | 0.811 |
-| SLEEP -> X | cell_fall (ns) | 0.329 | 0.374 | 0.626 |
-| SLEEP -> X | rise_transition (ns) | 0.041 | 0.085 | 0.751 |
-| SLEEP -> X | fall_transition (ns) | 0.043 | 0.071 | 0.332 |
+| SLEEP -> X | cell_rise (ns) | 0.352 | 0.400 | 0.872 |
+| SLEEP -> X | cell_fall (ns) | 0.456 | 0.511 | 0.780 |
+| SLEEP -> X | rise_transition (ns) | 0.042 | 0.086 | 0.751 |
+| SLEEP -> X | fall_transition (ns) | 0.054 | 0.086 | 0.342 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.37 | 0.37 | 0.37 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.40 | -0.40 | -0.40 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 26.82 | 27.33 | 28.08 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 21.10 | 21.65 | 22.47 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 26.73 | 27.16 | 27.92 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 20.97 | 21.45 | 22.36 |
 
-Input capacitance: A 9.77 fF, SLEEP 2.18 fF. Leakage (mean over input states): 0.0186 nW.
+Input capacitance: A 9.77 fF, SLEEP 2.12 fF. Leakage (mean over input states): 0.0187 nW.
 
 Minimum VDDL at ss (outputs at their rails within 5 ns): 0.76 V; stated 0.78 V.
 
@@ -73,21 +73,19 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.76 V; stated 0.78 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_en_2 | 27.17 | 10.99 (A) | 0.124 / 0.222 | 90.0 | - |
+| tt | ugdc__ls_lh_en_2 | 27.17 | 10.99 (A) | 0.124 / 0.222 | 90 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
-| ss | ugdc__ls_lh_en_2 | 27.17 | 9.77 (A) | 0.209 / 0.405 | 52.9 | 0.76 |
+| ss | ugdc__ls_lh_en_2 | 27.17 | 9.77 (A) | 0.209 / 0.405 | 52.96 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Targets (issue 5; char/targets.yaml)
 
 | target | measured | limit | verdict |
 |---|---|---|---|
 | lowest VDDL that switches at ss (V) | 0.76 | 0.8 | met |
-| leakage / hs buffer's (tt) buf_2 | 1.17 | 1 | missed by 0.173 |
-
-- leakage_vs_hs: the enable costs leakage a buffer does not have: the SLEEP inverter (MNI/MPI) and the clamp pfet MPC each leave a standard-Vt pfet off across VPWR in some state, and while isolated (SLEEP = 1) they add to the output's off pfet. hvt devices for MPI and MPC would cut this; not done in this release.
+| leakage / hs buffer's (tt) buf_2 | 0.99 | 1 | met |
 
 ## Devices (from the CDL)
 
@@ -104,9 +102,9 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX.
 | XMP2SA | sky130_fd_pr__pfet_01v8 | OUTB A P2A VPB | 0.59 | 0.15 |
 | XMP2B | sky130_fd_pr__pfet_01v8_hvt | P2B OUT VPWR VPB | 0.59 | 0.15 |
 | XMP2SB | sky130_fd_pr__pfet_01v8 | OUTB A P2B VPB | 0.59 | 0.15 |
-| XMPC | sky130_fd_pr__pfet_01v8 | OUTB SB VPWR VPB | 0.64 | 0.15 |
+| XMPC | sky130_fd_pr__pfet_01v8_hvt | OUTB SB VPWR VPB | 0.64 | 0.15 |
 | XMNI | sky130_fd_pr__nfet_01v8 | SB SLEEP VGND VNB | 0.64 | 0.15 |
-| XMPI | sky130_fd_pr__pfet_01v8 | SB SLEEP VPWR VPB | 0.64 | 0.15 |
+| XMPI | sky130_fd_pr__pfet_01v8_hvt | SB SLEEP VPWR VPB | 0.64 | 0.15 |
 | XMN3A | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.64 | 0.15 |
 | XMN3B | sky130_fd_pr__nfet_01v8 | X OUTB VGND VNB | 0.64 | 0.15 |
 | XMP3A | sky130_fd_pr__pfet_01v8 | X OUTB VPWR VPB | 1.00 | 0.15 |

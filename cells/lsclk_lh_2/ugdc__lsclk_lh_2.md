@@ -54,14 +54,14 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.76 V; stated 0.8 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__lsclk_lh_2 | 19.18 | 4.35 (A) | 0.347 / 0.344 | 75.8 | - |
+| tt | ugdc__lsclk_lh_2 | 19.18 | 4.35 (A) | 0.347 / 0.344 | 75.79 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
-| ss | ugdc__lsclk_lh_2 | 19.18 | 3.83 (A) | 0.589 / 0.65 | 58.0 | 0.76 |
+| ss | ugdc__lsclk_lh_2 | 19.18 | 3.83 (A) | 0.589 / 0.65 | 58.02 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Targets (issue 5; char/targets.yaml)
 

@@ -54,14 +54,14 @@ Minimum VDDL at ss (outputs at their rails within 5 ns): 0.76 V; stated 0.8 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__lsclk_lh_4 | 20.78 | 4.35 (A) | 0.336 / 0.346 | 88.1 | - |
+| tt | ugdc__lsclk_lh_4 | 20.78 | 4.35 (A) | 0.336 / 0.346 | 88.08 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.21 (A) | 0.191 / 0.388 | 129.4 | - |
-| ss | ugdc__lsclk_lh_4 | 20.78 | 3.83 (A) | 0.554 / 0.659 | 67.1 | 0.76 |
+| ss | ugdc__lsclk_lh_4 | 20.78 | 3.83 (A) | 0.554 / 0.659 | 67.13 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.65 (A) | 0.313 / 4.35 | 259.1 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
-The kit's netlists are schematic (no parasitics); ours are Magic PEX.
+The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
 ## Targets (issue 5; char/targets.yaml)
 
