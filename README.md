@@ -18,7 +18,8 @@ set-up. `.ci/run` calls `make test`. Tools come from the machine (magic, netgen,
 PATH; `$PDK_ROOT/$PDK` = sky130A; `$FLOW_HOME` = OpenROAD-flow-scripts); a missing tool or
 kit file is a one-line error. Per-step targets: `make build|drc|lvs|extract|summary CELL=ls_lh_1`, `make audit`
 (every netlist the flow wrote and every CDL), `make char` (all cells, all corners) and
-`make bench-char`. `make test` took 75 s here (2 cells, 2 cores).
+`make bench-char`. `make test` took 29 min here (16 cells, 8 cores; the ss characterization
+session, one ngspice process, is most of it); seconds per stage in `reports/ci-times.md`.
 
 ## Layout: why not the flexcell canvas
 c4m-flexcell's `StdCellCanvas` *can* be bent to the hs row: with `cell_height=3.33`,
