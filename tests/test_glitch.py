@@ -77,17 +77,21 @@ def deck(corner):
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
+def _run(text, sp):
+    """{case: (max, min) of its output} from one ngspice run of a deck()."""
+    sp.write_text(text)
+    out = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=600).stdout
+    return {int(l.split()[1]): (float(l.split()[2]), float(l.split()[3]))
+            for l in out.splitlines() if l.startswith("G ")}
+
+
 @pytest.mark.parametrize("corner", conditions.corners())
 def test_no_glitch_entering_or_leaving_isolation(corner, tmp_path):
     cs = cases()
     assert any(c[0] == "isoclk_2" for c in cs), "isoclk_2 has no clamp state to switch"
-    sp = tmp_path / f"glitch_{corner}.sp"
-    sp.write_text(deck(corner))
-    out = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL, timeout=600).stdout
-    got = {int(l.split()[1]): (float(l.split()[2]), float(l.split()[3]))
-           for l in out.splitlines() if l.startswith("G ")}
-    assert sorted(got) == list(range(len(cs))), out[-500:]
+    got = _run(deck(corner), tmp_path / f"glitch_{corner}.sp")
+    assert sorted(got) == list(range(len(cs))), got
     c = conditions.corner(corner)
     frac = conditions.table()["vddl_sweep"]["rail_frac"]
     bad = []
@@ -108,9 +112,5 @@ def test_a_glitch_is_caught(tmp_path):
     text = deck("tt").replace(f"Vin{k}_CLK in{k}_CLK 0 0.0",
                               f"Vin{k}_CLK in{k}_CLK 0 {conditions.corner('tt').vpwr}")
     assert text != deck("tt")
-    sp = tmp_path / "glitch_fault.sp"
-    sp.write_text(text)
-    out = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL, timeout=600).stdout
-    hi = next(float(l.split()[2]) for l in out.splitlines() if l.startswith(f"G {k} "))
+    hi, _ = _run(text, tmp_path / "glitch_fault.sp")[k]
     assert hi > 0.5 * conditions.corner("tt").vpwr

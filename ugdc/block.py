@@ -15,10 +15,12 @@ import shutil
 import subprocess
 import sys
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cell_name, kitextract, paths
+from .cells import all_cells
 from .errors import UgdcError
 
 DESIGN = "ugdc_block"
@@ -376,16 +378,12 @@ def cell_usage() -> dict:
     masters = re.findall(r"^UGDC-INST (ugdc__\w+)$", p.stdout, re.M)
     if p.returncode != 0 or "UGDC-INST" not in p.stdout:
         raise UgdcError(f"cell usage: {(p.stdout + p.stderr).strip().splitlines()[-1:]}")
-    out = {}
-    for m in masters:
-        out[m] = out.get(m, 0) + 1
-    return out
+    return dict(Counter(masters))
 
 
 def unused_cells(usage: dict) -> list:
-    """Cells of the library (every cells/<cell>/ with a LEF) with no instance in the block."""
-    lib = sorted(p.parent.name for p in paths.CELLS.glob("*/ugdc__*.lef"))
-    return [c for c in lib if usage.get(cell_name(c), 0) == 0]
+    """Cells of the library with no instance in the block."""
+    return [c for c in all_cells() if usage.get(cell_name(c), 0) == 0]
 
 
 # ---- LVS --------------------------------------------------------------------------------
