@@ -12,7 +12,8 @@ from ugdc import liberty, libread, paths, spec
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
-from sample import SAMPLE, SAMPLE_CELLS, sample_specs  # noqa: E402
+from sample import (SAMPLE, SAMPLE_CELLS, SAMPLE_ENABLED, enabled_specs,  # noqa: E402
+                    sample_specs)
 
 
 @pytest.fixture(scope="module")
@@ -222,6 +223,116 @@ def test_isolation_cell(results):
     assert group(c, "pin", "X").attr("power_down_function") == "!VPWR + VGND"
     with pytest.raises(UgdcError, match="no value of SLEEP clamps the outputs to 1"):
         liberty.render(r, specs=[iso_spec(1)])
+
+
+
+# ---- the enabled shifters are isolation cells too; the clock-isolation cell's clock pin --
+
+@pytest.fixture(scope="module")
+def enabled_text():
+    return liberty.render(json.loads(SAMPLE_ENABLED.read_text()), enabled_specs())
+
+
+def test_enabled_shifter_is_also_an_isolation_cell(enabled_text):
+    """ls_lh_en_1 (X = A & !SLEEP, A on VDDL, SLEEP on VPWR): a level shifter and an
+    isolation cell, so a UPF flow can use it as an enable level shifter; X stays powered
+    while SLEEP clamps, VDDL off included, so only X's own rail powers it down."""
+    c = cell(libread.parse(enabled_text), "ls_lh_en_1")
+    assert c.attr("is_level_shifter") == "true" and c.attr("level_shifter_type") == "LH"
+    assert c.attr("is_isolation_cell") == "true"
+    assert c.attr("is_clock_isolation_cell") is None and c.attr("dont_use") == "true"
+    a, sleep, x = (group(c, "pin", p) for p in ("A", "SLEEP", "X"))
+    assert (a.attr("level_shifter_data_pin"), a.attr("isolation_cell_data_pin")) == ("true", "true")
+    assert a.attr("level_shifter_enable_pin") is None
+    assert a.attr("isolation_cell_enable_pin") is None
+    assert (sleep.attr("level_shifter_enable_pin"),
+            sleep.attr("isolation_cell_enable_pin")) == ("true", "true")
+    assert sleep.attr("isolation_cell_data_pin") is None
+    assert (a.attr("input_signal_level"), sleep.attr("input_signal_level")) == ("VDDL", "VPWR")
+    assert x.attr("power_down_function") == "!VPWR + VGND"
+    assert x.attr("related_power_pin") == "VPWR"
+    assert liberty.mark_faults(enabled_text) == []
+
+
+def test_clock_isolation_cell_clock_pin(enabled_text):
+    c = cell(libread.parse(enabled_text), "isoclk_2")
+    assert c.attr("is_isolation_cell") == "true" and c.attr("is_clock_isolation_cell") == "true"
+    clk, sleep = group(c, "pin", "CLK"), group(c, "pin", "SLEEP")
+    assert clk.attr("clock_isolation_cell_clock_pin") == "true" and clk.attr("clock") == "true"
+    assert clk.attr("isolation_cell_data_pin") == "true"
+    assert sleep.attr("clock_isolation_cell_clock_pin") is None
+    assert sleep.attr("isolation_cell_enable_pin") == "true"
+    assert group(c, "pin", "X").attr("power_down_function") == "!VPWR + VGND"
+
+
+def in_cell(text, name, old, new):
+    """Replace old by new once, inside cell ugdc__<name>'s group."""
+    at = text.index(f'cell ("ugdc__{name}")')
+    end = text.find('\n  cell ("', at + 1)
+    end = len(text) if end < 0 else end
+    assert old in text[at:end], (name, old)
+    return text[:at] + text[at:end].replace(old, new, 1) + text[end:]
+
+
+@pytest.mark.parametrize("name, old, new, fault", [
+    ("ls_lh_en_1", "    is_isolation_cell : true;\n", "",
+     "ugdc__ls_lh_en_1: is_isolation_cell missing"),
+    ("ls_lh_en_1", "      isolation_cell_enable_pin : true;\n", "",
+     "ugdc__ls_lh_en_1 pin SLEEP: isolation_cell_enable_pin missing"),
+    ("ls_lh_en_1", "      isolation_cell_data_pin : true;\n", "",
+     "ugdc__ls_lh_en_1 pin A: isolation_cell_data_pin missing"),
+    ("ls_lh_en_1", "      level_shifter_enable_pin : true;\n", "",
+     "ugdc__ls_lh_en_1 pin SLEEP: level_shifter_enable_pin missing"),
+    # the old power_down_function put back
+    ("ls_lh_en_1", 'power_down_function : "!VPWR + VGND";',
+     'power_down_function : "!VDDL + !VPWR + VGND";',
+     "ugdc__ls_lh_en_1 pin X: power_down_function '!VDDL + !VPWR + VGND', "
+     "want '!VPWR + VGND'"),
+    ("isoclk_2", "      clock_isolation_cell_clock_pin : true;\n", "",
+     "ugdc__isoclk_2 pin CLK: clock_isolation_cell_clock_pin missing"),
+    ("isoclk_2", "    is_clock_isolation_cell : true;\n", "",
+     "ugdc__isoclk_2: is_clock_isolation_cell missing"),
+])
+def test_mark_faults_catch_a_removed_mark(enabled_text, name, old, new, fault):
+    """Negative controls of the two tests above, checked by the same function."""
+    bad = in_cell(enabled_text, name, old, new)
+    assert bad != enabled_text
+    assert liberty.mark_faults(bad) == [fault]
+
+
+def test_mark_faults_catch_an_unwanted_mark(text):
+    """The plain shifter is no isolation cell, and loses X with either rail."""
+    assert liberty.mark_faults(text) == []
+    bad = in_cell(text, "ls_lh_1", "    is_level_shifter : true;\n",
+                  "    is_level_shifter : true;\n    is_isolation_cell : true;\n")
+    assert liberty.mark_faults(bad) == ["ugdc__ls_lh_1: is_isolation_cell not wanted"]
+    bad = in_cell(text, "ls_lh_1", '"!VDDL + !VPWR + VGND"', '"!VPWR + VGND"')
+    assert liberty.mark_faults(bad) == ["ugdc__ls_lh_1 pin X: power_down_function "
+                                        "'!VPWR + VGND', want '!VDDL + !VPWR + VGND'"]
+
+
+def test_power_down_rails_of_every_kind():
+    """Only the output's rail for an isolation cell and an enabled shifter whose enable is
+    on the output's rail; every rail for any other shifter."""
+    for c in all_cells():
+        s = spec.spec(c)
+        for out in s.outputs:
+            got = spec.power_down_rails(s, out)
+            if s.kind == "isolation" or c.startswith("ls_lh_en_"):
+                assert got == ["VPWR"], c
+                assert spec.isolates(s), c
+            else:
+                assert got == sorted(set(s.domain.values())), c
+                assert not spec.isolates(s), c
+    s = spec.spec("ls_lh_en_1")
+    assert spec.input_rails(s, "X") == {"A": "VDDL"}
+    # negative control: an enable on VDDL would not hold X with VDDL off
+    moved = dataclasses.replace(s, domain={**s.domain, "SLEEP": "VDDL"})
+    assert spec.power_down_rails(moved, "X") == ["VDDL", "VPWR"]
+    assert spec.input_rails(moved, "X") == {}
+    # a shifter without CLAMP is no isolation cell
+    assert not spec.isolates(dataclasses.replace(s, clamp=None))
+    assert spec.power_down_rails(dataclasses.replace(s, clamp=None), "X") == ["VDDL", "VPWR"]
 
 
 # ---- bad input --------------------------------------------------------------------------

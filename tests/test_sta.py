@@ -9,7 +9,8 @@ from ugdc import liberty, paths, spec, sta
 from ugdc.cells import all_cells
 from ugdc.errors import UgdcError
 
-from sample import SAMPLE, SAMPLE_CELLS, sample_specs  # noqa: E402
+from sample import (SAMPLE, SAMPLE_CELLS, SAMPLE_ENABLED, ENABLED_CELLS,  # noqa: E402
+                    enabled_specs, sample_specs)
 
 
 @pytest.fixture(scope="module")
@@ -36,6 +37,24 @@ def test_paths_through_every_cell(lib):
     log = (paths.BUILD / "sta" / "sta.log").read_text()
     assert str(lib) not in log          # not one warning about our file
 
+
+def test_isolation_marks_read_without_a_word(tmp_path):
+    """An enabled shifter marked as a level shifter and an isolation cell (power_down_function
+    on VPWR only) and the clock-isolation cell with its clock pin marked: OpenSTA reads
+    them beside the hs Liberty without a warning and times every arc."""
+    text = liberty.render(json.loads(SAMPLE_ENABLED.read_text()), enabled_specs())
+    assert "    is_isolation_cell : true;\n    cell_leakage" in text      # ls_lh_en_1's
+    assert "clock_isolation_cell_clock_pin : true;" in text
+    lib = tmp_path / "ugdc__tt_025C_1v80_lv1v20.lib"
+    lib.write_text(text)
+    got = sta.check([lib])
+    assert sorted(got) == sorted(ENABLED_CELLS)
+    for c, r in got.items():
+        assert set(r["arcs"]) == {f"{rel}->{pin}" for rel, pin, _ in
+                                  spec.spec_arcs(spec.spec(c))}
+    log = (paths.BUILD / "sta" / "sta.log").read_text()
+    assert str(lib) not in log and not [ln for ln in log.splitlines()
+                                        if ln.startswith(("Warning", "Error"))]
 
 def in_shifter(t, old, new):
     """Replace old by new once, inside ls_lh_1's cell group (other cells, e.g. the

@@ -1,12 +1,15 @@
 """Issue 15, parts 1 and 2: OpenROAD's UPF isolation insertion finds a ugdc cell for every
 strategy without an added inverter, and synthesis never maps plain logic onto our cells.
 About 1.5 min here (7 OpenROAD runs, 2 Yosys runs)."""
+import json
 import re
 
 import pytest
 
-from ugdc import cell_name, upf
+from ugdc import cell_name, liberty, upf
 from ugdc.spec import isolation_enable_value, spec
+
+from sample import SAMPLE_ENABLED, enabled_specs  # noqa: E402
 
 # the cell the recipe's list gives each strategy (clamp, enable sense)
 FAMILY = {(0, "low"): "isoand", (0, "high"): "isoandb", (1, "high"): "isoor",
@@ -49,6 +52,39 @@ def test_added_inverter_is_caught():
     errs = upf.check_insertion(upf.insert(1, "low", cells=cells))
     assert any("not a ugdc isolation cell" in e and "inv" in e for e in errs), errs
 
+
+def _enabled_lib(tmp_path, drop=None):
+    """The Liberty of the enabled-shifter sample (ls_lh_en_1, isoclk_2) written for
+    OpenROAD, less one line of ls_lh_en_1's if drop is given."""
+    text = liberty.render(json.loads(SAMPLE_ENABLED.read_text()), enabled_specs())
+    if drop is not None:
+        at = text.index('cell ("ugdc__ls_lh_en_1")')
+        assert drop in text[at:]
+        text = text[:at] + text[at:].replace(drop, "", 1)
+    d = tmp_path / (drop.strip().split()[0] if drop else "marked")
+    d.mkdir()
+    lib = d / "ugdc__tt_025C_1v80_lv1v20.lib"
+    lib.write_text(text)
+    return lib
+
+
+def test_enabled_shifter_inserted_as_isolation_cell(tmp_path):
+    """ls_lh_en_1 carries the isolation marks (isolation_cell_enable_pin on SLEEP,
+    isolation_cell_data_pin on A): offered to a clamp-0, active-high strategy, OpenROAD
+    inserts it on each crossing, and it passes the insertion check."""
+    ins = upf.insert(0, "high", cells=("ugdc__ls_lh_en_1",), lib=_enabled_lib(tmp_path))
+    assert upf.check_insertion(ins) == []
+    assert sorted(m for m, _, _ in ins.added.values()) == ["ugdc__ls_lh_en_1"] * 2
+
+
+@pytest.mark.parametrize("drop", ["      isolation_cell_enable_pin : true;\n",
+                                  "      isolation_cell_data_pin : true;\n"])
+def test_enabled_shifter_without_a_mark_is_not_inserted(tmp_path, drop):
+    """Negative control: without either pin mark (as the Liberty had it before) OpenROAD
+    inserts nothing, and the check says the crossings are not isolated."""
+    ins = upf.insert(0, "high", cells=("ugdc__ls_lh_en_1",), lib=_enabled_lib(tmp_path, drop))
+    assert not ins.added
+    assert any("no isolation" in e for e in upf.check_insertion(ins))
 
 def test_liberty_marks():
     """dont_use on every cell with pins (the tap is physical only, as the kit's);

@@ -82,6 +82,63 @@ def test_power_pins_model():
         assert [o["X"] for _, o in verilog.truth_table("ls_lh_1", supplies=down)] == ["x", "x"]
 
 
+def test_power_aware_model_follows_power_down_rails(cell):
+    """Every cell's model with supply ports, one rail off at a time: a rail of the
+    Liberty power_down_function (spec.power_down_rails) off gives x on every row; any
+    other rail off makes the inputs on it unknown (spec.input_rails), and the output is
+    what FUNCTION gives whatever those inputs are, else x (an enabled shifter's clamp)."""
+    s = spec.spec(cell)
+    if not s.outputs:
+        return
+    for rail in ("VDDL", "VPWR"):
+        if rail not in s.supplies:
+            continue
+        got = verilog.truth_table(cell, supplies={rail: 0})
+        for (env, out) in got:
+            for p in s.outputs:
+                if rail in spec.power_down_rails(s, p):
+                    assert out[p] == "x", (rail, env)
+                    continue
+                unknown = [q for q, r in spec.input_rails(s, p).items() if r == rail]
+                f = spec.parse_function(s.function[p], s.inputs)
+                vals = {spec.evaluate(f, {**env, **a}) for a in spec.assignments(unknown)}
+                assert out[p] == (vals.pop() if len(vals) == 1 else "x"), (rail, env)
+
+EN_CELLS = ("ls_lh_en_1", "ls_lh_en_2", "ls_lh_en_4")
+BEFORE = Path(__file__).parent / "cases" / "verilog" / "ugdc__ls_lh_en_1.before.v"
+
+
+def _x_by_inputs(table):
+    return {(i["A"], i["SLEEP"]): o["X"] for i, o in table}
+
+
+@pytest.mark.parametrize("en_cell", EN_CELLS)
+def test_enabled_shifter_clamps_with_vddl_off(en_cell):
+    """The cell holds X = 0 while SLEEP = 1, VDDL off included (simulated on the PEX
+    netlist when designed); the power-aware model says so in every view that has supply
+    ports, and x with VDDL off and SLEEP = 0 (A is then unknown), x with VPWR off."""
+    held = {(0, 0): "x", (0, 1): 0, (1, 0): "x", (1, 1): 0}
+    models = [(None, ()), (None, ("FUNCTIONAL",)),
+              (verilog.view_path(en_cell, "functional.pp"), ()),
+              (verilog.view_path(en_cell, "behavioral.pp"), ())]
+    for model, defines in models:
+        run = lambda sup: _x_by_inputs(verilog.truth_table(  # noqa: E731
+            en_cell, model=model, supplies=sup, defines=defines))
+        assert run({"VDDL": 0}) == held, (model, defines)
+        assert run({}) == {(0, 0): 0, (0, 1): 0, (1, 0): 1, (1, 1): 0}
+        assert set(run({"VPWR": 0}).values()) == {"x"}
+        assert set(run({"VGND": 1}).values()) == {"x"}
+
+
+def test_enabled_shifter_old_model_gives_x():
+    """Negative control: the model committed before (x whenever VDDL is off, the old
+    power_down_function) fails the check above."""
+    assert "(~VDDL | ~VPWR | VGND) ? 1'bx" in BEFORE.read_text()
+    got = _x_by_inputs(verilog.truth_table("ls_lh_en_1", model=BEFORE, supplies={"VDDL": 0}))
+    assert got == {(0, 0): "x", (0, 1): "x", (1, 0): "x", (1, 1): "x"}
+    assert got[1, 1] != 0 and got[0, 1] != 0
+
+
 def test_planted_wrong_function_is_caught(tmp_path):
     model = tmp_path / "bad.v"
     text = verilog.render("ls_lh_1")

@@ -12,7 +12,8 @@ from .cells import all_cells
 from .errors import UgdcError
 from .fsio import write_text_atomic
 from .libread import TABLES, fmt
-from .spec import Spec, isolation_enable_value, parse_function, power_down_rails, spec, spec_arcs
+from .spec import (Spec, isolates, isolation_enable_value, parse_function, power_down_rails, spec,
+                   spec_arcs)
 
 DELAY_T, POWER_T = "ugdc_delay_template", "ugdc_power_template"
 PIN_POWER_T = "ugdc_pin_power_template"      # an input's own energy, by input slew
@@ -240,7 +241,9 @@ def _ranges(s, r):
 
 def _cell(o, s, r):
     shifter = s.kind in ("level_shifter_lh", "level_shifter_hl")
-    iso = s.kind == "isolation"
+    # an isolation cell, or an enabled shifter: also an isolation cell, so a UPF flow
+    # may take it as an enable level shifter
+    iso = isolates(s)
     if not s.pins and s.cell in r["cells"]:
         raise UgdcError(f"results: {cell_name(s.cell)} has no signal pins, so no data")
     d = _cell_data(s, r) if s.pins else None
@@ -278,13 +281,13 @@ def _cell(o, s, r):
                 o(f"when : {_q(when)};"), o(f"value : {fmt(sum(rails.values()))};")])
         _pg_pins(o, s)
         for p in s.inputs:
-            o.group(f"pin ({_q(p)})", lambda p=p: _input(o, s, r, d, p, shifter))
+            o.group(f"pin ({_q(p)})", lambda p=p: _input(o, s, r, d, p, shifter, iso))
         for p in s.outputs:
             o.group(f"pin ({_q(p)})", lambda p=p: _output(o, s, r, d, p))
     o.group(f"cell ({_q(cell_name(s.cell))})", body)
 
 
-def _input(o, s, r, d, p, shifter):
+def _input(o, s, r, d, p, shifter, iso):
     c = d["caps"][p]
     o('direction : "input";')
     o(f"capacitance : {fmt((c['rise_capacitance'] + c['fall_capacitance']) / 2)};")
@@ -298,9 +301,12 @@ def _input(o, s, r, d, p, shifter):
     if shifter:
         o("level_shifter_enable_pin : true;" if p == s.enable_pin
           else "level_shifter_data_pin : true;")
-    if s.kind == "isolation":
+    if iso:
         o("isolation_cell_enable_pin : true;" if p == s.enable_pin
           else "isolation_cell_data_pin : true;")
+        if s.clock_pins and p in s.clock_pins:
+            # the clock-isolation cell's clock input (is_clock_isolation_cell)
+            o("clock_isolation_cell_clock_pin : true;")
     if p in d["pin_power"]:
         when, rails = d["pin_power"][p]
         for pg, e in rails.items():
@@ -344,6 +350,60 @@ def _output(o, s, r, d, p):
                 o.table("rise_power", POWER_T, e["rise"])
                 o.table("fall_power", POWER_T, e["fall"])
             o.group("internal_power ()", power)
+
+
+def mark_faults(text: str) -> list:
+    """What a Liberty text gets wrong about the marks its cells' specs imply (empty: all
+    right): is_level_shifter / is_isolation_cell / is_clock_isolation_cell, each input's
+    level_shifter_* / isolation_cell_* / clock_isolation_cell_clock_pin, and each
+    output's power_down_function (power_down_rails). Cells not of this library are left
+    alone. Usable on a committed file as on a rendered one."""
+    from .libread import parse
+    from .cells import all_cells
+    ours = {cell_name(c): c for c in all_cells()}
+    out = []
+    for c in parse(text).groups("cell"):
+        name = c.args[0] if c.args else "?"
+        if name not in ours:
+            continue
+        s = spec(ours[name])
+        if not s.pins:
+            continue
+        shifter = s.kind.startswith("level_shifter")
+        iso = isolates(s)
+        clk = iso and bool(s.clock_pins)
+        for attr, want in (("is_level_shifter", shifter), ("is_isolation_cell", iso),
+                           ("is_clock_isolation_cell", clk)):
+            if (c.attr(attr) == "true") != want:
+                out.append(f"{name}: {attr} {'missing' if want else 'not wanted'}")
+        pins = {g.args[0]: g for g in c.groups("pin")}
+        for p in s.inputs:
+            g = pins.get(p)
+            if g is None:
+                out.append(f"{name}: no pin {p}")
+                continue
+            want = set()
+            if shifter:
+                want.add("level_shifter_enable_pin" if p == s.enable_pin
+                         else "level_shifter_data_pin")
+            if iso:
+                want.add("isolation_cell_enable_pin" if p == s.enable_pin
+                         else "isolation_cell_data_pin")
+            if clk and p in s.clock_pins:
+                want.add("clock_isolation_cell_clock_pin")
+            for attr in ("level_shifter_enable_pin", "level_shifter_data_pin",
+                         "isolation_cell_enable_pin", "isolation_cell_data_pin",
+                         "clock_isolation_cell_clock_pin"):
+                if (g.attr(attr) == "true") != (attr in want):
+                    out.append(f"{name} pin {p}: {attr} "
+                               f"{'missing' if attr in want else 'not wanted'}")
+        for p in s.outputs:
+            g = pins.get(p)
+            want = " + ".join([f"!{x}" for x in power_down_rails(s, p)] + ["VGND"])
+            got = g.attr("power_down_function") if g is not None else None
+            if got != want:
+                out.append(f"{name} pin {p}: power_down_function {got!r}, want {want!r}")
+    return out
 
 
 def render(results: dict, specs=None) -> str:

@@ -183,13 +183,39 @@ def spec_arcs(s: Spec) -> list:
     return arcs
 
 
+def isolates(s: Spec) -> bool:
+    """The cell holds its outputs at CLAMP while its enable says so: every isolation
+    cell, and a level shifter with ENABLE_PIN and CLAMP (the enabled shifters ls_lh_en),
+    which a UPF flow may then use as an enable level shifter (isolation and shifting in
+    one cell)."""
+    return s.kind == "isolation" or (s.kind.startswith("level_shifter")
+                                     and s.enable_pin is not None and s.clamp is not None)
+
+
 def power_down_rails(s: Spec, out: str) -> list:
     """Rails whose loss leaves the output unknown. An isolation cell exists to hold its
-    output while the input's domain is off, so only its output rail counts; a shifter
-    (and any other cell) needs every rail its pins swing to."""
+    output while the input's domain is off, so only its output rail counts. So does an
+    enabled shifter whose enable is on its output's rail: its enable and clamp devices
+    run on that rail alone, so the clamp holds the output with VDDL off (ls_lh_en:
+    SLEEP = 1 holds X at VGND whatever A does, VDDL off included); with VDDL off and
+    the enable not clamping, it is the data input that is unknown (the power-aware
+    Verilog model: input_rails). Any other cell needs every rail its pins swing to."""
     if s.kind == "isolation":
         return [s.domain[out]]
+    if isolates(s) and s.domain[s.enable_pin] == s.domain[out]:
+        return [s.domain[out]]
     return sorted(set(s.domain.values()))
+
+
+def input_rails(s: Spec, out: str) -> dict:
+    """{input: its rail} for the inputs the output depends on whose rail is not among
+    power_down_rails(s, out): while that rail is off the input is unknown, and the
+    output is what FUNCTION makes of an unknown there (a clamping enable still holds
+    it). Empty for every cell but an enabled shifter (A on VDDL)."""
+    down = set(power_down_rails(s, out))
+    used = {rel for rel, pin, _ in spec_arcs(s) if pin == out}
+    return {p: s.domain[p] for p in s.inputs
+            if p in used and s.domain[p] not in down and s.domain[p] in s.supplies}
 
 
 def isolation_enable_value(s: Spec) -> int:

@@ -146,11 +146,14 @@ def insert(clamp: int, sense: str, cells=DATA_ISO, lib: Path = LIB) -> Insertion
 
 
 def _iso_spec(master: str):
-    from .spec import spec
+    """The spec of a ugdc cell that isolates: an isolation cell, or an enabled shifter
+    (marked is_isolation_cell too, so OpenROAD may insert one for a strategy that lists
+    it); None for anything else."""
+    from .spec import isolates, spec
     if not master.startswith("ugdc__"):
         return None
     s = spec(master[len("ugdc__"):])
-    return s if s.kind == "isolation" else None
+    return s if isolates(s) else None
 
 
 def check_insertion(ins: Insertion, crossings=("ql[0]", "ql[1]"), enable="iso") -> list:

@@ -2,7 +2,9 @@
 
   ugdc__<cell>.functional.v      function only: no specify block, no supply nets
   ugdc__<cell>.functional.pp.v   the same with supply ports (power-aware: x while a rail
-                                 of its Liberty power_down_function is off)
+                                 of its Liberty power_down_function is off; an input on
+                                 another rail, x while that rail is off, so an enabled
+                                 shifter's clamp holds X = 0 with VDDL off)
   ugdc__<cell>.behavioral.v      function and a specify block with the Liberty's arcs
   ugdc__<cell>.behavioral.pp.v   the same with supply ports
   ugdc__<cell>.blackbox.v        ports only, (* blackbox *); .blackbox.pp.v with supplies
@@ -22,7 +24,8 @@ from . import cell_name, paths
 from .errors import UgdcError
 from .fsio import write_text_atomic
 from .libread import parse
-from .spec import assignments, evaluate, parse_function, power_down_rails, spec, spec_arcs
+from .spec import (assignments, evaluate, input_rails, parse_function, power_down_rails, spec,
+                   spec_arcs)
 
 GROUNDS = ("VGND", "VNB")
 PATH_OP = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
@@ -32,16 +35,19 @@ VIEWS = {"functional": ("functional", False), "functional.pp": ("functional", Tr
          "blackbox": ("blackbox", False), "blackbox.pp": ("blackbox", True)}
 
 
-def to_verilog(ast) -> str:
+def to_verilog(ast, names=None) -> str:
+    """A Verilog expression of a function's AST; names: {pin: expression} put in place
+    of those pins."""
+    names = names or {}
     op = ast[0]
     if op == "var":
-        return ast[1]
+        return names.get(ast[1], ast[1])
     if op == "const":
         return f"1'b{ast[1]}"
     if op == "not":
-        return f"~{to_verilog(ast[1])}"
+        return f"~{to_verilog(ast[1], names)}"
     sym = {"and": "&", "or": "|", "xor": "^"}[op]
-    return f"({to_verilog(ast[1])} {sym} {to_verilog(ast[2])})"
+    return f"({to_verilog(ast[1], names)} {sym} {to_verilog(ast[2], names)})"
 
 
 def model_path(cell: str) -> Path:
@@ -72,10 +78,16 @@ def module(cell: str, kind: str, pp: bool) -> list:
         fn = {p: to_verilog(parse_function(s.function[p], s.inputs)) for p in s.outputs}
         if pp and s.outputs:
             o.append("    // an output is unknown while its Liberty power_down_function holds")
+        if pp and any(input_rails(s, p) for p in s.outputs):
+            o.append("    // an input is unknown while its own rail is off (a clamp still holds)")
         for p in s.outputs:
             down = " | ".join([f"~{r}" for r in power_down_rails(s, p)] + ["VGND"])
-            o.append(f"    assign {p} = ({down}) ? 1'bx : {fn[p]};" if pp
-                     else f"    assign {p} = {fn[p]};")
+            if pp:
+                ins = {q: f"({r} ? {q} : 1'bx)" for q, r in input_rails(s, p).items()}
+                f = to_verilog(parse_function(s.function[p], s.inputs), ins)
+                o.append(f"    assign {p} = ({down}) ? 1'bx : {f};")
+            else:
+                o.append(f"    assign {p} = {fn[p]};")
         arcs = spec_arcs(s)
         if kind == "behavioral" and arcs:
             o += ["", "    specify"]

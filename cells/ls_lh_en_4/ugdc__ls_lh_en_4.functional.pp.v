@@ -23,7 +23,8 @@ module ugdc__ls_lh_en_4 (
     input  VPB;
     input  VPWR;
     // an output is unknown while its Liberty power_down_function holds
-    assign X = (~VDDL | ~VPWR | VGND) ? 1'bx : (A & ~SLEEP);
+    // an input is unknown while its own rail is off (a clamp still holds)
+    assign X = (~VPWR | VGND) ? 1'bx : ((VDDL ? A : 1'bx) & ~SLEEP);
 endmodule
 `endcelldefine
 
