@@ -86,7 +86,7 @@ numbers live in those generated files.
 | cell | what |
 |---|---|
 | ls_lh_1/2/4/8 | low-to-high shifters, X = A (A swings to VDDL); drives like hs buf_1/2/4/8 |
-| ls_lh_en_1/2/4 | enabled low-to-high shifters, X = A & !SLEEP (SLEEP on VPWR); SLEEP=1 holds X=0 whatever A does, VDDL off included |
+| ls_lh_en_1/2/4 | enabled low-to-high shifters, X = A & !SLEEP (SLEEP on VPWR); SLEEP=1 holds X=0 whatever A does, VDDL off included; marked as level shifters and isolation cells (enable level shifters for UPF) |
 | ls_hl_1/2/4 | high-to-low shifters, X = A, output swing 0..VDDL; drives like hs buf_1/2/4 |
 | lsclk_lh_2/4/8 | low-to-high clock shifters, X = A (A a clock pin, swings to VDDL); balanced edges |
 | lsclk_hl_2/4 | high-to-low clock shifters, X = A (A a VPWR clock pin), output 0..VDDL; balanced edges |
@@ -105,7 +105,8 @@ isoandb (inputiso0p); clamp 1 with SLEEP is isoor (inputiso1p), with SLEEP_B iso
 (inputiso1n); the "b" follows the kit's and2b/or2b (one inverted input). Isolation cells
 live in the VPWR domain: they clamp VPWR-level nets whose driver may be off, and a
 floating A draws only leakage while isolated (A's devices are in series with a device
-the enable turns off). isoclk_2 is marked `is_clock_isolation_cell`. Every cell with pins
+the enable turns off). isoclk_2 is marked `is_clock_isolation_cell`, its CLK
+`clock_isolation_cell_clock_pin`. Every cell with pins
 is `dont_use : true` in our Liberty, so synthesis never maps logic onto one (it is
 instantiated by hand or inserted from UPF; `tests/test_upf.py` runs Yosys/abc with the hs
 AND/OR cells dont_use and finds no ugdc cell, and without our dont_use finds one). Shared
@@ -269,12 +270,25 @@ ngspice), and reused while that key holds; `make char` after a change re-runs on
 jobs it touched.
 
 Liberty (`ugdc.liberty`): voltage_map with the point's VDDL, pg_pin,
-related_power_pin, input_signal_level, level-shifter and isolation attributes,
-power_down_function, `cell_footprint` (drives of one job share one), `max_transition`
+related_power_pin, input_signal_level, level-shifter and isolation attributes (the
+enabled shifters carry both, so a UPF flow can use them as enable level shifters:
+`is_isolation_cell` beside `is_level_shifter`, on SLEEP `isolation_cell_enable_pin`
+beside `level_shifter_enable_pin`, on A `isolation_cell_data_pin` beside
+`level_shifter_data_pin`; the clamp and the enable's active level are not attributes,
+for them as for the isolation cells: they follow from FUNCTION, and the writer refuses a
+cell whose enable does not clamp its outputs to CLAMP; isoclk_2's CLK
+`clock_isolation_cell_clock_pin`), power_down_function (every rail the cell's pins swing
+to, except for a cell that clamps: an isolation cell, and an enabled shifter, whose
+SLEEP is on X's rail and holds X = 0 with VDDL off, name only the output's own rail,
+`spec.power_down_rails`; `liberty.mark_faults` checks all these marks of a Liberty text
+against the cells' specs), `cell_footprint` (drives of one job share one), `max_transition`
 on every pin and `default_max_transition`, the measured `max_capacitance`, arc and
 input-pin internal power, and leakage per state and rail (a rail below the table's
 numerical floor is left out; anything else <= 0 fails the characterization naming the
-state). `ugdc.verilog` writes the Verilog views.
+state). The enabled shifters' isolation marks, their VPWR-only power_down_function and
+isoclk_2's clock-pin mark reach the committed `lib/` files with the next `make char`
+(the writer has them; the files were written before). `ugdc.verilog` writes the
+Verilog views.
 
 Tests: post-layout truth table at every corner (after every edge and at every operating
 point) against the Verilog model run by Icarus; minimum VDDL at ss against the stated one;
@@ -348,7 +362,12 @@ each page and compares.
 - Verilog views per cell as the kit ships them: `.functional[.pp].v` (no specify
   block), `.behavioral[.pp].v` (specify block), `.blackbox[.pp].v`, and `ugdc__<cell>.v`
   holding all four, chosen by `USE_POWER_PINS` and `FUNCTIONAL` (behavioral without
-  either). No view declares supply nets (`read_slang` aborts on them). Plain
+  either). The power-aware (`.pp`, `USE_POWER_PINS`) models give x while a rail of the
+  output's power_down_function is off, and take an input on another rail as unknown
+  while that rail is off, FUNCTION deciding the output: an enabled shifter gives X = 0
+  with SLEEP = 1 and VDDL off, and x with SLEEP = 0 (the former model, x whenever VDDL
+  was off, is the tests' negative control). No view declares supply nets (`read_slang`
+  aborts on them). Plain
   `read_verilog` reads the functional views, `read_verilog -specify` the behavioral ones,
   `read_slang` all; tests check each with Yosys `eval` and Icarus.
 - tap_vddl is checked from Magic's extraction against its CDL statement
@@ -455,7 +474,11 @@ design gets exactly one ugdc cell of the right family per crossing, with the ena
 the right level and nothing else added (isoandb, isoand, isoor, isoorb); controls: with
 isoclk_2 offered first it lands on data nets (caught), and without isoorb OpenROAD adds
 isoand_1 plus an hs clkinv_1 (caught). OpenROAD picks the smallest fitting cell (the
-first listed on a tie) and ignores `is_clock_isolation_cell` and `dont_use`.
+first listed on a tie) and ignores `is_clock_isolation_cell` and `dont_use`. An
+enabled shifter offered to a clamp-0, active-high strategy is inserted as its isolation
+cell (it carries the isolation pin marks; without `isolation_cell_enable_pin` or
+`isolation_cell_data_pin` OpenROAD inserts nothing); the recipe's list stays the
+isolation cells.
 The recipe a user copies: read the netlist with `link_design -hier <top>`, then
 `read_upf -file x.upf`; insertion happens inside `initialize_floorplan`:
 
