@@ -13,21 +13,34 @@ from ugdc.errors import UgdcError
 # delay, transition or charge (stated once, never raised)
 ACCURACY = 0.02
 FINE_STEP = "2.000e-12"
+# a fixed fine step cannot run a settled edge's whole window (decades long): the
+# reference runs each transient this far (s), and the charges are compared at the probe
+# times inside it, the edge itself and the first nanoseconds after it
+REF_STOP = 20e-9
 
 
 def _timing(out: str) -> dict:
     """Delays, transitions, and the charges the energies and pin capacitances come from
-    (each supply's and the input's over an arc's slot)."""
+    (each supply's and the input's since the edge) at the probes inside REF_STOP."""
     vals, bad = engine._values(out)
     assert not bad, bad
+    near = {str(k) for k, w in enumerate(conditions.table()["settle"]["probes_ns"])
+            if w * 1e-9 < REF_STOP - 1e-9}
     return {k: v for k, v in vals.items()
             if k[1] in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-            or k[1].startswith(("charge_", "input_charge_"))}
+            or (k[1] == "at" and k[-1].startswith("q:") and k[-2] in near)}
 
 
-def _fixed_step(text: str, step: str) -> str:
-    """Every transient at a fixed step: print step and largest step both `step`."""
-    return re.sub(r"^tran \S+ (\S+).*$", rf"tran {step} \1 0 {step}", text, flags=re.M)
+def _fixed_step(text, step: str, stop=None):
+    """Every transient at a fixed step (print step and largest step both `step`), run to
+    `stop` (s) if given; the same captures, measured at the probes inside it."""
+    to = rf"{stop:.6e}" if stop else r"\1"
+    fixed = re.sub(r"^tran \S+ (\S+).*$", rf"tran {step} {to} 0 {step}", text, flags=re.M)
+    out = deck.Deck.of(fixed, text.captures, text.corner)
+    if stop:
+        out.probes = [w for w in conditions.table()["settle"]["probes_ns"]
+                      if w * 1e-9 < stop - 1e-9]
+    return out
 
 
 def _deck(corner, cells, points):
@@ -42,7 +55,7 @@ def test_trimmed_library_gives_the_full_librarys_numbers():
     text = _deck("ss", cells, [(1, 2)])
     lib = re.search(r"^\.lib (\S+)", text, re.M).group(1)
     assert lib != str(models.trimmed_lib()) and "bins" in lib    # trimmed to the bins
-    full = text.replace(lib, str(models.full_lib()))
+    full = deck.Deck.of(text.replace(lib, str(models.full_lib())), text.captures, text.corner)
     a = engine._run_fresh(text, "models_trimmed", "trimmed library")
     b = engine._run_fresh(full, "models_full", "full library")
     lines = lambda o: sorted(l for l in o.splitlines() if l.startswith("UGDC "))
@@ -73,13 +86,14 @@ def reference():
     """The fastest point (smallest slew and load) and the quoted one, at a fine step."""
     cells = ["isoand_1", "ls_lh_1"]
     text = _deck("tt", cells, [(0, 0), (1, 2)])
-    fine = _fixed_step(text, FINE_STEP)
-    fine = re.sub(r"^\.option .*$", ".option method=gear", fine, flags=re.M)
+    fine = _fixed_step(text, FINE_STEP, REF_STOP)
+    fine = deck.Deck.of(re.sub(r"^\.option .*$", ".option method=gear", fine, flags=re.M),
+                        fine.captures, fine.corner, fine.probes)
     return text, _timing(engine._run_fresh(fine, "accuracy_fine", "fine-step reference"))
 
 
 def _worst(got, ref):
-    assert got.keys() == ref.keys() and ref
+    assert set(ref) <= set(got) and ref
     return max(abs(got[k] - ref[k]) / abs(ref[k]) for k in ref)
 
 
@@ -92,7 +106,8 @@ def test_char_settings_are_within_accuracy_of_a_fine_step(reference):
 def test_a_coarse_fixed_step_is_caught(reference):
     """Negative control: the former set-up (20 ps fixed step, default error control)."""
     text, ref = reference
-    old = _fixed_step(text, "2.000e-11")
-    old = re.sub(r"^\.option .*$", ".option method=gear", old, flags=re.M)
+    old = _fixed_step(text, "2.000e-11", REF_STOP)
+    old = deck.Deck.of(re.sub(r"^\.option .*$", ".option method=gear", old, flags=re.M),
+                       old.captures, old.corner, old.probes)
     got = _timing(engine._run_fresh(old, "accuracy_coarse", "coarse step"))
     assert _worst(got, ref) > ACCURACY

@@ -99,6 +99,9 @@ def cmd_char(a):
     from .char import conditions
     print(figures.write({n: metrics.results(n) for n in conditions.quoted()}
                         ).relative_to(paths.REPO))
+    from .char import memory
+    print(memory.write({n: metrics.results(n) for n in conditions.corners()}
+                       ).relative_to(paths.REPO))
     for corner in conditions.corners():
         print(liberty.write(corner).relative_to(paths.REPO))
     for c in all_cells():

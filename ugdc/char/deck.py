@@ -1,21 +1,35 @@
-"""The ngspice deck of one corner: every cell's flattened PEX netlist on its own bench
-(own supplies, so each cell's currents are measured apart), driven by its vector
-sequence; a .control block that loads the models once and runs one transient per
-(slew, load), with explicit `meas` lines whose results are echoed as
-`UGDC <cell> <quantity> <key...> <value>` lines for ugdc.char.engine to read."""
-import dataclasses
+"""The ngspice decks of one bench at one corner. Every measured edge starts from a settled
+state: each transient begins at the DC operating point of its pre-edge input state (the
+transient's own initial point) and moves one input once (stimulus.edges), so no edge
+inherits the history of an earlier one. Its window lasts until it is settled
+(`settle` in char/corners.yaml): the transient runs on to the last probe time, and at
+each probe the state nodes, the outputs and the supply currents are echoed beside the
+charges drawn so far; ugdc.char.engine takes the first probe where everything is within
+the stated tolerance of the post-edge DC point (a named error if none is).
+
+Three decks per bench, each a job of its own (ugdc.char.engine runs them in rounds):
+- `render` (settled): DC operating points per input state (leakage, output levels,
+  state nodes), every arc edge at every (slew, load) point, each input's own edges
+  (pin power), the VDDL points of the datasheet plots at the quoted corners, and the
+  ideal-source minimum-VDDL sweep at its corner;
+- `render_recent`: the same arc edges after a recent one (`history` in the table), at
+  the given points, with the spacing computed from the settled run;
+- `render_max_cap`: secant steps to the load where the slower output transition reaches
+  max_transition at the largest slew, starting from the settled table's bracket.
+Every measured number is echoed as `UGDC <cell> <quantity> <keys...> = <value>`."""
+from dataclasses import dataclass
+from functools import lru_cache
 
 from ..errors import UgdcError
 from . import conditions
 from .dut import dut
-from .stimulus import inputs, outputs, plan, quiet_toggles
+from .stimulus import edges, inputs, outputs, plan
 
 SUPPLIES = ("VPWR", "VDDL")
 # first control line of every deck: one OpenMP thread (ngspice's default of two keeps a
 # thread spinning; a pool of one-thread jobs uses the cores better)
 THREADS = "set num_threads=1"
-# the window (s) a settled current is averaged over, at a slot's end; ngspice's AVG needs
-# time points inside it, so the largest time step is at most half of it (_tran)
+# the window (s) a settled current is averaged over in the minimum-VDDL sweep's slots
 AVG_WINDOW = 1e-9
 
 
@@ -24,95 +38,15 @@ def _n(cell, pin):
     return f"{pin.lower()}_{cell}"
 
 
+def _inode(cell, node):
+    """A node inside the cell's instance."""
+    return f"x{cell}.{node}".lower()
+
+
 def _start(cell, pin):
-    """The parameter holding an input's level before its first edge (0/1): the DC state
-    the operating point sees, set per input state for the leakage."""
+    """The parameter holding an input's level at the start (0/1): the DC state the
+    operating point sees, set per input state for the leakage."""
     return f"s_{pin}_{cell}".lower()
-
-
-def _changes(vectors, pin) -> list:
-    """The slots whose start moves the pin (its edges)."""
-    return [k for k in range(1, len(vectors)) if vectors[k - 1][pin] != vectors[k][pin]]
-
-
-def _pwl(cell, pin, vectors, slot):
-    """Levels as the supply parameter, so the VDDL sweep moves the inputs with VDDL; the
-    level before the first edge is the start parameter (the operating point's)."""
-    dom = dut(cell).domain[pin].lower()
-    ks = _changes(vectors, pin)
-    lvl = lambda k: (f"{{{_start(cell, pin)}*{dom}}}" if not ks or k < ks[0]
-                     else (f"{{{dom}}}" if vectors[k][pin] else "0"))
-    pts = [f"0 {lvl(0)}"]
-    for k in ks:
-        t = k * slot
-        pts += [f"{t:.4e} {lvl(k - 1)}", f"{{{t:.4e}+ramp}} {lvl(k)}"]
-    return " ".join(pts)
-
-
-def _pwl_values(cell, pin, vectors, slot, ramp, volts) -> str:
-    """The same waveform as _pwl with every parameter given: ramp (s, 0-100 %) and
-    volts {domain: V}, after the start parameters are back at the plan's first vector."""
-    v = volts[dut(cell).domain[pin]]
-    pts = [(0.0, v * vectors[0][pin])]
-    for k in _changes(vectors, pin):
-        pts += [(k * slot, v * vectors[k - 1][pin]), (k * slot + ramp, v * vectors[k][pin])]
-    return " ".join(f"{t:.6e} {x:.6g}" for t, x in pts)
-
-
-def _set_loads(cells, value: str) -> list:
-    return [f"alter @c{_n(x, o)}[capacitance] = {value}" for x in cells for o in outputs(x)]
-
-
-def set_point(cells, c, slot, ramp, cload, vddl) -> list:
-    """Control lines that move every bench to an input ramp (s), an output load (F) and a
-    VDDL (V) with `alter` (the supply, the input waveforms, the load capacitors), which
-    the next analysis takes without a `reset`: a reset re-reads the whole circuit and
-    cost more than many of the transients it preceded (measured with bench-char)."""
-    volts = {"VPWR": c.vpwr, "VDDL": vddl}
-    out = []
-    for x in cells:
-        vectors = plan(x)[0]
-        out.append(f"alter @v{_n(x, 'VDDL')}[dc] = {vddl:.6g}")
-        out += [f"alter @v{_n(x, p)}[pwl] = [ {_pwl_values(x, p, vectors, slot, ramp, volts)} ]"
-                for p in inputs(x)]
-    return out + _set_loads(cells, f"{cload:.6e}")
-
-
-def states_of(cell):
-    """The distinct input states, in the order the bench visits them."""
-    seen = []
-    for v in plan(cell)[0]:
-        if v not in seen:
-            seen.append(v)
-    return seen
-
-
-def leakage_rounds(cells):
-    """Operating points, one round per input state (cells with fewer states repeat their
-    last): supply currents and output levels, settled (unlike the end of a slot, where
-    a weakly driven node may still be moving). Ends with every start state restored and
-    the circuit reset to it (the transients after it move the benches by `alter`, which
-    a later reset would undo)."""
-    out = []
-    n = max(len(states_of(x)) for x in cells)
-    for r in range(n):
-        for x in cells:
-            st = states_of(x)
-            v = st[min(r, len(st) - 1)]
-            out += [f"alterparam {_start(x, p)}={v[p]}" for p in inputs(x)]
-        out += ["reset", "op"]
-        for x in cells:
-            k = min(r, len(states_of(x)) - 1)
-            for sup in SUPPLIES:
-                m = f"lk_{x}_{sup}".lower()
-                out += [f"let {m} = i(v{_n(x, sup)})", f'echo "UGDC {x} leak {sup} {k} = $&{m}"']
-            for o in outputs(x):
-                m = f"dc_{x}_{o}".lower()
-                out += [f"let {m} = v({_n(x, o)})", f'echo "UGDC {x} dc {o} {k} = $&{m}"']
-        out.append("destroy all")
-    for x in cells:
-        out += [f"alterparam {_start(x, p)}={plan(x)[0][0][p]}" for p in inputs(x)]
-    return out + ["reset"]
 
 
 def vddl_side(cell) -> bool:
@@ -122,19 +56,34 @@ def vddl_side(cell) -> bool:
     return "VDDL" in dut(cell).domain.values()
 
 
-def swing(cell, pin, c):
-    return c.vddl if dut(cell).domain[pin] == "VDDL" else c.vpwr
+def swing(cell, pin, c, vddl=None):
+    return (c.vddl if vddl is None else vddl) if dut(cell).domain[pin] == "VDDL" else c.vpwr
 
 
-def bench(cell, c, slot):
-    """Netlist lines of one cell's bench."""
+def state_nodes(cell) -> list:
+    """Nets inside the cell that drive a gate (its state), from its netlist (a damaged copy
+    keeps its cell's labels, so the cell's own netlist names them)."""
+    from .engine import _pex
+    return _state_nodes(str(_pex(cell)), dut(cell).subckt)
+
+
+@lru_cache(maxsize=None)
+def _state_nodes(path, subckt):
+    from ..netlist import state_nodes as nodes
+    return nodes(path, subckt)
+
+
+def bench(cell, c):
+    """Netlist lines of one cell's bench: own supplies, each input a PWL source (its
+    waveform set by `alter` before each analysis), a load capacitor per output."""
     d = dut(cell)
-    vectors, _ = plan(cell)
     lines = [f"* bench {cell}"]
     for s in SUPPLIES:
         lines.append(f"V{_n(cell, s)} {_n(cell, s)} 0 {{{s.lower()}}}")
     for p in inputs(cell):
-        lines.append(f"V{_n(cell, p)} {_n(cell, p)} 0 PWL({_pwl(cell, p, vectors, slot)})")
+        dom = d.domain[p].lower()
+        lines.append(f"V{_n(cell, p)} {_n(cell, p)} 0 PWL(0 {{{_start(cell, p)}*{dom}}} "
+                     f"1 {{{_start(cell, p)}*{dom}}})")
     for o in outputs(cell):
         lines.append(f"C{_n(cell, o)} {_n(cell, o)} 0 {{cload}}")
     node = {p: "0" if s == "VGND" else _n(cell, s) for p, s in d.supplies.items()}
@@ -143,158 +92,225 @@ def bench(cell, c, slot):
     return lines
 
 
-def _transition_meas(name, node, swing_v, edge, t0, th):
-    """The meas line of an output's 20-80 % (80-20 %) transition after t0."""
-    lo, hi = th["slew_low"] * swing_v, th["slew_high"] * swing_v
-    first, second = (lo, hi) if edge == "rise" else (hi, lo)
-    d = edge.upper()
-    return (f"meas tran {name} TRIG v({node}) VAL={first:.6g} TD={t0:.4e} {d}=1 "
-            f"TARG v({node}) VAL={second:.6g} TD={t0:.4e} {d}=1")
+def _header(corner, cells, pex) -> list:
+    c = conditions.corner(corner)
+    t = conditions.table()
+    nets = list(dict.fromkeys(str(pex[x]) for x in cells))     # kit cells share one file
+    lines = [f"* ugdc characterization, corner {corner}",
+             f".lib {conditions.models_lib(nets)} {c.models}",
+             f".temp {c.temp}",
+             f".param vpwr={c.vpwr} vddl={c.vddl} cload=1e-15",
+             ".param " + " ".join(f"{_start(x, p)}={plan(x)[0][0][p]}"
+                                  for x in cells for p in inputs(x)),
+             f".option {t['simulator']['options']}"]
+    lines += [f".include {f}" for f in nets]     # checked by models_lib(nets)
+    for x in cells:
+        lines += bench(x, c)
+    return lines
 
 
-def measures(cell, c, slot, tag, th, quiet=True):
-    """meas + echo lines for one transient; tag = 'i j' indices of (slew, load); the
-    input pins' own power (quiet toggles) only with `quiet`."""
-    vectors, arcs = plan(cell)
+def _end() -> list:
+    return ["echo UGDC-DONE", "quit", ".endc", ".end"]
+
+
+# ---- waveforms ------------------------------------------------------------------------
+
+def _waves(cell, states, starts, ramp, volts) -> list:
+    """`alter` lines giving every input of the cell the levels of `states`, moving from
+    states[k] to states[k + 1] in a linear ramp (s, 0-100 %) starting at starts[k]."""
     out = []
-
-    def echo(q, key, m):
-        out.append(f'echo "UGDC {cell} {q} {key} = $&{m}"')
-
-    for a in arcs:
-        vin, vout = swing(cell, a.related, c), swing(cell, a.pin, c)
-        pi, po = _n(cell, a.related), _n(cell, a.pin)
-        for edge, k in (("rise", a.rise_slot), ("fall", a.fall_slot)):
-            t0 = k * slot
-            din = "RISE" if vectors[k][a.related] else "FALL"
-            dout = edge.upper()
-            m = f"d{edge[0]}_{cell}_{a.related}_{a.pin}".lower()
-            out.append(f"meas tran {m} TRIG v({pi}) VAL={th['delay'] * vin:.6g} TD={t0:.4e} "
-                       f"{din}=1 TARG v({po}) VAL={th['delay'] * vout:.6g} TD={t0:.4e} {dout}=1")
-            echo(f"cell_{edge}", f"{a.related} {a.pin} {tag}", m)
-            m2 = f"t{edge[0]}_{cell}_{a.related}_{a.pin}".lower()
-            out.append(_transition_meas(m2, po, vout, edge, t0, th))
-            echo(f"{edge}_transition", f"{a.related} {a.pin} {tag}", m2)
-            for s in SUPPLIES:
-                m3 = f"e{edge[0]}_{cell}_{a.related}_{a.pin}_{s}".lower()
-                out.append(f"meas tran {m3} INTEG i(v{_n(cell, s)}) FROM={t0:.4e} "
-                           f"TO={t0 + slot:.4e}")
-                echo(f"charge_{edge}_{s}", f"{a.related} {a.pin} {tag}", m3)
-            m4 = f"q{edge[0]}_{cell}_{a.related}_{a.pin}".lower()
-            out.append(f"meas tran {m4} INTEG i(v{pi}) FROM={t0:.4e} TO={t0 + slot:.4e}")
-            echo(f"input_charge_{edge}", f"{a.related} {a.pin} {tag}", m4)
-    # an input edge that changes no output: supply charge over its slot, and the settled
-    # current at the slot's end (the static part, taken off by the engine)
-    for q in (quiet_toggles(cell) if quiet else []):
-        t0 = q.slot * slot
-        for s in SUPPLIES:
-            m5 = f"p{q.edge[0]}_{cell}_{q.pin}_{s}".lower()
-            out.append(f"meas tran {m5} INTEG i(v{_n(cell, s)}) FROM={t0:.4e} "
-                       f"TO={t0 + slot:.4e}")
-            echo(f"pin_charge_{q.edge}_{s}", f"{q.pin} {tag}", m5)
-            m6 = f"s{q.edge[0]}_{cell}_{q.pin}_{s}".lower()
-            out.append(f"meas tran {m6} AVG i(v{_n(cell, s)}) FROM={t0 + slot - AVG_WINDOW:.4e} "
-                       f"TO={t0 + slot:.4e}")
-            echo(f"pin_static_{q.edge}_{s}", f"{q.pin} {tag}", m6)
+    for p in inputs(cell):
+        v = volts[dut(cell).domain[p]]
+        pts = [(0.0, v * states[0][p])]
+        for k, t in enumerate(starts):
+            if states[k + 1][p] != states[k][p]:
+                pts += [(t, v * states[k][p]), (t + ramp, v * states[k + 1][p])]
+        if len(pts) == 1:
+            pts.append((1.0, pts[0][1]))
+        out.append(f"alter @v{_n(cell, p)}[pwl] = [ "
+                   + " ".join(f"{t:.6e} {x:.6g}" for t, x in pts) + " ]")
     return out
 
 
-def states(cell, slot, key, after=None):
-    """Output levels and supply currents in every slot, `after` s past its input edge
-    (default: at its end, settled): the truth table, the leakage per input state, and
-    the minimum-VDDL check."""
+def _loads(cells, value: str) -> list:
+    return [f"alter @c{_n(x, o)}[capacitance] = {value}" for x in cells for o in outputs(x)]
+
+
+def _volts(c, vddl=None) -> dict:
+    return {"VPWR": c.vpwr, "VDDL": c.vddl if vddl is None else vddl}
+
+
+def ramp_of(slew_ns: float) -> float:
+    """The 0-100 % ramp (s) of a linear input whose 20-80 % time is the table's slew."""
+    th = conditions.table()["thresholds"]
+    return slew_ns * 1e-9 / (th["slew_high"] - th["slew_low"])
+
+
+# ---- measurements ---------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Capture:
+    """One transient's waveforms, written by `wrdata` into the job's folder: `vectors` in
+    column order, and the edges measured on them: (cell, Edge, start of its input ramp
+    (s), echo tag, what: 'settled' or 'recent', VDDL (V))."""
+    file: str
+    vectors: tuple
+    edges: tuple
+    stop: float       # the transient's stop time (s)
+    probes: tuple = ()   # (index, ns) of the table's probe times this transient covers
+
+
+class Deck(str):
+    """A deck's text, with the transients whose waveforms ugdc.char.waves measures."""
+    captures: tuple = ()
+
+    corner: str = ""
+    probes: list = None       # the probe times measured (ns), when not the table's
+
+    @staticmethod
+    def of(text, captures, corner, probes=None):
+        d = Deck(text)
+        d.captures, d.corner, d.probes = tuple(captures), corner, probes
+        return d
+
+
+def _vectors(cell, e) -> list:
+    """What a capture holds of one edge: the moving input, the outputs, the state nodes,
+    and the currents of the supplies and of the moving input."""
+    vs = [f"v({_n(cell, e.pin)})"] + [f"v({_n(cell, o)})" for o in outputs(cell)]
+    vs += [f"v({_inode(cell, nd)})" for nd in state_nodes(cell)]
+    return vs + [f"i(v{_n(cell, s)})" for s in list(SUPPLIES) + [e.pin]]
+
+
+def _capture(caps, moving, what, vddl, stop, probes=()) -> list:
+    """The wrdata line of the transient just run, and its Capture in caps."""
+    name = f"tr{len(caps)}.txt"
+    vecs, eds = [], []
+    for x, e, ts, tag in moving:
+        vecs += [v for v in _vectors(x, e) if v not in vecs]
+        eds.append((x, e, ts, tag, what, vddl))
+    caps.append(Capture(name, tuple(vecs), tuple(eds), stop, tuple(probes)))
+    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            f"wrdata {name} " + " ".join(vecs)]
+
+
+def _tran(stop, steps=50) -> str:
+    """A transient to `stop` (s): the print step is the table's; the largest time step a
+    fraction of the run (the error control sets the step, tight while anything moves).
+    ngspice derives its smallest step (1e-11 x) and the closest two breakpoints it keeps
+    apart (5e-5 x) from the largest step: a run that long would merge the fastest
+    ramp's corners, which is why an edge runs to `fast_ns` and only its tail on."""
+    sim = conditions.table()["simulator"]
+    return f"tran {sim['tstep_ns'] * 1e-9:.3e} {stop:.12e} 0 {stop / steps:.6e}"
+
+
+def _t0():
+    return conditions.table()["settle"]["t0_ns"] * 1e-9
+
+
+def settled_edges(caps, cells, c, i, j, vddl=None, arcs_only=False, tag=None,
+                  before=None, tail=False) -> list:
+    """Control lines: every cell's edges at slew i, load j, one transient per edge index
+    (the k-th edge of every cell moves in the k-th transient), each from the DC point of
+    its pre-edge state, run to the probe times up to `fast_ns`; `tag` keys the echoes
+    (default 'i j'). With `tail`, the same edges run on to the last probe instead, with a
+    largest step to match, for the probes after `fast_ns` (ugdc.char.engine.settled).
+    `before` (s): the input makes the opposite edge that long before instead (an edge
+    with a history, not a settled start: the planted fault of a fixed slot)."""
+    t = conditions.table()
+    st = t["settle"]
+    ramp = ramp_of(t["slews"][i])
+    volts = _volts(c, vddl)
+    tag = tag or f"{i} {j}"
+    t0 = _t0()
+    ts = t0 + (before or 0.0)
+    pr = [(k, w) for k, w in enumerate(st["probes_ns"])
+          if (w >= st["fast_ns"] if tail else w <= st["fast_ns"])]
+    stop = ts + pr[-1][1] * 1e-9 + 1e-9
+    out = _loads(cells, f"{t['loads'][j] * 1e-12:.6e}")
+    todo = {x: [e for e in edges(x) if e.out or not arcs_only] for x in cells}
+    for k in range(max(len(v) for v in todo.values())):
+        moving = []
+        for x in cells:
+            if k < len(todo[x]):
+                e = todo[x][k]
+                if before:
+                    out += _waves(x, [e.post, e.pre, e.post], [t0, ts], ramp, volts)
+                else:
+                    out += _waves(x, [e.pre, e.post], [t0], ramp, volts)
+                moving.append((x, e, ts, tag))
+            else:       # idle: held at its first state
+                out += _waves(x, [plan(x)[0][0]], [], ramp, volts)
+        out.append(_tran(stop))
+        out += _capture(caps, moving, "settled", volts["VDDL"], stop, pr)
+        out.append("destroy all")
+    return out
+
+
+def dc_points(cells, c, vddl=None, tag=None) -> list:
+    """Operating points, one round per input state (cells with fewer states repeat their
+    last): supply and input currents, output levels and state nodes, settled by
+    definition. Ends with the circuit reset to its first states (the transients after it
+    move the benches by `alter`, which a later reset would undo)."""
+    out = []
+    sfx = f" {tag}" if tag else ""
+    if vddl is not None:
+        out += [f"alterparam vddl={vddl}"]
+    n = max(len(states_of(x)) for x in cells)
+    for r in range(n):
+        for x in cells:
+            st = states_of(x)
+            v = st[min(r, len(st) - 1)]
+            out += [f"alterparam {_start(x, p)}={v[p]}" for p in inputs(x)]
+        out += ["reset", "op"]
+        for x in cells:
+            k = min(r, len(states_of(x)) - 1)
+            for s in list(SUPPLIES) + list(inputs(x)):
+                q = "leak" if s in SUPPLIES else "dcin"
+                out.append(f'echo "UGDC {x} {q} {s} {k}{sfx} = $&i(v{_n(x, s)})"')
+            for o in outputs(x):
+                out.append(f'echo "UGDC {x} dc {o} {k}{sfx} = $&v({_n(x, o)})"')
+            for nd in state_nodes(x):
+                out.append(f'echo "UGDC {x} dcnode {nd} {k}{sfx} = $&v({_inode(x, nd)})"')
+        out.append("destroy all")
+    for x in cells:
+        out += [f"alterparam {_start(x, p)}={plan(x)[0][0][p]}" for p in inputs(x)]
+    if vddl is not None:
+        out += [f"alterparam vddl={c.vddl}"]
+    return out + ["reset"]
+
+
+def states_of(cell):
+    """The distinct input states, in the order the plan visits them."""
+    seen = []
+    for v in plan(cell)[0]:
+        if v not in seen:
+            seen.append(v)
+    return seen
+
+
+# ---- the ideal-source minimum-VDDL sweep (a functional criterion, not a Liberty value)
+
+def _changes(vectors, pin) -> list:
+    return [k for k in range(1, len(vectors)) if vectors[k - 1][pin] != vectors[k][pin]]
+
+
+def _sweep_waves(cell, vectors, slot, ramp, volts) -> list:
+    starts = [k * slot for k in range(1, len(vectors))]
+    return _waves(cell, vectors, starts, ramp, volts)
+
+
+def states(cell, slot, key, after):
+    """Output levels in every slot of the plan, `after` s past its input edge."""
     vectors, _ = plan(cell)
     out = []
     for k in range(len(vectors)):
-        t = k * slot + after if after else (k + 1) * slot - 0.2e-9
+        t = k * slot + after
         for o in outputs(cell):
             m = f"v_{cell}_{o}_{k}".lower()
             out.append(f"meas tran {m} FIND v({_n(cell, o)}) AT={t:.4e}")
             out.append(f'echo "UGDC {cell} level {o} {k} {key} = $&{m}"')
-        for s in SUPPLIES:
-            m = f"i_{cell}_{s}_{k}".lower()
-            out.append(f"meas tran {m} AVG i(v{_n(cell, s)}) FROM={t - AVG_WINDOW:.4e} TO={t:.4e}")
-            out.append(f'echo "UGDC {cell} current {s} {k} {key} = $&{m}"')
     return out
-
-
-def _worst_transition(cell, c, slot, th, tag):
-    """meas lines of every output transition of the cell's arcs, then `let` of the
-    largest into w_<tag> (a failed meas leaves the largest of the others)."""
-    vectors, arcs = plan(cell)
-    out, names = [], []
-    for a in arcs:
-        vout = swing(cell, a.pin, c)
-        po = _n(cell, a.pin)
-        for edge, k in (("rise", a.rise_slot), ("fall", a.fall_slot)):
-            m = f"x{edge[0]}_{a.related}_{a.pin}".lower()
-            out.append(_transition_meas(m, po, vout, edge, k * slot, th))
-            names.append(m)
-    w = f"w_{tag}"
-    out.append(f"let {w} = {names[0]}")
-    for m in names[1:]:
-        out += [f"if {m} > {w}", f"let {w} = {m}", "end"]
-    return out
-
-
-MAX_CAP_STEPS = 3     # secant steps after the two probes
-
-
-def max_cap(cells, c, slot, t):
-    """The load at which the slower output transition reaches the library's
-    max_transition at the largest input slew (the kit's way of stating
-    max_capacitance): two probe loads, then secant steps, each simulated; the last load
-    and the transition simulated there are echoed, so the figure is checked, not
-    assumed (the engine uses the table instead where the table already crosses)."""
-    th = t["thresholds"]
-    span = th["slew_high"] - th["slew_low"]
-    lim = t["max_transition_ns"] * 1e-9
-    p0, p1 = (x * 1e-12 for x in t["max_cap_probes"])
-    out, tran = [], _tran(t, cells, arcs_only=True)
-    ramp = t["slews"][-1] * 1e-9 / span
-    for x in (x for x in cells if not x.startswith("kit_")):
-        for k, p in enumerate((p0, p1)):
-            out += set_point(cells, c, slot, ramp, p, c.vddl) + [tran]
-            out += _worst_transition(x, c, slot, th, k)
-            out += [f'set wv{k} = "$&w_{k}"', "destroy all"]
-        # secant steps from the last two (load, transition) pairs: the transition is not
-        # quite linear in the load (a high-to-low shifter's pull-up weakens near VDDL)
-        out += [f'set ca = "{p0:.6e}"', f'set cb = "{p1:.6e}"', 'set wa = "$wv0"',
-                'set wb = "$wv1"']
-        for k in range(MAX_CAP_STEPS):
-            out += [f"let cmax = $cb + ($cb - $ca) * ({lim:.6e} - $wb) / ($wb - $wa)",
-                    'set cmaxv = "$&cmax"'] + _set_loads(cells, "$cmaxv") + [tran]
-            out += _worst_transition(x, c, slot, th, f"s{k}")
-            out += ['set ca = "$cb"', 'set wa = "$wb"', 'set cb = "$cmaxv"',
-                    f'set wb = "$&w_s{k}"', "destroy all"]
-        out += [f'echo "UGDC {x} max_capacitance = $cb"',
-                f'echo "UGDC {x} transition_at_max_capacitance = $wb"']
-    return out
-
-
-def slots_full(cell) -> int:
-    """Slots a transient must cover to visit every vector of the cell's plan."""
-    return len(plan(cell)[0])
-
-
-def slots_arcs(cell) -> int:
-    """Slots a transient must cover to measure the cell's arcs: up to the last arc edge's
-    slot (the vectors after it only serve the truth table and the pins' own power).
-    A transient cut there computes the same history up to its end."""
-    return max(max(a.rise_slot, a.fall_slot) for a in plan(cell)[1]) + 1
-
-
-def _tran(t, cells, arcs_only=False) -> str:
-    """The transient line covering `cells`' slots (all of them, or only up to their arcs),
-    with the table's print step and largest time step."""
-    sim = t["simulator"]
-    if sim["tmax_ns"] * 1e-9 > AVG_WINDOW / 2:
-        raise UgdcError(f"corners.yaml: simulator tmax_ns {sim['tmax_ns']} is more than half "
-                        f"the {AVG_WINDOW * 1e9:g} ns averaging window")
-    n = max((slots_arcs if arcs_only else slots_full)(x) for x in cells)
-    # one print step past the last slot's end, where its measurements end
-    stop = (n * t["slot_ns"] + sim["tstep_ns"]) * 1e-9
-    return f"tran {sim['tstep_ns'] * 1e-9:.3e} {stop:.4e} 0 {sim['tmax_ns'] * 1e-9:.3e}"
 
 
 def _stop(cell):
@@ -320,69 +336,191 @@ def switched(cell, c, vddl, frac):
     return out
 
 
-def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> str:
-    """The deck of one corner for cells, pex[cell] their PEX netlist paths: every (slew,
-    load) point, or only `points` [(i, j)]; with extras, the operating points and (at the
-    sweep corner) the VDDL sweep too."""
-    c = conditions.corner(corner)
+def sweep(cells, c) -> list:
+    """The minimum-VDDL sweep with ideal sources: VDDL down in steps from the corner's,
+    the plan's vectors one slot each (`vddl_sweep` in the table), outputs read settle_ns
+    after each edge; a bench stops at its first failing step (lower steps cannot change
+    its minimum, the lowest VDDL down to which every step switches)."""
     t = conditions.table()
-    slot = t["slot_ns"] * 1e-9
-    th = t["thresholds"]
-    span = (th["slew_high"] - th["slew_low"])
-    nets = list(dict.fromkeys(str(pex[x]) for x in cells))     # kit cells share one file
-    lines = [f"* ugdc characterization, corner {corner}",
-             f".lib {conditions.models_lib(nets)} {c.models}",
-             f".temp {c.temp}",
-             f".param vpwr={c.vpwr} vddl={c.vddl} ramp=1e-11 cload=1e-15",
-             ".param " + " ".join(f"{_start(x, p)}={plan(x)[0][0][p]}"
-                                  for x in cells for p in inputs(x)),
-             f".option {t['simulator']['options']}"]
-    lines += [f".include {f}" for f in nets]     # checked by models_lib(nets)
-    for x in cells:
-        lines += bench(x, c, slot)
-    ctl = [".control", THREADS, "set noaskquit"] + (leakage_rounds(cells) if extras else [])
-    sweep = t["vddl_sweep"]
-    for i, sl in enumerate(t["slews"]):
-        for j, ld in enumerate(t["loads"]):
+    sw = t["vddl_sweep"]
+    slot = sw["slot_ns"] * 1e-9
+    side = [x for x in cells if vddl_side(x)]
+    if not side:
+        return []
+    ctl = [f"let {_stop(x)} = 0" for x in side]
+    ctl += _loads(cells, f"{t['loads'][0] * 1e-12:.6e}")
+    n = int(round((c.vddl - sw["floor"]) / sw["step"]))
+    stop = max(len(plan(x)[0]) for x in side) * slot + t["simulator"]["tstep_ns"] * 1e-9
+    sim = t["simulator"]
+    for k in range(n + 1):
+        v = round(c.vddl - k * sw["step"], 4)
+        alive = " | ".join(f"{_stop(x)} = 0" for x in side)
+        ctl += [f"if {alive}"]
+        for x in side:
+            ctl.append(f"alter @v{_n(x, 'VDDL')}[dc] = {v:.6g}")
+            ctl += _sweep_waves(x, plan(x)[0], slot, ramp_of(t["slews"][0]), _volts(c, v))
+        ctl.append(f"tran {sim['tstep_ns'] * 1e-9:.3e} {stop:.4e} 0 {sim['tstep_ns'] * 1e-9:.3e}")
+        for x in side:
+            ctl += states(x, slot, f"vddl={v}", sw["settle_ns"] * 1e-9)
+            ctl += switched(x, c, v, sw["rail_frac"])
+        ctl += ["destroy all", "end"]
+    return ctl + [f"alter @v{_n(x, 'VDDL')}[dc] = {c.vddl:.6g}" for x in side]
+
+
+# ---- the decks ------------------------------------------------------------------------
+
+def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> Deck:
+    """The settled deck of one corner for cells (pex[cell] their netlists): every (slew,
+    load) point, or only `points` [(i, j)]; with extras, the pins' own edges, and (where
+    they apply) the VDDL plot points and the minimum-VDDL sweep."""
+    c = conditions.corner(corner)
+    t = check_table()
+    caps = []
+    lines = _header(corner, cells, pex)
+    ctl = [".control", THREADS, "set noaskquit"] + dc_points(cells, c)
+    for i in range(len(t["slews"])):
+        for j in range(len(t["loads"])):
             if points is not None and (i, j) not in points:
                 continue
-            # the pins' own power is read at the smallest load, the truth table at the
-            # first point: those transients visit every vector, the others end after
-            # the last arc
-            full = j == 0
-            ctl += set_point(cells, c, slot, sl * 1e-9 / span, ld * 1e-12, c.vddl)
-            ctl.append(_tran(t, cells, arcs_only=not full))
-            for x in cells:
-                ctl += measures(x, c, slot, f"{i} {j}", th, quiet=full)
-                if i == 0 and j == 0 and extras:
-                    ctl += states(x, slot, "nom")
-            ctl.append("destroy all")
-    if extras:
-        ctl += max_cap(cells, c, slot, t)
+            # the pins' own edges (no output moves) at the smallest load
+            ctl += settled_edges(caps, cells, c, i, j, arcs_only=not (extras and j == 0))
+    # each edge once more, run on past fast_ns, for the windows of edges that settle later
+    # (what happens there no longer depends on the input slew or the load)
+    ctl += settled_edges(caps, cells, c, len(t["slews"]) - 1, 0, arcs_only=not extras,
+                         tag="tail _", tail=True)
     side = [x for x in cells if vddl_side(x)]
-    if corner == sweep["corner"] and extras and side:
-        ctl += [f"let {_stop(x)} = 0" for x in side]
-        n = int(round((c.vddl - sweep["floor"]) / sweep["step"]))
-        for k in range(n + 1):
-            v = round(c.vddl - k * sweep["step"], 4)
-            # the sweep stops at a bench's first failure: lower steps cannot change its
-            # minimum (the lowest VDDL down to which every step switches)
-            alive = " | ".join(f"{_stop(x)} = 0" for x in side)
-            ctl += [f"if {alive}"] + set_point(cells, c, slot, t["slews"][0] * 1e-9 / span,
-                                               t["loads"][0] * 1e-12, v) + [_tran(t, side)]
-            for x in side:
-                ctl += states(x, slot, f"vddl={v}", sweep["settle_ns"] * 1e-9)
-                ctl += switched(x, c, v, sweep["rail_frac"])
-            ctl += ["destroy all", "end"]
     if extras and side and c.quoted:
-        # the quoted point (second slew, third load) at each VDDL of the datasheet plots;
-        # a cell that does not switch at some VDDL leaves its meas empty there
+        from .metrics import LOAD_J, SLEW_I
         for vd in t["vddl_points"]:
-            cv = dataclasses.replace(c, vddl=vd)
-            ctl += set_point(cells, c, slot, t["slews"][1] * 1e-9 / span,
-                             t["loads"][2] * 1e-12, vd) + [_tran(t, side, arcs_only=True)]
-            for x in side:
-                ctl += measures(x, cv, slot, f"vddl={vd} _", th, quiet=False)
-            ctl.append("destroy all")
-    ctl += ["echo UGDC-DONE", "quit", ".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n"
+            # a cell that does not switch (or settle) at some VDDL leaves that point empty
+            ctl += dc_points(side, c, vddl=vd, tag=f"vddl={vd}")
+            ctl += [f"alter @v{_n(x, 'VDDL')}[dc] = {vd:.6g}" for x in side]
+            ctl += settled_edges(caps, side, c, SLEW_I, LOAD_J, vddl=vd, arcs_only=True,
+                                 tag=f"vddl={vd} _")
+            ctl += settled_edges(caps, side, c, len(t["slews"]) - 1, 0, vddl=vd,
+                                 arcs_only=True, tag=f"vddl={vd} tail", tail=True)
+            ctl += [f"alter @v{_n(x, 'VDDL')}[dc] = {c.vddl:.6g}" for x in side]
+    if extras and corner == t["vddl_sweep"]["corner"]:
+        ctl += sweep(cells, c)
+    return Deck.of("\n".join(lines + ctl + _end()) + "\n", caps, corner)
+
+
+def arc_edges(cell) -> list:
+    """(rise, fall): each arc's two settled edges, by the output's edge."""
+    out = {}
+    for e in edges(cell):
+        if e.out:
+            out.setdefault((e.pin, e.out), {})[e.out_edge] = e
+    return [(d["rise"], d["fall"]) for d in out.values()]
+
+
+def _recent_lines(caps, cells, c, spacing) -> list:
+    """Control lines of the recent history: per arc and point one transient from the DC
+    point of the rising edge's post-edge state: a settled fall, then the rise and the
+    fall again, each spacing[(cell, arc, i, j)] = (h1, h2, tail) s after the one before;
+    the last two are measured (delay and transition)."""
+    t = conditions.table()
+    t0 = _t0()
+    ctl = []
+    for i, j in sorted({(i, j) for (_, _, i, j) in spacing}):
+        ramp = ramp_of(t["slews"][i])
+        ctl += _loads(cells, f"{t['loads'][j] * 1e-12:.6e}")
+        todo = {x: [rf for rf in arc_edges(x) if (x, rf[0].pin + "." + rf[0].out, i, j)
+                    in spacing] for x in cells}
+        for k in range(max(len(v) for v in todo.values())):
+            moving, stop = [], 0.0
+            for x in cells:
+                if k < len(todo[x]):
+                    r, f = todo[x][k]
+                    h1, h2, tail = spacing[(x, f"{r.pin}.{r.out}", i, j)]
+                    ctl += _waves(x, [r.post, f.post, r.post, f.post],
+                                  [t0, t0 + h1, t0 + h1 + h2], ramp, _volts(c))
+                    moving += [(x, r, t0 + h1, f"{i} {j}"), (x, f, t0 + h1 + h2, f"{i} {j}")]
+                    stop = max(stop, t0 + h1 + h2 + ramp + tail)
+                else:
+                    ctl += _waves(x, [plan(x)[0][0]], [], ramp, _volts(c))
+            if moving:
+                ctl.append(_tran(stop))
+                ctl += _capture(caps, moving, "recent", c.vddl, stop)
+                ctl.append("destroy all")
+    return ctl
+
+
+def render_recent(corner: str, cells: list, pex: dict, spacing: dict) -> Deck:
+    """The recent history at the points spacing names (_recent_lines)."""
+    c = conditions.corner(corner)
+    caps = []
+    ctl = [".control", THREADS, "set noaskquit"] + _recent_lines(caps, cells, c, spacing)
+    return Deck.of("\n".join(_header(corner, cells, pex) + ctl + _end()) + "\n", caps,
+                   corner)
+
+
+MAX_CAP_STEPS = 4     # secant steps from the starting bracket
+
+
+def _cross(node, val, td, edge):
+    return f"v({node}) VAL={val:.6g} TD={td:.4e} {edge.upper()}=1"
+
+
+def _max_cap_lines(cell, c, bracket) -> list:
+    """The load where the slower output transition of the cell's arcs, each edge from its
+    settled start at the largest slew, reaches max_transition: secant steps from
+    bracket = ((load, worst transition), (load, worst transition)) (F, s), each step
+    simulated; the last load and the transition simulated there are echoed."""
+    t = conditions.table()
+    th = t["thresholds"]
+    lim = t["max_transition_ns"] * 1e-9
+    t0 = _t0()
+    ramp = ramp_of(t["slews"][-1])
+    arcs = [e for e in edges(cell) if e.out]
+    (ca, wa), (cb, wb) = bracket
+    ctl = [f'set ca = "{ca:.6e}"', f'set cb = "{cb:.6e}"', f'set wa = "{wa:.6e}"',
+           f'set wb = "{wb:.6e}"']
+    # long enough for the slowest transition this search can meet (a few times the limit)
+    stop = t0 + ramp + 20 * lim
+    for k in range(MAX_CAP_STEPS):
+        ctl += [f"let cmax = $cb + ($cb - $ca) * ({lim:.6e} - $wb) / ($wb - $wa)",
+                'set cmaxv = "$&cmax"'] + _loads([cell], "$cmaxv")
+        names = []
+        for n, e in enumerate(arcs):
+            ctl += _waves(cell, [e.pre, e.post], [t0], ramp, _volts(c))
+            ctl.append(_tran(stop))
+            vout = swing(cell, e.out, c)
+            lo, hi = th["slew_low"] * vout, th["slew_high"] * vout
+            a, b = (lo, hi) if e.out_edge == "rise" else (hi, lo)
+            m = f"x{n}"
+            ctl += [f"meas tran {m} TRIG {_cross(_n(cell, e.out), a, t0, e.out_edge)} "
+                    f"TARG {_cross(_n(cell, e.out), b, t0, e.out_edge)}",
+                    f'set v{m} = "$&{m}"', "destroy all"]
+            names.append(m)
+        ctl.append(f"let w_{k} = $v{names[0]}")
+        for m in names[1:]:
+            ctl += [f"if $v{m} > w_{k}", f"let w_{k} = $v{m}", "end"]
+        ctl += ['set ca = "$cb"', 'set wa = "$wb"', 'set cb = "$cmaxv"',
+                f'set wb = "$&w_{k}"']
+    return ctl + [f'echo "UGDC {cell} max_capacitance = $cb"',
+                  f'echo "UGDC {cell} transition_at_max_capacitance = $wb"']
+
+
+def render_second(corner: str, cell: str, pex: dict, spacing: dict, bracket) -> Deck:
+    """The round after the settled one, in one job: the recent history at the points
+    spacing names, and the max_capacitance search."""
+    c = conditions.corner(corner)
+    caps = []
+    ctl = [".control", THREADS, "set noaskquit"] + _recent_lines(caps, [cell], c, spacing)
+    ctl += _max_cap_lines(cell, c, bracket)
+    return Deck.of("\n".join(_header(corner, [cell], pex) + ctl + _end()) + "\n", caps,
+                   corner)
+
+
+def check_table():
+    """The table's settle section, checked where the decks read it."""
+    t = conditions.table()
+    pr = t["settle"]["probes_ns"]
+    if sorted(pr) != pr or pr[0] <= 0:
+        raise UgdcError("corners.yaml: settle probes_ns must rise from above 0")
+    if t["settle"]["fast_ns"] not in pr:
+        raise UgdcError("corners.yaml: settle fast_ns must be one of the probe times")
+    if pr[-1] * 1e-9 <= ramp_of(t["slews"][-1]):
+        raise UgdcError("corners.yaml: the last settle probe must lie past the slowest ramp")
+    return t

@@ -14,23 +14,25 @@ import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from pathlib import Path
 
 from .. import paths
 from ..cells import all_cells
 from ..errors import UgdcError
 from ..fsio import write_text_atomic
-from . import conditions, deck
+from . import conditions, deck, waves
 from .dut import dut, is_kit, kit_keys, kit_netlist
-from .stimulus import inputs, outputs, plan, quiet_toggles
+from .stimulus import edges, inputs, outputs, plan
 
-# a job's time limit: fixed start-up allowance plus seconds per simulated ns of
-# transient (about 20 x what a loaded 2-core machine measured, see bench-char)
+# a job's time limit: fixed start-up allowance plus seconds per analysis (about 10 x
+# what a loaded 2-core machine measured)
 LIMIT_BASE_S = 60
-LIMIT_S_PER_NS = 0.06
+LIMIT_S_PER_ANALYSIS = 2.0
 # names of the jobs reused from build/char/jobs/ in this process (a timing is only a
 # measurement when this is empty)
 REUSED = []
@@ -71,45 +73,68 @@ def workers() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def work_ns(deck_text: str) -> float:
-    """Simulated nanoseconds of transient in a deck (its time limit scales with it)."""
-    return sum(float(m.group(1)) * 1e9 for m in
-               re.finditer(r"^tran \S+ (\S+)", deck_text, re.M))
+def work(deck_text: str) -> int:
+    """Analyses in a deck (transients and operating points): its time limit scales with
+    them (a settled edge's transient runs on for decades in few steps, so its simulated
+    time says little of its cost)."""
+    return len(re.findall(r"^(?:tran|op)\b", deck_text, re.M))
 
 
 def limit_s(deck_text: str) -> float:
-    """Scaled to the work: simulated ns times the benches the deck holds."""
+    """Scaled to the work: analyses times the benches the deck holds."""
     benches = max(1, len(re.findall(r"^\* bench ", deck_text, re.M)))
-    return LIMIT_BASE_S + LIMIT_S_PER_NS * work_ns(deck_text) * benches
+    return LIMIT_BASE_S + LIMIT_S_PER_ANALYSIS * work(deck_text) * benches
+
+
+SPICEINIT = paths.REPO / "char" / "spiceinit"
 
 
 def _job_key(deck_text: str) -> str:
     """Hash of what a deck's result depends on: its text, the files it includes or
-    loads, and the ngspice binary."""
+    loads, the simulator's start-up file, the waveform measurements, and the ngspice
+    binary."""
     h = hashlib.sha256(deck_text.encode())
     for m in re.finditer(r"^\.(?:include|lib) (\S+)", deck_text, re.M):
         h.update(open(m.group(1), "rb").read())
+    h.update(SPICEINIT.read_bytes())
+    h.update(Path(waves.__file__).read_bytes())
     ng = paths.tool("ngspice")
     h.update(f"{ng} {os.stat(ng).st_mtime_ns}".encode())
     return h.hexdigest()[:16]
 
 
+def run_folder(name: str) -> Path:
+    """A job's own folder, holding the project's .spiceinit (the kit's recommended
+    settings and one thread; nothing from HOME): ngspice reads .spiceinit from the
+    folder it runs in."""
+    d = paths.BUILD / "char" / "run" / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    shutil.copyfile(SPICEINIT, d / ".spiceinit")
+    return d
+
+
 def _run_ngspice(deck_text: str, name: str, what: str = None) -> str:
-    """Run one deck (reused from build/char/jobs/ when nothing it reads has changed);
-    `what` names the job in errors (default: the deck's name)."""
+    """Run one deck (reused from build/char/jobs/ when nothing it reads has changed) in its
+    own folder; a deck with captured transients (deck.Deck) gets their measurements
+    appended (ugdc.char.waves). `what` names the job in errors (default: its name)."""
     what = what or name
-    d = paths.BUILD / "char"
-    d.mkdir(parents=True, exist_ok=True)
-    cache = d / "jobs" / f"{name}.{_job_key(deck_text)}.out"
+    jobs = paths.BUILD / "char" / "jobs"
+    jobs.mkdir(parents=True, exist_ok=True)
+    cache = jobs / f"{name}.{_job_key(deck_text)}.out"
     if cache.is_file():
         REUSED.append(name)
         return cache.read_text()
+    d = run_folder(name)
     sp = d / f"{name}.sp"
     write_text_atomic(sp, deck_text)
     limit = limit_s(deck_text)
+    env = {k: v for k, v in os.environ.items() if k != "HOME"}
+    env["HOME"] = str(d)          # no ~/.spiceinit of whoever runs it
     try:
-        p = subprocess.run([paths.tool("ngspice"), "-b", str(sp)], cwd=d, capture_output=True,
-                           text=True, timeout=limit, stdin=subprocess.DEVNULL)
+        p = subprocess.run([paths.tool("ngspice"), "-b", sp.name], cwd=d, capture_output=True,
+                           text=True, timeout=limit, stdin=subprocess.DEVNULL, env=env)
     except subprocess.TimeoutExpired:
         raise UgdcError(f"ngspice {what}: timed out after {limit:.0f} s")
     out = p.stdout + p.stderr
@@ -117,9 +142,19 @@ def _run_ngspice(deck_text: str, name: str, what: str = None) -> str:
     if "UGDC-DONE" not in out:
         last = [l for l in out.splitlines() if l.strip()][-1:] or ["no output"]
         raise UgdcError(f"ngspice {what} stopped early (exit {p.returncode}): {last[0]}")
-    for old in (d / "jobs").glob(f"{name}.*.out"):
+    why = [l for l in out.splitlines() if "Timestep too small" in l or "aborted" in l]
+    if why:        # ngspice goes on after an analysis gives up: the job must not
+        raise UgdcError(f"ngspice {what}: an analysis gave up: {why[0].strip()[:200]}")
+    caps = getattr(deck_text, "captures", ())
+    if caps:
+        try:
+            out += "\n".join(waves.measure(d, caps, deck_text.corner, deck_text.probes)) + "\n"
+        except UgdcError as e:
+            raise UgdcError(f"ngspice {what}: {e}")
+    for old in jobs.glob(f"{name}.*.out"):
         old.unlink()
     write_text_atomic(cache, out)
+    shutil.rmtree(d)          # the waveforms are large; the log is in the cached output
     return out
 
 
@@ -169,8 +204,8 @@ def run_jobs(jobs, reuse=True, progress=True, seconds=None) -> dict:
         return out, time.monotonic() - t0
 
     with ThreadPoolExecutor(min(workers(), max(total, 1))) as ex:
-        # longest first, so no long job starts last (order of work_ns)
-        order = sorted(jobs, key=lambda jk: -work_ns(jobs[jk][0]))
+        # longest first, so no long job starts last (order of work)
+        order = sorted(jobs, key=lambda jk: -work(jobs[jk][0]))
         futs = {ex.submit(one, jk): jk for jk in order}
         pending = set(futs)
         while pending:
@@ -199,51 +234,64 @@ def _run_fresh(deck_text, name, what):
     return _run_ngspice(deck_text, name, what)
 
 
-def run(corner: str, cells=None, pex=None, name=None, reuse=True) -> dict:
-    """Characterize cells at corner, one job per bench; pex maps a cell to another PEX
-    netlist (a damaged copy), run under job names tagged with `name`."""
-    cells = char_cells(cells)
-    jobs = {(corner, x): (deck.render(corner, [x], {x: _pex(x, pex)}),
-                          _job_name(corner, x, name)) for x in cells}
-    outs = run_jobs(jobs, reuse)
-    return assemble(corner, cells, {x: outs[(corner, x)] for x in cells})
+def _dc_key(x, q, name, k, vtag=None):
+    return (x, q, name, str(k)) + ((vtag,) if vtag else ())
 
 
-def assemble(corner: str, cells, outs: dict) -> dict:
-    """The results of one corner from each bench's ngspice output."""
-    c = conditions.corner(corner)
-    t = conditions.table()
-    res = {**conditions.header(corner), "cells": {}}
-    for x in cells:
-        vals, bad = _values(outs[x])
-        res["cells"][x] = _cell(x, c, t, vals, bad)
-    return res
+def settled(x, c, vals, e, tag: str, vtag=None) -> tuple:
+    """(window s, {rail or moving input: charge delivered over the window less the
+    settled current's share (C, as ngspice's source current)}, {output: volts at the
+    window's end}) of a settled edge echoed under `tag`: the window ends at the first
+    probe where every state node and output is within node_frac x VPWR of its DC value
+    in the post-edge state and every current within current_rel of its DC value or
+    current_abs (corners.yaml `settle`). None if the edge was not measured (a cell that
+    does not switch at a VDDL plot point); a named error if it never settles."""
+    st = conditions.table()["settle"]
+    k_post = deck.states_of(x).index(e.post)
+    ref = {nd: vals.get(_dc_key(x, "dcnode", nd, k_post, vtag)) for nd in deck.state_nodes(x)}
+    ref.update({o: vals.get(_dc_key(x, "dc", o, k_post, vtag)) for o in outputs(x)})
+    cur = {s: vals.get(_dc_key(x, "leak", s, k_post, vtag)) for s in deck.SUPPLIES}
+    cur[e.pin] = vals.get(_dc_key(x, "dcin", e.pin, k_post, vtag))
+    if None in ref.values() or None in cur.values():
+        raise UgdcError(f"{x} ({c.name}): no DC point of state {e.post}")
+    # probes up to fast_ns from the edge's own run; later ones from its tail run, whose
+    # charge since fast_ns is added to the own run's up to there
+    head = tag.split()
+    tail = ["tail", "_"] if len(head) == 2 and head[0].isdigit() else [head[0], "tail"]
+    kf = st["probes_ns"].index(st["fast_ns"])
+    for k, w in enumerate(st["probes_ns"]):
+        pk = (x, "at", e.id, *(head if k <= kf else tail), str(k))
+        v = {n: vals.get(pk + (f"v:{n}",)) for n in ref}
+        i = {s: vals.get(pk + (f"i:{s}",)) for s in cur}
+        if None in v.values() or None in i.values():
+            return None
+        if all(abs(v[n] - ref[n]) <= st["node_frac"] * c.vpwr for n in ref) and all(
+                abs(i[s] - cur[s]) <= max(st["current_rel"] * abs(cur[s]), st["current_abs"])
+                for s in cur):
+            win = w * 1e-9
+            q = {s: vals[pk + (f"q:{s}",)] for s in cur}
+            if k > kf:
+                fa = (x, "at", e.id, *head, str(kf))
+                fb = (x, "at", e.id, *tail, str(kf))
+                q = {s: vals[fa + (f"q:{s}",)] + q[s] - vals[fb + (f"q:{s}",)] for s in cur}
+            return win, {s: q[s] - cur[s] * win for s in cur}, {o: v[o] for o in outputs(x)}
+    raise UgdcError(f"{x} ({c.name}): edge {e.id} at {tag} not settled "
+                    f"{st['probes_ns'][-1]:g} ns after it (corners.yaml settle)")
 
 
-def truth(corner: str, cell: str, pex, name: str) -> list:
-    """Only the post-layout truth table of one cell's PEX netlist (e.g. a damaged copy,
-    whose arcs may not switch at all): output volts at the end of every slot."""
-    c = conditions.corner(corner)
-    out = _run_ngspice(deck.render(corner, [cell], {cell: pex}, points=[(0, 0)]), name,
-                       f"{corner} {cell} (truth table)")
-    vals, _ = _values(out)
-    rows = []
-    for k, v in enumerate(plan(cell)[0]):
-        volts = {o: vals.get((cell, "level", o, str(k), "nom")) for o in outputs(cell)}
-        if any(x is None for x in volts.values()):
-            raise UgdcError(f"{cell} ({c.name}): no output level in slot {k}")
-        rows.append({"inputs": v, "volts": volts})
-    return rows
+def _arc_edges(x, a):
+    """The settled edges of arc a: {output edge: Edge}."""
+    return {e.out_edge: e for e in edges(x) if e.pin == a.related and e.out == a.pin}
 
 
-def _grid(vals, cell, q, a, t, scale=1.0, f=None):
+def _grid(vals, cell, q, a, t, scale=1.0, f=None, prefix=""):
     rows = []
     for i in range(len(t["slews"])):
         row = []
         for j in range(len(t["loads"])):
-            v = vals.get((cell, q, a.related, a.pin, str(i), str(j)))
-            if v is None and is_kit(cell):
-                row.append(None)     # the kit cell did not switch here (outside its range)
+            v = vals.get((cell, prefix + q, a.related, a.pin, str(i), str(j)))
+            if v is None and (is_kit(cell) or prefix):
+                row.append(None)     # a kit cell outside its range; a point not re-run
                 continue
             if v is None:
                 raise UgdcError(f"{cell}: {q} {a.related}->{a.pin} not measured at slew "
@@ -253,47 +301,64 @@ def _grid(vals, cell, q, a, t, scale=1.0, f=None):
     return rows
 
 
+def _energy_grid(x, c, t, vals, a, e, s, points):
+    """Internal energy (pJ) of arc edge e on rail s over the table, from settled windows:
+    the rail's energy less, on a rising output, the load's C V^2 on its own rail (the
+    switching power Liberty counts apart)."""
+    volts = {"VPWR": c.vpwr, "VDDL": c.vddl}
+    out_v = deck.swing(x, a.pin, c)
+    rows = []
+    for i in range(len(t["slews"])):
+        row = []
+        for j in range(len(t["loads"])):
+            if (i, j) not in points:
+                row.append(None)
+                continue
+            w = settled(x, c, vals, e, f"{i} {j}")
+            if w is None:
+                if is_kit(x):
+                    row.append(None)
+                    continue
+                raise UgdcError(f"{x} ({c.name}): {e.id} not measured at {i} {j}")
+            load_e = t["loads"][j] * 1e-12 * out_v ** 2 if (
+                e.out_edge == "rise" and dut(x).domain[a.pin] == s) else 0.0
+            row.append((-w[1][s] * volts[s] - load_e) * 1e12)
+        rows.append(row)
+    return rows
+
+
+def _points(x, t):
+    n, m = len(t["slews"]), len(t["loads"])
+    return kit_points() if is_kit(x) else [(i, j) for i in range(n) for j in range(m)]
+
+
 def _cell(x, c, t, vals, bad):
-    vectors, arcs = plan(x)
+    """One bench's results from its settled job's values."""
+    _, arcs = plan(x)
     # the sweeps may fail by design (a cell stops switching at low VDDL): not here
-    # (the max-capacitance probes too: a weak cell's table crosses the limit before them)
-    probes = ("max_capacitance", "transition_at_max_capacitance")
-    mine = [b for b in bad if b.split()[0] == x and "vddl=" not in b and not is_kit(x)
-            and b.split()[1] not in probes]
+    mine = [b for b in bad if b.split()[0] == x and "vddl=" not in b and not is_kit(x)]
     if mine:
         raise UgdcError(f"{x} ({c.name}): measurement failed: {mine[0]}")
     volts = {"VPWR": c.vpwr, "VDDL": c.vddl}
-    loads = t["loads"]
+    pts = _points(x, t)
     cell = {"pins": {}, "arcs": [], "leakage": [], "dc": [], "truth": [], "vddl_sweep": {}}
     for a in arcs:
         arc = {"related_pin": a.related, "pin": a.pin, "timing_sense": a.sense,
                "when": None}
         for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             arc[q] = _grid(vals, x, q, a, t, 1e9)
-        ip = {}
-        for s in deck.SUPPLIES:
-            ip[s] = {}
-            for edge in ("rise", "fall"):
-                out_v = deck.swing(x, a.pin, c)
-                # energy drawn from the supply (its current flows out of +) less, on a
-                # rising output, the load's C*V^2 that Liberty counts as switching power
-                load_e = (lambda j: loads[j] * 1e-12 * out_v ** 2) if (
-                    edge == "rise" and dut(x).domain[a.pin] == s) else (lambda j: 0.0)
-                ip[s][edge] = _grid(vals, x, f"charge_{edge}_{s}", a, t,
-                                    f=lambda v, i, j: (-v * volts[s] - load_e(j)) * 1e12)
-        arc["internal_power"] = ip
+        eds = _arc_edges(x, a)
+        arc["internal_power"] = {s: {oe: _energy_grid(x, c, t, vals, a, e, s, pts)
+                                     for oe, e in eds.items()} for s in deck.SUPPLIES}
         cell["arcs"].append(arc)
-        # input capacitance: charge into the pin on its edge over its swing, at the
-        # second slew and the smallest load
+        # input capacitance: the charge into the pin over its edge's settled window less
+        # the settled current's share, over its swing, at the second slew and the
+        # smallest load
         vin = deck.swing(x, a.related, c)
         pin = cell["pins"].setdefault(a.related, {})
-        for edge, cap in (("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
-            # the input's own edge: rise_slot is the output's rise; for a negative-unate
-            # arc that is the input's fall
-            in_edge = edge if a.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-            q = vals[(x, f"input_charge_{edge}", a.related, a.pin, "1", "0")]
-            pin.setdefault({"rise": "rise_capacitance", "fall": "fall_capacitance"}[in_edge],
-                           abs(q) / vin * 1e12)
+        for e in eds.values():
+            w = settled(x, c, vals, e, "1 0")
+            pin.setdefault(f"{e.in_edge}_capacitance", abs(w[1][a.related]) / vin * 1e12)
     if not is_kit(x):        # the comparison quotes no pin power of a kit cell
         _pin_power(x, c, t, vals, cell, volts)
     for k, v in enumerate(deck.states_of(x)):
@@ -312,68 +377,34 @@ def _cell(x, c, t, vals, bad):
         cell["leakage"].append(lk)
         cell["dc"].append({"inputs": v, "volts": {o: vals[(x, "dc", o, str(k))]
                                                    for o in outputs(x)}})
-    for k, v in enumerate(vectors):
-        outs = {o: vals[(x, "level", o, str(k), "nom")] for o in outputs(x)}
-        cell["truth"].append({"inputs": v, "volts": outs})
-    if not is_kit(x):
-        cell.update(_max_cap(x, c, t, vals, cell))
+    # the truth table after every edge: the outputs at the end of its settled window
+    for e in edges(x):
+        w = settled(x, c, vals, e, "0 0")
+        cell["truth"].append({"inputs": e.post, "volts": w[2]})
     cell["vddl_sweep"] = _sweep(x, vals)
     cell["vs_vddl"] = _vs_vddl(x, c, t, vals, arcs)
     return cell
 
 
-def _max_cap(x, c, t, vals, cell) -> dict:
-    """The load (pF) where the slower output transition reaches max_transition at the
-    largest input slew, and the transition there (ns): interpolated between the table's
-    loads where the table crosses the limit, else from the deck's probes beyond it
-    (deck.max_cap: interpolated between two probe loads, then simulated there)."""
-    lim, loads = t["max_transition_ns"], t["loads"]
-    worst = [max(a[q][-1][j] for a in cell["arcs"]
-                 for q in ("rise_transition", "fall_transition")) for j in range(len(loads))]
-    for j in range(1, len(loads)):
-        if worst[j] >= lim:
-            if worst[j - 1] >= lim:
-                raise UgdcError(f"{x} ({c.name}): output transition above {lim} ns at the "
-                                f"smallest load {loads[j - 1]} pF")
-            f = (lim - worst[j - 1]) / (worst[j] - worst[j - 1])
-            return {"max_capacitance": loads[j - 1] + f * (loads[j] - loads[j - 1]),
-                    "transition_at_max_capacitance": lim, "max_capacitance_from": "table"}
-    mc, tr = (vals.get((x, q)) for q in ("max_capacitance", "transition_at_max_capacitance"))
-    if mc is None or tr is None or mc <= 0:
-        raise UgdcError(f"{x} ({c.name}): max_capacitance not measured")
-    return {"max_capacitance": mc * 1e12, "transition_at_max_capacitance": tr * 1e9,
-            "max_capacitance_from": "probes"}
-
-
 def _pin_power(x, c, t, vals, cell, volts):
-    """An input's own energy (pJ) per rail and input slew, from its edges that change no
-    output (stimulus.quiet_toggles): the supply charge over the slot less the settled
-    current's share, at the smallest load. Only inputs with both edges; only rails
-    whose energy passes the table's floor somewhere."""
-    slot = t["slot_ns"] * 1e-9
+    """An input's own energy (pJ) per rail and input slew, from its settled edges that
+    change no output (stimulus.edges with no output): the supply's energy over the
+    window less the settled current's, at the smallest load. Only rails whose energy
+    passes the table's floor somewhere."""
     by_pin = {}
-    for q in quiet_toggles(x):
-        by_pin.setdefault(q.pin, {})[q.edge] = q
-    for p, edges in by_pin.items():
-        if set(edges) != {"rise", "fall"}:
+    for e in edges(x):
+        if not e.out:
+            by_pin.setdefault(e.pin, {})[e.in_edge] = e
+    for p, eds in by_pin.items():
+        if set(eds) != {"rise", "fall"}:
             continue
-        when = edges["rise"].when
-        if edges["fall"].when != when:
-            continue
+        when = {q: v for q, v in eds["rise"].post.items() if q != p}
         rails = {}
         for s in deck.SUPPLIES:
-            e = {}
-            for edge, q in edges.items():
-                row = []
-                for i in range(len(t["slews"])):
-                    qq = vals.get((x, f"pin_charge_{edge}_{s}", p, str(i), "0"))
-                    st = vals.get((x, f"pin_static_{edge}_{s}", p, str(i), "0"))
-                    if qq is None or st is None:
-                        raise UgdcError(f"{x} ({c.name}): pin power of {p} not measured")
-                    row.append(-(qq - st * slot) * volts[s] * 1e12)
-                e[edge] = row
-            if any(abs(v) > t["pin_power_floor_pJ"] for r in e.values() for v in r):
-                rails[s] = e
+            en = {edge: [-settled(x, c, vals, e, f"{i} 0")[1][s] * volts[s] * 1e12
+                         for i in range(len(t["slews"]))] for edge, e in eds.items()}
+            if any(abs(v) > t["pin_power_floor_pJ"] for r in en.values() for v in r):
+                rails[s] = en
         if rails:
             cell["pins"].setdefault(p, {})["internal_power"] = {
                 "when": "&".join(q if v else f"!{q}" for q, v in when.items()), **rails}
@@ -381,11 +412,10 @@ def _pin_power(x, c, t, vals, cell, volts):
 
 def _vs_vddl(x, c, t, vals, arcs):
     """{vddl: {arc 'A->X': {cell_rise, cell_fall (ns), energy (pJ per cycle)}}} at the
-    quoted slew and load; None where the cell did not switch; {} for a bench that does
-    not depend on VDDL (deck.vddl_side)."""
-    if not deck.vddl_side(x):
+    quoted slew and load, each edge settled; None where the cell did not switch; {} for
+    a bench that does not depend on VDDL (deck.vddl_side) or a corner not quoted."""
+    if not deck.vddl_side(x) or not c.quoted:
         return {}
-    load = t["loads"][2] * 1e-12
     out = {}
     for vd in t["vddl_points"]:
         volts = {"VPWR": c.vpwr, "VDDL": vd}
@@ -393,17 +423,17 @@ def _vs_vddl(x, c, t, vals, arcs):
         for a in arcs:
             k = (a.related, a.pin, f"vddl={vd}", "_")
             d = {q: vals.get((x, q) + k) for q in ("cell_rise", "cell_fall")}
-            q = [vals.get((x, f"charge_{e}_{s}") + k) for e in ("rise", "fall")
-                 for s in deck.SUPPLIES]
-            # a delay past the slot is a later edge's crossing: it did not switch in time
-            ok = all(v is not None for v in list(d.values()) + q) and all(
-                v < t["slot_ns"] * 1e-9 for v in d.values())
-            v_out = volts[dut(x).domain[a.pin]]
+            try:
+                ws = [settled(x, c, vals, e, f"vddl={vd} _", f"vddl={vd}")
+                      for e in _arc_edges(x, a).values()]
+            except UgdcError:
+                ws = [None]          # switched but never settled there: not a point
+            ok = None not in ws and None not in d.values()
             row[f"{a.related}->{a.pin}"] = {
                 "cell_rise": d["cell_rise"] * 1e9 if ok else None,
                 "cell_fall": d["cell_fall"] * 1e9 if ok else None,
                 # supply energy over a rise and a fall; the load's C V^2 is in it
-                "energy": sum(-v * volts[s] for v, s in zip(q, deck.SUPPLIES * 2)) * 1e12
+                "energy": sum(-w[1][s] * volts[s] for w in ws for s in deck.SUPPLIES) * 1e12
                 if ok else None}
         out[str(vd)] = row
     return out
@@ -419,27 +449,90 @@ def _sweep(x, vals) -> dict:
     return sweep
 
 
-def _shared_name(pvt: str) -> str:
-    """The corner a VDDL-independent bench of a PVT is simulated at, once for all its
-    VDDL points: the quoted one if the PVT has one, else its first."""
-    names = conditions.pvts()[pvt]
-    return next((n for n in names if conditions.corner(n).quoted), names[0])
+# ---- histories and max_capacitance (the rounds after the settled one) -----------------
+
+def _spacing(x, c, t, vals, points) -> dict:
+    """{(cell, arc 'A.X', i, j): (h1, h2, tail)} of the recent runs at `points`: after a
+    settled fall, the rise comes h1 = the settled fall's t90 (same point) + recent_ns
+    after it, the fall h2 = the settled rise's t90 + recent_ns after that, and the run
+    lasts `tail` past the last ramp (two of the fall's settled t90 and a nanosecond)."""
+    rec = t["history"]["recent_ns"] * 1e-9
+    out = {}
+    for r, f in deck.arc_edges(x):
+        for i, j in points:
+            t9 = {q: vals.get((x, f"t90_{q}", r.pin, r.out, str(i), str(j)))
+                  for q in ("rise", "fall")}
+            if None in t9.values():
+                raise UgdcError(f"{x} ({c.name}): no t90 of {r.pin}->{r.out} at {i} {j}")
+            out[(x, f"{r.pin}.{r.out}", i, j)] = (t9["fall"] + rec, t9["rise"] + rec,
+                                                  2 * t9["fall"] + 1e-9)
+    return out
 
 
-def kit_points() -> list:
-    """The (slew, load) points a kit cell is simulated at: only what the comparison
-    quotes (its truth table at the first point, its pin capacitance at the smallest load
-    and its delay and energy at the quoted point, ugdc.char.metrics); no Liberty is
-    written for a kit cell, so the rest of the table would go unread."""
-    from .metrics import LOAD_J, SLEW_I
-    return [(0, 0), (SLEW_I, 0), (SLEW_I, LOAD_J)]
+def _bracket(x, c, t, vals) -> tuple:
+    """Two (load F, worst transition s) pairs at the largest slew from the settled table:
+    those either side of max_transition where the table crosses it, else its last two."""
+    lim, loads, i = t["max_transition_ns"] * 1e-9, t["loads"], len(t["slews"]) - 1
+    worst = []
+    for j in range(len(loads)):
+        w = [vals.get((x, f"{oe}_transition", a.related, a.pin, str(i), str(j)))
+             for a in plan(x)[1] for oe in ("rise", "fall")]
+        if None in w:
+            raise UgdcError(f"{x} ({c.name}): transition not measured at {i} {j}")
+        worst.append(max(w))
+    if worst[0] >= lim:
+        raise UgdcError(f"{x} ({c.name}): output transition above {t['max_transition_ns']} ns "
+                        f"at the smallest load {loads[0]} pF")
+    j = next((j for j in range(1, len(loads)) if worst[j] >= lim), len(loads) - 1)
+    return (loads[j - 1] * 1e-12, worst[j - 1]), (loads[j] * 1e-12, worst[j])
+
+
+def memory(x, c, t, vals, recent, points) -> dict:
+    """The largest relative difference between a cell's two histories over the delay and
+    transition entries at `points`, and where: {'rel', 'where'}."""
+    worst = {"rel": 0.0, "where": ""}
+    for a in plan(x)[1]:
+        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for i, j in points:
+                k = (a.related, a.pin, str(i), str(j))
+                s, r = vals.get((x, q) + k), recent.get((x, "recent_" + q) + k)
+                if s is None or r is None:
+                    raise UgdcError(f"{x} ({c.name}): {q} {a.related}->{a.pin} at {i} {j} "
+                                    "not measured in both histories")
+                rel = abs(r - s) / s
+                if rel > worst["rel"]:
+                    worst = {"rel": rel, "where": f"{a.related}->{a.pin} {q} [{i}][{j}]"}
+    return worst
+
+
+def apply_history(x, c, t, cell, vals, recent):
+    """Where the two histories differ by more than memory_rel, the slow and typical files
+    hold the larger delay and transition, the fast files the smaller; else the settled
+    value. Records the cell's memory in cell['memory']."""
+    h = t["history"]
+    fast = c.pvt in h["fast_pvts"]
+    n, m = len(t["slews"]), len(t["loads"])
+    worst = memory(x, c, t, vals, recent, [(i, j) for i in range(n) for j in range(m)])
+    for arc, a in zip(cell["arcs"], plan(x)[1]):
+        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            r = _grid(recent, x, q, a, t, 1e9, prefix="recent_")
+            for i in range(n):
+                for j in range(m):
+                    s = arc[q][i][j]
+                    if abs(r[i][j] - s) > h["memory_rel"] * s:
+                        arc[q][i][j] = min(s, r[i][j]) if fast else max(s, r[i][j])
+    cell["memory"] = {**worst, "holds": "smaller" if fast else "larger"}
+
+
+def _names(at, x, what):
+    return f"char_{at}_{x}" + (f"_{what}" if what else "")
 
 
 def plan_jobs(cells=None, corners=None) -> tuple:
-    """({job key: (deck, name)}, {(corner, bench): job key}). A bench with a VDDL-domain
-    pin gets a job per corner; one without (isolation cells, hs buffers) one per PVT,
-    shared by the PVT's VDDL points. The kit's cells run at the quoted corners only, at
-    kit_points()."""
+    """({job key: (deck, name)}, {(corner, bench): job key}) of the settled round. A bench
+    with a VDDL-domain pin gets a job per corner; one without (isolation cells, hs
+    buffers) one per PVT, shared by the PVT's VDDL points. The kit's cells run at the
+    quoted corners only, at kit_points()."""
     ours = char_cells(cells)
     jobs, use = {}, {}
     for n in corners or conditions.corners():
@@ -449,21 +542,132 @@ def plan_jobs(cells=None, corners=None) -> tuple:
             if (at, x) not in jobs:
                 pts = kit_points() if is_kit(x) else None
                 jobs[(at, x)] = (deck.render(at, [x], {x: _pex(x)}, points=pts),
-                                 _job_name(at, x))
+                                 _names(at, x, None))
             use[(n, x)] = (at, x)
     return jobs, use
 
 
-def write_all(cells=None, reuse=True):
-    """Every corner x every bench in one pool; the corner files are written only once
-    every job has succeeded."""
-    jobs, use = plan_jobs(cells)
+def characterize(jobs, reuse=True, pex=None) -> dict:
+    """Every round for the settled jobs {(corner, bench): (deck, name)}: the settled one;
+    then, for our cells, the recent history at the probe points and the max_capacitance
+    search; then the recent history over the whole table of every bench with memory.
+    {(corner, bench): results of the bench (engine._cell)}."""
+    t = conditions.table()
+    h = t["history"]
+    probe = [tuple(p) for p in h["probe_points"]]
+    n, m = len(t["slews"]), len(t["loads"])
+    net = lambda x: {x: _pex(x, pex)}
     outs = run_jobs(jobs, reuse)
-    results = {}
+    vals = {jk: _values(o) for jk, o in outs.items()}
+    cells = {}
+    for (at, x), (v, bad) in vals.items():
+        cells[(at, x)] = _cell(x, conditions.corner(at), t, v, bad)
+    ours = [jk for jk in jobs if not is_kit(jk[1])]
+    r2 = {}
+    for at, x in ours:
+        c, v = conditions.corner(at), vals[(at, x)][0]
+        r2[(at, f"{x} second")] = (
+            deck.render_second(at, x, net(x), _spacing(x, c, t, v, probe), _bracket(x, c, t, v)),
+            jobs[(at, x)][1] + "_second")
+    outs2 = {jk: _values(o)[0] for jk, o in run_jobs(r2, reuse).items()}
+    r3 = {}
+    for at, x in ours:
+        c, v = conditions.corner(at), vals[(at, x)][0]
+        cell = cells[(at, x)]
+        rec = outs2[(at, f"{x} second")]
+        cell.update(_max_cap(x, c, t, rec))
+        if memory(x, c, t, v, rec, probe)["rel"] > h["memory_rel"]:
+            rest = [(i, j) for i in range(n) for j in range(m) if (i, j) not in probe]
+            r3[(at, f"{x} recent table")] = (
+                deck.render_recent(at, [x], net(x), _spacing(x, c, t, v, rest)),
+                jobs[(at, x)][1] + "_recent_table")
+        else:
+            cell["memory"] = {**memory(x, c, t, v, rec, probe), "holds": "settled"}
+    outs3 = {jk: _values(o)[0] for jk, o in run_jobs(r3, reuse).items()}
+    for at, x in ours:
+        if (at, f"{x} recent table") in outs3:
+            rec = {**outs2[(at, f"{x} second")], **outs3[(at, f"{x} recent table")]}
+            apply_history(x, conditions.corner(at), t, cells[(at, x)], vals[(at, x)][0], rec)
+    return cells
+
+
+def _max_cap(x, c, t, v) -> dict:
+    """max_capacitance (pF) and the transition simulated there (ns), from the search;
+    it must have reached max_transition within MAX_CAP_REL."""
+    lim = t["max_transition_ns"]
+    mc, tr = v.get((x, "max_capacitance")), v.get((x, "transition_at_max_capacitance"))
+    if mc is None or tr is None or mc <= 0:
+        raise UgdcError(f"{x} ({c.name}): max_capacitance not measured")
+    if abs(tr * 1e9 - lim) > MAX_CAP_REL * lim:
+        raise UgdcError(f"{x} ({c.name}): max_capacitance search ended {tr * 1e9:.4g} ns "
+                        f"from a {lim} ns limit (more than {MAX_CAP_REL:.0%})")
+    return {"max_capacitance": mc * 1e12, "transition_at_max_capacitance": tr * 1e9}
+
+
+# the max_capacitance search must end this close to max_transition (relative)
+MAX_CAP_REL = 0.01
+
+
+def _shared_name(pvt: str) -> str:
+    """The corner a VDDL-independent bench of a PVT is simulated at, once for all its
+    VDDL points: the quoted one if the PVT has one, else its first."""
+    names = conditions.pvts()[pvt]
+    return next((n for n in names if conditions.corner(n).quoted), names[0])
+
+
+def kit_points() -> list:
+    """The (slew, load) points a kit cell is simulated at: only what the comparison
+    quotes (its truth table at the first point, its pin capacitance at the second slew
+    and smallest load, its delay and energy at the quoted point, ugdc.char.metrics); no
+    Liberty is written for a kit cell, so the rest of the table would go unread."""
+    from .metrics import LOAD_J, SLEW_I
+    return [(0, 0), (SLEW_I, 0), (SLEW_I, LOAD_J)]
+
+
+def _results(corner, cells: dict) -> dict:
+    res = {**conditions.header(corner), "cells": dict(sorted(cells.items()))}
+    res["kit"] = {k: res["cells"].pop(k) for k in kit_keys() if k in res["cells"]}
+    return res
+
+
+def run(corner: str, cells=None, pex=None, name=None, reuse=True) -> dict:
+    """Characterize cells at one corner, every round; pex maps a cell to another netlist
+    (a damaged copy), run under job names tagged with `name`."""
+    cells = [x for x in char_cells(cells) if not is_kit(x)]
+    jobs = {(corner, x): (deck.render(corner, [x], {x: _pex(x, pex)}),
+                          _names(corner, x, name)) for x in cells}
+    got = characterize(jobs, reuse, pex)
+    return _results(corner, {x: got[(corner, x)] for x in cells})
+
+
+def truth(corner: str, cell: str, pex, name: str) -> list:
+    """Only the post-layout truth table of one cell's netlist (e.g. a damaged copy, whose
+    arcs may not switch at all): the outputs at every DC point and after every edge
+    from a settled start (the end of the run where it never settles)."""
+    d = deck.render(corner, [cell], {cell: pex}, points=[(0, 0)], extras=False)
+    out = _run_ngspice(d, name, f"{corner} {cell} (truth table)")
+    vals, _ = _values(out)
+    c = conditions.corner(corner)
+    rows = [{"inputs": v, "volts": {o: vals[(cell, "dc", o, str(k))] for o in outputs(cell)}}
+            for k, v in enumerate(deck.states_of(cell))]
+    last = len(conditions.table()["settle"]["probes_ns"]) - 1
+    for e in edges(cell):
+        volts = {o: vals.get((cell, "at", e.id, "0", "0", str(last), f"v:{o}"))
+                 for o in outputs(cell)}
+        if None in volts.values():
+            raise UgdcError(f"{cell} ({c.name}): no output level after {e.id}")
+        rows.append({"inputs": e.post, "volts": volts})
+    return rows
+
+
+def write_all(cells=None, reuse=True):
+    """Every corner x every bench, every round, in one pool; the corner files are written
+    only once every job has succeeded."""
+    jobs, use = plan_jobs(cells)
+    got = characterize(jobs, reuse)
+    out = []
     for n in conditions.corners():
         keys = [x for (m, x) in use if m == n]
-        res = assemble(n, keys, {x: outs[use[(n, x)]] for x in keys})
-        res["kit"] = {k: res["cells"].pop(k) for k in kit_keys() if k in res["cells"]}
-        results[n] = res
-    return [write_text_atomic(result_path(n), json.dumps(res, indent=1, sort_keys=True))
-            for n, res in results.items()]
+        res = _results(n, {x: got[use[(n, x)]] for x in keys})
+        out.append(write_text_atomic(result_path(n), json.dumps(res, indent=1, sort_keys=True)))
+    return out

@@ -98,3 +98,38 @@ def quiet_toggles(cell: str) -> list:
             seen.add((p, edge))
             out.append(Quiet(p, edge, k, {q: b[q] for q in ins if q != p}))
     return out
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One input edge measured from a settled start: the input `pin` moves from state
+    `pre` to state `post`; `out` the output it moves ('' for an input's own edge, which
+    moves none), `out_edge` that output's rise/fall."""
+    pin: str
+    in_edge: str
+    pre: dict
+    post: dict
+    out: str
+    out_edge: str
+
+    @property
+    def id(self) -> str:
+        """The edge in echoed keys: <pin>.<output>.<output edge>, or <pin>.own.<edge>."""
+        return f"{self.pin}.{self.out or 'own'}.{self.out_edge or self.in_edge}"
+
+
+def edges(cell: str) -> list:
+    """Every arc's rising and falling output edge (other inputs at the arc's `when`), then
+    each input's own rise and fall where no output depends on it (quiet_toggles)."""
+    out = []
+    for a in plan(cell)[1]:
+        for oe in ("rise", "fall"):
+            ie = oe if a.sense == "positive_unate" else ("fall" if oe == "rise" else "rise")
+            lo, hi = {**a.when, a.related: 0}, {**a.when, a.related: 1}
+            pre, post = (lo, hi) if ie == "rise" else (hi, lo)
+            out.append(Edge(a.related, ie, pre, post, a.pin, oe))
+    for q in quiet_toggles(cell):
+        lo, hi = {**q.when, q.pin: 0}, {**q.when, q.pin: 1}
+        pre, post = (lo, hi) if q.edge == "rise" else (hi, lo)
+        out.append(Edge(q.pin, q.edge, pre, post, "", ""))
+    return out

@@ -217,27 +217,64 @@ each corner pairs ours with that one.
 
 `ugdc char` runs one ngspice job per (corner, bench) in a pool of workers, one per usable
 core (`os.sched_getaffinity`); **`UGDC_JOBS=N` sets the pool size**. A bench is one cell's
-flattened PEX netlist with its own supplies, driven by its vector sequence (every input
-combination, every arc's edges, and each input toggled where no output depends on it).
-Each job loads the models once, measures operating points per input state (leakage, DC
-levels), then one transient per (slew, load) point: every arc's delay, 20-80 transition,
-supply charge -> internal energy (less C_L V^2 on a rising output), input charge -> pin
-capacitance, and each input's own energy from its quiet edges. Then the max-capacitance
-probe: each output's `max_capacitance` is the load where its slower transition reaches
-the table's `max_transition_ns` at the largest input slew (interpolated in the table
-where it crosses there, else between two probe loads and then simulated at that load;
-a test holds the simulated transition within 5 % of the limit). At the quoted points the
-job adds the delay and energy over VDDL for the datasheet plots, and at `ss` the
-minimum-VDDL sweep (0.02 V steps down from the corner's VDDL, outputs at 10 %/90 % of
-their rail within 5 ns; it stops at a bench's first failing step).
+flattened PEX netlist with its own supplies, a PWL source per input and a load per output.
+
+**Settled starts.** Every measured edge starts from a settled state: each transient
+begins at the DC operating point of the edge's pre-edge input state (ngspice's own
+initial point) and moves one input once (`stimulus.edges`: each arc's rising and falling
+output, each input's own edges where no output depends on it), so no edge inherits the
+history of an earlier one. Why: after A rises, a node of the low-to-high latch (OUT)
+creeps towards its DC value for hundreds of nanoseconds at tt and for milliseconds at
+ss -40 C; the former plan moved the inputs every 10 ns, so each edge found the cell
+half-settled, and its tables were faster (optimistic for setup) and its energies short
+of the supply current's tail. **What "settled" means** (`settle` in the table): an
+edge's window lasts until every state node (a net inside the cell that drives a gate,
+`netlist.state_nodes`) and every output is within 1 % of VPWR of its DC value in the
+post-edge state and every supply current within 1 % of its DC value or within ngspice's
+ABSTOL (1 pA); the transient runs on to the last probe time (decades after the edge:
+the error control crosses a quiet stretch in few steps) and the window is the first probe
+time where all of that holds, checked in the job (an edge not settled by the last probe
+is a named error). Internal energy is the supply energy over the window less the
+settled (leakage) current's share, less on a rising output the load's C V^2; pin
+capacitance the charge into the input over its window, less the same share, over the
+swing. Each transient's waveforms are written by `wrdata` and measured in Python
+(`ugdc.char.waves`: crossings, values and charges with linear interpolation between
+ngspice's time points, as its `meas` does, one pass per file).
+
+**Histories** (`history` in the table). A cell with memory switches differently when the
+previous edge was recent: the job also measures each arc edge after a recent one (the
+transient starts at the DC point of the post-edge state, the input moves back, a settled
+edge, and forward again 1 ns after that edge's output reached 90 % / 10 % of its rail),
+first at three probe points of the table (its corners and middle). Where an entry's two
+histories differ by more than 2 % there, the whole table is measured both ways and each
+entry that differs by more than 2 % holds the larger value in the slow and typical files
+(setup) and the smaller in the fast ones (hold); elsewhere the settled value.
+`reports/memory.md` names the cells and points (the low-to-high shifters).
+
+Rounds: the settled job (operating points per input state: leakage, DC levels, state
+nodes; every arc edge at every slew x load point; the inputs' own edges at the smallest
+load; at the quoted points the delay and energy over VDDL for the datasheet plots, each
+edge settled; at `ss` the minimum-VDDL sweep below), then per bench the recent history at
+the probe points and the max-capacitance search, then the recent history over the whole
+table of the benches with memory. Each output's `max_capacitance` is the load where its
+slower transition, each edge from its settled start, reaches the table's
+`max_transition_ns` at the largest input slew: secant steps, each simulated, from the
+settled table's loads either side of the limit (or its last two), until the simulated
+transition is within 1 % of the limit (else a named error). The minimum-VDDL sweep at
+`ss` (a functional criterion, not a Liberty value) keeps its own slot: 0.02 V steps down
+from the corner's VDDL, the vector plan one slot per vector, outputs at 10 %/90 % of
+their rail within 5 ns; it stops at a bench's first failing step.
 
 Only benches with a VDDL-domain signal pin (the shifters and the kit's lsbuf cells) get
 a job per VDDL point, the sweep and the VDDL plot; the others (isolation cells, the hs
 buffers) are simulated once per PVT and written into each of its files, and get no
 minimum VDDL. (ls_hl's input is on VPWR but its output swings to VDDL, so it counts.)
 
-Speed, measured: `reports/char-times.md` (`make char` wall time and cores) and
-`reports/bench-char.md` (`make bench-char`: the pool against the former single deck and
+Each job runs in its own folder under build/char/run/ holding the project's
+`char/spiceinit` as `.spiceinit` (the kit's recommended ngspice settings, `ngbehavior=hsa`
+and `ng_nomodcheck`, and one thread), with HOME pointed there, so no user's start-up
+file is read. Speed, measured: `reports/char-times.md` (`make char` wall time and cores)
+and `reports/bench-char.md` (`make bench-char`: the pool against a single deck and
 against one process per point, and the pool's efficiency). Why it is fast:
 - the kit's combined model library is trimmed at run time into build/ to the devices of
   `devices` in the table (same sections and parameter files; the legacy discrete
@@ -246,28 +283,31 @@ against one process per point, and the pool's efficiency). Why it is fast:
   a size no bin covers is a named error): a job loads its models in a fraction of a
   second instead of about 4.5 s. `tests/test_models.py` and `tests/test_minvddl.py` run
   decks with both libraries and require identical numbers;
-- no `reset` between transients: the benches are moved to each point by `alter` (the
-  supplies, the input waveforms, the load capacitors), since a reset re-reads and
-  re-expands the whole circuit (`ugdc.char.deck.set_point`);
-- a transient ends where what it measures ends: at the first load every transient visits
-  the whole vector plan (the truth table, the inputs' own power), the others and the
-  max-capacitance probes stop after the last arc edge, as do the VDDL-plot points;
+- no `reset` between transients: the benches are moved to each edge and point by `alter`
+  (the input waveforms, the load capacitors, VDDL), since a reset re-reads and re-expands
+  the whole circuit; each transient's initial operating point is the settled start;
 - the kit's cells are simulated only at the points the comparison quotes
-  (`engine.kit_points`), as no Liberty is written for them;
+  (`engine.kit_points`), as no Liberty is written for them; the recent history over the
+  whole table only for the benches whose probe points show memory;
 - every deck sets one OpenMP thread (ngspice's default second thread spins: two such
   processes on two cores ran more than ten times slower than either alone);
 - the transient's time step follows its truncation error (`trtol`, `reltol`) rather than
-  a fixed 20 ps step, with the KLU solver: against a 2 ps fixed step, delays,
-  transitions and the supply and input charges agree within 2 % (tested, with the old
-  set-up as the negative control, which fails it by far on the fastest transitions);
+  a fixed fine step, with the KLU solver, and the largest step is a fraction of each
+  transient's length, so the decades of a settled window cost few steps: against a 2 ps
+  fixed step over each edge and its first nanoseconds, delays, transitions and the supply
+  and input charges agree within 2 % (tested, with a 20 ps fixed step as the negative
+  control, which fails it by far on the fastest transitions);
+- measurements come from one `wrdata` file per transient, read once in Python, not
+  from one `meas` line (a scan of the vectors) per number;
 - one bench per job, so no transient waits on another cell's time steps.
 
-A failed or timed-out job names its corner and cell, stops the run, and no Liberty,
-figures.json or datasheet is written from it (the previous files stay). Each job's time
-limit scales with its simulated nanoseconds. A finished job's output is kept under
+A failed or timed-out job (an analysis that gives up is a failure too) names its corner
+and cell, stops the run, and no Liberty, figures.json or datasheet is written from it
+(the previous files stay). Each job's time limit scales with its count of analyses. A
+finished job's output (ngspice's echoes and the waveform measurements) is kept under
 build/char/jobs/, keyed by the hash of everything it reads (deck, netlists, models,
-ngspice), and reused while that key holds; `make char` after a change re-runs only the
-jobs it touched.
+`char/spiceinit`, the measuring code, ngspice), and reused while that key holds; `make
+char` after a change re-runs only the jobs it touched.
 
 Liberty (`ugdc.liberty`): voltage_map with the point's VDDL, pg_pin,
 related_power_pin, input_signal_level, level-shifter and isolation attributes (the
