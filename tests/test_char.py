@@ -158,3 +158,27 @@ def test_max_capacitance_is_where_the_transition_reaches_the_limit(results, corn
         assert r["max_capacitance"] > 0, (cell, corner)
         assert abs(r["transition_at_max_capacitance"] - lim) <= MAX_CAP_REL * lim, (
             cell, corner, r["max_capacitance"], r["transition_at_max_capacitance"])
+
+
+def test_committed_memory_report_equals_regenerated(results):
+    """reports/memory.md names the cells with memory as a fresh run does, and the low-to-high
+    latch (whose OUT creeps after A rises) is among them at the typical point."""
+    from ugdc.char import memory
+    fresh = memory.render(results)
+    assert memory.DEST.read_text() == fresh
+    assert "| lsclk_lh_2 | tt_025C_1v80_lv1v20 |" in fresh
+
+
+@pytest.mark.parametrize("corner", conditions.corners())
+def test_files_hold_the_history_their_use_needs(results, corner):
+    """Where a cell has memory, a slow or typical file's delay is never below the settled
+    one and a fast file's never above it (the history rule, corners.yaml `history`)."""
+    fast = conditions.corner(corner).pvt in conditions.table()["history"]["fast_pvts"]
+    seen = 0
+    for cell, d in results[corner]["cells"].items():
+        m = d.get("memory", {})
+        if m.get("holds") in ("larger", "smaller"):
+            seen += 1
+            assert m["holds"] == ("smaller" if fast else "larger"), (cell, corner, m)
+    if conditions.corner(corner).name == "tt":
+        assert seen, "no cell with memory at tt: the recent history was not measured"

@@ -1,6 +1,7 @@
 """The simulation set-up of characterization: the trimmed model library gives the numbers
 the kit's full library gives, and the transient's error control (char/corners.yaml
 `simulator`) gives delays, transitions and charges within ACCURACY of a fine fixed step."""
+import dataclasses
 import re
 
 import pytest
@@ -14,9 +15,9 @@ from ugdc.errors import UgdcError
 ACCURACY = 0.02
 FINE_STEP = "2.000e-12"
 # a fixed fine step cannot run a settled edge's whole window (decades long): the
-# reference runs each transient this far (s), and the charges are compared at the probe
-# times inside it, the edge itself and the first nanoseconds after it
-REF_STOP = 20e-9
+# reference runs each transient this far past the edge's start (ns), and the charges are
+# compared at the probe times inside it, the edge itself and the first nanoseconds after
+REF_NS = 12
 
 
 def _timing(out: str) -> dict:
@@ -25,22 +26,21 @@ def _timing(out: str) -> dict:
     vals, bad = engine._values(out)
     assert not bad, bad
     near = {str(k) for k, w in enumerate(conditions.table()["settle"]["probes_ns"])
-            if w * 1e-9 < REF_STOP - 1e-9}
+            if w < REF_NS}
     return {k: v for k, v in vals.items()
             if k[1] in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
             or (k[1] == "at" and k[-1].startswith("q:") and k[-2] in near)}
 
 
-def _fixed_step(text, step: str, stop=None):
+def _fixed_step(text, step: str):
     """Every transient at a fixed step (print step and largest step both `step`), run to
-    `stop` (s) if given; the same captures, measured at the probes inside it."""
-    to = rf"{stop:.6e}" if stop else r"\1"
-    fixed = re.sub(r"^tran \S+ (\S+).*$", rf"tran {step} {to} 0 {step}", text, flags=re.M)
-    out = deck.Deck.of(fixed, text.captures, text.corner)
-    if stop:
-        out.probes = [w for w in conditions.table()["settle"]["probes_ns"]
-                      if w * 1e-9 < stop - 1e-9]
-    return out
+    REF_NS past the edge's start; the same captures, measured at the probes inside it."""
+    stop = conditions.table()["settle"]["t0_ns"] * 1e-9 + REF_NS * 1e-9
+    fixed = re.sub(r"^tran \S+ (\S+).*$", rf"tran {step} {stop:.6e} 0 {step}", text,
+                   flags=re.M)
+    caps = [dataclasses.replace(c, stop=stop) for c in text.captures]
+    return deck.Deck.of(fixed, caps, text.corner,
+                        [w for w in conditions.table()["settle"]["probes_ns"] if w < REF_NS])
 
 
 def _deck(corner, cells, points):
@@ -86,7 +86,7 @@ def reference():
     """The fastest point (smallest slew and load) and the quoted one, at a fine step."""
     cells = ["isoand_1", "ls_lh_1"]
     text = _deck("tt", cells, [(0, 0), (1, 2)])
-    fine = _fixed_step(text, FINE_STEP, REF_STOP)
+    fine = _fixed_step(text, FINE_STEP)
     fine = deck.Deck.of(re.sub(r"^\.option .*$", ".option method=gear", fine, flags=re.M),
                         fine.captures, fine.corner, fine.probes)
     return text, _timing(engine._run_fresh(fine, "accuracy_fine", "fine-step reference"))
@@ -106,7 +106,7 @@ def test_char_settings_are_within_accuracy_of_a_fine_step(reference):
 def test_a_coarse_fixed_step_is_caught(reference):
     """Negative control: the former set-up (20 ps fixed step, default error control)."""
     text, ref = reference
-    old = _fixed_step(text, "2.000e-11", REF_STOP)
+    old = _fixed_step(text, "2.000e-11")
     old = deck.Deck.of(re.sub(r"^\.option .*$", ".option method=gear", old, flags=re.M),
                        old.captures, old.corner, old.probes)
     got = _timing(engine._run_fresh(old, "accuracy_coarse", "coarse step"))

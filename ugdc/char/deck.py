@@ -115,6 +115,9 @@ def _end() -> list:
 
 # ---- waveforms ------------------------------------------------------------------------
 
+RAMP_POINTS = (0.0, 0.01, 0.03, 0.1, 0.3, 1.0)
+
+
 def _waves(cell, states, starts, ramp, volts) -> list:
     """`alter` lines giving every input of the cell the levels of `states`, moving from
     states[k] to states[k + 1] in a linear ramp (s, 0-100 %) starting at starts[k]."""
@@ -124,7 +127,12 @@ def _waves(cell, states, starts, ramp, volts) -> list:
         pts = [(0.0, v * states[0][p])]
         for k, t in enumerate(starts):
             if states[k + 1][p] != states[k][p]:
-                pts += [(t, v * states[k][p]), (t + ramp, v * states[k + 1][p])]
+                a, b = v * states[k][p], v * states[k + 1][p]
+                # the ramp's own corners, and collinear points near its start: each is a
+                # breakpoint after which ngspice takes a step a tenth of the gap to the
+                # next, so the first picoseconds of the edge, where the input current
+                # jumps, get steps fine enough for the charge integrated from them
+                pts += [(t + f * ramp, a + f * (b - a)) for f in RAMP_POINTS]
         if len(pts) == 1:
             pts.append((1.0, pts[0][1]))
         out.append(f"alter @v{_n(cell, p)}[pwl] = [ "

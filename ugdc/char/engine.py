@@ -453,18 +453,21 @@ def _sweep(x, vals) -> dict:
 
 def _spacing(x, c, t, vals, points) -> dict:
     """{(cell, arc 'A.X', i, j): (h1, h2, tail)} of the recent runs at `points`: after a
-    settled fall, the rise comes h1 = the settled fall's t90 (same point) + recent_ns
-    after it, the fall h2 = the settled rise's t90 + recent_ns after that, and the run
+    settled fall, the rise's ramp starts recent_ns after the fall's output reached 10 % of
+    its rail (its settled t90 at the same point, counted from the input's 50 %) and
+    after the fall's own ramp ended; the fall again likewise after the rise; the run
     lasts `tail` past the last ramp (two of the fall's settled t90 and a nanosecond)."""
     rec = t["history"]["recent_ns"] * 1e-9
     out = {}
     for r, f in deck.arc_edges(x):
         for i, j in points:
+            ramp = deck.ramp_of(t["slews"][i])
             t9 = {q: vals.get((x, f"t90_{q}", r.pin, r.out, str(i), str(j)))
                   for q in ("rise", "fall")}
             if None in t9.values():
                 raise UgdcError(f"{x} ({c.name}): no t90 of {r.pin}->{r.out} at {i} {j}")
-            out[(x, f"{r.pin}.{r.out}", i, j)] = (t9["fall"] + rec, t9["rise"] + rec,
+            gap = {q: max(ramp, ramp / 2 + v) + rec for q, v in t9.items()}
+            out[(x, f"{r.pin}.{r.out}", i, j)] = (gap["fall"], gap["rise"],
                                                   2 * t9["fall"] + 1e-9)
     return out
 

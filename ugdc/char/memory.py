@@ -24,9 +24,10 @@ def render(results: dict) -> str:
     return "\n".join([
         "# Cells with memory", "",
         "Written by `ugdc char` (ugdc.char.memory). Every edge of the Liberty tables starts "
-        "from the DC point of its pre-edge state (settled); the recent history repeats it "
-        f"{h['recent_ns']:g} ns after the previous edge's output reached 90 % (10 %) of its "
-        "rail. Where the two differ by more than "
+        "from the DC point of its pre-edge state (settled); in the recent history each edge "
+        f"starts {h['recent_ns']:g} ns after the previous edge's output reached 90 % (10 %) of "
+        "its rail and its ramp ended (char/corners.yaml `history`). Where the two differ by "
+        "more than "
         f"{100 * h['memory_rel']:g} % at a probe point, the whole table is measured both "
         "ways, and each entry that differs by more than that holds the larger value in "
         "the slow and typical files and the smaller in the fast ones "

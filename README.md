@@ -242,14 +242,15 @@ swing. Each transient's waveforms are written by `wrdata` and measured in Python
 ngspice's time points, as its `meas` does, one pass per file).
 
 **Histories** (`history` in the table). A cell with memory switches differently when the
-previous edge was recent: the job also measures each arc edge after a recent one (the
-transient starts at the DC point of the post-edge state, the input moves back, a settled
-edge, and forward again 1 ns after that edge's output reached 90 % / 10 % of its rail),
-first at three probe points of the table (its corners and middle). Where an entry's two
-histories differ by more than 2 % there, the whole table is measured both ways and each
-entry that differs by more than 2 % holds the larger value in the slow and typical files
-(setup) and the smaller in the fast ones (hold); elsewhere the settled value.
-`reports/memory.md` names the cells and points (the low-to-high shifters).
+previous edge was recent: the job also measures each arc's edges after recent ones (per
+arc and point one run from the DC point of the output-high state: a settled fall, then
+the rise and the fall again, each ramp starting 1 ns after the previous edge's output
+reached 90 % / 10 % of its rail and after the previous ramp ended), first at three probe
+points of the table (its corners and middle). Where an entry's two histories differ by
+more than 2 % there, the whole table is measured both ways and each entry that differs
+by more than 2 % holds the larger value in the slow and typical files (setup) and the
+smaller in the fast ones (hold); elsewhere the settled value.
+`reports/memory.md` names the cells and points.
 
 Rounds: the settled job (operating points per input state: leakage, DC levels, state
 nodes; every arc edge at every slew x load point; the inputs' own edges at the smallest
@@ -330,12 +331,35 @@ isoclk_2's clock-pin mark reach the committed `lib/` files with the next `make c
 (the writer has them; the files were written before). `ugdc.verilog` writes the
 Verilog views.
 
-Tests: post-layout truth table at every corner (after every edge and at every operating
-point) against the Verilog model run by Icarus; minimum VDDL at ss against the stated one;
-each reduced-swing output reaching 0 to VDDL within 1 % at every corner; the committed
-Liberty of every point against a fresh run (table values, capacitances and leakage
-within 1 %, all else equal); the max-capacitance check; OpenSTA reading each Liberty with
-the hs one and timing a path through every cell, and the multi-corner run.
+Tests: post-layout truth table at every corner (after every settled edge and at every
+operating point) against the Verilog model run by Icarus; minimum VDDL at ss against the
+stated one; each reduced-swing output reaching 0 to VDDL within 1 % at every corner; the
+committed Liberty of every point against a fresh run (table values, capacitances and
+leakage within 1 %, all else equal); the max-capacitance check; the committed
+reports/memory.md against a fresh one, and each file holding the history its use needs;
+OpenSTA reading each Liberty with the hs one and timing a path through every cell, and
+the multi-corner run. `tests/test_settled.py` holds each limit of the settled plan to a
+case just inside and just past it (node and current tolerances on each side, the history
+rule's 2 % on each side at a slow, a typical and a fast point, the max-capacitance
+search's 1 %), and an edge that cannot settle in the probes it is given (ls_lh_1 at ss
+with the probes cut to the first microsecond) is a named error.
+
+**The independent bench** (`tests/indep/`, `tests/test_indep.py`) shares no stimulus or
+measurement code with `ugdc.char` (no import of its deck, engine, waves, metrics or
+stimulus, nor of the Liberty reader): its own decks (one DUT copy per arc, edge and
+point), its own waveform measurements and its own Liberty reader. It implements the
+definitions stated in `char/corners.yaml` (settled starts and windows, the two
+histories) and checks every Liberty entry type of every cell at the quoted tt and ss
+points and at the hold point: delays, transitions, internal power per arc and rail, the
+inputs' own internal power, pin capacitances, leakage per state, and the transition at
+the stated max_capacitance; and every figure of `reports/figures.json` is one of these
+numbers or derived from them. Planted faults each make it fail (a factor of 2 in each
+entry type, rise and fall swapped, a timing_sense flipped, the ss and ff files swapped,
+max_capacitance from the faster edge, and each tolerance just past it on each side, with
+the case just inside passing), and so do two faults planted in the characterization
+code (`tests/test_char_faults.py`: the former fixed 10 ns slot, an energy window cut to
+half that slot). It is calibrated on the kit's hs buf_1 and clkbuf_2 against the hs
+Liberty.
 
 ### Minimum VDDL at every corner, driven input (`make minvddl`)
 `char/minvddl.yaml` holds its own conditions: sections tt, ss, ff, sf, fs x -40, 25,
