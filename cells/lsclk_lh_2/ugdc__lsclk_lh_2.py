@@ -47,8 +47,9 @@ lpflow_lsbuf_lh_isowell_4 and the A pin capacitance, with each target's verdict
   the complement-by-MN2 returns through A; the alternative, a VDDL inverter, has a VDDL
   pfet in the VPWR nwell that does not switch at ss 0.8 V, and a VDDL nwell island does
   not fit a pfet (see ls_hl_1).
-- Fall delay depends slightly on how long A was high (OUT creeps up through MP1S at mid
-  VDDL); the effect is largest in the middle of the VDDL range and small at tt VDDL 1.2.
+- Fall delay depends on how long A was high (OUT creeps up through MP1S): the Liberty
+  states the settled edge in the typical and slow files and the recent one in the fast
+  files (reports/memory.md), and the settled edges are not balanced (TARGET_NOTES).
 
 Floorplan (ugdc.cellkit.clk.draw_lsclk), left to right: MP2S/MP2 over MN1 (A straight
 through, the A pin pad in the middle band); MP1S over MN2 (VDDL straight through, its

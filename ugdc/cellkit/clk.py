@@ -311,6 +311,13 @@ LSCLK_TARGET_NOTES = {
         "at the quoted load the load's own C V^2 is about a third of the cycle's energy; "
         "the rest is the latch (OUT swings to VPWR at low VDDL) and the three-stage "
         "output buffer that balances the edges."),
+    "edge_balance": (
+        "the edges were balanced for a clock, whose input was high only a few "
+        "nanoseconds before it falls; the Liberty now states each edge from a settled "
+        "start, and after A has been high that long OUT has crept on up to VPWR through "
+        "MP1S (gate at VDDL, barely on), so the latch has more to pull down and the fall is "
+        "the slower edge. With a recent previous edge the two are still balanced "
+        "(reports/memory.md). Balancing both needs a latch without the slow node."),
     "duty": (
         "the duty error is the rising edge at the low end of VDDL at ss (see the table "
         "above and the plot): there MN1 is in weak inversion and the rise delay grows "

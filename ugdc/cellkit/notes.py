@@ -13,3 +13,12 @@ LH_MIN_VDDL_NOTE = (
     "latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. "
     "The schematic study (studies/) found a latch with long hvt series pull-ups that "
     "fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.")
+
+# the energy target against the kit's lsbuf (char/targets.yaml energy_vs_kit), where a
+# drive of the ls_lh family misses it from settled starts
+LH_ENERGY_NOTE = (
+    "from a settled start an edge's energy runs until the cell is settled: after A rises "
+    "OUT creeps on up to VPWR through MP1S (gate at VDDL, barely on) long after X has "
+    "switched, and that charge, which the former fixed 10 ns window cut off, is now "
+    "counted, as it is for the kit cell beside it. The larger output stage of this drive "
+    "puts it just over the kit's figure; a latch without the slow node is the fix.")

@@ -24,21 +24,21 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 | A -> X | cell_rise (ns) | 0.078 | 0.125 | 0.623 |
 | A -> X | cell_fall (ns) | 0.105 | 0.142 | 0.427 |
 | A -> X | rise_transition (ns) | 0.026 | 0.083 | 0.828 |
-| A -> X | fall_transition (ns) | 0.023 | 0.053 | 0.412 |
+| A -> X | fall_transition (ns) | 0.023 | 0.053 | 0.411 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 8.13 | 8.47 | 8.54 |
-| A -> X | internal energy fall, VPWR (fJ) | 11.52 | 12.08 | 12.46 |
-| SLEEP_B -> X | cell_rise (ns) | 0.083 | 0.129 | 0.627 |
+| A -> X | internal energy rise, VPWR (fJ) | 8.13 | 8.47 | 8.50 |
+| A -> X | internal energy fall, VPWR (fJ) | 11.52 | 12.07 | 12.45 |
+| SLEEP_B -> X | cell_rise (ns) | 0.083 | 0.129 | 0.628 |
 | SLEEP_B -> X | cell_fall (ns) | 0.117 | 0.153 | 0.438 |
 | SLEEP_B -> X | rise_transition (ns) | 0.026 | 0.083 | 0.828 |
 | SLEEP_B -> X | fall_transition (ns) | 0.023 | 0.054 | 0.412 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 8.19 | 8.48 | 8.41 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.51 | 13.88 | 14.15 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 8.19 | 8.48 | 8.36 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.66 | 14.03 | 14.31 |
 
-Input capacitance: A 1.77 fF, SLEEP_B 1.81 fF. Leakage (mean over input states): 0.413 nW.
+Input capacitance: A 1.77 fF, SLEEP_B 1.82 fF. Leakage (mean over input states): 0.413 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
@@ -46,31 +46,31 @@ Input capacitance: A 1.77 fF, SLEEP_B 1.81 fF. Leakage (mean over input states):
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.116 | 0.187 | 0.995 |
 | A -> X | cell_fall (ns) | 0.177 | 0.224 | 0.580 |
-| A -> X | rise_transition (ns) | 0.036 | 0.126 | 1.278 |
+| A -> X | rise_transition (ns) | 0.036 | 0.126 | 1.279 |
 | A -> X | fall_transition (ns) | 0.032 | 0.069 | 0.504 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.02 | -0.02 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.45 | 6.70 | 6.72 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.45 | 6.70 | 6.68 |
 | A -> X | internal energy fall, VPWR (fJ) | 8.83 | 9.26 | 9.46 |
-| SLEEP_B -> X | cell_rise (ns) | 0.123 | 0.193 | 1.001 |
-| SLEEP_B -> X | cell_fall (ns) | 0.197 | 0.244 | 0.600 |
-| SLEEP_B -> X | rise_transition (ns) | 0.036 | 0.126 | 1.279 |
+| SLEEP_B -> X | cell_rise (ns) | 0.123 | 0.194 | 1.001 |
+| SLEEP_B -> X | cell_fall (ns) | 0.197 | 0.243 | 0.600 |
+| SLEEP_B -> X | rise_transition (ns) | 0.036 | 0.126 | 1.278 |
 | SLEEP_B -> X | fall_transition (ns) | 0.032 | 0.070 | 0.505 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.02 | -0.02 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 6.49 | 6.71 | 6.63 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 10.24 | 10.57 | 10.74 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 6.49 | 6.70 | 6.58 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 10.36 | 10.69 | 10.86 |
 
-Input capacitance: A 1.67 fF, SLEEP_B 1.69 fF. Leakage (mean over input states): 0.00727 nW.
+Input capacitance: A 1.67 fF, SLEEP_B 1.70 fF. Leakage (mean over input states): 0.00727 nW.
 
 ## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoand_1 | 7.99 | 1.77 (A) | 0.125 / 0.142 | 46.47 | - |
+| tt | ugdc__isoand_1 | 7.99 | 1.77 (A) | 0.125 / 0.142 | 46.46 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.09 (A) | 0.125 / 0.125 | 38.28 | - |
 | ss | ugdc__isoand_1 | 7.99 | 1.67 (A) | 0.187 / 0.224 | 36.44 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.99 (A) | 0.211 / 0.199 | 29.81 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.99 (A) | 0.212 / 0.199 | 29.81 | - |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.
 

@@ -23,22 +23,22 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.099 | 0.130 | 0.389 |
 | A -> X | cell_fall (ns) | 0.107 | 0.132 | 0.287 |
-| A -> X | rise_transition (ns) | 0.026 | 0.056 | 0.433 |
+| A -> X | rise_transition (ns) | 0.026 | 0.056 | 0.432 |
 | A -> X | fall_transition (ns) | 0.021 | 0.039 | 0.217 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 14.29 | 14.49 | 15.13 |
-| A -> X | internal energy fall, VPWR (fJ) | 18.06 | 18.63 | 19.77 |
-| SLEEP_B -> X | cell_rise (ns) | 0.104 | 0.134 | 0.393 |
+| A -> X | internal energy rise, VPWR (fJ) | 14.29 | 14.49 | 15.11 |
+| A -> X | internal energy fall, VPWR (fJ) | 18.04 | 18.62 | 19.75 |
+| SLEEP_B -> X | cell_rise (ns) | 0.104 | 0.135 | 0.393 |
 | SLEEP_B -> X | cell_fall (ns) | 0.111 | 0.135 | 0.290 |
 | SLEEP_B -> X | rise_transition (ns) | 0.026 | 0.056 | 0.432 |
 | SLEEP_B -> X | fall_transition (ns) | 0.021 | 0.039 | 0.216 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 14.31 | 14.50 | 15.01 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 19.98 | 20.40 | 21.26 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 14.31 | 14.49 | 14.99 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 20.12 | 20.55 | 21.41 |
 
-Input capacitance: A 2.05 fF, SLEEP_B 2.09 fF. Leakage (mean over input states): 0.895 nW.
+Input capacitance: A 2.05 fF, SLEEP_B 2.10 fF. Leakage (mean over input states): 0.895 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
@@ -50,27 +50,27 @@ Input capacitance: A 2.05 fF, SLEEP_B 2.09 fF. Leakage (mean over input states):
 | A -> X | fall_transition (ns) | 0.031 | 0.052 | 0.267 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 10.80 | 11.17 | 11.65 |
+| A -> X | internal energy rise, VPWR (fJ) | 10.80 | 11.17 | 11.63 |
 | A -> X | internal energy fall, VPWR (fJ) | 13.45 | 14.11 | 14.83 |
-| SLEEP_B -> X | cell_rise (ns) | 0.154 | 0.198 | 0.610 |
+| SLEEP_B -> X | cell_rise (ns) | 0.155 | 0.199 | 0.611 |
 | SLEEP_B -> X | cell_fall (ns) | 0.190 | 0.222 | 0.418 |
 | SLEEP_B -> X | rise_transition (ns) | 0.035 | 0.079 | 0.658 |
 | SLEEP_B -> X | fall_transition (ns) | 0.031 | 0.052 | 0.267 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 10.81 | 11.18 | 11.56 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 14.85 | 15.41 | 16.01 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 10.81 | 11.18 | 11.54 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 14.97 | 15.53 | 16.13 |
 
-Input capacitance: A 1.93 fF, SLEEP_B 1.96 fF. Leakage (mean over input states): 0.00991 nW.
+Input capacitance: A 1.93 fF, SLEEP_B 1.97 fF. Leakage (mean over input states): 0.00991 nW.
 
 ## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoand_2 | 9.59 | 2.05 (A) | 0.13 / 0.132 | 59.04 | - |
+| tt | ugdc__isoand_2 | 9.59 | 2.05 (A) | 0.13 / 0.132 | 59.03 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.09 (A) | 0.125 / 0.125 | 38.28 | - |
 | ss | ugdc__isoand_2 | 9.59 | 1.93 (A) | 0.192 / 0.214 | 45.76 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.99 (A) | 0.211 / 0.199 | 29.81 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.99 (A) | 0.212 / 0.199 | 29.81 | - |
 
 In our own row, sky130_fd_sc_hs__and2_1 is 7.99 um^2.
 

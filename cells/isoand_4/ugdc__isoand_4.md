@@ -27,18 +27,18 @@ Isolated while SLEEP_B = 1: outputs held at 0.
 | A -> X | fall_transition (ns) | 0.023 | 0.033 | 0.125 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.16 | 0.16 | 0.16 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.16 | -0.16 | -0.16 |
-| A -> X | internal energy rise, VPWR (fJ) | 28.86 | 29.08 | 30.66 |
-| A -> X | internal energy fall, VPWR (fJ) | 35.81 | 36.10 | 38.77 |
-| SLEEP_B -> X | cell_rise (ns) | 0.097 | 0.115 | 0.252 |
+| A -> X | internal energy rise, VPWR (fJ) | 28.86 | 29.07 | 30.65 |
+| A -> X | internal energy fall, VPWR (fJ) | 35.78 | 36.07 | 38.75 |
+| SLEEP_B -> X | cell_rise (ns) | 0.098 | 0.115 | 0.253 |
 | SLEEP_B -> X | cell_fall (ns) | 0.125 | 0.140 | 0.234 |
 | SLEEP_B -> X | rise_transition (ns) | 0.024 | 0.040 | 0.229 |
 | SLEEP_B -> X | fall_transition (ns) | 0.024 | 0.034 | 0.126 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.16 | 0.16 | 0.16 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.16 | -0.16 | -0.16 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 28.93 | 29.14 | 30.57 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 39.80 | 39.82 | 41.84 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 28.92 | 29.12 | 30.54 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 40.12 | 40.14 | 42.16 |
 
-Input capacitance: A 3.31 fF, SLEEP_B 3.34 fF. Leakage (mean over input states): 1.85 nW.
+Input capacitance: A 3.31 fF, SLEEP_B 3.37 fF. Leakage (mean over input states): 1.85 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
@@ -52,25 +52,25 @@ Input capacitance: A 3.31 fF, SLEEP_B 3.34 fF. Leakage (mean over input states):
 | A -> X | internal energy fall, VDDL (fJ) | -0.13 | -0.13 | -0.13 |
 | A -> X | internal energy rise, VPWR (fJ) | 21.80 | 22.35 | 23.60 |
 | A -> X | internal energy fall, VPWR (fJ) | 26.41 | 27.27 | 29.17 |
-| SLEEP_B -> X | cell_rise (ns) | 0.137 | 0.161 | 0.376 |
+| SLEEP_B -> X | cell_rise (ns) | 0.138 | 0.161 | 0.377 |
 | SLEEP_B -> X | cell_fall (ns) | 0.202 | 0.221 | 0.338 |
 | SLEEP_B -> X | rise_transition (ns) | 0.032 | 0.055 | 0.347 |
 | SLEEP_B -> X | fall_transition (ns) | 0.034 | 0.045 | 0.156 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.13 | 0.13 | 0.13 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.13 | -0.13 | -0.13 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 21.84 | 22.37 | 23.50 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 29.23 | 29.94 | 31.60 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 21.84 | 22.36 | 23.49 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 29.50 | 30.21 | 31.87 |
 
-Input capacitance: A 3.09 fF, SLEEP_B 3.10 fF. Leakage (mean over input states): 0.0155 nW.
+Input capacitance: A 3.09 fF, SLEEP_B 3.12 fF. Leakage (mean over input states): 0.0155 nW.
 
 ## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoand_4 | 12.79 | 3.31 (A) | 0.11 / 0.129 | 91.1 | - |
+| tt | ugdc__isoand_4 | 12.79 | 3.31 (A) | 0.11 / 0.129 | 91.07 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 1.09 (A) | 0.125 / 0.125 | 38.28 | - |
 | ss | ugdc__isoand_4 | 12.79 | 3.09 (A) | 0.154 / 0.203 | 70.1 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.99 (A) | 0.211 / 0.199 | 29.81 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0n_1 | 6.26 | 0.99 (A) | 0.212 / 0.199 | 29.81 | - |
 
 In our own row, sky130_fd_sc_hs__and2_4 is 14.39 um^2.
 

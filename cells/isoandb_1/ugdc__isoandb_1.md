@@ -27,16 +27,16 @@ Isolated while SLEEP = 1: outputs held at 0.
 | A -> X | fall_transition (ns) | 0.023 | 0.054 | 0.414 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 8.56 | 9.06 | 9.39 |
-| A -> X | internal energy fall, VPWR (fJ) | 11.35 | 11.79 | 12.04 |
-| SLEEP -> X | cell_rise (ns) | 0.143 | 0.190 | 0.689 |
+| A -> X | internal energy rise, VPWR (fJ) | 8.56 | 9.06 | 9.36 |
+| A -> X | internal energy fall, VPWR (fJ) | 11.34 | 11.78 | 12.03 |
+| SLEEP -> X | cell_rise (ns) | 0.144 | 0.191 | 0.690 |
 | SLEEP -> X | cell_fall (ns) | 0.140 | 0.178 | 0.466 |
 | SLEEP -> X | rise_transition (ns) | 0.026 | 0.083 | 0.827 |
 | SLEEP -> X | fall_transition (ns) | 0.024 | 0.055 | 0.414 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | -0.01 | -0.01 | -0.01 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | 0.01 | 0.01 | 0.01 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 17.00 | 17.45 | 17.82 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 13.10 | 13.59 | 14.06 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 17.04 | 17.49 | 17.82 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 13.25 | 13.74 | 14.21 |
 
 Input capacitance: A 1.76 fF, SLEEP 1.83 fF. Leakage (mean over input states): 0.427 nW.
 
@@ -50,16 +50,16 @@ Input capacitance: A 1.76 fF, SLEEP 1.83 fF. Leakage (mean over input states): 0
 | A -> X | fall_transition (ns) | 0.032 | 0.070 | 0.507 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.77 | 7.14 | 7.32 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.77 | 7.14 | 7.28 |
 | A -> X | internal energy fall, VPWR (fJ) | 8.73 | 9.10 | 9.24 |
-| SLEEP -> X | cell_rise (ns) | 0.233 | 0.305 | 1.113 |
+| SLEEP -> X | cell_rise (ns) | 0.235 | 0.307 | 1.115 |
 | SLEEP -> X | cell_fall (ns) | 0.231 | 0.279 | 0.638 |
 | SLEEP -> X | rise_transition (ns) | 0.037 | 0.127 | 1.278 |
 | SLEEP -> X | fall_transition (ns) | 0.034 | 0.071 | 0.508 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | -0.01 | -0.01 | -0.01 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | 0.01 | 0.01 | 0.01 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 13.15 | 13.48 | 13.71 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 10.04 | 10.45 | 10.72 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 13.18 | 13.51 | 13.70 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 10.16 | 10.57 | 10.84 |
 
 Input capacitance: A 1.66 fF, SLEEP 1.73 fF. Leakage (mean over input states): 0.0103 nW.
 
@@ -67,10 +67,10 @@ Input capacitance: A 1.66 fF, SLEEP 1.73 fF. Leakage (mean over input states): 0
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoandb_1 | 9.59 | 1.76 (A) | 0.127 / 0.141 | 46.77 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 1.06 (A) | 0.131 / 0.139 | 39.82 | - |
-| ss | ugdc__isoandb_1 | 9.59 | 1.66 (A) | 0.191 / 0.225 | 36.72 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 0.95 (A) | 0.222 / 0.222 | 30.79 | - |
+| tt | ugdc__isoandb_1 | 9.59 | 1.76 (A) | 0.127 / 0.141 | 46.76 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 1.06 (A) | 0.131 / 0.139 | 39.88 | - |
+| ss | ugdc__isoandb_1 | 9.59 | 1.66 (A) | 0.191 / 0.225 | 36.71 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 0.96 (A) | 0.223 / 0.222 | 30.84 | - |
 
 In our own row, sky130_fd_sc_hs__and2b_1 is 11.19 um^2.
 

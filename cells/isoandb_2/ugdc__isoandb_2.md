@@ -27,16 +27,16 @@ Isolated while SLEEP = 1: outputs held at 0.
 | A -> X | fall_transition (ns) | 0.021 | 0.039 | 0.217 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 14.79 | 15.06 | 16.17 |
-| A -> X | internal energy fall, VPWR (fJ) | 17.82 | 18.33 | 19.18 |
-| SLEEP -> X | cell_rise (ns) | 0.152 | 0.183 | 0.443 |
+| A -> X | internal energy rise, VPWR (fJ) | 14.78 | 15.05 | 16.15 |
+| A -> X | internal energy fall, VPWR (fJ) | 17.81 | 18.31 | 19.17 |
+| SLEEP -> X | cell_rise (ns) | 0.153 | 0.184 | 0.444 |
 | SLEEP -> X | cell_fall (ns) | 0.140 | 0.165 | 0.323 |
 | SLEEP -> X | rise_transition (ns) | 0.026 | 0.056 | 0.432 |
 | SLEEP -> X | fall_transition (ns) | 0.022 | 0.040 | 0.218 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.00 | 0.00 | 0.00 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.00 | -0.00 | -0.00 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 24.86 | 25.10 | 26.18 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 19.20 | 19.65 | 20.84 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 24.89 | 25.13 | 26.21 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 19.35 | 19.79 | 20.98 |
 
 Input capacitance: A 2.04 fF, SLEEP 2.12 fF. Leakage (mean over input states): 0.995 nW.
 
@@ -44,33 +44,33 @@ Input capacitance: A 2.04 fF, SLEEP 2.12 fF. Leakage (mean over input states): 0
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.151 | 0.195 | 0.609 |
+| A -> X | cell_rise (ns) | 0.151 | 0.195 | 0.608 |
 | A -> X | cell_fall (ns) | 0.179 | 0.211 | 0.407 |
 | A -> X | rise_transition (ns) | 0.035 | 0.080 | 0.658 |
 | A -> X | fall_transition (ns) | 0.031 | 0.052 | 0.268 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 11.14 | 11.58 | 12.35 |
+| A -> X | internal energy rise, VPWR (fJ) | 11.14 | 11.58 | 12.34 |
 | A -> X | internal energy fall, VPWR (fJ) | 13.34 | 13.95 | 14.53 |
-| SLEEP -> X | cell_rise (ns) | 0.242 | 0.287 | 0.700 |
+| SLEEP -> X | cell_rise (ns) | 0.244 | 0.288 | 0.701 |
 | SLEEP -> X | cell_fall (ns) | 0.231 | 0.263 | 0.462 |
 | SLEEP -> X | rise_transition (ns) | 0.036 | 0.080 | 0.658 |
 | SLEEP -> X | fall_transition (ns) | 0.033 | 0.054 | 0.269 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.00 | 0.00 | 0.00 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.00 | -0.00 | -0.00 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 18.76 | 19.18 | 19.94 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.36 | 14.97 | 15.76 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 18.79 | 19.21 | 19.96 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.48 | 15.09 | 15.88 |
 
-Input capacitance: A 1.92 fF, SLEEP 2.00 fF. Leakage (mean over input states): 0.0127 nW.
+Input capacitance: A 1.92 fF, SLEEP 1.99 fF. Leakage (mean over input states): 0.0127 nW.
 
 ## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoandb_2 | 11.19 | 2.04 (A) | 0.132 / 0.129 | 59.31 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 1.06 (A) | 0.131 / 0.139 | 39.82 | - |
+| tt | ugdc__isoandb_2 | 11.19 | 2.04 (A) | 0.132 / 0.129 | 59.29 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 1.06 (A) | 0.131 / 0.139 | 39.88 | - |
 | ss | ugdc__isoandb_2 | 11.19 | 1.92 (A) | 0.195 / 0.211 | 46.01 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 0.95 (A) | 0.222 / 0.222 | 30.79 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 0.96 (A) | 0.223 / 0.222 | 30.84 | - |
 
 In our own row, sky130_fd_sc_hs__and2b_1 is 11.19 um^2.
 

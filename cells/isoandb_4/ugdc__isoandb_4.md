@@ -27,16 +27,16 @@ Isolated while SLEEP = 1: outputs held at 0.
 | A -> X | fall_transition (ns) | 0.023 | 0.034 | 0.126 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 29.44 | 29.78 | 32.18 |
-| A -> X | internal energy fall, VPWR (fJ) | 34.62 | 34.78 | 36.91 |
-| SLEEP -> X | cell_rise (ns) | 0.138 | 0.155 | 0.293 |
+| A -> X | internal energy rise, VPWR (fJ) | 29.43 | 29.77 | 32.16 |
+| A -> X | internal energy fall, VPWR (fJ) | 34.60 | 34.75 | 36.88 |
+| SLEEP -> X | cell_rise (ns) | 0.139 | 0.156 | 0.294 |
 | SLEEP -> X | cell_fall (ns) | 0.159 | 0.174 | 0.268 |
 | SLEEP -> X | rise_transition (ns) | 0.024 | 0.039 | 0.229 |
 | SLEEP -> X | fall_transition (ns) | 0.024 | 0.034 | 0.126 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | -0.02 | -0.02 | -0.02 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 45.39 | 45.69 | 48.05 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 37.96 | 37.97 | 40.54 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 45.46 | 45.76 | 48.13 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 38.35 | 38.35 | 40.93 |
 
 Input capacitance: A 3.38 fF, SLEEP 2.66 fF. Leakage (mean over input states): 2.12 nW.
 
@@ -51,15 +51,15 @@ Input capacitance: A 3.38 fF, SLEEP 2.66 fF. Leakage (mean over input states): 2
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
 | A -> X | internal energy rise, VPWR (fJ) | 22.21 | 22.86 | 24.63 |
-| A -> X | internal energy fall, VPWR (fJ) | 25.52 | 26.33 | 27.98 |
-| SLEEP -> X | cell_rise (ns) | 0.204 | 0.228 | 0.444 |
+| A -> X | internal energy fall, VPWR (fJ) | 25.52 | 26.32 | 27.98 |
+| SLEEP -> X | cell_rise (ns) | 0.205 | 0.229 | 0.446 |
 | SLEEP -> X | cell_fall (ns) | 0.247 | 0.266 | 0.383 |
 | SLEEP -> X | rise_transition (ns) | 0.032 | 0.055 | 0.348 |
 | SLEEP -> X | fall_transition (ns) | 0.034 | 0.046 | 0.157 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | -0.01 | -0.01 | -0.01 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | 0.01 | 0.01 | 0.01 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 34.07 | 34.68 | 36.41 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 27.95 | 28.72 | 30.70 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 34.13 | 34.73 | 36.46 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 28.28 | 29.06 | 31.03 |
 
 Input capacitance: A 3.16 fF, SLEEP 2.48 fF. Leakage (mean over input states): 0.0183 nW.
 
@@ -67,10 +67,10 @@ Input capacitance: A 3.16 fF, SLEEP 2.48 fF. Leakage (mean over input states): 0
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoandb_4 | 15.98 | 3.38 (A) | 0.108 / 0.129 | 90.48 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 1.06 (A) | 0.131 / 0.139 | 39.82 | - |
+| tt | ugdc__isoandb_4 | 15.98 | 3.38 (A) | 0.108 / 0.129 | 90.44 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 1.06 (A) | 0.131 / 0.139 | 39.88 | - |
 | ss | ugdc__isoandb_4 | 15.98 | 3.16 (A) | 0.152 / 0.204 | 69.66 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 0.95 (A) | 0.222 / 0.222 | 30.79 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 0.96 (A) | 0.223 / 0.222 | 30.84 | - |
 
 In our own row, sky130_fd_sc_hs__and2b_4 is 15.98 um^2.
 

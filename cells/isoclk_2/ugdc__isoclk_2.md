@@ -23,20 +23,20 @@ Isolated while SLEEP = 1: outputs held at 0.
 |---|---|---|---|---|
 | CLK -> X | cell_rise (ns) | 0.103 | 0.135 | 0.395 |
 | CLK -> X | cell_fall (ns) | 0.103 | 0.131 | 0.325 |
-| CLK -> X | rise_transition (ns) | 0.026 | 0.056 | 0.430 |
+| CLK -> X | rise_transition (ns) | 0.026 | 0.056 | 0.429 |
 | CLK -> X | fall_transition (ns) | 0.021 | 0.043 | 0.281 |
 | CLK -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | CLK -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| CLK -> X | internal energy rise, VPWR (fJ) | 13.75 | 14.03 | 14.89 |
-| CLK -> X | internal energy fall, VPWR (fJ) | 16.13 | 16.73 | 17.58 |
-| SLEEP -> X | cell_rise (ns) | 0.151 | 0.184 | 0.443 |
+| CLK -> X | internal energy rise, VPWR (fJ) | 13.75 | 14.03 | 14.87 |
+| CLK -> X | internal energy fall, VPWR (fJ) | 16.12 | 16.72 | 17.57 |
+| SLEEP -> X | cell_rise (ns) | 0.152 | 0.184 | 0.444 |
 | SLEEP -> X | cell_fall (ns) | 0.139 | 0.168 | 0.364 |
-| SLEEP -> X | rise_transition (ns) | 0.026 | 0.056 | 0.430 |
+| SLEEP -> X | rise_transition (ns) | 0.026 | 0.056 | 0.429 |
 | SLEEP -> X | fall_transition (ns) | 0.022 | 0.044 | 0.282 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.00 | 0.00 | 0.00 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.00 | -0.00 | -0.00 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 23.37 | 23.63 | 24.48 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 17.20 | 17.79 | 18.96 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 23.40 | 23.65 | 24.49 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 17.32 | 17.91 | 19.08 |
 
 Input capacitance: CLK 1.96 fF, SLEEP 2.03 fF. Leakage (mean over input states): 0.995 nW.
 
@@ -46,31 +46,31 @@ Input capacitance: CLK 1.96 fF, SLEEP 2.03 fF. Leakage (mean over input states):
 |---|---|---|---|---|
 | CLK -> X | cell_rise (ns) | 0.160 | 0.206 | 0.619 |
 | CLK -> X | cell_fall (ns) | 0.175 | 0.211 | 0.458 |
-| CLK -> X | rise_transition (ns) | 0.035 | 0.080 | 0.655 |
+| CLK -> X | rise_transition (ns) | 0.036 | 0.080 | 0.655 |
 | CLK -> X | fall_transition (ns) | 0.031 | 0.057 | 0.347 |
 | CLK -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | CLK -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.04 | -0.04 |
-| CLK -> X | internal energy rise, VPWR (fJ) | 10.31 | 10.73 | 11.33 |
+| CLK -> X | internal energy rise, VPWR (fJ) | 10.31 | 10.73 | 11.31 |
 | CLK -> X | internal energy fall, VPWR (fJ) | 12.14 | 12.75 | 13.29 |
-| SLEEP -> X | cell_rise (ns) | 0.248 | 0.295 | 0.708 |
+| SLEEP -> X | cell_rise (ns) | 0.249 | 0.296 | 0.709 |
 | SLEEP -> X | cell_fall (ns) | 0.229 | 0.266 | 0.514 |
 | SLEEP -> X | rise_transition (ns) | 0.036 | 0.080 | 0.655 |
 | SLEEP -> X | fall_transition (ns) | 0.032 | 0.059 | 0.349 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.00 | 0.00 | 0.00 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.00 | -0.00 | -0.00 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 17.58 | 17.99 | 18.58 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 12.97 | 13.59 | 14.32 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 17.60 | 18.01 | 18.58 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 13.07 | 13.68 | 14.42 |
 
-Input capacitance: CLK 1.84 fF, SLEEP 1.92 fF. Leakage (mean over input states): 0.0127 nW.
+Input capacitance: CLK 1.84 fF, SLEEP 1.91 fF. Leakage (mean over input states): 0.0127 nW.
 
 ## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.135 / 0.131 | 56.68 | - |
+| tt | ugdc__isoclk_2 | 11.19 | 1.96 (CLK) | 0.135 / 0.131 | 56.67 | - |
 | tt | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 1.09 (A) | 0.182 / 0.122 | 39.07 | - |
 | ss | ugdc__isoclk_2 | 11.19 | 1.84 (CLK) | 0.206 / 0.211 | 43.96 | - |
-| ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.99 (A) | 0.352 / 0.192 | 30.35 | - |
+| ss | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 6.26 | 0.99 (A) | 0.353 / 0.192 | 30.35 | - |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 

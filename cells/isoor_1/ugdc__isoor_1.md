@@ -23,20 +23,20 @@ Isolated while SLEEP = 1: outputs held at 1.
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.070 | 0.114 | 0.612 |
 | A -> X | cell_fall (ns) | 0.126 | 0.169 | 0.462 |
-| A -> X | rise_transition (ns) | 0.022 | 0.081 | 0.827 |
-| A -> X | fall_transition (ns) | 0.028 | 0.061 | 0.413 |
+| A -> X | rise_transition (ns) | 0.022 | 0.080 | 0.826 |
+| A -> X | fall_transition (ns) | 0.028 | 0.061 | 0.414 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 8.13 | 8.68 | 8.94 |
-| A -> X | internal energy fall, VPWR (fJ) | 12.66 | 13.02 | 13.35 |
+| A -> X | internal energy rise, VPWR (fJ) | 8.13 | 8.68 | 8.91 |
+| A -> X | internal energy fall, VPWR (fJ) | 12.66 | 13.01 | 13.35 |
 | SLEEP -> X | cell_rise (ns) | 0.075 | 0.118 | 0.616 |
-| SLEEP -> X | cell_fall (ns) | 0.140 | 0.182 | 0.476 |
+| SLEEP -> X | cell_fall (ns) | 0.141 | 0.183 | 0.476 |
 | SLEEP -> X | rise_transition (ns) | 0.023 | 0.081 | 0.826 |
 | SLEEP -> X | fall_transition (ns) | 0.028 | 0.061 | 0.414 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 9.14 | 9.41 | 9.36 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.03 | 14.36 | 14.57 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 9.23 | 9.50 | 9.43 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.06 | 14.39 | 14.59 |
 
 Input capacitance: A 1.93 fF, SLEEP 1.98 fF. Leakage (mean over input states): 0.216 nW.
 
@@ -50,24 +50,24 @@ Input capacitance: A 1.93 fF, SLEEP 1.98 fF. Leakage (mean over input states): 0
 | A -> X | fall_transition (ns) | 0.041 | 0.082 | 0.509 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.43 | 6.81 | 6.95 |
-| A -> X | internal energy fall, VPWR (fJ) | 9.69 | 10.05 | 10.27 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.43 | 6.81 | 6.90 |
+| A -> X | internal energy fall, VPWR (fJ) | 9.69 | 10.04 | 10.27 |
 | SLEEP -> X | cell_rise (ns) | 0.108 | 0.177 | 0.984 |
-| SLEEP -> X | cell_fall (ns) | 0.254 | 0.310 | 0.681 |
-| SLEEP -> X | rise_transition (ns) | 0.033 | 0.124 | 1.278 |
+| SLEEP -> X | cell_fall (ns) | 0.256 | 0.312 | 0.683 |
+| SLEEP -> X | rise_transition (ns) | 0.033 | 0.124 | 1.277 |
 | SLEEP -> X | fall_transition (ns) | 0.041 | 0.082 | 0.509 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 7.09 | 7.29 | 7.26 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 10.46 | 10.81 | 10.97 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 7.24 | 7.44 | 7.37 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 10.51 | 10.86 | 11.01 |
 
-Input capacitance: A 1.81 fF, SLEEP 1.85 fF. Leakage (mean over input states): 0.00701 nW.
+Input capacitance: A 1.81 fF, SLEEP 1.86 fF. Leakage (mean over input states): 0.00701 nW.
 
 ## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.114 / 0.169 | 47.62 | - |
+| tt | ugdc__isoor_1 | 7.99 | 1.93 (A) | 0.114 / 0.169 | 47.61 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.09 (A) | 0.109 / 0.195 | 38.38 | - |
 | ss | ugdc__isoor_1 | 7.99 | 1.81 (A) | 0.172 / 0.291 | 37.33 | - |
 | ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.99 (A) | 0.186 / 0.35 | 29.87 | - |

@@ -27,18 +27,18 @@ Isolated while SLEEP = 1: outputs held at 1.
 | A -> X | fall_transition (ns) | 0.037 | 0.049 | 0.147 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 28.53 | 29.04 | 31.57 |
-| A -> X | internal energy fall, VPWR (fJ) | 36.88 | 35.44 | 36.58 |
+| A -> X | internal energy rise, VPWR (fJ) | 28.52 | 29.04 | 31.56 |
+| A -> X | internal energy fall, VPWR (fJ) | 36.85 | 35.42 | 36.55 |
 | SLEEP -> X | cell_rise (ns) | 0.120 | 0.138 | 0.277 |
-| SLEEP -> X | cell_fall (ns) | 0.198 | 0.217 | 0.333 |
+| SLEEP -> X | cell_fall (ns) | 0.199 | 0.218 | 0.334 |
 | SLEEP -> X | rise_transition (ns) | 0.028 | 0.043 | 0.230 |
 | SLEEP -> X | fall_transition (ns) | 0.037 | 0.049 | 0.147 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.04 | 0.04 | 0.04 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.04 | -0.04 | -0.04 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 31.33 | 31.19 | 32.15 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 38.91 | 37.47 | 38.48 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 31.53 | 31.38 | 32.35 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 38.96 | 37.52 | 38.52 |
 
-Input capacitance: A 2.98 fF, SLEEP 2.61 fF. Leakage (mean over input states): 0.73 nW.
+Input capacitance: A 2.98 fF, SLEEP 2.62 fF. Leakage (mean over input states): 0.73 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
@@ -50,24 +50,24 @@ Input capacitance: A 2.98 fF, SLEEP 2.61 fF. Leakage (mean over input states): 0
 | A -> X | fall_transition (ns) | 0.057 | 0.070 | 0.187 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 21.55 | 22.25 | 23.96 |
-| A -> X | internal energy fall, VPWR (fJ) | 25.27 | 25.80 | 27.66 |
+| A -> X | internal energy rise, VPWR (fJ) | 21.55 | 22.25 | 23.95 |
+| A -> X | internal energy fall, VPWR (fJ) | 25.26 | 25.79 | 27.65 |
 | SLEEP -> X | cell_rise (ns) | 0.170 | 0.195 | 0.412 |
-| SLEEP -> X | cell_fall (ns) | 0.343 | 0.370 | 0.517 |
+| SLEEP -> X | cell_fall (ns) | 0.346 | 0.373 | 0.520 |
 | SLEEP -> X | rise_transition (ns) | 0.036 | 0.058 | 0.349 |
 | SLEEP -> X | fall_transition (ns) | 0.057 | 0.070 | 0.187 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 22.74 | 23.19 | 24.32 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 26.36 | 26.89 | 28.69 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 23.08 | 23.52 | 24.65 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 26.46 | 26.99 | 28.77 |
 
-Input capacitance: A 2.78 fF, SLEEP 2.42 fF. Leakage (mean over input states): 0.0149 nW.
+Input capacitance: A 2.78 fF, SLEEP 2.43 fF. Leakage (mean over input states): 0.0149 nW.
 
 ## Beside the kit (both simulated by this flow, same session, input transition 0.04 ns, load 8 fF)
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoor_4 | 12.79 | 2.98 (A) | 0.0973 / 0.203 | 90.4 | - |
+| tt | ugdc__isoor_4 | 12.79 | 2.98 (A) | 0.0973 / 0.203 | 90.38 | - |
 | tt | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 1.09 (A) | 0.109 / 0.195 | 38.38 | - |
 | ss | ugdc__isoor_4 | 12.79 | 2.78 (A) | 0.134 / 0.352 | 68.52 | - |
 | ss | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 6.26 | 0.99 (A) | 0.186 / 0.35 | 29.87 | - |

@@ -27,16 +27,16 @@ Isolated while SLEEP_B = 1: outputs held at 1.
 | A -> X | fall_transition (ns) | 0.028 | 0.062 | 0.414 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.03 | 0.03 | 0.03 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.03 | -0.03 | -0.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 7.84 | 8.20 | 8.16 |
-| A -> X | internal energy fall, VPWR (fJ) | 12.64 | 13.09 | 13.56 |
+| A -> X | internal energy rise, VPWR (fJ) | 7.83 | 8.19 | 8.13 |
+| A -> X | internal energy fall, VPWR (fJ) | 12.63 | 13.08 | 13.55 |
 | SLEEP_B -> X | cell_rise (ns) | 0.122 | 0.167 | 0.666 |
-| SLEEP_B -> X | cell_fall (ns) | 0.167 | 0.210 | 0.504 |
+| SLEEP_B -> X | cell_fall (ns) | 0.168 | 0.211 | 0.505 |
 | SLEEP_B -> X | rise_transition (ns) | 0.023 | 0.081 | 0.827 |
 | SLEEP_B -> X | fall_transition (ns) | 0.028 | 0.062 | 0.414 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | -0.01 | -0.01 | -0.01 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | 0.01 | 0.01 | 0.01 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 19.01 | 19.46 | 19.81 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.24 | 13.69 | 14.17 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 19.13 | 19.58 | 19.91 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 13.28 | 13.72 | 14.20 |
 
 Input capacitance: A 1.93 fF, SLEEP_B 2.03 fF. Leakage (mean over input states): 0.317 nW.
 
@@ -50,16 +50,16 @@ Input capacitance: A 1.93 fF, SLEEP_B 2.03 fF. Leakage (mean over input states):
 | A -> X | fall_transition (ns) | 0.041 | 0.082 | 0.509 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.02 | 0.02 | 0.02 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.02 | -0.02 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.21 | 6.46 | 6.43 |
+| A -> X | internal energy rise, VPWR (fJ) | 6.21 | 6.47 | 6.38 |
 | A -> X | internal energy fall, VPWR (fJ) | 9.64 | 10.05 | 10.35 |
 | SLEEP_B -> X | cell_rise (ns) | 0.195 | 0.265 | 1.073 |
-| SLEEP_B -> X | cell_fall (ns) | 0.292 | 0.348 | 0.719 |
+| SLEEP_B -> X | cell_fall (ns) | 0.295 | 0.351 | 0.723 |
 | SLEEP_B -> X | rise_transition (ns) | 0.033 | 0.125 | 1.277 |
 | SLEEP_B -> X | fall_transition (ns) | 0.041 | 0.082 | 0.509 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | -0.01 | -0.01 | -0.01 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | 0.01 | 0.01 | 0.01 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 14.49 | 14.81 | 15.04 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 10.07 | 10.48 | 10.78 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 14.69 | 15.01 | 15.19 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 10.13 | 10.53 | 10.84 |
 
 Input capacitance: A 1.81 fF, SLEEP_B 1.92 fF. Leakage (mean over input states): 0.00981 nW.
 
@@ -67,10 +67,10 @@ Input capacitance: A 1.81 fF, SLEEP_B 1.92 fF. Leakage (mean over input states):
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoorb_1 | 9.59 | 1.93 (A) | 0.112 / 0.17 | 47.2 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 1.08 (A) | 0.112 / 0.209 | 39.66 | - |
-| ss | ugdc__isoorb_1 | 9.59 | 1.81 (A) | 0.17 / 0.291 | 37 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 0.98 (A) | 0.189 / 0.369 | 30.58 | - |
+| tt | ugdc__isoorb_1 | 9.59 | 1.93 (A) | 0.112 / 0.17 | 47.19 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 1.08 (A) | 0.112 / 0.21 | 39.73 | - |
+| ss | ugdc__isoorb_1 | 9.59 | 1.81 (A) | 0.17 / 0.291 | 36.99 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 0.98 (A) | 0.189 / 0.371 | 30.65 | - |
 
 In our own row, sky130_fd_sc_hs__or2b_1 is 11.19 um^2.
 

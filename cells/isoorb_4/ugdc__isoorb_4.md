@@ -21,22 +21,22 @@ Isolated while SLEEP_B = 1: outputs held at 1.
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.084 | 0.099 | 0.234 |
+| A -> X | cell_rise (ns) | 0.084 | 0.100 | 0.234 |
 | A -> X | cell_fall (ns) | 0.187 | 0.206 | 0.323 |
 | A -> X | rise_transition (ns) | 0.022 | 0.036 | 0.227 |
 | A -> X | fall_transition (ns) | 0.038 | 0.050 | 0.148 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.12 | 0.12 | 0.12 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.12 | -0.12 | -0.12 |
-| A -> X | internal energy rise, VPWR (fJ) | 28.60 | 28.96 | 30.63 |
-| A -> X | internal energy fall, VPWR (fJ) | 38.13 | 36.62 | 38.07 |
+| A -> X | internal energy rise, VPWR (fJ) | 28.59 | 28.95 | 30.62 |
+| A -> X | internal energy fall, VPWR (fJ) | 38.11 | 36.59 | 38.04 |
 | SLEEP_B -> X | cell_rise (ns) | 0.130 | 0.145 | 0.281 |
-| SLEEP_B -> X | cell_fall (ns) | 0.232 | 0.252 | 0.368 |
+| SLEEP_B -> X | cell_fall (ns) | 0.233 | 0.253 | 0.369 |
 | SLEEP_B -> X | rise_transition (ns) | 0.022 | 0.036 | 0.227 |
 | SLEEP_B -> X | fall_transition (ns) | 0.038 | 0.050 | 0.148 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.07 | 0.07 | 0.07 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.07 | -0.07 | -0.07 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 46.29 | 46.62 | 48.91 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 38.72 | 37.21 | 38.64 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 46.51 | 46.83 | 49.12 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 38.77 | 37.26 | 38.68 |
 
 Input capacitance: A 3.06 fF, SLEEP_B 2.68 fF. Leakage (mean over input states): 0.995 nW.
 
@@ -44,22 +44,22 @@ Input capacitance: A 3.06 fF, SLEEP_B 2.68 fF. Leakage (mean over input states):
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.116 | 0.138 | 0.351 |
+| A -> X | cell_rise (ns) | 0.116 | 0.138 | 0.352 |
 | A -> X | cell_fall (ns) | 0.332 | 0.359 | 0.507 |
 | A -> X | rise_transition (ns) | 0.028 | 0.051 | 0.346 |
 | A -> X | fall_transition (ns) | 0.058 | 0.071 | 0.188 |
 | A -> X | internal energy rise, VDDL (fJ) | 0.09 | 0.09 | 0.09 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.09 | -0.09 | -0.09 |
-| A -> X | internal energy rise, VPWR (fJ) | 21.61 | 22.21 | 23.43 |
-| A -> X | internal energy fall, VPWR (fJ) | 25.98 | 26.53 | 28.63 |
+| A -> X | internal energy rise, VPWR (fJ) | 21.61 | 22.21 | 23.44 |
+| A -> X | internal energy fall, VPWR (fJ) | 25.97 | 26.53 | 28.63 |
 | SLEEP_B -> X | cell_rise (ns) | 0.188 | 0.210 | 0.425 |
-| SLEEP_B -> X | cell_fall (ns) | 0.393 | 0.420 | 0.568 |
+| SLEEP_B -> X | cell_fall (ns) | 0.396 | 0.423 | 0.571 |
 | SLEEP_B -> X | rise_transition (ns) | 0.028 | 0.051 | 0.346 |
 | SLEEP_B -> X | fall_transition (ns) | 0.058 | 0.071 | 0.188 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.05 | 0.05 | 0.05 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.05 | -0.05 | -0.05 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 34.42 | 35.04 | 36.69 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 26.41 | 26.97 | 29.05 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 34.80 | 35.41 | 37.05 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 26.51 | 27.07 | 29.15 |
 
 Input capacitance: A 2.86 fF, SLEEP_B 2.49 fF. Leakage (mean over input states): 0.0176 nW.
 
@@ -67,10 +67,10 @@ Input capacitance: A 2.86 fF, SLEEP_B 2.49 fF. Leakage (mean over input states):
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__isoorb_4 | 14.39 | 3.06 (A) | 0.0995 / 0.206 | 91.5 | - |
-| tt | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 1.08 (A) | 0.112 / 0.209 | 39.66 | - |
+| tt | ugdc__isoorb_4 | 14.39 | 3.06 (A) | 0.0995 / 0.206 | 91.46 | - |
+| tt | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 1.08 (A) | 0.112 / 0.21 | 39.73 | - |
 | ss | ugdc__isoorb_4 | 14.39 | 2.86 (A) | 0.138 / 0.359 | 69.23 | - |
-| ss | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 0.98 (A) | 0.189 / 0.369 | 30.58 | - |
+| ss | sky130_fd_sc_hd__lpflow_inputiso1n_1 | 7.51 | 0.98 (A) | 0.189 / 0.371 | 30.65 | - |
 
 In our own row, sky130_fd_sc_hs__or2b_4 is 19.18 um^2.
 

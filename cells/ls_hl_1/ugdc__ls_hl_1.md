@@ -24,7 +24,7 @@ Stated VDDL range (output): 0.8 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | cell_fall (ns) | 0.105 | 0.130 | 0.373 |
 | A -> X | rise_transition (ns) | 0.061 | 0.100 | 0.696 |
 | A -> X | fall_transition (ns) | 0.031 | 0.059 | 0.400 |
-| A -> X | internal energy rise, VDDL (fJ) | 10.79 | 9.94 | 7.97 |
+| A -> X | internal energy rise, VDDL (fJ) | 10.79 | 9.94 | 7.94 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.50 | 0.35 | 0.10 |
 | A -> X | internal energy rise, VPWR (fJ) | -0.40 | -0.40 | -0.38 |
 | A -> X | internal energy fall, VPWR (fJ) | 15.86 | 15.91 | 15.93 |
@@ -37,16 +37,16 @@ Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.200 V at V
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.065 | 0.089 | 0.465 |
-| A -> X | cell_fall (ns) | 0.165 | 0.198 | 0.453 |
-| A -> X | rise_transition (ns) | 0.318 | 0.699 | 5.503 |
-| A -> X | fall_transition (ns) | 0.043 | 0.076 | 0.483 |
-| A -> X | internal energy rise, VDDL (fJ) | 8.08 | 7.48 | -3.93 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.57 | 0.45 | 0.69 |
-| A -> X | internal energy rise, VPWR (fJ) | 0.08 | 0.08 | 0.33 |
-| A -> X | internal energy fall, VPWR (fJ) | 11.64 | 11.68 | 11.30 |
+| A -> X | cell_rise (ns) | 0.065 | 0.089 | 0.466 |
+| A -> X | cell_fall (ns) | 0.165 | 0.198 | 0.507 |
+| A -> X | rise_transition (ns) | 0.322 | 0.708 | 5.575 |
+| A -> X | fall_transition (ns) | 0.043 | 0.076 | 0.481 |
+| A -> X | internal energy rise, VDDL (fJ) | 8.07 | 7.48 | 6.08 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.57 | 0.45 | 0.33 |
+| A -> X | internal energy rise, VPWR (fJ) | 0.09 | 0.09 | 0.10 |
+| A -> X | internal energy fall, VPWR (fJ) | 11.63 | 11.67 | 11.70 |
 
-Input capacitance: A 3.41 fF. Leakage (mean over input states): 0.0106 nW.
+Input capacitance: A 3.40 fF. Leakage (mean over input states): 0.0106 nW.
 
 Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.080 V at VDDL 1.08 V.
 
@@ -82,8 +82,8 @@ Driver hs inv_1; worst 0.30 V; stated VDDL_MIN 0.80 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__ls_hl_1 | 9.59 | 3.56 (A) | 0.0561 / 0.13 | 37.32 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.41 (A) | 0.617 / 0.284 | 50.51 | - |
-| ss | ugdc__ls_hl_1 | 9.59 | 3.41 (A) | 0.0892 / 0.198 | 29.02 | <= 0.3 (sweep floor) |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.15 | 47.67 | - |
+| ss | ugdc__ls_hl_1 | 9.59 | 3.40 (A) | 0.0893 / 0.199 | 29.02 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.31 | 49.78 | - |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

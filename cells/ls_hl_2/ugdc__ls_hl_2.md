@@ -24,12 +24,12 @@ Stated VDDL range (output): 0.8 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | cell_fall (ns) | 0.106 | 0.118 | 0.215 |
 | A -> X | rise_transition (ns) | 0.083 | 0.099 | 0.374 |
 | A -> X | fall_transition (ns) | 0.025 | 0.037 | 0.159 |
-| A -> X | internal energy rise, VDDL (fJ) | 28.48 | 26.84 | 19.55 |
+| A -> X | internal energy rise, VDDL (fJ) | 28.49 | 26.84 | 19.54 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.98 | 0.82 | 0.25 |
-| A -> X | internal energy rise, VPWR (fJ) | 0.52 | 0.52 | 0.55 |
-| A -> X | internal energy fall, VPWR (fJ) | 29.22 | 29.29 | 29.38 |
+| A -> X | internal energy rise, VPWR (fJ) | 0.51 | 0.52 | 0.55 |
+| A -> X | internal energy fall, VPWR (fJ) | 29.21 | 29.29 | 29.38 |
 
-Input capacitance: A 5.10 fF. Leakage (mean over input states): 0.28 nW.
+Input capacitance: A 5.09 fF. Leakage (mean over input states): 0.28 nW.
 
 Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.200 V at VDDL 1.2 V.
 
@@ -38,13 +38,13 @@ Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.200 V at V
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.072 | 0.087 | 0.267 |
-| A -> X | cell_fall (ns) | 0.161 | 0.177 | 0.300 |
-| A -> X | rise_transition (ns) | 0.313 | 0.493 | 2.869 |
+| A -> X | cell_fall (ns) | 0.161 | 0.177 | 0.301 |
+| A -> X | rise_transition (ns) | 0.317 | 0.499 | 2.908 |
 | A -> X | fall_transition (ns) | 0.035 | 0.049 | 0.191 |
-| A -> X | internal energy rise, VDDL (fJ) | 20.41 | 19.30 | 14.09 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.10 | 0.93 | 0.68 |
-| A -> X | internal energy rise, VPWR (fJ) | 1.08 | 1.08 | 1.11 |
-| A -> X | internal energy fall, VPWR (fJ) | 21.02 | 21.08 | 21.12 |
+| A -> X | internal energy rise, VDDL (fJ) | 20.41 | 19.31 | 14.36 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.10 | 0.93 | 0.65 |
+| A -> X | internal energy rise, VPWR (fJ) | 1.11 | 1.11 | 1.12 |
+| A -> X | internal energy fall, VPWR (fJ) | 21.01 | 21.07 | 21.14 |
 
 Input capacitance: A 4.88 fF. Leakage (mean over input states): 0.0189 nW.
 
@@ -80,10 +80,10 @@ Driver hs inv_1; worst 0.30 V; stated VDDL_MIN 0.80 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_hl_2 | 15.98 | 5.10 (A) | 0.0572 / 0.118 | 68.99 | - |
+| tt | ugdc__ls_hl_2 | 15.98 | 5.09 (A) | 0.0572 / 0.118 | 68.98 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.41 (A) | 0.617 / 0.284 | 50.51 | - |
-| ss | ugdc__ls_hl_2 | 15.98 | 4.88 (A) | 0.0871 / 0.177 | 51.73 | <= 0.3 (sweep floor) |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.15 | 47.67 | - |
+| ss | ugdc__ls_hl_2 | 15.98 | 4.88 (A) | 0.0871 / 0.177 | 51.75 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.31 | 49.78 | - |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

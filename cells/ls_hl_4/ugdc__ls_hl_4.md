@@ -24,10 +24,10 @@ Stated VDDL range (output): 0.8 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | cell_fall (ns) | 0.156 | 0.164 | 0.227 |
 | A -> X | rise_transition (ns) | 0.127 | 0.135 | 0.244 |
 | A -> X | fall_transition (ns) | 0.033 | 0.039 | 0.099 |
-| A -> X | internal energy rise, VDDL (fJ) | 82.86 | 80.58 | 62.59 |
+| A -> X | internal energy rise, VDDL (fJ) | 82.87 | 80.58 | 62.59 |
 | A -> X | internal energy fall, VDDL (fJ) | 2.09 | 2.00 | 0.81 |
-| A -> X | internal energy rise, VPWR (fJ) | 3.03 | 3.03 | 3.06 |
-| A -> X | internal energy fall, VPWR (fJ) | 52.99 | 53.06 | 53.26 |
+| A -> X | internal energy rise, VPWR (fJ) | 3.02 | 3.02 | 3.05 |
+| A -> X | internal energy fall, VPWR (fJ) | 52.98 | 53.06 | 53.26 |
 
 Input capacitance: A 7.27 fF. Leakage (mean over input states): 0.305 nW.
 
@@ -37,16 +37,16 @@ Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.200 V at V
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.091 | 0.095 | 0.179 |
-| A -> X | cell_fall (ns) | 0.244 | 0.255 | 0.337 |
-| A -> X | rise_transition (ns) | 0.365 | 0.446 | 1.566 |
-| A -> X | fall_transition (ns) | 0.049 | 0.057 | 0.127 |
-| A -> X | internal energy rise, VDDL (fJ) | 57.24 | 55.71 | 43.76 |
-| A -> X | internal energy fall, VDDL (fJ) | 2.34 | 2.09 | 1.40 |
-| A -> X | internal energy rise, VPWR (fJ) | 3.40 | 3.39 | 3.42 |
-| A -> X | internal energy fall, VPWR (fJ) | 37.67 | 37.74 | 37.87 |
+| A -> X | cell_rise (ns) | 0.091 | 0.095 | 0.180 |
+| A -> X | cell_fall (ns) | 0.245 | 0.256 | 0.338 |
+| A -> X | rise_transition (ns) | 0.368 | 0.451 | 1.587 |
+| A -> X | fall_transition (ns) | 0.050 | 0.057 | 0.127 |
+| A -> X | internal energy rise, VDDL (fJ) | 57.25 | 55.73 | 43.75 |
+| A -> X | internal energy fall, VDDL (fJ) | 2.33 | 2.08 | 1.40 |
+| A -> X | internal energy rise, VPWR (fJ) | 3.46 | 3.45 | 3.47 |
+| A -> X | internal energy fall, VPWR (fJ) | 37.66 | 37.72 | 37.86 |
 
-Input capacitance: A 7.01 fF. Leakage (mean over input states): 0.0357 nW.
+Input capacitance: A 7.01 fF. Leakage (mean over input states): 0.0356 nW.
 
 Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.080 V at VDDL 1.08 V.
 
@@ -80,10 +80,10 @@ Driver hs inv_4; worst 0.30 V; stated VDDL_MIN 0.80 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_hl_4 | 27.17 | 7.28 (A) | 0.0741 / 0.164 | 150.2 | - |
+| tt | ugdc__ls_hl_4 | 27.17 | 7.27 (A) | 0.0741 / 0.164 | 150.2 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.41 (A) | 0.617 / 0.284 | 50.51 | - |
-| ss | ugdc__ls_hl_4 | 27.17 | 7.02 (A) | 0.0954 / 0.255 | 108.3 | <= 0.3 (sweep floor) |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.15 | 47.67 | - |
+| ss | ugdc__ls_hl_4 | 27.17 | 7.01 (A) | 0.0954 / 0.256 | 108.3 | <= 0.3 (sweep floor) |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.31 | 49.78 | - |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

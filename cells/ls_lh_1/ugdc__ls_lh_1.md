@@ -21,32 +21,32 @@ Stated VDDL range (input): 0.98 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.088 | 0.139 | 0.716 |
-| A -> X | cell_fall (ns) | 0.264 | 0.328 | 0.704 |
+| A -> X | cell_fall (ns) | 0.290 | 0.354 | 0.730 |
 | A -> X | rise_transition (ns) | 0.025 | 0.092 | 0.960 |
 | A -> X | fall_transition (ns) | 0.043 | 0.089 | 0.510 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.39 | -1.39 | -1.39 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.36 | 1.36 | 1.36 |
-| A -> X | internal energy rise, VPWR (fJ) | 12.76 | 13.29 | 13.49 |
-| A -> X | internal energy fall, VPWR (fJ) | 16.26 | 16.26 | 16.79 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.73 | -1.73 | -1.73 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.73 | 1.73 | 1.73 |
+| A -> X | internal energy rise, VPWR (fJ) | 15.07 | 15.60 | 15.78 |
+| A -> X | internal energy fall, VPWR (fJ) | 18.09 | 18.10 | 18.65 |
 
-Input capacitance: A 6.59 fF. Leakage (mean over input states): 0.264 nW.
+Input capacitance: A 7.32 fF. Leakage (mean over input states): 0.264 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.150 | 0.231 | 1.165 |
-| A -> X | cell_fall (ns) | 0.468 | 0.556 | 1.039 |
-| A -> X | rise_transition (ns) | 0.038 | 0.141 | 1.475 |
+| A -> X | cell_rise (ns) | 0.152 | 0.233 | 1.169 |
+| A -> X | cell_fall (ns) | 0.547 | 0.634 | 1.117 |
+| A -> X | rise_transition (ns) | 0.038 | 0.141 | 1.478 |
 | A -> X | fall_transition (ns) | 0.066 | 0.121 | 0.634 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.78 | -0.78 | -0.78 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.76 | 0.76 | 0.76 |
-| A -> X | internal energy rise, VPWR (fJ) | 6.72 | 7.07 | 7.23 |
-| A -> X | internal energy fall, VPWR (fJ) | 11.04 | 11.36 | 11.77 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.23 | -1.23 | -1.23 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.23 | 1.23 | 1.23 |
+| A -> X | internal energy rise, VPWR (fJ) | 11.06 | 11.41 | 11.53 |
+| A -> X | internal energy fall, VPWR (fJ) | 13.38 | 13.70 | 14.13 |
 
-Input capacitance: A 5.71 fF. Leakage (mean over input states): 0.00866 nW.
+Input capacitance: A 6.98 fF. Leakage (mean over input states): 0.00865 nW.
 
-Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.74 V; stated 0.98 V.
+Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.98 V.
 
 ## Minimum VDDL at every corner, input driven by an hs inverter (reports/minvddl.md)
 
@@ -62,7 +62,7 @@ Driver hs inv_1; worst 0.98 V; stated VDDL_MIN 0.98 V.
 | ss | 125 | 0.78 | 0.86 |
 | ff | -40 | 0.82 | 0.84 |
 | ff | 25 | 0.74 | 0.82 |
-| ff | 125 | 0.76 | 0.82 |
+| ff | 125 | 0.74 | 0.82 |
 | sf | -40 | **0.98** | **0.98** |
 | sf | 25 | 0.82 | 0.84 |
 | sf | 125 | 0.68 | 0.76 |
@@ -76,10 +76,10 @@ Driver hs inv_1; worst 0.98 V; stated VDDL_MIN 0.98 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_1 | 12.79 | 6.59 (A) | 0.139 / 0.328 | 55.45 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_1 | 12.79 | 5.71 (A) | 0.231 / 0.556 | 38.89 | 0.74 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__ls_lh_1 | 12.79 | 7.32 (A) | 0.139 / 0.354 | 59.62 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__ls_lh_1 | 12.79 | 6.98 (A) | 0.233 / 0.634 | 45.59 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

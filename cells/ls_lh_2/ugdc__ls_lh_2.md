@@ -21,30 +21,30 @@ Stated VDDL range (input): 1 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.077 | 0.104 | 0.397 |
-| A -> X | cell_fall (ns) | 0.178 | 0.213 | 0.413 |
+| A -> X | cell_fall (ns) | 0.220 | 0.255 | 0.455 |
 | A -> X | rise_transition (ns) | 0.018 | 0.051 | 0.494 |
 | A -> X | fall_transition (ns) | 0.027 | 0.052 | 0.271 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.18 | -1.18 | -1.18 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.15 | 1.15 | 1.15 |
-| A -> X | internal energy rise, VPWR (fJ) | 32.07 | 32.85 | 33.58 |
-| A -> X | internal energy fall, VPWR (fJ) | 28.69 | 28.90 | 30.05 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.60 | -1.60 | -1.60 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.60 | 1.60 | 1.60 |
+| A -> X | internal energy rise, VPWR (fJ) | 43.89 | 44.67 | 45.49 |
+| A -> X | internal energy fall, VPWR (fJ) | 32.94 | 33.17 | 34.41 |
 
-Input capacitance: A 10.81 fF. Leakage (mean over input states): 0.524 nW.
+Input capacitance: A 12.22 fF. Leakage (mean over input states): 0.524 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.129 | 0.172 | 0.644 |
-| A -> X | cell_fall (ns) | 0.331 | 0.379 | 0.642 |
-| A -> X | rise_transition (ns) | 0.027 | 0.077 | 0.751 |
+| A -> X | cell_rise (ns) | 0.130 | 0.173 | 0.646 |
+| A -> X | cell_fall (ns) | 0.433 | 0.482 | 0.745 |
+| A -> X | rise_transition (ns) | 0.028 | 0.078 | 0.752 |
 | A -> X | fall_transition (ns) | 0.043 | 0.074 | 0.338 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.66 | -0.66 | -0.66 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.64 | 0.64 | 0.64 |
-| A -> X | internal energy rise, VPWR (fJ) | 9.61 | 10.15 | 10.67 |
-| A -> X | internal energy fall, VPWR (fJ) | 19.93 | 20.45 | 21.33 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.13 | -1.13 | -1.13 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.13 | 1.13 | 1.13 |
+| A -> X | internal energy rise, VPWR (fJ) | 32.13 | 32.66 | 33.16 |
+| A -> X | internal energy fall, VPWR (fJ) | 24.34 | 24.86 | 25.84 |
 
-Input capacitance: A 9.54 fF. Leakage (mean over input states): 0.0145 nW.
+Input capacitance: A 11.49 fF. Leakage (mean over input states): 0.0145 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.74 V; stated 1.0 V.
 
@@ -76,10 +76,10 @@ Driver hs inv_1; worst 1.00 V; stated VDDL_MIN 1.00 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_2 | 19.18 | 10.81 (A) | 0.104 / 0.213 | 87.65 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_2 | 19.18 | 9.54 (A) | 0.172 / 0.379 | 51.06 | 0.74 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__ls_lh_2 | 19.18 | 12.22 (A) | 0.104 / 0.255 | 103.8 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__ls_lh_2 | 19.18 | 11.49 (A) | 0.173 / 0.482 | 78 | 0.74 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

@@ -21,32 +21,32 @@ Stated VDDL range (input): 0.96 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.077 | 0.093 | 0.253 |
-| A -> X | cell_fall (ns) | 0.193 | 0.217 | 0.367 |
+| A -> X | cell_fall (ns) | 0.247 | 0.272 | 0.422 |
 | A -> X | rise_transition (ns) | 0.018 | 0.035 | 0.273 |
 | A -> X | fall_transition (ns) | 0.031 | 0.048 | 0.196 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.17 | -1.17 | -1.17 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.15 | 1.15 | 1.15 |
-| A -> X | internal energy rise, VPWR (fJ) | 52.30 | 53.20 | 54.84 |
-| A -> X | internal energy fall, VPWR (fJ) | 45.05 | 44.91 | 47.13 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.63 | -1.63 | -1.63 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.63 | 1.63 | 1.63 |
+| A -> X | internal energy rise, VPWR (fJ) | 79.88 | 80.77 | 82.52 |
+| A -> X | internal energy fall, VPWR (fJ) | 51.26 | 51.12 | 53.56 |
 
-Input capacitance: A 14.86 fF. Leakage (mean over input states): 0.966 nW.
+Input capacitance: A 16.79 fF. Leakage (mean over input states): 0.966 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.131 | 0.157 | 0.415 |
-| A -> X | cell_fall (ns) | 0.369 | 0.405 | 0.609 |
+| A -> X | cell_rise (ns) | 0.132 | 0.158 | 0.416 |
+| A -> X | cell_fall (ns) | 0.493 | 0.529 | 0.733 |
 | A -> X | rise_transition (ns) | 0.028 | 0.053 | 0.416 |
 | A -> X | fall_transition (ns) | 0.049 | 0.071 | 0.257 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.68 | -0.68 | -0.68 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.66 | 0.66 | 0.66 |
-| A -> X | internal energy rise, VPWR (fJ) | 17.42 | 18.10 | 19.20 |
-| A -> X | internal energy fall, VPWR (fJ) | 31.72 | 32.31 | 34.16 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.16 | -1.16 | -1.16 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.15 | 1.15 | 1.15 |
+| A -> X | internal energy rise, VPWR (fJ) | 57.83 | 58.51 | 59.61 |
+| A -> X | internal energy fall, VPWR (fJ) | 37.67 | 38.26 | 40.29 |
 
-Input capacitance: A 13.26 fF. Leakage (mean over input states): 0.023 nW.
+Input capacitance: A 15.73 fF. Leakage (mean over input states): 0.023 nW.
 
-Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.74 V; stated 0.96 V.
+Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.96 V.
 
 ## Minimum VDDL at every corner, input driven by an hs inverter (reports/minvddl.md)
 
@@ -60,7 +60,7 @@ Driver hs inv_4; worst 0.96 V; stated VDDL_MIN 0.96 V.
 | ss | -40 | 0.92 | 0.92 |
 | ss | 25 | 0.78 | 0.84 |
 | ss | 125 | 0.74 | 0.82 |
-| ff | -40 | 0.80 | 0.84 |
+| ff | -40 | 0.80 | 0.82 |
 | ff | 25 | 0.74 | 0.78 |
 | ff | 125 | 0.72 | 0.78 |
 | sf | -40 | 0.94 | **0.96** |
@@ -76,10 +76,10 @@ Driver hs inv_4; worst 0.96 V; stated VDDL_MIN 0.96 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_4 | 25.57 | 14.86 (A) | 0.0933 / 0.217 | 124 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_4 | 25.57 | 13.26 (A) | 0.157 / 0.405 | 70.87 | 0.74 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__ls_lh_4 | 25.57 | 16.79 (A) | 0.0933 / 0.272 | 157.8 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__ls_lh_4 | 25.57 | 15.73 (A) | 0.158 / 0.529 | 117.2 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
@@ -88,11 +88,12 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 | target | measured | limit | verdict |
 |---|---|---|---|
 | lowest VDDL that switches at every corner, driven input (V) | 0.96 | 0.8 | missed by 0.16 |
-| worse-edge delay / kit cell's (tt) | 0.55 | 1 | met |
-| energy per cycle / kit cell's (tt) | 0.933 | 1 | met |
+| worse-edge delay / kit cell's (tt) | 0.687 | 1 | met |
+| energy per cycle / kit cell's (tt) | 1.19 | 1 | missed by 0.187 |
 | leakage / hs buffer's (tt) buf_4 | 0.664 | 1 | met |
 
 - min_vddl: driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.
+- energy_vs_kit: from a settled start an edge's energy runs until the cell is settled: after A rises OUT creeps on up to VPWR through MP1S (gate at VDDL, barely on) long after X has switched, and that charge, which the former fixed 10 ns window cut off, is now counted, as it is for the kit cell beside it. The larger output stage of this drive puts it just over the kit's figure; a latch without the slow node is the fix.
 
 ## Devices (from the CDL)
 

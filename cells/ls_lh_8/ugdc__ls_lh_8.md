@@ -21,30 +21,30 @@ Stated VDDL range (input): 0.98 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.085 | 0.094 | 0.165 |
-| A -> X | cell_fall (ns) | 0.214 | 0.226 | 0.305 |
+| A -> X | cell_fall (ns) | 0.290 | 0.302 | 0.381 |
 | A -> X | rise_transition (ns) | 0.020 | 0.027 | 0.126 |
 | A -> X | fall_transition (ns) | 0.036 | 0.043 | 0.106 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.18 | -1.18 | -1.19 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.16 | 1.16 | 1.16 |
-| A -> X | internal energy rise, VPWR (fJ) | 104.53 | 105.21 | 109.56 |
-| A -> X | internal energy fall, VPWR (fJ) | 94.21 | 92.24 | 93.38 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.70 | -1.70 | -1.70 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.69 | 1.69 | 1.69 |
+| A -> X | internal energy rise, VPWR (fJ) | 186.82 | 187.50 | 191.92 |
+| A -> X | internal energy fall, VPWR (fJ) | 104.51 | 102.51 | 103.85 |
 
-Input capacitance: A 22.44 fF. Leakage (mean over input states): 2.15 nW.
+Input capacitance: A 25.43 fF. Leakage (mean over input states): 2.15 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.146 | 0.159 | 0.272 |
-| A -> X | cell_fall (ns) | 0.419 | 0.437 | 0.545 |
-| A -> X | rise_transition (ns) | 0.032 | 0.041 | 0.189 |
+| A -> X | cell_rise (ns) | 0.147 | 0.160 | 0.273 |
+| A -> X | cell_fall (ns) | 0.585 | 0.603 | 0.710 |
+| A -> X | rise_transition (ns) | 0.032 | 0.042 | 0.189 |
 | A -> X | fall_transition (ns) | 0.062 | 0.070 | 0.144 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.71 | -0.71 | -0.71 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.69 | 0.69 | 0.69 |
-| A -> X | internal energy rise, VPWR (fJ) | 41.31 | 42.08 | 45.32 |
-| A -> X | internal energy fall, VPWR (fJ) | 64.11 | 64.70 | 68.20 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.21 | -1.21 | -1.21 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.21 | 1.20 | 1.20 |
+| A -> X | internal energy rise, VPWR (fJ) | 133.12 | 133.89 | 137.11 |
+| A -> X | internal energy fall, VPWR (fJ) | 73.16 | 73.75 | 77.34 |
 
-Input capacitance: A 20.20 fF. Leakage (mean over input states): 0.04 nW.
+Input capacitance: A 23.73 fF. Leakage (mean over input states): 0.04 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.98 V.
 
@@ -76,10 +76,10 @@ Driver hs inv_4; worst 0.98 V; stated VDDL_MIN 0.98 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_8 | 36.76 | 22.44 (A) | 0.0935 / 0.226 | 223.4 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_8 | 36.76 | 20.20 (A) | 0.159 / 0.437 | 127.2 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__ls_lh_8 | 36.76 | 25.43 (A) | 0.0935 / 0.302 | 315.9 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__ls_lh_8 | 36.76 | 23.73 (A) | 0.16 / 0.603 | 228.1 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

@@ -24,46 +24,46 @@ Stated VDDL range (input): 0.98 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.119 | 0.174 | 0.751 |
-| A -> X | cell_fall (ns) | 0.311 | 0.381 | 0.776 |
+| A -> X | cell_fall (ns) | 0.344 | 0.415 | 0.809 |
 | A -> X | rise_transition (ns) | 0.032 | 0.095 | 0.956 |
-| A -> X | fall_transition (ns) | 0.049 | 0.099 | 0.520 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.11 | -1.11 | -1.11 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.09 | 1.09 | 1.09 |
-| A -> X | internal energy rise, VPWR (fJ) | 14.99 | 15.33 | 15.65 |
-| A -> X | internal energy fall, VPWR (fJ) | 18.67 | 18.45 | 18.97 |
-| SLEEP -> X | cell_rise (ns) | 0.192 | 0.247 | 0.824 |
+| A -> X | fall_transition (ns) | 0.049 | 0.099 | 0.521 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.46 | -1.46 | -1.46 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.46 | 1.46 | 1.46 |
+| A -> X | internal energy rise, VPWR (fJ) | 17.77 | 18.12 | 18.40 |
+| A -> X | internal energy fall, VPWR (fJ) | 21.07 | 20.86 | 21.40 |
+| SLEEP -> X | cell_rise (ns) | 0.196 | 0.251 | 0.827 |
 | SLEEP -> X | cell_fall (ns) | 0.182 | 0.229 | 0.576 |
 | SLEEP -> X | rise_transition (ns) | 0.033 | 0.095 | 0.955 |
-| SLEEP -> X | fall_transition (ns) | 0.028 | 0.065 | 0.500 |
-| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.29 | 0.29 | 0.29 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.47 | -0.47 | -0.47 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 25.74 | 26.03 | 26.36 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 18.84 | 19.28 | 19.73 |
+| SLEEP -> X | fall_transition (ns) | 0.028 | 0.066 | 0.500 |
+| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.12 | 0.12 | 0.12 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.25 | -0.26 | -0.26 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 26.94 | 27.24 | 27.53 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 19.64 | 20.07 | 20.53 |
 
-Input capacitance: A 7.22 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0.396 nW.
+Input capacitance: A 8.08 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0.396 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.212 | 0.297 | 1.231 |
-| A -> X | cell_fall (ns) | 0.565 | 0.665 | 1.176 |
-| A -> X | rise_transition (ns) | 0.048 | 0.144 | 1.471 |
+| A -> X | cell_rise (ns) | 0.214 | 0.300 | 1.235 |
+| A -> X | cell_fall (ns) | 0.660 | 0.759 | 1.270 |
+| A -> X | rise_transition (ns) | 0.048 | 0.144 | 1.474 |
 | A -> X | fall_transition (ns) | 0.076 | 0.136 | 0.649 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.58 | -0.58 | -0.58 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.56 | 0.56 | 0.56 |
-| A -> X | internal energy rise, VPWR (fJ) | 8.41 | 8.69 | 8.94 |
-| A -> X | internal energy fall, VPWR (fJ) | 12.52 | 12.81 | 13.26 |
-| SLEEP -> X | cell_rise (ns) | 0.361 | 0.447 | 1.380 |
-| SLEEP -> X | cell_fall (ns) | 0.331 | 0.397 | 0.837 |
-| SLEEP -> X | rise_transition (ns) | 0.048 | 0.144 | 1.472 |
-| SLEEP -> X | fall_transition (ns) | 0.043 | 0.090 | 0.615 |
-| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.36 | 0.36 | 0.36 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.37 | -0.37 | -0.37 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 18.69 | 18.95 | 19.22 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.10 | 14.47 | 14.77 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.02 | -1.02 | -1.02 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.02 | 1.02 | 1.01 |
+| A -> X | internal energy rise, VPWR (fJ) | 13.13 | 13.41 | 13.62 |
+| A -> X | internal energy fall, VPWR (fJ) | 15.45 | 15.73 | 16.22 |
+| SLEEP -> X | cell_rise (ns) | 0.369 | 0.455 | 1.390 |
+| SLEEP -> X | cell_fall (ns) | 0.331 | 0.396 | 0.837 |
+| SLEEP -> X | rise_transition (ns) | 0.049 | 0.144 | 1.474 |
+| SLEEP -> X | fall_transition (ns) | 0.043 | 0.090 | 0.616 |
+| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.06 | 0.06 | 0.06 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.13 | -0.14 | -0.14 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 21.10 | 21.36 | 21.59 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.81 | 15.18 | 15.48 |
 
-Input capacitance: A 6.29 fF, SLEEP 2.14 fF. Leakage (mean over input states): 0.0124 nW.
+Input capacitance: A 7.73 fF, SLEEP 2.15 fF. Leakage (mean over input states): 0.0124 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.98 V.
 
@@ -80,8 +80,8 @@ Driver hs inv_1; worst 0.98 V; stated VDDL_MIN 0.98 V.
 | ss | 25 | 0.82 | 0.86 |
 | ss | 125 | 0.78 | 0.86 |
 | ff | -40 | 0.84 | 0.84 |
-| ff | 25 | 0.74 | 0.82 |
-| ff | 125 | 0.76 | 0.82 |
+| ff | 25 | 0.72 | 0.82 |
+| ff | 125 | 0.74 | 0.82 |
 | sf | -40 | **0.98** | **0.98** |
 | sf | 25 | 0.84 | 0.84 |
 | sf | 125 | 0.66 | 0.76 |
@@ -95,10 +95,10 @@ Driver hs inv_1; worst 0.98 V; stated VDDL_MIN 0.98 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_en_1 | 20.78 | 7.22 (A) | 0.174 / 0.381 | 59.68 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_en_1 | 20.78 | 6.29 (A) | 0.297 / 0.665 | 41.96 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__ls_lh_en_1 | 20.78 | 8.08 (A) | 0.174 / 0.414 | 64.89 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__ls_lh_en_1 | 20.78 | 7.73 (A) | 0.3 / 0.759 | 49.62 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

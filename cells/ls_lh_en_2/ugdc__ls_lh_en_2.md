@@ -24,46 +24,46 @@ Stated VDDL range (input): 1.02 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.096 | 0.126 | 0.421 |
-| A -> X | cell_fall (ns) | 0.191 | 0.227 | 0.432 |
+| A -> X | cell_fall (ns) | 0.234 | 0.270 | 0.475 |
 | A -> X | rise_transition (ns) | 0.022 | 0.054 | 0.495 |
 | A -> X | fall_transition (ns) | 0.029 | 0.054 | 0.273 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.05 | -1.05 | -1.05 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.03 | 1.03 | 1.03 |
-| A -> X | internal energy rise, VPWR (fJ) | 34.10 | 34.62 | 35.49 |
-| A -> X | internal energy fall, VPWR (fJ) | 29.97 | 30.07 | 31.23 |
-| SLEEP -> X | cell_rise (ns) | 0.186 | 0.216 | 0.511 |
-| SLEEP -> X | cell_fall (ns) | 0.247 | 0.283 | 0.487 |
-| SLEEP -> X | rise_transition (ns) | 0.024 | 0.055 | 0.495 |
-| SLEEP -> X | fall_transition (ns) | 0.031 | 0.056 | 0.272 |
-| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.32 | 0.32 | 0.32 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.46 | -0.46 | -0.46 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 42.25 | 42.62 | 43.48 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 29.73 | 29.58 | 30.71 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.46 | -1.46 | -1.47 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.46 | 1.46 | 1.46 |
+| A -> X | internal energy rise, VPWR (fJ) | 46.71 | 47.24 | 48.18 |
+| A -> X | internal energy fall, VPWR (fJ) | 34.52 | 34.64 | 35.89 |
+| SLEEP -> X | cell_rise (ns) | 0.190 | 0.221 | 0.515 |
+| SLEEP -> X | cell_fall (ns) | 0.249 | 0.285 | 0.490 |
+| SLEEP -> X | rise_transition (ns) | 0.024 | 0.055 | 0.494 |
+| SLEEP -> X | fall_transition (ns) | 0.031 | 0.056 | 0.273 |
+| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.14 | 0.14 | 0.14 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.26 | -0.26 | -0.26 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 39.29 | 39.67 | 40.52 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 32.06 | 31.89 | 33.03 |
 
-Input capacitance: A 11.19 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0.783 nW.
+Input capacitance: A 12.66 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0.783 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.166 | 0.212 | 0.685 |
-| A -> X | cell_fall (ns) | 0.359 | 0.410 | 0.681 |
-| A -> X | rise_transition (ns) | 0.033 | 0.081 | 0.751 |
+| A -> X | cell_rise (ns) | 0.168 | 0.214 | 0.687 |
+| A -> X | cell_fall (ns) | 0.463 | 0.515 | 0.785 |
+| A -> X | rise_transition (ns) | 0.033 | 0.081 | 0.753 |
 | A -> X | fall_transition (ns) | 0.046 | 0.078 | 0.343 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.57 | -0.57 | -0.57 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.55 | 0.55 | 0.55 |
-| A -> X | internal energy rise, VPWR (fJ) | 11.17 | 11.61 | 12.23 |
-| A -> X | internal energy fall, VPWR (fJ) | 20.72 | 21.21 | 22.12 |
-| SLEEP -> X | cell_rise (ns) | 0.356 | 0.403 | 0.876 |
-| SLEEP -> X | cell_fall (ns) | 0.462 | 0.517 | 0.786 |
-| SLEEP -> X | rise_transition (ns) | 0.035 | 0.082 | 0.752 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.02 | -1.02 | -1.02 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.02 | 1.02 | 1.02 |
+| A -> X | internal energy rise, VPWR (fJ) | 34.31 | 34.75 | 35.36 |
+| A -> X | internal energy fall, VPWR (fJ) | 25.42 | 25.92 | 26.93 |
+| SLEEP -> X | cell_rise (ns) | 0.366 | 0.413 | 0.886 |
+| SLEEP -> X | cell_fall (ns) | 0.462 | 0.516 | 0.786 |
+| SLEEP -> X | rise_transition (ns) | 0.035 | 0.082 | 0.753 |
 | SLEEP -> X | fall_transition (ns) | 0.052 | 0.083 | 0.342 |
-| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.36 | 0.36 | 0.36 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.38 | -0.38 | -0.38 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 26.90 | 27.29 | 27.92 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 21.33 | 21.75 | 22.68 |
+| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.07 | 0.07 | 0.07 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.13 | -0.13 | -0.13 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 31.59 | 31.97 | 32.58 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 23.56 | 23.99 | 24.91 |
 
-Input capacitance: A 9.91 fF, SLEEP 2.14 fF. Leakage (mean over input states): 0.0186 nW.
+Input capacitance: A 11.93 fF, SLEEP 2.15 fF. Leakage (mean over input states): 0.0186 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 1.02 V.
 
@@ -95,10 +95,10 @@ Driver hs inv_1; worst 1.02 V; stated VDDL_MIN 1.02 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_en_2 | 27.17 | 11.19 (A) | 0.126 / 0.227 | 90.59 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_en_2 | 27.17 | 9.91 (A) | 0.212 / 0.41 | 53.28 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__ls_lh_en_2 | 27.17 | 12.66 (A) | 0.126 / 0.27 | 107.8 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__ls_lh_en_2 | 27.17 | 11.93 (A) | 0.214 / 0.515 | 81.15 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

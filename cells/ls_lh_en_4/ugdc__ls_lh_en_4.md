@@ -24,46 +24,46 @@ Stated VDDL range (input): 0.96 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.098 | 0.117 | 0.279 |
-| A -> X | cell_fall (ns) | 0.204 | 0.229 | 0.383 |
+| A -> X | cell_fall (ns) | 0.258 | 0.284 | 0.437 |
 | A -> X | rise_transition (ns) | 0.023 | 0.039 | 0.274 |
 | A -> X | fall_transition (ns) | 0.032 | 0.050 | 0.198 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.05 | -1.05 | -1.05 |
-| A -> X | internal energy fall, VDDL (fJ) | 1.02 | 1.02 | 1.02 |
-| A -> X | internal energy rise, VPWR (fJ) | 54.96 | 55.49 | 57.23 |
-| A -> X | internal energy fall, VPWR (fJ) | 46.53 | 46.26 | 48.43 |
-| SLEEP -> X | cell_rise (ns) | 0.191 | 0.211 | 0.373 |
-| SLEEP -> X | cell_fall (ns) | 0.262 | 0.287 | 0.435 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.49 | -1.49 | -1.50 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.49 | 1.49 | 1.49 |
+| A -> X | internal energy rise, VPWR (fJ) | 83.78 | 84.31 | 86.15 |
+| A -> X | internal energy fall, VPWR (fJ) | 53.04 | 52.77 | 55.16 |
+| SLEEP -> X | cell_rise (ns) | 0.196 | 0.216 | 0.379 |
+| SLEEP -> X | cell_fall (ns) | 0.264 | 0.289 | 0.439 |
 | SLEEP -> X | rise_transition (ns) | 0.024 | 0.041 | 0.274 |
-| SLEEP -> X | fall_transition (ns) | 0.033 | 0.050 | 0.194 |
-| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.39 | 0.39 | 0.39 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.50 | -0.50 | -0.50 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 72.33 | 72.67 | 74.27 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 47.47 | 47.02 | 48.97 |
+| SLEEP -> X | fall_transition (ns) | 0.033 | 0.050 | 0.195 |
+| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.19 | 0.19 | 0.19 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.29 | -0.29 | -0.29 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 59.65 | 59.99 | 61.59 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 50.89 | 50.42 | 52.37 |
 
-Input capacitance: A 15.31 fF, SLEEP 2.51 fF. Leakage (mean over input states): 1.44 nW.
+Input capacitance: A 17.30 fF, SLEEP 2.52 fF. Leakage (mean over input states): 1.44 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.171 | 0.200 | 0.459 |
-| A -> X | cell_fall (ns) | 0.394 | 0.431 | 0.641 |
-| A -> X | rise_transition (ns) | 0.034 | 0.058 | 0.416 |
+| A -> X | cell_rise (ns) | 0.173 | 0.201 | 0.461 |
+| A -> X | cell_fall (ns) | 0.516 | 0.554 | 0.764 |
+| A -> X | rise_transition (ns) | 0.034 | 0.059 | 0.417 |
 | A -> X | fall_transition (ns) | 0.052 | 0.074 | 0.261 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.58 | -0.58 | -0.58 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.57 | 0.57 | 0.57 |
-| A -> X | internal energy rise, VPWR (fJ) | 19.45 | 19.99 | 21.21 |
-| A -> X | internal energy fall, VPWR (fJ) | 32.58 | 33.14 | 34.99 |
-| SLEEP -> X | cell_rise (ns) | 0.359 | 0.388 | 0.648 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.04 | -1.04 | -1.04 |
+| A -> X | internal energy fall, VDDL (fJ) | 1.04 | 1.04 | 1.04 |
+| A -> X | internal energy rise, VPWR (fJ) | 60.80 | 61.34 | 62.55 |
+| A -> X | internal energy fall, VPWR (fJ) | 38.83 | 39.39 | 41.42 |
+| SLEEP -> X | cell_rise (ns) | 0.370 | 0.400 | 0.661 |
 | SLEEP -> X | cell_fall (ns) | 0.461 | 0.498 | 0.697 |
-| SLEEP -> X | rise_transition (ns) | 0.036 | 0.060 | 0.417 |
+| SLEEP -> X | rise_transition (ns) | 0.037 | 0.061 | 0.417 |
 | SLEEP -> X | fall_transition (ns) | 0.052 | 0.073 | 0.251 |
-| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.40 | 0.40 | 0.40 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.41 | -0.41 | -0.41 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 41.10 | 41.57 | 42.70 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 33.94 | 34.48 | 36.23 |
+| SLEEP -> X | internal energy rise, VDDL (fJ) | 0.11 | 0.11 | 0.11 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.16 | -0.16 | -0.16 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 48.61 | 49.07 | 50.19 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 37.16 | 37.69 | 39.45 |
 
-Input capacitance: A 13.71 fF, SLEEP 2.35 fF. Leakage (mean over input states): 0.0276 nW.
+Input capacitance: A 16.24 fF, SLEEP 2.36 fF. Leakage (mean over input states): 0.0276 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.96 V.
 
@@ -76,12 +76,12 @@ Driver hs inv_4; worst 0.96 V; stated VDDL_MIN 0.96 V.
 | tt | -40 | 0.86 | 0.88 |
 | tt | 25 | 0.76 | 0.82 |
 | tt | 125 | 0.74 | 0.82 |
-| ss | -40 | 0.92 | 0.92 |
+| ss | -40 | 0.92 | 0.94 |
 | ss | 25 | 0.78 | 0.84 |
-| ss | 125 | 0.74 | 0.82 |
+| ss | 125 | 0.76 | 0.82 |
 | ff | -40 | 0.80 | 0.84 |
 | ff | 25 | 0.74 | 0.80 |
-| ff | 125 | 0.74 | 0.80 |
+| ff | 125 | 0.74 | 0.78 |
 | sf | -40 | **0.96** | **0.96** |
 | sf | 25 | 0.80 | 0.82 |
 | sf | 125 | 0.68 | 0.74 |
@@ -95,10 +95,10 @@ Driver hs inv_4; worst 0.96 V; stated VDDL_MIN 0.96 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__ls_lh_en_4 | 35.16 | 15.31 (A) | 0.117 / 0.229 | 127.7 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_en_4 | 35.16 | 13.71 (A) | 0.2 / 0.431 | 73.6 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__ls_lh_en_4 | 35.16 | 17.30 (A) | 0.117 / 0.284 | 163 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__ls_lh_en_4 | 35.16 | 16.24 (A) | 0.201 / 0.554 | 121.2 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 

@@ -24,10 +24,10 @@ Stated VDDL range (output): 0.95 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | cell_fall (ns) | 0.081 | 0.104 | 0.345 |
 | A -> X | rise_transition (ns) | 0.072 | 0.133 | 1.028 |
 | A -> X | fall_transition (ns) | 0.023 | 0.050 | 0.395 |
-| A -> X | internal energy rise, VDDL (fJ) | 9.77 | 8.99 | 7.46 |
+| A -> X | internal energy rise, VDDL (fJ) | 9.77 | 8.99 | 7.43 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.44 | -0.45 | -0.53 |
-| A -> X | internal energy rise, VPWR (fJ) | -0.75 | -0.75 | -0.73 |
-| A -> X | internal energy fall, VPWR (fJ) | 16.69 | 16.72 | 16.72 |
+| A -> X | internal energy rise, VPWR (fJ) | -0.76 | -0.75 | -0.74 |
+| A -> X | internal energy fall, VPWR (fJ) | 16.68 | 16.71 | 16.71 |
 
 Input capacitance: A 3.04 fF. Leakage (mean over input states): 0.265 nW.
 
@@ -37,16 +37,16 @@ Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.200 V at V
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.133 | 0.218 | 1.457 |
-| A -> X | cell_fall (ns) | 0.119 | 0.148 | 0.358 |
-| A -> X | rise_transition (ns) | 0.364 | 0.912 | 7.826 |
-| A -> X | fall_transition (ns) | 0.030 | 0.063 | 0.476 |
-| A -> X | internal energy rise, VDDL (fJ) | 7.23 | 6.70 | -11.96 |
-| A -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.09 | 0.28 |
-| A -> X | internal energy rise, VPWR (fJ) | -0.06 | -0.06 | 0.32 |
-| A -> X | internal energy fall, VPWR (fJ) | 12.15 | 12.18 | 11.57 |
+| A -> X | cell_rise (ns) | 0.133 | 0.219 | 1.461 |
+| A -> X | cell_fall (ns) | 0.119 | 0.149 | 0.452 |
+| A -> X | rise_transition (ns) | 0.368 | 0.924 | 7.933 |
+| A -> X | fall_transition (ns) | 0.030 | 0.063 | 0.474 |
+| A -> X | internal energy rise, VDDL (fJ) | 7.23 | 6.69 | 5.60 |
+| A -> X | internal energy fall, VDDL (fJ) | -0.02 | -0.09 | -0.14 |
+| A -> X | internal energy rise, VPWR (fJ) | -0.05 | -0.05 | -0.05 |
+| A -> X | internal energy fall, VPWR (fJ) | 12.15 | 12.18 | 12.18 |
 
-Input capacitance: A 2.87 fF. Leakage (mean over input states): 0.00879 nW.
+Input capacitance: A 2.87 fF. Leakage (mean over input states): 0.00876 nW.
 
 Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.080 V at VDDL 1.08 V.
 
@@ -82,8 +82,8 @@ Driver hs inv_1; worst 0.94 V; stated VDDL_MIN 0.95 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__lsclk_hl_2 | 9.59 | 3.04 (A) | 0.101 / 0.104 | 36.02 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.41 (A) | 0.617 / 0.284 | 50.51 | - |
-| ss | ugdc__lsclk_hl_2 | 9.59 | 2.87 (A) | 0.218 / 0.148 | 28.05 | 0.94 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.15 | 47.67 | - |
+| ss | ugdc__lsclk_hl_2 | 9.59 | 2.87 (A) | 0.219 / 0.148 | 28.06 | 0.94 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.31 | 49.78 | - |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
@@ -97,7 +97,7 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 | clock pin capacitance, tt (fF) | 3.04 | 2 | missed by 1.04 |
 | energy per cycle / kit cell's (tt) | 0.713 | 0.5 | missed by 0.213 |
 | |rise - fall| / slower edge (tt) | 0.0374 | 0.05 | met |
-| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 0.663 | 2 | met |
+| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 0.666 | 2 | met |
 | leakage / hs buffer's (tt) clkbuf_2 | 0.332 | 1 | met |
 
 Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
@@ -105,7 +105,7 @@ Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
 | corner | VDDL 0.8 V | VDDL 0.9 V | VDDL 1.0 V | VDDL 1.1 V | VDDL 1.2 V | VDDL 1.3 V |
 |---|---|---|---|---|---|---|
 | tt | 50.1 | 50.0 | 50.0 | 50.0 | 50.0 | 50.1 |
-| ss | 49.9 | 49.6 | 49.4 | 49.3 | 49.6 | 49.9 |
+| ss | 49.9 | 49.7 | 49.4 | 49.3 | 49.6 | 49.9 |
 
 - min_vddl: the sweep stops where X's last 10 % is too slow, not where the cell stops switching: just under 1 V at ss -40 C MU (an nfet from VDDL gated by A) stops at VPWR - Vt, a little under VDDL, and MP2 (VDDL pfets under reverse body bias in the VPWR nwell) is near threshold, so X does not reach 90 % of VDDL within the sweep's 5 ns; further down MU alone reaches VDDL again. The 50 % points (delay, duty) are MU's and fast throughout (the duty table). ls_hl_1/2 cross the same gap with four times the pull-up width; the stated minimum is set above the gap (VDDL_MIN). The half latch of the energy note would close it.
 - clock_pin_cap: A drives three gates, the VPWR input inverter (MN1, MP1) and MU, the nfet pull-up from VDDL that is X's rising edge at every VDDL, and the A poly line that joins them across the cell. MP1 is as wide as the edge balance needs (it sets the falling edge through AB) and MU is the minimum finger (lsclk_hl_4: two). Taking MU off A leaves the rise to VDDL pfets with only VDDL of gate drive under reverse body bias, which do not switch at ss -40 C at the low end of VDDL (studies/hl_clock, the inv2 variants).

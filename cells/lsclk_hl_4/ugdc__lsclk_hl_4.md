@@ -22,12 +22,12 @@ Stated VDDL range (output): 0.95 V to 1.8 V (ss: minimum VDDL measured below).
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.093 | 0.113 | 0.290 |
 | A -> X | cell_fall (ns) | 0.102 | 0.115 | 0.212 |
-| A -> X | rise_transition (ns) | 0.094 | 0.122 | 0.540 |
+| A -> X | rise_transition (ns) | 0.094 | 0.122 | 0.539 |
 | A -> X | fall_transition (ns) | 0.022 | 0.034 | 0.156 |
-| A -> X | internal energy rise, VDDL (fJ) | 25.10 | 23.74 | 17.96 |
+| A -> X | internal energy rise, VDDL (fJ) | 25.10 | 23.74 | 17.95 |
 | A -> X | internal energy fall, VDDL (fJ) | -0.96 | -0.89 | -1.02 |
-| A -> X | internal energy rise, VPWR (fJ) | 0.68 | 0.68 | 0.69 |
-| A -> X | internal energy fall, VPWR (fJ) | 28.58 | 28.62 | 28.66 |
+| A -> X | internal energy rise, VPWR (fJ) | 0.68 | 0.67 | 0.69 |
+| A -> X | internal energy fall, VPWR (fJ) | 28.57 | 28.62 | 28.66 |
 
 Input capacitance: A 3.45 fF. Leakage (mean over input states): 0.276 nW.
 
@@ -37,14 +37,14 @@ Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.200 V at V
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.171 | 0.209 | 0.795 |
-| A -> X | cell_fall (ns) | 0.156 | 0.172 | 0.294 |
-| A -> X | rise_transition (ns) | 0.369 | 0.629 | 4.051 |
+| A -> X | cell_rise (ns) | 0.172 | 0.209 | 0.798 |
+| A -> X | cell_fall (ns) | 0.156 | 0.172 | 0.296 |
+| A -> X | rise_transition (ns) | 0.373 | 0.637 | 4.107 |
 | A -> X | fall_transition (ns) | 0.031 | 0.045 | 0.188 |
-| A -> X | internal energy rise, VDDL (fJ) | 17.97 | 17.10 | 12.40 |
-| A -> X | internal energy fall, VDDL (fJ) | -0.06 | -0.14 | -0.19 |
-| A -> X | internal energy rise, VPWR (fJ) | 1.19 | 1.19 | 1.24 |
-| A -> X | internal energy fall, VPWR (fJ) | 20.47 | 20.50 | 20.45 |
+| A -> X | internal energy rise, VDDL (fJ) | 17.97 | 17.10 | 13.21 |
+| A -> X | internal energy fall, VDDL (fJ) | -0.06 | -0.14 | -0.26 |
+| A -> X | internal energy rise, VPWR (fJ) | 1.22 | 1.22 | 1.22 |
+| A -> X | internal energy fall, VPWR (fJ) | 20.46 | 20.49 | 20.52 |
 
 Input capacitance: A 3.29 fF. Leakage (mean over input states): 0.0154 nW.
 
@@ -80,10 +80,10 @@ Driver hs inv_4; worst 0.94 V; stated VDDL_MIN 0.95 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__lsclk_hl_4 | 12.79 | 3.45 (A) | 0.113 / 0.115 | 63.67 | - |
+| tt | ugdc__lsclk_hl_4 | 12.79 | 3.45 (A) | 0.113 / 0.115 | 63.66 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.41 (A) | 0.617 / 0.284 | 50.51 | - |
-| ss | ugdc__lsclk_hl_4 | 12.79 | 3.29 (A) | 0.209 / 0.172 | 47.98 | 0.94 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.15 | 47.67 | - |
+| ss | ugdc__lsclk_hl_4 | 12.79 | 3.29 (A) | 0.209 / 0.172 | 48 | 0.94 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 35.03 | 5.04 (A) | 8.2 / 2.31 | 49.78 | - |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
@@ -95,9 +95,9 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 |---|---|---|---|
 | lowest VDDL that switches at every corner, driven input (V) | 0.94 | 0.8 | missed by 0.14 |
 | clock pin capacitance, tt (fF) | 3.45 | 2 | missed by 1.45 |
-| energy per cycle / kit cell's (tt) | 1.26 | 0.5 | missed by 0.761 |
-| |rise - fall| / slower edge (tt) | 0.0157 | 0.05 | met |
-| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 0.369 | 2 | met |
+| energy per cycle / kit cell's (tt) | 1.26 | 0.5 | missed by 0.76 |
+| |rise - fall| / slower edge (tt) | 0.0148 | 0.05 | met |
+| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 0.37 | 2 | met |
 | leakage / hs buffer's (tt) clkbuf_4 | 0.207 | 1 | met |
 
 Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:

@@ -20,31 +20,31 @@ Stated VDDL range (input): 0.96 V to 1.8 V (ss: minimum VDDL measured below).
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
-| A -> X | cell_rise (ns) | 0.269 | 0.347 | 1.248 |
-| A -> X | cell_fall (ns) | 0.321 | 0.346 | 0.569 |
-| A -> X | rise_transition (ns) | 0.037 | 0.145 | 1.508 |
+| A -> X | cell_rise (ns) | 0.269 | 0.347 | 1.247 |
+| A -> X | cell_fall (ns) | 0.376 | 0.401 | 0.624 |
+| A -> X | rise_transition (ns) | 0.037 | 0.145 | 1.509 |
 | A -> X | fall_transition (ns) | 0.014 | 0.038 | 0.326 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.59 | -0.59 | -0.59 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.54 | 0.54 | 0.54 |
-| A -> X | internal energy rise, VPWR (fJ) | 21.20 | 21.48 | 21.49 |
-| A -> X | internal energy fall, VPWR (fJ) | 28.23 | 28.44 | 28.41 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.94 | -0.94 | -0.94 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.93 | 0.93 | 0.93 |
+| A -> X | internal energy rise, VPWR (fJ) | 25.89 | 26.18 | 26.12 |
+| A -> X | internal energy fall, VPWR (fJ) | 31.26 | 31.47 | 31.45 |
 
-Input capacitance: A 4.45 fF. Leakage (mean over input states): 0.381 nW.
+Input capacitance: A 5.42 fF. Leakage (mean over input states): 0.381 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.457 | 0.592 | 2.180 |
-| A -> X | cell_fall (ns) | 0.622 | 0.654 | 0.928 |
+| A -> X | cell_fall (ns) | 0.699 | 0.730 | 1.006 |
 | A -> X | rise_transition (ns) | 0.058 | 0.238 | 2.489 |
-| A -> X | fall_transition (ns) | 0.019 | 0.048 | 0.394 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.33 | -0.33 | -0.33 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.30 | 0.30 | 0.30 |
-| A -> X | internal energy rise, VPWR (fJ) | 16.38 | 16.61 | 16.63 |
-| A -> X | internal energy fall, VPWR (fJ) | 20.99 | 21.15 | 21.15 |
+| A -> X | fall_transition (ns) | 0.019 | 0.048 | 0.395 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.47 | -0.47 | -0.47 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.52 | 0.52 | 0.52 |
+| A -> X | internal energy rise, VPWR (fJ) | 18.54 | 18.77 | 18.76 |
+| A -> X | internal energy fall, VPWR (fJ) | 22.67 | 22.83 | 22.78 |
 
-Input capacitance: A 3.90 fF. Leakage (mean over input states): 0.0135 nW.
+Input capacitance: A 4.78 fF. Leakage (mean over input states): 0.0135 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.96 V.
 
@@ -76,10 +76,10 @@ Driver hs inv_1; worst 0.96 V; stated VDDL_MIN 0.96 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__lsclk_lh_2 | 19.18 | 4.45 (A) | 0.347 / 0.346 | 75.79 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__lsclk_lh_2 | 19.18 | 3.91 (A) | 0.592 / 0.654 | 58.21 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__lsclk_lh_2 | 19.18 | 5.42 (A) | 0.347 / 0.401 | 83.56 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__lsclk_lh_2 | 19.18 | 4.78 (A) | 0.592 / 0.73 | 62.12 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
@@ -90,22 +90,23 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 | target | measured | limit | verdict |
 |---|---|---|---|
 | lowest VDDL that switches at every corner, driven input (V) | 0.96 | 0.8 | missed by 0.16 |
-| clock pin capacitance, tt (fF) | 4.45 | 2 | missed by 2.45 |
-| energy per cycle / kit cell's (tt) | 0.57 | 0.5 | missed by 0.0703 |
-| |rise - fall| / slower edge (tt) | 0.00317 | 0.05 | met |
-| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 20.7 | 2 | missed by 18.7 |
+| clock pin capacitance, tt (fF) | 5.42 | 2 | missed by 3.42 |
+| energy per cycle / kit cell's (tt) | 0.629 | 0.5 | missed by 0.129 |
+| |rise - fall| / slower edge (tt) | 0.135 | 0.05 | missed by 0.0846 |
+| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 3.64 | 2 | missed by 1.64 |
 | leakage / hs buffer's (tt) clkbuf_2 | 0.477 | 1 | met |
 
 Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
 
 | corner | VDDL 0.8 V | VDDL 0.9 V | VDDL 1.0 V | VDDL 1.1 V | VDDL 1.2 V | VDDL 1.3 V |
 |---|---|---|---|---|---|---|
-| tt | 49.7 | 49.8 | 50.0 | 49.8 | 50.0 | 50.2 |
-| ss | 29.3 | 46.1 | 49.7 | 50.8 | 51.2 | 51.5 |
+| tt | 49.8 | 49.9 | 50.3 | 50.5 | 50.5 | 50.6 |
+| ss | 53.6 | 51.2 | 51.6 | 51.3 | 51.5 | 51.6 |
 
 - min_vddl: driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.
 - clock_pin_cap: A drives MN1's and MP2S's gates and is also the source of MN2, the complement device (gate at VDDL) that pulls OUT low when A falls: OUT's charge returns through the A pin, and that charge is most of the pin's capacitance. The alternative, a VDDL inverter for the complement, puts a pfet on VDDL's gate drive, which does not switch at ss -40 C near 0.8 V, and a VDDL nwell island for it does not fit the hs row beside the VPWR nwell (see ls_hl_1). Missed rather than give up the 0.8 V minimum.
 - energy_vs_kit: at the quoted load the load's own C V^2 is about a third of the cycle's energy; the rest is the latch (OUT swings to VPWR at low VDDL) and the three-stage output buffer that balances the edges.
+- edge_balance: the edges were balanced for a clock, whose input was high only a few nanoseconds before it falls; the Liberty now states each edge from a settled start, and after A has been high that long OUT has crept on up to VPWR through MP1S (gate at VDDL, barely on), so the latch has more to pull down and the fall is the slower edge. With a recent previous edge the two are still balanced (reports/memory.md). Balancing both needs a latch without the slow node.
 - duty: the duty error is the rising edge at the low end of VDDL at ss (see the table above and the plot): there MN1 is in weak inversion and the rise delay grows several-fold while the falling edge (MN2, then VPWR-only stages) does not. Within 2 points wherever the table shows it; a user needing a 50 % clock at ss should keep VDDL where it does.
 
 ## Devices (from the CDL)

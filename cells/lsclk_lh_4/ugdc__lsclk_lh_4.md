@@ -21,30 +21,30 @@ Stated VDDL range (input): 0.92 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.291 | 0.336 | 0.795 |
-| A -> X | cell_fall (ns) | 0.331 | 0.349 | 0.466 |
+| A -> X | cell_fall (ns) | 0.386 | 0.404 | 0.521 |
 | A -> X | rise_transition (ns) | 0.033 | 0.087 | 0.787 |
 | A -> X | fall_transition (ns) | 0.015 | 0.028 | 0.165 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.58 | -0.58 | -0.58 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.53 | 0.53 | 0.53 |
-| A -> X | internal energy rise, VPWR (fJ) | 26.62 | 26.83 | 27.47 |
-| A -> X | internal energy fall, VPWR (fJ) | 34.70 | 35.20 | 35.42 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.93 | -0.93 | -0.93 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.92 | 0.92 | 0.92 |
+| A -> X | internal energy rise, VPWR (fJ) | 31.32 | 31.53 | 32.14 |
+| A -> X | internal energy fall, VPWR (fJ) | 37.72 | 38.23 | 38.45 |
 
-Input capacitance: A 4.45 fF. Leakage (mean over input states): 0.489 nW.
+Input capacitance: A 5.43 fF. Leakage (mean over input states): 0.489 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.484 | 0.557 | 1.358 |
-| A -> X | cell_fall (ns) | 0.641 | 0.663 | 0.808 |
+| A -> X | cell_fall (ns) | 0.718 | 0.740 | 0.885 |
 | A -> X | rise_transition (ns) | 0.047 | 0.136 | 1.273 |
 | A -> X | fall_transition (ns) | 0.021 | 0.037 | 0.201 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.32 | -0.32 | -0.32 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.29 | 0.29 | 0.29 |
-| A -> X | internal energy rise, VPWR (fJ) | 20.32 | 20.67 | 21.24 |
-| A -> X | internal energy fall, VPWR (fJ) | 25.75 | 26.26 | 26.36 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.47 | -0.47 | -0.47 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.51 | 0.51 | 0.51 |
+| A -> X | internal energy rise, VPWR (fJ) | 22.59 | 22.94 | 23.45 |
+| A -> X | internal energy fall, VPWR (fJ) | 27.42 | 27.93 | 28.03 |
 
-Input capacitance: A 3.91 fF. Leakage (mean over input states): 0.0163 nW.
+Input capacitance: A 4.78 fF. Leakage (mean over input states): 0.0163 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.92 V.
 
@@ -76,10 +76,10 @@ Driver hs inv_4; worst 0.92 V; stated VDDL_MIN 0.92 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__lsclk_lh_4 | 20.78 | 4.45 (A) | 0.336 / 0.349 | 87.91 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__lsclk_lh_4 | 20.78 | 3.91 (A) | 0.557 / 0.663 | 67.39 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__lsclk_lh_4 | 20.78 | 5.42 (A) | 0.336 / 0.404 | 95.68 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__lsclk_lh_4 | 20.78 | 4.78 (A) | 0.557 / 0.74 | 71.4 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
@@ -90,18 +90,19 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 | target | measured | limit | verdict |
 |---|---|---|---|
 | lowest VDDL that switches at every corner, driven input (V) | 0.92 | 0.8 | missed by 0.12 |
-| |rise - fall| / slower edge (tt) | 0.0381 | 0.05 | met |
-| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 20.4 | 2 | missed by 18.4 |
+| |rise - fall| / slower edge (tt) | 0.169 | 0.05 | missed by 0.119 |
+| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 3.89 | 2 | missed by 1.89 |
 | leakage / hs buffer's (tt) clkbuf_4 | 0.368 | 1 | met |
 
 Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
 
 | corner | VDDL 0.8 V | VDDL 0.9 V | VDDL 1.0 V | VDDL 1.1 V | VDDL 1.2 V | VDDL 1.3 V |
 |---|---|---|---|---|---|---|
-| tt | 49.7 | 50.0 | 50.2 | 49.9 | 50.1 | 50.3 |
-| ss | 29.6 | 46.6 | 50.1 | 51.2 | 51.7 | 51.9 |
+| tt | 49.8 | 50.0 | 50.4 | 50.6 | 50.7 | 50.7 |
+| ss | 53.9 | 51.6 | 52.0 | 51.8 | 51.9 | 52.1 |
 
 - min_vddl: driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.
+- edge_balance: the edges were balanced for a clock, whose input was high only a few nanoseconds before it falls; the Liberty now states each edge from a settled start, and after A has been high that long OUT has crept on up to VPWR through MP1S (gate at VDDL, barely on), so the latch has more to pull down and the fall is the slower edge. With a recent previous edge the two are still balanced (reports/memory.md). Balancing both needs a latch without the slow node.
 - duty: the duty error is the rising edge at the low end of VDDL at ss (see the table above and the plot): there MN1 is in weak inversion and the rise delay grows several-fold while the falling edge (MN2, then VPWR-only stages) does not. Within 2 points wherever the table shows it; a user needing a 50 % clock at ss should keep VDDL where it does.
 
 ## Devices (from the CDL)

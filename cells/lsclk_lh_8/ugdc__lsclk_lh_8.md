@@ -21,30 +21,30 @@ Stated VDDL range (input): 0.92 V to 1.8 V (ss: minimum VDDL measured below).
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.336 | 0.366 | 0.614 |
-| A -> X | cell_fall (ns) | 0.360 | 0.373 | 0.450 |
+| A -> X | cell_fall (ns) | 0.415 | 0.428 | 0.505 |
 | A -> X | rise_transition (ns) | 0.041 | 0.070 | 0.423 |
 | A -> X | fall_transition (ns) | 0.023 | 0.031 | 0.103 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.60 | -0.60 | -0.60 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.55 | 0.55 | 0.55 |
-| A -> X | internal energy rise, VPWR (fJ) | 39.36 | 39.26 | 40.16 |
-| A -> X | internal energy fall, VPWR (fJ) | 48.47 | 48.67 | 49.65 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.94 | -0.94 | -0.95 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.94 | 0.94 | 0.94 |
+| A -> X | internal energy rise, VPWR (fJ) | 44.05 | 43.96 | 44.84 |
+| A -> X | internal energy fall, VPWR (fJ) | 51.49 | 51.70 | 52.68 |
 
-Input capacitance: A 4.45 fF. Leakage (mean over input states): 0.691 nW.
+Input capacitance: A 5.43 fF. Leakage (mean over input states): 0.691 nW.
 
 ## ss: -40 C, VPWR 1.6 V, VDDL 1.08 V, input transition 0.04 ns
 
 | arc | quantity | 0.5 fF | 8 fF | 100 fF |
 |---|---|---|---|---|
 | A -> X | cell_rise (ns) | 0.545 | 0.589 | 1.012 |
-| A -> X | cell_fall (ns) | 0.690 | 0.708 | 0.804 |
+| A -> X | cell_fall (ns) | 0.767 | 0.784 | 0.880 |
 | A -> X | rise_transition (ns) | 0.056 | 0.101 | 0.680 |
-| A -> X | fall_transition (ns) | 0.035 | 0.043 | 0.129 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.34 | -0.33 | -0.33 |
-| A -> X | internal energy fall, VDDL (fJ) | 0.31 | 0.31 | 0.31 |
-| A -> X | internal energy rise, VPWR (fJ) | 29.40 | 29.83 | 30.99 |
-| A -> X | internal energy fall, VPWR (fJ) | 35.39 | 36.22 | 37.09 |
+| A -> X | fall_transition (ns) | 0.035 | 0.044 | 0.129 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.48 | -0.48 | -0.48 |
+| A -> X | internal energy fall, VDDL (fJ) | 0.52 | 0.52 | 0.52 |
+| A -> X | internal energy rise, VPWR (fJ) | 31.69 | 32.12 | 33.26 |
+| A -> X | internal energy fall, VPWR (fJ) | 37.06 | 37.89 | 38.76 |
 
-Input capacitance: A 3.91 fF. Leakage (mean over input states): 0.0219 nW.
+Input capacitance: A 4.78 fF. Leakage (mean over input states): 0.0219 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.92 V.
 
@@ -76,10 +76,10 @@ Driver hs inv_4; worst 0.92 V; stated VDDL_MIN 0.92 V.
 
 | corner | cell | area um^2 | input cap fF | rise / fall ns | energy per cycle fJ | min VDDL V |
 |---|---|---|---|---|---|---|
-| tt | ugdc__lsclk_lh_8 | 23.98 | 4.45 (A) | 0.366 / 0.373 | 113.8 | - |
-| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.41 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__lsclk_lh_8 | 23.98 | 3.91 (A) | 0.589 / 0.708 | 86.5 | 0.76 |
-| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.315 / 4.37 | 262.1 | 1.08 |
+| tt | ugdc__lsclk_lh_8 | 23.98 | 5.43 (A) | 0.366 / 0.428 | 121.6 | - |
+| tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
+| ss | ugdc__lsclk_lh_8 | 23.98 | 4.78 (A) | 0.589 / 0.784 | 90.53 | 0.76 |
+| ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
 
@@ -90,18 +90,19 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 | target | measured | limit | verdict |
 |---|---|---|---|
 | lowest VDDL that switches at every corner, driven input (V) | 0.92 | 0.8 | missed by 0.12 |
-| |rise - fall| / slower edge (tt) | 0.0196 | 0.05 | met |
-| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 20.4 | 2 | missed by 18.4 |
+| |rise - fall| / slower edge (tt) | 0.146 | 0.05 | missed by 0.0956 |
+| duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 3.92 | 2 | missed by 1.92 |
 | leakage / hs buffer's (tt) clkbuf_8 | 0.26 | 1 | met |
 
 Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
 
 | corner | VDDL 0.8 V | VDDL 0.9 V | VDDL 1.0 V | VDDL 1.1 V | VDDL 1.2 V | VDDL 1.3 V |
 |---|---|---|---|---|---|---|
-| tt | 49.6 | 49.9 | 50.1 | 49.9 | 50.1 | 50.3 |
-| ss | 29.6 | 46.7 | 50.3 | 51.3 | 51.8 | 52.1 |
+| tt | 49.7 | 49.9 | 50.4 | 50.5 | 50.6 | 50.7 |
+| ss | 53.9 | 51.8 | 52.1 | 51.9 | 52.0 | 52.2 |
 
 - min_vddl: driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.
+- edge_balance: the edges were balanced for a clock, whose input was high only a few nanoseconds before it falls; the Liberty now states each edge from a settled start, and after A has been high that long OUT has crept on up to VPWR through MP1S (gate at VDDL, barely on), so the latch has more to pull down and the fall is the slower edge. With a recent previous edge the two are still balanced (reports/memory.md). Balancing both needs a latch without the slow node.
 - duty: the duty error is the rising edge at the low end of VDDL at ss (see the table above and the plot): there MN1 is in weak inversion and the rise delay grows several-fold while the falling edge (MN2, then VPWR-only stages) does not. Within 2 points wherever the table shows it; a user needing a 50 % clock at ss should keep VDDL where it does.
 
 ## Devices (from the CDL)
