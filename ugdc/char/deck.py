@@ -60,11 +60,16 @@ def swing(cell, pin, c, vddl=None):
     return (c.vddl if vddl is None else vddl) if dut(cell).domain[pin] == "VDDL" else c.vpwr
 
 
+# the netlist each cell's decks are being built from (set by _header, which every deck
+# calls first; decks are built one at a time): a damaged copy may lack a state net
+_NETLIST = {}
+
+
 def state_nodes(cell) -> list:
-    """Nets inside the cell that drive a gate (its state), from its netlist (a damaged copy
-    keeps its cell's labels, so the cell's own netlist names them)."""
+    """Nets inside the cell that drive a gate (its state), from the netlist its decks are
+    built from (the cell's own PEX netlist unless a deck named another)."""
     from .engine import _pex
-    return _state_nodes(str(_pex(cell)), dut(cell).subckt)
+    return _state_nodes(_NETLIST.get(cell) or str(_pex(cell)), dut(cell).subckt)
 
 
 @lru_cache(maxsize=None)
@@ -95,6 +100,7 @@ def bench(cell, c):
 def _header(corner, cells, pex) -> list:
     c = conditions.corner(corner)
     t = conditions.table()
+    _NETLIST.update({x: str(pex[x]) for x in cells})
     nets = list(dict.fromkeys(str(pex[x]) for x in cells))     # kit cells share one file
     lines = [f"* ugdc characterization, corner {corner}",
              f".lib {conditions.models_lib(nets)} {c.models}",
@@ -166,6 +172,7 @@ class Capture:
     edges: tuple
     stop: float       # the transient's stop time (s)
     probes: tuple = ()   # (index, ns) of the table's probe times this transient covers
+    nodes: tuple = ()    # (cell, its state nodes) of the cells it holds
 
 
 class Deck(str):
@@ -197,7 +204,8 @@ def _capture(caps, moving, what, vddl, stop, probes=()) -> list:
     for x, e, ts, tag in moving:
         vecs += [v for v in _vectors(x, e) if v not in vecs]
         eds.append((x, e, ts, tag, what, vddl))
-    caps.append(Capture(name, tuple(vecs), tuple(eds), stop, tuple(probes)))
+    nodes = tuple((x, tuple(state_nodes(x))) for x in dict.fromkeys(m[0] for m in moving))
+    caps.append(Capture(name, tuple(vecs), tuple(eds), stop, tuple(probes), nodes))
     return ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
             f"wrdata {name} " + " ".join(vecs)]
 

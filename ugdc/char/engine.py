@@ -646,14 +646,15 @@ def run(corner: str, cells=None, pex=None, name=None, reuse=True) -> dict:
 def truth(corner: str, cell: str, pex, name: str) -> list:
     """Only the post-layout truth table of one cell's netlist (e.g. a damaged copy, whose
     arcs may not switch at all): the outputs at every DC point and after every edge
-    from a settled start (the end of the run where it never settles)."""
+    from a settled start (at the end of the edge's own run, fast_ns after it)."""
     d = deck.render(corner, [cell], {cell: pex}, points=[(0, 0)], extras=False)
     out = _run_ngspice(d, name, f"{corner} {cell} (truth table)")
     vals, _ = _values(out)
     c = conditions.corner(corner)
     rows = [{"inputs": v, "volts": {o: vals[(cell, "dc", o, str(k))] for o in outputs(cell)}}
             for k, v in enumerate(deck.states_of(cell))]
-    last = len(conditions.table()["settle"]["probes_ns"]) - 1
+    st = conditions.table()["settle"]
+    last = st["probes_ns"].index(st["fast_ns"])       # the edge's own run ends there
     for e in edges(cell):
         volts = {o: vals.get((cell, "at", e.id, "0", "0", str(last), f"v:{o}"))
                  for o in outputs(cell)}

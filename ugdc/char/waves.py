@@ -63,7 +63,7 @@ def measure(folder: Path, captures, corner: str, probes=None) -> list:
     since the edge's start) at every probe time. A crossing that does not happen is
     echoed without a value (the engine names it)."""
     from . import conditions
-    from .deck import SUPPLIES, _inode, _n, state_nodes
+    from .deck import SUPPLIES, _inode, _n
     from .dut import dut
     from .stimulus import outputs
     c = conditions.corner(corner)
@@ -105,7 +105,7 @@ def measure(folder: Path, captures, corner: str, probes=None) -> list:
                     continue
                 x_at = ts + w * 1e-9
                 pk = f"at {e.id} {tag} {k}"
-                for nd in state_nodes(x):
+                for nd in dict(cap.nodes)[x]:
                     put(x, f"{pk} v:{nd}", at(t, col[f"v({_inode(x, nd)})"], x_at))
                 for o in outputs(x):
                     put(x, f"{pk} v:{o}", at(t, col[f"v({_n(x, o)})"], x_at))
