@@ -31,4 +31,4 @@ Every stated goal (char/targets.yaml) the measured figures do not meet yet. Writ
 | lsclk_lh_8 | duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 3.92 | <= 2 | the duty error is the rising edge at the low end of VDDL at ss (see the table above and the plot): there MN1 is in weak inversion and the rise delay grows several-fold while the falling edge (MN2, then VPWR-only stages) does not. Within 2 points wherever the table shows it; a user needing a 50 % clock at ss should keep VDDL where it does. |
 | flow | Liberty files x cells left out (a cell's stated VDDL_MIN above the file's VDDL) | 38 | <= 0 | a Liberty file leaves out a cell whose stated minimum VDDL is above the file's VDDL: the low-to-high shifters' stated minima are now the worst of the driven corner table (reports/minvddl.md), above the lower VDDL points of tt, ss and ff; a cell cannot be stated where the library says it does not work. Closes with the shifter redesign (issue 18). |
 | flow | `make char` wall time (s), 2 cores | 672 | <= 360 | the 6-minute figure was set for two corners (tt, ss) and 16 cells; make char now characterizes twelve (PVT, VDDL) points (issue 14) and more cells, the pin power and the max-capacitance probe included; the engine got faster (no reset between transients, transients cut after the last arc, the model library trimmed to each deck's bins) but not by as much as the work grew. |
-| flow | bench-char: pool faster than one process per point by, 2 cores | 3.67 | >= 30 | the baseline, one ngspice process per (cell, point), loads the same model library as the pool, trimmed to the bins of the deck's transistors: a process now starts and loads its models in a fraction of a second (the report states it), so the per-process overhead the 30x was set against (a full library load per point) is gone from both sides, and one process per point costs little more than the pool. |
+| flow | bench-char: pool faster than one process per point by, 2 cores | 5.63 | >= 30 | the baseline, one ngspice process per (cell, point), loads the same model library as the pool, trimmed to the bins of the deck's transistors: a process now starts and loads its models in a fraction of a second (the report states it), so the per-process overhead the 30x was set against (a full library load per point) is gone from both sides, and one process per point costs little more than the pool. |
