@@ -422,3 +422,16 @@ def test_footprint_max_transition_and_leakage_sign(results):
         bad(r)
         with pytest.raises(UgdcError, match=match):
             liberty.render(r, specs=sample_specs())
+
+
+@pytest.mark.parametrize("path", sorted((paths.REPO / "lib").glob("ugdc__*.lib")),
+                         ids=lambda p: p.stem)
+def test_committed_liberty_carries_every_mark(path):
+    """Each committed file: the isolation and clock-isolation marks and the
+    power_down_function the cells' specs call for (the planted copies above show
+    mark_faults catches a missing one)."""
+    text = path.read_text()
+    assert liberty.mark_faults(text) == []
+    # the two audit findings, seen in this very file
+    assert 'clock_isolation_cell_clock_pin : true;' in text
+    assert text.count('power_down_function : "!VPWR + VGND";') >= 1

@@ -326,10 +326,9 @@ against the cells' specs), `cell_footprint` (drives of one job share one), `max_
 on every pin and `default_max_transition`, the measured `max_capacitance`, arc and
 input-pin internal power, and leakage per state and rail (a rail below the table's
 numerical floor is left out; anything else <= 0 fails the characterization naming the
-state). The enabled shifters' isolation marks, their VPWR-only power_down_function and
-isoclk_2's clock-pin mark reach the committed `lib/` files with the next `make char`
-(the writer has them; the files were written before). `ugdc.verilog` writes the
-Verilog views.
+state). Every committed `lib/` file carries these marks (`tests/test_liberty.py` runs
+`liberty.mark_faults` on each; planted copies that lack one are caught). `ugdc.verilog`
+writes the Verilog views.
 
 Tests: post-layout truth table at every corner (after every settled edge and at every
 operating point) against the Verilog model run by Icarus; minimum VDDL at ss against the
