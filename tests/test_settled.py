@@ -51,6 +51,8 @@ def _vals(node_off=0.0, cur_off=0.0, cur_dc=-1e-10, settle_at=1):
             for s in list(deck.SUPPLIES) + ["A"]:
                 vals[pk + (f"i:{s}",)] = cur_dc + (1e-6 if far else cur_off)
                 vals[pk + (f"q:{s}",)] = -1e-14 * (k + 1)
+                if tag[0] == "tail":     # the tail's charge against its held copy's
+                    vals[pk + (f"d:{s}",)] = -1e-15 * (k + 1)
     assert k_post is not None
     return vals
 
@@ -100,6 +102,14 @@ def test_window_charge_takes_off_the_settled_current():
     vals = _vals(cur_dc=-2e-9, settle_at=2)
     win, q, _ = engine.settled(CELL, c, vals, _edge(), "0 0")
     assert q["VPWR"] == pytest.approx(-1e-14 * 3 - (-2e-9) * win)
+    # past fast_ns: the own run's excess up to there, then the tail's against its held
+    # copy (no settled current taken off again)
+    st = _table()["settle"]
+    kf = st["probes_ns"].index(st["fast_ns"])
+    win, q, _ = engine.settled(CELL, c, _vals(cur_dc=-2e-9, settle_at=kf + 2), _edge(), "0 0")
+    want = (-1e-14 * (kf + 1) - (-2e-9) * st["fast_ns"] * 1e-9) + (-1e-15 * (kf + 3)
+                                                                  + 1e-15 * (kf + 1))
+    assert q["VPWR"] == pytest.approx(want)
 
 
 def test_an_edge_that_never_settles_is_named_in_a_real_run(monkeypatch):
@@ -110,9 +120,8 @@ def test_an_edge_that_never_settles_is_named_in_a_real_run(monkeypatch):
     t = copy.deepcopy(_table())
     cut = [w for w in t["settle"]["probes_ns"] if w <= t["settle"]["fast_ns"]]
     c = conditions.corner("ss")
-    text = deck.render("ss", [CELL], {CELL: engine._pex(CELL)}, points=[(0, 0)], extras=False)
-    vals, bad = engine._values(engine._run_ngspice(text, "settled_gate_ss"))
-    assert not bad
+    vals = engine.settled_values("ss", CELL, points=[(0, 0)], extras=False,
+                                 name="settled_gate_ss")
     e = _edge("rise")
     assert engine.settled(CELL, c, vals, e, "0 0") is not None
     t["settle"]["probes_ns"] = cut

@@ -78,6 +78,27 @@ def _state_nodes(path, subckt):
     return nodes(path, subckt)
 
 
+def _hn(cell, pin):
+    """A node of the cell's held copy (tail decks)."""
+    return f"{pin.lower()}_{cell}_held"
+
+
+def held_bench(cell, c):
+    """Netlist lines of a copy of the cell held in one input state (set by `alter` before
+    each analysis), with supplies of its own: beside a tail run, its supply currents are
+    the settled ones under the same time steps, taken off the moving copy's."""
+    d = dut(cell)
+    lines = [f"* held copy {cell}"]
+    for s in SUPPLIES:
+        lines.append(f"V{_hn(cell, s)} {_hn(cell, s)} 0 {{{s.lower()}}}")
+    for p in inputs(cell):
+        lines.append(f"V{_hn(cell, p)} {_hn(cell, p)} 0 0")
+    node = {p: "0" if s == "VGND" else _hn(cell, s) for p, s in d.supplies.items()}
+    lines.append(f"X{cell}_held " + " ".join(node.get(p, _hn(cell, p)) for p in d.ports)
+                 + f" {d.subckt}")
+    return lines
+
+
 def bench(cell, c):
     """Netlist lines of one cell's bench: own supplies, each input a PWL source (its
     waveform set by `alter` before each analysis), a load capacitor per output."""
@@ -97,7 +118,7 @@ def bench(cell, c):
     return lines
 
 
-def _header(corner, cells, pex) -> list:
+def _header(corner, cells, pex, held=False) -> list:
     c = conditions.corner(corner)
     t = conditions.table()
     _NETLIST.update({x: str(pex[x]) for x in cells})
@@ -111,7 +132,7 @@ def _header(corner, cells, pex) -> list:
              f".option {t['simulator']['options']}"]
     lines += [f".include {f}" for f in nets]     # checked by models_lib(nets)
     for x in cells:
-        lines += bench(x, c)
+        lines += bench(x, c) + (held_bench(x, c) if held else [])
     return lines
 
 
@@ -122,6 +143,7 @@ def _end() -> list:
 # ---- waveforms ------------------------------------------------------------------------
 
 RAMP_POINTS = (0.0, 0.01, 0.03, 0.1, 0.3, 1.0)
+TAIL_STEPS = 500
 
 
 def _waves(cell, states, starts, ramp, volts) -> list:
@@ -197,12 +219,15 @@ def _vectors(cell, e) -> list:
     return vs + [f"i(v{_n(cell, s)})" for s in list(SUPPLIES) + [e.pin]]
 
 
-def _capture(caps, moving, what, vddl, stop, probes=()) -> list:
-    """The wrdata line of the transient just run, and its Capture in caps."""
+def _capture(caps, moving, what, vddl, stop, probes=(), held=False) -> list:
+    """The wrdata line of the transient just run, and its Capture in caps (with `held`,
+    the held copies' supply and input currents too)."""
     name = f"tr{len(caps)}.txt"
     vecs, eds = [], []
     for x, e, ts, tag in moving:
         vecs += [v for v in _vectors(x, e) if v not in vecs]
+        if held:
+            vecs += [f"i(v{_hn(x, s)})" for s in list(SUPPLIES) + [e.pin]]
         eds.append((x, e, ts, tag, what, vddl))
     nodes = tuple((x, tuple(state_nodes(x))) for x in dict.fromkeys(m[0] for m in moving))
     caps.append(Capture(name, tuple(vecs), tuple(eds), stop, tuple(probes), nodes))
@@ -254,11 +279,18 @@ def settled_edges(caps, cells, c, i, j, vddl=None, arcs_only=False, tag=None,
                     out += _waves(x, [e.post, e.pre, e.post], [t0, ts], ramp, volts)
                 else:
                     out += _waves(x, [e.pre, e.post], [t0], ramp, volts)
+                if tail:        # the held copy in the post-edge state
+                    out += [f"alter @v{_hn(x, p)}[dc] = "
+                            f"{volts[dut(x).domain[p]] * e.post[p]:.6g}" for p in inputs(x)]
                 moving.append((x, e, ts, tag))
             else:       # idle: held at its first state
                 out += _waves(x, [plan(x)[0][0]], [], ramp, volts)
-        out.append(_tran(stop))
-        out += _capture(caps, moving, "settled", volts["VDDL"], stop, pr)
+        # a tail's largest step: the error control alone does not hold the charges of a
+        # slow creep (nanoamperes over milliseconds are below ngspice's charge tolerance),
+        # so the run is cut into TAIL_STEPS at most; its charges are taken against the
+        # held copy's under the same steps (render_tail)
+        out.append(_tran(stop, TAIL_STEPS if tail else 50))
+        out += _capture(caps, moving, "settled", volts["VDDL"], stop, pr, held=tail)
         out.append("destroy all")
     return out
 
@@ -400,10 +432,6 @@ def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> Dec
                 continue
             # the pins' own edges (no output moves) at the smallest load
             ctl += settled_edges(caps, cells, c, i, j, arcs_only=not (extras and j == 0))
-    # each edge once more, run on past fast_ns, for the windows of edges that settle later
-    # (what happens there no longer depends on the input slew or the load)
-    ctl += settled_edges(caps, cells, c, len(t["slews"]) - 1, 0, arcs_only=not extras,
-                         tag="tail _", tail=True)
     side = [x for x in cells if vddl_side(x)]
     if extras and side and c.quoted:
         from .metrics import LOAD_J, SLEW_I
@@ -413,11 +441,34 @@ def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> Dec
             ctl += [f"alter @v{_n(x, 'VDDL')}[dc] = {vd:.6g}" for x in side]
             ctl += settled_edges(caps, side, c, SLEW_I, LOAD_J, vddl=vd, arcs_only=True,
                                  tag=f"vddl={vd} _")
-            ctl += settled_edges(caps, side, c, len(t["slews"]) - 1, 0, vddl=vd,
-                                 arcs_only=True, tag=f"vddl={vd} tail", tail=True)
             ctl += [f"alter @v{_n(x, 'VDDL')}[dc] = {c.vddl:.6g}" for x in side]
     if extras and corner == t["vddl_sweep"]["corner"]:
         ctl += sweep(cells, c)
+    return Deck.of("\n".join(lines + ctl + _end()) + "\n", caps, corner)
+
+
+def render_tail(corner: str, cells: list, pex: dict, extras=True) -> Deck:
+    """The tails of render's edges, a job of its own: each edge once more (at the largest
+    slew and smallest load: what happens past fast_ns depends on neither) run on to the
+    last probe, beside a copy of the cell held in the post-edge state whose supply
+    currents, under the same time steps, are taken off (the settled current over a
+    window of milliseconds is far larger than the creep being measured)."""
+    c = conditions.corner(corner)
+    t = check_table()
+    caps = []
+    lines = _header(corner, cells, pex, held=True)
+    last = len(t["slews"]) - 1
+    ctl = [".control", THREADS, "set noaskquit"]
+    ctl += settled_edges(caps, cells, c, last, 0, arcs_only=not extras, tag="tail _",
+                         tail=True)
+    side = [x for x in cells if vddl_side(x)]
+    if extras and side and c.quoted:
+        for vd in t["vddl_points"]:
+            sup = [f"alter @v{f(x, 'VDDL')}[dc] = {{}}" for x in side for f in (_n, _hn)]
+            ctl += [a.format(f"{vd:.6g}") for a in sup]
+            ctl += settled_edges(caps, side, c, last, 0, vddl=vd, arcs_only=True,
+                                 tag=f"vddl={vd} tail", tail=True)
+            ctl += [a.format(f"{c.vddl:.6g}") for a in sup]
     return Deck.of("\n".join(lines + ctl + _end()) + "\n", caps, corner)
 
 

@@ -269,12 +269,14 @@ def settled(x, c, vals, e, tag: str, vtag=None) -> tuple:
                 abs(i[s] - cur[s]) <= max(st["current_rel"] * abs(cur[s]), st["current_abs"])
                 for s in cur):
             win = w * 1e-9
-            q = {s: vals[pk + (f"q:{s}",)] for s in cur}
-            if k > kf:
-                fa = (x, "at", e.id, *head, str(kf))
+            if k <= kf:
+                q = {s: vals[pk + (f"q:{s}",)] - cur[s] * win for s in cur}
+            else:       # the own run's excess up to fast_ns, then the tail's against its
+                fa = (x, "at", e.id, *head, str(kf))       # held copy's
                 fb = (x, "at", e.id, *tail, str(kf))
-                q = {s: vals[fa + (f"q:{s}",)] + q[s] - vals[fb + (f"q:{s}",)] for s in cur}
-            return win, {s: q[s] - cur[s] * win for s in cur}, {o: v[o] for o in outputs(x)}
+                q = {s: vals[fa + (f"q:{s}",)] - cur[s] * st["fast_ns"] * 1e-9
+                     + vals[pk + (f"d:{s}",)] - vals[fb + (f"d:{s}",)] for s in cur}
+            return win, q, {o: v[o] for o in outputs(x)}
     raise UgdcError(f"{x} ({c.name}): edge {e.id} at {tag} not settled "
                     f"{st['probes_ns'][-1]:g} ns after it (corners.yaml settle)")
 
@@ -544,10 +546,33 @@ def plan_jobs(cells=None, corners=None) -> tuple:
             at = n if deck.vddl_side(x) else _shared_name(c.pvt)
             if (at, x) not in jobs:
                 pts = kit_points() if is_kit(x) else None
-                jobs[(at, x)] = (deck.render(at, [x], {x: _pex(x)}, points=pts),
-                                 _names(at, x, None))
+                jobs.update(_settled_jobs(at, x, {x: _pex(x)}, _names(at, x, None), pts))
             use[(n, x)] = (at, x)
     return jobs, use
+
+
+def settled_values(corner, cell, points=None, extras=True, name=None) -> dict:
+    """The echoed values of one cell's settled round at a corner (its edges' runs and
+    their tails joined): what engine.settled reads."""
+    pex = {cell: _pex(cell)}
+    jobs = _settled_jobs(corner, cell, pex, name or _names(corner, cell, "values"), points)
+    if not extras:
+        jobs[(corner, cell)] = (deck.render(corner, [cell], pex, points=points, extras=False),
+                                jobs[(corner, cell)][1])
+    vals = {}
+    for o in run_jobs(jobs, progress=False).values():
+        v, bad = _values(o)
+        if bad:
+            raise UgdcError(f"{cell} ({corner}): measurement failed: {bad[0]}")
+        vals.update(v)
+    return vals
+
+
+def _settled_jobs(at, x, pex, name, points=None) -> dict:
+    """The settled round of a bench: its edges (render) and their tails (render_tail),
+    two jobs, run side by side; characterize() joins their values."""
+    return {(at, x): (deck.render(at, [x], pex, points=points), name),
+            (at, f"{x} tail"): (deck.render_tail(at, [x], pex), name + "_tail")}
 
 
 def characterize(jobs, reuse=True, pex=None) -> dict:
@@ -561,11 +586,17 @@ def characterize(jobs, reuse=True, pex=None) -> dict:
     n, m = len(t["slews"]), len(t["loads"])
     net = lambda x: {x: _pex(x, pex)}
     outs = run_jobs(jobs, reuse)
-    vals = {jk: _values(o) for jk, o in outs.items()}
+    vals = {}
+    for (at, x), o in outs.items():          # an edge's run and its tail, joined
+        v, bad = _values(o)
+        key = (at, x[:-len(" tail")] if x.endswith(" tail") else x)
+        old = vals.setdefault(key, ({}, []))
+        old[0].update(v)
+        old[1].extend(bad)
     cells = {}
     for (at, x), (v, bad) in vals.items():
         cells[(at, x)] = _cell(x, conditions.corner(at), t, v, bad)
-    ours = [jk for jk in jobs if not is_kit(jk[1])]
+    ours = [jk for jk in vals if not is_kit(jk[1])]
     r2 = {}
     for at, x in ours:
         c, v = conditions.corner(at), vals[(at, x)][0]
@@ -637,8 +668,9 @@ def run(corner: str, cells=None, pex=None, name=None, reuse=True) -> dict:
     """Characterize cells at one corner, every round; pex maps a cell to another netlist
     (a damaged copy), run under job names tagged with `name`."""
     cells = [x for x in char_cells(cells) if not is_kit(x)]
-    jobs = {(corner, x): (deck.render(corner, [x], {x: _pex(x, pex)}),
-                          _names(corner, x, name)) for x in cells}
+    jobs = {}
+    for x in cells:
+        jobs.update(_settled_jobs(corner, x, {x: _pex(x, pex)}, _names(corner, x, name)))
     got = characterize(jobs, reuse, pex)
     return _results(corner, {x: got[(corner, x)] for x in cells})
 

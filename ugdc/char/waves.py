@@ -63,7 +63,7 @@ def measure(folder: Path, captures, corner: str, probes=None) -> list:
     since the edge's start) at every probe time. A crossing that does not happen is
     echoed without a value (the engine names it)."""
     from . import conditions
-    from .deck import SUPPLIES, _inode, _n
+    from .deck import SUPPLIES, _hn, _inode, _n
     from .dut import dut
     from .stimulus import outputs
     c = conditions.corner(corner)
@@ -113,4 +113,7 @@ def measure(folder: Path, captures, corner: str, probes=None) -> list:
                     i = col[f"i(v{_n(x, s)})"]
                     put(x, f"{pk} i:{s}", at(t, i, x_at))
                     put(x, f"{pk} q:{s}", integ(t, i, ts, x_at))
+                    held = col.get(f"i(v{_hn(x, s)})")
+                    if held is not None:     # against the held copy's, same time steps
+                        put(x, f"{pk} d:{s}", integ(t, i - held, ts, x_at))
     return lines

@@ -231,11 +231,15 @@ of the supply current's tail. **What "settled" means** (`settle` in the table): 
 edge's window lasts until every state node (a net inside the cell that drives a gate,
 `netlist.state_nodes`) and every output is within 1 % of VPWR of its DC value in the
 post-edge state and every supply current within 1 % of its DC value or within ngspice's
-ABSTOL (1 pA); the transient runs on to the last probe time (decades after the edge:
-the error control crosses a quiet stretch in few steps) and the window is the first probe
-time where all of that holds, checked in the job (an edge not settled by the last probe
-is a named error). Internal energy is the supply energy over the window less the
-settled (leakage) current's share, less on a rising output the load's C V^2; pin
+ABSTOL (1 pA), at probe times decades apart after the edge; the window is the first
+probe time where all of that holds, checked in the job (an edge not settled by the last
+probe is a named error). Each edge's own run ends a microsecond after it (a longer run would
+make ngspice merge the fastest ramp's corners: it ties its smallest step and breakpoint
+spacing to the largest step); the rest of a long window comes from a tail job that
+runs each edge on for milliseconds beside a copy of the cell held in the post-edge
+state, whose supply currents, under the same time steps, are taken off (over such a
+window the leakage carries a thousand times the charge being measured). Internal energy
+is the supply energy over the window less the settled (leakage) current's share, less on a rising output the load's C V^2; pin
 capacitance the charge into the input over its window, less the same share, over the
 swing. Each transient's waveforms are written by `wrdata` and measured in Python
 (`ugdc.char.waves`: crossings, values and charges with linear interpolation between
