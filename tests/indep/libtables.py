@@ -1,0 +1,196 @@
+"""A small Liberty reader of its own (no ugdc.libread / ugdc.liberty): the independent
+bench must not share a reader that could, say, swap rise and fall without anyone noticing.
+
+parse() turns Liberty text into Group trees; cell() finds one cell's group without
+parsing the rest (the foundry's hs file is 72 MB). CellView gives what the bench
+compares: timing and internal-power tables by (output, related pin, [rail,] kind),
+pin capacitances, leakage groups, max_capacitance, max_transition."""
+import re
+from dataclasses import dataclass, field
+
+_TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\s*\n|"((?:[^"\\]|\\.)*)"|([(){}:;,])|([^\s(){}:;,"]+)',
+                    re.S)
+
+
+@dataclass
+class Group:
+    kind: str                      # cell, pin, timing, ...
+    args: list
+    attrs: dict = field(default_factory=dict)     # simple (a : v;) and complex (a (v, ...);)
+    groups: list = field(default_factory=list)
+
+    def sub(self, kind):
+        return [g for g in self.groups if g.kind == kind]
+
+
+def _tokens(text):
+    pos = 0
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m:
+            raise ValueError(f"Liberty: cannot read at {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.group(1) is not None:
+            yield ("str", m.group(1))
+        elif m.group(2):
+            yield ("p", m.group(2))
+        elif m.group(3):
+            yield ("w", m.group(3))
+
+
+def parse(text: str) -> Group:
+    """The whole text as one root Group (its groups: the library, or a bare cell)."""
+    toks = list(_tokens(text))
+    i = 0
+
+    def body(g, closing):
+        nonlocal i
+        while i < len(toks):
+            t = toks[i]
+            if t == ("p", "}"):
+                i += 1
+                return
+            if t == ("p", ";"):
+                i += 1
+                continue
+            name = t[1]
+            i += 1
+            if toks[i] == ("p", ":"):                      # simple attribute
+                i += 1
+                g.attrs[name] = toks[i][1]
+                i += 1
+                continue
+            assert toks[i] == ("p", "("), f"Liberty: '(' expected after {name}"
+            i += 1
+            args = []
+            while toks[i] != ("p", ")"):
+                if toks[i] != ("p", ","):
+                    args.append(toks[i][1])
+                i += 1
+            i += 1
+            if i < len(toks) and toks[i] == ("p", "{"):     # a group
+                i += 1
+                child = Group(name, args)
+                body(child, True)
+                g.groups.append(child)
+            else:                                            # complex attribute
+                g.attrs[name] = args
+        if closing:
+            raise ValueError("Liberty: unbalanced braces")
+
+    root = Group("root", [])
+    body(root, False)
+    return root
+
+
+def _floats(args):
+    """'0.1, 0.2' strings (one per row) -> list of rows of floats."""
+    return [[float(x) for x in a.replace("\\", " ").split(",") if x.strip()] for a in args]
+
+
+def library(text: str) -> Group:
+    """The library group with its attributes and templates, its cells left out (cut
+    before the first cell so the reader never walks a whole foundry file)."""
+    m = re.search(r"\n\s*cell\s*\(", text)
+    head = text[:m.start()] + "\n}" if m else text
+    return parse(head).groups[0]
+
+
+def cell_text(text: str, name: str):
+    """The text of cell (name) { ... }, or None; quoted or bare name."""
+    m = re.search(r'\bcell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
+    if not m:
+        return None
+    depth, j = 0, m.end() - 1
+    while True:
+        c = text[j]
+        depth += (c == "{") - (c == "}")
+        j += 1
+        if depth == 0:
+            return text[m.start():j]
+
+
+@dataclass
+class Table:
+    index_1: list                  # input transition (ns)
+    index_2: list                  # output load (pF); [] for a 1-D table
+    values: list                   # rows over index_1, columns over index_2
+
+    def at(self, slew, load=None):
+        """The entry at exactly these index values (relative 1e-6), or None."""
+        def find(idx, v):
+            for k, x in enumerate(idx):
+                if abs(x - v) <= 1e-6 * max(abs(v), 1e-12):
+                    return k
+            return None
+        i = find(self.index_1, slew)
+        if i is None:
+            return None
+        if load is None or not self.index_2:
+            return self.values[i][0] if len(self.values) > i and len(self.values[i]) == 1 \
+                else self.values[0][i]
+        j = find(self.index_2, load)
+        return None if j is None else self.values[i][j]
+
+
+class CellView:
+    """One cell of a Liberty text. Keys:
+    tables[(out, related_pin, kind)]            kind: cell_rise cell_fall rise_transition
+                                                fall_transition (the output's edge)
+    power[(out, related_pin, rail, edge)]       arc internal energy, edge of the output;
+                                                rail None when the group names none
+    sense[(out, related_pin)]                   timing_sense
+    pins[pin]                                   that pin's simple attributes
+    leakage                                     [(when, rail or None, value)]"""
+
+    def __init__(self, text: str, name: str, lib: Group = None):
+        lib = lib or library(text)
+        ct = cell_text(text, name)
+        if ct is None:
+            raise KeyError(name)
+        self.name = name
+        self.lib_attrs = lib.attrs
+        templates = {g.args[0]: g for g in lib.groups if g.kind.endswith("template")}
+        g = parse(ct).groups[0]
+        self.attrs = g.attrs
+        self.leakage = [(lg.attrs.get("when"), lg.attrs.get("related_pg_pin"),
+                         float(lg.attrs["value"])) for lg in g.sub("leakage_power")]
+        self.pins, self.tables, self.power, self.sense = {}, {}, {}, {}
+        for p in g.sub("pin"):
+            pin = p.args[0]
+            self.pins[pin] = p.attrs
+            for t in p.sub("timing"):
+                rel = t.attrs["related_pin"]
+                self.sense[(pin, rel)] = t.attrs.get("timing_sense")
+                for tab in t.groups:
+                    self.tables[(pin, rel, tab.kind)] = self._table(tab, templates)
+            for ip in p.sub("internal_power"):
+                rel = ip.attrs.get("related_pin")
+                if rel is None:        # an input pin's own power (its quiet edges)
+                    continue
+                for tab in ip.groups:
+                    edge = {"rise_power": "rise", "fall_power": "fall"}.get(tab.kind)
+                    if edge:
+                        self.power[(pin, rel, ip.attrs.get("related_pg_pin"), edge)] = \
+                            self._table(tab, templates)
+
+    @staticmethod
+    def _table(tab, templates):
+        tpl = templates.get(tab.args[0]) if tab.args else None
+        idx = {k: (tab.attrs.get(k) or (tpl.attrs.get(k) if tpl else None))
+               for k in ("index_1", "index_2")}
+        i1 = _floats(idx["index_1"])[0] if idx["index_1"] else []
+        i2 = _floats(idx["index_2"])[0] if idx["index_2"] else []
+        return Table(i1, i2, _floats(tab.attrs["values"]))
+
+    def num(self, pin, attr):
+        v = self.pins.get(pin, {}).get(attr)
+        return None if v is None else float(v)
+
+    def max_transition(self, pin):
+        v = self.num(pin, "max_transition")
+        return v if v is not None else float(self.lib_attrs["default_max_transition"])
+
+
+def cell_names(text: str) -> list:
+    return re.findall(r'\bcell\s*\(\s*"?([\w$]+)"?\s*\)', text)
