@@ -5,14 +5,17 @@ with any Liberty text through a reader of its own (tests/indep/libtables.py).
 Nothing here comes from ugdc.char's stimulus or measurement code: only the conditions
 (ugdc.char.conditions), the model library path, the netlists, and the cells' specs.
 
-Two decks per (cell, point), each holding one copy of the DUT per case, every copy with
-its own supplies and input sources, so each current is one case's alone:
+Up to three decks per (cell, point), each holding one copy of the DUT per case, every
+copy with its own supplies and input sources, so each current is one case's alone:
   settled  every arc, both input edges, at each index point: a single linear input ramp
            starting from the DC operating point of the pre-edge state (the transient's
            own initial point), simulated long enough for the slowest internal node to
            settle; also held copies for input states no edge starts from (leakage).
   recent   every timing case again after a recent history (the reverse edge shortly
-           before, timed from the settled deck's t90), and the max-capacitance probes.
+           before, timed from the settled deck's t90), and the first max-capacitance
+           probes (settled starts at the largest slew).
+  maxcap   the second max-capacitance probes, 3 % either side of the load the first
+           ones point to.
 measure(cells, point) runs them all in a pool; compare(text, cell, point, measured)
 lists every Liberty entry that disagrees with the measurement."""
 import itertools
@@ -27,7 +30,6 @@ from pathlib import Path
 import numpy as np
 
 from ugdc import paths
-from ugdc.cells import all_cells
 from ugdc.char import conditions
 from ugdc.char.models import trimmed_lib
 from ugdc.extract import pex_netlist
@@ -38,11 +40,13 @@ from . import libtables, measure as M
 
 WORK = paths.REPO / "build" / "indep"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-# Time-step control: ngspice's truncation-error control alone (gear, tight reltol), no
-# small maximum step: the settled deck runs for tens of microseconds so the low-to-high
-# shifters' slow internal node settles, and a small maximum step would cost millions of
-# steps there. Checked against a 1 ps fixed-step run of the same cases (delays and
-# transitions within 1 %): see tests/test_indep.py::test_time_step.
+# Time-step control: ngspice's truncation-error control alone (gear, tight reltol, KLU),
+# no small maximum step: the settled deck runs for tens of microseconds so the
+# low-to-high shifters' slow internal node settles, and a small maximum step would cost
+# millions of steps there. Checked against runs with ten times tighter truncation error
+# and steps of at most 20 ns (tests/test_indep.py::test_time_step), and, while this was
+# written, against a 1 ps fixed-step run of ls_lh_1's edges (delays and transitions
+# within 1 %).
 OPTIONS = "method=gear reltol=1e-5 trtol=1 klu"
 MAX_STEP_NS = 1000.0
 T0_NS = 0.1                    # every input ramp starts here (after the initial point)
@@ -603,13 +607,15 @@ def compare(liberty_text: str, cell: str, point: str, measured: dict, tol=None,
         cv = libtables.CellView(liberty_text, name)
     except KeyError:
         return [f"{cell} {point}: no cell {name} in the Liberty"]
-    slow = slow_point(point) if not foundry_energy else True
+    slow = slow_point(point)
     out = []
     for (o, p), sense in m["sense"].items():
         got = cv.sense.get((o, p))
         if got != sense:
             out.append(f"{cell} {point} {o}<-{p} timing_sense: liberty {got}, function "
                        f"gives {sense}")
+    for (o, p) in set(cv.sense) - set(m["sense"]):
+        out.append(f"{cell} {point} {o}<-{p}: a timing arc the function does not have")
     for key, entry in m["timing"].items():
         o, p, edge, slew, load = key
         where = f"{o}<-{p} at slew {slew} ns, load {load} pF"

@@ -113,24 +113,16 @@ def cell_text(text: str, name: str):
 @dataclass
 class Table:
     index_1: list                  # input transition (ns)
-    index_2: list                  # output load (pF); [] for a 1-D table
+    index_2: list                  # output load (pF)
     values: list                   # rows over index_1, columns over index_2
 
-    def at(self, slew, load=None):
+    def at(self, slew, load):
         """The entry at exactly these index values (relative 1e-6), or None."""
         def find(idx, v):
-            for k, x in enumerate(idx):
-                if abs(x - v) <= 1e-6 * max(abs(v), 1e-12):
-                    return k
-            return None
-        i = find(self.index_1, slew)
-        if i is None:
-            return None
-        if load is None or not self.index_2:
-            return self.values[i][0] if len(self.values) > i and len(self.values[i]) == 1 \
-                else self.values[0][i]
-        j = find(self.index_2, load)
-        return None if j is None else self.values[i][j]
+            return next((k for k, x in enumerate(idx)
+                         if abs(x - v) <= 1e-6 * max(abs(v), 1e-12)), None)
+        i, j = find(self.index_1, slew), find(self.index_2, load)
+        return None if i is None or j is None else self.values[i][j]
 
 
 class CellView:
@@ -191,6 +183,3 @@ class CellView:
         v = self.num(pin, "max_transition")
         return v if v is not None else float(self.lib_attrs["default_max_transition"])
 
-
-def cell_names(text: str) -> list:
-    return re.findall(r'\bcell\s*\(\s*"?([\w$]+)"?\s*\)', text)
