@@ -4,7 +4,7 @@ deck, engine, metrics or stimulus, nor ugdc's Liberty readers), compared with th
 committed Liberty; the same bench on the kit's hs buf_1 and clkbuf_2 against the
 foundry's hs Liberty (calibration); and planted faults that compare() must catch.
 
-Everything is measured once per session (one pool of ngspice runs, about four minutes
+Everything is measured once per session (one pool of ngspice runs, about five minutes
 on two cores); nothing is reused from an earlier session."""
 import pytest
 
@@ -109,32 +109,33 @@ def _mid():
     return t["slews"][2], t["loads"][2]
 
 
+def _x2(pin, kind, rail=None):
+    """A factor 2 on one whole table of FAULTY's arc pin -> X."""
+    return lambda t: F.scale_table(t, FAULTY, "X", pin, kind, 2, rail)
+
+
 # (name, cell, edit of the clean tt text, a word the failure must name)
 FAULTS = [
-    ("x2 cell_rise", FAULTY, lambda t: F.scale_table(t, FAULTY, "X", "A", "cell_rise", 2), "cell_rise"),
-    ("x2 cell_fall", FAULTY, lambda t: F.scale_table(t, FAULTY, "X", "A", "cell_fall", 2), "cell_fall"),
-    ("x2 rise_transition", FAULTY,
-     lambda t: F.scale_table(t, FAULTY, "X", "SLEEP", "rise_transition", 2), "rise_transition"),
-    ("x2 fall_transition", FAULTY,
-     lambda t: F.scale_table(t, FAULTY, "X", "A", "fall_transition", 2), "fall_transition"),
-    ("x2 rise_power VPWR", FAULTY,
-     lambda t: F.scale_table(t, FAULTY, "X", "A", "rise_power", 2, "VPWR"), "rise_power (VPWR)"),
+    ("x2 cell_rise", FAULTY, _x2("A", "cell_rise"), "cell_rise"),
+    ("x2 cell_fall", FAULTY, _x2("A", "cell_fall"), "cell_fall"),
+    ("x2 rise_transition", FAULTY, _x2("SLEEP", "rise_transition"), "rise_transition"),
+    ("x2 fall_transition", FAULTY, _x2("A", "fall_transition"), "fall_transition"),
+    ("x2 rise_power VPWR", FAULTY, _x2("A", "rise_power", "VPWR"), "rise_power (VPWR)"),
     # the small rails: a factor 2 must not hide under the near-zero floor
-    ("x2 fall_power VDDL", FAULTY,
-     lambda t: F.scale_table(t, FAULTY, "X", "A", "fall_power", 2, "VDDL"), "fall_power (VDDL)"),
-    ("x2 rise_power VDDL of SLEEP", FAULTY,
-     lambda t: F.scale_table(t, FAULTY, "X", "SLEEP", "rise_power", 2, "VDDL"), "rise_power (VDDL)"),
+    ("x2 fall_power VDDL", FAULTY, _x2("A", "fall_power", "VDDL"), "fall_power (VDDL)"),
+    ("x2 rise_power VDDL of SLEEP", FAULTY, _x2("SLEEP", "rise_power", "VDDL"),
+     "rise_power (VDDL)"),
     ("x2 rise_capacitance", FAULTY,
      lambda t: F.scale_attr(t, FAULTY, "rise_capacitance", 2, pin="A"), "rise_capacitance"),
     ("x2 fall_capacitance", FAULTY,
      lambda t: F.scale_attr(t, FAULTY, "fall_capacitance", 2, pin="SLEEP"), "fall_capacitance"),
-    ("x2 leakage, every state", FAULTY,
-     lambda t: _every_leakage(t, FAULTY, 2), "leakage_power"),
+    ("x2 leakage, every state", FAULTY, lambda t: _every_leakage(t, FAULTY, 2), "leakage_power"),
     ("x2 leakage, the smallest state", FAULTY,
      lambda t: F.scale_attr(t, FAULTY, "value", 2, when="A&!SLEEP"), "leakage_power"),
     ("x2 max_capacitance", FAULTY,
      lambda t: F.scale_attr(t, FAULTY, "max_capacitance", 2, pin="X"), "max_capacitance"),
-    ("timing_sense flipped", FAULTY, lambda t: F.flip_sense(t, FAULTY, "X", "SLEEP"), "timing_sense"),
+    ("timing_sense flipped", FAULTY, lambda t: F.flip_sense(t, FAULTY, "X", "SLEEP"),
+     "timing_sense"),
 ] + [
     (f"rise/fall swapped: {what} of {c}", c, fn, word)
     for c in (BALANCED, FAULTY)

@@ -421,8 +421,8 @@ def _tstop(cases, res) -> float:
     return max(ends)
 
 
-def _cell_job(name, point, points, history, job_root, sim):
-    d, c = dut(name), conditions.corner(point)
+def _cell_job(d: Dut, point, points, history, job_root, sim):
+    name, c = d.name, conditions.corner(point)
     job = job_root / point / name
     cases = settled_cases(d, points)
     t, w = run(job / "settled", *deck(d, c, cases, SETTLED_NS, sim))
@@ -463,9 +463,11 @@ def measure_all(jobs, history=True, job_root=WORK, sim=None) -> dict:
     (cell, point, points), in one pool of ngspice runs sized to the usable cores (each
     cell's second deck follows its first in the same worker)."""
     jobs = [tuple(j) + (default_points(),) if len(j) == 2 else tuple(j) for j in jobs]
-    order = sorted(jobs, key=lambda j: -len(dut(j[0]).inputs))   # the longest first
+    # netlists found (and extracted, when stale) here, once per cell, not in the workers
+    duts = {j[0]: dut(j[0]) for j in jobs}
+    order = sorted(jobs, key=lambda j: -len(duts[j[0]].inputs))   # the longest first
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
-        futs = {j[:2]: pool.submit(_cell_job, j[0], j[1], j[2], history, job_root, sim)
+        futs = {j[:2]: pool.submit(_cell_job, duts[j[0]], j[1], j[2], history, job_root, sim)
                 for j in order}
         return {j: f.result() for j, f in futs.items()}
 

@@ -64,7 +64,8 @@ def _edit_values(text, span, fn):
     for r, q in enumerate(re.finditer(r'"([^"]*)"', text[s:e])):
         nums = [fn(r, c, float(x)) for c, x in enumerate(NUM.findall(q.group(1)))]
         rows.append('"' + ", ".join(f"{x:.6g}" for x in nums) + '"')
-    return text[:s] + " \\\n            " + ", \\\n            ".join(rows) + " \\\n          " + text[e:]
+    body = " \\\n            " + ", \\\n            ".join(rows) + " \\\n          "
+    return text[:s] + body + text[e:]
 
 
 def edit_table(text, cell, out, pin, kind, fn, rail=None):

@@ -3,7 +3,7 @@ a Markdown table (one row per cell, point and entry, its index points side by si
 
     cd tests && taskset -c 4,5 ../.venv/bin/python -m indep.report [point ...]
 
-Measures afresh (about four minutes on two cores for the three points)."""
+Measures afresh (about five minutes on two cores for the three points)."""
 import re
 import sys
 
