@@ -1,26 +1,38 @@
 """The independent bench (tests/indep/): every Liberty entry type of every cell at three
 points, measured by decks, stimulus and measurement of its own (nothing from ugdc.char's
-deck, engine, metrics or stimulus, nor ugdc's Liberty readers), compared with the
-committed Liberty; the same bench on the kit's hs buf_1 and clkbuf_2 against the
-foundry's hs Liberty (calibration); and planted faults that compare() must catch.
+deck, engine, metrics, stimulus or waves, nor ugdc's Liberty readers), to the
+definitions of char/corners.yaml (settled starts and windows, two histories), compared
+with the committed Liberty; reports/figures.json against the Liberty numbers the bench
+checks and against the bench at a VDDL plot point; the same bench on the kit's hs buf_1
+and clkbuf_2 against the foundry's hs Liberty (calibration); and planted faults that
+the comparisons must catch.
 
-Everything is measured once per session (one pool of ngspice runs, about five minutes
-on two cores); nothing is reused from an earlier session."""
+Everything is measured once per session (one pool of ngspice runs); nothing is reused
+from an earlier session."""
+import copy
+import json
+
+import numpy as np
 import pytest
 
 from indep import bench as B
+from indep import binlib
+from indep import check as C
 from indep import faults as F
+from indep import measure as M
 from ugdc.cells import all_cells
 from ugdc.char import conditions
+from ugdc.char.models import trimmed_lib
 from ugdc.paths import REPO
 from ugdc.spec import spec
 
 # the typical point, the setup point and the hold point of the STA test
 POINTS = ("tt", "ss", "ff_n40C_1v95_lv1v32")
 HS = ("hs_buf_1", "hs_clkbuf_2")
-# the calibration's tolerance on delay, transition, internal energy and pin capacitance
-# against the foundry's tables: ours run the open models, which are not the foundry's
-# (leakage differs most, so it is not compared at all)
+# The calibration's tolerance on delay, transition, internal energy and pin capacitance
+# against the foundry's tables. Leakage is not compared: the hs Liberty's leakage comes
+# from older models (a pfet_01v8 of W 1 um alone leaks more in the open models than the
+# Liberty gives buf_1), so a disagreement there says nothing about the bench.
 CALIBRATION_TOL = 0.15
 FAULTY = "ls_lh_en_1"       # two arcs, both rails, unbalanced edges, a slow internal node
 BALANCED = "lsclk_lh_2"
@@ -38,13 +50,21 @@ def _pairs():
     return out
 
 
+def _vddl_jobs():
+    """The figures' VDDL plot point checked, per quoted point: every cell with a plot
+    (a signal pin on VDDL)."""
+    v = C.vddl_plot_point()
+    return [(c, f"{q}@{v:.1f}") for q in conditions.quoted() for c in all_cells()
+            if spec(c).inputs and "VDDL" in spec(c).domain.values()]
+
+
 def _text(point):
     return (REPO / "lib" / f"ugdc__{conditions.corner(point).lib}.lib").read_text()
 
 
 @pytest.fixture(scope="session")
 def measured():
-    jobs = _pairs() + [(n, "tt", B.foundry_points(n)) for n in HS]
+    jobs = _pairs() + _vddl_jobs() + [(n, "tt", B.foundry_points(n)) for n in HS]
     return B.measure_all(jobs)
 
 
@@ -55,36 +75,103 @@ def test_committed_liberty_agrees(measured, target, point):
     assert not bad, f"{len(bad)} disagreement(s):\n" + "\n".join(bad)
 
 
+def _figures():
+    return json.loads((REPO / "reports" / "figures.json").read_text())
+
+
+def test_figures_agree(measured):
+    """Every figure of our cells at the quoted points is a Liberty number the bench
+    checks, or derived from such numbers exactly; the VDDL plot at its checked point
+    agrees with the bench (5 % delay, 10 % energy). (min_vddl_V, the minimum-VDDL
+    sweep's, and area_ref_um2, the kit cell's area, are not the bench's:
+    check.FIGURES_NOT_MEASURED.)"""
+    texts = {q: _text(q) for q in conditions.quoted()}
+    bad = C.compare_figures(_figures(), texts, measured)
+    assert not bad, f"{len(bad)} disagreement(s):\n" + "\n".join(bad)
+
+
 @pytest.mark.parametrize("name", HS)
 def test_calibration_against_the_foundry(measured, name):
     bad = B.compare(B.hs_text(), name, "tt", measured[(name, "tt")],
                     tol={k: CALIBRATION_TOL for k in ("delay", "transition", "energy",
                                                       "capacitance")},
-                    skip=("leakage", "max_capacitance"), foundry_energy=True)
+                    skip=("leakage", "max_capacitance", "pin_power"), foundry_energy=True)
     assert not bad, "\n".join(bad)
 
 
+def test_state_nodes():
+    """The state nodes of the latch shifter with an enable: the latch's two sides and
+    the inverted enable, not a port's resistor subnode nor an unnamed net."""
+    d = B.dut(FAULTY)
+    assert d.nodes == ("OUT", "OUTB", "SB")
+    assert "NS" in d.inner and not any(n.startswith(("VDDL.", "A.")) for n in d.inner)
+
+
+def test_bin_trimmed_models_agree():
+    """One deck with the library trimmed to the deck's bins and with the whole trimmed
+    library: identical operating point and edge."""
+    d, c = B.dut("ls_hl_1"), B.corner("ff_n40C_1v95_lv1v32")
+    cases = B.main_cases(d, B.default_points("ff_n40C_1v95_lv1v32")[:1])
+    text, opv, trv, _ = B.deck(d, c, cases, (5.0, 0.1), True)
+    whole = text.replace(str(binlib.binned_lib([d.netlist])), str(trimmed_lib()))
+    assert whole != text
+    a = B.run(B.WORK / "bins" / "binned", text, opv, trv)
+    b = B.run(B.WORK / "bins" / "whole", whole, opv, trv)
+    assert a[0] == b[0]
+    assert all(np.array_equal(a[1][1][n], b[1][1][n]) for n in trv)
+
+
+def _close(a, b, what, rel=0.02, floor=0.0):
+    assert abs(a - b) <= max(rel * abs(b), floor), (what, a, b)
+
+
+def _agree(a, b, j, rel=0.02):
+    """Two measurements of one job: timing, energies (within rel or the comparison's
+    near-zero floor), pin capacitances, input-pin energies."""
+    for k, e in a["timing"].items():
+        for q in ("delay", "transition", "t90"):
+            _close(e["settled"][q], b["timing"][k]["settled"][q], (j, k, q), rel)
+    for k, e in a["energy"].items():
+        big = max(abs(x) for x in b["energy"][k].values())
+        for r, x in e.items():
+            _close(x, b["energy"][k][r], (j, k, r), rel, C.ENERGY_FLOOR * big)
+    for p, edges in a["cap"].items():
+        for e, x in C.pin_caps(edges).items():
+            _close(x, C.pin_caps(b["cap"][p])[e], (j, p, e), rel)
+    for key, pp in a["pinpower"].items():
+        floor = C.pin_power_floor(b["pinpower"][key])
+        for e in pp:
+            for s in pp[e]:
+                for r, x in pp[e][s].items():
+                    _close(x, b["pinpower"][key][e][s][r], (j, key, e, s, r), rel, floor)
+
+
 def test_time_step(measured):
-    """The bench's time-step control (truncation error only, steps up to MAX_STEP_NS)
-    against runs with ten times tighter truncation error and steps of at most 20 ns,
-    on a cell with a slow internal node and one whose VPWR flows cancel: delays,
-    transitions, capacitances within 2 %, energies within 2 % or the comparison's
-    near-zero floor."""
-    jobs = [("ls_lh_1", "tt"), ("ls_hl_1", "ff_n40C_1v95_lv1v32")]
+    """The main run's time-step control (truncation error, a largest step of JOIN_NS /
+    50) against ten times tighter truncation error and a largest step of 2 ns, on a
+    cell whose VPWR flows cancel and on an isolation cell with both inputs' own power
+    (some of its windows go on in the long run): delays, transitions, t90,
+    capacitances, arc and input-pin energies within 2 % (energies: or the comparison's
+    near-zero floor)."""
+    jobs = [("ls_hl_1", "ff_n40C_1v95_lv1v32"), ("isoandb_1", "tt")]
     ref = B.measure_all(jobs, job_root=B.WORK / "timestep",
-                        sim=("method=gear reltol=1e-5 trtol=0.1 klu", 20.0))
+                        sim={"options": "method=gear reltol=1e-5 trtol=0.1 klu",
+                             "max_step_ns": 2.0})
     for j in jobs:
-        a, b = measured[j], ref[j]
-        for k, e in a["timing"].items():
-            for h in e:
-                for q in ("delay", "transition", "t90"):
-                    assert e[h][q] == pytest.approx(b["timing"][k][h][q], rel=0.02), (j, k, h, q)
-            big = max(abs(x) for x in b["energy"][k].values())
-            for r, x in a["energy"][k].items():
-                assert abs(x - b["energy"][k][r]) <= max(0.02 * abs(b["energy"][k][r]),
-                                                         B.ENERGY_FLOOR * big), (j, k, r)
-        for p, edges in a["cap"].items():
-            assert B.pin_caps(edges) == pytest.approx(B.pin_caps(b["cap"][p]), rel=0.02), j
+        _agree(measured[j], ref[j], j)
+
+
+def test_long_window(measured):
+    """The long run (edges not settled by JOIN_NS, continued from their state there)
+    against one with a ten times smaller largest step, on the low-to-high shifter at
+    ss -40 C: every window the same, energies, capacitances and input-pin energies
+    within 2 % (or the near-zero floor)."""
+    j = ("ls_lh_1", "ss")
+    ref = B.measure_all([j], job_root=B.WORK / "longwindow",
+                        sim={"long_max_step_ns": B.LONG_MAX_STEP_NS / 10})[j]
+    assert max(measured[j]["window"].values()) > B.JOIN_NS        # a long run was tested
+    assert measured[j]["window"] == ref["window"]
+    _agree(measured[j], ref, j)
 
 
 # ---- planted faults: each must fail the comparison, the near-misses must pass ----------
@@ -114,6 +201,11 @@ def _x2(pin, kind, rail=None):
     return lambda t: F.scale_table(t, FAULTY, "X", pin, kind, 2, rail)
 
 
+def _x2_pin(pin, rail, when, kind):
+    """A factor 2 on one whole table of FAULTY's input-pin power."""
+    return lambda t: F.scale_pin_power(t, FAULTY, pin, rail, when, kind, 2)
+
+
 # (name, cell, edit of the clean tt text, a word the failure must name)
 FAULTS = [
     ("x2 cell_rise", FAULTY, _x2("A", "cell_rise"), "cell_rise"),
@@ -125,6 +217,13 @@ FAULTS = [
     ("x2 fall_power VDDL", FAULTY, _x2("A", "fall_power", "VDDL"), "fall_power (VDDL)"),
     ("x2 rise_power VDDL of SLEEP", FAULTY, _x2("SLEEP", "rise_power", "VDDL"),
      "rise_power (VDDL)"),
+    # the inputs' own power: each rail of A, and SLEEP's
+    ("x2 input A rise_power VDDL", FAULTY, _x2_pin("A", "VDDL", "SLEEP", "rise_power"),
+     "A rise_power (VDDL)"),
+    ("x2 input A fall_power VPWR", FAULTY, _x2_pin("A", "VPWR", "SLEEP", "fall_power"),
+     "A fall_power (VPWR)"),
+    ("x2 input SLEEP rise_power VPWR", FAULTY,
+     _x2_pin("SLEEP", "VPWR", "!A", "rise_power"), "SLEEP rise_power (VPWR)"),
     ("x2 rise_capacitance", FAULTY,
      lambda t: F.scale_attr(t, FAULTY, "rise_capacitance", 2, pin="A"), "rise_capacitance"),
     ("x2 fall_capacitance", FAULTY,
@@ -204,6 +303,9 @@ EDGES = [
      0.06, 0.04),
     ("energy", lambda t, k: F.scale_table(t, FAULTY, "X", "A", "rise_power", k, "VPWR",
                                           at=_mid()), 0.11, 0.09),
+    ("input-pin energy", lambda t, k: F.scale_pin_power(t, FAULTY, "A", "VDDL", "SLEEP",
+                                                        "fall_power", k, at=_mid()[0]),
+     0.11, 0.09),
     ("leakage", lambda t, k: F.scale_attr(t, FAULTY, "value", k, when="!A&!SLEEP"),
      0.06, 0.04),
 ]
@@ -216,3 +318,54 @@ def test_tolerance_edges(measured, clean, what, edit, out, inside, sign):
     assert B.compare(edit(base, 1 + sign * out), FAULTY, "tt", m), f"{what} {sign * out:+.0%}"
     assert B.compare(edit(base, 1 + sign * inside), FAULTY, "tt", m) == [], \
         f"{what} {sign * inside:+.0%}"
+
+
+# ---- figures.json: a clean copy for FAULTY at each quoted point, one number scaled ----
+
+@pytest.fixture(scope="session")
+def clean_figures(measured, clean):
+    """(figures, Liberty texts): FAULTY's figures at the quoted points as the clean
+    Liberty and the bench give them."""
+    v = f"{C.vddl_plot_point():.1f}"
+    figs = {q: {"quote": {"slew_ns": conditions.table()["slews"][1],
+                          "load_pF": conditions.table()["loads"][2]},
+                "cells": {FAULTY: F.figures_of(clean[(FAULTY, q)], FAULTY, q,
+                                               measured[(FAULTY, q)],
+                                               measured[(FAULTY, f"{q}@{v}")])}}
+            for q in conditions.quoted()}
+    return figs, {q: clean[(FAULTY, q)] for q in conditions.quoted()}
+
+
+def test_clean_figures_agree(measured, clean_figures):
+    figs, texts = clean_figures
+    assert C.compare_figures(figs, texts, measured) == []
+
+
+def _scale(path, k=2):
+    def edit(figs):
+        figs = copy.deepcopy(figs)
+        d = figs
+        for p in path[:-1]:
+            d = d[p]
+        d[path[-1]] *= k
+        return figs
+    return edit
+
+
+FIGURE_FAULTS = [
+    ("input_cap_pF", ("tt", "cells", FAULTY, "input_cap_pF", "SLEEP")),
+    ("cell_rise_ns", ("tt", "cells", FAULTY, "arcs", "A->X", "cell_rise_ns")),
+    ("cell_fall_ns", ("ss", "cells", FAULTY, "arcs", "SLEEP->X", "cell_fall_ns")),
+    ("energy_per_cycle_pJ", ("ss", "cells", FAULTY, "arcs", "A->X", "energy_per_cycle_pJ")),
+    ("leakage_nW", ("tt", "cells", FAULTY, "leakage_nW")),
+    ("vs_vddl", ("tt", "cells", FAULTY, "vs_vddl", "1.0", "A->X", "cell_fall")),
+    ("vs_vddl", ("ss", "cells", FAULTY, "vs_vddl", "1.0", "SLEEP->X", "energy")),
+]
+
+
+@pytest.mark.parametrize("word,path", FIGURE_FAULTS, ids=["/".join(p[:1] + p[3:])
+                                                          for _, p in FIGURE_FAULTS])
+def test_planted_figure_fault_is_caught(measured, clean_figures, word, path):
+    figs, texts = clean_figures
+    bad = C.compare_figures(_scale(path)(figs), texts, measured)
+    assert any(word in l and path[-1] in l for l in bad), bad

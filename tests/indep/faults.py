@@ -4,7 +4,9 @@ entries at the bench's index points are the bench's own values (so that a plante
 is the only disagreement left). Never applied to the committed files."""
 import re
 
-from . import bench, libtables
+from ugdc.char import conditions
+
+from . import bench, check, libtables
 
 NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -146,26 +148,58 @@ def set_attr(text, cell, attr, value, pin=None, when=None):
                      else f"{value:.6g}", pin, when)
 
 
+def _pin_power_span(text, cell, pin, rail, when, kind):
+    """The span of an input's own rise_power/fall_power table (its internal_power group
+    of that related_pg_pin and when)."""
+    p = _groups(text, _cell(text, cell), "pin", pin)[0]
+    for g in _groups(text, p, "internal_power"):
+        if _has(text, g, "related_pg_pin", rail) and _has(text, g, "when", when) and \
+                not re.search(r"\brelated_pin\s*:", text[g[0]:g[1]]):
+            return _groups(text, g, kind)[0]
+    raise KeyError(f"{cell}: no {kind} of input {pin} on {rail} when {when}")
+
+
+def scale_pin_power(text, cell, pin, rail, when, kind, factor, at=None):
+    """Scale an input's own power table, or only its entry at slew `at`."""
+    idx = libtables.CellView(text, bench.dut(cell).libname) \
+        .pin_power[(pin, rail, when, kind[:-6])].index_1
+    return _edit_values(text, _pin_power_span(text, cell, pin, rail, when, kind),
+                        lambda i, j, v: v * factor if at is None or _near(idx[j], at) else v)
+
+
+def _set_pin_power_at(text, cell, pin, rail, when, kind, slew, value):
+    idx = libtables.CellView(text, bench.dut(cell).libname) \
+        .pin_power[(pin, rail, when, kind[:-6])].index_1
+    return _edit_values(text, _pin_power_span(text, cell, pin, rail, when, kind),
+                        lambda i, j, v: value if _near(idx[j], slew) else v)
+
+
 def with_measured(text, cell, point, m, rule=None):
     """The text with the cell's entries at the bench's index points, its capacitances,
     leakage and max_capacitance set to the bench's own values (the history choice by
     the point's rule, or rule='max'/'min' forced): the clean base a planted fault is
     put into."""
-    slow = bench.slow_point(point) if rule is None else rule == "max"
+    slow = check.slow_point(point) if rule is None else rule == "max"
     cv = libtables.CellView(text, m["libname"])
     for (o, p, edge, slew, load), entry in m["timing"].items():
         for q in ("delay", "transition"):
-            kind = bench.TIMING[(q, edge)]
-            want = bench.expected_timing(entry, q, slow)
+            kind = check.TIMING[(q, edge)]
+            want = check.expected_timing(entry, q, slow)
             text = _set_at(text, cell, o, p, kind, slew, load, want)
         for rail, e in m["energy"][(o, p, edge, slew, load)].items():
             if (o, p, rail, edge) in cv.power:
                 text = _set_at(text, cell, o, p, f"{edge}_power", slew, load, e, rail)
     for pin, edges in m["cap"].items():
-        c = bench.pin_caps(edges)
+        c = check.pin_caps(edges)
         for a, v in (("rise_capacitance", c["rise"]), ("fall_capacitance", c["fall"]),
                      ("capacitance", (c["rise"] + c["fall"]) / 2)):
             text = set_attr(text, cell, a, v, pin=pin)
+    for (pin, side), pp in m["pinpower"].items():
+        for (pn, rail, when, edge) in cv.pin_power:
+            if pn == pin and (when is None or bench.evaluate(when, {**dict(side), pin: 0})):
+                for slew, e in pp[edge].items():
+                    text = _set_pin_power_at(text, cell, pin, rail, when, f"{edge}_power",
+                                             slew, e[rail])
     totals = {s: sum(r.values()) for s, r in m["leakage"].items()}
     for when, rail, _ in cv.leakage:
         states = [s for s in totals if bench.evaluate(when, dict(s))]
@@ -182,3 +216,38 @@ def _set_at(text, cell, out, pin, kind, slew, load, value, rail=None):
     return edit_table(text, cell, out, pin, kind,
                       lambda i, j, v: value if _near(idx[0][i], slew) and
                       _near(idx[1][j], load) else v, rail)
+
+
+def figures_of(text, cell, point, m, mv=None) -> dict:
+    """The figures.json entry of a cell at a quoted point as the Liberty text and the
+    bench give it (the check's own derivations; the clean base a planted figure fault
+    is put into): input_cap_pF, arcs at the quote, leakage_nW, and the VDDL plot point
+    mv measured (the bench's settled numbers)."""
+    cv = libtables.CellView(text, m["libname"])
+    t = conditions.table()
+    si, li = bench.quoted_index()
+    slew, load = t["slews"][si], t["loads"][li]
+    f = {"input_cap_pF": {p: (cv.num(p, "rise_capacitance") + cv.num(p, "fall_capacitance"))
+                          / 2 for p in m["cap"]}, "arcs": {}}
+    for (o, p) in m["sense"]:
+        v_out = m["volts"][m["domain"][o]]
+        e = {k: {r: tab.at(slew, load) for (oo, pp, r, ee), tab in cv.power.items()
+                 if (oo, pp, ee) == (o, p, k)} for k in ("rise", "fall")}
+        f["arcs"][f"{p}->{o}"] = {
+            "cell_rise_ns": cv.tables[(o, p, "cell_rise")].at(slew, load),
+            "cell_fall_ns": cv.tables[(o, p, "cell_fall")].at(slew, load),
+            "energy_per_cycle_pJ": check.cycle_energy(e, "rise", "fall", load, v_out)}
+    per = [sum(v for w, _, v in cv.leakage if w is None or bench.evaluate(w, dict(s)))
+           for s in m["leakage"]]
+    f["leakage_nW"] = sum(per) / len(per)
+    if mv is not None:
+        v = f"{check.vddl_plot_point():.1f}"
+        f["vs_vddl"] = {v: {}}
+        for (o, p) in mv["sense"]:
+            keys = {e: (o, p, e, slew, load) for e in ("rise", "fall")}
+            f["vs_vddl"][v][f"{p}->{o}"] = {
+                "cell_rise": mv["timing"][keys["rise"]]["settled"]["delay"],
+                "cell_fall": mv["timing"][keys["fall"]]["settled"]["delay"],
+                "energy": check.cycle_energy(mv["energy"], keys["rise"], keys["fall"], load,
+                                             mv["volts"][mv["domain"][o]])}
+    return f

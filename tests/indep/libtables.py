@@ -116,11 +116,17 @@ class Table:
     index_2: list                  # output load (pF)
     values: list                   # rows over index_1, columns over index_2
 
-    def at(self, slew, load):
-        """The entry at exactly these index values (relative 1e-6), or None."""
+    def at(self, slew, load=None):
+        """The entry at exactly these index values (relative 1e-6), or None; a table of
+        one variable (an input pin's power) by its index_1 alone."""
         def find(idx, v):
             return next((k for k, x in enumerate(idx)
                          if abs(x - v) <= 1e-6 * max(abs(v), 1e-12)), None)
+        if load is None:
+            if self.index_2 or len(self.values) != 1:
+                raise ValueError("a table of two variables needs both indices")
+            i = find(self.index_1, slew)
+            return None if i is None else self.values[0][i]
         i, j = find(self.index_1, slew), find(self.index_2, load)
         return None if i is None or j is None else self.values[i][j]
 
@@ -133,6 +139,8 @@ class CellView:
                                                 rail None when the group names none
     sense[(out, related_pin)]                   timing_sense
     pins[pin]                                   that pin's simple attributes
+    pin_power[(pin, rail, when, edge)]          an input's own internal power, edge of
+                                                the input; rail, when None if not stated
     leakage                                     [(when, rail or None, value)]"""
 
     def __init__(self, text: str, name: str, lib: Group = None):
@@ -147,7 +155,7 @@ class CellView:
         self.attrs = g.attrs
         self.leakage = [(lg.attrs.get("when"), lg.attrs.get("related_pg_pin"),
                          float(lg.attrs["value"])) for lg in g.sub("leakage_power")]
-        self.pins, self.tables, self.power, self.sense = {}, {}, {}, {}
+        self.pins, self.tables, self.power, self.sense, self.pin_power = {}, {}, {}, {}, {}
         for p in g.sub("pin"):
             pin = p.args[0]
             self.pins[pin] = p.attrs
@@ -159,6 +167,14 @@ class CellView:
             for ip in p.sub("internal_power"):
                 rel = ip.attrs.get("related_pin")
                 if rel is None:        # an input pin's own power (its quiet edges)
+                    for tab in ip.groups:
+                        edge = {"rise_power": "rise", "fall_power": "fall"}.get(tab.kind)
+                        if edge:
+                            key = (pin, ip.attrs.get("related_pg_pin"), ip.attrs.get("when"),
+                                   edge)
+                            if key in self.pin_power:
+                                raise ValueError(f"{name}: two input power tables {key}")
+                            self.pin_power[key] = self._table(tab, templates)
                     continue
                 for tab in ip.groups:
                     edge = {"rise_power": "rise", "fall_power": "fall"}.get(tab.kind)

@@ -1,22 +1,11 @@
-"""Waveform post-processing in Python, from ngspice `wrdata` files (one time column,
-then one column per vector): threshold crossings, edge timing, and charges.
+"""Waveform post-processing in Python, from ngspice `wrdata` files (a scale column, then
+one column per vector): threshold crossings, edge timing, values at a time, charges,
+and the settled test of an edge against its post-edge DC operating point.
 
-Charges are integrated by the trapezoid rule over the points ngspice accepted (the
-deck saves every accepted point, not an interpolated grid), and a supply's charge is
-taken less its settled DC current times the window, so the DC draw of the final
-state is not counted as switching energy."""
+Charges are integrated by the trapezoid rule over the points ngspice accepted (the deck
+saves every accepted point, not an interpolated grid); a value between two points is
+interpolated linearly, as the trapezoid rule assumes."""
 import numpy as np
-
-# Settled: a source's cumulative excess charge (its charge less the settled DC current
-# times the time) has stopped moving: from the settled time on it stays within
-# SETTLE_FRAC of the case's largest rail energy (or input charge) of its final value.
-# 0.5 %: well inside the 10 % energy and 5 % capacitance tolerances. The run must last
-# at least twice as long as the settled time (SETTLE_BY), so a tail that is still
-# creeping shows up as movement, and the DC current is taken from a stretch where it
-# is flat: the mean over the last TAIL_FRAC of the run.
-SETTLE_FRAC = 5e-3
-SETTLE_BY = 0.5
-TAIL_FRAC = 0.1
 
 
 class NotSettled(Exception):
@@ -24,9 +13,10 @@ class NotSettled(Exception):
 
 
 def read_wrdata(path, names):
-    """(time, {name: column}) from a `wrdata` file written with wr_singlescale and
-    wr_vecnames: a header line, then time and one column per vector, in the order the
-    deck asked for them (names)."""
+    """(scale, {name: column}) from a `wrdata` file written with wr_singlescale and
+    wr_vecnames: a header line, then the scale (time; for an operating point, a copy of
+    the plot's first vector) and one column per vector, in the order the deck asked for
+    them (names)."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) + 1:
         raise ValueError(f"{path}: {data.shape[1] - 1} columns, {len(names)} vectors asked")
@@ -59,27 +49,32 @@ def edge(t, vin, vout, in_swing, out_swing, in_rising, out_rising, after, th):
             "t90": got["n"] - tin}
 
 
-def excess(t, i, start):
-    """Cumulative charge a source delivers from `start` (ngspice's source current flows
-    into its + terminal, so delivered = -current), less its settled DC current times the
-    time: (times, cumulative excess charge, settled current). The settled current is
-    the mean over the last TAIL_FRAC of the run."""
-    k = np.searchsorted(t, start)
-    tt, ii = t[k:], -i[k:]
-    tail = tt >= tt[-1] - TAIL_FRAC * (tt[-1] - tt[0])
-    final = np.trapezoid(ii[tail], tt[tail]) / (tt[tail][-1] - tt[tail][0])
-    d = ii - final
-    q = np.concatenate(([0.0], np.cumsum((d[1:] + d[:-1]) / 2 * np.diff(tt))))
-    return tt, q, final
+def cumulative(t, y, start):
+    """(times from `start` on, the trapezoid integral of y from `start` to each)."""
+    k = int(np.searchsorted(t, start))
+    tt = np.concatenate(([start], t[k:]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[k:]))
+    return tt, np.concatenate(([0.0], np.cumsum((yy[1:] + yy[:-1]) / 2 * np.diff(tt))))
 
 
-def settled_at(tt, curves, scale):
-    """The time from which every cumulative curve stays within SETTLE_FRAC * scale of
-    its final value: after it, no more than that fraction of the edge's energy (or
-    charge) is still to come or still moving."""
-    ts = tt[0]
-    for q in curves:
-        over = np.nonzero(np.abs(q - q[-1]) > SETTLE_FRAC * scale)[0]
-        if len(over):
-            ts = max(ts, tt[min(over[-1] + 1, len(tt) - 1)])
-    return ts
+def integral(t, y, a, b):
+    """The trapezoid integral of y from a to b (a value between points interpolated)."""
+    tt, q = cumulative(t, y, a)
+    return float(np.interp(b, tt, q))
+
+
+def at(t, y, x):
+    return float(np.interp(x, t, y))
+
+
+def settled(values: dict, dc: dict, node_tol: float, cur_rel: float, cur_abs: float):
+    """None when every value is settled against its DC value, else the first that is
+    not, as (name, value, dc value, allowed). values/dc: {name: number}; a name starting
+    with 'v' is a node (within node_tol), 'i' a current (within max(cur_rel x |dc|,
+    cur_abs))."""
+    for n, x in values.items():
+        d = dc[n]
+        tol = node_tol if n.startswith("v") else max(cur_rel * abs(d), cur_abs)
+        if abs(x - d) > tol:
+            return n, x, d, tol
+    return None
