@@ -33,6 +33,19 @@ HS = ("hs_buf_1", "hs_clkbuf_2")
 # against the foundry's tables. Leakage is not compared: the hs Liberty's leakage comes
 # from older models (a pfet_01v8 of W 1 um alone leaks more in the open models than the
 # Liberty gives buf_1), so a disagreement there says nothing about the bench.
+# clkbuf_2 fails it, on rise_transition at the middle and last points (the foundry 17 %
+# slower), and is left failing: the foundry's tables are indexed as the bench drives
+# them (index_1 input_net_transition in ns at 20-80 %, index_2
+# total_output_net_capacitance in pF; tt, 25 C, 1.8 V), and at those loads (57 and 350
+# fF against an output net of under 1 fF of wiring) neither the input ramp nor the
+# extraction moves a transition by 17 %. What does: the foundry's clkbuf_2 pull-up is
+# 1.54 times buf_1's (rise-transition slopes at the largest loads, 4.25 and 6.54 ns/pF)
+# while its GDS holds two of buf_1's output pfets (W 1.12, L 0.15 each against one) and
+# the models give 2.00 times; buf_1's pull-up in the foundry's table is 11 % stronger
+# than simulated, clkbuf_2's 15 % weaker, the fall edges within 4 % and 11 %. No
+# condition of the bench changes the ratio of two cells' pull-ups; the extraction with
+# resistance (our cells' style: extresist) makes it 1.65 but both pull-ups 17-25 % weak
+# and the zero-load points and pin capacitances 20-30 % off.
 CALIBRATION_TOL = 0.15
 FAULTY = "ls_lh_en_1"       # two arcs, both rails, unbalanced edges, a slow internal node
 BALANCED = "lsclk_lh_2"
@@ -172,6 +185,20 @@ def test_long_window(measured):
     assert max(measured[j]["window"].values()) > B.JOIN_NS        # a long run was tested
     assert measured[j]["window"] == ref["window"]
     _agree(measured[j], ref, j)
+
+
+@pytest.mark.parametrize("last", (1000.0, 1.0e4))
+def test_an_edge_not_settled_is_a_named_error(monkeypatch, last):
+    """The low-to-high shifter at ss -40 C with the probes cut to `last` ns (in the main
+    run alone, and with one probe for the long run): its A edges settle later, a
+    named error (cell, point, edge)."""
+    st = dict(conditions.table()["settle"])
+    st["probes_ns"] = [p for p in st["probes_ns"] if p <= last]
+    monkeypatch.setattr(B, "settle", lambda: st)
+    s, l = conditions.table()["slews"][0], conditions.table()["loads"][0]
+    with pytest.raises(M.NotSettled, match=r"ls_lh_1 ss: arc edge A (rise|fall) .*not settled"):
+        B.measure_all([("ls_lh_1", "ss", [(s, l, (0, 0))], ())],
+                      job_root=B.WORK / "unsettled")
 
 
 # ---- planted faults: each must fail the comparison, the near-misses must pass ----------

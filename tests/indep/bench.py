@@ -632,6 +632,12 @@ def _main(d: Dut, c, cases, job: Path, sim) -> dict:
             got["end"] = _probe_values(d, k, cs, t, w, 2 * join)
             pending.setdefault((cs.kind, cs.pin, cs.in_edge, cs.side), []).append((k, cs))
         out["edges"][cs] = got
+    if pending and not late:
+        k, cs = next(iter(pending.values()))[0]
+        n, x, refv, tol = _first_settled(d, c, k, cs, t, w, dc, probes)[1]
+        raise M.NotSettled(_edge_error(d, c, cs, (
+            f"not settled at {probes[-1]:g} ns, the last probe: {n} {x:.4g}, DC "
+            f"{refv:.4g} (allowed {tol:.2g})")))
     if pending:
         _long(d, c, job, pending, state, jk, dc, late, lstep, lopts, out)
     for cs, got in out["edges"].items():
