@@ -57,10 +57,11 @@ Decks per (cell, point), each holding one copy of the DUT per case, every copy w
 own supplies and input sources, so each current is one case's alone:
   main    held copies (one per input state: `op` for the DC references and leakage),
           every arc edge at each index point, each input's own quiet edges (input-pin
-          power) at the pin slews and the smallest load; transient to JOIN_NS;
-  long    the copies not settled by JOIN_NS, to the last probe;
-  recent  the recent history of every arc at each point, and the first
-          max-capacitance probes (settled starts at the largest slew);
+          power) at the pin slews and the smallest load; transient to 2 x JOIN_NS;
+  long    the edges not settled by JOIN_NS, continued (see above) to the last probe
+          but one, or if need be the last;
+  recent<n>  one per index point: the recent history of every arc there (and, with
+          the largest slew's point, the first max-capacitance probes: settled starts);
   maxcap  the second max-capacitance probes, 3 % either side of the first estimate.
 measure_all(jobs) runs them in a pool."""
 import itertools
@@ -69,7 +70,7 @@ import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -651,14 +652,16 @@ def _long(d, c, job, pending, state, jk, dc, late, lstep, opts, out):
     of that edge whose main run agrees with that one's over the overlap (charges and
     nodes, within OVERLAP_REL and JOIN_NODE), a copy of its own for any other (an
     input's own edge can leave a node in another state at other slews); each case's
-    overlap with the copy it is continued by is checked again after the run. Beside them a reference copy of each post-edge state, held from
-    its DC point: ngspice's transient settles each state's supply currents a little
-    off its operating point, an offset that grows with the largest step (ls_lh_en_1 at
-    tt, VPWR with A=1, SLEEP=1: 2.3e-14 A of 2.9e-10 A at 20 us, 5e-16 A at 2 us) and
-    that an edge's copy in that state shares (2.29e-14 A against the reference's
-    2.28e-14 A). Over a 10 ms window that offset is a fifth of a small edge energy
-    (an input's own edge on a leaking rail), so a tail's charge is taken against the
-    reference: the integral of (I - I_reference) plus I_dc times the time."""
+    overlap with the copy it is continued by is checked again after the run. Beside
+    them a reference copy of each post-edge state, held from its DC point: ngspice's
+    transient settles each state's supply currents a little off its operating point,
+    an offset that grows with the largest step (ls_lh_en_1 at tt, VPWR with A=1,
+    SLEEP=1: 2.3e-14 A of 2.9e-10 A at 20 us, 5e-16 A at 2 us) and that an edge's copy
+    in that state shares (2.29e-14 A against the reference's 2.28e-14 A). Over a 10 ms
+    window that offset is a fifth of a small edge energy (an input's own edge on a
+    leaking rail: A rising at tt, -1.55e-3 pJ at 20 us, -1.90e-3 pJ at 2 us), so a
+    tail's charge is taken against the reference: the integral of (I - I_reference)
+    plus I_dc times the time (-1.96e-3 pJ at 20 us, -1.90e-3 pJ at 2 us)."""
     join = T0_NS + JOIN_NS
     longs, ics, owners, refs = [], {}, [], {}
 
@@ -924,8 +927,9 @@ def measure_all(jobs, job_root=WORK, sim=None) -> dict:
     """{(cell, point): measurement} for every job: (cell, point), or (cell, point,
     points, what); points default to default_points(point), what to FULL for our cells
     at a Liberty point, to the settled arcs alone for a kit cell or a VDDL plot point
-    ('name@V', whose points default to the quote alone). One pool of ngspice runs sized to the usable cores; each job's decks
-    follow each other in the same worker. sim: {'options', 'max_step_ns',
+    ('name@V', whose points default to the quote alone). One pool of ngspice runs
+    sized to the usable cores; each job's decks follow each other in the same worker.
+    sim: {'options', 'max_step_ns',
     'long_options', 'long_max_step_ns'} instead of the bench's own (the time-step
     checks)."""
     def full(j):

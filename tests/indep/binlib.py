@@ -45,7 +45,8 @@ def _blocks(text):
     out, dev, cur, kind = [], None, [], "other"
     for line in text.splitlines(keepends=True):
         head = line.split()[0].lower() if line.split() else ""
-        if head in (".model", ".subckt", ".ends") or (kind == "model" and not line.startswith("+")):
+        if head in (".model", ".subckt", ".ends") or \
+                (kind == "model" and not line.startswith("+")):
             if cur:
                 out.append((dev, kind, "".join(cur)))
             cur, kind = [], "other"
