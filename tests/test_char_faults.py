@@ -59,7 +59,7 @@ def test_an_energy_window_cut_to_half_the_slot_is_caught(measured, monkeypatch):
         k_w = min(range(len(pr)), key=lambda k: abs(pr[k] * 1e-9 - win))
         k_h = pr.index(half)
         head = tag.split()
-        tail = ["tail", "_"] if head[0].isdigit() else [head[0], "tail"]
+        tail = ["tail", head[0]] if head[0].isdigit() else [head[0], "tail"]
         kf = pr.index(t["settle"]["fast_ns"])
         raw = lambda k, s: vals[(x, "at", e.id, *(head if k <= kf else tail), str(k), f"q:{s}")]
         # the settled current from the unfaulted window's charge and its raw one

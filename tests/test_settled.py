@@ -41,7 +41,7 @@ def _vals(node_off=0.0, cur_off=0.0, cur_dc=-1e-10, settle_at=1):
     kf = st["probes_ns"].index(st["fast_ns"])
     for k, w in enumerate(st["probes_ns"]):
         far = k < settle_at
-        for tag in (("0", "0"), ("tail", "_")):
+        for tag in (("0", "0"), ("tail", "0")):
             if (k > kf and tag[0] == "0") or (k < kf and tag[0] == "tail"):
                 continue
             pk = (CELL, "at", e.id, *tag, str(k))

@@ -73,3 +73,21 @@ def test_readme_states_the_two_core_test_time():
     m = re.search(r"on 2 cores \(`taskset -c 0,1 bash \.ci/run`, fresh clone\): `make test` "
                   r"took (\d+) min", (paths.REPO / "README.md").read_text())
     assert m and int(m.group(1)) == round(t["total"] / 60), (m and m.group(1), t)
+
+
+def test_calibration_misses_are_rows(tmp_path):
+    """Each entry reports/calibration.md lists outside the bench's goal is a row, with the
+    report's reason; a report with none gives none; no report at all is a row."""
+    rows = unmet.calibration_rows()
+    assert rows and all(r.scope == "independent bench" and r.reason for r in rows)
+    head = (paths.REPORTS / "calibration.md").read_text().split("| entry |")[0]
+    empty = tmp_path / "calibration.md"
+    empty.write_text(head + "| entry | foundry | bench | foundry of bench |\n|---|---|---|---|\n"
+                     "\nWhy: none\n")
+    assert unmet.calibration_rows(empty) == []
+    one = tmp_path / "one.md"
+    one.write_text(empty.read_text().replace("|---|---|---|---|\n",
+                                             "|---|---|---|---|\n| x at y | 2 | 1 | +100% |\n"))
+    (r,) = unmet.calibration_rows(one)
+    assert r.measured == "+100%" and r.limit == "within 15 %"
+    assert unmet.calibration_rows(tmp_path / "none.md")[0].measured == "not measured"

@@ -7,7 +7,9 @@ Sources: the cells' targets (ugdc.targets, on reports/figures.json; reasons from
 cell's TARGET_NOTES) and the flow's own targets (`flow` in char/targets.yaml: the 2-core
 times in reports/char-times.md and reports/ci-times.md, the throughput bench in
 reports/bench-char.md; reasons under `flow_notes`). A flow figure not measured on the
-stated number of cores is a row too: it is not known to be met."""
+stated number of cores is a row too: it is not known to be met. And the independent
+bench's calibration entries outside its goal (reports/calibration.md)."""
+import re
 from dataclasses import dataclass
 
 from . import paths, targets
@@ -92,8 +94,29 @@ def cell_rows(fig=None) -> list:
     return rows
 
 
+def calibration_rows(path=None) -> list:
+    """The independent bench's calibration entries outside its goal, from
+    reports/calibration.md (written by the bench, tests/indep/calibration.py; a test
+    holds it to a fresh run): a row each, with the report's reason."""
+    p = path or paths.REPORTS / "calibration.md"
+    if not p.is_file():
+        return [Row("independent bench", "calibration against the hs Liberty",
+                    "not measured", "within the stated tolerance", "no report")]
+    text = p.read_text()
+    why = next((l[len("Why: "):] for l in text.splitlines() if l.startswith("Why: ")), "")
+    limit = next((m for m in (re.search(r"within (\d+) ?%", text),) if m), None)
+    out = []
+    for line in text.splitlines():
+        f = [x.strip() for x in line.strip("|").split("|")]
+        if line.startswith("| ") and len(f) == 4 and f[0] not in ("entry", "---"):
+            out.append(Row("independent bench", f"calibration: {f[0]} (foundry / bench)",
+                           f"{f[3]}", f"within {limit.group(1)} %" if limit else "",
+                           why))
+    return out
+
+
 def rows(fig=None) -> list:
-    return cell_rows(fig) + flow_rows()
+    return cell_rows(fig) + flow_rows() + calibration_rows()
 
 
 def render(rs=None) -> str:

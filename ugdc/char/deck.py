@@ -143,7 +143,7 @@ def _end() -> list:
 # ---- waveforms ------------------------------------------------------------------------
 
 RAMP_POINTS = (0.0, 0.01, 0.03, 0.1, 0.3, 1.0)
-TAIL_STEPS = 500
+TAIL_STEPS = 100
 
 
 def _waves(cell, states, starts, ramp, volts) -> list:
@@ -448,25 +448,27 @@ def render(corner: str, cells: list, pex: dict, points=None, extras=True) -> Dec
 
 
 def render_tail(corner: str, cells: list, pex: dict, extras=True) -> Deck:
-    """The tails of render's edges, a job of its own: each edge once more (at the largest
-    slew and smallest load: what happens past fast_ns depends on neither) run on to the
-    last probe, beside a copy of the cell held in the post-edge state whose supply
-    currents, under the same time steps, are taken off (the settled current over a
-    window of milliseconds is far larger than the creep being measured)."""
+    """The tails of render's edges, a job of its own: each edge once more at each slew
+    (at the smallest load: what happens past fast_ns depends on the input's edge rate, a
+    fast edge kicks a slow node further, but not on the load the output has long since
+    charged) run on to the last probe, beside a copy of the cell held in the post-edge
+    state whose supply currents, under the same time steps, are taken off (the settled
+    current over a window of milliseconds is far larger than the creep measured)."""
     c = conditions.corner(corner)
     t = check_table()
     caps = []
     lines = _header(corner, cells, pex, held=True)
-    last = len(t["slews"]) - 1
     ctl = [".control", THREADS, "set noaskquit"]
-    ctl += settled_edges(caps, cells, c, last, 0, arcs_only=not extras, tag="tail _",
-                         tail=True)
+    for i in range(len(t["slews"])):
+        ctl += settled_edges(caps, cells, c, i, 0, arcs_only=not extras, tag=f"tail {i}",
+                             tail=True)
     side = [x for x in cells if vddl_side(x)]
     if extras and side and c.quoted:
+        from .metrics import SLEW_I
         for vd in t["vddl_points"]:
             sup = [f"alter @v{f(x, 'VDDL')}[dc] = {{}}" for x in side for f in (_n, _hn)]
             ctl += [a.format(f"{vd:.6g}") for a in sup]
-            ctl += settled_edges(caps, side, c, last, 0, vddl=vd, arcs_only=True,
+            ctl += settled_edges(caps, side, c, SLEW_I, 0, vddl=vd, arcs_only=True,
                                  tag=f"vddl={vd} tail", tail=True)
             ctl += [a.format(f"{c.vddl:.6g}") for a in sup]
     return Deck.of("\n".join(lines + ctl + _end()) + "\n", caps, corner)

@@ -257,7 +257,8 @@ def settled(x, c, vals, e, tag: str, vtag=None) -> tuple:
     # probes up to fast_ns from the edge's own run; later ones from its tail run, whose
     # charge since fast_ns is added to the own run's up to there
     head = tag.split()
-    tail = ["tail", "_"] if len(head) == 2 and head[0].isdigit() else [head[0], "tail"]
+    # the tail run of the same edge at the same slew (vddl plot points: their own)
+    tail = ["tail", head[0]] if len(head) == 2 and head[0].isdigit() else [head[0], "tail"]
     kf = st["probes_ns"].index(st["fast_ns"])
     for k, w in enumerate(st["probes_ns"]):
         pk = (x, "at", e.id, *(head if k <= kf else tail), str(k))

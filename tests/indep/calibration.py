@@ -1,0 +1,81 @@
+"""reports/calibration.md: the independent bench against the foundry's hs Liberty on hs
+buf_1 and clkbuf_2 (three index points of each cell's own tables, tt), within
+CALIBRATION_TOL on delay, transition, internal energy and pin capacitance. An entry
+outside it is a stated goal not met: it is listed here, with both values, and
+`ugdc unmet` makes a row of each; tests/test_indep.py holds the list to a fresh run
+(an entry missing from it, or listed and now within, fails).
+
+    cd tests && python -m indep.calibration     # measures, writes the report"""
+import re
+
+from ugdc.paths import REPORTS
+
+from . import bench
+
+REPORT = REPORTS / "calibration.md"
+HS = ("hs_buf_1", "hs_clkbuf_2")
+# the calibration's tolerance (the issue's): delay, transition, internal energy, pin
+# capacitance. Leakage is not compared: the hs Liberty's leakage comes from older models
+# (a pfet_01v8 of W 1 um alone leaks more in the open models than the Liberty gives
+# buf_1), so a disagreement there says nothing about the bench.
+CALIBRATION_TOL = 0.15
+# why the entries listed miss it (the measured numbers are in the report's table)
+WHY = ("the foundry's clkbuf_2 pull-up is weaker, relative to its buf_1's, than its own "
+       "layout allows: its GDS holds two of buf_1's output pfets and the models give "
+       "twice buf_1's drive, while the foundry's rise-transition slopes at large loads "
+       "give about one and a half; the fall edges, buf_1, and every other entry agree. "
+       "No condition of the bench (input ramp, load, extraction with or without "
+       "resistance) changes the ratio of two cells' pull-ups: the foundry's tables "
+       "came from other models and extraction.")
+LINE = re.compile(r"^(.*?): liberty (\S+), measured (\S+) \(liberty (\S+) of measured")
+
+
+def misses(measured) -> dict:
+    """{entry: (foundry value, bench value, deviation text)} of every entry outside the
+    tolerance, for the hs cells measured at 'tt' (measured: measure_all's result)."""
+    out = {}
+    for name in HS:
+        for line in bench.compare(bench.hs_text(), name, "tt", measured[(name, "tt")],
+                                  tol={k: CALIBRATION_TOL for k in
+                                       ("delay", "transition", "energy", "capacitance")},
+                                  skip=("leakage", "max_capacitance", "pin_power"),
+                                  foundry_energy=True):
+            m = LINE.match(line)
+            if not m:
+                raise ValueError(f"calibration: cannot read '{line}'")
+            out[m.group(1)] = (m.group(2), m.group(3), m.group(4))
+    return out
+
+
+def render(miss: dict) -> str:
+    rows = [f"| {k} | {v[0]} | {v[1]} | {v[2]} |" for k, v in sorted(miss.items())]
+    return "\n".join([
+        "# Calibration of the independent bench", "",
+        "Written by `cd tests && python -m indep.calibration`: the bench of tests/indep "
+        f"on the kit's {', '.join(h[3:] for h in HS)} (Magic-extracted from the hs GDS) "
+        "against the foundry's hs tt Liberty, at three index points of each cell's own "
+        f"tables; goal: within {CALIBRATION_TOL:.0%} on delay, transition, internal "
+        "energy and pin capacitance (leakage excepted: the hs Liberty's comes from older "
+        "models). Every entry outside it:", "",
+        "| entry | foundry | bench | foundry of bench |", "|---|---|---|---|", *rows, "",
+        f"Why: {WHY}", ""])
+
+
+def read(path=None) -> dict:
+    """{entry: deviation text} of the committed report."""
+    out = {}
+    for line in (path or REPORT).read_text().splitlines():
+        f = [x.strip() for x in line.strip("|").split("|")]
+        if line.startswith("| ") and len(f) == 4 and f[0] not in ("entry", "---"):
+            out[f[0]] = f[3]
+    return out
+
+
+def main():
+    got = bench.measure_all([(n, "tt", bench.foundry_points(n)) for n in HS])
+    REPORT.write_text(render(misses(got)))
+    print(REPORT)
+
+
+if __name__ == "__main__":
+    main()

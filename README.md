@@ -361,8 +361,15 @@ entry type, rise and fall swapped, a timing_sense flipped, the ss and ff files s
 max_capacitance from the faster edge, and each tolerance just past it on each side, with
 the case just inside passing), and so do two faults planted in the characterization
 code (`tests/test_char_faults.py`: the former fixed 10 ns slot, an energy window cut to
-half that slot). It is calibrated on the kit's hs buf_1 and clkbuf_2 against the hs
-Liberty.
+half that slot); a test holds the bench to importing none of that code. It is
+calibrated on the kit's hs buf_1 and clkbuf_2 (Magic-extracted from the hs GDS with
+their parasitic capacitance) against the foundry's hs tt Liberty at three index points
+of each cell's own tables, the goal within 15 % (leakage excepted: the hs Liberty's
+comes from older models); every entry outside it is listed in
+`reports/calibration.md` (`cd tests && python -m indep.calibration`) with its reason,
+each a row of the unmet list, and the test holds the list to a fresh run.
+`cd tests && python -m indep.report` prints every disagreement between the committed
+Liberty and the bench.
 
 ### Minimum VDDL at every corner, driven input (`make minvddl`)
 `char/minvddl.yaml` holds its own conditions: sections tt, ss, ff, sf, fs x -40, 25,
