@@ -1,12 +1,12 @@
 # Density case: router time with our cells and with hs stand-ins
 
-Written by `python -m ugdc.upfblock density` on 2026-12-17 01:32 (2 usable cores, ORFS NUM_CORES=2); inputs 3f8baf9786acc27c. The block of block/upf/ with UGDC_W = 24: OpenROAD inserts the crossing cells from the UPF, the global placer spreads them among the hs logic. Stand-ins: hs buf_1 for a shifter, and2b_1 for isoandb, clkbuf_4 for the clock shifter (block/upf/standin.tcl).
+Written by `python -m ugdc.upfblock density` on 2026-12-17 02:51 (2 usable cores, ORFS NUM_CORES=2); inputs 343f0a1efb939f2f. The block of block/upf/ with UGDC_W = 24: OpenROAD inserts the crossing cells from the UPF, the global placer spreads them among the hs logic. Stand-ins: hs buf_1 for a shifter, and2b_1 for isoandb, clkbuf_4 for the clock shifter (block/upf/standin.tcl).
 
 | run | crossing cells | replaced by hs stand-ins | router violations | detailed route s | flow s |
 |---|---|---|---|---|---|
-| our cells | 51 | 0 | 0 | 14 | 102 |
-| hs stand-ins | 51 | 51 | 0 | 13 | 83 |
+| our cells | 51 | 0 | 0 | 12 | 70 |
+| hs stand-ins | 51 | 51 | 0 | 9 | 67 |
 
-Router time ratio (ours / stand-ins): 1.08, goal <= 3; at least 30 crossing cells, 0 violations: met.
+Router time ratio (ours / stand-ins): 1.33, goal <= 3; at least 30 crossing cells, 0 violations: met.
 
-<!-- crossing=51 standins=51 violations=0,0 router_s=14.0,13.0 ratio=1.077 cores=2 inputs=3f8baf9786acc27c -->
+<!-- crossing=51 standins=51 violations=0,0 router_s=12.0,9.0 ratio=1.333 cores=2 inputs=343f0a1efb939f2f -->

@@ -59,7 +59,7 @@ Input capacitance: A 3.31 fF, SLEEP_B 3.37 fF. Leakage (mean over input states):
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.13 | 0.13 | 0.13 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.13 | -0.13 | -0.13 |
 | SLEEP_B -> X | internal energy rise, VPWR (fJ) | 21.84 | 22.36 | 23.49 |
-| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 29.50 | 30.21 | 31.87 |
+| SLEEP_B -> X | internal energy fall, VPWR (fJ) | 29.49 | 30.20 | 31.87 |
 
 Input capacitance: A 3.09 fF, SLEEP_B 3.12 fF. Leakage (mean over input states): 0.0155 nW.
 

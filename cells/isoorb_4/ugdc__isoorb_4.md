@@ -58,7 +58,7 @@ Input capacitance: A 3.06 fF, SLEEP_B 2.68 fF. Leakage (mean over input states):
 | SLEEP_B -> X | fall_transition (ns) | 0.058 | 0.071 | 0.188 |
 | SLEEP_B -> X | internal energy rise, VDDL (fJ) | 0.05 | 0.05 | 0.05 |
 | SLEEP_B -> X | internal energy fall, VDDL (fJ) | -0.05 | -0.05 | -0.05 |
-| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 34.80 | 35.41 | 37.05 |
+| SLEEP_B -> X | internal energy rise, VPWR (fJ) | 34.79 | 35.41 | 37.05 |
 | SLEEP_B -> X | internal energy fall, VPWR (fJ) | 26.51 | 27.07 | 29.15 |
 
 Input capacitance: A 2.86 fF, SLEEP_B 2.49 fF. Leakage (mean over input states): 0.0176 nW.

@@ -78,7 +78,7 @@ Driver hs inv_1; worst 0.98 V; stated VDDL_MIN 0.98 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__ls_lh_1 | 12.79 | 7.32 (A) | 0.139 / 0.354 | 59.62 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_1 | 12.79 | 6.98 (A) | 0.233 / 0.634 | 45.59 | 0.76 |
+| ss | ugdc__ls_lh_1 | 12.79 | 6.98 (A) | 0.233 / 0.634 | 45.58 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.

@@ -26,7 +26,7 @@ Stated VDDL range (input): 1 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | fall_transition (ns) | 0.027 | 0.052 | 0.271 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.60 | -1.60 | -1.60 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.60 | 1.60 | 1.60 |
-| A -> X | internal energy rise, VPWR (fJ) | 43.89 | 44.67 | 45.49 |
+| A -> X | internal energy rise, VPWR (fJ) | 43.89 | 44.67 | 45.48 |
 | A -> X | internal energy fall, VPWR (fJ) | 32.94 | 33.17 | 34.41 |
 
 Input capacitance: A 12.22 fF. Leakage (mean over input states): 0.524 nW.
@@ -41,8 +41,8 @@ Input capacitance: A 12.22 fF. Leakage (mean over input states): 0.524 nW.
 | A -> X | fall_transition (ns) | 0.043 | 0.074 | 0.338 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.13 | -1.13 | -1.13 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.13 | 1.13 | 1.13 |
-| A -> X | internal energy rise, VPWR (fJ) | 32.13 | 32.66 | 33.16 |
-| A -> X | internal energy fall, VPWR (fJ) | 24.34 | 24.86 | 25.84 |
+| A -> X | internal energy rise, VPWR (fJ) | 32.11 | 32.65 | 33.14 |
+| A -> X | internal energy fall, VPWR (fJ) | 24.33 | 24.86 | 25.84 |
 
 Input capacitance: A 11.49 fF. Leakage (mean over input states): 0.0145 nW.
 
@@ -78,7 +78,7 @@ Driver hs inv_1; worst 1.00 V; stated VDDL_MIN 1.00 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__ls_lh_2 | 19.18 | 12.22 (A) | 0.104 / 0.255 | 103.8 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_2 | 19.18 | 11.49 (A) | 0.173 / 0.482 | 78 | 0.74 |
+| ss | ugdc__ls_lh_2 | 19.18 | 11.49 (A) | 0.173 / 0.482 | 77.98 | 0.74 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.

@@ -41,8 +41,8 @@ Input capacitance: A 16.79 fF. Leakage (mean over input states): 0.966 nW.
 | A -> X | fall_transition (ns) | 0.049 | 0.071 | 0.257 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.16 | -1.16 | -1.16 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.15 | 1.15 | 1.15 |
-| A -> X | internal energy rise, VPWR (fJ) | 57.83 | 58.51 | 59.61 |
-| A -> X | internal energy fall, VPWR (fJ) | 37.67 | 38.26 | 40.29 |
+| A -> X | internal energy rise, VPWR (fJ) | 57.81 | 58.49 | 59.58 |
+| A -> X | internal energy fall, VPWR (fJ) | 37.67 | 38.25 | 40.29 |
 
 Input capacitance: A 15.73 fF. Leakage (mean over input states): 0.023 nW.
 

@@ -26,7 +26,7 @@ Stated VDDL range (input): 0.98 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | fall_transition (ns) | 0.036 | 0.043 | 0.106 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.70 | -1.70 | -1.70 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.69 | 1.69 | 1.69 |
-| A -> X | internal energy rise, VPWR (fJ) | 186.82 | 187.50 | 191.92 |
+| A -> X | internal energy rise, VPWR (fJ) | 186.81 | 187.50 | 191.92 |
 | A -> X | internal energy fall, VPWR (fJ) | 104.51 | 102.51 | 103.85 |
 
 Input capacitance: A 25.43 fF. Leakage (mean over input states): 2.15 nW.
@@ -39,9 +39,9 @@ Input capacitance: A 25.43 fF. Leakage (mean over input states): 2.15 nW.
 | A -> X | cell_fall (ns) | 0.585 | 0.603 | 0.710 |
 | A -> X | rise_transition (ns) | 0.032 | 0.042 | 0.189 |
 | A -> X | fall_transition (ns) | 0.062 | 0.070 | 0.144 |
-| A -> X | internal energy rise, VDDL (fJ) | -1.21 | -1.21 | -1.21 |
+| A -> X | internal energy rise, VDDL (fJ) | -1.21 | -1.20 | -1.21 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.21 | 1.20 | 1.20 |
-| A -> X | internal energy rise, VPWR (fJ) | 133.12 | 133.89 | 137.11 |
+| A -> X | internal energy rise, VPWR (fJ) | 133.10 | 133.87 | 137.09 |
 | A -> X | internal energy fall, VPWR (fJ) | 73.16 | 73.75 | 77.34 |
 
 Input capacitance: A 23.73 fF. Leakage (mean over input states): 0.04 nW.

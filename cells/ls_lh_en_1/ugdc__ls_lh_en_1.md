@@ -36,9 +36,9 @@ Stated VDDL range (input): 0.98 V to 1.8 V (ss: minimum VDDL measured below).
 | SLEEP -> X | rise_transition (ns) | 0.033 | 0.095 | 0.955 |
 | SLEEP -> X | fall_transition (ns) | 0.028 | 0.066 | 0.500 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.12 | 0.12 | 0.12 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.25 | -0.26 | -0.26 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.12 | -0.12 | -0.12 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 26.94 | 27.24 | 27.53 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 19.64 | 20.07 | 20.53 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 19.37 | 19.81 | 20.26 |
 
 Input capacitance: A 8.08 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0.396 nW.
 
@@ -53,15 +53,15 @@ Input capacitance: A 8.08 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0
 | A -> X | internal energy rise, VDDL (fJ) | -1.02 | -1.02 | -1.02 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.02 | 1.02 | 1.01 |
 | A -> X | internal energy rise, VPWR (fJ) | 13.13 | 13.41 | 13.62 |
-| A -> X | internal energy fall, VPWR (fJ) | 15.45 | 15.73 | 16.22 |
+| A -> X | internal energy fall, VPWR (fJ) | 15.44 | 15.73 | 16.21 |
 | SLEEP -> X | cell_rise (ns) | 0.369 | 0.455 | 1.390 |
 | SLEEP -> X | cell_fall (ns) | 0.331 | 0.396 | 0.837 |
 | SLEEP -> X | rise_transition (ns) | 0.049 | 0.144 | 1.474 |
 | SLEEP -> X | fall_transition (ns) | 0.043 | 0.090 | 0.616 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.06 | 0.06 | 0.06 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.13 | -0.14 | -0.14 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 21.10 | 21.36 | 21.59 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.81 | 15.18 | 15.48 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.06 | -0.06 | -0.06 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 21.10 | 21.36 | 21.58 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 14.92 | 15.29 | 15.60 |
 
 Input capacitance: A 7.73 fF, SLEEP 2.15 fF. Leakage (mean over input states): 0.0124 nW.
 
@@ -97,7 +97,7 @@ Driver hs inv_1; worst 0.98 V; stated VDDL_MIN 0.98 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__ls_lh_en_1 | 20.78 | 8.08 (A) | 0.174 / 0.414 | 64.89 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_en_1 | 20.78 | 7.73 (A) | 0.3 / 0.759 | 49.62 | 0.76 |
+| ss | ugdc__ls_lh_en_1 | 20.78 | 7.73 (A) | 0.3 / 0.759 | 49.61 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.

@@ -36,9 +36,9 @@ Stated VDDL range (input): 1.02 V to 1.8 V (ss: minimum VDDL measured below).
 | SLEEP -> X | rise_transition (ns) | 0.024 | 0.055 | 0.494 |
 | SLEEP -> X | fall_transition (ns) | 0.031 | 0.056 | 0.273 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.14 | 0.14 | 0.14 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.26 | -0.26 | -0.26 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 39.29 | 39.67 | 40.52 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 32.06 | 31.89 | 33.03 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.14 | -0.14 | -0.14 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 39.28 | 39.67 | 40.51 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 31.27 | 31.11 | 32.24 |
 
 Input capacitance: A 12.66 fF, SLEEP 2.29 fF. Leakage (mean over input states): 0.783 nW.
 
@@ -52,16 +52,16 @@ Input capacitance: A 12.66 fF, SLEEP 2.29 fF. Leakage (mean over input states): 
 | A -> X | fall_transition (ns) | 0.046 | 0.078 | 0.343 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.02 | -1.02 | -1.02 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.02 | 1.02 | 1.02 |
-| A -> X | internal energy rise, VPWR (fJ) | 34.31 | 34.75 | 35.36 |
-| A -> X | internal energy fall, VPWR (fJ) | 25.42 | 25.92 | 26.93 |
+| A -> X | internal energy rise, VPWR (fJ) | 34.28 | 34.72 | 35.33 |
+| A -> X | internal energy fall, VPWR (fJ) | 25.42 | 25.91 | 26.93 |
 | SLEEP -> X | cell_rise (ns) | 0.366 | 0.413 | 0.886 |
 | SLEEP -> X | cell_fall (ns) | 0.462 | 0.516 | 0.786 |
 | SLEEP -> X | rise_transition (ns) | 0.035 | 0.082 | 0.753 |
 | SLEEP -> X | fall_transition (ns) | 0.052 | 0.083 | 0.342 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.07 | 0.07 | 0.07 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.13 | -0.13 | -0.13 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 31.59 | 31.97 | 32.58 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 23.56 | 23.99 | 24.91 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.07 | -0.07 | -0.07 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 31.58 | 31.97 | 32.57 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 23.06 | 23.48 | 24.41 |
 
 Input capacitance: A 11.93 fF, SLEEP 2.15 fF. Leakage (mean over input states): 0.0186 nW.
 
@@ -97,7 +97,7 @@ Driver hs inv_1; worst 1.02 V; stated VDDL_MIN 1.02 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__ls_lh_en_2 | 27.17 | 12.66 (A) | 0.126 / 0.27 | 107.8 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__ls_lh_en_2 | 27.17 | 11.93 (A) | 0.214 / 0.515 | 81.15 | 0.76 |
+| ss | ugdc__ls_lh_en_2 | 27.17 | 11.93 (A) | 0.214 / 0.515 | 81.11 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.

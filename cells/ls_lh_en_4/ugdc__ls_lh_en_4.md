@@ -29,16 +29,16 @@ Stated VDDL range (input): 0.96 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | fall_transition (ns) | 0.032 | 0.050 | 0.198 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.49 | -1.49 | -1.50 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.49 | 1.49 | 1.49 |
-| A -> X | internal energy rise, VPWR (fJ) | 83.78 | 84.31 | 86.15 |
+| A -> X | internal energy rise, VPWR (fJ) | 83.76 | 84.30 | 86.14 |
 | A -> X | internal energy fall, VPWR (fJ) | 53.04 | 52.77 | 55.16 |
 | SLEEP -> X | cell_rise (ns) | 0.196 | 0.216 | 0.379 |
 | SLEEP -> X | cell_fall (ns) | 0.264 | 0.289 | 0.439 |
 | SLEEP -> X | rise_transition (ns) | 0.024 | 0.041 | 0.274 |
 | SLEEP -> X | fall_transition (ns) | 0.033 | 0.050 | 0.195 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.19 | 0.19 | 0.19 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.29 | -0.29 | -0.29 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.19 | -0.19 | -0.19 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 59.65 | 59.99 | 61.59 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 50.89 | 50.42 | 52.37 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 50.12 | 49.65 | 51.60 |
 
 Input capacitance: A 17.30 fF, SLEEP 2.52 fF. Leakage (mean over input states): 1.44 nW.
 
@@ -52,16 +52,16 @@ Input capacitance: A 17.30 fF, SLEEP 2.52 fF. Leakage (mean over input states): 
 | A -> X | fall_transition (ns) | 0.052 | 0.074 | 0.261 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.04 | -1.04 | -1.04 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.04 | 1.04 | 1.04 |
-| A -> X | internal energy rise, VPWR (fJ) | 60.80 | 61.34 | 62.55 |
-| A -> X | internal energy fall, VPWR (fJ) | 38.83 | 39.39 | 41.42 |
+| A -> X | internal energy rise, VPWR (fJ) | 60.77 | 61.31 | 62.52 |
+| A -> X | internal energy fall, VPWR (fJ) | 38.82 | 39.38 | 41.41 |
 | SLEEP -> X | cell_rise (ns) | 0.370 | 0.400 | 0.661 |
 | SLEEP -> X | cell_fall (ns) | 0.461 | 0.498 | 0.697 |
 | SLEEP -> X | rise_transition (ns) | 0.037 | 0.061 | 0.417 |
 | SLEEP -> X | fall_transition (ns) | 0.052 | 0.073 | 0.251 |
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.11 | 0.11 | 0.11 |
-| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.16 | -0.16 | -0.16 |
-| SLEEP -> X | internal energy rise, VPWR (fJ) | 48.61 | 49.07 | 50.19 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 37.16 | 37.69 | 39.45 |
+| SLEEP -> X | internal energy fall, VDDL (fJ) | -0.11 | -0.11 | -0.11 |
+| SLEEP -> X | internal energy rise, VPWR (fJ) | 48.60 | 49.06 | 50.18 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 36.66 | 37.20 | 38.95 |
 
 Input capacitance: A 16.24 fF, SLEEP 2.36 fF. Leakage (mean over input states): 0.0276 nW.
 

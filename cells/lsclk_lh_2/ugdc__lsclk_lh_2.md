@@ -39,12 +39,12 @@ Input capacitance: A 5.42 fF. Leakage (mean over input states): 0.381 nW.
 | A -> X | cell_fall (ns) | 0.699 | 0.730 | 1.006 |
 | A -> X | rise_transition (ns) | 0.058 | 0.238 | 2.489 |
 | A -> X | fall_transition (ns) | 0.019 | 0.048 | 0.395 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.47 | -0.47 | -0.47 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.52 | -0.52 | -0.52 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.52 | 0.52 | 0.52 |
-| A -> X | internal energy rise, VPWR (fJ) | 18.54 | 18.77 | 18.76 |
+| A -> X | internal energy rise, VPWR (fJ) | 18.93 | 19.17 | 19.16 |
 | A -> X | internal energy fall, VPWR (fJ) | 22.67 | 22.83 | 22.78 |
 
-Input capacitance: A 4.78 fF. Leakage (mean over input states): 0.0135 nW.
+Input capacitance: A 4.77 fF. Leakage (mean over input states): 0.0135 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.96 V.
 
@@ -78,7 +78,7 @@ Driver hs inv_1; worst 0.96 V; stated VDDL_MIN 0.96 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__lsclk_lh_2 | 19.18 | 5.42 (A) | 0.347 / 0.401 | 83.56 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__lsclk_lh_2 | 19.18 | 4.78 (A) | 0.592 / 0.73 | 62.12 | 0.76 |
+| ss | ugdc__lsclk_lh_2 | 19.18 | 4.77 (A) | 0.592 / 0.73 | 62.48 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.

@@ -27,7 +27,7 @@ Stated VDDL range (input): 0.92 V to 1.8 V (ss: minimum VDDL measured below).
 | A -> X | internal energy rise, VDDL (fJ) | -0.93 | -0.93 | -0.93 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.92 | 0.92 | 0.92 |
 | A -> X | internal energy rise, VPWR (fJ) | 31.32 | 31.53 | 32.14 |
-| A -> X | internal energy fall, VPWR (fJ) | 37.72 | 38.23 | 38.45 |
+| A -> X | internal energy fall, VPWR (fJ) | 37.73 | 38.23 | 38.45 |
 
 Input capacitance: A 5.43 fF. Leakage (mean over input states): 0.489 nW.
 
@@ -39,12 +39,12 @@ Input capacitance: A 5.43 fF. Leakage (mean over input states): 0.489 nW.
 | A -> X | cell_fall (ns) | 0.718 | 0.740 | 0.885 |
 | A -> X | rise_transition (ns) | 0.047 | 0.136 | 1.273 |
 | A -> X | fall_transition (ns) | 0.021 | 0.037 | 0.201 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.47 | -0.47 | -0.47 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.51 | -0.51 | -0.51 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.51 | 0.51 | 0.51 |
-| A -> X | internal energy rise, VPWR (fJ) | 22.59 | 22.94 | 23.45 |
+| A -> X | internal energy rise, VPWR (fJ) | 22.88 | 23.23 | 23.74 |
 | A -> X | internal energy fall, VPWR (fJ) | 27.42 | 27.93 | 28.03 |
 
-Input capacitance: A 4.78 fF. Leakage (mean over input states): 0.0163 nW.
+Input capacitance: A 4.77 fF. Leakage (mean over input states): 0.0163 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.92 V.
 
@@ -78,7 +78,7 @@ Driver hs inv_4; worst 0.92 V; stated VDDL_MIN 0.92 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__lsclk_lh_4 | 20.78 | 5.42 (A) | 0.336 / 0.404 | 95.68 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__lsclk_lh_4 | 20.78 | 4.78 (A) | 0.557 / 0.74 | 71.4 | 0.76 |
+| ss | ugdc__lsclk_lh_4 | 20.78 | 4.77 (A) | 0.557 / 0.74 | 71.64 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.

@@ -39,12 +39,12 @@ Input capacitance: A 5.43 fF. Leakage (mean over input states): 0.691 nW.
 | A -> X | cell_fall (ns) | 0.767 | 0.784 | 0.880 |
 | A -> X | rise_transition (ns) | 0.056 | 0.101 | 0.680 |
 | A -> X | fall_transition (ns) | 0.035 | 0.044 | 0.129 |
-| A -> X | internal energy rise, VDDL (fJ) | -0.48 | -0.48 | -0.48 |
+| A -> X | internal energy rise, VDDL (fJ) | -0.52 | -0.52 | -0.52 |
 | A -> X | internal energy fall, VDDL (fJ) | 0.52 | 0.52 | 0.52 |
-| A -> X | internal energy rise, VPWR (fJ) | 31.69 | 32.12 | 33.26 |
+| A -> X | internal energy rise, VPWR (fJ) | 31.96 | 32.39 | 33.53 |
 | A -> X | internal energy fall, VPWR (fJ) | 37.06 | 37.89 | 38.76 |
 
-Input capacitance: A 4.78 fF. Leakage (mean over input states): 0.0219 nW.
+Input capacitance: A 4.77 fF. Leakage (mean over input states): 0.0219 nW.
 
 Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.92 V.
 
@@ -78,7 +78,7 @@ Driver hs inv_4; worst 0.92 V; stated VDDL_MIN 0.92 V.
 |---|---|---|---|---|---|---|
 | tt | ugdc__lsclk_lh_8 | 23.98 | 5.43 (A) | 0.366 / 0.428 | 121.6 | - |
 | tt | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 5.40 (A) | 0.193 / 0.395 | 132.9 | - |
-| ss | ugdc__lsclk_lh_8 | 23.98 | 4.78 (A) | 0.589 / 0.784 | 90.53 | 0.76 |
+| ss | ugdc__lsclk_lh_8 | 23.98 | 4.77 (A) | 0.589 / 0.784 | 90.76 | 0.76 |
 | ss | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 40.04 | 4.90 (A) | 0.316 / 4.44 | 265.5 | 1.08 |
 
 In our own row, sky130_fd_sc_hs__clkbuf_2 is 6.39 um^2.
