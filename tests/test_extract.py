@@ -66,3 +66,25 @@ def test_gds_drawn_again_when_a_source_is_newer(tmp_path, monkeypatch):
     assert gds.stat().st_mtime_ns == t_gds, "same geometry, yet the GDS time changed"
     gds.unlink()                      # control: a missing GDS is always drawn
     assert extract.gds("tap_vddl").is_file()
+
+
+def test_parasitic_capacitors_come_out_in_one_order(tmp_path):
+    """Magic writes the same capacitors in an order that changes between runs; the
+    extraction rewrites them in one order, so two shufflings give one file (and a file
+    whose capacitors are not one block is an error)."""
+    from ugdc.errors import UgdcError
+    from ugdc.extract import _canonical_caps
+    head = ".subckt x A B\nX0 A B A B sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A A.t0 10\n"
+    caps = ["C0 A B 0.1f", "C1 B VGND 0.2f", "C2 A VGND 0.3f"]
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(head + "\n".join(caps) + "\n.ends\n")
+    b.write_text(head + "\n".join(f"C{k} {' '.join(c.split()[1:])}" for k, c in
+                                  enumerate(reversed(caps))) + "\n.ends\n")
+    assert a.read_text() != b.read_text()
+    _canonical_caps(a)
+    _canonical_caps(b)
+    assert a.read_text() == b.read_text()
+    bad = tmp_path / "bad.spice"
+    bad.write_text(head + caps[0] + "\nR1 B B.t0 5\n" + caps[1] + "\n.ends\n")
+    with pytest.raises(UgdcError, match="not in one block"):
+        _canonical_caps(bad)

@@ -7,7 +7,9 @@ extract again only when the netlists are older than the GDS, the CDL or the extr
 script; otherwise they return the netlists on disk. gds(cell) does the same for the GDS
 against its sources."""
 import os
+import re
 import subprocess
+from pathlib import Path
 
 from . import cell_name, paths
 from .cells import build_gds, gds_path
@@ -56,6 +58,8 @@ def extract(cell: str, gds=None):
             got = subckt_pins(o, name)
             if got != pins:
                 errs.append(f"{o.name} has ports {' '.join(got)}, the CDL {' '.join(pins)}")
+    if not errs and not missing:
+        _canonical_caps(outs[1])
     if errs or p.returncode != 0 or missing:
         why = (errs[0] if errs else
                f"magic exit {p.returncode}" + (" (crashed)" if p.returncode < 0 else "")
@@ -64,6 +68,23 @@ def extract(cell: str, gds=None):
             o.unlink(missing_ok=True)
         raise UgdcError(f"{cell}: extraction failed: {why}")
     return tuple(outs)
+
+
+def _canonical_caps(path):
+    """Magic writes the parasitic capacitors in an order that changes from run to run
+    (the same set each time): sorted by their nodes and value and numbered afresh, so
+    that one layout gives one netlist, byte for byte, and the simulator the same
+    numbers (element order reaches its last digits, and a small difference of large
+    charges magnifies them)."""
+    lines = path.read_text().splitlines(keepends=True)
+    caps = [k for k, l in enumerate(lines) if re.match(r"C\d+ ", l)]
+    if not caps:
+        return
+    if caps != list(range(caps[0], caps[-1] + 1)):
+        raise UgdcError(f"{path.name}: capacitors not in one block")
+    body = sorted(l.split()[1:] for l in (lines[k] for k in caps))
+    lines[caps[0]:caps[-1] + 1] = [f"C{n} {' '.join(f)}\n" for n, f in enumerate(body)]
+    write_text_atomic(path, "".join(lines))
 
 
 # what a cell's GDS is drawn from besides its own folder's Python source
@@ -94,8 +115,9 @@ def netlist_paths(cell: str) -> tuple:
 
 
 def inputs(cell: str) -> list:
-    """What the netlists depend on: the GDS, the CDL (its port order), the script."""
-    return [gds_path(cell), cdl(cell), SCRIPT]
+    """What the netlists depend on: the GDS, the CDL (its port order), the script, and
+    this module (it puts the capacitors in their canonical order)."""
+    return [gds_path(cell), cdl(cell), SCRIPT, Path(__file__)]
 
 
 def up_to_date(cell: str) -> bool:
