@@ -173,7 +173,8 @@ Nothing built is committed (GDS, extraction, reports of the decks live in build/
 flattening, `extract all`, `ext2spice lvs`; hierarchical) and `.pex.spice` (the cell renamed,
 a flattened copy under the cell's own name, its ports re-indexed without `port makeall`,
 `ext2sim labels on`, `extresist tolerance 10`, `extresist`, `ext2spice lvs`, `cthresh 0.01`,
-`extresist on`). A Magic error, a missing port, a missing or empty netlist, or ports out of
+`extresist on`), its parasitic capacitors then rewritten in one canonical order (Magic's
+order changes between runs, and element order reaches a simulation's last digits). A Magic error, a missing port, a missing or empty netlist, or ports out of
 the CDL's order fail the extraction with a reason, and no netlist is left behind.
 
 `ugdc audit PATH...` (`ugdc.audit`) rejects zero or missing MOSFET w/l (any SI form), '#' or
