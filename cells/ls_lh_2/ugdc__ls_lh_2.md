@@ -41,7 +41,7 @@ Input capacitance: A 12.22 fF. Leakage (mean over input states): 0.524 nW.
 | A -> X | fall_transition (ns) | 0.043 | 0.074 | 0.338 |
 | A -> X | internal energy rise, VDDL (fJ) | -1.13 | -1.13 | -1.13 |
 | A -> X | internal energy fall, VDDL (fJ) | 1.13 | 1.13 | 1.13 |
-| A -> X | internal energy rise, VPWR (fJ) | 32.11 | 32.65 | 33.14 |
+| A -> X | internal energy rise, VPWR (fJ) | 32.11 | 32.64 | 33.14 |
 | A -> X | internal energy fall, VPWR (fJ) | 24.33 | 24.86 | 25.84 |
 
 Input capacitance: A 11.49 fF. Leakage (mean over input states): 0.0145 nW.

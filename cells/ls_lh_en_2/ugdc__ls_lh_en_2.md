@@ -61,7 +61,7 @@ Input capacitance: A 12.66 fF, SLEEP 2.29 fF. Leakage (mean over input states): 
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.07 | 0.07 | 0.07 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.07 | -0.07 | -0.07 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 31.58 | 31.97 | 32.57 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 23.06 | 23.48 | 24.41 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 23.01 | 23.44 | 24.37 |
 
 Input capacitance: A 11.93 fF, SLEEP 2.15 fF. Leakage (mean over input states): 0.0186 nW.
 

@@ -38,7 +38,7 @@ Stated VDDL range (input): 0.96 V to 1.8 V (ss: minimum VDDL measured below).
 | SLEEP -> X | internal energy rise, VDDL (fJ) | 0.19 | 0.19 | 0.19 |
 | SLEEP -> X | internal energy fall, VDDL (fJ) | -0.19 | -0.19 | -0.19 |
 | SLEEP -> X | internal energy rise, VPWR (fJ) | 59.65 | 59.99 | 61.59 |
-| SLEEP -> X | internal energy fall, VPWR (fJ) | 50.12 | 49.65 | 51.60 |
+| SLEEP -> X | internal energy fall, VPWR (fJ) | 50.09 | 49.61 | 51.56 |
 
 Input capacitance: A 17.30 fF, SLEEP 2.52 fF. Leakage (mean over input states): 1.44 nW.
 
