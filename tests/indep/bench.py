@@ -68,7 +68,6 @@ import itertools
 import os
 import re
 import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from functools import lru_cache
@@ -457,9 +456,6 @@ def deck(d: Dut, c, cases, tran=None, op=False, options=None, dump_ns=None, ic=N
     return "\n".join(lines) + "\n", opv, trv, dumpv
 
 
-TIMES = []        # (job folder, seconds) of every ngspice run of this process
-
-
 def run(job: Path, text: str, opv, trv, dumpv=()) -> tuple:
     """One ngspice run in its own folder (its .spiceinit, no HOME): ({op vector: value},
     (time, {tran vector: column}) or None, (grid, {dumped vector: column}) or None)."""
@@ -470,10 +466,8 @@ def run(job: Path, text: str, opv, trv, dumpv=()) -> tuple:
         (job / f).unlink(missing_ok=True)
     env = {k: x for k, x in os.environ.items() if not k.startswith("SPICE")}
     env["HOME"] = str(job)                         # nothing from the user's home
-    t0 = time.monotonic()
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job, env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)
-    TIMES.append((str(job), time.monotonic() - t0))
     (job / "ngspice.log").write_text(p.stdout + p.stderr)
     bad = [l for l in (p.stdout + p.stderr).splitlines()
            if re.search(r"\berror\b|timestep too small|singular|too many args", l, re.I)]

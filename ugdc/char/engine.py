@@ -5,9 +5,9 @@ read into build/char/<corner>.json in the contract ugdc.liberty reads.
 Workers: the usable cores (os.sched_getaffinity), or $UGDC_JOBS. Every deck sets
 ngspice's OpenMP threads to one (deck.THREADS): by default ngspice keeps a second thread
 spinning beside the simulating one, and two such processes on two cores ran >10x slower
-than either alone (measured here). A job's time
-limit is scaled to its work (simulated nanoseconds); a failed or timed-out job names its
-corner and cell, stops the run, and nothing is written from a partial run. A finished
+than either alone (measured here). A job has no time limit: each analysis is bounded by
+ngspice's own counts (iterations per time point, smallest step) and an analysis that
+gives up fails the job; a failed job names its corner and cell, stops the run, and nothing is written from a partial run. A finished
 job's lines are kept under build/char/jobs/, keyed by the hash of everything it reads
 (deck, netlists, models, ngspice), and reused while that key holds."""
 import hashlib
@@ -29,10 +29,6 @@ from . import conditions, deck, waves
 from .dut import dut, is_kit, kit_keys, kit_netlist
 from .stimulus import edges, inputs, outputs, plan
 
-# a job's time limit: fixed start-up allowance plus seconds per analysis (about 10 x
-# what a loaded 2-core machine measured)
-LIMIT_BASE_S = 60
-LIMIT_S_PER_ANALYSIS = 2.0
 # names of the jobs reused from build/char/jobs/ in this process (a timing is only a
 # measurement when this is empty)
 REUSED = []
@@ -74,16 +70,10 @@ def workers() -> int:
 
 
 def work(deck_text: str) -> int:
-    """Analyses in a deck (transients and operating points): its time limit scales with
-    them (a settled edge's transient runs on for decades in few steps, so its simulated
-    time says little of its cost)."""
+    """Analyses in a deck (transients and operating points), the pool's order: the
+    longest first (a settled edge's transient runs on for decades in few steps, so its
+    simulated time says little of its cost)."""
     return len(re.findall(r"^(?:tran|op)\b", deck_text, re.M))
-
-
-def limit_s(deck_text: str) -> float:
-    """Scaled to the work: analyses times the benches the deck holds."""
-    benches = max(1, len(re.findall(r"^\* bench ", deck_text, re.M)))
-    return LIMIT_BASE_S + LIMIT_S_PER_ANALYSIS * work(deck_text) * benches
 
 
 SPICEINIT = paths.REPO / "char" / "spiceinit"
@@ -129,14 +119,12 @@ def _run_ngspice(deck_text: str, name: str, what: str = None) -> str:
     d = run_folder(name)
     sp = d / f"{name}.sp"
     write_text_atomic(sp, deck_text)
-    limit = limit_s(deck_text)
     env = {k: v for k, v in os.environ.items() if k != "HOME"}
     env["HOME"] = str(d)          # no ~/.spiceinit of whoever runs it
-    try:
-        p = subprocess.run([paths.tool("ngspice"), "-b", sp.name], cwd=d, capture_output=True,
-                           text=True, timeout=limit, stdin=subprocess.DEVNULL, env=env)
-    except subprocess.TimeoutExpired:
-        raise UgdcError(f"ngspice {what}: timed out after {limit:.0f} s")
+    # bounded by counts, not seconds: each analysis by ngspice's own iteration limit per
+    # time point and smallest step, past which it gives up (a named failure below)
+    p = subprocess.run([paths.tool("ngspice"), "-b", sp.name], cwd=d, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL, env=env)
     out = p.stdout + p.stderr
     write_text_atomic(d / f"{name}.log", out)
     if "UGDC-DONE" not in out:

@@ -193,7 +193,7 @@ device injected (audit names device and value), a pin label dropped (extraction 
 ## Characterization (`make char`)
 `char/corners.yaml` is the one table of conditions. The sign-off set is four PVTs, named
 like the kit's hd Liberty (models section, temperature, VPWR), each at its VDDL points;
-every (PVT, VDDL) point is one Liberty file named the kit's hvl way, with the VDDL as
+every (PVT, VDDL) point is one Liberty file, its second supply in the name, with the VDDL as
 `_lv<volts>`: `lib/ugdc__<pvt>_lv<VDDL>.lib` (tt_025C_1v80 at VDDL 0.90/1.00/1.20/1.50,
 ss_n40C_1v60 at 0.80/0.90/1.08/1.35, ff_n40C_1v95 at 1.00/1.32/1.65 for hold, and
 ss_100C_1v60 at 1.08, hot slow). Two points are *quoted* (`tt` = tt_025C_1v80 at VDDL
@@ -307,9 +307,10 @@ against one process per point, and the pool's efficiency). Why it is fast:
   from one `meas` line (a scan of the vectors) per number;
 - one bench per job, so no transient waits on another cell's time steps.
 
-A failed or timed-out job (an analysis that gives up is a failure too) names its corner
-and cell, stops the run, and no Liberty, figures.json or datasheet is written from it
-(the previous files stay). Each job's time limit scales with its count of analyses. A
+A failed job (an analysis that gives up is a failure too) names its corner and cell,
+stops the run, and no Liberty, figures.json or datasheet is written from it (the
+previous files stay). A job is bounded by counts, not seconds: each analysis by
+ngspice's iteration limit per time point and its smallest step. A
 finished job's output (ngspice's echoes and the waveform measurements) is kept under
 build/char/jobs/, keyed by the hash of everything it reads (deck, netlists, models,
 `char/spiceinit`, the measuring code, ngspice), and reused while that key holds; `make
