@@ -29,8 +29,6 @@ SUPPLIES = ("VPWR", "VDDL")
 # first control line of every deck: one OpenMP thread (ngspice's default of two keeps a
 # thread spinning; a pool of one-thread jobs uses the cores better)
 THREADS = "set num_threads=1"
-# the window (s) a settled current is averaged over in the minimum-VDDL sweep's slots
-AVG_WINDOW = 1e-9
 
 
 def _n(cell, pin):
@@ -83,38 +81,26 @@ def _hn(cell, pin):
     return f"{pin.lower()}_{cell}_held"
 
 
-def held_bench(cell, c):
-    """Netlist lines of a copy of the cell held in one input state (set by `alter` before
-    each analysis), with supplies of its own: beside a tail run, its supply currents are
-    the settled ones under the same time steps, taken off the moving copy's."""
-    d = dut(cell)
-    lines = [f"* held copy {cell}"]
-    for s in SUPPLIES:
-        lines.append(f"V{_hn(cell, s)} {_hn(cell, s)} 0 {{{s.lower()}}}")
-    for p in inputs(cell):
-        lines.append(f"V{_hn(cell, p)} {_hn(cell, p)} 0 0")
-    node = {p: "0" if s == "VGND" else _hn(cell, s) for p, s in d.supplies.items()}
-    lines.append(f"X{cell}_held " + " ".join(node.get(p, _hn(cell, p)) for p in d.ports)
-                 + f" {d.subckt}")
-    return lines
-
-
-def bench(cell, c):
+def bench(cell, c, held=False):
     """Netlist lines of one cell's bench: own supplies, each input a PWL source (its
-    waveform set by `alter` before each analysis), a load capacitor per output."""
+    waveform set by `alter` before each analysis), a load capacitor per output. With
+    `held`, a copy of the cell held in one input state (DC inputs, set by `alter`), with
+    supplies of its own and no loads: beside a tail run, its supply currents are the
+    settled ones under the same time steps, taken off the moving copy's."""
     d = dut(cell)
-    lines = [f"* bench {cell}"]
-    for s in SUPPLIES:
-        lines.append(f"V{_n(cell, s)} {_n(cell, s)} 0 {{{s.lower()}}}")
+    n = _hn if held else _n
+    lines = [f"* {'held copy' if held else 'bench'} {cell}"]
+    lines += [f"V{n(cell, s)} {n(cell, s)} 0 {{{s.lower()}}}" for s in SUPPLIES]
     for p in inputs(cell):
         dom = d.domain[p].lower()
-        lines.append(f"V{_n(cell, p)} {_n(cell, p)} 0 PWL(0 {{{_start(cell, p)}*{dom}}} "
+        lines.append(f"V{n(cell, p)} {n(cell, p)} 0 0" if held else
+                     f"V{n(cell, p)} {n(cell, p)} 0 PWL(0 {{{_start(cell, p)}*{dom}}} "
                      f"1 {{{_start(cell, p)}*{dom}}})")
-    for o in outputs(cell):
-        lines.append(f"C{_n(cell, o)} {_n(cell, o)} 0 {{cload}}")
-    node = {p: "0" if s == "VGND" else _n(cell, s) for p, s in d.supplies.items()}
-    lines.append(f"X{cell} " + " ".join(node.get(p, _n(cell, p)) for p in d.ports)
-                 + f" {d.subckt}")
+    if not held:
+        lines += [f"C{n(cell, o)} {n(cell, o)} 0 {{cload}}" for o in outputs(cell)]
+    node = {p: "0" if s == "VGND" else n(cell, s) for p, s in d.supplies.items()}
+    lines.append(f"X{cell}{'_held' if held else ''} "
+                 + " ".join(node.get(p, n(cell, p)) for p in d.ports) + f" {d.subckt}")
     return lines
 
 
@@ -132,7 +118,7 @@ def _header(corner, cells, pex, held=False) -> list:
              f".option {t['simulator']['options']}"]
     lines += [f".include {f}" for f in nets]     # checked by models_lib(nets)
     for x in cells:
-        lines += bench(x, c) + (held_bench(x, c) if held else [])
+        lines += bench(x, c) + (bench(x, c, held=True) if held else [])
     return lines
 
 
@@ -339,15 +325,6 @@ def states_of(cell):
 
 # ---- the ideal-source minimum-VDDL sweep (a functional criterion, not a Liberty value)
 
-def _changes(vectors, pin) -> list:
-    return [k for k in range(1, len(vectors)) if vectors[k - 1][pin] != vectors[k][pin]]
-
-
-def _sweep_waves(cell, vectors, slot, ramp, volts) -> list:
-    starts = [k * slot for k in range(1, len(vectors))]
-    return _waves(cell, vectors, starts, ramp, volts)
-
-
 def states(cell, slot, key, after):
     """Output levels in every slot of the plan, `after` s past its input edge."""
     vectors, _ = plan(cell)
@@ -406,7 +383,9 @@ def sweep(cells, c) -> list:
         ctl += [f"if {alive}"]
         for x in side:
             ctl.append(f"alter @v{_n(x, 'VDDL')}[dc] = {v:.6g}")
-            ctl += _sweep_waves(x, plan(x)[0], slot, ramp_of(t["slews"][0]), _volts(c, v))
+            vectors = plan(x)[0]
+            ctl += _waves(x, vectors, [k * slot for k in range(1, len(vectors))],
+                          ramp_of(t["slews"][0]), _volts(c, v))
         ctl.append(f"tran {sim['tstep_ns'] * 1e-9:.3e} {stop:.4e} 0 {sim['tstep_ns'] * 1e-9:.3e}")
         for x in side:
             ctl += states(x, slot, f"vddl={v}", sw["settle_ns"] * 1e-9)

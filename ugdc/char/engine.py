@@ -271,8 +271,9 @@ def settled(x, c, vals, e, tag: str, vtag=None) -> tuple:
 
 
 def _arc_edges(x, a):
-    """The settled edges of arc a: {output edge: Edge}."""
-    return {e.out_edge: e for e in edges(x) if e.pin == a.related and e.out == a.pin}
+    """The settled edges of arc a: {output edge: Edge} (deck.arc_edges' pair)."""
+    r, f = next(rf for rf in deck.arc_edges(x) if (rf[0].pin, rf[0].out) == (a.related, a.pin))
+    return {"rise": r, "fall": f}
 
 
 def _grid(vals, cell, q, a, t, scale=1.0, f=None, prefix=""):
@@ -544,10 +545,8 @@ def settled_values(corner, cell, points=None, extras=True, name=None) -> dict:
     """The echoed values of one cell's settled round at a corner (its edges' runs and
     their tails joined): what engine.settled reads."""
     pex = {cell: _pex(cell)}
-    jobs = _settled_jobs(corner, cell, pex, name or _names(corner, cell, "values"), points)
-    if not extras:
-        jobs[(corner, cell)] = (deck.render(corner, [cell], pex, points=points, extras=False),
-                                jobs[(corner, cell)][1])
+    jobs = _settled_jobs(corner, cell, pex, name or _names(corner, cell, "values"), points,
+                         extras)
     vals = {}
     for o in run_jobs(jobs, progress=False).values():
         v, bad = _values(o)
@@ -557,10 +556,10 @@ def settled_values(corner, cell, points=None, extras=True, name=None) -> dict:
     return vals
 
 
-def _settled_jobs(at, x, pex, name, points=None) -> dict:
+def _settled_jobs(at, x, pex, name, points=None, extras=True) -> dict:
     """The settled round of a bench: its edges (render) and their tails (render_tail),
     two jobs, run side by side; characterize() joins their values."""
-    return {(at, x): (deck.render(at, [x], pex, points=points), name),
+    return {(at, x): (deck.render(at, [x], pex, points=points, extras=extras), name),
             (at, f"{x} tail"): (deck.render_tail(at, [x], pex), name + "_tail")}
 
 
