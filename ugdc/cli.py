@@ -168,6 +168,11 @@ def main(argv=None):
     p = sub.add_parser("release", help="version bump, notes, tag; refused while figures are unmet")
     p.add_argument("version", help="x.y.z")
     p.set_defaults(fn=cmd_release)
+    p = sub.add_parser("check-vddl", help="VDDL reach and VDDL-swing nets of a design "
+                       "database (e.g. ORFS's 6_final.odb): a line per problem, exit 1")
+    p.add_argument("odb")
+    p.add_argument("--lib", help="our Liberty to read the VDDL-level pins from (default: tt)")
+    p.set_defaults(fn=lambda a: __import__("ugdc.vddlcheck").vddlcheck.main(a.odb, a.lib))
     p = sub.add_parser("audit", help="audit SPICE/CDL netlists (ugdc audit -h)", add_help=False)
     p.add_argument("args", nargs=argparse.REMAINDER)
     p.set_defaults(fn=lambda a: __import__("ugdc.audit").audit.main(a.args))
