@@ -1,6 +1,8 @@
-# Shared procs for the ugdc hooks: which instances cross domains, which of their nets are
-# VDDL-level, where the VDDL columns are, and where on a cell's met2 VDDL strap a
-# stripe may lie.
+# The first block's own procs (its VDDL by tap columns, block/tapcell.tcl,
+# block/place_crossing.tcl, block/pdn.tcl): where the VDDL columns are and where on a
+# cell's met2 VDDL strap a met2 stripe may lie. The procs every design shares (crossing
+# instances, VDDL-level pins, units) are the fragment's, orfs/ugdc.tcl.
+source [file join [file dirname [info script]] .. orfs ugdc.tcl]
 
 # The VDDL tap: the tapcell step (block/tapcell.tcl) puts one at each end of every row;
 # the two columns they make carry pdngen's met2 VDDL stripes (block/pdn.tcl).
@@ -9,35 +11,6 @@ set ::ugdc_vddl_tap  ugdc__tap_vddl
 set ::ugdc_tap_distance 14
 # The VDDL filler (decoupling on VDDL): block/place_crossing.tcl adds one per column.
 set ::ugdc_vddl_fill ugdc__fill_vddl
-
-# Every instance of a ugdc cell with a VDDL pin and a signal pin: the shifters and the
-# isolation cells (not the VDDL tap or filler).
-proc ugdc_crossing_insts {} {
-  set out {}
-  foreach inst [[ord::get_db_block] getInsts] {
-    set m [$inst getMaster]
-    if { ![string match "ugdc__*" [$m getName]] || [$m findMTerm VDDL] eq "NULL" } {
-      continue
-    }
-    foreach mt [$m getMTerms] {
-      if { [$mt getSigType] eq "SIGNAL" } { lappend out $inst; break }
-    }
-  }
-  return $out
-}
-
-# The signal pins of a ugdc master that swing 0..VDDL (Liberty: input_signal_level /
-# output_signal_level VDDL): the input of a low-to-high shifter, the output of a
-# high-to-low one. The nets on them are VDDL-domain nets: no VPWR buffer may go on them.
-proc ugdc_vddl_pins {master_name} {
-  if { [string match "ugdc__ls_lh*" $master_name] || [string match "ugdc__lsclk_lh*" $master_name] } {
-    return {A}
-  }
-  if { [string match "ugdc__ls_hl*" $master_name] || [string match "ugdc__lsclk_hl*" $master_name] } {
-    return {X}
-  }
-  return {}
-}
 
 # Which VDDL column a crossing instance goes to: the low-to-high shifters take the block's
 # inputs (left edge, block/io.tcl), the isolation cells and high-to-low shifters drive its
@@ -60,14 +33,11 @@ set ::ugdc_m5_width  1.6
 set ::ugdc_m5_offset 6.8
 set ::ugdc_m5_pitch  13.6
 
-proc ugdc_dbu {um} { return [expr {round($um * [[ord::get_db_block] getDbUnitsPerMicron])}] }
-proc ugdc_um {dbu} { return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}] }
-
 # {a b} (dbu, from the cell origin, R0): where a VDDL stripe may cross the cell, the
 # widest stretch of its met2 VDDL pin clear of the cell's met2 obstructions (its own
 # wiring) and of its met1/met2 signal pins (detailed placement rejects a cell whose
 # met1 pin lies under a supply stripe: DPL-0010 "Blocked layers check failed").
-proc ugdc_via_span {master} {
+proc ugdc_stripe_span {master} {
   set pins {}
   foreach mpin [[$master findMTerm VDDL] getMPins] {
     foreach box [$mpin getGeometry] {
@@ -123,23 +93,17 @@ proc ugdc_via_span {master} {
   return $best
 }
 
-# the middle of a free stretch, on the 5 nm manufacturing grid (pdngen rejects an
-# off-grid stripe offset)
-proc ugdc_span_mid {a b} {
-  return [expr {5 * int(round(($a + $b) / 10.0))}]
-}
-
 # Absolute x (dbu) where a VDDL stripe crosses a placed instance: the middle of
-# ugdc_via_span, mirrored for a cell flipped about its y axis (MY, R180).
+# ugdc_stripe_span, mirrored for a cell flipped about its y axis (MY, R180).
 proc ugdc_stripe_x {inst} {
   set m [$inst getMaster]
-  lassign [ugdc_via_span $m] a b
+  lassign [ugdc_stripe_span $m] a b
   if { [$inst getOrient] in {MY R180} } {
     set w [$m getWidth]
     lassign [list [expr {$w - $b}] [expr {$w - $a}]] a b
   }
   set half [expr {[ugdc_dbu $::ugdc_vddl_width] / 2}]
-  set mid [ugdc_span_mid $a $b]
+  set mid [ugdc_span_mid $a $b]   ;# on the 5 nm grid: pdngen rejects an off-grid offset
   if { $mid - $half < $a || $mid + $half > $b } {
     error "ugdc: the VDDL stripe ($::ugdc_vddl_width um) does not fit on [$m getName]"
   }

@@ -1,4 +1,5 @@
-# PDN for ugdc_block: the sky130hs platform grid (platforms/sky130hs/pdn.tcl: met1
+# PDN for ugdc_block (the fragment's PDN_TCL, orfs/pdn.tcl, sources it as the design's
+# own and adds no VDDL: this lays its own): the sky130hs platform grid (platforms/sky130hs/pdn.tcl: met1
 # followpins, met4/met5 VDD/VSS stripes, met5 pins) plus a third supply, VDDL.
 # The ugdc cells carry VDDL on a met2 strap mid-row (y = 1.665 um), where no followpin
 # can go (followpins sit on the row edges). pdngen vias down onto instance pins only in an
@@ -11,14 +12,9 @@
 source [file join [file dirname [info script]] crossing.tcl]
 
 ####################################
-# global connections
+# global connections (orfs/pdn.tcl, which sources this, lifts dont_touch meanwhile:
+# global_connect skips dont_touch instances)
 ####################################
-# add_global_connection connects at once and skips dont_touch instances
-# (block/dont_touch.tcl): lift dont_touch while the supply pins are tied, then restore
-set ugdc_kept {}
-foreach inst [ugdc_crossing_insts] {
-  if { [$inst isDoNotTouch] } { lappend ugdc_kept $inst; $inst setDoNotTouch 0 }
-}
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VDD$} -power
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VDDPE$}
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VDDCE$}
@@ -30,7 +26,6 @@ add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND}
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
 add_global_connection -net {VDDL} -inst_pattern {.*} -pin_pattern {^VDDL$} -power
 global_connect
-foreach inst $ugdc_kept { $inst setDoNotTouch 1 }
 
 ####################################
 # voltage domain: one core domain, VDDL its secondary supply

@@ -1,6 +1,7 @@
 # PRE_CTS_TCL of the ugdc fragment: the design's own hook first; then, where a clock
-# enters at VDDL (its source net swings to VDDL: it feeds a shifter's VDDL-level input),
-# clock tree synthesis is given the clock nets after the shifters instead: CTS buffers a
+# enters at VDDL (its source net swings to VDDL, ugdc_vddl_swing: it feeds a shifter's
+# VDDL-level input or a VDDL domain's logic), clock tree synthesis is given the clock
+# nets after the shifters instead, and a generated clock's own net: CTS buffers a
 # clock net with VPWR buffers, which belong on no VDDL net, and its dont_touch does not
 # stop it. Clocks that enter at VPWR keep their source net. A design that sets CTS_ARGS
 # itself keeps them.
@@ -22,28 +23,24 @@ proc ugdc_clock_source_net {src} {
 if { ![info exists ::env(CTS_ARGS)] || [string trim $::env(CTS_ARGS)] eq "" } {
   set nets {}
   set shifted 0
+  set level [ugdc_level_iterms]
   foreach clk [all_clocks] {
     foreach src [get_property $clk sources] {
       set net [ugdc_clock_source_net $src]
       if { $net eq "NULL" } { continue }
-      set after {}
+      if { [ugdc_vddl_swing $net $level] eq "" } { lappend nets [$net getName]; continue }
+      # a VDDL clock: the trees go after the shifters it feeds (none: a VDDL domain's
+      # own clock, whose sinks the VDDL input drives as it is)
+      incr shifted
       foreach it [$net getITerms] {
-        set inst [$it getInst]
-        if { [[$it getMTerm] getName] in [ugdc_vddl_pins [[$inst getMaster] getName]] } {
-          foreach o [$inst getITerms] {
-            if { [$o isOutputSignal] && [$o getNet] ne "NULL" } { lappend after [[$o getNet] getName] }
-          }
+        if { ![dict exists $level $it] } { continue }
+        foreach o [[$it getInst] getITerms] {
+          if { [$o isOutputSignal] && [$o getNet] ne "NULL" } { lappend nets [[$o getNet] getName] }
         }
-      }
-      if { [llength $after] > 0 } {
-        set nets [concat $nets $after]
-        incr shifted
-      } else {
-        lappend nets [$net getName]
       }
     }
   }
-  if { $shifted > 0 } {
+  if { $shifted > 0 && [llength $nets] > 0 } {
     set args [list -sink_clustering_enable -repair_clock_nets -clk_nets [lsort -unique $nets]]
     foreach {var flag} {CTS_BUF_DISTANCE -distance_between_buffers
                         CTS_CLUSTER_SIZE -sink_clustering_size

@@ -130,6 +130,8 @@ if { !$::ugdc_vddl_laid } {
   foreach name [array names ::ugdc_grid] {
     lassign $::ugdc_grid($name) core
     if { !$core } { continue }
+    # (to the boundary: pdngen trims a stripe to its last via otherwise, and the rows'
+    # ends would lose it; orfs/post_pdn.tcl cuts it back to the core)
     add_pdn_stripe -grid $name -layer met3 -width $::ugdc_m3_width -pitch [ugdc_um $row_h] \
       -offset [ugdc_um [expr {$row_h / 2}]] -nets {VDDL} -extend_to_boundary
     foreach layer {met4 met5} {
@@ -144,6 +146,7 @@ if { !$::ugdc_vddl_laid } {
     incr nlaid
   }
   if { $nlaid == 0 } { error "ugdc: the PDN ($ugdc_base) defines no core grid for VDDL" }
+  set ::ugdc_m3_added 1
   puts "ugdc: VDDL stripes (met3 every row, met4, met5) added to $nlaid core grid(s) of $ugdc_base"
 } else {
   puts "ugdc: $ugdc_base lays VDDL itself; no VDDL stripe added"

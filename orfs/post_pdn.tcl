@@ -4,4 +4,29 @@
 # will need) and each VPWR cell on a net that swings to VDDL.
 source [file join [file dirname [info script]] ugdc.tcl]
 ugdc_design_hook POST_PDN_TCL
+
+# The met3 VDDL stripes orfs/pdn.tcl added run to the die's edge (else pdngen trims them
+# to their last via); between the core and the die they would meet the IO pins, which
+# the placer puts on met3 there: cut back to the core.
+if { [info exists ::ugdc_m3_added] } {
+  set block [ord::get_db_block]
+  set core [$block getCoreArea]
+  set cut {}
+  foreach sw [[$block findNet VDDL] getSWires] {
+    foreach w [$sw getWires] {
+      if { ![$w isVia] && [[$w getTechLayer] getName] eq "met3"
+           && ([$w xMin] < [$core xMin] || [$w xMax] > [$core xMax]) } {
+        lappend cut [list $sw $w]
+      }
+    }
+  }
+  foreach c $cut {
+    lassign $c sw w
+    set box [list [$w getTechLayer] [expr {max([$w xMin], [$core xMin])}] [$w yMin] \
+                  [expr {min([$w xMax], [$core xMax])}] [$w yMax] [$w getWireShapeType]]
+    odb::dbSBox_destroy $w
+    odb::dbSBox_create $sw {*}$box
+  }
+  puts "ugdc: [llength $cut] met3 VDDL stripes cut back to the core"
+}
 ugdc_vddl_check "the PDN step"

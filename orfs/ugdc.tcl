@@ -65,7 +65,7 @@ proc ugdc_crossing_insts {} {
   set out {}
   foreach inst [ugdc_vddl_insts] {
     foreach mt [[$inst getMaster] getMTerms] {
-      if { [$mt getSigType] eq "SIGNAL" } { lappend out $inst; break }
+      if { [$mt getSigType] ni {POWER GROUND} } { lappend out $inst; break }
     }
   }
   return $out
@@ -146,7 +146,7 @@ proc ugdc_via_span {master pad_w pad_h space} {
     if { [[$g getTechLayer] getName] eq "met2" } { lappend obs $g }
   }
   foreach mt [$master getMTerms] {
-    if { [$mt getSigType] ne "SIGNAL" } { continue }
+    if { [$mt getSigType] in {POWER GROUND} } { continue }
     foreach mp [$mt getMPins] {
       foreach g [$mp getGeometry] {
         if { [[$g getTechLayer] getName] eq "met2" } { lappend obs $g }
@@ -313,26 +313,10 @@ proc ugdc_vddl_problems {} {
     }
   }
   # VPWR cells on VDDL-swing nets
-  set level [dict create]
-  foreach i [ugdc_crossing_insts] {
-    foreach p [ugdc_vddl_pins [[$i getMaster] getName]] {
-      set it [$i findITerm $p]
-      if { $it ne "NULL" } { dict set level $it 1 }
-    }
-  }
+  set level [ugdc_level_iterms]
   foreach net [$block getNets] {
-    if { [$net getSigType] ne "SIGNAL" } { continue }
-    set swing 0
-    set cause ""
-    foreach it [$net getITerms] {
-      if { [dict exists $level $it] } {
-        set swing 1; set cause "a VDDL-level pin of [[$it getInst] getName]"; break
-      }
-      if { [$it isOutputSignal] && [ugdc_supply [$it getInst]] eq "VDDL" } {
-        set swing 1; set cause "driven by [[$it getInst] getName], a cell on VDDL"; break
-      }
-    }
-    if { !$swing } { continue }
+    set cause [ugdc_vddl_swing $net $level]
+    if { $cause eq "" } { continue }
     foreach it [$net getITerms] {
       if { [dict exists $level $it] } { continue }
       set i [$it getInst]
@@ -358,6 +342,43 @@ proc ugdc_covers {rects line} {
     set x0 [expr {max($x0, [lindex $s 1])}]
   }
   return [expr {$x0 >= $x1}]
+}
+
+# {iterm 1 ...}: the VDDL-level pins of the crossing instances
+proc ugdc_level_iterms {} {
+  set level [dict create]
+  foreach i [ugdc_crossing_insts] {
+    foreach p [ugdc_vddl_pins [[$i getMaster] getName]] {
+      set it [$i findITerm $p]
+      if { $it ne "NULL" } { dict set level $it 1 }
+    }
+  }
+  return $level
+}
+
+# Why a signal net swings to VDDL ("" if it does not): a VDDL-level pin of ours is on it,
+# a cell whose VPWR is VDDL (a VDDL domain's logic) drives it, or a block port drives it
+# and such a cell loads it (a VDDL domain's input).
+# (level: ugdc_level_iterms, passed in by a caller that asks for many nets)
+proc ugdc_vddl_swing {net {level ""}} {
+  if { [$net getSigType] in {POWER GROUND} } { return "" }
+  if { $level eq "" } { set level [ugdc_level_iterms] }
+  set vddl_load ""
+  foreach it [$net getITerms] {
+    if { [dict exists $level $it] } {
+      return "a VDDL-level pin of [[$it getInst] getName]"
+    }
+    if { [ugdc_supply [$it getInst]] eq "VDDL" } {
+      if { [$it isOutputSignal] } { return "driven by [[$it getInst] getName], a cell on VDDL" }
+      set vddl_load [[$it getInst] getName]
+    }
+  }
+  if { $vddl_load ne "" && [llength [$net getBTerms]] > 0 } {
+    set driven 0
+    foreach it [$net getITerms] { if { [$it isOutputSignal] } { set driven 1 } }
+    if { !$driven } { return "a port into $vddl_load, a cell on VDDL" }
+  }
+  return ""
 }
 
 # the net on inst's VPWR pin ("" if it has none or it is unconnected)

@@ -1,5 +1,5 @@
-# ugdc_sta.tcl: read a block that uses ugdc cells into OpenSTA (sta) or OpenROAD for
-# sign-off, with the ugdc Liberty file README's rule picks for each PVT.
+# ugdc_sta.tcl: read a block that uses ugdc cells into OpenSTA (sta) or OpenROAD, one
+# corner per PVT of the sign-off set, each with the ugdc Liberty file README's rule picks.
 #
 # Set before sourcing:
 #   ugdc_vddl     {lowest highest} VDDL of the block, volts
@@ -8,19 +8,18 @@
 # Optional:
 #   ugdc_root     the ugdomaincross checkout (default: the folder above this script's)
 #   ugdc_hs_lib   the hs Liberty read beside ours at every corner (default: the
-#                 platform's tt one under $FLOW_HOME, the only hs Liberty ORFS uses)
+#                 platform's tt one under $FLOW_HOME, the only one ORFS reads)
+# On success the design is linked (read SDC/SPEF and report as usual) and $ugdc_corners
+# is a dict {corner file}; on any problem, one line each on stderr, then exit 1.
 #
 # The sign-off set is whatever lib/ugdc__<pvt>_lv<V>v<VV>.lib holds: no PVT or voltage is
-# typed here, so a point added to char/corners.yaml is picked up when its file is written.
+# typed here, so a point added to char/corners.yaml counts once its file is written.
 # Rule (README, "Which file for a block whose VDDL is X"): slow (ss_*) and typical (tt_*)
 # PVTs take the point at or below the block's lowest VDDL (a shifter only gets slower as
-# VDDL falls), the fast PVT (ff_*) the point at or above its highest; no interpolation.
-# One OpenSTA corner per PVT, named by the PVT. A file leaves out every cell whose minimum
-# VDDL is above its own, so the netlist's ugdc masters are checked against each chosen
-# file first: OpenSTA would otherwise stop at link_design with "Liberty cell ... for
-# corner ss/min not found", which names neither the rule nor a way out.
-# On success the design is linked; read SDC/SPEF and report as usual. $ugdc_corners is
-# then a dict {corner file}. On any problem: one line each, then exit 1.
+# VDDL falls), the fast one (ff_*) the point at or above its highest. A file leaves out
+# every cell whose minimum VDDL is above its own, so the masters are checked first:
+# OpenSTA would stop at link_design with "Liberty cell ... for corner ss/min not found",
+# which names neither the rule nor a way out.
 
 namespace eval ugdc_sta {
     # at source time [info script] is this file; inside a later call it may not be
@@ -93,9 +92,11 @@ proc ugdc_sta::run {} {
         || $lo <= 0 || $lo > $hi} {
         fail [list "ugdc_vddl must be {lowest highest} in volts, lowest <= highest; got {$::ugdc_vddl}"]
     }
-    set block "block VDDL [volts $lo]-[volts $hi] V"
+    set block "block VDDL [volts $lo] V"
+    if {$lo != $hi} { set block "block VDDL [volts $lo]-[volts $hi] V" }
 
-    set root [expr {[info exists ::ugdc_root] ? $::ugdc_root : [file dirname $here]}]
+    set root [file dirname $here]
+    if {[info exists ::ugdc_root]} { set root $::ugdc_root }
     if {[info exists ::ugdc_hs_lib]} {
         set hs $::ugdc_hs_lib
     } elseif {[info exists ::env(FLOW_HOME)]} {

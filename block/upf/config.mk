@@ -1,6 +1,8 @@
 # ORFS design config for ugdc_upf (block/upf/): hs logic in a VDDL power domain and on
-# VPWR, the crossing cells inserted by OpenROAD from block/upf/ugdc_upf.upf.
-#   python -m ugdc.upfblock flow   (runs this with UGDC_CELLS set and the GDS built)
+# VPWR, the crossing cells inserted by OpenROAD from block/upf/ugdc_upf.upf; built
+# through the library's fragment (orfs/ugdc.mk, the include line at the end), whose
+# hooks run after this design's own (UPF, rows, supplies by domain, the PDN's join).
+#   python -m ugdc.upfblock flow   (runs this with the GDS built)
 # UGDC_VARIANT: base (the block), dense (the density case: a wider bus), standin (the
 # density case with hs stand-ins in place of our cells, for the router-time comparison).
 export DESIGN_NAME     = ugdc_upf
@@ -9,16 +11,9 @@ export PLATFORM        = sky130hs
 
 UGDC_REPO    := $(abspath $(dir $(DESIGN_CONFIG))../..)
 UGDC_UPFDIR  := $(UGDC_REPO)/block/upf
-UGDC_LIB     := $(UGDC_REPO)/lib/ugdc__tt_025C_1v80_lv1v20.lib
 UGDC_VARIANT ?= base
 export UGDC_VARIANT
 export WORK_HOME = $(UGDC_REPO)/build/block_upf/$(UGDC_VARIANT)
-
-UGDC_CELLS ?= $(shell sed -n 's/^  cell ("ugdc__\(.*\)") {/\1/p' $(UGDC_LIB))
-UGDC_LEFS  ?= $(foreach c,$(UGDC_CELLS),$(UGDC_REPO)/cells/$(c)/ugdc__$(c).lef)
-export ADDITIONAL_LEFS = $(UGDC_LEFS)
-export ADDITIONAL_LIBS = $(UGDC_LIB)
-export ADDITIONAL_GDS  = $(foreach c,$(UGDC_CELLS),$(UGDC_REPO)/build/$(c)/ugdc__$(c).gds)
 
 export VERILOG_FILES = $(UGDC_UPFDIR)/ugdc_upf.v
 export SDC_FILE      = $(UGDC_UPFDIR)/constraint.sdc
@@ -27,7 +22,7 @@ export SDC_FILE      = $(UGDC_UPFDIR)/constraint.sdc
 # hierarchically, so that read_upf finds u_l and u_h (block/upf/upf.tcl).
 export SYNTH_KEEP_MODULES   = upf_lo upf_hi
 export OPENROAD_HIERARCHICAL = 1
-export DONT_USE_CELLS += ugdc__* sky130_fd_sc_hs__dfxtp_2 sky130_fd_sc_hs__dfxtp_4
+export DONT_USE_CELLS += sky130_fd_sc_hs__dfxtp_2 sky130_fd_sc_hs__dfxtp_4
 
 # The UPF's domain areas (block/upf/ugdc_upf*.upf) are bands of this core's rows: the die
 # and core here, the areas there; block/upf/inserted.tcl refuses an area edge that is not
@@ -48,6 +43,8 @@ export UGDC_UPF  = $(UGDC_UPFDIR)/ugdc_upf_dense.upf
 endif
 export PLACE_DENSITY = 0.5
 
+# The fragment keeps the crossing cells' VDDL-level nets from buffers; PD_L's own inputs
+# (rst_l, clk_l into u_l) are VDDL too, and a port buffer is a VPWR cell
 export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(UGDC_UPFDIR)/upf.tcl
 # sourced by the floorplan step right after initialize_floorplan (where OpenROAD inserts
@@ -56,11 +53,18 @@ export FOOTPRINT_TCL     = $(UGDC_UPFDIR)/inserted.tcl
 export IO_CONSTRAINTS    = $(UGDC_UPFDIR)/io.tcl
 export PDN_TCL           = $(UGDC_UPFDIR)/pdn.tcl
 export POST_PDN_TCL      = $(UGDC_UPFDIR)/post_pdn.tcl
-export PRE_CTS_TCL       = $(UGDC_UPFDIR)/cts.tcl
-export PRE_DETAIL_ROUTE_TCL = $(UGDC_UPFDIR)/vddl_vias.tcl
 export PRE_FINAL_REPORT_TCL = $(UGDC_UPFDIR)/final.tcl
-
-export GDS_LAYER_MAP = $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/klayout/tech/sky130A.map
 
 export TNS_END_PERCENT = 100
 export EQUIVALENCE_CHECK = 0
+
+export UGDC_ROOT = $(UGDC_REPO)
+include $(UGDC_ROOT)/orfs/ugdc.mk
+ifeq ($(UGDC_VARIANT),standin)
+# The stand-ins are hs cells (VPWR) on VDDL nets by design: this variant is a reference
+# for the router's time, never a block to use, and the fragment's VDDL check would
+# rightly stop it. Only here are its two checks off (this design's own POST_PDN hook
+# still runs).
+export POST_PDN_TCL = $(UGDC_UPFDIR)/post_pdn.tcl
+export POST_FINAL_REPORT_TCL =
+endif

@@ -8,9 +8,9 @@
 #     them (full width, R0/MX alternating from the core's bottom); the domains' regions
 #     (dbRegion, one box each) keep their cells in their bands;
 #  2. prints what OpenROAD inserted (ugdc-inserted lines, read by ugdc.upfblock);
-#  3. keeps the crossing instances and every net of a PD_L instance dont_touch: a
-#     resizer buffer is a VPWR cell and belongs on no VDDL-level net, and a shifter
-#     (X = A) must not be removed as a buffer.
+#  3. keeps the crossing instances (ugdc_keep_crossing, orfs/ugdc.tcl: a shifter, X = A,
+#     must not be removed as a buffer) and every net of a PD_L instance dont_touch: a
+#     resizer buffer is a VPWR cell and belongs on no VDDL-level net.
 set block [ord::get_db_block]
 set db [ord::get_db]
 
@@ -91,21 +91,18 @@ foreach i [$block getInsts] {
   }
 }
 
-# ---- 3. dont_touch
+# ---- 3. dont_touch: the crossing cells and their VDDL-level nets (the fragment's
+# ugdc_keep_crossing), and every net of PD_L (its logic is VDDL: no VPWR buffer there)
+source [file join [file dirname [info script]] .. .. orfs ugdc.tcl]
+ugdc_keep_crossing
 set nt 0
-set ni 0
 foreach i [$block getInsts] {
-  set m [$i getMaster]
-  set pd_l [expr {[ugdc_group_name $i] eq "PD_L"}]
-  set crossing [expr {[string match ugdc__* [$m getName]] && [$m findMTerm VDDL] ne "NULL"}]
-  if { $crossing } { $i setDoNotTouch 1; incr ni }
-  if { !$pd_l && !$crossing } { continue }
+  if { [ugdc_group_name $i] ne "PD_L" } { continue }
   foreach it [$i getITerms] {
     set n [$it getNet]
     if { [$it getSigType] ne "SIGNAL" || $n eq "NULL" || [$n isDoNotTouch] } { continue }
-    # a crossing cell's VPWR-side nets may be buffered; the VDDL-side ones (a PD_L pin
-    # on them) are caught by the PD_L instances' own pins
-    if { $pd_l } { $n setDoNotTouch 1; incr nt }
+    $n setDoNotTouch 1
+    incr nt
   }
 }
-puts "ugdc: dont_touch on $ni crossing instances and $nt nets of PD_L"
+puts "ugdc: dont_touch on $nt nets of PD_L"

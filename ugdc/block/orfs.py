@@ -1,4 +1,5 @@
-"""The ORFS flow (synth to 6_final.gds) of block/config.mk with every cell of the library."""
+"""The ORFS flow (synth to 6_final.gds) of a design whose config includes the library's
+fragment (orfs/ugdc.mk): block/config.mk with every cell of the library by default."""
 import os
 import re
 import shutil
@@ -56,11 +57,13 @@ def flow(clean=True, lef_dir=None, design: Design = None,
     if clean:      # a rerun must not pick up an older stage's odb
         for d in ("results", "logs", "objects", "reports"):
             shutil.rmtree(work / d, ignore_errors=True)
+    # the design's config includes the fragment (orfs/ugdc.mk), which names the cells,
+    # LEFs, Liberty and GDS itself; only a LEF experiment overrides its LEFs
     cmd = ["make", "-f", str(paths.flow_home() / "Makefile"), f"DESIGN_CONFIG={design.config}",
-           f"UGDC_CELLS={' '.join(cells)}",
-           f"UGDC_LEFS={' '.join(str(p) for p in lefs(cells, lef_dir))}",
-           f"NUM_CORES={NUM_CORES}"] + list(design.make_vars)
-    # PDK_ROOT for GDS_LAYER_MAP in block/config.mk
+           f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"] + list(design.make_vars)
+    if lef_dir:
+        cmd.append(f"UGDC_LEFS={' '.join(str(p) for p in lefs(cells, lef_dir))}")
+    # PDK_ROOT for the fragment's GDS_LAYER_MAP
     env = dict(os.environ, FLOW_HOME=str(paths.flow_home()),
                PDK_ROOT=str(paths.pdk_root().parent), PDK=paths.pdk_root().name)
     log = work / "flow.log"
@@ -68,6 +71,7 @@ def flow(clean=True, lef_dir=None, design: Design = None,
     p = _run(cmd, "ORFS flow", timeout=timeout, cwd=work, env=env)
     secs = time.monotonic() - t0
     write_text_atomic(log, p.stdout + p.stderr)
-    errs = [l for l in (p.stdout + p.stderr).splitlines() if "[ERROR" in l or "Error" in l]
+    errs = [l for l in (p.stdout + p.stderr).splitlines()
+            if "[ERROR" in l or "Error" in l or "UGDC-VDDL-PROBLEM" in l]
     return FlowResult(p.returncode == 0 and (design.results() / "6_final.gds").is_file(), secs,
                       log, "\n".join(errs[-6:] or (p.stdout + p.stderr).splitlines()[-6:]))

@@ -28,11 +28,13 @@ USED = ("ls_lh_1", "ls_hl_1", "isoandb_1", "lsclk_lh_4")
 
 
 def inputs_hash() -> str:
-    """Hash of what the density runs read that bears on them: block/upf/*, and of the
-    cells they use (USED) the LEF and the Liberty group (a cell added to the library
-    elsewhere leaves the report current)."""
+    """Hash of what the density runs read that bears on them: block/upf/*, the ORFS
+    fragment (orfs/*), and of the cells they use (USED) the LEF and the Liberty group (a
+    cell added to the library elsewhere leaves the report current)."""
     h = hashlib.sha256()
-    for f in sorted(UPF_DIR.iterdir()):
+    # (orfs/ugdc_sta.tcl is for sign-off STA, which the runs do not read)
+    fragment = [f for f in sorted((paths.REPO / "orfs").iterdir()) if f.name != "ugdc_sta.tcl"]
+    for f in sorted(UPF_DIR.iterdir()) + fragment:
         if f.is_file():
             h.update(f.name.encode())
             h.update(f.read_bytes())

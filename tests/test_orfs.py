@@ -1,0 +1,233 @@
+"""The library's ORFS fragment (orfs/ugdc.mk) in a design written for it, not block/'s
+(tests/cases/orfs_user/: a gcd-style config plus the include line): the whole flow
+routes with VDDL on every crossing cell, router DRC 0, Magic and KLayout DRC 0 on the
+final GDS with its routing on sky130's layers, LVS against the routed netlist. The
+fragment's VDDL check stops the flow on each planted fault (design hooks the fragment
+chains, after the PDN and on the final design), and passes the same runs unplanted.
+`ugdc check-vddl` rejects the design built with only the four lines the README used to
+name (tests/cases/orfs_user/bare.mk), and a via moved just off its stripe, not one moved
+just inside it. Each flow runs once per session; the planted runs repeat one step from a
+copy of the good run's results."""
+import os
+import re
+import shutil
+import subprocess
+
+import gdstk
+import pytest
+
+from ugdc import block, paths, vddlcheck
+from ugdc.block.common import Design
+
+CASES = paths.REPO / "tests" / "cases" / "orfs_user"
+USER = Design("ugdc_user", CASES / "config.mk", "orfs_user")
+BARE = Design("ugdc_user", CASES / "bare.mk", "orfs_user_bare")
+CROSSING = re.compile(r"^\s*(ugdc__\w+)\s+(\w+)\s*\(", re.M)
+
+
+@pytest.fixture(scope="module")
+def user():
+    r = block.flow(design=USER)
+    assert r.ok, f"ORFS flow failed (log {r.log}):\n{r.tail}"
+    return r
+
+
+@pytest.fixture(scope="module")
+def bare():
+    r = block.flow(design=BARE)
+    assert r.ok, f"ORFS flow of the bare config failed (log {r.log}):\n{r.tail}"
+    return r
+
+
+def crossing_insts(design) -> dict:
+    """{instance: master} of our cells in the routed netlist."""
+    text = design.final("6_final.v").read_text()
+    return {i: m for m, i in CROSSING.findall(text)}
+
+
+def test_vddl_reaches_every_crossing_cell(user):
+    insts = crossing_insts(USER)
+    assert len(insts) == 9, insts          # lsclk_lh_4, four ls_lh_1, four isolation cells
+    assert vddlcheck.check_vddl(USER.final("6_final.odb")) == []
+    log = user.log.read_text()
+    # the fragment's hooks ran: one via per cell, and the check in the flow at both steps
+    assert f"ugdc: {len(insts)} VDDL vias" in log
+    assert "ugdc: VDDL check after the PDN step: every VDDL pin reached" in log
+    assert "ugdc: VDDL check after the final report (6_final.odb): every VDDL pin reached" in log
+
+
+def test_no_buffer_on_the_vddl_inputs(user):
+    """Port buffering stays on (the gcd config): dont_touch keeps it off the VDDL nets."""
+    text = USER.final("6_final.v").read_text()
+    for k in range(4):
+        assert re.search(rf"u_d{k} \(\.A\(d_l\[{k}\]\)", text), f"u_d{k}'s A is not d_l[{k}]"
+
+
+def test_router_drc_clean(user):
+    assert block.router_drc(USER) == 0
+
+
+def test_gds_drc_clean_on_sky130_layers(user):
+    """Magic and KLayout DRC 0 on the final GDS, whose top cell holds met1 and met2
+    routing on sky130's layers (68/20, 69/20): a wrong layer map cannot pass."""
+    lib = gdstk.read_gds(str(USER.final("6_final.gds")))
+    top = [c for c in lib.top_level() if c.name == USER.name][0]
+    count = {ld: 0 for ld in ((68, 20), (69, 20))}
+    for shape in list(top.polygons) + list(top.paths):
+        ld = (shape.layer, shape.datatype) if hasattr(shape, "layer") else \
+            (shape.layers[0], shape.datatypes[0])
+        if ld in count:
+            count[ld] += 1
+    assert min(count.values()) >= 10, count
+    r = block.gds_drc(USER)
+    assert r["magic"][0] == 0, r["magic"][1]
+    assert r["klayout"][0] == 0, r["klayout"][1]
+
+
+def test_lvs_matches(user):
+    r = block.lvs(design=USER)
+    assert r.match, "\n".join(r.messages[-10:])
+
+
+# ---- the check in the flow stops it -------------------------------------------------
+
+def _rerun(tmp_path, step, hook_var, plant):
+    """Step (a make target of ORFS) again from a copy of the good run's results, with a
+    config that sets the design hook hook_var to tests/cases/orfs_user/plant_<plant>.tcl
+    before the user's config (and so the fragment) is read: (return code, log)."""
+    work = tmp_path / "work"
+    res = work / "results" / "sky130hs" / USER.name / "base"
+    shutil.copytree(USER.results(), res)
+    cfg = tmp_path / "config.mk"
+    cfg.write_text(f"export {hook_var} = {CASES / f'plant_{plant}.tcl'}\n"
+                   f"include {USER.config}\n")
+    env = dict(os.environ, FLOW_HOME=str(paths.flow_home()),
+               PDK_ROOT=str(paths.pdk_root().parent), PDK=paths.pdk_root().name)
+    p = subprocess.run(["make", "-f", str(paths.flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}",
+                        f"WORK_HOME={work}", f"NUM_CORES={block.NUM_CORES}", step],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path,
+                       env=env)
+    return p.returncode, p.stdout + p.stderr
+
+
+def _problems(log):
+    return re.findall(r"^UGDC-VDDL-PROBLEM (.*)$", log, re.M)
+
+
+PDN = ("do-2_4_floorplan_pdn", "POST_PDN_TCL")
+FINAL = ("do-6_report", "PRE_FINAL_REPORT_TCL")
+
+
+@pytest.mark.parametrize("step", [PDN, FINAL], ids=["pdn", "final"])
+def test_unplanted_rerun_passes(user, tmp_path, step):
+    """The control: the same rerun with a hook that changes nothing passes the check."""
+    rc, log = _rerun(tmp_path, *step, "none")
+    assert "plant_none: nothing planted" in log, log[-2000:]
+    assert rc == 0 and not _problems(log), log[-2000:]
+
+
+@pytest.mark.parametrize("step,plant,named", [
+    (PDN, "unconnect", r"^u_d2 ugdc__ls_lh_1: VDDL pin on no net, not VDDL$"),
+    (PDN, "buffer", r"^plant_buf sky130_fd_sc_hs__buf_1: VPWR cell .* net plant_net "
+                    r"\(a VDDL-level pin of u_d1\), its pin X$"),
+    (PDN, "nostripe", r"^u_clk ugdc__lsclk_lh_4: VDDL not reached: not placed, and 1 rows"),
+    (FINAL, "novia", r"^u_q2 ugdc__isoor_1: VDDL not reached: its strap meets no VDDL "
+                     r"stripe or via$"),
+], ids=["pdn-unconnected", "pdn-vpwr-buffer", "pdn-row-without-stripe", "final-no-via"])
+def test_planted_fault_stops_the_flow(user, tmp_path, step, plant, named):
+    rc, log = _rerun(tmp_path, *step, plant)
+    problems = _problems(log)
+    assert rc != 0, "the flow went on"
+    assert any(re.search(named, p) for p in problems), problems or log[-2000:]
+    if plant != "nostripe":
+        assert len(problems) == 1, problems
+
+
+# ---- `ugdc check-vddl` on any routed design -------------------------------------------
+
+def test_check_vddl_rejects_the_bare_config(bare, capsys):
+    """The four-line config routes, with no net VDDL and VPWR buffers in front of the
+    shifters: one line for each crossing cell and each buffer, exit 1."""
+    rc = vddlcheck.main(BARE.final("6_final.odb"))
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 1
+    insts = crossing_insts(BARE)
+    assert len(insts) == 9
+    for i, m in insts.items():
+        assert f"{i} {m}: VDDL not reached: the block has no net VDDL" in out
+    buffers = [l for l in out if "VPWR cell" in l]
+    assert len(buffers) == 4 and all("a VDDL-level pin of u_d" in l for l in buffers), out
+    assert len(out) == 9 + 4
+
+
+def test_check_vddl_passes_the_fragment_build(user, capsys):
+    assert vddlcheck.main(USER.final("6_final.odb")) == 0
+
+
+MOVE_VIA = """read_db {src}
+set block [ord::get_db_block]
+set bb [[$block findInst u_q0] getBBox]
+set m3 {{}}
+foreach sw [[$block findNet VDDL] getSWires] {{
+  foreach w [$sw getWires] {{
+    if {{ ![$w isVia] && [[$w getTechLayer] getName] eq "met3" }} {{ lappend m3 $w }}
+  }}
+}}
+foreach sw [[$block findNet VDDL] getSWires] {{
+  foreach w [$sw getWires] {{
+    if {{ ![$w isVia] }} {{ continue }}
+    lassign [$w getViaXY] x y
+    if {{ $x <= [$bb xMin] || $x >= [$bb xMax] || $y <= [$bb yMin] || $y >= [$bb yMax] }} {{ continue }}
+    set via [$w getTechVia]
+    foreach b [$via getBoxes] {{
+      if {{ [[$b getTechLayer] getName] eq "met3" }} {{ set top [expr {{$y + [$b yMax]}}] }}
+    }}
+    foreach s $m3 {{
+      if {{ [$s xMin] <= $x && $x <= [$s xMax] && [$s yMin] <= $y && $y <= [$s yMax] }} {{
+        set margin [expr {{[$s yMax] - $top}}]
+      }}
+    }}
+    odb::dbSBox_destroy $w
+    odb::dbSBox_create $sw $via $x [expr {{$y + $margin + {extra}}}] STRIPE
+    puts "moved by [expr {{$margin + {extra}}}]"
+  }}
+}}
+write_db {dest}
+"""
+
+
+def _via_moved(tmp_path, extra):
+    """A copy of the good run's 6_final.odb with u_q0's VDDL via moved up to where its met3
+    pad's edge meets the stripe's edge, and extra dbu further."""
+    dest = tmp_path / f"moved_{extra}.odb"
+    script = tmp_path / "move.tcl"
+    script.write_text(MOVE_VIA.format(src=USER.final("6_final.odb"), extra=extra, dest=dest))
+    p = subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    moved = re.findall(r"^moved by (\d+)$", p.stdout, re.M)
+    assert len(moved) == 1 and dest.is_file(), p.stdout + p.stderr
+    return dest, int(moved[0])
+
+
+def test_check_vddl_via_just_on_and_just_off_the_stripe(user, tmp_path):
+    """u_q0's via moved up until its met3 pad's edge lies on the stripe's edge still
+    counts (the strap's met2 still holds the pad's); one 5 nm grid step further it does
+    not."""
+    on, dy = _via_moved(tmp_path, 0)
+    assert dy > 0
+    assert vddlcheck.check_vddl(on, work=tmp_path / "on") == []
+    off, _ = _via_moved(tmp_path, 5)
+    assert vddlcheck.check_vddl(off, work=tmp_path / "off") == \
+        ["u_q0 ugdc__isoand_1: VDDL not reached: its strap meets no VDDL stripe or via"]
+
+
+def test_fragment_names_a_missing_point(tmp_path):
+    """A Liberty point that does not exist stops make with the points there are."""
+    p = subprocess.run(["make", "-f", str(paths.flow_home() / "Makefile"),
+                        f"DESIGN_CONFIG={USER.config}", f"WORK_HOME={tmp_path}",
+                        "UGDC_LIB_POINT=nokit", "print-ADDITIONAL_LIBS"],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path,
+                       env=dict(os.environ, FLOW_HOME=str(paths.flow_home())))
+    assert p.returncode != 0
+    assert "ugdc: no Liberty" in p.stderr and "ugdc__nokit.lib" in p.stderr, p.stderr
+    assert "tt_025C_1v80_lv1v20" in p.stderr

@@ -6,6 +6,59 @@ that abut the kit's 3.33 um hs rows. Library prefix `ugdc`; every view of a cell
 `cells/<cell>/ugdc__<cell>.<ext>` (layout source `.py`, hand-written `.cdl`, generated `.lef`
 and `.v`); Liberty per corner in `lib/ugdc__<corner>.lib`.
 
+## Use the library in your design (ORFS, sky130hs)
+Build once: `make venv` and `make` in this checkout (`make` draws the GDS under `build/`,
+which the flow merges; nothing else is needed). Then, at the end of your design's
+`config.mk`, after your own settings:
+
+    export UGDC_ROOT = /path/to/this/checkout
+    include $(UGDC_ROOT)/orfs/ugdc.mk
+
+Instantiate our cells in your Verilog (synthesis never picks one: they are dont_use) and
+run ORFS as usual. The fragment (`orfs/ugdc.mk`) adds our LEFs and GDS, the Liberty of one
+characterized point, `UGDC_LIB_POINT` (a name of `lib/ugdc__<point>.lib`; default the
+typical `tt_025C_1v80_lv1v20`; take the point for your block's VDDL by the rule under
+"Which file for a block whose VDDL is X"), the kit's GDS layer map (the platform's `.lyt`
+puts the routing on layers no sky130 deck reads), and hooks under `orfs/` that read no
+design name:
+- `floorplan.tcl`, `global_place.tcl`: the crossing cells and their VDDL-level nets (read
+  from our Liberty) dont_touch, so neither the resizer nor port buffering puts a VPWR
+  buffer on a net that swings to VDDL or removes a shifter as a buffer;
+- `pdn.tcl`: your PDN script (or the platform's), with VDDL added: a met3 VDDL stripe
+  along every row over the cells' met2 VDDL strap, met4 and met5 VDDL stripes between the
+  grid's own, a met5 VDDL block pin; `vddl_vias.tcl` then drops one via per cell from
+  strap to stripe before detailed routing (one met3 track per row is the cost);
+- `cts.tcl`: a clock that enters at VDDL gets its tree after its clock shifter;
+- `post_pdn.tcl`, `final.tcl`: the VDDL check, which stops the flow and names each
+  instance whose VDDL pin no VDDL stripe or via reaches, and each VPWR cell that drives or
+  loads a VDDL-swing net.
+
+Where your config sets one of these hooks (PRE_FLOORPLAN_TCL, PDN_TCL, POST_PDN_TCL,
+PRE_GLOBAL_PLACE_TCL, PRE_CTS_TCL, PRE_DETAIL_ROUTE_TCL, POST_FINAL_REPORT_TCL) before the
+include line, yours still runs: the fragment keeps it as `UGDC_DESIGN_<VAR>` and sources
+it before its own. A PDN script of your own that lays VDDL itself gets none added (both
+blocks here do: `block/` by tap columns, `block/upf/` per domain). A design built without
+the fragment can be checked afterwards: `ugdc check-vddl build/.../6_final.odb` prints one
+line per problem and exits 1. Cells that a UPF inserts (the UPF route, see "UPF"): call
+`ugdc_keep_crossing` (`orfs/ugdc.tcl`) in your FOOTPRINT_TCL, right after insertion, as
+`block/upf/inserted.tcl` does. `tests/cases/orfs_user/` is a small design built this way
+with nothing else in its config (`tests/test_orfs.py`).
+
+Sign-off STA: `orfs/ugdc_sta.tcl` reads a routed block with the Liberty files the rule
+picks, one corner per PVT of the sign-off set, named after it. In a fresh `sta` session
+set `ugdc_vddl` to the block's {lowest highest} VDDL in volts, `ugdc_netlist` to its
+Verilog (`6_final.v`) and `ugdc_top` to its top module, then `source orfs/ugdc_sta.tcl`
+(optional: `ugdc_root`, `ugdc_hs_lib`). Slow and typical PVTs get the point at or below the
+lowest VDDL, the fast PVT the point at or above the highest; it prints one line per corner
+naming the file and links the design: read your SDC and SPEF, then `report_checks` (setup
+at the ss corners, hold at the ff one; `$ugdc_corners` lists them). Where a chosen file
+lacks a ugdc cell the netlist uses, it prints one line per cell and corner naming the
+nearest point that has it, and where a PVT has no point on the rule's side, a line with
+the points there are; then it exits 1 before reading any Liberty
+(`tests/test_orfs_sta.py`). Prefer `sta`: OpenROAD's `link_design` wants every cell of
+every file in every corner, used or not, and our files at the lower VDDL points leave some
+cells out, so in OpenROAD it links blocks only from 1.20 V (it says so, one line a cell).
+
 ## Set-up, build, test (a fresh machine of this kind)
 
     make venv     # set-up: .venv from requirements.txt (pinned), the ugdc CLI installed in it
@@ -505,8 +558,12 @@ VDDL outputs `q_l[4:0]` through `ls_hl_1`, `ls_hl_2`, `ls_hl_4`, `lsclk_hl_2` an
 `lsclk_hl_4` (the clock shifters carry data here, and are checked the same way); a forwarded clock `clk_o` through `lsclk_lh_2` and `isoclk_2` (`iso_sleep`, timed
 off the falling edge). The forwarded clock has its own VDDL input `clkf_l` (the same clock in
 the SDC): with two shifters on one VDDL clock net, CTS buffers that net with VPWR buffers
-(it skips a one-sink net). Our cells come in through ADDITIONAL_LEFS/LIBS/GDS, are
-dont_use for synthesis and dont_touch with their VDDL-swing nets (`block/dont_touch.tcl`).
+(it skips a one-sink net). Our cells come in through the fragment (`orfs/ugdc.mk`, the
+include line at the end of `block/config.mk`), as in any user's design: dont_use for
+synthesis, dont_touch with their VDDL-swing nets, the VDDL check after PDN and on the
+final design. This block brings VDDL its own way (below), so the fragment adds no VDDL
+stripe and drops no via here; its port buffering is on (the fragment's dont_touch keeps
+it off the VDDL inputs).
 
 VDDL: pdngen vias onto instance pins only for BLOCK masters and a core grid never sees
 instance pins, so the VDDL stripes must lie on the met2 strap itself. The flow's tapcell
@@ -628,13 +685,14 @@ rails would confine the cells to a few rows, and pdngen vias only onto its own s
 BLOCK pins. `block/upf/pdn.tcl` lays
 a narrow met3 VDDL stripe along the middle of every row, right over the met2 strap that
 every crossing cell carries at the same height in either orientation, tied to met4/met5
-VDDL stripes; before detailed routing `block/upf/vddl_vias.tcl` drops one via2 (the tech
+VDDL stripes; before detailed routing the fragment's `orfs/vddl_vias.tcl` drops one via2 (the tech
 LEF's M2M3_PR_R, whose met2 pad is the strap's height) per cell from its strap onto the
 stripe, where the strap is clear of the cell's other met2. The via lies within the strap
 and the stripe, so it adds nothing a router could hit; the stripes (in PD_L's rows too,
 where they carry nothing) cost a met3 track or two per row.
 
-What a user does by hand (all in `block/upf/`, each a hook of the flow):
+What a user does by hand (all in `block/upf/`, each a hook of the flow; the rest comes
+from the fragment, whose include line ends `block/upf/config.mk`):
 - read the UPF before `initialize_floorplan` (`upf.tcl`, PRE_FLOORPLAN), with the design
   linked hierarchically (`OPENROAD_HIERARCHICAL=1`, `SYNTH_KEEP_MODULES` for the domains'
   modules);
@@ -644,9 +702,10 @@ What a user does by hand (all in `block/upf/`, each a hook of the flow):
 - rebuild the rows (`inserted.tcl`, right after `initialize_floorplan`): it cuts every
   row within six rows (its `-gap`, at least one) above and below a domain's area and keeps
   rows only beside or inside it, so full-width bands leave no row at all;
-- keep the inserted cells and every net of PD_L `dont_touch` (a resizer buffer is a VPWR
-  cell) and build the clock tree on the shifted clock only (`cts.tcl`: CTS buffers the
-  VDDL clock too, its `dont_touch` notwithstanding);
+- keep the inserted cells (`ugdc_keep_crossing`) and every net of PD_L `dont_touch` (a
+  resizer buffer is a VPWR cell); the fragment's `orfs/cts.tcl` builds the clock tree on
+  the shifted clock only (CTS buffers a VDDL clock too, its `dont_touch`
+  notwithstanding; `clk_l` feeds PD_L's logic, which runs on VDDL);
 - tie the supply pins by domain (`supply.tcl`): `add_global_connection -region` matches
   only the region's group (not the taps and fillers in its rows) and `global_connect`
   leaves a connected pin as it is;
