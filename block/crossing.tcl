@@ -67,17 +67,7 @@ proc ugdc_stripe_span {master} {
   foreach p $pins {
     # free stretches of the pin after cutting out the obstructions
     set free [list $p]
-    foreach o [lsort -index 0 -integer $obs] {
-      set next {}
-      foreach f $free {
-        lassign $f a b
-        lassign $o oa ob
-        if { $ob <= $a || $oa >= $b } { lappend next $f; continue }
-        if { $oa > $a } { lappend next [list $a $oa] }
-        if { $ob < $b } { lappend next [list $ob $b] }
-      }
-      set free $next
-    }
+    foreach o $obs { set free [ugdc_cut $free {*}$o] }
     foreach f $free {
       lassign $f a b
       if { $b - $a > $best_w } { set best_w [expr {$b - $a}]; set best $f }

@@ -125,6 +125,18 @@ proc ugdc_inside {a b} {
         && [lindex $a 1] >= [lindex $b 1] && [lindex $a 3] <= [lindex $b 3]}
 }
 
+# the stretches {{a b} ...} with oa..ob cut out of them
+proc ugdc_cut {free oa ob} {
+  set next {}
+  foreach f $free {
+    lassign $f a b
+    if { $ob <= $a || $oa >= $b } { lappend next $f; continue }
+    if { $oa > $a } { lappend next [list $a $oa] }
+    if { $ob < $b } { lappend next [list $ob $b] }
+  }
+  return $next
+}
+
 # the middle of a stretch, on the 5 nm manufacturing grid
 proc ugdc_span_mid {a b} {
   return [expr {5 * int(round(($a + $b) / 10.0))}]
@@ -164,16 +176,7 @@ proc ugdc_via_span {master pad_w pad_h space} {
       if { [$o yMax] + $space <= $yc - $pad_h / 2 || [$o yMin] - $space >= $yc + $pad_h / 2 } {
         continue
       }
-      set oa [expr {[$o xMin] - $space}]
-      set ob [expr {[$o xMax] + $space}]
-      set next {}
-      foreach f $free {
-        lassign $f a b
-        if { $ob <= $a || $oa >= $b } { lappend next $f; continue }
-        if { $oa > $a } { lappend next [list $a $oa] }
-        if { $ob < $b } { lappend next [list $ob $b] }
-      }
-      set free $next
+      set free [ugdc_cut $free [expr {[$o xMin] - $space}] [expr {[$o xMax] + $space}]]
     }
     foreach f $free {
       lassign $f a b
@@ -229,7 +232,9 @@ proc ugdc_vddl_problems {} {
       lappend out "[$i getName] [[$i getMaster] getName]: VDDL not reached: the block has no net VDDL"
     }
   } else {
-    if { [llength [$vddl getBTerms]] == 0 } {
+    set pins 0
+    foreach bt [$vddl getBTerms] { incr pins [llength [$bt getBPins]] }
+    if { $pins == 0 } {
       lappend out "VDDL: the block has no VDDL pin (nothing brings VDDL in)"
     }
     # VDDL's special wiring: met2 and met3 wires, and the met2 of every via whose met3

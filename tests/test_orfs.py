@@ -131,12 +131,13 @@ def test_unplanted_rerun_passes(user, tmp_path, step):
     (PDN, "buffer", r"^plant_buf sky130_fd_sc_hs__buf_1: VPWR cell .* net plant_net "
                     r"\(a VDDL-level pin of u_d1\), its pin X$"),
     (PDN, "nostripe", r"^u_clk ugdc__lsclk_lh_4: VDDL not reached: not placed, and 1 rows"),
-    (FINAL, "novia", r"^u_q2 ugdc__isoor_1: VDDL not reached: its strap meets no VDDL "
-                     r"stripe or via$"),
+    (FINAL, "novia", r"^{lone}: VDDL not reached: its strap meets no VDDL stripe or via$"),
 ], ids=["pdn-unconnected", "pdn-vpwr-buffer", "pdn-row-without-stripe", "final-no-via"])
 def test_planted_fault_stops_the_flow(user, tmp_path, step, plant, named):
     rc, log = _rerun(tmp_path, *step, plant)
     problems = _problems(log)
+    lone = re.findall(r"^plant_novia: (\S+ \S+)$", log, re.M)    # the cell it chose
+    named = named.format(lone=re.escape(lone[0]) if lone else "?")
     assert rc != 0, "the flow went on"
     assert any(re.search(named, p) for p in problems), problems or log[-2000:]
     if plant != "nostripe":
@@ -165,8 +166,11 @@ def test_check_vddl_passes_the_fragment_build(user, capsys):
 
 
 MOVE_VIA = """read_db {src}
+source {lone}
 set block [ord::get_db_block]
-set bb [[$block findInst u_q0] getBBox]
+set inst [plant_lone_inst]
+puts "target [$inst getName] [[$inst getMaster] getName]"
+set bb [$inst getBBox]
 set m3 {{}}
 foreach sw [[$block findNet VDDL] getSWires] {{
   foreach w [$sw getWires] {{
@@ -197,28 +201,30 @@ write_db {dest}
 
 
 def _via_moved(tmp_path, extra):
-    """A copy of the good run's 6_final.odb with u_q0's VDDL via moved up to where its met3
-    pad's edge meets the stripe's edge, and extra dbu further."""
+    """A copy of the good run's 6_final.odb with the VDDL via of a crossing cell whose
+    strap abuts no other moved up to where its met3 pad's edge meets the stripe's edge,
+    and extra dbu further: (the copy, the distance moved, "instance master")."""
     dest = tmp_path / f"moved_{extra}.odb"
     script = tmp_path / "move.tcl"
-    script.write_text(MOVE_VIA.format(src=USER.final("6_final.odb"), extra=extra, dest=dest))
+    script.write_text(MOVE_VIA.format(src=USER.final("6_final.odb"), extra=extra, dest=dest,
+                                      lone=CASES / "lone.tcl"))
     p = subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
                        capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
     moved = re.findall(r"^moved by (\d+)$", p.stdout, re.M)
-    assert len(moved) == 1 and dest.is_file(), p.stdout + p.stderr
-    return dest, int(moved[0])
+    target = re.findall(r"^target (\S+ \S+)$", p.stdout, re.M)
+    assert len(moved) == 1 and target and dest.is_file(), p.stdout + p.stderr
+    return dest, int(moved[0]), target[0]
 
 
 def test_check_vddl_via_just_on_and_just_off_the_stripe(user, tmp_path):
-    """u_q0's via moved up until its met3 pad's edge lies on the stripe's edge still
-    counts (the strap's met2 still holds the pad's); one 5 nm grid step further it does
-    not."""
-    on, dy = _via_moved(tmp_path, 0)
+    """A via moved up until its met3 pad's edge lies on the stripe's edge still counts
+    (the strap's met2 still touches the pad's); one 5 nm grid step further it does not."""
+    on, dy, _ = _via_moved(tmp_path, 0)
     assert dy > 0
     assert vddlcheck.check_vddl(on, work=tmp_path / "on") == []
-    off, _ = _via_moved(tmp_path, 5)
+    off, _, target = _via_moved(tmp_path, 5)
     assert vddlcheck.check_vddl(off, work=tmp_path / "off") == \
-        ["u_q0 ugdc__isoand_1: VDDL not reached: its strap meets no VDDL stripe or via"]
+        [f"{target}: VDDL not reached: its strap meets no VDDL stripe or via"]
 
 
 def test_fragment_names_a_missing_point(tmp_path):

@@ -1,7 +1,10 @@
 # Planted fault (design PRE_FINAL_REPORT hook, before 6_final.odb is written and the
-# fragment's final check runs): the VDDL via on u_q2's strap removed.
+# fragment's final check runs): the VDDL via of a crossing cell whose strap abuts no
+# other removed.
+source [file join [file dirname [info script]] lone.tcl]
 set block [ord::get_db_block]
-set bb [[$block findInst u_q2] getBBox]
+set inst [plant_lone_inst]
+set bb [$inst getBBox]
 set n 0
 foreach sw [[$block findNet VDDL] getSWires] {
   foreach w [$sw getWires] {
@@ -14,4 +17,5 @@ foreach sw [[$block findNet VDDL] getSWires] {
     }
   }
 }
-if { $n == 0 } { error "plant_novia: no VDDL via on u_q2" }
+if { $n == 0 } { error "plant_novia: no VDDL via on [$inst getName]" }
+puts "plant_novia: [$inst getName] [[$inst getMaster] getName]"
