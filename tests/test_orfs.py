@@ -130,9 +130,12 @@ def test_unplanted_rerun_passes(user, tmp_path, step):
     (PDN, "unconnect", r"^u_d2 ugdc__ls_lh_1: VDDL pin on no net, not VDDL$"),
     (PDN, "buffer", r"^plant_buf sky130_fd_sc_hs__buf_1: VPWR cell .* net plant_net "
                     r"\(a VDDL-level pin of u_d1\), its pin X$"),
+    (PDN, "load", r"^plant_load sky130_fd_sc_hs__buf_1: VPWR cell .* net clk_l "
+                  r"\(a VDDL-level pin of u_clk\), its pin A$"),
     (PDN, "nostripe", r"^u_clk ugdc__lsclk_lh_4: VDDL not reached: not placed, and 1 rows"),
     (FINAL, "novia", r"^{lone}: VDDL not reached: its strap meets no VDDL stripe or via$"),
-], ids=["pdn-unconnected", "pdn-vpwr-buffer", "pdn-row-without-stripe", "final-no-via"])
+], ids=["pdn-unconnected", "pdn-vpwr-driver", "pdn-vpwr-load", "pdn-row-without-stripe",
+        "final-no-via"])
 def test_planted_fault_stops_the_flow(user, tmp_path, step, plant, named):
     rc, log = _rerun(tmp_path, *step, plant)
     problems = _problems(log)
