@@ -8,7 +8,8 @@ and `.v`); Liberty per corner in `lib/ugdc__<corner>.lib`.
 
 ## Use the library in your design (ORFS, sky130hs)
 Build once: `make venv` and `make` in this checkout (`make` draws the GDS under `build/`,
-which the flow merges; nothing else is needed). Then, at the end of your design's
+which the flow merges; `make build` alone draws just the GDS and LEF; nothing else is
+needed, and the fragment names any GDS still missing). Then, at the end of your design's
 `config.mk`, after your own settings:
 
     export UGDC_ROOT = /path/to/this/checkout
