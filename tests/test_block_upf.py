@@ -169,3 +169,58 @@ def test_readme_states_the_two_core_time():
                   r"[^)]*\):\s+flow and\s+checks\s+took (\d+) min",
                   (paths.REPO / "README.md").read_text())
     assert r and int(r.group(1)) == round(float(m.group(1)) / 60), (r and r.group(1), m.group(1))
+
+
+# ---- the fragment's VDDL check (orfs/ugdc.tcl) on this block's domains ---------------
+
+PD_L_LOAD = """read_db {src}
+source {tcl}
+set block [ord::get_db_block]
+# {which}: a net of PD_L's logic, driven by a cell on VDDL, or the VDDL port rst_l
+set net NULL
+if {{ "{which}" eq "port" }} {{
+  set net [[$block findBTerm rst_l] getNet]
+}} else {{
+  foreach i [lsort -command {{apply {{{{a b}} {{string compare [$a getName] [$b getName]}}}}}} [$block getInsts]] {{
+    if {{ [ugdc_supply $i] ne "VDDL" }} {{ continue }}
+    foreach it [$i getITerms] {{
+      if {{ [$it isOutputSignal] && [$it getNet] ne "NULL" }} {{ set net [$it getNet]; break }}
+    }}
+    if {{ $net ne "NULL" }} {{ break }}
+  }}
+}}
+puts "net [$net getName]"
+$net setDoNotTouch 0
+set b [odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hs__buf_1] plant_load]
+[$b findITerm A] connect $net
+foreach p {{VPWR VPB}} {{ [$b findITerm $p] connect [$block findNet VDD] }}
+foreach p {{VGND VNB}} {{ [$b findITerm $p] connect [$block findNet VSS] }}
+write_db {dest}
+"""
+
+
+def test_fragment_vddl_check_passes_the_block(built):
+    from ugdc import vddlcheck
+    assert vddlcheck.check_vddl(BASE.final("6_final.odb")) == []
+
+
+@pytest.mark.parametrize("which,cause", [
+    ("driven", r"driven by \S+, a cell on VDDL"),
+    ("port", r"a port into \S+, a cell on VDDL")])
+def test_fragment_vddl_check_catches_a_vpwr_load_on_pd_l(built, tmp_path, which, cause):
+    """A VPWR buf_1 reading a net of PD_L's logic (driven there), or PD_L's VDDL input
+    rst_l: the fragment's check names it."""
+    import subprocess
+    from ugdc import vddlcheck
+    dest = tmp_path / "planted.odb"
+    script = tmp_path / "plant.tcl"
+    script.write_text(PD_L_LOAD.format(src=BASE.final("6_final.odb"), tcl=vddlcheck.UGDC_TCL,
+                                       which=which, dest=dest))
+    p = subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    net = re.findall(r"^net (\S+)$", p.stdout, re.M)
+    assert net and dest.is_file(), p.stdout + p.stderr
+    got = vddlcheck.check_vddl(dest, work=tmp_path / "check")
+    assert len(got) == 1 and re.fullmatch(
+        rf"plant_load sky130_fd_sc_hs__buf_1: VPWR cell \(VPWR on VDD\) on VDDL-swing net "
+        rf"{re.escape(net[0])} \({cause}\), its pin A", got[0]), got

@@ -230,6 +230,24 @@ def test_check_vddl_via_just_on_and_just_off_the_stripe(user, tmp_path):
         [f"{target}: VDDL not reached: its strap meets no VDDL stripe or via"]
 
 
+NO_PIN = """read_db {src}
+foreach bt [[[ord::get_db_block] findNet VDDL] getBTerms] {{
+  foreach bp [$bt getBPins] {{ odb::dbBPin_destroy $bp }}
+}}
+write_db {dest}
+"""
+
+
+def test_check_vddl_names_a_block_without_a_vddl_pin(user, tmp_path):
+    dest = tmp_path / "nopin.odb"
+    script = tmp_path / "nopin.tcl"
+    script.write_text(NO_PIN.format(src=USER.final("6_final.odb"), dest=dest))
+    subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
+                   capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    assert vddlcheck.check_vddl(dest, work=tmp_path / "check") == \
+        ["VDDL: the block has no VDDL pin (nothing brings VDDL in)"]
+
+
 def test_fragment_names_a_missing_point(tmp_path):
     """A Liberty point that does not exist stops make with the points there are."""
     p = subprocess.run(["make", "-f", str(paths.flow_home() / "Makefile"),
