@@ -84,7 +84,7 @@ netgen, klayout, ngspice, openroad, sta, yosys, iverilog on PATH; `$PDK_ROOT/$PD
 sky130A; `$FLOW_HOME` = OpenROAD-flow-scripts); a missing tool or kit file is a one-line
 error. Time per test file, the wall time and the cores of the last `make test`:
 `reports/ci-times.md`; of the last `make char`: `reports/char-times.md`. Measured
-on 2 cores (`taskset -c 0,1 bash .ci/run`, fresh clone): `make test` took 55 min
+on 2 cores (`taskset -c 0,1 bash .ci/run`, fresh clone): `make test` took 61 min
 (`.ci/run` adds the venv set-up); a test holds this figure to the report.
 `UGDC_JOBS=N` sets the characterization pool's size (default: the usable cores).
 
