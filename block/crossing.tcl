@@ -38,30 +38,8 @@ set ::ugdc_m5_pitch  13.6
 # wiring) and of its met1/met2 signal pins (detailed placement rejects a cell whose
 # met1 pin lies under a supply stripe: DPL-0010 "Blocked layers check failed").
 proc ugdc_stripe_span {master} {
-  set pins {}
-  foreach mpin [[$master findMTerm VDDL] getMPins] {
-    foreach box [$mpin getGeometry] {
-      if { [[$box getTechLayer] getName] eq "met2" } {
-        lappend pins [list [$box xMin] [$box xMax]]
-      }
-    }
-  }
-  set obs {}
-  foreach box [$master getObstructions] {
-    if { [[$box getTechLayer] getName] eq "met2" } {
-      lappend obs [list [$box xMin] [$box xMax]]
-    }
-  }
-  foreach mterm [$master getMTerms] {
-    if { [$mterm getSigType] ne "SIGNAL" } { continue }
-    foreach mpin [$mterm getMPins] {
-      foreach box [$mpin getGeometry] {
-        if { [[$box getTechLayer] getName] in {met1 met2} } {
-          lappend obs [list [$box xMin] [$box xMax]]
-        }
-      }
-    }
-  }
+  set pins [lmap g [ugdc_strap $master] {list [$g xMin] [$g xMax]}]
+  set obs [lmap g [ugdc_blockers $master met2 {met1 met2}] {list [$g xMin] [$g xMax]}]
   set best {}
   set best_w -1
   foreach p $pins {

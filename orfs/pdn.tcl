@@ -108,20 +108,15 @@ if { !$::ugdc_vddl_tied } {
 foreach inst $ugdc_kept { $inst setDoNotTouch 1 }
 
 if { !$::ugdc_vddl_laid } {
-  # the strap's centre line, the same in every crossing cell and either orientation
+  # the strap's centre line: half the row height in every cell, so that one met3 stripe
+  # per row lies on it in either orientation
   set block [ord::get_db_block]
-  set yc {}
-  foreach inst [ugdc_vddl_insts] {
-    set m [$inst getMaster]
-    foreach mp [[$m findMTerm VDDL] getMPins] {
-      foreach g [$mp getGeometry] {
-        if { [[$g getTechLayer] getName] ne "met2" } { continue }
-        set c [expr {([$g yMin] + [$g yMax]) / 2}]
-        if { 2 * $c != [$m getHeight] } {
-          error "ugdc: [$m getName]: VDDL strap centred at y = [ugdc_um $c] um, not half the\
-            row height: one met3 stripe per row cannot lie on it in both orientations"
-        }
-        lappend yc $c
+  foreach m [lsort -unique [lmap inst [ugdc_vddl_insts] {$inst getMaster}]] {
+    foreach g [ugdc_strap $m] {
+      set c [expr {([$g yMin] + [$g yMax]) / 2}]
+      if { 2 * $c != [$m getHeight] } {
+        error "ugdc: [$m getName]: VDDL strap centred at y = [ugdc_um $c] um, not half the\
+          row height: one met3 stripe per row cannot lie on it in both orientations"
       }
     }
   }

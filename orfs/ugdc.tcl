@@ -102,13 +102,51 @@ proc ugdc_place_rect {inst x0 y0 x1 y1} {
                [expr {[$bb xMin] + $x1}] [expr {[$bb yMin] + $y1}]]
 }
 
+# The met2 shapes (dbBox, in the master's own coordinates) of master's VDDL pin: its strap.
+proc ugdc_strap {master} {
+  set out {}
+  foreach mp [[$master findMTerm VDDL] getMPins] {
+    foreach g [$mp getGeometry] {
+      if { [[$g getTechLayer] getName] eq "met2" } { lappend out $g }
+    }
+  }
+  return $out
+}
+
+# The shapes (dbBox, master coordinates) a VDDL connection on master must clear: its
+# obstructions on obs_layers (its own wiring) and its signal pins on pin_layers.
+proc ugdc_blockers {master obs_layers pin_layers} {
+  set out {}
+  foreach g [$master getObstructions] {
+    if { [[$g getTechLayer] getName] in $obs_layers } { lappend out $g }
+  }
+  foreach mt [$master getMTerms] {
+    if { [$mt getSigType] in {POWER GROUND} } { continue }
+    foreach mp [$mt getMPins] {
+      foreach g [$mp getGeometry] {
+        if { [[$g getTechLayer] getName] in $pin_layers } { lappend out $g }
+      }
+    }
+  }
+  return $out
+}
+
 # The met2 shapes of inst's VDDL pin, placed.
 proc ugdc_strap_rects {inst} {
   set out {}
-  foreach mp [[[$inst getMaster] findMTerm VDDL] getMPins] {
-    foreach g [$mp getGeometry] {
-      if { [[$g getTechLayer] getName] eq "met2" } {
-        lappend out [ugdc_place_rect $inst [$g xMin] [$g yMin] [$g xMax] [$g yMax]]
+  foreach g [ugdc_strap [$inst getMaster]] {
+    lappend out [ugdc_place_rect $inst [$g xMin] [$g yMin] [$g xMax] [$g yMax]]
+  }
+  return $out
+}
+
+# {x0 y0 x1 y1 ...}: the non-via special wires of net on layer
+proc ugdc_swire_rects {net layer} {
+  set out {}
+  foreach sw [$net getSWires] {
+    foreach w [$sw getWires] {
+      if { ![$w isVia] && [[$w getTechLayer] getName] eq $layer } {
+        lappend out [list [$w xMin] [$w yMin] [$w xMax] [$w yMax]]
       }
     }
   }
@@ -146,25 +184,9 @@ proc ugdc_span_mid {a b} {
 # where a via's met2 pad (pad_w x pad_h) clears, by the met2 spacing, the cell's other
 # met2 (obstructions, met2 signal pins); its centre line yc.
 proc ugdc_via_span {master pad_w pad_h space} {
-  set strap {}
-  foreach mp [[$master findMTerm VDDL] getMPins] {
-    foreach g [$mp getGeometry] {
-      if { [[$g getTechLayer] getName] eq "met2" } { lappend strap $g }
-    }
-  }
+  set strap [ugdc_strap $master]
   if { [llength $strap] == 0 } { error "ugdc: [$master getName] has no met2 VDDL strap" }
-  set obs {}
-  foreach g [$master getObstructions] {
-    if { [[$g getTechLayer] getName] eq "met2" } { lappend obs $g }
-  }
-  foreach mt [$master getMTerms] {
-    if { [$mt getSigType] in {POWER GROUND} } { continue }
-    foreach mp [$mt getMPins] {
-      foreach g [$mp getGeometry] {
-        if { [[$g getTechLayer] getName] eq "met2" } { lappend obs $g }
-      }
-    }
-  }
+  set obs [ugdc_blockers $master met2 met2]
   set best {}
   set best_w -1
   foreach s $strap {
@@ -239,13 +261,11 @@ proc ugdc_vddl_problems {} {
     }
     # VDDL's special wiring: met2 and met3 wires, and the met2 of every via whose met3
     # lies on a met3 wire (a via from a strap up to a stripe)
-    set m2 {}; set m3 {}; set vias {}
+    set m2 [ugdc_swire_rects $vddl met2]
+    set m3 [ugdc_swire_rects $vddl met3]
+    set vias {}
     foreach sw [$vddl getSWires] {
-      foreach w [$sw getWires] {
-        if { [$w isVia] } { lappend vias [ugdc_via_boxes $w]; continue }
-        set r [list [$w xMin] [$w yMin] [$w xMax] [$w yMax]]
-        switch -- [[$w getTechLayer] getName] { met2 { lappend m2 $r } met3 { lappend m3 $r } }
-      }
+      foreach w [$sw getWires] { if { [$w isVia] } { lappend vias [ugdc_via_boxes $w] } }
     }
     set seeds $m2
     foreach v $vias {
@@ -294,16 +314,11 @@ proc ugdc_vddl_problems {} {
       set bare {}
       foreach row [$block getRows] {
         set rb [$row getBBox]
-        set band {}
-        foreach mp [[$m findMTerm VDDL] getMPins] {
-          foreach g [$mp getGeometry] {
-            if { [[$g getTechLayer] getName] ne "met2" } { continue }
-            set H [$m getHeight]
-            lassign [list [$g yMin] [$g yMax]] y0 y1
-            if { [$row getOrient] in {MX R180} } { lassign [list [expr {$H - $y1}] [expr {$H - $y0}]] y0 y1 }
-            set band [list [$rb xMin] [expr {[$rb yMin] + ($y0 + $y1) / 2}] \
-                           [$rb xMax] [expr {[$rb yMin] + ($y0 + $y1) / 2}]]
-          }
+        set H [$m getHeight]
+        foreach g [ugdc_strap $m] {
+          set yc [expr {([$g yMin] + [$g yMax]) / 2}]
+          if { [$row getOrient] in {MX R180} } { set yc [expr {$H - $yc}] }
+          set band [list [$rb xMin] [expr {[$rb yMin] + $yc}] [$rb xMax] [expr {[$rb yMin] + $yc}]]
         }
         set ok [ugdc_covers $m3 $band]
         if { !$ok } { lappend bare [$row getName] }

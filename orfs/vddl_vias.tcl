@@ -23,14 +23,7 @@ foreach b [$via getBoxes] {
   }
 }
 set m2_space [[$tech findLayer met2] getSpacing]
-set m3 {}
-foreach sw [$net getSWires] {
-  foreach w [$sw getWires] {
-    if { ![$w isVia] && [[$w getTechLayer] getName] eq "met3" } {
-      lappend m3 [list [$w xMin] [$w yMin] [$w xMax] [$w yMax]]
-    }
-  }
-}
+set m3 [ugdc_swire_rects $net met3]
 # (the special wire only when there is a via for it: DEF has no empty ROUTED section)
 set sw NULL
 set n 0

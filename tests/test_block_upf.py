@@ -210,14 +210,12 @@ def test_fragment_vddl_check_passes_the_block(built):
 def test_fragment_vddl_check_catches_a_vpwr_load_on_pd_l(built, tmp_path, which, cause):
     """A VPWR buf_1 reading a net of PD_L's logic (driven there), or PD_L's VDDL input
     rst_l: the fragment's check names it."""
-    import subprocess
     from ugdc import vddlcheck
     dest = tmp_path / "planted.odb"
     script = tmp_path / "plant.tcl"
     script.write_text(PD_L_LOAD.format(src=BASE.final("6_final.odb"), tcl=vddlcheck.UGDC_TCL,
                                        which=which, dest=dest))
-    p = subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    p = vddlcheck.openroad(script, tmp_path)
     net = re.findall(r"^net (\S+)$", p.stdout, re.M)
     assert net and dest.is_file(), p.stdout + p.stderr
     got = vddlcheck.check_vddl(dest, work=tmp_path / "check")

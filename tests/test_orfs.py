@@ -8,7 +8,6 @@ chains, after the PDN and on the final design), and passes the same runs unplant
 name (tests/cases/orfs_user/bare.mk), and a via moved just off its stripe, not one moved
 just inside it. Each flow runs once per session; the planted runs repeat one step from a
 copy of the good run's results."""
-import os
 import re
 import shutil
 import subprocess
@@ -18,6 +17,7 @@ import pytest
 
 from ugdc import block, paths, vddlcheck
 from ugdc.block.common import Design
+from ugdc.block.orfs import flow_env
 
 CASES = paths.REPO / "tests" / "cases" / "orfs_user"
 USER = Design("ugdc_user", CASES / "config.mk", "orfs_user")
@@ -101,12 +101,10 @@ def _rerun(tmp_path, step, hook_var, plant):
     cfg = tmp_path / "config.mk"
     cfg.write_text(f"export {hook_var} = {CASES / f'plant_{plant}.tcl'}\n"
                    f"include {USER.config}\n")
-    env = dict(os.environ, FLOW_HOME=str(paths.flow_home()),
-               PDK_ROOT=str(paths.pdk_root().parent), PDK=paths.pdk_root().name)
     p = subprocess.run(["make", "-f", str(paths.flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}",
                         f"WORK_HOME={work}", f"NUM_CORES={block.NUM_CORES}", step],
                        capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path,
-                       env=env)
+                       env=flow_env())
     return p.returncode, p.stdout + p.stderr
 
 
@@ -211,8 +209,7 @@ def _via_moved(tmp_path, extra):
     script = tmp_path / "move.tcl"
     script.write_text(MOVE_VIA.format(src=USER.final("6_final.odb"), extra=extra, dest=dest,
                                       lone=CASES / "lone.tcl"))
-    p = subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    p = vddlcheck.openroad(script, tmp_path)
     moved = re.findall(r"^moved by (\d+)$", p.stdout, re.M)
     target = re.findall(r"^target (\S+ \S+)$", p.stdout, re.M)
     assert len(moved) == 1 and target and dest.is_file(), p.stdout + p.stderr
@@ -242,8 +239,7 @@ def test_check_vddl_names_a_block_without_a_vddl_pin(user, tmp_path):
     dest = tmp_path / "nopin.odb"
     script = tmp_path / "nopin.tcl"
     script.write_text(NO_PIN.format(src=USER.final("6_final.odb"), dest=dest))
-    subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
-                   capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    vddlcheck.openroad(script, tmp_path)
     assert vddlcheck.check_vddl(dest, work=tmp_path / "check") == \
         ["VDDL: the block has no VDDL pin (nothing brings VDDL in)"]
 
@@ -254,7 +250,7 @@ def test_fragment_names_a_missing_point(tmp_path):
                         f"DESIGN_CONFIG={USER.config}", f"WORK_HOME={tmp_path}",
                         "UGDC_LIB_POINT=nokit", "print-ADDITIONAL_LIBS"],
                        capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path,
-                       env=dict(os.environ, FLOW_HOME=str(paths.flow_home())))
+                       env=flow_env())
     assert p.returncode != 0
     assert "ugdc: no Liberty" in p.stderr and "ugdc__nokit.lib" in p.stderr, p.stderr
     assert "tt_025C_1v80_lv1v20" in p.stderr

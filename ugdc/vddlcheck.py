@@ -4,6 +4,7 @@ wants to see a routed design's state: one line per instance whose VDDL pin no VD
 or via reaches, or that is a VPWR cell on a net that swings to VDDL."""
 import os
 import re
+import subprocess
 from pathlib import Path
 
 from . import paths
@@ -21,10 +22,16 @@ puts "UGDC-VDDL-DONE"
 """
 
 
+def openroad(script, cwd, env=None):
+    """OpenROAD on a Tcl script (no init file, stdin closed), in cwd: the finished process."""
+    return subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=cwd,
+                          env=env)
+
+
 def check_vddl(odb, lib=None, work=None) -> list:
     """The problems the check finds in odb (empty: none). work: the run folder (default
     build/check-vddl/<odb's stem>)."""
-    import subprocess
     odb = Path(odb).resolve()
     if not odb.is_file():
         raise UgdcError(f"{odb}: no such design database")
@@ -33,9 +40,7 @@ def check_vddl(odb, lib=None, work=None) -> list:
     work.mkdir(parents=True, exist_ok=True)
     script = work / "check_vddl.tcl"
     write_text_atomic(script, SCRIPT.format(odb=odb, tcl=UGDC_TCL))
-    p = subprocess.run([paths.tool("openroad"), "-no_init", "-exit", str(script)],
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=work,
-                       env=dict(os.environ, UGDC_LIB=str(lib)))
+    p = openroad(script, work, dict(os.environ, UGDC_LIB=str(lib)))
     out = p.stdout + p.stderr
     write_text_atomic(work / "check_vddl.log", out)
     if p.returncode != 0 or "UGDC-VDDL-DONE" not in out:

@@ -32,6 +32,13 @@ def lefs(cells, lef_dir=None) -> list:
     return out
 
 
+def flow_env() -> dict:
+    """The environment an ORFS make run needs: FLOW_HOME, and PDK_ROOT/PDK for the
+    fragment's GDS_LAYER_MAP."""
+    return dict(os.environ, FLOW_HOME=str(paths.flow_home()),
+                PDK_ROOT=str(paths.pdk_root().parent), PDK=paths.pdk_root().name)
+
+
 @dataclass
 class FlowResult:
     ok: bool
@@ -63,12 +70,9 @@ def flow(clean=True, lef_dir=None, design: Design = None,
            f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"] + list(design.make_vars)
     if lef_dir:
         cmd.append(f"UGDC_LEFS={' '.join(str(p) for p in lefs(cells, lef_dir))}")
-    # PDK_ROOT for the fragment's GDS_LAYER_MAP
-    env = dict(os.environ, FLOW_HOME=str(paths.flow_home()),
-               PDK_ROOT=str(paths.pdk_root().parent), PDK=paths.pdk_root().name)
     log = work / "flow.log"
     t0 = time.monotonic()
-    p = _run(cmd, "ORFS flow", timeout=timeout, cwd=work, env=env)
+    p = _run(cmd, "ORFS flow", timeout=timeout, cwd=work, env=flow_env())
     secs = time.monotonic() - t0
     write_text_atomic(log, p.stdout + p.stderr)
     errs = [l for l in (p.stdout + p.stderr).splitlines()

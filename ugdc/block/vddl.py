@@ -25,12 +25,7 @@ foreach {{name dx}} {{{shift}}} {{
 # the fragment's check (orfs/ugdc.tcl): a problem line starts with the instance's name
 set bad {{}}
 foreach p [ugdc_vddl_problems] {{ dict set bad [lindex $p 0] 1; puts "UGDC-VDDL-PROBLEM $p" }}
-set nstripes 0
-foreach sw [$net getSWires] {{
-  foreach w [$sw getWires] {{
-    if {{ ![$w isVia] && [[$w getTechLayer] getName] eq "met2" }} {{ incr nstripes }}
-  }}
-}}
+set nstripes [llength [ugdc_swire_rects $net met2]]
 foreach i [ugdc_vddl_insts] {{
   set v [expr {{[dict exists $bad [$i getName]] ? "off" : "on"}}]
   set it [$i findITerm VDDL]

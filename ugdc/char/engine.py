@@ -7,9 +7,10 @@ ngspice's OpenMP threads to one (deck.THREADS): by default ngspice keeps a secon
 spinning beside the simulating one, and two such processes on two cores ran >10x slower
 than either alone (measured here). A job has no time limit: each analysis is bounded by
 ngspice's own counts (iterations per time point, smallest step) and an analysis that
-gives up fails the job; a failed job names its corner and cell, stops the run, and nothing is written from a partial run. A finished
-job's lines are kept under build/char/jobs/, keyed by the hash of everything it reads
-(deck, netlists, models, ngspice), and reused while that key holds."""
+gives up fails the job; a failed job names its corner and cell, stops the run, and
+nothing is written from a partial run. A finished job's lines are kept under
+build/char/jobs/, keyed by the hash of everything it reads (deck, netlists, models,
+ngspice), and reused while that key holds."""
 import hashlib
 import json
 import os
