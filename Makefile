@@ -10,7 +10,7 @@ PYTHON ?= python3
 CELL   ?=
 
 .PHONY: all help venv build drc lvs extract audit char datasheets bench-char block block-upf \
-        upf-density summary unmet release minvddl test clean
+        upf-density summary unmet release minvddl test bench-ci clean
 all: build extract char minvddl datasheets summary unmet ## the library: GDS+LEF, netlists, Liberty+Verilog, datasheets, summary, unmet list
 
 help: ## this list
@@ -76,8 +76,11 @@ unmet: venv ## reports/unmet.md: every stated goal not met yet
 release: venv ## VERSION=x.y.z: bump, notes, tag; refused while reports/unmet.md has a row
 	$(UGDC) release $(VERSION)
 
-test: venv ## every check (pytest); writes reports/ci-times.md, prints the unmet figures
-	UGDC_CI_TIMES=1 $(VENV)/bin/pytest -q
+test: venv ## every check (pytest), then the unmet figures; writes no tracked file
+	UGDC_FULL_RUN=1 $(VENV)/bin/pytest -q
+
+bench-ci: venv ## reports/ci-times.md: a fresh clone's .ci/run on 2 cores, empty HOME, per stage
+	$(PY) -m ugdc.benchci
 
 clean: ## remove build/ (every step then runs again)
 	rm -rf build

@@ -32,6 +32,12 @@ export TAPCELL_TCL       = $(UGDC_BLOCK)/tapcell.tcl
 export PRE_PDN_TCL       = $(UGDC_BLOCK)/place_crossing.tcl
 export PDN_TCL           = $(UGDC_BLOCK)/pdn.tcl
 
+# Fixed and bounded by count: the detailed router's seed stated (with ORFS's or_k of 0
+# it swaps no net, so the routes are the unseeded ones) and its iteration limit, the
+# flow's bound in place of any time limit.
+export OR_SEED = 1
+export DETAILED_ROUTE_END_ITERATION = 64
+
 export TNS_END_PERCENT = 100
 export EQUIVALENCE_CHECK = 0
 

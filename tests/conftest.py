@@ -13,8 +13,9 @@ def pytest_generate_tests(metafunc):
         metafunc.parametrize("cell", all_cells())
 
 
-# reports/ci-times.md: the time of each stage (test file) on every run, so the CI budget
-# is visible; written whatever the outcome, by the full run `make test` (not a -k subset)
+# the time of each stage (test file), written whatever the outcome to the file named by
+# UGDC_CI_TIMES: `make bench-ci` sets it (reports/ci-times.md, from a fresh clone's .ci/run
+# on 2 cores); `make test` itself writes no tracked file, and no test judges a time
 _times = {}
 
 
@@ -35,19 +36,24 @@ def pytest_sessionfinish(session, exitstatus):
     if _not_run:                 # nothing may be skipped or expected to fail
         session.exitstatus = 1
     import os
+    import subprocess
     import time
-    from ugdc import paths
-    if not _times or not os.environ.get("UGDC_CI_TIMES"):   # set by `make test` only
+    from pathlib import Path
+    dest = os.environ.get("UGDC_CI_TIMES")      # set by `make bench-ci` only
+    if not _times or not dest:
         return
+    from ugdc import paths
     from ugdc.fsio import write_text_atomic
     rows = [f"| {s} | {t:.1f} |" for s, t in sorted(_times.items())]
     wall = time.monotonic() - _start[0]
     cores = len(os.sched_getaffinity(0))
-    write_text_atomic(paths.REPORTS / "ci-times.md",
-                 "# Time per stage of the last `make test`\n\n"
-                 f"Written by tests/conftest.py on {time.strftime('%Y-%m-%d %H:%M')} "
-                 f"(exit status {int(exitstatus)}, {cores} usable cores, wall {wall:.0f} s); "
-                 "seconds, setup + call + teardown.\n\n"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.REPO,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    write_text_atomic(Path(dest),
+                 "# Time per stage of `make test` (a benchmark: `make bench-ci`)\n\n"
+                 f"Written by tests/conftest.py on {time.strftime('%Y-%m-%d %H:%M')} for "
+                 f"commit {commit} (exit status {int(exitstatus)}, {cores} usable cores, "
+                 f"wall {wall:.0f} s); seconds, setup + call + teardown.\n\n"
                  "| stage | s |\n|---|---|\n" + "\n".join(rows)
                  + f"\n| total | {sum(_times.values()):.1f} |\n\n"
                  f"<!-- total={wall:.1f} cores={cores} -->\n")
@@ -68,7 +74,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     if _not_run:
         terminalreporter.write_line(f"FAILED: {len(_not_run)} test(s) skipped or marked "
                                     f"expected to fail ({_not_run[0]}); nothing may be")
-    if not os.environ.get("UGDC_CI_TIMES"):
+    if not os.environ.get("UGDC_FULL_RUN"):       # set by `make test`
         return
     from ugdc import unmet
     try:

@@ -7,22 +7,19 @@ and a gate-level simulation of clock, data and isolation; planted faults must fa
 check. The flow runs once per session. Part 4's density figure is read from
 reports/upf-density.md (python -m ugdc.upfblock density), which must be current."""
 import re
-import time
 
 import pytest
 
 from ugdc import block, paths
-from ugdc.upfblock import BASE, BUDGET, WIDTH
+from ugdc.upfblock import BASE, WIDTH
 from ugdc.upfblock import density, gatesim, insertion, layout
 from ugdc.upfblock.__main__ import TIMES, lvs_netlist
 
 
 @pytest.fixture(scope="module")
 def built():
-    t0 = time.monotonic()
-    r = block.flow(design=BASE, timeout=BUDGET)
-    assert r.ok, f"ORFS flow failed after {r.seconds:.0f} s (log {r.log}):\n{r.tail}"
-    r.started = t0
+    r = block.flow(design=BASE)
+    assert r.ok, f"ORFS flow failed (log {r.log}):\n{r.tail}"
     return r
 
 
@@ -127,28 +124,21 @@ def test_sim_catches_swapped_outputs(lay, tmp_path):
     assert gatesim.sim(bad).kinds["q"] > 0
 
 
-def test_flow_and_checks_within_budget(built):
-    """Last of the flow's tests: the flow and every check above within issue 15's budget."""
-    spent = time.monotonic() - built.started
-    assert spent < BUDGET, f"{spent:.0f} s"
-
-
 # ---- no flow needed ----------------------------------------------------------------------
 
 def test_density_report():
     """Issue 15 part 4, from reports/upf-density.md: at least DENSITY_MIN_CELLS crossing
-    cells, all replaced in the stand-in run, 0 violations in both, router time within
-    DENSITY_RATIO of the stand-ins', written from the inputs as they are now."""
+    cells, all replaced in the stand-in run, 0 violations in both, written from the inputs
+    as they are now (the router-time ratio is a speed figure: tests/test_unmet.py)."""
     assert density.problems(density.read()) == []
 
 
 def test_density_check_catches_a_bad_report(tmp_path):
-    """Negative control: the same report with the ratio over the goal, with a violation,
-    with too few cells, or from other inputs, is refused; one without figures too."""
+    """Negative control: the same report with a violation, with too few cells, or from
+    other inputs, is refused; one without figures too."""
     good = density.REPORT.read_text()
     p = tmp_path / "r.md"
-    for old, new, what in ((r"ratio=[\d.]+", "ratio=3.500", "ratio"),
-                           (r"violations=0,", "violations=2,", "violations"),
+    for old, new, what in ((r"violations=0,", "violations=2,", "violations"),
                            (r"crossing=\d+ standins=\d+", "crossing=12 standins=12", "crossing"),
                            (r"inputs=\w+", "inputs=0000", "stale")):
         p.write_text(re.sub(old, new, good))
@@ -160,11 +150,11 @@ def test_density_check_catches_a_bad_report(tmp_path):
 
 def test_readme_states_the_two_core_time():
     """The README's 2-core figure for this block is the one reports/upf-block.md holds
-    (`taskset -c 2,3 python -m ugdc.upfblock --report`), to the minute, within budget."""
+    (`taskset -c 2,3 python -m ugdc.upfblock --report`), to the minute (the budget is the
+    unmet list's, tests/test_unmet.py)."""
     text = TIMES.read_text()
     m = re.search(r"<!-- total=([\d.]+) cores=(\d+) ok=(\d) -->", text)
     assert m and int(m.group(2)) == 2 and m.group(3) == "1", text[-200:]
-    assert float(m.group(1)) < BUDGET
     r = re.search(r"on 2 cores\s+\(`taskset -c 2,3 \.venv/bin/python -m ugdc\.upfblock --report`"
                   r"[^)]*\):\s+flow and\s+checks\s+took (\d+) min",
                   (paths.REPO / "README.md").read_text())

@@ -10,12 +10,12 @@ from ugdc.extract import lvs_netlist
 
 TARGETS = ["all", "venv", "build", "drc", "lvs", "extract", "audit", "char", "minvddl",
            "datasheets", "bench-char", "block", "block-upf", "upf-density", "summary", "unmet",
-           "release", "test", "clean", "help"]
+           "release", "test", "bench-ci", "clean", "help"]
 
 
 def _make(*args):
     p = subprocess.run(["make", "--no-print-directory", *args], cwd=paths.REPO,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     return p.stdout
 

@@ -200,12 +200,8 @@ def check_long_nets(targets, lefs, out_dir: Path, length=NET_LENGTH) -> dict:
         [f"read_lef {{{p}}}" for p in reads] + [f"read_def {{{deff}}}"]
         + [f"puts \"UGDC-ANT n{k} [check_antennas -net n{k}]\"" for k in range(len(targets))]
         + ["exit", ""]))
-    try:
-        p = subprocess.run([paths.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                           capture_output=True, text=True, timeout=300, cwd=out_dir,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise UgdcError("openroad check_antennas: timed out after 300 s")
+    p = subprocess.run([paths.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
+                       capture_output=True, text=True, cwd=out_dir, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     (out_dir / "openroad.log").write_text(log)
     got = dict(re.findall(r"^UGDC-ANT (n\d+) (\d+)$", log, re.M))

@@ -236,7 +236,7 @@ def layout_png(cell, dest):
                         "-rd", f"gds={gds}", "-rd", f"out={dest}", "-rd",
                         f"lyp={paths.kit_file('libs.tech/klayout/tech/sky130A.lyp', 'pdk')}",
                         "-rd", f"width={width}"],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode != 0 or not dest.is_file():
         raise UgdcError(f"{cell}: layout picture failed: {(p.stderr or p.stdout)[-200:]}")
 

@@ -14,16 +14,11 @@ from . import paths
 from .errors import UgdcError
 from .fsio import atomic, fresh
 
-TIMEOUT = 900
-
 
 def _run(cmd, env=None, cwd=None, what=""):
-    try:
-        p = subprocess.run(cmd, env=env, cwd=cwd, capture_output=True, text=True,
-                           timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise UgdcError(f"{what}: timed out after {TIMEOUT} s")
-    return p
+    # no time limit: a deck's run is bounded by the layout it reads; a hang is CI's to catch
+    return subprocess.run(cmd, env=env, cwd=cwd, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
 
 
 def magic(gds: Path, top: str) -> tuple:
@@ -32,7 +27,7 @@ def magic(gds: Path, top: str) -> tuple:
     if fresh([out], [gds, paths.FLOW / "magic_drc.tcl", paths.FLOW / "load_gds.tcl"]):
         return _magic_result(out)
     out.unlink(missing_ok=True)   # the script writes it whole (temp file and rename)
-    env = dict(os.environ, UGDC_GDS=str(gds), UGDC_TOP=top, UGDC_OUT=str(out))
+    env = paths.magic_env(UGDC_GDS=str(gds), UGDC_TOP=top, UGDC_OUT=str(out))
     p = _run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(paths.magicrc()),
               str(paths.FLOW / "magic_drc.tcl")], env=env, cwd=gds.parent, what="magic drc")
     if not out.is_file():

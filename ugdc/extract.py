@@ -37,15 +37,12 @@ def extract(cell: str, gds=None):
     pins = subckt_pins(cdl(cell), name)
     for o in outs:
         o.unlink(missing_ok=True)
-    env = dict(os.environ, UGDC_GDS=str(gds), UGDC_TOP=name, UGDC_OUT=str(out_dir),
+    env = paths.magic_env(UGDC_GDS=str(gds), UGDC_TOP=name, UGDC_OUT=str(out_dir),
                UGDC_PORTS=" ".join(pins))
-    try:
-        p = subprocess.run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile",
-                            str(paths.magicrc()), str(SCRIPT)],
-                           env=env, cwd=out_dir, capture_output=True, text=True, timeout=600,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise UgdcError(f"{cell}: magic extraction timed out")
+    p = subprocess.run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile",
+                        str(paths.magicrc()), str(SCRIPT)],
+                       env=env, cwd=out_dir, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     write_text_atomic(out_dir / "ext" / "magic_extract.log", log)
     # Magic reports a missing port only as a message, not a Tcl error

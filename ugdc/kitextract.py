@@ -8,7 +8,6 @@ from . import paths
 from .errors import UgdcError
 
 SCRIPT = paths.FLOW / "magic_extract_kit.tcl"
-TIMEOUT = 900
 
 
 def extract(gds: Path, cells, out: Path, make_ports=()) -> list:
@@ -17,15 +16,11 @@ def extract(gds: Path, cells, out: Path, make_ports=()) -> list:
     out.mkdir(parents=True, exist_ok=True)
     for c in cells:
         (out / f"{c}.spice").unlink(missing_ok=True)
-    env = dict(os.environ, UGDC_GDS=str(gds), UGDC_CELLS=" ".join(cells), UGDC_OUT=str(out),
+    env = paths.magic_env(UGDC_GDS=str(gds), UGDC_CELLS=" ".join(cells), UGDC_OUT=str(out),
                UGDC_MAKEPORTS=" ".join(make_ports))
-    try:
-        p = subprocess.run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile",
-                            str(paths.magicrc()), str(SCRIPT)], env=env, cwd=out,
-                           capture_output=True, text=True, timeout=TIMEOUT,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise UgdcError(f"magic extraction of {gds.name}: timed out after {TIMEOUT} s")
+    p = subprocess.run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile",
+                        str(paths.magicrc()), str(SCRIPT)], env=env, cwd=out,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (out / "magic.log").write_text(p.stdout + p.stderr)
     errs = [l for l in (p.stdout + p.stderr).splitlines() if "UGDC-ERROR" in l]
     missing = [c for c in cells if not (out / f"{c}.spice").is_file()]

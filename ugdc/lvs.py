@@ -109,11 +109,8 @@ def _netgen(cell, name, layout, schematic, out):
     with atomic(out) as tmp:      # a netgen that stops half-way leaves no report
         cmd = [paths.tool("netgen"), "-batch", "lvs", f"{layout} {name}",
                f"{schematic} {name}", str(paths.netgen_setup()), str(tmp)]
-        try:
-            subprocess.run(cmd, cwd=layout.parent, capture_output=True, text=True,
-                           timeout=600, stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise UgdcError(f"{cell}: netgen timed out")
+        subprocess.run(cmd, cwd=layout.parent, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
         if not tmp.is_file():
             raise UgdcError(f"{cell}: netgen wrote no report")
         text = tmp.read_text()

@@ -39,6 +39,13 @@ def magicrc() -> Path:
     return kit_file("libs.tech/magic/sky130A.magicrc", base="pdk")
 
 
+def magic_env(**extra) -> dict:
+    """The environment of a Magic run: the kit's magicrc finds the kit through PDK_ROOT and
+    otherwise looks under HOME, so PDK_ROOT and PDK are always given, never inherited."""
+    kit = pdk_root()
+    return dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, **extra)
+
+
 def magic_tech() -> Path:
     return kit_file("libs.tech/magic/sky130A.tech", base="pdk")
 

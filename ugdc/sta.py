@@ -75,11 +75,8 @@ def check(liberty_paths) -> dict:
         f"set netlist {{{net}}}", f"set top {TOP}",
         "set arcs {" + " ".join(f"{{u_{c} {rel} {pin}}}" for c, rel, pin in arcs) + "}",
         f"source {{{paths.FLOW / 'sta_check.tcl'}}}", ""]))
-    try:
-        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                             capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise UgdcError("sta: timed out after 600 s") from None
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = run.stdout + run.stderr
     (d / "sta.log").write_text(out)
     lines = out.splitlines()
@@ -134,11 +131,8 @@ def check_corners(corner_libs: dict, setup: str, hold: str) -> dict:
         f"set netlist {{{net}}}", f"set top {TOP}",
         "set arcs {" + " ".join(f"{{u_{c} {rel} {pin}}}" for c, rel, pin in arcs) + "}",
         f"source {{{paths.FLOW / 'sta_corners.tcl'}}}", ""]))
-    try:
-        run = subprocess.run([paths.tool("sta"), "-no_init", "-no_splash", "-exit",
-                              str(script)], capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise UgdcError("sta: timed out after 600 s") from None
+    run = subprocess.run([paths.tool("sta"), "-no_init", "-no_splash", "-exit",
+                          str(script)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = run.stdout + run.stderr
     (d / "sta.log").write_text(out)
     lines = out.splitlines()

@@ -13,6 +13,7 @@ import re
 from dataclasses import dataclass
 
 from . import paths, targets
+from .errors import UgdcError
 from .fsio import write_text_atomic
 
 DEST = paths.REPORTS / "unmet.md"
@@ -37,8 +38,24 @@ FLOW_WORDS = {"lib_cells_missing": "Liberty files x cells left out (a cell's sta
                                    "VDDL_MIN above the file's VDDL)",
               "char_wall_s": "`make char` wall time (s)",
               "ci_wall_s": "`make test` wall time (s)",
+              "block_wall_s": "first block's flow and checks, tests/test_block.py (s)",
+              "upf_block_wall_s": "UPF block's flow and checks, tests/test_block_upf.py (s)",
+              "density_ratio": "density case: router time with our cells / with hs stand-ins",
               "bench_speedup": "bench-char: pool faster than one process per point by",
               "bench_efficiency": "bench-char: pool efficiency"}
+
+
+# a flow target read from one stage (test file) of reports/ci-times.md
+STAGES = {"block_wall_s": "tests/test_block.py", "upf_block_wall_s": "tests/test_block_upf.py"}
+
+
+def stage_seconds(stage, path=None):
+    """A stage's seconds from a times report's table (None if it has no such row)."""
+    p = path or paths.REPORTS / "ci-times.md"
+    if not p.is_file():
+        return None
+    m = re.search(rf"^\| {re.escape(stage)} \| ([\d.]+) \|$", p.read_text(), re.M)
+    return float(m.group(1)) if m else None
 
 
 def _missing_cells():
@@ -58,6 +75,16 @@ def _flow_measure(name):
     if name == "ci_wall_s":
         t = _times("ci-times.md")
         return t.get("total"), t.get("cores")
+    if name in STAGES:
+        t = _times("ci-times.md")
+        return stage_seconds(STAGES[name]), t.get("cores")
+    if name == "density_ratio":
+        from .upfblock import density
+        try:
+            d = density.read()
+        except UgdcError:
+            return None, None
+        return d["ratio"], d["cores"]
     b = bench.read()
     key = {"bench_speedup": "speedup_vs_per_point", "bench_efficiency": "efficiency"}[name]
     return b.get(key), b.get("cores")

@@ -41,12 +41,9 @@ def out_dir() -> Path:
     return d
 
 
-def _run(cmd, what, timeout=300, **kw):
-    try:
-        return subprocess.run(cmd, capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL, **kw)
-    except subprocess.TimeoutExpired:
-        raise UgdcError(f"{what}: timed out after {timeout} s")
+def _run(cmd, what, **kw):
+    # no time limit (a hang is CI's to catch); `what` names the step in the caller's errors
+    return subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, **kw)
 
 
 def lib_cells(lib: Path = LIB) -> list:

@@ -223,10 +223,12 @@ def truth_table(cell: str, model=None, supplies=None, defines=()) -> list:
     exe.unlink(missing_ok=True)
     cmd = [iverilog, "-o", str(exe)] + (["-DUSE_POWER_PINS"] if supplies is not None else [])
     cmd += [f"-D{d}" for d in defines]
-    run = subprocess.run(cmd + [str(model), str(tb)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(cmd + [str(model), str(tb)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
     if run.returncode != 0:
         raise UgdcError(f"iverilog: {_first_error(run.stderr + run.stdout)}")
-    run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
     rows = [ln.split()[1:] for ln in run.stdout.splitlines() if ln.split()[:1] == ["UGDC"]]
     if run.returncode != 0 or len(rows) != 2 ** len(s.inputs):
         raise UgdcError(f"vvp: {_first_error(run.stderr + run.stdout)}")
@@ -286,7 +288,7 @@ def yosys_read(jobs, out_dir: Path) -> list:
     ys = out_dir / "read.ys"
     ys.write_text("\n".join(script) + "\n")
     p = subprocess.run([yosys, "-q", "-s", str(ys)], capture_output=True, text=True,
-                       timeout=300, cwd=out_dir)
+                       cwd=out_dir, stdin=subprocess.DEVNULL)
     if p.returncode != 0:
         raise UgdcError(f"yosys: {_first_error(p.stderr + p.stdout)}")
     out = []

@@ -35,7 +35,7 @@ def run_full(gds_files, kits=None) -> tuple:
                         "-rd", "ours=" + ",".join(str(g) for g in gds_files),
                         "-rd", "kits=" + ",".join(str(k) for k in kits), "-rd", f"out={out}",
                         "-rd", f"layers={_ld(LAYERS)}", "-rd", f"boxes={_ld(BOXES)}"],
-                       capture_output=True, text=True, timeout=1800)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode != 0 or not out.is_file():
         raise UgdcError(f"klayout xor failed (exit {p.returncode}): "
                         f"{(p.stderr or p.stdout).strip()[-200:]}")

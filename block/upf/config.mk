@@ -55,6 +55,12 @@ export PDN_TCL           = $(UGDC_UPFDIR)/pdn.tcl
 export POST_PDN_TCL      = $(UGDC_UPFDIR)/post_pdn.tcl
 export PRE_FINAL_REPORT_TCL = $(UGDC_UPFDIR)/final.tcl
 
+# Fixed and bounded by count: the detailed router's seed stated (with ORFS's or_k of 0
+# it swaps no net, so the routes are the unseeded ones) and its iteration limit, the
+# flow's bound in place of any time limit.
+export OR_SEED = 1
+export DETAILED_ROUTE_END_ITERATION = 64
+
 export TNS_END_PERCENT = 100
 export EQUIVALENCE_CHECK = 0
 

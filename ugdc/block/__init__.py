@@ -17,7 +17,7 @@ vddl/), never committed. `python -m ugdc.block all` (ugdc/block/__main__.py) run
 then each check in the order above, and prints one line each.
 """
 from .. import paths
-from .common import (BLOCK, BUDGET, CONFIG, DESIGN, FLOW_TIMEOUT, HS_GDS, HS_LIB, LIB,
+from .common import (BLOCK, CONFIG, DESIGN, HS_GDS, HS_LIB, LIB,
                      NUM_CORES, PHYSICAL, final, logs, out_dir, reports, results)
 from .gatesim import TESTBENCH, SimResult, _vexpr, liberty_models, sim
 from .gdsdrc import ROUTING, check_layers, gds_drc, gds_layers, router_drc
@@ -27,7 +27,7 @@ from .timing import CLOCK_SHIFTER, StaResult, sta
 from .usage import cell_usage, unused_cells
 from .vddl import VDDL_TCL, VddlReach, vddl_reach
 
-__all__ = ["BLOCK", "BUDGET", "CONFIG", "DESIGN", "FLOW_TIMEOUT", "HS_GDS", "HS_LIB", "LIB",
+__all__ = ["BLOCK", "CONFIG", "DESIGN", "HS_GDS", "HS_LIB", "LIB",
            "NUM_CORES", "PHYSICAL", "final", "logs", "out_dir", "reports", "results",
            "TESTBENCH", "SimResult", "liberty_models", "sim", "ROUTING", "check_layers",
            "gds_drc", "gds_layers", "router_drc", "BlockLvs", "layout_netlist", "lvs",

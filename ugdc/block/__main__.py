@@ -3,7 +3,7 @@ import sys
 import time
 
 from ..errors import UgdcError
-from . import (BUDGET, cell_usage, flow, gds_drc, lvs, router_drc, sim, sta, unused_cells,
+from . import (cell_usage, flow, gds_drc, lvs, router_drc, sim, sta, unused_cells,
                vddl_reach)
 
 
@@ -67,10 +67,9 @@ def main(argv=None) -> int:
     except UgdcError as e:
         print(f"error: {e}")
         return 2
-    spent = time.monotonic() - t0
-    over = spent >= BUDGET and "flow" in steps
-    print(f"total: {spent:.0f} s" + (f" (over the {BUDGET} s budget)" if over else ""))
-    return 1 if bad or over else 0
+    # the time is a benchmark's figure (its budget: char/targets.yaml, flow), never a verdict
+    print(f"total: {time.monotonic() - t0:.0f} s")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

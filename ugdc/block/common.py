@@ -14,8 +14,6 @@ CONFIG = BLOCK / "config.mk"
 LIB = paths.REPO / "lib" / "ugdc__tt_025C_1v80_lv1v20.lib"   # the quoted tt point
 HS_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"   # under $FLOW_HOME
 HS_GDS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
-BUDGET = 15 * 60             # issue 7: the whole flow and every check, on 2 cores
-FLOW_TIMEOUT = BUDGET        # the flow alone may not take more
 NUM_CORES = 2
 # the physical-only cells without devices: nothing for LVS or simulation (fill_vddl is
 # not one: it holds the VDDL decoupling nfet, which LVS compares)
@@ -73,12 +71,10 @@ def reports() -> Path:
     return FIRST.reports()
 
 
-def _run(cmd, what, timeout=600, **kw):
-    try:
-        return subprocess.run(cmd, capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL, **kw)
-    except subprocess.TimeoutExpired:
-        raise UgdcError(f"{what}: timed out after {timeout} s")
+def _run(cmd, what, **kw):
+    # no time limit: each tool is bounded by its own counts (router iterations, simulation
+    # cycles); a hang is CI's to catch. `what` names the step in the caller's errors.
+    return subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, **kw)
 
 
 def final(name: str) -> Path:

@@ -86,7 +86,7 @@ def lvs(verilog: Path = None, layout: Path = None, design: Design = None) -> Blo
                    UGDC_SCHEM_SPICE=" ".join(map(str, schem)), UGDC_SCHEM_V=str(verilog),
                    UGDC_TOP=design.name, UGDC_SETUP=str(paths.netgen_setup()), UGDC_REPORT=str(tmp))
         p = _run([paths.tool("netgen"), "-batch", "source", str(BLOCK / "netgen_lvs.tcl")],
-                 "netgen", timeout=900, env=env, cwd=d)
+                 "netgen", env=env, cwd=d)
         write_text_atomic(d / "netgen.log", p.stdout + p.stderr)
         if not tmp.is_file():
             raise UgdcError("netgen wrote no report: "

@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import cell_name, paths
 from ..errors import UgdcError
 from ..fsio import write_text_atomic
-from .common import FIRST, FLOW_TIMEOUT, LIB, NUM_CORES, Design, _run
+from .common import FIRST, LIB, NUM_CORES, Design, _run
 
 def lib_cells() -> list:
     """The ugdc cells the flow reads: those in the tt Liberty (a cell still being drawn
@@ -47,8 +47,7 @@ class FlowResult:
     tail: str
 
 
-def flow(clean=True, lef_dir=None, design: Design = None,
-         timeout: float = FLOW_TIMEOUT) -> FlowResult:
+def flow(clean=True, lef_dir=None, design: Design = None) -> FlowResult:
     """Run the whole ORFS flow (synth to 6_final.gds) for design's config.mk (the first
     block's by default) on NUM_CORES cores; GDS of our cells first (ugdc build). lef_dir
     (or $UGDC_BLOCK_LEF_DIR) puts other LEFs in place of the committed ones, for trying
@@ -72,7 +71,7 @@ def flow(clean=True, lef_dir=None, design: Design = None,
         cmd.append(f"UGDC_LEFS={' '.join(str(p) for p in lefs(cells, lef_dir))}")
     log = work / "flow.log"
     t0 = time.monotonic()
-    p = _run(cmd, "ORFS flow", timeout=timeout, cwd=work, env=flow_env())
+    p = _run(cmd, "ORFS flow", cwd=work, env=flow_env())
     secs = time.monotonic() - t0
     write_text_atomic(log, p.stdout + p.stderr)
     errs = [l for l in (p.stdout + p.stderr).splitlines()

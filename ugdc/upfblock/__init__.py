@@ -13,7 +13,7 @@ KLayout DRC of the merged GDS and netgen LVS, each given this block's Design. Ev
 is written under build/block_upf/, never committed. `python -m ugdc.upfblock` runs the
 flow and every check and prints one line each.
 """
-from .common import BASE, BUDGET, DENSE, DENSITY_MIN_CELLS, DENSITY_RATIO, DESIGN, STANDIN, UPF_DIR, WIDTH
+from .common import BASE, DENSE, DENSITY_MIN_CELLS, DESIGN, STANDIN, UPF_DIR, WIDTH
 
-__all__ = ["BASE", "BUDGET", "DENSE", "DENSITY_MIN_CELLS", "DENSITY_RATIO", "DESIGN", "STANDIN",
+__all__ = ["BASE", "DENSE", "DENSITY_MIN_CELLS", "DESIGN", "STANDIN",
            "UPF_DIR", "WIDTH"]

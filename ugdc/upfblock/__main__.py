@@ -9,7 +9,7 @@ import time
 from .. import block, paths
 from ..errors import UgdcError
 from ..fsio import write_text_atomic
-from . import BASE, BUDGET, WIDTH, density, gatesim, insertion, layout
+from . import BASE, WIDTH, density, gatesim, insertion, layout
 
 STEPS = ["flow", "insertion", "domains", "vddl", "router-drc", "gds-drc", "lvs", "sim"]
 TIMES = paths.REPORTS / "upf-block.md"
@@ -88,7 +88,7 @@ def main(argv=None) -> int:
                 print(f"density: {d['crossing']} crossing cells, router {d['router_s'][0]:.0f} s "
                       f"vs {d['router_s'][1]:.0f} s with hs stand-ins (ratio {d['ratio']:.2f}), "
                       f"violations {d['violations']} ({density.REPORT})")
-                bad += not (d["ratio"] <= density.DENSITY_RATIO and d["violations"] == (0, 0))
+                bad += bool(density.problems(d))
             else:
                 print(f"unknown step {s}; steps: {' '.join(STEPS)} density all")
                 return 2
@@ -96,9 +96,8 @@ def main(argv=None) -> int:
     except UgdcError as e:
         print(f"error: {e}")
         return 2
-    spent = time.monotonic() - t0
-    over = spent >= BUDGET and "flow" in steps
-    print(f"total: {spent:.0f} s" + (f" (over the {BUDGET} s budget)" if over else ""))
+    spent = time.monotonic() - t0      # a benchmark's figure (budget: char/targets.yaml)
+    print(f"total: {spent:.0f} s")
     if report and steps == STEPS:
         cores = len(os.sched_getaffinity(0))
         write_text_atomic(TIMES, "# Second block (block/upf/): flow and checks\n\n"

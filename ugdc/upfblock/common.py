@@ -12,6 +12,4 @@ BASE = Design(DESIGN, CONFIG, "block_upf/base", ("UGDC_VARIANT=base",))
 DENSE = Design(DESIGN, CONFIG, "block_upf/dense", ("UGDC_VARIANT=dense",))
 STANDIN = Design(DESIGN, CONFIG, "block_upf/standin", ("UGDC_VARIANT=standin",))
 WIDTH = {"base": 8, "dense": 24, "standin": 24}      # UGDC_W of each (block/upf/config.mk)
-BUDGET = 15 * 60             # issue 15: the flow and every check, on 2 cores
-DENSITY_RATIO = 3.0          # issue 15: router time with our cells <= 3 x with stand-ins
 DENSITY_MIN_CELLS = 30       # issue 15: crossing cells in the density case

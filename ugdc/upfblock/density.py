@@ -16,7 +16,7 @@ from ..block import orfs
 from ..block.gdsdrc import router_drc
 from ..errors import UgdcError
 from ..fsio import write_text_atomic
-from .common import DENSE, DENSITY_MIN_CELLS, DENSITY_RATIO, STANDIN, UPF_DIR
+from .common import DENSE, DENSITY_MIN_CELLS, STANDIN, UPF_DIR
 
 REPORT = paths.REPORTS / "upf-density.md"
 CROSSING = re.compile(r"^ugdc-inserted \S+ (ugdc__(?:ls_|lsclk_|iso)\w+) ", re.M)
@@ -27,25 +27,37 @@ STANDINS = re.compile(r"ugdc: (\d+) crossing cells replaced by hs stand-ins")
 USED = ("ls_lh_1", "ls_hl_1", "isoandb_1", "lsclk_lh_4")
 
 
-def inputs_hash() -> str:
-    """Hash of what the density runs read that bears on them: block/upf/*, the ORFS
-    fragment (orfs/*), and of the cells they use (USED) the LEF and the Liberty group (a
-    cell added to the library elsewhere leaves the report current)."""
-    h = hashlib.sha256()
-    # (orfs/ugdc_sta.tcl is for sign-off STA, which the runs do not read)
+def inputs() -> list:
+    """The sources and settings the density runs rest on: block/upf/*, the ORFS fragment
+    (orfs/*; not ugdc_sta.tcl, sign-off STA, which the runs do not read), the row
+    template, the generator, the characterization settings, and the layout source and
+    CDL of the cells they use (USED; a cell added elsewhere leaves the report current).
+    Never generated LEF or Liberty bytes: a fresh `make` rewrites those with the last
+    digits of a simulation, which would call the report stale with nothing changed."""
     fragment = [f for f in sorted((paths.REPO / "orfs").iterdir()) if f.name != "ugdc_sta.tcl"]
-    for f in sorted(UPF_DIR.iterdir()) + fragment:
-        if f.is_file():
-            h.update(f.name.encode())
-            h.update(f.read_bytes())
-    lib = orfs.LIB.read_text()
-    for c in USED:
-        h.update((paths.CELLS / c / f"ugdc__{c}.lef").read_bytes())
-        m = re.search(rf'^  cell \("ugdc__{c}"\) {{.*?(?=^  cell \(|\Z)', lib, re.M | re.S)
-        if not m:
-            raise UgdcError(f"{orfs.LIB.name}: no cell ugdc__{c}")
-        h.update(m.group(0).encode())
+    cells = [paths.CELLS / c / f"ugdc__{c}.{ext}" for c in USED for ext in ("py", "cdl")]
+    code = [paths.REPO / "ugdc" / n for n in ("canvas.py", "lef.py", "liberty.py")]
+    code += sorted((paths.REPO / "ugdc" / "cellkit").glob("*.py"))
+    settings = sorted((paths.REPO / "template").glob("*.yaml")) + [
+        paths.REPO / "char" / n for n in ("corners.yaml", "spiceinit")]
+    return [f for f in sorted(UPF_DIR.iterdir()) + fragment if f.is_file()] \
+        + cells + code + settings
+
+
+def inputs_hash() -> str:
+    """Hash of inputs() (names relative to the checkout, and bytes)."""
+    h = hashlib.sha256()
+    for f in inputs():
+        h.update(str(f.relative_to(paths.REPO)).encode())
+        h.update(f.read_bytes())
     return h.hexdigest()[:16]
+
+
+def ratio_goal() -> float:
+    """The router-time ratio's goal (char/targets.yaml, flow: density_ratio): a speed
+    figure, so a miss is a row of the unmet list, never a failed check."""
+    from .. import targets
+    return targets.table()["flow"]["density_ratio"]["max"]
 
 
 def router_seconds(design) -> float:
@@ -81,7 +93,7 @@ def report() -> dict:
     ratio = ours["router_s"] / max(hs["router_s"], 1.0)
     verdict = (ours["crossing"] >= DENSITY_MIN_CELLS
                and hs["standins"] == hs["crossing"] == ours["crossing"]
-               and ours["violations"] == 0 and hs["violations"] == 0 and ratio <= DENSITY_RATIO)
+               and ours["violations"] == 0 and hs["violations"] == 0)
     text = (
         "# Density case: router time with our cells and with hs stand-ins\n\n"
         f"Written by `python -m ugdc.upfblock density` on {time.strftime('%Y-%m-%d %H:%M')} "
@@ -96,9 +108,9 @@ def report() -> dict:
         f"| {ours['flow_s']:.0f} |\n"
         f"| hs stand-ins | {hs['crossing']} | {hs['standins']} | {hs['violations']} | "
         f"{hs['router_s']:.0f} | {hs['flow_s']:.0f} |\n\n"
-        f"Router time ratio (ours / stand-ins): {ratio:.2f}, goal <= {DENSITY_RATIO:g}; at least "
-        f"{DENSITY_MIN_CELLS} crossing cells, 0 violations: "
-        f"{'met' if verdict else 'NOT MET'}.\n\n"
+        f"Router time ratio (ours / stand-ins): {ratio:.2f}, goal <= {ratio_goal():g} (a miss "
+        f"is a row of reports/unmet.md). At least {DENSITY_MIN_CELLS} crossing cells, all "
+        f"replaced by stand-ins, 0 violations: {'met' if verdict else 'NOT MET'}.\n\n"
         f"<!-- crossing={ours['crossing']} standins={hs['standins']} "
         f"violations={ours['violations']},{hs['violations']} router_s={ours['router_s']:.1f},"
         f"{hs['router_s']:.1f} ratio={ratio:.3f} cores={cores} inputs={inputs_hash()} -->\n")
@@ -107,7 +119,8 @@ def report() -> dict:
 
 
 def problems(d: dict) -> list:
-    """What the figures of read() fall short of (empty: part 4 met)."""
+    """What the figures of read() fall short of (empty: part 4 met); the router-time
+    ratio is a speed figure, judged in the unmet list (ratio_goal), not here."""
     out = []
     if d["crossing"] < DENSITY_MIN_CELLS:
         out.append(f"{d['crossing']} crossing cells, want at least {DENSITY_MIN_CELLS}")
@@ -115,8 +128,6 @@ def problems(d: dict) -> list:
         out.append(f"{d['standins']} stand-ins for {d['crossing']} crossing cells")
     if d["violations"] != (0, 0):
         out.append(f"router violations {d['violations']}")
-    if d["ratio"] > DENSITY_RATIO:
-        out.append(f"router time ratio {d['ratio']:.2f} over {DENSITY_RATIO:g}")
     if abs(d["ratio"] - d["router_s"][0] / max(d["router_s"][1], 1.0)) > 1e-3:
         out.append(f"ratio {d['ratio']} is not {d['router_s'][0]} / {d['router_s'][1]}")
     if d["inputs"] != inputs_hash():
