@@ -2,6 +2,7 @@
 reports give; a release is refused while it has a row; nothing in the tests is skipped or
 marked expected to fail (the conftest fails such a run)."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -91,3 +92,125 @@ def test_calibration_misses_are_rows(tmp_path):
     (r,) = unmet.calibration_rows(one)
     assert r.measured == "+100%" and r.limit == "within 15 %"
     assert unmet.calibration_rows(tmp_path / "none.md")[0].measured == "not measured"
+
+
+# ---- the brief's items (brief.yaml) --------------------------------------------------
+
+def _brief_tree(tmp_path, cell="isoand_1"):
+    """A copy of one built cell's folder, the Liberty files and the tests: the tree
+    brief_rows reads, with one brief naming only that cell and one fault."""
+    import yaml
+    cells = tmp_path / "cells"
+    shutil.copytree(paths.CELLS / cell, cells / cell)
+    lib = tmp_path / "lib"
+    shutil.copytree(paths.REPO / "lib", lib)
+    b = yaml.safe_load(unmet.BRIEF.read_text())
+    fault, test = next(iter(b["faults"].items()))
+    b["cells"] = {"first": {cell: "isolation"}}
+    b["faults"] = {fault: test}
+    brief = tmp_path / "brief.yaml"
+    brief.write_text(yaml.safe_dump(b))
+    return brief, cells, lib, b
+
+
+def test_brief_rows_of_the_library_are_the_staged_retention_cells():
+    """Today's rows: the next release's retention shifters, drawn but not in cells/."""
+    rows = unmet.brief_rows()
+    assert [r.scope for r in rows] == ["ls_lh_en_ret_1", "ls_lh_en_ret_2"], rows
+    assert all(r.measured == "not built" for r in rows)
+
+
+def test_a_built_brief_gives_no_row_and_each_missing_item_one(tmp_path):
+    """Control: one built cell with every view, both corners' Liberty and its fault's
+    test: no row. Then each item taken away gives exactly its row."""
+    import yaml
+    brief, cells, lib, b = _brief_tree(tmp_path)
+    kw = dict(brief=brief, cells_dir=cells, lib_dir=lib)
+    assert unmet.brief_rows(**kw) == []
+    # a cell of the brief not built
+    b2 = dict(b, cells={"first": {"isoand_1": "x"}, "next": {"ls_lh_16": "more drives"}})
+    brief.write_text(yaml.safe_dump(b2))
+    (r,) = unmet.brief_rows(**kw)
+    assert r.scope == "ls_lh_16" and r.measured == "not built"
+    brief.write_text(yaml.safe_dump(b))
+    # a view gone
+    (cells / "isoand_1" / "ugdc__isoand_1.lef").unlink()
+    (r,) = unmet.brief_rows(**kw)
+    assert r.scope == "isoand_1" and r.measured == "missing lef", r
+    shutil.copy(paths.CELLS / "isoand_1" / "ugdc__isoand_1.lef", cells / "isoand_1")
+    # no Liberty file of a stated corner holds the cell
+    for p in lib.glob("ugdc__ss_*.lib"):
+        p.write_text(p.read_text().replace('cell ("ugdc__isoand_1")', 'cell ("ugdc__other")'))
+    (r,) = unmet.brief_rows(**kw)
+    assert r.measured == "missing Liberty at ss", r
+    shutil.rmtree(lib)
+    shutil.copytree(paths.REPO / "lib", lib)
+    # a planted fault whose test is gone
+    fault = next(iter(b["faults"]))
+    brief.write_text(yaml.safe_dump(dict(b, faults={fault: "test_lvs.py::test_nowhere"})))
+    (r,) = unmet.brief_rows(**kw)
+    assert r.scope == "planted fault" and r.measured == "no test", r
+
+
+def test_brief_faults_name_tests_that_exist():
+    """Every fault of the brief names a test in tests/ (else it is a row above)."""
+    import yaml
+    b = yaml.safe_load(unmet.BRIEF.read_text())
+    assert len(b["faults"]) >= 10
+    assert not [r for r in unmet.brief_rows() if r.scope == "planted fault"]
+
+
+# ---- a figure just past its target is a row, one at it is not --------------------------
+
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_flow_figure_at_and_just_past_its_target(monkeypatch, kind):
+    """A flow target (char/targets.yaml `flow`) at its limit gives no row; 1 % past it
+    (over a max, under a min) gives one, with the measured value."""
+    limit = 100.0
+    t = {"flow": {"ci_wall_s": {kind: limit, "cores": 2}}, "flow_notes": {"ci_wall_s": "why"}}
+    past = limit * (1.01 if kind == "max" else 0.99)
+    for value, want in ((limit, 0), (past, 1)):
+        monkeypatch.setattr(unmet, "_flow_measure", lambda n, v=value: (v, 2))
+        rows = unmet.flow_rows(t)
+        assert len(rows) == want, (value, rows)
+    assert rows[0].measured == f"{past:.3g}" and rows[0].reason == "why"
+
+
+def test_block_stage_times_read_from_the_ci_report(tmp_path, monkeypatch):
+    """The blocks' budgets (900 s on 2 cores) are read from their stage rows of the CI
+    benchmark's report: at the budget no row, 0.1 s over it a row; a report without the
+    stage is not measured."""
+    budget = unmet.targets.table()["flow"]["block_wall_s"]["max"]
+    t = {"flow": {"block_wall_s": {"max": budget, "cores": 2}},
+         "flow_notes": {"block_wall_s": "why"}}
+    rep = tmp_path / "ci-times.md"
+    monkeypatch.setattr(unmet, "CI_TIMES", rep)
+    for secs, want in ((budget, 0), (budget + 0.1, 1)):
+        rep.write_text(f"| tests/test_block.py | {secs:.1f} |\n\n<!-- total=1 cores=2 -->\n")
+        assert len(unmet.flow_rows(t)) == want, secs
+    rep.write_text("| tests/other.py | 1.0 |\n\n<!-- total=1 cores=2 -->\n")
+    (r,) = unmet.flow_rows(t)
+    assert r.measured == "not measured"
+
+
+def test_density_ratio_at_and_just_past_its_goal(tmp_path, monkeypatch):
+    """The density case's router-time ratio (a speed figure, no test gate): 3.00 gives no
+    row, 3.01 a row."""
+    from ugdc.upfblock import density
+    goal = density.ratio_goal()
+    t = {"flow": {"density_ratio": {"max": goal, "cores": 2}},
+         "flow_notes": {"density_ratio": "why"}}
+    good = density.REPORT.read_text()
+    rep = tmp_path / "upf-density.md"
+    monkeypatch.setattr(density, "REPORT", rep)
+    monkeypatch.setattr(density.read, "__defaults__", (rep,))
+    for ratio, want in ((goal, 0), (goal + 0.01, 1)):
+        rep.write_text(re.sub(r"ratio=[\d.]+", f"ratio={ratio:.3f}", good))
+        assert len(unmet.flow_rows(t)) == want, ratio
+
+
+def test_the_committed_list_has_rows_and_the_render_of_none_says_so():
+    """The committed list is not empty today (the retention cells are not built), and a
+    list without rows renders as 'None.', never as an empty table."""
+    assert "| ls_lh_en_ret_1 |" in unmet.DEST.read_text()
+    assert unmet.render([]).rstrip().endswith("None.")

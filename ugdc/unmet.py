@@ -8,7 +8,8 @@ cell's TARGET_NOTES) and the flow's own targets (`flow` in char/targets.yaml: th
 times in reports/char-times.md and reports/ci-times.md, the throughput bench in
 reports/bench-char.md; reasons under `flow_notes`). A flow figure not measured on the
 stated number of cores is a row too: it is not known to be met. And the independent
-bench's calibration entries outside its goal (reports/calibration.md)."""
+bench's calibration entries outside its goal (reports/calibration.md). And first, every
+item of the brief (brief.yaml: cells, views, planted faults) not built yet."""
 import re
 from dataclasses import dataclass
 
@@ -28,10 +29,14 @@ class Row:
     reason: str
 
 
-def _times(name) -> dict:
+CI_TIMES = paths.REPORTS / "ci-times.md"       # `make bench-ci`
+CHAR_TIMES = paths.REPORTS / "char-times.md"
+
+
+def _times(path) -> dict:
     """{'total': seconds, 'cores': n} from a times report's comment line, {} if none."""
     from .char import bench
-    return bench.read(paths.REPORTS / name)
+    return bench.read(path)
 
 
 FLOW_WORDS = {"lib_cells_missing": "Liberty files x cells left out (a cell's stated "
@@ -49,9 +54,8 @@ FLOW_WORDS = {"lib_cells_missing": "Liberty files x cells left out (a cell's sta
 STAGES = {"block_wall_s": "tests/test_block.py", "upf_block_wall_s": "tests/test_block_upf.py"}
 
 
-def stage_seconds(stage, path=None):
+def stage_seconds(stage, p):
     """A stage's seconds from a times report's table (None if it has no such row)."""
-    p = path or paths.REPORTS / "ci-times.md"
     if not p.is_file():
         return None
     m = re.search(rf"^\| {re.escape(stage)} \| ([\d.]+) \|$", p.read_text(), re.M)
@@ -70,14 +74,14 @@ def _flow_measure(name):
     if name == "lib_cells_missing":
         return float(_missing_cells()), None
     if name == "char_wall_s":
-        t = _times("char-times.md")
+        t = _times(CHAR_TIMES)
         return t.get("total"), t.get("cores")
     if name == "ci_wall_s":
-        t = _times("ci-times.md")
+        t = _times(CI_TIMES)
         return t.get("total"), t.get("cores")
     if name in STAGES:
-        t = _times("ci-times.md")
-        return stage_seconds(STAGES[name]), t.get("cores")
+        t = _times(CI_TIMES)
+        return stage_seconds(STAGES[name], CI_TIMES), t.get("cores")
     if name == "density_ratio":
         from .upfblock import density
         try:
@@ -142,14 +146,53 @@ def calibration_rows(path=None) -> list:
     return out
 
 
+BRIEF = paths.REPO / "brief.yaml"
+
+
+def brief_rows(brief=None, cells_dir=None, lib_dir=None, tests_dir=None) -> list:
+    """The brief's items (brief.yaml) not built yet: a cell with no folder under cells/, a
+    view missing from a cell's folder, a stated corner with no Liberty file holding the
+    cell, a planted fault whose test is not in tests/. Folders are arguments so that a
+    test can plant a missing item."""
+    import yaml
+    b = yaml.safe_load((brief or BRIEF).read_text())
+    cells_dir = cells_dir or paths.CELLS
+    lib_dir = lib_dir or paths.REPO / "lib"
+    tests_dir = tests_dir or paths.REPO / "tests"
+    libs = {p.name: p.read_text() for p in sorted(lib_dir.glob("ugdc__*.lib"))}
+    out = []
+    for release, cells in b["cells"].items():
+        for cell, what in cells.items():
+            d = cells_dir / cell
+            if not (d / f"ugdc__{cell}.py").is_file():
+                out.append(Row(cell, f"{release} release: {what}", "not built", "built",
+                               f"no cells/{cell}/ in the library"))
+                continue
+            missing = [e for e in b["views"] if not (d / f"ugdc__{cell}.{e}").is_file()]
+            missing += [f"Liberty at {c}" for c in b["liberty_corners"]
+                        if not any(n.startswith(f"ugdc__{c}_") and f'cell ("ugdc__{cell}")' in t
+                                   for n, t in libs.items())]
+            if missing:
+                out.append(Row(cell, f"{release} release: its views", "missing " +
+                               ", ".join(missing), "every view", "not generated yet"))
+    for fault, test in b["faults"].items():
+        f, _, fn = test.partition("::")
+        p = tests_dir / f
+        if not (p.is_file() and re.search(rf"^def {re.escape(fn)}\b", p.read_text(), re.M)):
+            out.append(Row("planted fault", fault, "no test", f"caught by {test}",
+                           "the test that plants it is not in tests/"))
+    return out
+
+
 def rows(fig=None) -> list:
-    return cell_rows(fig) + flow_rows() + calibration_rows()
+    return brief_rows() + cell_rows(fig) + flow_rows() + calibration_rows()
 
 
 def render(rs=None) -> str:
     rs = rows() if rs is None else rs
     out = ["# Unmet figures", "",
-           "Every stated goal (char/targets.yaml) the measured figures do not meet yet. "
+           "Every item of the brief not built yet (brief.yaml) and every stated goal "
+           "(char/targets.yaml) the measured figures do not meet yet. "
            "Written by `ugdc unmet`; `make test` prints it; no release while it has a row.", ""]
     if not rs:
         return "\n".join(out + ["None.", ""])

@@ -78,6 +78,7 @@ module tb;
                     .q(q), .clk_o(clk_o), .q_l(q_l));
     reg [7:0] e1, e2, e3, e4, eq;
     integer i, checked = 0, clk_edges = 0, clamped = 0, fwd = 0, held = 0, slept = 0;
+    integer seed = 1;   // the stated seed of every $random (README: fixed seeds)
     integer err_q = 0, err_clamp = 0, err_ql = 0, err_clk = 0;
     always #5 clk_l = ~clk_l;
     always @(posedge dut.clk) clk_edges = clk_edges + 1;   // the shifted clock
@@ -85,12 +86,12 @@ module tb;
         e1 = 0; e2 = 0; e3 = 0; e4 = 0;
         for (i = 0; i < 240; i = i + 1) begin
             @(negedge clk_l) begin
-                d_l = $random;
-                ls_sleep    = (i >= 40 && i < 70)  || (i >= 200 && $random % 2);
+                d_l = $random(seed);
+                ls_sleep    = (i >= 40 && i < 70)  || (i >= 200 && $random(seed) % 2);
                 iso_sleep   = (i >= 90 && i < 120) || (i >= 150 && i < 170)
-                              || (i >= 200 && $random % 2);
+                              || (i >= 200 && $random(seed) % 2);
                 iso_sleep_b = !((i >= 90 && i < 120) || (i >= 130 && i < 150)
-                              || (i >= 200 && $random % 2));
+                              || (i >= 200 && $random(seed) % 2));
             end
             #1 if (clk_o !== 1'b0) begin
                 err_clk = err_clk + 1;

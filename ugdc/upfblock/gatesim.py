@@ -32,6 +32,7 @@ module tb;
     reg hold_m, iso_at;
     wire fb = lfsr[W-1];
     integer i, checked = 0, clk_edges = 0, isolated = 0, held = 0, changes = 0;
+    integer seed = 1;   // the stated seed of every $random (README: fixed seeds)
     integer err_q = 0, err_clamp = 0, err_clk = 0;
     reg [W-1:0] last_q;
     always #5 clk_l = ~clk_l;
@@ -58,8 +59,8 @@ module tb;
             @(negedge clk_l);
             rst_l   = i < 6;
             rst     = i < 24;
-            hold_in = (i >= 120 && i < 160) || (i >= 240 && i < 260) || (i >= 300 && $random % 2);
-            iso     = (i >= 180 && i < 220) || (i >= 240 && i < 260) || (i >= 300 && $random % 2);
+            hold_in = (i >= 120 && i < 160) || (i >= 240 && i < 260) || (i >= 300 && $random(seed) % 2);
+            iso     = (i >= 180 && i < 220) || (i >= 240 && i < 260) || (i >= 300 && $random(seed) % 2);
             #1;
             if (i >= 40) begin
                 checked = checked + 1;

@@ -4,7 +4,7 @@ X = A (ls_lh_en_1's latch and output inverter, same sizes). SLEEP = 1: X keeps t
 it had when SLEEP rose, whatever A does, VDDL off (A at 0 or floating) included; when
 SLEEP falls (VDDL back) X takes A again, moving once if A changed and not at all if not.
 FUNCTION states the normal-operation function only (X = A while SLEEP = 0); the hold is
-described by the module docstring and the README, and checked by tests/test_retention.py.
+described by the module docstring and the README, and checked by studies/ret/retention_check.py.
 
 Circuit (the hand-written CDL beside this file is the reference):
   MN1/MN2, MP1/MP1S, MP2/MP2S  ls_lh_1's latch: MN1 (gate A) pulls OUTB low, MN2 (gate
@@ -31,7 +31,7 @@ only if A now differs, as an ls_lh_1 does on an input edge. No static current: i
 every node is at a rail with no path VPWR-VGND (each keeper stack is off on one side);
 A floating reaches only MN1's and MP2S's gates and MN2's source, behind MNS/MN2S (off);
 with VDDL at 0, MN2 and the gate of MP1S are at 0. The schematic study is
-studies/ret/ (results there); the post-layout check is tests/test_retention.py.
+studies/ret/ (results there); the post-layout check is studies/ret/retention_check.py.
 Bodies: nfets on VNB, pfets on VPB (VPWR); VDDL reaches only gates and MN2's source.
 Floorplan (ugdc.cellkit.shifter, retention): X|OUTB|V output inverter, then one pfet strip
 over one nfet strip (OUT* = hvt gate):
@@ -50,7 +50,7 @@ DOMAIN = {"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}
 ENABLE_PIN = "SLEEP"
 VDDL_MIN = 1.00   # stated lowest VDDL (V): the worst of the driven sweep (ugdc.char.minvddl, every
                   # corner; measured when drawn, reports/minvddl.md once `make minvddl` runs)
-RETENTION = True  # X holds while SLEEP = 1 (tests/test_retention.py); ugdc.spec does not read it
+RETENTION = True  # X holds while SLEEP = 1 (studies/ret/retention_check.py); ugdc.spec does not read it
 
 
 def draw(cv):

@@ -9,8 +9,10 @@ within the switching limit of the VDDL sweep, and end within the fraction of r's
 clamps X to 0 while SLEEP = 1, must fail the hold check for v = 1. One ngspice session
 per corner.
 
-Staged with the cells of studies/ret/cells/ (see studies/README.md): it moves to tests/
-when they join the library, and reads their PEX netlists from build/ then."""
+Staged with the cells of studies/ret/cells/ (see studies/README.md), and named so that no
+one takes it for a test: pytest collects tests/ only, so here it could never fail a run.
+It becomes tests/test_retention.py when the cells join the library (they are rows of the
+unmet list until then, brief.yaml), and reads their PEX netlists from build/ then."""
 import subprocess
 import tempfile
 from functools import lru_cache

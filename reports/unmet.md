@@ -1,9 +1,11 @@
 # Unmet figures
 
-Every stated goal (char/targets.yaml) the measured figures do not meet yet. Written by `ugdc unmet`; `make test` prints it; no release while it has a row.
+Every item of the brief not built yet (brief.yaml) and every stated goal (char/targets.yaml) the measured figures do not meet yet. Written by `ugdc unmet`; `make test` prints it; no release while it has a row.
 
 | scope | figure | measured | limit | why |
 |---|---|---|---|---|
+| ls_lh_en_ret_1 | next release: retention-friendly enabled shifter (drawn, staged in studies/ret/cells) | not built | built | no cells/ls_lh_en_ret_1/ in the library |
+| ls_lh_en_ret_2 | next release: retention-friendly enabled shifter (drawn, staged in studies/ret/cells) | not built | built | no cells/ls_lh_en_ret_2/ in the library |
 | ls_lh_1 | lowest VDDL that switches at every corner, driven input (V) | 0.98 | <= 0.8 | driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst. |
 | ls_lh_2 | lowest VDDL that switches at every corner, driven input (V) | 1 | <= 0.8 | driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst. |
 | ls_lh_4 | lowest VDDL that switches at every corner, driven input (V) | 0.96 | <= 0.8 | driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst. |

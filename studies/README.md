@@ -113,7 +113,7 @@ simulated. (`--no-tran` runs the DC continuation only.)
 ret_b drawn with the cellkit (`ugdc.cellkit.shifter.draw(retention=...)`; every library
 cell's GDS is unchanged by that parameter), with hand-written CDLs. When drawn in cells/
 they passed Magic and KLayout DRC (0 between kit taps and in the abutment array), LVS,
-extraction and audit, and `ret/test_retention.py` (PEX, tt and ss: X held through SLEEP
+extraction and audit, and `ret/retention_check.py` (PEX, tt and ss: X held through SLEEP
 with A moving and VDDL off, released without a glitch; ls_lh_en_1 as the negative
 control, failing the hold of a 1). They are kept here, outside cells/, because the
 library cannot yet describe a cell that holds: to join it (and move the test back to
