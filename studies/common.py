@@ -109,12 +109,17 @@ def kit_lsbuf() -> Path:
     return hd_netlist()
 
 
-def ngspice(deck: Path, timeout=3600) -> str:
-    """Run one deck in batch mode; its stdout (also written beside it as .log)."""
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+def ngspice(deck: Path) -> str:
+    """Run one deck in batch mode in its folder, which gets the project's .spiceinit (the
+    kit's recommended settings, one thread; HOME pointed there, so nothing is read from
+    the user's); its stdout (also written beside it as .log). Bounded by ngspice's own
+    counts, no time limit."""
+    import shutil
+    shutil.copyfile(paths.REPO / "char" / "spiceinit", deck.parent / ".spiceinit")
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(deck.parent))
     cmd = ["taskset", "-c", "2-7", paths.tool("ngspice"), "-b", str(deck)]
     p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=deck.parent,
-                       timeout=timeout, stdin=subprocess.DEVNULL)
+                       stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     deck.with_suffix(".log").write_text(log)
     if p.returncode != 0 or "UGDC-DONE" not in log:

@@ -9,13 +9,14 @@ and the A pin capacitance (charge from the A source over a rising edge / VPWR).
 
 Devices: plain pfet_01v8/nfet_01v8 L 0.15, every pfet body on VPWR (the row's nwell).
 WIRE_FF on every internal node stands in for the layout's junction and wire load."""
+import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-
+from ugdc import paths
 from ugdc.char import conditions, models
 
 WIRE_FF = 0.7
@@ -121,10 +122,12 @@ def run(corner, names):
             lines += b
             meas += m
     lines += [f".tran 0.002n {T_END + 0.5}n"] + meas + [".end"]
-    with tempfile.TemporaryDirectory() as d:
+    with tempfile.TemporaryDirectory() as d:      # its own folder, the project's .spiceinit
         deck = Path(d) / "deck.sp"
         deck.write_text("\n".join(lines) + "\n")
-        r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+        (Path(d) / ".spiceinit").write_text((paths.REPO / "char" / "spiceinit").read_text())
+        r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                           cwd=d, env=dict(os.environ, HOME=d), stdin=subprocess.DEVNULL)
     vals = {}
     for mm in re.finditer(r"^(\w+)\s+=\s+([-+\deE.]+)", r.stdout, re.M):
         vals[mm.group(1).lower()] = float(mm.group(2))

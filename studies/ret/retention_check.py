@@ -13,6 +13,7 @@ Staged with the cells of studies/ret/cells/ (see studies/README.md), and named s
 one takes it for a test: pytest collects tests/ only, so here it could never fail a run.
 It becomes tests/test_retention.py when the cells join the library (they are rows of the
 unmet list until then, brief.yaml), and reads their PEX netlists from build/ then."""
+import os
 import subprocess
 import tempfile
 from functools import lru_cache
@@ -22,6 +23,7 @@ import numpy as np
 import pytest
 
 from ugdc import cell_name
+from ugdc.paths import REPO
 from ugdc.cells import all_cells, source
 from ugdc.char import conditions
 from ugdc.extract import pex_netlist
@@ -86,8 +88,9 @@ def waves(corner):
     raw = d / "x.data"
     sp = d / "ret.sp"
     sp.write_text(deck(corner, raw))
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL, timeout=600)
+    (d / ".spiceinit").write_text((REPO / "char" / "spiceinit").read_text())
+    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=d,
+                       env=dict(os.environ, HOME=str(d)), stdin=subprocess.DEVNULL)
     assert raw.is_file(), p.stdout[-2000:] + p.stderr[-2000:]
     a = np.loadtxt(raw)
     return a[:, 0] * 1e9, [a[:, 1 + k] for k in range(len(cases()))]
