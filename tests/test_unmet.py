@@ -42,38 +42,82 @@ def test_release_refused_while_rows_remain():
 FORBIDDEN = ("pytest." + "skip", "mark." + "skip", "x" + "fail", "importor" + "skip")
 
 
-def test_nothing_in_the_tests_is_skipped_or_expected_to_fail():
+def forbidden_uses(folder):
+    """file:line of every use of a skip or expected-failure marker in folder's tests."""
     bad = []
-    for p in sorted((paths.REPO / "tests").glob("*.py")):
+    for p in sorted(folder.glob("*.py")):
         for n, line in enumerate(p.read_text().splitlines(), 1):
             if any(w in line for w in FORBIDDEN):
                 bad.append(f"{p.name}:{n}")
-    assert bad == []
+    return bad
 
 
-def test_a_skipped_test_fails_the_run(tmp_path):
+def test_nothing_in_the_tests_is_skipped_or_expected_to_fail():
+    assert forbidden_uses(paths.REPO / "tests") == []
+    assert forbidden_uses(paths.REPO / "tests" / "indep") == []
+
+
+@pytest.mark.parametrize("word", FORBIDDEN)
+def test_each_forbidden_marker_is_found(tmp_path, word):
+    """Controls: a file using one marker is named at its line; without it, none."""
+    (tmp_path / "test_y.py").write_text("def test_a():\n    pass\n")
+    assert forbidden_uses(tmp_path) == []
+    (tmp_path / "test_y.py").write_text(f"def test_a():\n    {word}\n")
+    assert forbidden_uses(tmp_path) == ["test_y.py:2"]
+
+
+@pytest.mark.parametrize("skips", [1, 0])
+def test_a_skipped_test_fails_the_run(tmp_path, skips):
+    """One test skipping itself fails the run; the control, the same file with that test
+    passing instead, passes."""
     shutil.copy(paths.REPO / "tests" / "conftest.py", tmp_path / "conftest.py")
-    planted = FORBIDDEN[0] + "('no')"          # a test that skips itself
+    body = FORBIDDEN[0] + "('no')" if skips else "pass"     # a test that skips itself
     (tmp_path / "test_x.py").write_text(
-        f"import pytest\n\ndef test_a():\n    {planted}\n\ndef test_b():\n    pass\n")
-    # without UGDC_CI_TIMES (set by `make test`): the planted run must not write its own
-    # times over reports/ci-times.md, which the README's figure is checked against
+        f"import pytest\n\ndef test_a():\n    {body}\n\ndef test_b():\n    pass\n")
+    # without UGDC_CI_TIMES (set by `make bench-ci`): the planted run writes no times
     env = {k: v for k, v in os.environ.items() if k != "UGDC_CI_TIMES"}
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                         str(tmp_path)], capture_output=True, text=True, cwd=tmp_path, env=env)
-    assert p.returncode == 1 and "nothing may be" in p.stdout, p.stdout[-800:]
+    if skips:
+        assert p.returncode == 1 and "nothing may be" in p.stdout, p.stdout[-800:]
+    else:
+        assert p.returncode == 0 and "nothing may be" not in p.stdout, p.stdout[-800:]
+
+
+README_MINUTES = (r"on 2 cores \(`taskset -c 0,1 bash \.ci/run`,\s+fresh clone\):\s+`make test`"
+                  r"\s+took (\d+) min")
+
+
+def readme_minutes_problem(readme: str, times: dict):
+    """Why the README's 2-core `make test` minutes are not the report's (None: they are)."""
+    if times.get("cores") != 2:
+        return "reports/ci-times.md is not from a 2-core run"
+    m = re.search(README_MINUTES, readme)
+    if not m:
+        return "the README states no 2-core make test time"
+    if int(m.group(1)) != round(times["total"] / 60):
+        return f"README says {m.group(1)} min, the report {times['total'] / 60:.1f}"
+    return None
 
 
 def test_readme_states_the_two_core_test_time():
-    """The README's 2-core figure is the one reports/ci-times.md holds (a fresh-clone
-    `taskset -c 0,1 bash .ci/run`), to the minute; never a figure typed from memory."""
-    import re
+    """The README's 2-core figure is the one reports/ci-times.md holds (`make bench-ci`:
+    a fresh clone's `.ci/run` on 2 cores), to the minute; never a figure typed from
+    memory. (A consistency check of two documents; no test judges the time itself.)"""
     from ugdc.char import bench
-    t = bench.read(paths.REPORTS / "ci-times.md")
-    assert t.get("cores") == 2, "reports/ci-times.md is not from a 2-core run"
-    m = re.search(r"on 2 cores \(`taskset -c 0,1 bash \.ci/run`, fresh clone\): `make test` "
-                  r"took (\d+) min", (paths.REPO / "README.md").read_text())
-    assert m and int(m.group(1)) == round(t["total"] / 60), (m and m.group(1), t)
+    t = bench.read(unmet.CI_TIMES)
+    assert readme_minutes_problem((paths.REPO / "README.md").read_text(), t) is None
+
+
+def test_readme_minutes_one_off_either_way_are_caught():
+    """Controls: the report's minute passes; one minute more or less, or a report from
+    3 cores, is caught."""
+    readme = "on 2 cores (`taskset -c 0,1 bash .ci/run`, fresh clone): `make test` took 30 min"
+    t = {"total": 30 * 60 + 29, "cores": 2}
+    assert readme_minutes_problem(readme, t) is None
+    for bad in (31 * 60 + 1, 29 * 60 - 31):
+        assert "README says 30" in readme_minutes_problem(readme, dict(t, total=bad))
+    assert "not from a 2-core" in readme_minutes_problem(readme, dict(t, cores=3))
 
 
 def test_calibration_misses_are_rows(tmp_path):
