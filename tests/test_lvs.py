@@ -2,11 +2,12 @@
 the CDL audited before netgen; property errors named with both values; no match line
 under a mismatch; the report path printed; a report reused only while it is current."""
 import os
+import re
 from pathlib import Path
 
 import pytest
 
-from ugdc import cell_name, cli, lvs
+from ugdc import cell_name, cli, lvs, paths
 from ugdc.errors import UgdcError
 from ugdc.extract import cdl, lvs_netlist
 
@@ -68,6 +69,63 @@ def test_lvs_names_property_error_with_both_values(tmp_path):
                and "w circuit1: 1 circuit2: 4" in m for m in r.messages), r.messages
     _no_match_line(r)
     assert r.path.parent == tmp_path      # beside the edited schematic, not in build/
+
+
+def setup_tolerance(device: str) -> dict:
+    """{property: relative tolerance} netgen applies to a device class, read from the
+    kit's netgen setup (the `foreach dev $devices` block whose list holds the device):
+    `property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}`."""
+    text = paths.netgen_setup().read_text()
+    for block in text.split("set devices {}")[1:]:
+        if re.search(rf"^lappend devices {re.escape(device)}$", block, re.M):
+            m = re.search(r'property "-circuit1 \$dev" tolerance ((?:\{\w+ [\d.]+\}\s*)+)', block)
+            return {k: float(v) for k, v in re.findall(r"\{(\w+) ([\d.]+)\}", m.group(1))}
+    raise AssertionError(f"{device}: no tolerance in {paths.netgen_setup()}")
+
+
+def _sized(tmp_path, edits):
+    """LVS of ls_lh_1's real layout against its CDL with each (device, property, factor)
+    of edits: that device's W or L times factor."""
+    text = cdl("ls_lh_1").read_text()
+    for dev, prop, factor in edits:
+        m = re.search(rf"^({dev} .* {prop}=)([\d.]+)", text, re.M)
+        assert m, (dev, prop)
+        text = text.replace(m.group(0), f"{m.group(1)}{float(m.group(2)) * factor:.6g}")
+    fake = tmp_path / cdl("ls_lh_1").name
+    fake.write_text(text)
+    return lvs.run("ls_lh_1", schematic=fake)
+
+
+def _tol(prop):
+    """netgen's tolerance of one property, the same for both device classes edited."""
+    tols = {setup_tolerance(d)[prop.lower()] for d in ("sky130_fd_pr__nfet_01v8",
+                                                      "sky130_fd_pr__pfet_01v8_hvt")}
+    assert len(tols) == 1, tols
+    return tols.pop()
+
+
+def test_sizes_just_past_the_tolerance_fail(tmp_path):
+    """W and L 1.1 tolerances over and under (each on a device of its own, one netgen
+    run): each is a property error naming its device, and the result a mismatch; the
+    devices 0.9 tolerances off in the same run are named in none."""
+    w, l = _tol("W"), _tol("L")
+    r = _sized(tmp_path, [("XMN1", "W", 1 + 1.1 * w), ("XMN2", "W", 1 - 1.1 * w),
+                          ("XMP1", "L", 1 + 1.1 * l), ("XMP2", "L", 1 - 1.1 * l),
+                          ("XMN3", "W", 1 + 0.9 * w), ("XMP3", "L", 1 - 0.9 * l)])
+    assert not r.match
+    _no_match_line(r)
+    errs = [m for m in r.messages if m.startswith("property error:")]
+    for dev, prop in (("MN1", "w"), ("MN2", "w"), ("MP1", "l"), ("MP2", "l")):
+        assert [e for e in errs if f":{dev}: {prop} circuit1:" in e], (dev, prop, errs)
+    assert not [e for e in errs if ":MN3:" in e or ":MP3:" in e], errs
+    assert len(errs) == 4, errs
+
+
+def test_sizes_just_inside_the_tolerance_match(tmp_path):
+    w, l = _tol("W"), _tol("L")
+    r = _sized(tmp_path, [("XMN1", "W", 1 + 0.9 * w), ("XMN2", "W", 1 - 0.9 * w),
+                          ("XMP1", "L", 1 + 0.9 * l), ("XMP2", "L", 1 - 0.9 * l)])
+    assert r.match, r.messages
 
 
 def test_messages_of_a_report_with_property_errors():
