@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from ugdc import paths
+from ugdc import cell_name, paths
 from ugdc.extract import lvs_netlist
 
 TARGETS = ["all", "venv", "build", "drc", "lvs", "extract", "audit", "char", "minvddl",
@@ -44,10 +44,21 @@ def test_default_builds_the_library_after_venv():
 
 def test_second_run_does_no_work():
     """`make build` and `make lvs` for one cell, twice: the second build says up to date
-    and the second LVS leaves netgen's report as it was."""
-    _make("build", "lvs", "CELL=tap_vddl")
-    rep = lvs_netlist("tap_vddl").with_suffix(".netgen.txt")
-    t = rep.stat().st_mtime_ns
-    out = _make("build", "lvs", "CELL=tap_vddl")
-    assert "(up to date)" in out and "LVS match" in out, out
-    assert rep.stat().st_mtime_ns == t
+    and the second LVS leaves netgen's report as it was. The build may write the cell's
+    committed LEF again, but only as it is: its bytes are put back whatever happens (so
+    tests/test_views.py still compares the committed file, and `make test` leaves no
+    tracked file changed), and a build that changed them fails here."""
+    lef = paths.CELLS / "tap_vddl" / f"{cell_name('tap_vddl')}.lef"
+    committed = lef.read_bytes()
+    try:
+        _make("build", "lvs", "CELL=tap_vddl")
+        rep = lvs_netlist("tap_vddl").with_suffix(".netgen.txt")
+        t = rep.stat().st_mtime_ns
+        out = _make("build", "lvs", "CELL=tap_vddl")
+        assert "(up to date)" in out and "LVS match" in out, out
+        assert rep.stat().st_mtime_ns == t
+    finally:
+        built = lef.read_bytes()
+        if built != committed:
+            lef.write_bytes(committed)
+    assert built == committed, f"`make build` changed the committed {lef.name}"
