@@ -94,6 +94,11 @@ def pin_antenna(cell: gdstk.Cell, pins: dict) -> dict:
     return {p: got[p] for p in pins}
 
 
+# the hs LEF states some antenna areas to 3 decimals (buf_1 A: 0.208): our method on a kit
+# cell's GDS must give its LEF's value within this rounding
+LEF_ROUND = 0.0005
+
+
 def lef_lines(a: dict, direction: str) -> list:
     """The LEF antenna statements of one pin, in the hs LEF's form (no LAYER: the area
     holds on every layer): an input's gate area, and the diffusion area of any pin that
@@ -132,7 +137,8 @@ def as_lef(a: dict, direction: str) -> dict:
 
 # ---- OpenROAD check_antennas on a long net into a pin ---------------------------------
 
-NET_LENGTH = 700.0        # um of met3, reached from the pin through 1 um met1 and met2 stubs
+NET_LENGTH = 700.0        # um from the pin to the net's end, the last of it met3
+STUB = 1.0                # um of met1 and of met2 between the vias up to met3
 VIA_UP = {"li1": "L1M1_PR", "met1": "M1M2_PR", "met2": "M2M3_PR"}
 ROUTE_UP = ("li1", "met1", "met2", "met3")
 
@@ -149,11 +155,13 @@ def _pin_point(lef_text: str, macro: str, pin: str):
 
 def long_net_def(targets, lef_texts, length=NET_LENGTH) -> str:
     """A DEF with one instance per (macro, pin) in targets, each pin the only sink of its
-    own net: a via stack from the pin's layer to met3 and length um of met3 to an IO
-    pin (no driver, so no diffusion but the cell's own)."""
-    L = round(length * 1000)
+    own net: a via stack from the pin's layer to met3 (STUB um of each metal between the
+    vias) and met3 on to an IO pin length um from the pin (no driver, so no diffusion
+    but the cell's own). length: one for every target, or a list of one per target."""
+    lengths = list(length) if isinstance(length, (list, tuple)) else [length] * len(targets)
     comps, pins, nets = [], [], []
-    for k, (macro, pin) in enumerate(targets):
+    for k, ((macro, pin), ln) in enumerate(zip(targets, lengths, strict=True)):
+        L = round(ln * 1000)
         text = next((t for t in lef_texts if f"\nMACRO {macro}\n" in t), None)
         if text is None:
             raise UgdcError(f"no LEF holds MACRO {macro}")
@@ -171,8 +179,8 @@ def long_net_def(targets, lef_texts, length=NET_LENGTH) -> str:
             if lo == "li1":
                 route.append(f"li1 ( {x} {cy} ) {VIA_UP[lo]}")
             else:
-                route.append(f"{lo} ( {x} {cy} ) ( {x + 1000} * ) {VIA_UP[lo]}")
-                x += 1000
+                route.append(f"{lo} ( {x} {cy} ) ( {x + round(STUB * 1000)} * ) {VIA_UP[lo]}")
+                x += round(STUB * 1000)
         route.append(f"met3 ( {x} {cy} ) ( {cx + L} * )")
         nets.append(f" - {net} ( PIN p{k} ) ( u{k} {pin} )\n   + ROUTED "
                     + "\n     NEW ".join(route) + " ;")
@@ -180,7 +188,7 @@ def long_net_def(targets, lef_texts, length=NET_LENGTH) -> str:
     return "\n".join([
         "VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN ugdc_antenna ;",
         "UNITS DISTANCE MICRONS 1000 ;",
-        f"DIEAREA ( 0 0 ) ( {L + 60000} {20000 + n * 6660} ) ;",
+        f"DIEAREA ( 0 0 ) ( {round(max(lengths) * 1000) + 60000} {20000 + n * 6660} ) ;",
         f"COMPONENTS {n} ;", *comps, "END COMPONENTS", f"PINS {n} ;", *pins, "END PINS",
         f"NETS {n} ;", *nets, "END NETS", "END DESIGN", ""])
 
@@ -229,7 +237,7 @@ def compare_kit() -> tuple:
             n += 1
             mine = as_lef(got.get(pin, {"gate": 0.0, "diff": 0.0}), direction)
             for k in ("gate", "diff"):
-                if abs(mine[k] - want[k]) > 0.0005 + 1e-9:
+                if abs(mine[k] - want[k]) > LEF_ROUND + 1e-9:
                     bad.append(f"{c.name}/{pin} {k}: GDS {mine[k]:.4f} LEF {want[k]:.4f}")
     return n, bad
 
