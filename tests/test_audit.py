@@ -8,6 +8,8 @@ import gdstk
 import pytest
 
 from ugdc import audit, cell_name, extract, resistors, tech
+
+GRID = tech.rules().grid          # the manufacturing grid (PDKMaster's, 0.005 um)
 from ugdc.errors import UgdcError
 
 CASES = Path(__file__).parent / "cases" / "audit"
@@ -123,6 +125,21 @@ def test_zero_or_missing_size(case, line, message, capsys):
     assert [(p.line, p.message) for p in audit.audit_file(path)] == [(line, message)]
     assert audit.main([str(path)]) == 1
     assert capsys.readouterr().out == f"{path}:{line}: {message}\n"
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_size_one_grid_step_either_side_of_zero(tmp_path, key):
+    """The size limit is zero: one grid step above it passes, one below is named (as
+    zero is, in tests/cases/audit)."""
+    case = (CASES / "zero_w_0u.cdl").read_text()
+    assert "w=0u l=0.15" in case
+    for v, why in ((f"{GRID}u", None), (f"-{GRID}u", "is negative")):
+        size = {"w": "0.42u", "l": "0.15", key: v}
+        p = tmp_path / f"{key}{v}.cdl"
+        p.write_text(case.replace("w=0u l=0.15", f"w={size['w']} l={size['l']}"))
+        got = [q.message for q in audit.audit_file(p)]
+        assert got == ([] if why is None else
+                       [f"MOSFET X1 (sky130_fd_pr__nfet_01v8): {key}={v} {why}"]), (v, got)
 
 
 def test_hash_on_port_and_port_split_net(tmp_path):

@@ -2,7 +2,7 @@
 drawing functions that reject what they cannot draw; no shape outside the boundary."""
 import pytest
 
-from ugdc import damage, template
+from ugdc import damage, tech, template
 from ugdc.canvas import Canvas
 from ugdc.cellkit import clk, iso, shifter
 from ugdc.errors import UgdcError
@@ -59,6 +59,16 @@ def test_strip_rejects_what_it_cannot_draw(cv):
         cv.plan(N, 0, ["S", ("A", 0.15), "D"], y0=0.25, w=0.30)
     with pytest.raises(UgdcError, match="stands on y0 or hangs from top"):
         cv.plan(N, 0, ["S", ("A", 0.15), "D"], w=0.5)
+
+
+def test_gate_size_limits_one_grid_step_either_side(cv):
+    """The minimum W and L of a gate (PDKMaster's, ugdc.tech.rules()): exactly at them the
+    strip is drawn; one grid step under either is rejected."""
+    r = tech.rules()
+    cv.plan(N, 0, ["S", ("A", r.poly_w), "D"], y0=T.nfet_bottom, w=r.min_w)
+    for l, w in ((r.poly_w - r.grid, r.min_w), (r.poly_w, r.min_w - r.grid)):
+        with pytest.raises(UgdcError, match="under the minimum"):
+            cv.plan(N, 0, ["S", ("A", round(l, 4)), "D"], y0=T.nfet_bottom, w=round(w, 4))
 
 
 W_AND = {"nn": 0.48, "pn": 0.64, "no": 0.74, "po": 1.12}

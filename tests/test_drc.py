@@ -181,13 +181,15 @@ def test_passed_drc_keeps_layout():
 
 
 def test_current_result_read_back_stale_one_not(tmp_path):
-    """A result no older than the GDS is read back (a planted count proves it was not
-    recomputed); once the GDS is newer the deck runs again and the count is real."""
+    """A result exactly as old as the GDS is read back (a planted count proves it was
+    not recomputed); one nanosecond older than the GDS, the deck runs again and the
+    count is real."""
     g = tmp_path / "drc_taps_tap_vddl.gds"
     shutil.copy2(benches.between_taps("tap_vddl"), g)
     rep = g.with_suffix(".magic_drc.txt")
     rep.write_text("7\n7\tplanted\n")
+    t = g.stat().st_mtime_ns
+    os.utime(rep, ns=(t, t))          # as old as the GDS
     assert drc.magic(g, "drc_taps_tap_vddl") == (7, {"planted": 7})
-    t = g.stat().st_mtime_ns - 10**9
-    os.utime(rep, ns=(t, t))          # now older than the GDS
+    os.utime(rep, ns=(t - 1, t - 1))  # now older than the GDS
     assert drc.magic(g, "drc_taps_tap_vddl") == (0, {})

@@ -20,9 +20,11 @@ def test_table_agrees_with_kit():
 
 
 @pytest.mark.parametrize("old,new,what", [
-    ("[3.085, 3.575]", "[3.095, 3.575]", "met1 VPWR rail"),
-    ("bottom: 1.66", "bottom: 1.70", "nwell rows"),
-    ("pitch: 0.37", "pitch: 0.34", "met1 pitch"),
+    # each number one manufacturing grid step (0.005 um) off the kit's
+    ("[3.085, 3.575]", "[3.09, 3.575]", "met1 VPWR rail"),
+    ("[3.085, 3.575]", "[3.08, 3.575]", "met1 VPWR rail"),
+    ("bottom: 1.66", "bottom: 1.665", "nwell rows"),
+    ("pitch: 0.37", "pitch: 0.365", "met1 pitch"),
     ("nsdm: [-0.19, 1.655]", "nsdm: [-0.19, 1.66]", "fill nsdm"),
     ("boundary: [236, 0]", "boundary: [235, 4]", "boundary layer"),
     ("tap: [65, 44]", "tap: [65, 20]", "tap layer"),

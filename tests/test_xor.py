@@ -3,7 +3,8 @@ diff, poly, li1, met1 against every hs and hd cell whatever the widths, the kit 
 four orientations). Controls, in one run: a copied hs inv_1 (equal size); an hd inv_1
 inside a wider, taller frame (kit in ours, hd width 1.38 um is on no 0.48 um grid); an hs
 inv_1 mirrored and abutted to ls_lh_1 (kit in ours, MY); the left 1.92 um of hs dfxtp_1
-(ours in kit). About 20 s."""
+(ours in kit). And the other side of the limit, in the same run: hs inv_1 with one li1
+shape moved one manufacturing grid step is no match. About 20 s."""
 import gdstk
 import pytest
 
@@ -65,6 +66,11 @@ def controls(tmp_path_factory):
     c.add(*[p.mirror((0.72, 0), (0.72, 1)).translate(ox1, 0) for p in inv.polygons])
     _box(c, ox0, oy0, ox1 + 1.44, oy1)
     lib.add(c)
+    # 5. hs inv_1 with its first li1 shape moved one grid step right: equal no longer
+    c = _kit(hs, "sky130_fd_sc_hs__inv_1").copy("inv_1_li_moved", deep_copy=True)
+    li = next(p for p in c.polygons if (p.layer, p.datatype) == tech.layers()["li"])
+    li.translate(tech.rules().grid, 0)
+    lib.add(c)
     # 4. the left 1.92 um of hs dfxtp_1
     dff = _flat(_kit(hs, "sky130_fd_sc_hs__dfxtp_1"), "w")
     c = gdstk.Cell("dfxtp_1_left")
@@ -98,3 +104,8 @@ def test_a_mirrored_abutted_kit_cell_is_found(controls):
 def test_part_of_a_kit_cell_is_found(controls):
     matches, _ = controls
     assert ("dfxtp_1_left", "sky130_fd_sc_hs__dfxtp_1", "R0", "ours_in_kit", 0, 0) in matches
+
+
+def test_a_kit_cell_one_grid_step_off_is_no_match(controls):
+    matches, _ = controls
+    assert not [m for m in matches if m[0] == "inv_1_li_moved"], matches
