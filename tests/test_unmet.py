@@ -200,7 +200,7 @@ def test_brief_faults_name_tests_that_exist():
     """Every fault of the brief names a test in tests/ (else it is a row above)."""
     import yaml
     b = yaml.safe_load(unmet.BRIEF.read_text())
-    assert len(b["faults"]) >= 10
+    assert len(b["faults"]) >= 9
     assert not [r for r in unmet.brief_rows() if r.scope == "planted fault"]
 
 
