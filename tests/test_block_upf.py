@@ -6,12 +6,14 @@ net), have VDDL on every crossing cell, pass the router's DRC, Magic and KLayout
 and a gate-level simulation of clock, data and isolation; planted faults must fail each
 check. The flow runs once per session. Part 4's density figure is read from
 reports/upf-density.md (python -m ugdc.upfblock density), which must be current."""
+import dataclasses
 import re
 
 import pytest
 
+from block_plants import assert_planted_gds_caught, grid_dbu, router_controls
 from ugdc import block, paths
-from ugdc.upfblock import BASE, WIDTH
+from ugdc.upfblock import BASE, DENSITY_MIN_CELLS, WIDTH
 from ugdc.upfblock import density, gatesim, insertion, layout
 from ugdc.upfblock.__main__ import TIMES, lvs_netlist
 
@@ -46,6 +48,38 @@ def test_insertion_check_catches_a_missing_cell(built):
     assert any("isoandb_1 in PD_H" in e for e in insertion.check(moved, WIDTH["base"]))
 
 
+def _dup(c, k, **kw):
+    """A copy of inserted cell c named apart (k), with fields changed."""
+    return dataclasses.replace(c, inst=f"{c.inst}_planted{k}", **kw)
+
+
+def test_insertion_counts_at_their_limits(built):
+    """Each strategy's count, planted one past on each side: WIDTH - 1 and WIDTH + 1
+    low-to-high shifters and isolation cells (the extra one on a bit already served, or
+    on the bit past the bus), no high-to-low shifter, no clock shifter or two; each
+    caught alone. Just inside is the routed block's own list (test_upf_insertion),
+    WIDTH of each, one clock shifter and its ls_hl_1s."""
+    cells = insertion.inserted()
+    w = WIDTH["base"]
+    assert insertion.check(cells, w) == []
+    by = {m: [c for c in cells if c.master == m] for m in
+          ("ugdc__ls_lh_1", "ugdc__isoandb_1", "ugdc__ls_hl_1")}
+    clk = [c for c in cells if c.inst == "u_ls_clk"]
+    assert len(clk) == 1 and by["ugdc__ls_hl_1"]
+    planted = []
+    for m, bus in (("ugdc__ls_lh_1", "d"), ("ugdc__isoandb_1", "q_h")):
+        one = by[m][0]
+        planted += [
+            [c for c in cells if c is not one],                                   # w - 1
+            cells + [_dup(one, 0)],                                               # w + 1
+            cells + [_dup(one, 1, pins=dict(one.pins, A=f"{bus}[{w}]"))]]         # bit w
+    planted += [[c for c in cells if c.master != "ugdc__ls_hl_1"],
+                [c for c in cells if c.inst != "u_ls_clk"],
+                cells + [dataclasses.replace(clk[0])]]
+    for k, bad in enumerate(planted):
+        assert len(insertion.check(bad, w)) == 1, (k, insertion.check(bad, w))
+
+
 def test_domains(lay):
     assert layout.domains(lay) == []
     assert layout.usage(lay).get("ugdc__lsclk_lh_4") == 1
@@ -73,6 +107,56 @@ def test_domains_catch_an_edge_off_the_vgnd_rail(lay):
     assert any("PD_L: edge" in e and "VGND" in e for e in layout.domains(taller))
 
 
+def _moved(lay, name, dy):
+    i = lay.insts[name]
+    b = i.box
+    box = (b[0], b[1] + dy, b[2], b[3] + dy)
+    return dataclasses.replace(lay, insts=dict(lay.insts, **{name: dataclasses.replace(i, box=box)}))
+
+
+def test_domains_at_the_region_edge(lay):
+    """Cells whose boxes meet PD_L's edge exactly pass (the routed block:
+    test_domains); one grid step over it, each is caught: u_l's cell in PD_L's top row
+    moved up, one in its bottom row moved down, a PD_H cell on the row above moved
+    down; and the region's top edge one grid step off the VGND rail."""
+    step = grid_dbu(BASE)
+    r = lay.regions["PD_L"]
+    cells = [i for i in lay.insts.values() if not layout.PHYSICAL_HS.match(i.master)]
+    top = next(i for i in cells if i.group == "PD_L" and i.box[3] == r[3])
+    bottom = next(i for i in cells if i.group == "PD_L" and i.box[1] == r[1])
+    above = next(i for i in cells if i.group != "PD_L" and i.box[1] == r[3]
+                 and r[0] <= i.box[0] < r[2])
+    for name, dy, want in ((top.name, step, "outside PD_L"), (bottom.name, -step, "outside PD_L"),
+                           (above.name, -step, "straddles")):
+        errs = layout.domains(_moved(lay, name, dy))
+        assert any(name in e and want in e for e in errs), (name, errs)
+    taller = dataclasses.replace(lay, regions=dict(lay.regions, PD_L=r[:3] + (r[3] + step,)))
+    assert any("region PD_L: edge" in e and "VGND" in e for e in layout.domains(taller))
+
+
+def _via_moved(lay, inst, dx, dy):
+    """lay with the VDDL via2 on inst's strap moved by (dx, dy) dbu."""
+    strap = lay.straps[inst][0]
+    xy = next(xy for n, l, r, xy in lay.vias if l == "met2" and layout._inside(r, strap))
+    vias = [(n, l, (r[0] + dx, r[1] + dy, r[2] + dx, r[3] + dy), (xy[0] + dx, xy[1] + dy))
+            if vxy == xy else (n, l, r, vxy) for n, l, r, vxy in lay.vias]
+    return dataclasses.replace(lay, vias=vias)
+
+
+def test_vddl_via_just_on_and_just_off_the_strap(lay):
+    """u_ls_clk's via2 slid along its strap until its met2 meets the strap's end still
+    counts; one grid step further, or one grid step up (its met2 is as tall as the
+    strap), it does not."""
+    step = grid_dbu(BASE)
+    strap = lay.straps["u_ls_clk"][0]
+    m2 = next(r for n, l, r, xy in lay.vias if l == "met2" and layout._inside(r, strap))
+    dx = strap[2] - m2[2]
+    assert dx > 0
+    assert layout.vddl(_via_moved(lay, "u_ls_clk", dx, 0)).off == []
+    assert layout.vddl(_via_moved(lay, "u_ls_clk", dx + step, 0)).off == ["u_ls_clk"]
+    assert layout.vddl(_via_moved(lay, "u_ls_clk", 0, step)).off == ["u_ls_clk"]
+
+
 def test_vddl_on_every_crossing_cell(lay):
     v = layout.vddl(lay)
     assert v.ok, f"off VDDL: {v.off}; routed wire {v.routed}"
@@ -88,10 +172,22 @@ def test_router_drc_clean(built):
     assert block.router_drc(BASE) == 0
 
 
+def test_router_drc_catches_one_violation(built, tmp_path):
+    """Copies of the router's log and report: as routed, 0; the last iteration's count 1,
+    or one violation in the report, 1 (the gate, == 0, fails)."""
+    assert [block.router_drc(d) for d in router_controls(BASE, tmp_path)] == [0, 1, 1]
+
+
 def test_gds_drc_clean(built):
     r = block.gds_drc(BASE)
     assert r["magic"][0] == 0, r["magic"][1]
     assert r["klayout"][0] == 0, r["klayout"][1]
+
+
+def test_gds_drc_catches_one_grid_step(built, tmp_path):
+    """A copy of 6_final.gds with met1 and met2 squares one grid step inside their
+    spacing rule (caught by both decks) and at exactly the rule (not caught)."""
+    assert_planted_gds_caught(BASE, tmp_path)
 
 
 def test_lvs_matches(lay):
@@ -106,9 +202,28 @@ def test_lvs_catches_swapped_inputs(lay, tmp_path):
     assert not r.match
 
 
-def test_sim(lay):
-    r = gatesim.sim(gatesim.flat_netlist(BASE, lay))
-    assert r.ok, r.log[-800:]
+@pytest.fixture(scope="module")
+def simmed(lay):
+    return gatesim.sim(gatesim.flat_netlist(BASE, lay))
+
+
+def test_sim(simmed):
+    assert simmed.ok, simmed.log[-800:]
+
+
+def test_sim_verdict_at_its_limits(simmed):
+    """SimResult.ok on the real run's counts, planted at and one past each limit: clock
+    edges at a quarter of the cycles checked (rounded up) pass, one fewer fails; one
+    cycle isolated, held, changed passes, none fails; one error fails; nothing checked
+    fails."""
+    r = simmed
+    assert r.ok
+    edges = -(-r.checked // 4)
+    base = dataclasses.replace(r, clk_edges=edges)
+    assert base.ok and dataclasses.replace(base, isolated=1, held=1, changes=1).ok
+    for k, v in (("clk_edges", edges - 1), ("errors", 1), ("isolated", 0), ("held", 0),
+                 ("changes", 0), ("checked", 0)):
+        assert not dataclasses.replace(base, **{k: v}).ok, k
 
 
 def test_sim_catches_swapped_controls(lay, tmp_path):
@@ -146,6 +261,22 @@ def test_density_check_catches_a_bad_report(tmp_path):
     p.write_text("no figures")
     with pytest.raises(Exception, match="no figures"):
         density.read(p)
+
+
+def test_density_check_at_its_limits():
+    """The committed report's figures, planted: DENSITY_MIN_CELLS crossing cells (all
+    replaced) pass, one fewer fails; one router violation in either run fails, none
+    passes; one stand-in fewer than the crossing cells fails."""
+    good = density.read()
+    n = DENSITY_MIN_CELLS
+    ok = dict(good, crossing=n, standins=n)
+    assert density.problems(ok) == density.problems(good)
+    for bad, what in ((dict(ok, crossing=n - 1, standins=n - 1), "crossing cells"),
+                      (dict(ok, violations=(1, 0)), "violations"),
+                      (dict(ok, violations=(0, 1)), "violations"),
+                      (dict(ok, standins=n - 1), "stand-ins")):
+        new = [e for e in density.problems(bad) if e not in density.problems(good)]
+        assert len(new) == 1 and what in new[0], (what, new)
 
 
 def test_readme_states_the_two_core_time():

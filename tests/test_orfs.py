@@ -15,6 +15,7 @@ import subprocess
 import gdstk
 import pytest
 
+from block_plants import assert_planted_gds_caught, grid_dbu, router_controls
 from ugdc import block, paths, vddlcheck
 from ugdc.block.common import Design
 from ugdc.block.orfs import flow_env
@@ -67,6 +68,12 @@ def test_router_drc_clean(user):
     assert block.router_drc(USER) == 0
 
 
+def test_router_drc_catches_one_violation(user, tmp_path):
+    """Copies of the router's log and report: as routed, 0; the last iteration's count 1,
+    or one violation in the report, 1 (the gate, == 0, fails)."""
+    assert [block.router_drc(d) for d in router_controls(USER, tmp_path)] == [0, 1, 1]
+
+
 def test_gds_drc_clean_on_sky130_layers(user):
     """Magic and KLayout DRC 0 on the final GDS, whose top cell holds met1 and met2
     routing on sky130's layers (68/20, 69/20): a wrong layer map cannot pass."""
@@ -84,9 +91,26 @@ def test_gds_drc_clean_on_sky130_layers(user):
     assert r["klayout"][0] == 0, r["klayout"][1]
 
 
+def test_gds_drc_catches_one_grid_step(user, tmp_path):
+    """A copy of 6_final.gds with met1 and met2 squares one grid step inside their
+    spacing rule (caught by both decks) and at exactly the rule (not caught)."""
+    assert_planted_gds_caught(USER, tmp_path)
+
+
 def test_lvs_matches(user):
     r = block.lvs(design=USER)
     assert r.match, "\n".join(r.messages[-10:])
+
+
+def test_lvs_catches_swapped_inputs(user, tmp_path):
+    """One swapped pair of connections (d_l[0] and d_l[1]) in the routed netlist, against
+    the same extraction: no match."""
+    good = USER.out_dir() / "lvs" / f"{USER.name}.pwr.v"
+    bad = block.swap_nets(good if good.is_file() else block.power_netlist(USER),
+                          "d_l[0]", "d_l[1]", tmp_path / "swapped.v")
+    lay = USER.out_dir() / "lvs" / "layout" / f"{USER.name}.spice"
+    r = block.lvs(verilog=bad, layout=lay if lay.is_file() else None, design=USER)
+    assert not r.match
 
 
 # ---- the check in the flow stops it -------------------------------------------------
@@ -218,11 +242,11 @@ def _via_moved(tmp_path, extra):
 
 def test_check_vddl_via_just_on_and_just_off_the_stripe(user, tmp_path):
     """A via moved up until its met3 pad's edge lies on the stripe's edge still counts
-    (the strap's met2 still touches the pad's); one 5 nm grid step further it does not."""
+    (the strap's met2 still touches the pad's); one grid step further it does not."""
     on, dy, _ = _via_moved(tmp_path, 0)
     assert dy > 0
     assert vddlcheck.check_vddl(on, work=tmp_path / "on") == []
-    off, _, target = _via_moved(tmp_path, 5)
+    off, _, target = _via_moved(tmp_path, grid_dbu(USER))
     assert vddlcheck.check_vddl(off, work=tmp_path / "off") == \
         [f"{target}: VDDL not reached: its strap meets no VDDL stripe or via"]
 

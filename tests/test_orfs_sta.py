@@ -168,6 +168,34 @@ def test_bug_report_control(tmp_path):
     assert_refused(code, out, ours, expected(0.90, 1.20, used(CASE), pts)[1])
 
 
+DIGITS = 4        # report_checks -digits of the timing runs below
+
+
+def order_problems(arrival):
+    """{corner: data arrival} must have a fast (ff) corner and every slow (ss) corner's
+    arrival strictly above every fast one's: the pairs that are not (empty: right)."""
+    fast = [c for c in arrival if c.startswith("ff")]
+    slow = [c for c in arrival if c.startswith("ss")]
+    if not fast or not slow:
+        return [f"no {'fast' if not fast else 'slow'} corner"]
+    return [f"{s} {arrival[s]} not above {f} {arrival[f]}" for s in slow for f in fast
+            if not arrival[s] > arrival[f]]
+
+
+def test_corner_order_at_its_limit():
+    """order_problems on planted arrivals: a slow corner one report step above the fast
+    one passes; equal, or one step below, fails; no fast corner fails."""
+    step = 10.0 ** -DIGITS
+    ff, ss = [p for p in sorted(points()) if p.startswith("ff")][0], \
+        [p for p in sorted(points()) if p.startswith("ss")]
+    base = {ff: 0.5}
+    assert order_problems(dict(base, **{s: round(0.5 + step, 6) for s in ss})) == []
+    for late in (0.5, round(0.5 - step, 6)):
+        got = order_problems(dict(base, **{ss[0]: late}, **{s: 1.0 for s in ss[1:]}))
+        assert len(got) == 1 and got[0].startswith(ss[0]), got
+    assert order_problems({s: 1.0 for s in ss}) == ["no fast corner"]
+
+
 def test_working_range_links_and_times(tmp_path):
     """The lowest passing VDDL (derived) up to the fast PVT's next point: each corner
     reads the file the rule picks, the design links, and every corner times the data
@@ -182,7 +210,7 @@ def test_working_range_links_and_times(tmp_path):
         "set_input_delay 1 -clock clk [get_ports {d_l iso_sleep_b}]",
         "set_output_delay 1 -clock clk [get_ports q]",
         "foreach c [dict keys $ugdc_corners] {",
-        "  report_checks -corner $c -through [get_pins u_ls_d/X] -digits 4",
+        f"  report_checks -corner $c -through [get_pins u_ls_d/X] -digits {DIGITS}",
         "}"])
     code, out, ours = run(tmp_path, lo, hi, after=after)
     assert_read(code, out, ours, chosen)
@@ -197,9 +225,7 @@ def test_working_range_links_and_times(tmp_path):
         arrival[corner] = float(re.search(r"(-?\d+\.\d+)\s+data arrival time", rep).group(1))
         assert "slack" in rep
     assert sorted(arrival) == sorted(chosen)
-    fast = [c for c in chosen if c.startswith("ff")]
-    assert fast and all(arrival[c] > arrival[f] for c in chosen if c.startswith("ss")
-                        for f in fast)
+    assert order_problems(arrival) == []
 
 
 def test_full_set_gates(tmp_path):
@@ -285,7 +311,7 @@ def test_openroad(tmp_path):
     chosen = expected(lo, lo, masters, pts, openroad=True)[0]
     after = "\n".join(["create_clock -name clk -period 10 [get_ports clk_l]",
                        "set_input_delay 1 -clock clk [get_ports d_l]",
-                       "report_checks -through [get_pins u_ls_d/X] -digits 4"])
+                       f"report_checks -through [get_pins u_ls_d/X] -digits {DIGITS}"])
     code, out, ours = run(tmp_path, lo, lo, tool="openroad", before=LEFS, after=after)
     assert_read(code, out, ours, chosen)
     assert "u_ls_d/X (ugdc__ls_lh_1)" in out and "data arrival time" in out

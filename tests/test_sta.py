@@ -1,6 +1,7 @@
 """OpenSTA reads the Liberty rendered from the sample results beside the kit's hs Liberty
 without a word about ours and times a path through every arc; broken Liberty is refused."""
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -28,12 +29,8 @@ def lib(tmp_path, text):
 def test_paths_through_every_cell(lib):
     got = sta.check([lib])
     cells = [c for c in SAMPLE_CELLS if spec.spec(c).pins]
-    assert sorted(got) == sorted(cells)
-    for c, r in got.items():
-        arcs = {f"{rel}->{pin}" for rel, pin, _ in spec.spec_arcs(spec.spec(c))}
-        assert set(r["arcs"]) == arcs
-        # two hs buffers plus our cell: more than our cell's smallest table entry
-        assert 0.19 < r["path_delay"] < 2
+    # every cell, every arc of its spec, each worst path inside sta.PATH_DELAY
+    assert sta.path_problems(got, cells) == []
     log = (paths.BUILD / "sta" / "sta.log").read_text()
     assert str(lib) not in log          # not one warning about our file
 
@@ -118,8 +115,84 @@ def test_multi_corner_setup_at_slow_hold_at_fast():
     got = sta.check_corners({n: lib_of(n) for n in dict.fromkeys(sc.values())},
                             sc["setup"], sc["hold"])
     cells = [c for c in all_cells() if spec.spec(c).pins]
-    assert sorted(got) == sorted(cells)
-    for c, arcs in got.items():
-        assert set(arcs) == {f"{r}->{p}" for r, p, _ in spec.spec_arcs(spec.spec(c))}
-        for slow, fast in arcs.values():
-            assert slow > fast > 0, (c, slow, fast)
+    assert sta.corner_problems(got, cells) == []
+
+
+# ---- the bounds and the order on planted numbers (no OpenSTA run) ----------------------
+
+# one step of the reports' last digit (report_checks -digits N in flow/sta_check.tcl and
+# flow/sta_corners.tcl)
+DIGITS = {int(d) for f in ("sta_check.tcl", "sta_corners.tcl")
+          for d in re.findall(r"-digits (\d+)", (paths.FLOW / f).read_text())}
+STEP = 10.0 ** -max(DIGITS)
+PLANT = "ls_lh_1"
+
+
+def _arcs(c=PLANT):
+    return [f"{rel}->{pin}" for rel, pin, _ in spec.spec_arcs(spec.spec(c))]
+
+
+def _paths(delay):
+    return {PLANT: {"path_delay": delay, "arcs": {a: delay for a in _arcs()}}}
+
+
+@pytest.mark.parametrize("delay", [sta.PATH_DELAY[0] + STEP, sta.PATH_DELAY[1] - STEP])
+def test_path_bounds_just_inside(delay):
+    """A worst path one step of the report inside either bound passes."""
+    assert sta.path_problems(_paths(round(delay, 6)), [PLANT]) == []
+
+
+@pytest.mark.parametrize("delay", [sta.PATH_DELAY[0], sta.PATH_DELAY[0] - STEP,
+                                   sta.PATH_DELAY[1], sta.PATH_DELAY[1] + STEP])
+def test_path_bounds_just_past(delay):
+    """On either bound (they are strict) or one step past it: caught."""
+    got = sta.path_problems(_paths(round(delay, 6)), [PLANT])
+    assert len(got) == 1 and "worst path" in got[0], got
+
+
+def test_path_arcs_and_cells_just_past():
+    """One arc without a path, one arc too many, a cell missing, a cell not asked for:
+    each caught alone."""
+    mid = sum(sta.PATH_DELAY) / 2
+    good = _paths(mid)
+    assert sta.path_problems(good, [PLANT]) == []
+    fewer = _paths(mid)
+    fewer[PLANT]["arcs"].pop(_arcs()[0])
+    more = _paths(mid)
+    more[PLANT]["arcs"]["Z->X"] = mid
+    extra = dict(_paths(mid), ls_hl_1={"path_delay": mid, "arcs": {a: mid for a in _arcs("ls_hl_1")}})
+    for got, cells, what in ((fewer, [PLANT], "arcs"), (more, [PLANT], "arcs"),
+                             (good, [PLANT, "ls_hl_1"], "no result"),
+                             (extra, [PLANT], "not asked for")):
+        errs = sta.path_problems(got, cells)
+        assert len(errs) == 1 and what in errs[0], (what, errs)
+
+
+def _corners(slow, fast):
+    return {PLANT: {a: (slow, fast) for a in _arcs()}}
+
+
+@pytest.mark.parametrize("slow, fast", [(2 * STEP, STEP), (1.0 + STEP, 1.0)])
+def test_corner_order_just_inside(slow, fast):
+    """Slow one step above fast, fast one step above 0: passes."""
+    assert sta.corner_problems(_corners(round(slow, 6), round(fast, 6)), [PLANT]) == []
+
+
+@pytest.mark.parametrize("slow, fast", [(1.0, 1.0), (1.0 - STEP, 1.0), (STEP, 0.0),
+                                        (STEP, -STEP)])
+def test_corner_order_just_past(slow, fast):
+    """Slow equal to fast or one step below it, fast at 0 or one step below: each arc
+    caught."""
+    got = sta.corner_problems(_corners(round(slow, 6), round(fast, 6)), [PLANT])
+    assert len(got) == len(_arcs()) and all("want slow > fast > 0" in e for e in got), got
+
+
+def test_corner_arcs_and_cells_just_past():
+    good = _corners(1.0 + STEP, 1.0)
+    assert sta.corner_problems(good, [PLANT]) == []
+    fewer = _corners(1.0 + STEP, 1.0)
+    fewer[PLANT].pop(_arcs()[0])
+    for got, cells, what in ((fewer, [PLANT], "arcs"), (good, [PLANT, "ls_hl_1"], "no result"),
+                             (good, [], "not asked for")):
+        errs = sta.corner_problems(got, cells)
+        assert len(errs) == 1 and what in errs[0], (what, errs)

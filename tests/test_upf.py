@@ -16,9 +16,22 @@ FAMILY = {(0, "low"): "isoand", (0, "high"): "isoandb", (1, "high"): "isoor",
           (1, "low"): "isoorb"}
 
 
+@pytest.fixture(scope="module")
+def insertions():
+    """upf.insert() per strategy, run once each (the test of each strategy and the
+    planted controls share them)."""
+    cache = {}
+
+    def get(clamp, sense):
+        if (clamp, sense) not in cache:
+            cache[clamp, sense] = upf.insert(clamp, sense)
+        return cache[clamp, sense]
+    return get
+
+
 @pytest.mark.parametrize("clamp,sense", upf.STRATEGIES)
-def test_upf_isolation_strategy(clamp, sense):
-    ins = upf.insert(clamp, sense)
+def test_upf_isolation_strategy(insertions, clamp, sense):
+    ins = insertions(clamp, sense)
     assert upf.check_insertion(ins) == []
     masters = sorted({m for m, _, _ in ins.added.values()})
     assert len(ins.added) == 2 and all(re.fullmatch(rf"ugdc__{FAMILY[clamp, sense]}_\d", m)
@@ -33,6 +46,36 @@ def test_every_polarity_has_a_cell_of_each_drive():
             assert s.clamp == clamp and not s.clock_pins
             assert isolation_enable_value(s) == (1 if sense == "high" else 0)
             assert s.enable_pin == ("SLEEP" if sense == "high" else "SLEEP_B")
+
+
+def _planted(ins, **change):
+    """A copy of ins with its first added cell changed: master, pins, or (twin) a second
+    cell beside it on the same nets."""
+    import dataclasses
+    name, (master, pins, outs) = sorted(ins.added.items())[0]
+    after = dict(ins.after)
+    if change.get("twin"):
+        after[name + "_twin"] = (master, pins, outs)
+    else:
+        after[name] = (change.get("master", master), dict(pins, **change.get("pins", {})), outs)
+    return dataclasses.replace(ins, after=after)
+
+
+def test_insertion_check_just_past(insertions):
+    """The clamp-0, active-high insertion (passing: test_upf_isolation_strategy) with one
+    thing changed, each caught: a cell of the other clamp, a cell of the other enable
+    sense, the enable on another net, and a second isolation cell in parallel (two where
+    the strategy wants exactly one; none is test_enabled_shifter_without_a_mark_...)."""
+    ins = insertions(0, "high")
+    assert upf.check_insertion(ins) == []
+    master = sorted(ins.added.items())[0][1][0]
+    drive = master.rsplit("_", 1)[1]
+    for change, why in (({"master": f"ugdc__isoor_{drive}"}, "clamps to 1, the strategy to 0"),
+                        ({"master": f"ugdc__isoand_{drive}"}, "isolates at SLEEP_B=0"),
+                        ({"pins": {"SLEEP": "iso_other"}}, "enable SLEEP on iso_other"),
+                        ({"twin": True}, "reached through 2 isolation cells")):
+        errs = upf.check_insertion(_planted(ins, **change))
+        assert any(why in e for e in errs), (why, errs)
 
 
 def test_clock_cell_on_data_is_caught():
@@ -86,18 +129,51 @@ def test_enabled_shifter_without_a_mark_is_not_inserted(tmp_path, drop):
     assert not ins.added
     assert any("no isolation" in e for e in upf.check_insertion(ins))
 
-def test_liberty_marks():
-    """dont_use on every cell with pins (the tap is physical only, as the kit's);
-    is_clock_isolation_cell on the clock cell only."""
-    text = upf.LIB.read_text()
-    cells = re.split(r'^  cell \("', text, flags=re.M)[1:]
-    assert len(cells) == len(upf.lib_cells())
-    for body in cells:
+def marks_problems(text):
+    """The cells of a Liberty text whose dont_use or is_clock_isolation_cell mark is
+    wrong: dont_use on every cell with pins (the tap is physical only, as the kit's),
+    is_clock_isolation_cell on the clock isolation cell only."""
+    out = []
+    for body in re.split(r'^  cell \("', text, flags=re.M)[1:]:
         name = body.split('"', 1)[0]
         s = spec(name[len("ugdc__"):])
-        assert ("dont_use : true;" in body) == bool(s.pins), name
-        assert ("is_clock_isolation_cell : true;" in body) == (s.kind == "isolation"
-                                                               and bool(s.clock_pins)), name
+        if ("dont_use : true;" in body) != bool(s.pins):
+            out.append(f"{name}: dont_use")
+        if ("is_clock_isolation_cell : true;" in body) != (s.kind == "isolation"
+                                                           and bool(s.clock_pins)):
+            out.append(f"{name}: is_clock_isolation_cell")
+    return out
+
+
+def test_liberty_marks():
+    text = upf.LIB.read_text()
+    assert len(re.split(r'^  cell \("', text, flags=re.M)[1:]) == len(upf.lib_cells())
+    assert marks_problems(text) == []
+
+
+def test_liberty_marks_just_past():
+    """One mark planted wrong, each caught alone: dont_use taken off one cell with pins,
+    put on the tap, is_clock_isolation_cell taken off the clock cell, put on a data
+    isolation cell."""
+    text = upf.LIB.read_text()
+
+    def in_cell(cell, old, new):
+        at = text.index(f'cell ("ugdc__{cell}")')
+        end = text.find('\n  cell ("', at + 1)
+        end = len(text) if end < 0 else end
+        assert old in text[at:end], (cell, old)
+        return text[:at] + text[at:end].replace(old, new, 1) + text[end:]
+
+    iso = next(c for c in upf.lib_cells() if spec(c).kind == "isolation" and not spec(c).clock_pins)
+    clk = next(c for c in upf.lib_cells() if spec(c).kind == "isolation" and spec(c).clock_pins)
+    tap = next(c for c in upf.lib_cells() if not spec(c).pins)
+    for bad, want in ((in_cell(iso, "dont_use : true;", ""), f"ugdc__{iso}: dont_use"),
+                      (in_cell(tap, "{\n", "{\n    dont_use : true;\n"), f"ugdc__{tap}: dont_use"),
+                      (in_cell(clk, "is_clock_isolation_cell : true;", ""),
+                       f"ugdc__{clk}: is_clock_isolation_cell"),
+                      (in_cell(iso, "{\n", "{\n    is_clock_isolation_cell : true;\n"),
+                       f"ugdc__{iso}: is_clock_isolation_cell")):
+        assert marks_problems(bad) == [want]
 
 
 def test_synthesis_never_maps_onto_ugdc_cells(tmp_path):

@@ -14,6 +14,10 @@ from .spec import spec, spec_arcs
 KIT_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"   # under $FLOW_HOME
 BUF = "sky130_fd_sc_hs__buf_1"
 TOP = "ugdc_sta_top"
+# Bounds (ns) on the worst path of a cell in check(): input port -> hs buf_1 -> our cell ->
+# hs buf_1 -> output port at tt. Above: more than our cell's smallest table entry (two hs
+# buffers add to it); below: a sanity ceiling no cell's path comes near.
+PATH_DELAY = (0.19, 2.0)
 
 
 def _cells(libs=()):
@@ -158,3 +162,43 @@ def check_corners(corner_libs: dict, setup: str, hold: str) -> dict:
         result.setdefault(c, {})[f"{rel}->{pin}"] = tuple(got)
         k = end
     return result
+
+
+def _arc_names(c) -> set:
+    return {f"{rel}->{pin}" for rel, pin, _ in spec_arcs(spec(c))}
+
+
+def path_problems(got: dict, cells) -> list:
+    """What is wrong with check()'s result for cells (empty: right): a cell missing or
+    extra, an arc of a cell's spec with no path (or one it does not have), a worst path
+    not strictly inside PATH_DELAY."""
+    lo, hi = PATH_DELAY
+    out = [f"{c}: no result" for c in cells if c not in got]
+    out += [f"{c}: not asked for" for c in got if c not in cells]
+    for c, r in sorted(got.items()):
+        if c not in cells:
+            continue
+        want = _arc_names(c)
+        if set(r["arcs"]) != want:
+            out.append(f"{c}: arcs {sorted(r['arcs'])}, want {sorted(want)}")
+        if not lo < r["path_delay"] < hi:
+            out.append(f"{c}: worst path {r['path_delay']} ns, want inside ({lo}, {hi})")
+    return out
+
+
+def corner_problems(got: dict, cells) -> list:
+    """What is wrong with check_corners()'s result for cells (empty: right): a cell
+    missing or extra, an arc set other than the spec's, and per arc the order slow setup
+    arrival > fast hold arrival > 0 (strict)."""
+    out = [f"{c}: no result" for c in cells if c not in got]
+    out += [f"{c}: not asked for" for c in got if c not in cells]
+    for c, arcs in sorted(got.items()):
+        if c not in cells:
+            continue
+        want = _arc_names(c)
+        if set(arcs) != want:
+            out.append(f"{c}: arcs {sorted(arcs)}, want {sorted(want)}")
+        for a, (slow, fast) in sorted(arcs.items()):
+            if not slow > fast > 0:
+                out.append(f"{c} {a}: slow {slow} ns, fast {fast} ns; want slow > fast > 0")
+    return out

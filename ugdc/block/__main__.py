@@ -37,7 +37,7 @@ def main(argv=None) -> int:
                       + (f"; OFF: {', '.join(r.off)}" if r.off else ""))
             elif s == "sta":
                 r = sta()
-                good = r.through_shifter and r.setup_slack >= 0 and r.hold_slack >= 0
+                good = r.through_shifter and not r.slack_problems()
                 bad += not good
                 cell = dict(r.clock_path).get("u_ls_clk/X", "?")
                 print(f"sta: clock through u_ls_clk ({cell}): {r.through_shifter}; setup slack "

@@ -27,6 +27,7 @@ def router_drc(design: Design = None) -> int:
 # ---- GDS DRC ----------------------------------------------------------------------------
 
 ROUTING = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}
+SKY130_FIRST_LAYER = 64      # sky130's GDS layer numbers start here (nwell 64/20)
 
 
 def gds_layers(gds: Path, top_cell: str = FIRST.name) -> set:
@@ -49,7 +50,7 @@ def check_layers(gds: Path, top_cell: str = FIRST.name):
     """ORFS must have written the routing on sky130 GDS layers: on any other layer (what
     the platform's own layer map gives, see block/config.mk) both decks pass it unread."""
     got = gds_layers(gds, top_cell)
-    odd = {ld for ld in got if ld[0] < 64}
+    odd = {ld for ld in got if ld[0] < SKY130_FIRST_LAYER}
     if odd or not (got & ROUTING):
         raise UgdcError(f"{gds.name} holds routing on non-sky130 layers {sorted(odd)}: "
                         "GDS_LAYER_MAP (block/config.mk) not applied")

@@ -8,6 +8,8 @@ from ..fsio import write_text_atomic
 from .common import DESIGN, HS_LIB, LIB, _run, final, out_dir
 
 CLOCK_SHIFTER = re.compile(r"ugdc__lsclk_lh_\d+$")
+SLACK_MIN = 0.0      # ns: the worst setup and the worst hold slack must be at least this
+DIGITS = 3           # report_checks -digits: the slacks' resolution is 10**-DIGITS ns
 
 
 @dataclass
@@ -25,29 +27,45 @@ class StaResult:
         return all(p in pins and CLOCK_SHIFTER.match(pins[p])
                    for p in ("u_ls_clk/A", "u_ls_clk/X"))
 
+    def slack_problems(self) -> list:
+        """The worst setup or hold slack below SLACK_MIN (empty: both met)."""
+        return [f"{k} slack {s:.{DIGITS}f} ns, want at least {SLACK_MIN} ns"
+                for k, s in (("setup", self.setup_slack), ("hold", self.hold_slack))
+                if s < SLACK_MIN]
 
-def sta() -> StaResult:
+
+def sta(sdc=None, tag: str = "sta") -> StaResult:
     """OpenSTA on the routed netlist with its SPEF: worst setup and hold paths, clock
-    paths expanded, and the path from a VDDL data input through its shifter."""
-    script = out_dir() / "sta" / "sta.tcl"
+    paths expanded, and the path from a VDDL data input through its shifter. sdc: other
+    constraints than 6_final.sdc (a planted fault); tag: the run's file names under
+    <block>/sta/."""
+    script = out_dir() / "sta" / f"{tag}.tcl"
     script.parent.mkdir(parents=True, exist_ok=True)
+    fmt = f"-format full_clock_expanded -fields {{input_pins}} -digits {DIGITS}"
     write_text_atomic(script,
         f"read_liberty {paths.kit_file(HS_LIB)}\nread_liberty {LIB}\n"
         f"read_verilog {final('6_final.v')}\nlink_design {DESIGN}\n"
-        f"read_sdc {final('6_final.sdc')}\nread_spef {final('6_final.spef')}\n"
+        f"read_sdc {sdc or final('6_final.sdc')}\nread_spef {final('6_final.spef')}\n"
         "puts \"=== setup\"\n"
-        "report_checks -path_delay max -format full_clock_expanded -fields {input_pins} -digits 3\n"
+        f"report_checks -path_delay max {fmt}\n"
         "puts \"=== hold\"\n"
-        "report_checks -path_delay min -format full_clock_expanded -fields {input_pins} -digits 3\n"
+        f"report_checks -path_delay min {fmt}\n"
         "puts \"=== data\"\n"
-        "report_checks -from [get_ports {d_l[0]}] -format full_clock_expanded "
-        "-fields {input_pins} -digits 3\n")
+        f"report_checks -from [get_ports {{d_l[0]}}] {fmt}\n")
     p = _run([paths.tool("sta"), "-no_init", "-exit", str(script)], "sta")
     rep = p.stdout + p.stderr
-    write_text_atomic(script.parent / "sta.rpt", rep)
+    write_text_atomic(script.parent / f"{tag}.rpt", rep)
     if p.returncode != 0 or "=== data" not in rep:
         raise UgdcError(f"sta failed (exit {p.returncode}): {rep.strip().splitlines()[-1:]}")
+    return parse(rep)
+
+
+def parse(rep: str) -> StaResult:
+    """sta()'s report as a StaResult: the first slack of the setup and of the hold
+    section, and the capture clock path of the data section."""
     sec = dict(zip(("setup", "hold", "data"), re.split(r"^=== \w+$", rep, flags=re.M)[1:]))
+    if len(sec) != 3:
+        raise UgdcError("sta: the report lacks a setup, hold or data section")
 
     def slack(text):
         m = re.search(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", text, re.M)
