@@ -120,6 +120,7 @@ def test_domains_at_the_region_edge(lay):
     moved up, one in its bottom row moved down, a PD_H cell on the row above moved
     down; and the region's top edge one grid step off the VGND rail."""
     step = grid_dbu(BASE)
+    assert layout.domains(lay) == []
     r = lay.regions["PD_L"]
     cells = [i for i in lay.insts.values() if not layout.PHYSICAL_HS.match(i.master)]
     top = next(i for i in cells if i.group == "PD_L" and i.box[3] == r[3])
@@ -279,17 +280,46 @@ def test_density_check_at_its_limits():
         assert len(new) == 1 and what in new[0], (what, new)
 
 
+README_TIME = (r"on 2 cores\s+\(`taskset -c 2,3 \.venv/bin/python -m ugdc\.upfblock --report`"
+               r"[^)]*\):\s+flow and\s+checks\s+took (\d+) min")
+
+
+def two_core_time_problems(readme: str, times: str) -> list:
+    """The README's 2-core figure for this block against reports/upf-block.md's closing
+    line, to the minute (empty: they agree)."""
+    m = re.search(r"<!-- total=([\d.]+) cores=(\d+) ok=(\d) -->", times)
+    if not (m and int(m.group(2)) == 2 and m.group(3) == "1"):
+        return [f"no passing 2-core run in the times report: {times[-200:]}"]
+    r = re.search(README_TIME, readme)
+    want = round(float(m.group(1)) / 60)
+    if not r:
+        return ["the README states no 2-core time for this block"]
+    return [] if int(r.group(1)) == want else [f"README {r.group(1)} min, report {want} min"]
+
+
 def test_readme_states_the_two_core_time():
     """The README's 2-core figure for this block is the one reports/upf-block.md holds
     (`taskset -c 2,3 python -m ugdc.upfblock --report`), to the minute (the budget is the
     unmet list's, tests/test_unmet.py)."""
-    text = TIMES.read_text()
-    m = re.search(r"<!-- total=([\d.]+) cores=(\d+) ok=(\d) -->", text)
-    assert m and int(m.group(2)) == 2 and m.group(3) == "1", text[-200:]
-    r = re.search(r"on 2 cores\s+\(`taskset -c 2,3 \.venv/bin/python -m ugdc\.upfblock --report`"
-                  r"[^)]*\):\s+flow and\s+checks\s+took (\d+) min",
-                  (paths.REPO / "README.md").read_text())
-    assert r and int(r.group(1)) == round(float(m.group(1)) / 60), (r and r.group(1), m.group(1))
+    assert two_core_time_problems((paths.REPO / "README.md").read_text(),
+                                  TIMES.read_text()) == []
+
+
+def test_readme_time_one_minute_off():
+    """The README's figure one minute above or below the report's is caught; the same
+    figure passes (and a report without a passing 2-core run, or a README without the
+    figure, is caught)."""
+    readme, times = (paths.REPO / "README.md").read_text(), TIMES.read_text()
+    stated = int(re.search(README_TIME, readme).group(1))
+    at = re.search(README_TIME, readme).span(1)
+
+    def said(n):
+        return readme[:at[0]] + str(n) + readme[at[1]:]
+    assert two_core_time_problems(said(stated), times) == []
+    for n in (stated - 1, stated + 1):
+        assert len(two_core_time_problems(said(n), times)) == 1, n
+    assert two_core_time_problems(readme, times.replace("ok=1", "ok=0"))
+    assert two_core_time_problems(readme.replace("flow and", "flow, and"), times)
 
 
 # ---- the fragment's VDDL check (orfs/ugdc.tcl) on this block's domains ---------------

@@ -74,18 +74,44 @@ def test_router_drc_catches_one_violation(user, tmp_path):
     assert [block.router_drc(d) for d in router_controls(USER, tmp_path)] == [0, 1, 1]
 
 
-def test_gds_drc_clean_on_sky130_layers(user):
-    """Magic and KLayout DRC 0 on the final GDS, whose top cell holds met1 and met2
-    routing on sky130's layers (68/20, 69/20): a wrong layer map cannot pass."""
-    lib = gdstk.read_gds(str(USER.final("6_final.gds")))
-    top = [c for c in lib.top_level() if c.name == USER.name][0]
-    count = {ld: 0 for ld in ((68, 20), (69, 20))}
-    for shape in list(top.polygons) + list(top.paths):
+MET12 = ((68, 20), (69, 20))     # sky130 met1 and met2 drawing
+MIN_ROUTING_SHAPES = 10          # at least this many shapes on each in the top cell
+
+
+def routing_problems(gds, top=USER.name) -> list:
+    """The layers of MET12 with fewer than MIN_ROUTING_SHAPES shapes in gds's top cell."""
+    lib = gdstk.read_gds(str(gds))
+    cell = [c for c in lib.top_level() if c.name == top][0]
+    count = {ld: 0 for ld in MET12}
+    for shape in list(cell.polygons) + list(cell.paths):
         ld = (shape.layer, shape.datatype) if hasattr(shape, "layer") else \
             (shape.layers[0], shape.datatypes[0])
         if ld in count:
             count[ld] += 1
-    assert min(count.values()) >= 10, count
+    return [f"{ld}: {n} shapes" for ld, n in count.items() if n < MIN_ROUTING_SHAPES]
+
+
+def test_routing_shape_count_at_its_limit(tmp_path):
+    """MIN_ROUTING_SHAPES on each of met1 and met2 passes; one fewer on either fails."""
+    def gds(n1, n2):
+        lib = gdstk.Library()
+        c = lib.new_cell(USER.name)
+        for (layer, dt), n in zip(MET12, (n1, n2)):
+            for k in range(n):
+                c.add(gdstk.rectangle((k, 0), (k + 0.5, 0.5), layer=layer, datatype=dt))
+        g = tmp_path / f"r{n1}_{n2}.gds"
+        lib.write_gds(str(g))
+        return g
+    n = MIN_ROUTING_SHAPES
+    assert routing_problems(gds(n, n)) == []
+    assert len(routing_problems(gds(n - 1, n))) == 1
+    assert len(routing_problems(gds(n, n - 1))) == 1
+
+
+def test_gds_drc_clean_on_sky130_layers(user):
+    """Magic and KLayout DRC 0 on the final GDS, whose top cell holds met1 and met2
+    routing on sky130's layers (68/20, 69/20): a wrong layer map cannot pass."""
+    assert routing_problems(USER.final("6_final.gds")) == []
     r = block.gds_drc(USER)
     assert r["magic"][0] == 0, r["magic"][1]
     assert r["klayout"][0] == 0, r["klayout"][1]

@@ -281,12 +281,25 @@ def test_cell_no_file_has(tmp_path):
     assert_refused(*run(tmp_path, lo, lo, netlist=net), bad)
 
 
+def typed(text):
+    """The PVT names and NvNN voltages a script's text types (the hs Liberty's default
+    file name aside)."""
+    text = text.replace("sky130_fd_sc_hs__tt_025C_1v80.lib", "")
+    return [p for p in points() if p in text] + re.findall(r"\d+v\d\d", text)
+
+
 def test_no_pvt_or_voltage_typed():
     """The script finds the sign-off set in lib/ alone: no PVT name or _lv voltage in its
-    text (the hs Liberty's default file name aside)."""
-    text = SCRIPT.read_text().replace("sky130_fd_sc_hs__tt_025C_1v80.lib", "")
-    assert not [p for p in points() if p in text]
-    assert not re.search(r"\d+v\d\d", text)
+    text."""
+    assert typed(SCRIPT.read_text()) == []
+
+
+def test_typed_pvt_or_voltage_is_caught():
+    """The script with one PVT name, or one point's voltage, added is caught."""
+    text = SCRIPT.read_text()
+    pvt = sorted(points())[0]
+    assert typed(text + f"\n# {pvt}\n")[:1] == [pvt]
+    assert typed(text + "\n# lv1v20\n") == ["1v20"]
 
 
 LEFS = "\n".join([
