@@ -54,6 +54,20 @@ def test_vddl_check_catches_a_cell_off_the_chain(built):
     assert not r.ok and "u_ls_clk" in r.off
 
 
+def test_vddl_reach_verdict_at_its_limits(built):
+    """VddlReach.ok on the real run's result, planted: one pdngen stripe passes, none
+    fails; router-drawn VDDL wire fails; one problem line of the fragment's check
+    fails; one cell off (or on another net) fails."""
+    import dataclasses
+    r = block.vddl_reach()
+    assert r.ok and dataclasses.replace(r, stripes=1).ok
+    name, (m, _, _) = sorted(r.cells.items())[0]
+    for change in ({"stripes": 0}, {"routed": True}, {"problems": [f"{name} {m}: planted"]},
+                   {"cells": dict(r.cells, **{name: (m, False, "VDDL")})},
+                   {"cells": dict(r.cells, **{name: (m, True, "VPWR")})}):
+        assert not dataclasses.replace(r, **change).ok, change
+
+
 def test_vddl_check_catches_a_cell_one_grid_step_off(built):
     """Just past: the clock shifter moved one grid step (5 nm) to either side; away from
     the strap it abuts, the strap no longer touches it and it is off VDDL (towards it,

@@ -156,6 +156,9 @@ def test_vddl_via_just_on_and_just_off_the_strap(lay):
     assert layout.vddl(_via_moved(lay, "u_ls_clk", dx, 0)).off == []
     assert layout.vddl(_via_moved(lay, "u_ls_clk", dx + step, 0)).off == ["u_ls_clk"]
     assert layout.vddl(_via_moved(lay, "u_ls_clk", 0, step)).off == ["u_ls_clk"]
+    # and VDDL with router-drawn wire fails, none passes
+    v = layout.vddl(lay)
+    assert v.ok and not dataclasses.replace(v, routed=True).ok
 
 
 def test_vddl_on_every_crossing_cell(lay):

@@ -27,7 +27,7 @@ exist, and every row must have both kinds of control.
 | gate | limit | test | passes just inside | fails just past |
 |---|---|---|---|---|
 | first block: every library cell used | at least one instance of each cell of cells/ (`block.unused_cells`) | `test_block.py::test_every_cell_used` | `test_block.py::test_unused_cells_named` | `test_block.py::test_unused_cells_named` |
-| first block: VDDL reaches every cell | the fragment's check (`orfs/ugdc.tcl` ugdc_vddl_problems): met2 strap touching a stripe or a reached strap, gap 0 | `test_block.py::test_vddl_reaches_every_cell` | `test_block.py::test_vddl_reaches_every_cell` | `test_block.py::test_vddl_check_catches_a_cell_one_grid_step_off`<br>`test_block.py::test_vddl_check_catches_a_cell_off_the_chain` |
+| first block: VDDL reaches every cell | the fragment's check (`orfs/ugdc.tcl` ugdc_vddl_problems): met2 strap touching a stripe or a reached strap, gap 0; pdngen stripes, no routed VDDL wire | `test_block.py::test_vddl_reaches_every_cell` | `test_block.py::test_vddl_reaches_every_cell`<br>`test_block.py::test_vddl_reach_verdict_at_its_limits` | `test_block.py::test_vddl_check_catches_a_cell_one_grid_step_off`<br>`test_block.py::test_vddl_reach_verdict_at_its_limits`<br>`test_block.py::test_vddl_check_catches_a_cell_off_the_chain` |
 | first block: clock through the clock shifter | u_ls_clk/A and /X on the capture clock path, an lsclk_lh cell (`timing.CLOCK_SHIFTER`) | `test_block.py::test_sta_clock_through_shifter` | `test_block.py::test_sta_requires_a_clock_shifter` | `test_block.py::test_sta_requires_a_clock_shifter` |
 | first block: worst setup and hold slack | `>= timing.SLACK_MIN` (0 ns), read at `timing.DIGITS` | `test_block.py::test_sta_clock_through_shifter` | `test_block.py::test_sta_slack_at_the_limit_passes`<br>`test_block.py::test_sta_report_slack_read_at_the_limit` | `test_block.py::test_sta_slack_just_below_fails`<br>`test_block.py::test_sta_report_slack_read_at_the_limit`<br>`test_block.py::test_sta_slack_just_past_from_a_tightened_sdc` |
 | first block: router DRC | 0 violations: the last iteration's count and `5_route_drc.rpt` (`block.router_drc`) | `test_block.py::test_router_drc_clean` | `test_block.py::test_router_drc_catches_one_violation` | `test_block.py::test_router_drc_catches_one_violation` |
@@ -37,7 +37,7 @@ exist, and every row must have both kinds of control.
 | first block: gate-level simulation | `SimResult.ok`: 0 errors, clock edges >= cycles checked, each phase (clamped, forwarded, held, slept) seen | `test_block.py::test_sim_crossing` | `test_block.py::test_sim_verdict_at_its_limits` | `test_block.py::test_sim_verdict_at_its_limits`<br>`test_block.py::test_sim_catches_swapped_inputs`<br>`test_block.py::test_sim_catches_swapped_isolation_enables`<br>`test_block.py::test_sim_catches_swapped_vddl_outputs` |
 | UPF block: insertion counts | `insertion.check`: one ls_lh_1 and one isoandb_1 per bit of `WIDTH`, ls_hl_1 on hold, one clock shifter, nothing else | `test_block_upf.py::test_upf_insertion` | `test_block_upf.py::test_insertion_counts_at_their_limits` | `test_block_upf.py::test_insertion_counts_at_their_limits`<br>`test_block_upf.py::test_insertion_check_catches_a_missing_cell` |
 | UPF block: power domains | `layout.domains`: PD_L's cells inside its region, edges on a VGND rail, no VPWR cell on a VDDL net | `test_block_upf.py::test_domains` | `test_block_upf.py::test_domains_at_the_region_edge` | `test_block_upf.py::test_domains_at_the_region_edge`<br>`test_block_upf.py::test_domains_catch_a_cell_in_the_wrong_rows`<br>`test_block_upf.py::test_domains_catch_an_edge_off_the_vgnd_rail` |
-| UPF block: VDDL via on every crossing cell | `layout.vddl`: a via2 whose met2 lies inside the strap and met3 inside a stripe | `test_block_upf.py::test_vddl_on_every_crossing_cell` | `test_block_upf.py::test_vddl_via_just_on_and_just_off_the_strap` | `test_block_upf.py::test_vddl_via_just_on_and_just_off_the_strap`<br>`test_block_upf.py::test_vddl_check_catches_a_missing_via` |
+| UPF block: VDDL via on every crossing cell | `layout.vddl`: a via2 whose met2 lies inside the strap and met3 inside a stripe; no routed VDDL wire | `test_block_upf.py::test_vddl_on_every_crossing_cell` | `test_block_upf.py::test_vddl_via_just_on_and_just_off_the_strap` | `test_block_upf.py::test_vddl_via_just_on_and_just_off_the_strap`<br>`test_block_upf.py::test_vddl_check_catches_a_missing_via` |
 | UPF block: router DRC | 0 violations (`block.router_drc`) | `test_block_upf.py::test_router_drc_clean` | `test_block_upf.py::test_router_drc_catches_one_violation` | `test_block_upf.py::test_router_drc_catches_one_violation` |
 | UPF block: GDS DRC | Magic and KLayout: 0 errors | `test_block_upf.py::test_gds_drc_clean` | `test_block_upf.py::test_gds_drc_catches_one_grid_step` | `test_block_upf.py::test_gds_drc_catches_one_grid_step` |
 | UPF block: LVS | netgen match on the flat netlist; the least connection fault is one swapped pair | `test_block_upf.py::test_lvs_matches` | `test_block_upf.py::test_lvs_matches` | `test_block_upf.py::test_lvs_catches_swapped_inputs` |
