@@ -261,6 +261,7 @@ def test_density_check_catches_a_bad_report(tmp_path):
                            (r"crossing=\d+ standins=\d+", "crossing=12 standins=12", "crossing"),
                            (r"inputs=\w+", "inputs=0000", "stale")):
         p.write_text(re.sub(old, new, good))
+        assert p.read_text() != good, what        # the plant took (else this proves nothing)
         assert any(what in e for e in density.problems(density.read(p))), what
     p.write_text("no figures")
     with pytest.raises(Exception, match="no figures"):

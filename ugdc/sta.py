@@ -15,8 +15,8 @@ KIT_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"   # under $
 BUF = "sky130_fd_sc_hs__buf_1"
 TOP = "ugdc_sta_top"
 # Bounds (ns) on the worst path of a cell in check(): input port -> hs buf_1 -> our cell ->
-# hs buf_1 -> output port at tt. Above: more than our cell's smallest table entry (two hs
-# buffers add to it); below: a sanity ceiling no cell's path comes near.
+# hs buf_1 -> output port at tt. The lower: more than our cell's smallest table entry (two
+# hs buffers add to it); the upper: a sanity ceiling no cell's path comes near.
 PATH_DELAY = (0.19, 2.0)
 
 
