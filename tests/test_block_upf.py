@@ -38,6 +38,14 @@ def test_upf_insertion(built):
     assert masters.count("ugdc__isoandb_1") == WIDTH["base"]
 
 
+def test_main_runs_a_step_to_its_verdict(built, capsys):
+    """`python -m ugdc.upfblock insertion` prints its line and exits 0 (its exit line once
+    named a variable the budget's removal left undefined)."""
+    from ugdc.upfblock.__main__ import main
+    assert main(["insertion"]) == 0
+    assert "insertion: " in capsys.readouterr().out
+
+
 def test_insertion_check_catches_a_missing_cell(built):
     """Negative control: one isolation cell fewer, or one in the wrong domain."""
     cells = insertion.inserted()

@@ -108,7 +108,7 @@ def main(argv=None) -> int:
                           + "".join(f"| {s} | {t:.0f} |\n" for s, t in times)
                           + f"| total | {spent:.0f} |\n\n"
                           f"<!-- total={spent:.1f} cores={cores} ok={int(not bad)} -->\n")
-    return 1 if bad or over else 0
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
