@@ -15,6 +15,7 @@ import subprocess
 import gdstk
 import pytest
 
+from block_plants import assert_planted_gds_caught, grid_dbu, router_controls
 from ugdc import block, paths, vddlcheck
 from ugdc.block.common import Design
 from ugdc.block.orfs import flow_env
@@ -67,26 +68,75 @@ def test_router_drc_clean(user):
     assert block.router_drc(USER) == 0
 
 
-def test_gds_drc_clean_on_sky130_layers(user):
-    """Magic and KLayout DRC 0 on the final GDS, whose top cell holds met1 and met2
-    routing on sky130's layers (68/20, 69/20): a wrong layer map cannot pass."""
-    lib = gdstk.read_gds(str(USER.final("6_final.gds")))
-    top = [c for c in lib.top_level() if c.name == USER.name][0]
-    count = {ld: 0 for ld in ((68, 20), (69, 20))}
-    for shape in list(top.polygons) + list(top.paths):
+def test_router_drc_catches_one_violation(user, tmp_path):
+    """Copies of the router's log and report: as routed, 0; the last iteration's count 1,
+    or one violation in the report, 1 (the gate, == 0, fails)."""
+    assert [block.router_drc(d) for d in router_controls(USER, tmp_path)] == [0, 1, 1]
+
+
+MET12 = ((68, 20), (69, 20))     # sky130 met1 and met2 drawing
+MIN_ROUTING_SHAPES = 10          # at least this many shapes on each in the top cell
+
+
+def routing_problems(gds, top=USER.name) -> list:
+    """The layers of MET12 with fewer than MIN_ROUTING_SHAPES shapes in gds's top cell."""
+    lib = gdstk.read_gds(str(gds))
+    cell = [c for c in lib.top_level() if c.name == top][0]
+    count = {ld: 0 for ld in MET12}
+    for shape in list(cell.polygons) + list(cell.paths):
         ld = (shape.layer, shape.datatype) if hasattr(shape, "layer") else \
             (shape.layers[0], shape.datatypes[0])
         if ld in count:
             count[ld] += 1
-    assert min(count.values()) >= 10, count
+    return [f"{ld}: {n} shapes" for ld, n in count.items() if n < MIN_ROUTING_SHAPES]
+
+
+def test_routing_shape_count_at_its_limit(tmp_path):
+    """MIN_ROUTING_SHAPES on each of met1 and met2 passes; one fewer on either fails."""
+    def gds(n1, n2):
+        lib = gdstk.Library()
+        c = lib.new_cell(USER.name)
+        for (layer, dt), n in zip(MET12, (n1, n2)):
+            for k in range(n):
+                c.add(gdstk.rectangle((k, 0), (k + 0.5, 0.5), layer=layer, datatype=dt))
+        g = tmp_path / f"r{n1}_{n2}.gds"
+        lib.write_gds(str(g))
+        return g
+    n = MIN_ROUTING_SHAPES
+    assert routing_problems(gds(n, n)) == []
+    assert len(routing_problems(gds(n - 1, n))) == 1
+    assert len(routing_problems(gds(n, n - 1))) == 1
+
+
+def test_gds_drc_clean_on_sky130_layers(user):
+    """Magic and KLayout DRC 0 on the final GDS, whose top cell holds met1 and met2
+    routing on sky130's layers (68/20, 69/20): a wrong layer map cannot pass."""
+    assert routing_problems(USER.final("6_final.gds")) == []
     r = block.gds_drc(USER)
     assert r["magic"][0] == 0, r["magic"][1]
     assert r["klayout"][0] == 0, r["klayout"][1]
 
 
+def test_gds_drc_catches_one_grid_step(user, tmp_path):
+    """A copy of 6_final.gds with met1 and met2 squares one grid step inside their
+    spacing rule (caught by both decks) and at exactly the rule (not caught)."""
+    assert_planted_gds_caught(USER, tmp_path)
+
+
 def test_lvs_matches(user):
     r = block.lvs(design=USER)
     assert r.match, "\n".join(r.messages[-10:])
+
+
+def test_lvs_catches_swapped_inputs(user, tmp_path):
+    """One swapped pair of connections (d_l[0] and d_l[1]) in the routed netlist, against
+    the same extraction: no match."""
+    good = USER.out_dir() / "lvs" / f"{USER.name}.pwr.v"
+    bad = block.swap_nets(good if good.is_file() else block.power_netlist(USER),
+                          "d_l[0]", "d_l[1]", tmp_path / "swapped.v")
+    lay = USER.out_dir() / "lvs" / "layout" / f"{USER.name}.spice"
+    r = block.lvs(verilog=bad, layout=lay if lay.is_file() else None, design=USER)
+    assert not r.match
 
 
 # ---- the check in the flow stops it -------------------------------------------------
@@ -218,11 +268,11 @@ def _via_moved(tmp_path, extra):
 
 def test_check_vddl_via_just_on_and_just_off_the_stripe(user, tmp_path):
     """A via moved up until its met3 pad's edge lies on the stripe's edge still counts
-    (the strap's met2 still touches the pad's); one 5 nm grid step further it does not."""
+    (the strap's met2 still touches the pad's); one grid step further it does not."""
     on, dy, _ = _via_moved(tmp_path, 0)
     assert dy > 0
     assert vddlcheck.check_vddl(on, work=tmp_path / "on") == []
-    off, _, target = _via_moved(tmp_path, 5)
+    off, _, target = _via_moved(tmp_path, grid_dbu(USER))
     assert vddlcheck.check_vddl(off, work=tmp_path / "off") == \
         [f"{target}: VDDL not reached: its strap meets no VDDL stripe or via"]
 
