@@ -84,7 +84,7 @@ def test_a_skipped_test_fails_the_run(tmp_path, skips):
         assert p.returncode == 0 and "nothing may be" not in p.stdout, p.stdout[-800:]
 
 
-README_MINUTES = (r"on 2 cores \(`taskset -c 0,1 bash \.ci/run`,\s+fresh clone\):\s+`make test`"
+README_MINUTES = (r"on 2 cores \(`taskset -c 0,1 bash\s+\.ci/run`,\s+fresh clone\):\s+`make test`"
                   r"\s+took (\d+) min")
 
 
