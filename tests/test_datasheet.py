@@ -13,12 +13,34 @@ def test_committed_datasheet_is_regenerated(cell):
     assert md.read_text() == datasheet.render(cell)
 
 
+# a datasheet's picture must be smaller than this (bytes)
+PICTURE_MAX = 150_000
+
+
+def small_picture(p) -> bool:
+    return p.is_file() and 0 < p.stat().st_size < PICTURE_MAX
+
+
 def test_pictures_are_there_and_small(cell):
     # a VDDL plot only for a cell whose behaviour depends on VDDL (ugdc.char.deck.vddl_side)
     pics = ["layout.png"] + (["vddl.png"] if "VDDL" in spec(cell).domain.values() else [])
     for ext in pics:
         p = datasheet.sheet_path(cell, ext)
-        assert p.is_file() and 0 < p.stat().st_size < 150_000, p
+        assert small_picture(p), p
+
+
+def test_a_picture_one_byte_under_the_limit_passes(tmp_path):
+    p = tmp_path / "x.png"
+    p.write_bytes(b"\0" * (PICTURE_MAX - 1))
+    assert small_picture(p)
+
+
+def test_a_picture_at_the_limit_or_empty_fails(tmp_path):
+    p = tmp_path / "x.png"
+    for n in (PICTURE_MAX, 0):
+        p.write_bytes(b"\0" * n)
+        assert not small_picture(p), n
+    assert not small_picture(tmp_path / "missing.png")
 
 
 def test_index_is_regenerated():

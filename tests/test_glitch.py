@@ -3,14 +3,14 @@ PEX netlist of every cell with an enable pin, for each state of its other inputs
 the output is the clamp value whether isolated or not (for isoclk_2: CLK low, the only
 time SLEEP may change), the enable is switched on and off again with a fast edge, and
 the output must stay within the rail fraction of its rail throughout. One ngspice
-session per corner."""
-import subprocess
-
+session per corner, in its own folder holding the project's .spiceinit with HOME
+pointed there (ugdc.char.engine._run_ngspice). The limit (the rail fraction) has
+controls on planted levels just inside and just past it, on each rail and clamp value."""
 import pytest
 
 from ugdc import cell_name
 from ugdc.cells import all_cells
-from ugdc.char import conditions
+from ugdc.char import conditions, engine
 from ugdc.extract import pex_netlist
 from ugdc.netlist import subckt_pins
 from ugdc.spec import assignments, evaluate, parse_function, spec
@@ -69,29 +69,25 @@ def deck(corner):
                 lines.append(f"C{k}_{p} out{k}_{p} 0 8f")
         lines.append(f"X{k} {' '.join(nets)} {cell_name(cell)}")
         meas.append((k, o))
-    lines += [".control", f"tran 5p {STOP_NS}n"]
+    lines += [".control", "set num_threads=1", f"tran 5p {STOP_NS}n"]
     for k, o in meas:
         lines += [f"meas tran hi{k} max v(out{k}_{o}) from={ON_NS - 1}n to={STOP_NS}n",
                   f"meas tran lo{k} min v(out{k}_{o}) from={ON_NS - 1}n to={STOP_NS}n",
                   f'echo "G {k} $&hi{k} $&lo{k}"']
-    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+    return "\n".join(lines + ["echo UGDC-DONE", "quit", ".endc", ".end"]) + "\n"
 
 
-def _run(text, sp):
-    """{case: (max, min) of its output} from one ngspice run of a deck()."""
-    sp.write_text(text)
-    out = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL, timeout=600).stdout
+def _run(text, name):
+    """{case: (max, min) of its output} from one ngspice run of a deck() (in its own
+    folder with the project's .spiceinit; reused while nothing it reads changed)."""
+    out = engine._run_ngspice(text, name)
     return {int(l.split()[1]): (float(l.split()[2]), float(l.split()[3]))
             for l in out.splitlines() if l.startswith("G ")}
 
 
-@pytest.mark.parametrize("corner", conditions.quoted())
-def test_no_glitch_entering_or_leaving_isolation(corner, tmp_path):
-    cs = cases()
-    assert any(c[0] == "isoclk_2" for c in cs), "isoclk_2 has no clamp state to switch"
-    got = _run(deck(corner), tmp_path / f"glitch_{corner}.sp")
-    assert sorted(got) == list(range(len(cs))), got
+def glitches(corner, got, cs):
+    """The cases whose output left its clamp level: above the rail fraction of its rail
+    (clamp 0) or below one less it (clamp 1), at any time."""
     c = conditions.corner(corner)
     frac = conditions.table()["vddl_sweep"]["rail_frac"]
     bad = []
@@ -101,10 +97,52 @@ def test_no_glitch_entering_or_leaving_isolation(corner, tmp_path):
         ok = hi <= frac * rail if clamp == 0 else lo >= (1 - frac) * rail
         if not ok:
             bad.append((cell, a, o, clamp, hi, lo))
+    return bad
+
+
+@pytest.mark.parametrize("corner", conditions.quoted())
+def test_no_glitch_entering_or_leaving_isolation(corner):
+    cs = cases()
+    assert any(c[0] == "isoclk_2" for c in cs), "isoclk_2 has no clamp state to switch"
+    got = _run(deck(corner), f"glitch_{corner}")
+    assert sorted(got) == list(range(len(cs))), got
+    bad = glitches(corner, got, cs)
     assert not bad, bad
 
 
-def test_a_glitch_is_caught(tmp_path):
+# the controls of the rail fraction: planted levels this fraction of it past or inside
+PAST, INSIDE = 1.1, 0.9
+
+
+def _planted(k):
+    """(cases, levels): one case per clamp value and output rail, its output's excursion
+    k rail fractions from its clamp level (the other end at the level itself)."""
+    c = conditions.corner("tt")
+    frac = conditions.table()["vddl_sweep"]["rail_frac"]
+    cs, got = [], {}
+    for case in cases():
+        cell, _, o, clamp = case
+        dom = spec(cell).domain[o]
+        if any((spec(x[0]).domain[x[2]], x[3]) == (dom, clamp) for x in cs):
+            continue
+        rail = c.vddl if dom == "VDDL" else c.vpwr
+        got[len(cs)] = (k * frac * rail, 0.0) if clamp == 0 else (rail, (1 - k * frac) * rail)
+        cs.append(case)
+    return cs, got
+
+
+def test_levels_just_inside_the_rail_fraction_pass():
+    cs, got = _planted(INSIDE)
+    assert {x[3] for x in cs} == {0, 1}, cs       # both clamp values
+    assert glitches("tt", got, cs) == []
+
+
+def test_levels_just_past_the_rail_fraction_fail():
+    cs, got = _planted(PAST)
+    assert len(glitches("tt", got, cs)) == len(cs) > 0
+
+
+def test_a_glitch_is_caught():
     """Negative control: the same measurement on an output that does switch (isoclk_2
     with CLK high, not a clamp state) must see it leave the rail."""
     cs = cases()
@@ -112,5 +150,16 @@ def test_a_glitch_is_caught(tmp_path):
     text = deck("tt").replace(f"Vin{k}_CLK in{k}_CLK 0 0.0",
                               f"Vin{k}_CLK in{k}_CLK 0 {conditions.corner('tt').vpwr}")
     assert text != deck("tt")
-    hi, _ = _run(text, tmp_path / "glitch_fault.sp")[k]
+    hi, _ = _run(text, "glitch_fault")[k]
     assert hi > 0.5 * conditions.corner("tt").vpwr
+
+
+def test_runs_read_the_projects_spiceinit():
+    """A run through engine._run_ngspice (as every deck here) reads the project's
+    .spiceinit (char/spiceinit: the kit's compatibility mode, one thread), not whatever
+    HOME holds: an ngspice that read none echoes the two variables empty."""
+    text = "\n".join(["* spiceinit probe", "V1 a 0 1", "R1 a 0 1k", ".control",
+                      'echo "SPICEINIT $num_threads $ngbehavior"', "echo UGDC-DONE", "quit",
+                      ".endc", ".end"]) + "\n"
+    out = engine._run_fresh(text, "glitch_spiceinit", "spiceinit probe")
+    assert "SPICEINIT 1 hsa" in out, out[-300:]

@@ -93,10 +93,57 @@ def test_calibration_against_the_foundry(measured):
     the unmet list, with its reason), and each listed one still outside it by about as
     much (a new miss, or a listed entry now met, fails)."""
     fresh = calibration.misses(measured)
+    assert calibration.stale(fresh, calibration.read()) == []
+
+
+def _foundry_planted(measured, k):
+    """(entry, the foundry's text with hs_buf_1's cell_rise at its middle point set k x
+    CALIBRATION_TOL from the bench's)."""
+    name = "hs_buf_1"
+    m = measured[(name, "tt")]
+    key = next(x for x in m["timing"] if x[2] == "rise" and
+               (x[3], x[4]) == B.foundry_points(name)[1][:2])
+    o, p, _, slew, load = key
+    ours = m["timing"][key]["settled"]["delay"]
+    text = F._set_at(B.hs_text(), name, o, p, "cell_rise", slew, load,
+                     ours * (1 + k * calibration.CALIBRATION_TOL))
+    return f"{name} tt cell_rise {o}<-{p} at slew {slew} ns, load {load} pF", text
+
+
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_calibration_just_inside_its_tolerance_is_not_a_miss(measured, sign):
+    entry, text = _foundry_planted(measured, sign * INSIDE)
+    got = calibration.misses(measured, text)
+    assert entry not in got and calibration.stale(got, calibration.read()) == []
+
+
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_calibration_just_past_its_tolerance_is_a_new_miss(measured, sign):
+    entry, text = _foundry_planted(measured, sign * PAST)
+    got = calibration.misses(measured, text)
+    assert calibration.stale(got, calibration.read()) == [f"{entry}: not listed"]
+
+
+def _listed_moved(k):
+    """The committed list with one deviation moved k x DEV_PP points, as a fresh run."""
     listed = calibration.read()
-    assert set(fresh) == set(listed), (sorted(set(fresh) ^ set(listed)))
-    for k, (_, _, dev) in fresh.items():
-        assert abs(float(dev.rstrip("%")) - float(listed[k].rstrip("%"))) <= 1.0, (k, dev)
+    e = sorted(listed)[0]
+    fresh = {x: ("", "", d) for x, d in listed.items()}
+    fresh[e] = ("", "", f"{float(listed[e].rstrip('%')) + k * calibration.DEV_PP:+.2f}%")
+    return fresh, listed
+
+
+def test_a_listed_deviation_moved_just_inside_passes():
+    for s in (1, -1):
+        assert calibration.stale(*_listed_moved(s * INSIDE)) == []
+
+
+def test_a_listed_deviation_moved_just_past_fails():
+    for s in (1, -1):
+        assert len(calibration.stale(*_listed_moved(s * PAST))) == 1
+    fresh, listed = _listed_moved(0)
+    assert calibration.stale({}, listed) and calibration.stale({**fresh, "x": fresh[
+        next(iter(fresh))]}, listed) == ["x: not listed"]
 
 
 def test_state_nodes():
@@ -121,11 +168,16 @@ def test_bin_trimmed_models_agree():
     assert all(np.array_equal(a[1][1][n], b[1][1][n]) for n in trv)
 
 
-def _close(a, b, what, rel=0.02, floor=0.0):
+# two runs of one job (the bench's time-step control against a tighter one) agree within
+# this (relative), or the comparison's near-zero floor
+STEP_REL = 0.02
+
+
+def _close(a, b, what, rel=STEP_REL, floor=0.0):
     assert abs(a - b) <= max(rel * abs(b), floor), (what, a, b)
 
 
-def _agree(a, b, j, rel=0.02):
+def _agree(a, b, j, rel=STEP_REL):
     """Two measurements of one job: timing, energies (within rel or the comparison's
     near-zero floor), pin capacitances, input-pin energies."""
     for k, e in a["timing"].items():
@@ -172,6 +224,44 @@ def test_long_window(measured):
     assert max(measured[j]["window"].values()) > B.JOIN_NS        # a long run was tested
     assert measured[j]["window"] == ref["window"]
     _agree(measured[j], ref, j)
+
+
+def _one_changed(m, k):
+    """A copy of a measurement with one delay, one energy and one capacitance each k x
+    STEP_REL off (a list: one copy per number)."""
+    out = []
+    key = next(iter(m["timing"]))
+    for where in ("timing", "energy", "cap"):
+        c = copy.deepcopy(m)
+        if where == "timing":
+            c["timing"][key]["settled"]["delay"] *= 1 + k * STEP_REL
+        elif where == "energy":
+            e = c["energy"][key]
+            r = max(e, key=lambda r: abs(e[r]))
+            e[r] *= 1 + k * STEP_REL
+        else:
+            p = next(iter(c["cap"]))
+            edges = c["cap"][p]
+            e = next(iter(edges))
+            pt = min(edges[e], key=lambda sl: (sl[1], sl[0]))
+            edges[e][pt] *= 1 + k * STEP_REL
+        out.append((where, c))
+    return out
+
+
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_time_step_agreement_just_inside_passes(measured, sign):
+    m = measured[(FAULTY, "tt")]
+    for where, c in _one_changed(m, sign * INSIDE):
+        _agree(c, m, where)
+
+
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_time_step_agreement_just_past_fails(measured, sign):
+    m = measured[(FAULTY, "tt")]
+    for where, c in _one_changed(m, sign * PAST):
+        with pytest.raises(AssertionError):
+            _agree(c, m, where)
 
 
 @pytest.mark.parametrize("last", (1000.0, 1.0e4))
@@ -306,32 +396,69 @@ def test_ss_and_ff_files_swapped_are_caught(measured, clean, target):
     assert any("cell_fall" in l for l in B.compare(wrong_ff, target, ff, measured[(target, ff)]))
 
 
-# each tolerance: just past it on either side fails, just inside passes (one entry at
-# the table's middle point, or one attribute)
+# each tolerance (check.TOL): a planted number PAST x the tolerance from the measured one,
+# on either side, fails; INSIDE x passes (one entry at the table's middle point, or one
+# attribute)
+PAST, INSIDE = 1.1, 0.9
+
+
+def _max_cap_at(t, k, m):
+    """max_capacitance of FAULTY's X set where its slowest transition (at the largest
+    slew, on the measured curves m) is k x the Liberty's max_transition."""
+    curves = B.maxcap_curves(m)["X"].values()
+    limit = C.libtables.CellView(t, m["libname"]).max_transition("X")
+    load = min(B.crossing_load(cu, k * limit) for cu in curves)
+    return F.set_attr(t, FAULTY, "max_capacitance", load, pin="X")
+
+
 EDGES = [
-    ("delay", lambda t, k: F.scale_table(t, FAULTY, "X", "A", "cell_fall", k, at=_mid()),
-     0.06, 0.04),
-    ("transition", lambda t, k: F.scale_table(t, FAULTY, "X", "A", "rise_transition", k,
-                                              at=_mid()), 0.06, 0.04),
-    ("capacitance", lambda t, k: F.scale_attr(t, FAULTY, "rise_capacitance", k, pin="A"),
-     0.06, 0.04),
-    ("energy", lambda t, k: F.scale_table(t, FAULTY, "X", "A", "rise_power", k, "VPWR",
-                                          at=_mid()), 0.11, 0.09),
-    ("input-pin energy", lambda t, k: F.scale_pin_power(t, FAULTY, "A", "VDDL", "SLEEP",
-                                                        "fall_power", k, at=_mid()[0]),
-     0.11, 0.09),
-    ("leakage", lambda t, k: F.scale_attr(t, FAULTY, "value", k, when="!A&!SLEEP"),
-     0.06, 0.04),
+    ("delay", "delay",
+     lambda t, k, m: F.scale_table(t, FAULTY, "X", "A", "cell_fall", k, at=_mid())),
+    ("delay of the second arc", "delay",
+     lambda t, k, m: F.scale_table(t, FAULTY, "X", "SLEEP", "cell_rise", k, at=_mid())),
+    ("transition", "transition",
+     lambda t, k, m: F.scale_table(t, FAULTY, "X", "A", "rise_transition", k, at=_mid())),
+    ("rise capacitance", "capacitance",
+     lambda t, k, m: F.scale_attr(t, FAULTY, "rise_capacitance", k, pin="A")),
+    ("fall capacitance", "capacitance",
+     lambda t, k, m: F.scale_attr(t, FAULTY, "fall_capacitance", k, pin="SLEEP")),
+    ("mean capacitance", "capacitance",
+     lambda t, k, m: F.scale_attr(t, FAULTY, "capacitance", k, pin="A")),
+    ("energy", "energy",
+     lambda t, k, m: F.scale_table(t, FAULTY, "X", "A", "rise_power", k, "VPWR", at=_mid())),
+    ("energy VDDL", "energy",
+     lambda t, k, m: F.scale_table(t, FAULTY, "X", "A", "fall_power", k, "VDDL", at=_mid())),
+    ("input-pin energy", "energy",
+     lambda t, k, m: F.scale_pin_power(t, FAULTY, "A", "VDDL", "SLEEP", "fall_power", k,
+                                    at=_mid()[0])),
+    ("leakage", "leakage",
+     lambda t, k, m: F.scale_attr(t, FAULTY, "value", k, when="!A&!SLEEP")),
+    ("cell leakage", "leakage",
+     lambda t, k, m: F.scale_attr(t, FAULTY, "cell_leakage_power", k)),
+    ("max_capacitance", "max_transition", _max_cap_at),
 ]
 
 
-@pytest.mark.parametrize("what,edit,out,inside", EDGES, ids=[e[0] for e in EDGES])
-@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
-def test_tolerance_edges(measured, clean, what, edit, out, inside, sign):
+def _edge(measured, clean, what, key, edit, k):
     m, base = measured[(FAULTY, "tt")], clean[(FAULTY, "tt")]
-    assert B.compare(edit(base, 1 + sign * out), FAULTY, "tt", m), f"{what} {sign * out:+.0%}"
-    assert B.compare(edit(base, 1 + sign * inside), FAULTY, "tt", m) == [], \
-        f"{what} {sign * inside:+.0%}"
+    text = edit(base, 1 + k * C.TOL[key], m)
+    assert text != base, what
+    return B.compare(text, FAULTY, "tt", m)
+
+
+@pytest.mark.parametrize("what,key,edit", EDGES, ids=[e[0] for e in EDGES])
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_tolerance_just_inside_passes(measured, clean, what, key, edit, sign):
+    assert _edge(measured, clean, what, key, edit, sign * INSIDE) == [], \
+        f"{what} {sign * INSIDE * C.TOL[key]:+.1%}"
+
+
+@pytest.mark.parametrize("what,key,edit", EDGES, ids=[e[0] for e in EDGES])
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_tolerance_just_past_fails(measured, clean, what, key, edit, sign):
+    bad = _edge(measured, clean, what, key, edit, sign * PAST)
+    assert len(bad) == 1 and f"tolerance {C.TOL[key]:.0%}" in bad[0], \
+        (f"{what} {sign * PAST * C.TOL[key]:+.1%}", bad)
 
 
 # ---- figures.json: a clean copy for FAULTY at each quoted point, one number scaled ----
@@ -383,6 +510,91 @@ def test_planted_figure_fault_is_caught(measured, clean_figures, word, path):
     figs, texts = clean_figures
     bad = C.compare_figures(_scale(path)(figs), texts, measured)
     assert any(word in l and path[-1] in l for l in bad), bad
+
+
+# each limit of compare_figures: the VDDL plot against the bench (TOL's delay and
+# energy), a Liberty number written with FIGURE_DIGITS digits (rounding_limit), swing_V
+# against the DC levels (SWING_TOL of the rail); PAST x the limit fails, INSIDE x passes
+FIGURE_EDGES = [
+    ("vs_vddl cell_fall", ("tt", "cells", FAULTY, "vs_vddl", "1.0", "A->X", "cell_fall"),
+     lambda fig, k: fig * (1 + k * C.TOL["delay"])),
+    ("vs_vddl cell_rise", ("ss", "cells", FAULTY, "vs_vddl", "1.0", "SLEEP->X", "cell_rise"),
+     lambda fig, k: fig * (1 + k * C.TOL["delay"])),
+    ("vs_vddl energy", ("ss", "cells", FAULTY, "vs_vddl", "1.0", "A->X", "energy"),
+     lambda fig, k: fig * (1 + k * C.TOL["energy"])),
+    ("input_cap_pF", ("tt", "cells", FAULTY, "input_cap_pF", "A"),
+     lambda fig, k: fig + k * C.rounding_limit(fig)),
+    ("cell_rise_ns", ("ss", "cells", FAULTY, "arcs", "A->X", "cell_rise_ns"),
+     lambda fig, k: fig + k * C.rounding_limit(fig)),
+    ("energy_per_cycle_pJ", ("tt", "cells", FAULTY, "arcs", "SLEEP->X", "energy_per_cycle_pJ"),
+     lambda fig, k: fig + k * C.rounding_limit(fig)),
+    ("leakage_nW", ("tt", "cells", FAULTY, "leakage_nW"),
+     lambda fig, k: fig + k * C.rounding_limit(fig)),
+]
+
+
+def _figure_edge(clean_figures, path, fn, k):
+    figs, texts = clean_figures
+    figs = copy.deepcopy(figs)
+    d = figs
+    for q in path[:-1]:
+        d = d[q]
+    d[path[-1]] = fn(d[path[-1]], k)
+    return figs, texts
+
+
+@pytest.mark.parametrize("what,path,fn", FIGURE_EDGES, ids=[e[0] for e in FIGURE_EDGES])
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_figure_just_inside_its_limit_passes(measured, clean_figures, what, path, fn, sign):
+    figs, texts = _figure_edge(clean_figures, path, fn, sign * INSIDE)
+    assert C.compare_figures(figs, texts, measured) == [], what
+
+
+@pytest.mark.parametrize("what,path,fn", FIGURE_EDGES, ids=[e[0] for e in FIGURE_EDGES])
+@pytest.mark.parametrize("sign", (1, -1), ids=("plus", "minus"))
+def test_figure_just_past_its_limit_fails(measured, clean_figures, what, path, fn, sign):
+    figs, texts = _figure_edge(clean_figures, path, fn, sign * PAST)
+    bad = C.compare_figures(figs, texts, measured)
+    assert len(bad) == 1 and path[-1] in bad[0], bad
+
+
+SWING_CELL = "ls_hl_1"          # a reduced-swing output (X on VDDL)
+
+
+def _swing(measured, end, k):
+    """figures.json holding only SWING_CELL's swing at tt: its DC levels, one end moved
+    k x SWING_TOL of the rail (outwards for k > 0)."""
+    m = measured[(SWING_CELL, "tt")]
+    (o,) = [o for o in m["domain"] if o in spec(SWING_CELL).outputs]
+    rail = m["volts"][m["domain"][o]]
+    assert m["domain"][o] == "VDDL"
+    dc = [x["nodes"][f"v({o})"] for x in m["dc"].values()]
+    lo, hi = min(dc), max(dc)
+    if end == "low":
+        lo -= k * C.SWING_TOL * rail
+    else:
+        hi += k * C.SWING_TOL * rail
+    t = conditions.table()
+    si, li = B.quoted_index()
+    quote = {"slew_ns": t["slews"][si], "load_pF": t["loads"][li]}
+    figs = {q: {"quote": quote, "cells": {}} for q in conditions.quoted()}
+    figs["tt"]["cells"][SWING_CELL] = {"swing_V": {o: [lo, hi]}}
+    return figs, {q: _text(q) for q in conditions.quoted()}
+
+
+@pytest.mark.parametrize("end", ("low", "high"))
+@pytest.mark.parametrize("sign", (1, -1), ids=("out", "in"))
+def test_swing_just_inside_its_limit_passes(measured, end, sign):
+    figs, texts = _swing(measured, end, sign * INSIDE)
+    assert C.compare_figures(figs, texts, measured) == []
+
+
+@pytest.mark.parametrize("end", ("low", "high"))
+@pytest.mark.parametrize("sign", (1, -1), ids=("out", "in"))
+def test_swing_just_past_its_limit_fails(measured, end, sign):
+    figs, texts = _swing(measured, end, sign * PAST)
+    bad = C.compare_figures(figs, texts, measured)
+    assert len(bad) == 1 and "swing_V" in bad[0], bad
 
 
 # what the bench may not import: the characterization's stimulus and measurement code and

@@ -135,7 +135,10 @@ def test_tap_is_physical_only(lib):
 def test_render_is_deterministic_and_lint_clean(results, text):
     assert liberty.render(copy.deepcopy(results), sample_specs()) == text
     assert libread.lint(text) == []
-    assert libread.compare(text, text, 0.0) == []
+    # a text rendered from results read back from their JSON file (as liberty.write
+    # reads them) is the same text, statement for statement, with no tolerance
+    again = liberty.render(json.loads(json.dumps(results)), sample_specs())
+    assert libread.compare(text, again, 0.0) == []
 
 
 # ---- compare() ------------------------------------------------------------------------
@@ -159,6 +162,22 @@ def test_compare_absolute_floor_near_zero(text):
     small = text.replace("value : 0.02285;", "value : 5e-06;", 1)
     assert libread.compare(zero, tiny, 0.01) == []           # within ABS_FLOOR
     assert len(libread.compare(zero, small, 0.01)) == 1
+
+
+def _near_zero(k):
+    """The sample text with one leakage at 0, and a copy with it k x ABS_FLOOR."""
+    zero = "value : 0.02285;", "value : 0;"
+    return zero, ("value : 0.02285;", f"value : {libread.fmt(k * libread.ABS_FLOOR)};")
+
+
+def test_compare_just_inside_the_absolute_floor_passes(text):
+    (a, b), (c, d) = _near_zero(0.9)
+    assert libread.compare(text.replace(a, b, 1), text.replace(c, d, 1), 0.01) == []
+
+
+def test_compare_just_past_the_absolute_floor_fails(text):
+    (a, b), (c, d) = _near_zero(1.1)
+    assert len(libread.compare(text.replace(a, b, 1), text.replace(c, d, 1), 0.01)) == 1
 
 
 def test_compare_catches_a_missing_attribute(text):

@@ -51,6 +51,12 @@ def test_a_planted_vddl_min_below_the_worst_is_caught(fresh, shifter):
     assert minvddl.above_stated(fresh, cell, w) == []
 
 
+def not_lower(ideal: dict, driven: dict) -> list:
+    """The conditions where the ideal-source minimum is not strictly below the driven
+    one (or failed)."""
+    return [(k, v, driven[k]) for k, v in ideal.items() if v is None or not v < driven[k]]
+
+
 def test_the_bench_is_really_driven(fresh):
     """The same cell at ss -40 C from ideal sources: a strictly lower minimum at each
     VPWR (the hs inverter on VDDL is slow there; a bench whose driver did nothing would
@@ -59,8 +65,29 @@ def test_the_bench_is_really_driven(fresh):
     ideal = minvddl.measure([cell], ["ss"], ideal=True, temps=[-40])[cell]["ss"]
     driven = fresh["cells"][cell]["ss"]
     assert ideal
-    for k, v in ideal.items():
-        assert v is not None and v < driven[k], (k, v, driven[k])
+    assert not_lower(ideal, driven) == []
+
+
+def _driven_minus(fresh, steps):
+    driven = fresh["cells"]["ls_lh_1"]["ss"]
+    step = minvddl.table()["step"]
+    return {k: v - steps * step for k, v in driven.items() if k.startswith("-40 ")}, driven
+
+
+def test_an_ideal_minimum_one_step_lower_passes(fresh):
+    """Control just inside: the ideal-source minimum one scan step (minvddl.yaml `step`)
+    below the driven one at each VPWR."""
+    ideal, driven = _driven_minus(fresh, 1)
+    assert ideal and not_lower(ideal, driven) == []
+
+
+def test_an_ideal_minimum_equal_to_the_driven_one_fails(fresh):
+    """Control just past: the scan's next value up, the driven minimum itself (a driver
+    that did nothing), at one VPWR; and a failed ideal run."""
+    ideal, driven = _driven_minus(fresh, 1)
+    k = next(iter(ideal))
+    assert not_lower({**ideal, k: driven[k]}, driven) == [(k, driven[k], driven[k])]
+    assert len(not_lower({**ideal, k: None}, driven)) == 1
 
 
 def test_driven_and_ideal_decks_differ_only_in_the_driver():

@@ -97,6 +97,27 @@ def _worst(got, ref):
     return max(abs(got[k] - ref[k]) / abs(ref[k]) for k in ref)
 
 
+# the controls of ACCURACY: one planted number this fraction of it off
+PAST, INSIDE = 1.1, 0.9
+
+
+def _planted(k):
+    """(got, ref): a reference of one delay, one transition and one charge, and a copy
+    with each k x ACCURACY off it (a list: one copy per number and side)."""
+    ref = {("x", "cell_rise"): 1.2e-10, ("x", "rise_transition"): 4e-11,
+           ("x", "at", "q:VPWR"): -3e-14}
+    return [({**ref, key: ref[key] * (1 + s * k * ACCURACY)}, ref) for key in ref
+            for s in (1, -1)]
+
+
+def test_accuracy_just_inside_passes():
+    assert all(_worst(got, ref) <= ACCURACY for got, ref in _planted(INSIDE))
+
+
+def test_accuracy_just_past_fails():
+    assert all(_worst(got, ref) > ACCURACY for got, ref in _planted(PAST))
+
+
 def test_char_settings_are_within_accuracy_of_a_fine_step(reference):
     text, ref = reference
     got = _timing(engine._run_fresh(text, "accuracy_char", "char settings"))

@@ -208,3 +208,16 @@ def test_control_vddl_min_names_the_constant(allowed):
     src = 'VDDL_MIN = 0.78\n"""stated VDDL_MIN 0.78 V"""\n'
     assert not scan_text(src, "x", allowed)
     assert scan_text(src.replace("0.78 V", "0.76 V"), "x", allowed)
+
+
+def test_control_a_stated_condition_passes(allowed):
+    """Just inside: the quoted slew of char/corners.yaml, as stated."""
+    slew = yaml.safe_load((ROOT / "char/corners.yaml").read_text())["slews"][1]
+    assert not scan_line(f"the quoted slew, {slew} ns", allowed)
+
+
+def test_control_one_digit_off_a_stated_condition_is_caught(allowed):
+    """Just past: the same number one more significant digit off (a figure that merely
+    lies near a stated condition)."""
+    slew = yaml.safe_load((ROOT / "char/corners.yaml").read_text())["slews"][1]
+    assert scan_line(f"the quoted slew, {slew * 1.001:g} ns", allowed)

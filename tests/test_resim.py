@@ -1,24 +1,61 @@
-"""One arc per cell re-simulated from its PEX netlist at tt and compared with the
-committed Liberty table: within 10 %. A Liberty delay halved in a copy must be caught."""
+"""One point per cell re-simulated from its PEX netlist at tt and compared with the
+committed Liberty: every delay and transition table's entry there and every state's
+leakage within 10 %. The controls plant a number into a copy of the Liberty text, 11 %
+of the re-simulated value away on either side of it (caught) and 9 % (passes), on each
+entry type the re-simulation covers; one simulation serves them all."""
 import pytest
 
+from indep import faults as F
 from ugdc import cell_name, datasheet, libread
 from ugdc.char import conditions, deck, engine
+from ugdc.char.stimulus import inputs
 
 REL = 0.10          # the issue's bound, stated once
 POINT = (2, 2)      # (slew, load) index re-simulated: a mid-table point
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the controls: a planted number this fraction of REL from the re-simulated one
+PAST, INSIDE = 1.1, 0.9
 
 
-def _liberty_delays(text, cell):
+def _liberty(text, cell):
+    """{entry: Liberty number}: ('timing', related pin, pin, table) at POINT (ns) and
+    ('leakage', when) (nW)."""
     lib = libread.parse(text)
     (g,) = [c for c in lib.groups("cell") if c.args[0] == cell_name(cell)]
     out = {}
+    i, j = POINT
     for pin in g.groups("pin"):
         for tm in pin.groups("timing"):
-            for q in ("cell_rise", "cell_fall"):
+            for q in TIMING:
                 (tab,) = tm.groups(q)
-                out[(tm.attr("related_pin"), pin.args[0], q)] = datasheet._table(tab)
+                out[("timing", tm.attr("related_pin"), pin.args[0], q)] = \
+                    datasheet._table(tab)[i][j]
+    for lk in g.groups("leakage_power"):
+        out[("leakage", lk.attr("when"))] = float(lk.attr("value"))
     return out
+
+
+def _simulated(vals, cell, key):
+    """The re-simulated number of a Liberty entry (None: not re-simulated)."""
+    if key[0] == "timing":
+        _, rel, pin, q = key
+        v = vals.get((cell, q, rel, pin, *map(str, POINT)))
+        return None if v is None else v * 1e9
+    c = conditions.corner("tt")
+    volts = {"VPWR": c.vpwr, "VDDL": c.vddl}
+    floor = conditions.table()["leakage_floor_nW"]
+    for k, st in enumerate(deck.states_of(cell)):
+        if "&".join(p if st[p] else f"!{p}" for p in inputs(cell)) == key[1]:
+            # as the characterization sums it: each rail's power out of its source,
+            # rails below the floor left out
+            ps = [-vals[(cell, "leak", s, str(k))] * volts[s] * 1e9 for s in deck.SUPPLIES]
+            return sum(p for p in ps if abs(p) >= floor)
+    return None
+
+
+def _label(cell, key):
+    return f"{cell} " + (f"{key[1]}->{key[2]} {key[3]}" if key[0] == "timing"
+                         else f"leakage when {key[1]}")
 
 
 @pytest.fixture(scope="module")
@@ -35,32 +72,70 @@ def resim():
 
 
 def _check(vals, lib_text, cell):
-    i, j = POINT
+    """Every entry of the cell's Liberty that differs from its re-simulation by more
+    than REL (or was not re-simulated)."""
     errs = []
-    for (rel, pin, q), tab in _liberty_delays(lib_text, cell).items():
-        sim = vals[(cell, q, rel, pin, str(i), str(j))] * 1e9
-        if abs(tab[i][j] - sim) > REL * sim:
-            errs.append(f"{cell} {rel}->{pin} {q}: Liberty {tab[i][j]:.4g} ns, "
-                        f"re-simulated {sim:.4g} ns")
+    for key, lib in _liberty(lib_text, cell).items():
+        sim = _simulated(vals, cell, key)
+        if sim is None:
+            errs.append(f"{_label(cell, key)}: not re-simulated")
+        elif abs(lib - sim) > REL * abs(sim):
+            errs.append(f"{_label(cell, key)}: Liberty {lib:.4g}, re-simulated {sim:.4g}")
     return errs
 
 
-def test_one_arc_per_cell_within_10_percent(resim):
+def test_one_point_per_cell_within_10_percent(resim):
     text = datasheet.liberty("tt").read_text()
+    seen = set()
     for cell in engine.char_cells():
         assert _check(resim, text, cell) == []
+        seen |= {k[0] for k in _liberty(text, cell)}
+    assert seen == {"timing", "leakage"}
 
 
-def test_a_halved_liberty_delay_is_caught(resim):
-    cell = "ls_lh_1"
+CELL = "ls_lh_en_1"         # two arcs, four input states
+
+
+# each entry type the re-simulation covers: every table of one arc, one of the other's,
+# one state's leakage
+ENTRIES = [("timing", "A", "X", q) for q in TIMING] + [("timing", "SLEEP", "X", "cell_rise"),
+                                                       ("leakage", "A&!SLEEP")]
+
+
+def _plant(text, key, value):
+    """A copy of the Liberty text with the entry set to value."""
+    if key[0] == "timing":
+        t = conditions.table()
+        s, l = t["slews"][POINT[0]], t["loads"][POINT[1]]
+        return F._set_at(text, CELL, key[2], key[1], key[3], s, l, value)
+    return F.set_attr(text, CELL, "value", value, when=key[1])
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["plus", "minus"])
+def test_each_entry_type_just_inside_10_percent_passes(resim, sign):
     text = datasheet.liberty("tt").read_text()
-    tab = _liberty_delays(text, cell)[("A", "X", "cell_rise")]
-    i, j = POINT
-    old = libread.fmt(tab[i][j])
-    at = text.index('cell ("ugdc__ls_lh_1")')
-    k = text.index("cell_rise", at)
-    row = text.index(old, k)
-    bad = text[:row] + libread.fmt(tab[i][j] / 2) + text[row + len(old):]
-    assert _liberty_delays(bad, cell)[("A", "X", "cell_rise")][i][j] == pytest.approx(tab[i][j] / 2)
-    (err,) = _check(resim, bad, cell)
-    assert "A->X cell_rise" in err
+    for key in ENTRIES:
+        sim = _simulated(resim, CELL, key)
+        near = _plant(text, key, sim * (1 + sign * INSIDE * REL))
+        assert _liberty(near, CELL)[key] != _liberty(text, CELL)[key], key
+        assert _check(resim, near, CELL) == [], key
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["plus", "minus"])
+def test_each_entry_type_just_past_10_percent_is_caught(resim, sign):
+    text = datasheet.liberty("tt").read_text()
+    for key in ENTRIES:
+        sim = _simulated(resim, CELL, key)
+        bad = _plant(text, key, sim * (1 + sign * PAST * REL))
+        assert _liberty(bad, CELL)[key] == pytest.approx(sim * (1 + sign * PAST * REL),
+                                                          rel=1e-5), key
+        (err,) = _check(resim, bad, CELL)
+        assert err.startswith(_label(CELL, key) + ":"), (key, err)
+
+
+def test_an_entry_not_re_simulated_is_caught(resim):
+    """A Liberty entry the re-simulation has no number for is an error, not a pass."""
+    key = ("timing", "A", "X", "cell_rise")
+    part = {k: v for k, v in resim.items() if k[:2] != (CELL, "cell_rise")}
+    (err,) = _check(part, datasheet.liberty("tt").read_text(), CELL)
+    assert err == f"{_label(CELL, key)}: not re-simulated"

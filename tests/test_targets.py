@@ -39,3 +39,34 @@ def test_duty_follows_the_edges():
     arc["cell_fall"] = None
     assert targets.duty_points(cell, fig, 10)["ss"]["1.0"] == 0.0
     assert targets._measure("duty", None, cell, fig, 10) == 50.0
+
+
+# the controls of a target's limit (measured <= limit): ls_lh_1's reference scaled so that
+# its measure is this fraction past or inside the limit
+PAST, INSIDE = 1.01, 0.99
+
+
+def _at(target, k):
+    """ls_lh_1's figures with the reference of one target scaled to make its measure k x
+    its limit."""
+    fig = copy.deepcopy(figs.load())
+    (v,) = [v for v in targets.verdicts("ls_lh_1", fig) if v.target == target]
+    tt = fig["tt"]
+    ref = tt["kit"][tt["cells"]["ls_lh_1"]["kit"]] if target == "area_vs_kit" else \
+        tt["kit"][f"kit_hs_{targets.table()['cells']['ls_lh_1'][target][1]}"]
+    key = "area_um2" if target == "area_vs_kit" else "leakage_nW"
+    ref[key] *= v.measured / (k * v.limit)
+    return fig
+
+
+@pytest.mark.parametrize("target", ["area_vs_kit", "leakage_vs_hs"])
+def test_a_measure_just_inside_its_limit_is_met(target):
+    (v,) = [v for v in targets.verdicts("ls_lh_1", _at(target, INSIDE)) if v.target == target]
+    assert v.met and v.measured == pytest.approx(INSIDE * v.limit)
+
+
+@pytest.mark.parametrize("target", ["area_vs_kit", "leakage_vs_hs"])
+def test_a_measure_just_past_its_limit_is_missed(target):
+    """ls_lh_1 states no reason for either: a miss stops the datasheet."""
+    with pytest.raises(UgdcError, match=f"ls_lh_1: target {target} missed"):
+        targets.verdicts("ls_lh_1", _at(target, PAST))

@@ -84,7 +84,9 @@ from ugdc.spec import spec
 from . import binlib, libtables, measure as M
 
 WORK = paths.REPO / "build" / "indep"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# the project's ngspice start-up file (the kit's recommended settings, one thread),
+# written into each job's folder
+SPICEINIT = (paths.REPO / "char" / "spiceinit").read_text()
 # Time-step control: ngspice's truncation-error control (gear, tight reltol, KLU) with
 # a largest step of 1/50 of the transient. Checked against ten times tighter truncation
 # error and smaller largest steps (tests/test_indep.py::test_time_step).

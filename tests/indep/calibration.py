@@ -30,12 +30,17 @@ WHY = ("the foundry's clkbuf_2 pull-up is weaker, relative to its buf_1's, than 
 LINE = re.compile(r"^(.*?): liberty (\S+), measured (\S+) \(liberty (\S+) of measured")
 
 
-def misses(measured) -> dict:
+# a listed entry's deviation must stay within this many percentage points of the report's
+DEV_PP = 1.0
+
+
+def misses(measured, text=None) -> dict:
     """{entry: (foundry value, bench value, deviation text)} of every entry outside the
-    tolerance, for the hs cells measured at 'tt' (measured: measure_all's result)."""
+    tolerance, for the hs cells measured at 'tt' (measured: measure_all's result; text:
+    the foundry's Liberty, or a planted copy)."""
     out = {}
     for name in HS:
-        for line in bench.compare(bench.hs_text(), name, "tt", measured[(name, "tt")],
+        for line in bench.compare(text or bench.hs_text(), name, "tt", measured[(name, "tt")],
                                   tol={k: CALIBRATION_TOL for k in
                                        ("delay", "transition", "energy", "capacitance")},
                                   skip=("leakage", "max_capacitance", "pin_power"),
@@ -59,6 +64,19 @@ def render(miss: dict) -> str:
         "models). Every entry outside it:", "",
         "| entry | foundry | bench | foundry of bench |", "|---|---|---|---|", *rows, "",
         f"Why: {WHY}", ""])
+
+
+def stale(fresh: dict, listed: dict) -> list:
+    """What a fresh run's misses say against the report's list: an entry missing from it,
+    one listed and now within the tolerance, or one whose deviation moved more than
+    DEV_PP points."""
+    out = [f"{k}: not listed" for k in sorted(set(fresh) - set(listed))]
+    out += [f"{k}: listed, now within {CALIBRATION_TOL:.0%}" for k in sorted(set(listed) - set(fresh))]
+    for k in sorted(set(fresh) & set(listed)):
+        a, b = float(fresh[k][2].rstrip("%")), float(listed[k].rstrip("%"))
+        if abs(a - b) > DEV_PP:
+            out.append(f"{k}: {fresh[k][2]}, listed {listed[k]}")
+    return out
 
 
 def read(path=None) -> dict:

@@ -37,6 +37,11 @@ TOL = {
 # an isolation cell) sits at the simulator's numerical floor.
 ENERGY_FLOOR = 0.002
 LEAK_FLOOR = 0.001
+# figures.json's swing_V of a reduced-swing output against the bench's DC levels: each
+# end within this fraction of the output's rail
+SWING_TOL = 0.01
+# figures.json's numbers from the Liberty: written with this many significant digits
+FIGURE_DIGITS = 4
 TIMING = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
           ("transition", "rise"): "rise_transition", ("transition", "fall"): "fall_transition"}
 
@@ -276,14 +281,19 @@ FIGURES_NOT_MEASURED = ("min_vddl_V", "area_ref_um2")
 FIGURES_TEXT = ("area_ref", "kit")
 
 
-def _rounded_equal(fig, exact, digits=4):
-    """fig is exact written with `digits` significant digits (half a unit of the last
-    digit, and a little more for the Liberty's own 6 digits that exact is summed
-    from)."""
+def rounding_limit(exact, digits=FIGURE_DIGITS):
+    """How far a figure may be from the exact number it writes with `digits`
+    significant digits: half a unit of the last digit, and a little more for the
+    Liberty's own 6 digits that exact is summed from."""
+    unit = 10 ** (int(f"{abs(exact):e}".split("e")[1]) - digits + 1)
+    return 0.5 * unit + 1e-5 * abs(exact)
+
+
+def _rounded_equal(fig, exact, digits=FIGURE_DIGITS):
+    """fig is exact written with `digits` significant digits (rounding_limit)."""
     if exact == 0:
         return fig == 0
-    unit = 10 ** (int(f"{abs(exact):e}".split("e")[1]) - digits + 1)
-    return abs(fig - exact) <= 0.5 * unit + 1e-5 * abs(exact)
+    return abs(fig - exact) <= rounding_limit(exact, digits)
 
 
 def arc_of(name: str) -> tuple:
@@ -376,9 +386,9 @@ def compare_figures(figs: dict, lib_texts: dict, measured: dict) -> list:
             for o, (lo, hi) in f.get("swing_V", {}).items():
                 rail = m["volts"][m["domain"][o]]
                 dc = [x["nodes"][f"v({o})"] for x in m["dc"].values()]
-                if abs(min(dc) - lo) > 0.01 * rail or abs(max(dc) - hi) > 0.01 * rail:
+                if abs(min(dc) - lo) > SWING_TOL * rail or abs(max(dc) - hi) > SWING_TOL * rail:
                     out.append(f"{where} swing_V {o}: [{lo}, {hi}], measured at DC "
-                               f"[{min(dc):.4g}, {max(dc):.4g}] (1 % of {rail} V)")
+                               f"[{min(dc):.4g}, {max(dc):.4g}] ({SWING_TOL:.0%} of {rail} V)")
             for v, arcs in f.get("vs_vddl", {}).items():
                 mv = measured.get((cell, f"{q}@{v}"))
                 if mv is None:

@@ -512,8 +512,10 @@ each page and compares.
   frame, a mirrored hs inv_1 abutted to ls_lh_1, part of hs dfxtp_1. Rails-only cells
   (fillers, tap) can only be compared at equal size, so fill_vddl carries a VDDL
   decoupling capacitor.
-- `tests/test_resim.py`: one point of every arc re-simulated from PEX within 10 % of the
-  committed Liberty; a halved Liberty delay is caught.
+- `tests/test_resim.py`: one point of every arc (delays and transitions) and every
+  state's leakage re-simulated from PEX within 10 % of the committed Liberty; on each entry
+  type a number planted just past that bound, on either side, is caught, and one just
+  inside passes (tests/README.md lists every gate and its controls).
 - `tests/test_no_typed_figures.py`: no measured figure in cell docstrings, comments,
   TARGET_NOTES or this README; numbers must be stated conditions from char/*.yaml or
   template/sky130hs.yaml (or a cell's VDDL_MIN); a planted post-layout delay is caught.
