@@ -219,8 +219,17 @@ def plant(text, name, factor, cell="ls_lh_1"):
     return text[:n.start()] + libread.fmt(old * factor) + text[n.end():], old
 
 
+def _one_cell(text, cell="ls_lh_1"):
+    """The library's header and one cell's group: a small text of every kind of number
+    (compare() reads it as it reads the whole file)."""
+    first = text.index('\n  cell ("')
+    at = text.index(f'\n  cell ("ugdc__{cell}")')
+    end = text.find('\n  cell ("', at + 1)
+    return text[:first] + text[at:end if end > 0 else text.rindex("}")] + "\n}\n"
+
+
 def _planted(name, sign, k):
-    text = TT_LIB.read_text()
+    text = _one_cell(TT_LIB.read_text())
     bad, old = plant(text, name, 1 + sign * k * LIB_REL_TOL)
     return text, bad, old
 

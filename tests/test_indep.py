@@ -11,6 +11,7 @@ Everything is measured once per session (one pool of ngspice runs); nothing is r
 from an earlier session."""
 import copy
 import json
+import re
 
 import numpy as np
 import pytest
@@ -96,6 +97,20 @@ def test_calibration_against_the_foundry(measured):
     assert calibration.stale(fresh, calibration.read()) == []
 
 
+_HS_TEXT = []
+
+
+def _hs_cells_text():
+    """The foundry's Liberty header and the two calibrated cells' groups alone (the
+    whole file is large; the calibration reads nothing else)."""
+    if not _HS_TEXT:
+        text = B.hs_text()
+        spans = [F._cell(text, n) for n in calibration.HS]
+        first = re.search(r"\n\s*cell\s*\(", text).start()
+        _HS_TEXT.append(text[:first] + "".join("\n" + text[a:b] for a, b in spans) + "\n}\n")
+    return _HS_TEXT[0]
+
+
 def _foundry_planted(measured, k):
     """(entry, the foundry's text with hs_buf_1's cell_rise at its middle point set k x
     CALIBRATION_TOL from the bench's)."""
@@ -105,7 +120,7 @@ def _foundry_planted(measured, k):
                (x[3], x[4]) == B.foundry_points(name)[1][:2])
     o, p, _, slew, load = key
     ours = m["timing"][key]["settled"]["delay"]
-    text = F._set_at(B.hs_text(), name, o, p, "cell_rise", slew, load,
+    text = F._set_at(_hs_cells_text(), name, o, p, "cell_rise", slew, load,
                      ours * (1 + k * calibration.CALIBRATION_TOL))
     return f"{name} tt cell_rise {o}<-{p} at slew {slew} ns, load {load} pF", text
 
@@ -625,3 +640,15 @@ def test_the_bench_shares_no_code_with_the_characterization():
     for planted in ("from ugdc.char import deck", "import ugdc.char.engine",
                     "from ugdc.char.waves import measure", "from ugdc import libread"):
         assert _forbidden(planted), planted
+
+
+def test_bench_runs_read_the_projects_spiceinit():
+    """Each bench run is in its own folder holding the project's .spiceinit (char/spiceinit:
+    the kit's compatibility mode, one thread), HOME pointed there: an ngspice that read
+    none echoes the two variables empty."""
+    job = B.WORK / "spiceinit"
+    text = "\n".join(["* spiceinit probe", "V1 a 0 1", "R1 a 0 1k", ".control",
+                      'echo "SPICEINIT $num_threads $ngbehavior"', "quit", ".endc", ".end"])
+    B.run(job, text + "\n", (), ())
+    assert (job / ".spiceinit").read_text() == (REPO / "char" / "spiceinit").read_text()
+    assert "SPICEINIT 1 hsa" in (job / "ngspice.log").read_text()

@@ -3,6 +3,8 @@ committed Liberty: every delay and transition table's entry there and every stat
 leakage within 10 %. The controls plant a number into a copy of the Liberty text, 11 %
 of the re-simulated value away on either side of it (caught) and 9 % (passes), on each
 entry type the re-simulation covers; one simulation serves them all."""
+from functools import lru_cache
+
 import pytest
 
 from indep import faults as F
@@ -17,10 +19,13 @@ TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PAST, INSIDE = 1.1, 0.9
 
 
+_parse = lru_cache(maxsize=4)(libread.parse)      # the whole file once for every cell
+
+
 def _liberty(text, cell):
     """{entry: Liberty number}: ('timing', related pin, pin, table) at POINT (ns) and
     ('leakage', when) (nW)."""
-    lib = libread.parse(text)
+    lib = _parse(text)
     (g,) = [c for c in lib.groups("cell") if c.args[0] == cell_name(cell)]
     out = {}
     i, j = POINT
@@ -102,6 +107,16 @@ ENTRIES = [("timing", "A", "X", q) for q in TIMING] + [("timing", "SLEEP", "X", 
                                                        ("leakage", "A&!SLEEP")]
 
 
+def _cell_text():
+    """The committed tt file's header and CELL's group alone (a small text the controls
+    edit and read as they would the whole file)."""
+    text = datasheet.liberty("tt").read_text()
+    first = text.index('\n  cell ("')
+    at = text.index(f'\n  cell ("{cell_name(CELL)}")')
+    end = text.index('\n  cell ("', at + 1)
+    return text[:first] + text[at:end] + "\n}\n"
+
+
 def _plant(text, key, value):
     """A copy of the Liberty text with the entry set to value."""
     if key[0] == "timing":
@@ -113,7 +128,7 @@ def _plant(text, key, value):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["plus", "minus"])
 def test_each_entry_type_just_inside_10_percent_passes(resim, sign):
-    text = datasheet.liberty("tt").read_text()
+    text = _cell_text()
     for key in ENTRIES:
         sim = _simulated(resim, CELL, key)
         near = _plant(text, key, sim * (1 + sign * INSIDE * REL))
@@ -123,7 +138,7 @@ def test_each_entry_type_just_inside_10_percent_passes(resim, sign):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["plus", "minus"])
 def test_each_entry_type_just_past_10_percent_is_caught(resim, sign):
-    text = datasheet.liberty("tt").read_text()
+    text = _cell_text()
     for key in ENTRIES:
         sim = _simulated(resim, CELL, key)
         bad = _plant(text, key, sim * (1 + sign * PAST * REL))
@@ -136,6 +151,6 @@ def test_each_entry_type_just_past_10_percent_is_caught(resim, sign):
 def test_an_entry_not_re_simulated_is_caught(resim):
     """A Liberty entry the re-simulation has no number for is an error, not a pass."""
     key = ("timing", "A", "X", "cell_rise")
-    part = {k: v for k, v in resim.items() if k[:2] != (CELL, "cell_rise")}
-    (err,) = _check(part, datasheet.liberty("tt").read_text(), CELL)
+    part = {k: v for k, v in resim.items() if k != (CELL, "cell_rise", "A", "X", *map(str, POINT))}
+    (err,) = _check(part, _cell_text(), CELL)
     assert err == f"{_label(CELL, key)}: not re-simulated"
