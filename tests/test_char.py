@@ -73,7 +73,7 @@ def vddl_min_fault(low, stated):
     else why not."""
     if low is None:
         return "fails already at the nominal VDDL"
-    return None if low <= stated + 1e-9 else f"works down to {low} V only, stated {stated} V"
+    return None if low <= stated else f"works down to {low} V only, stated {stated} V"
 
 
 def test_minimum_vddl_at_ss(results):

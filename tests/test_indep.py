@@ -476,6 +476,39 @@ def test_tolerance_just_past_fails(measured, clean, what, key, edit, sign):
         (f"{what} {sign * PAST * C.TOL[key]:+.1%}", bad)
 
 
+# the near-zero floors (check.ENERGY_FLOOR of the edge's largest rail energy,
+# check.LEAK_FLOOR of the cell's largest state leakage): a measurement with one entry
+# planted at zero, the Liberty's PAST x the floor from it fails, INSIDE x passes
+def _floor_edit(measured, clean, what, k):
+    m = copy.deepcopy(measured[(FAULTY, "tt")])
+    text = clean[(FAULTY, "tt")]
+    if what == "energy":
+        key = ("X", "A", "fall", *_mid())
+        m["energy"][key]["VDDL"] = 0.0
+        floor = C.ENERGY_FLOOR * max(abs(x) for x in m["energy"][key].values())
+        text = F._set_at(text, FAULTY, "X", "A", "fall_power", *_mid(), k * floor, "VDDL")
+    else:
+        (st,) = [s for s in m["leakage"] if B.evaluate("A&!SLEEP", dict(s))]
+        m["leakage"][st] = {r: 0.0 for r in m["leakage"][st]}
+        totals = [sum(r.values()) for r in m["leakage"].values()]
+        floor = C.LEAK_FLOOR * max(abs(x) for x in totals)
+        text = F.set_attr(text, FAULTY, "value", k * floor, when="A&!SLEEP")
+        text = F.set_attr(text, FAULTY, "cell_leakage_power", sum(totals) / len(totals))
+    return B.compare(text, FAULTY, "tt", m)
+
+
+@pytest.mark.parametrize("what", ("energy", "leakage"))
+def test_near_zero_floor_just_inside_passes(measured, clean, what):
+    assert _floor_edit(measured, clean, what, INSIDE) == []
+
+
+@pytest.mark.parametrize("what", ("energy", "leakage"))
+def test_near_zero_floor_just_past_fails(measured, clean, what):
+    bad = _floor_edit(measured, clean, what, PAST)
+    assert len(bad) == 1 and ("fall_power (VDDL)" if what == "energy" else "leakage_power") \
+        in bad[0], bad
+
+
 # ---- figures.json: a clean copy for FAULTY at each quoted point, one number scaled ----
 
 @pytest.fixture(scope="session")

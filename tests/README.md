@@ -43,6 +43,7 @@ exist, and every row must have both kinds of control.
 | No glitch entering or leaving isolation | `vddl_sweep.rail_frac` of the output's rail (char/corners.yaml) | test_glitch.py::test_no_glitch_entering_or_leaving_isolation | test_glitch.py::test_levels_just_inside_the_rail_fraction_pass | test_glitch.py::test_levels_just_past_the_rail_fraction_fail<br>test_glitch.py::test_a_glitch_is_caught |
 | Characterization time step against a fine fixed step | `ACCURACY` (tests/test_models.py) | test_models.py::test_char_settings_are_within_accuracy_of_a_fine_step | test_models.py::test_accuracy_just_inside_passes | test_models.py::test_accuracy_just_past_fails<br>test_models.py::test_a_coarse_fixed_step_is_caught |
 | Independent bench against the committed Liberty, each entry type (delay, transition, capacitance, arc and input-pin energy, leakage, max_capacitance) | `check.TOL` (tests/indep/check.py), relative to the measured value | test_indep.py::test_committed_liberty_agrees | test_indep.py::test_tolerance_just_inside_passes<br>test_indep.py::test_clean_baselines_agree | test_indep.py::test_tolerance_just_past_fails<br>test_indep.py::test_planted_fault_is_caught<br>test_indep.py::test_max_capacitance_from_the_faster_edge_is_caught<br>test_indep.py::test_ss_and_ff_files_swapped_are_caught<br>test_char_faults.py::test_a_fixed_10ns_slot_is_caught<br>test_char_faults.py::test_an_energy_window_cut_to_half_the_slot_is_caught |
+| Independent bench: entries near zero (arc energy, leakage) | `check.ENERGY_FLOOR` of the edge's largest rail energy, `check.LEAK_FLOOR` of the largest state leakage | test_indep.py::test_committed_liberty_agrees | test_indep.py::test_near_zero_floor_just_inside_passes | test_indep.py::test_near_zero_floor_just_past_fails |
 | figures.json against the Liberty (written digits) and the bench's VDDL plot point | `check.FIGURE_DIGITS` (`check.rounding_limit`); `check.TOL` delay and energy | test_indep.py::test_figures_agree | test_indep.py::test_figure_just_inside_its_limit_passes<br>test_indep.py::test_clean_figures_agree | test_indep.py::test_figure_just_past_its_limit_fails<br>test_indep.py::test_planted_figure_fault_is_caught |
 | figures.json swing_V against the bench's DC levels | `check.SWING_TOL` of the rail | test_indep.py::test_figures_agree | test_indep.py::test_swing_just_inside_its_limit_passes | test_indep.py::test_swing_just_past_its_limit_fails |
 | The bench's time-step control against tighter runs | `STEP_REL` (tests/test_indep.py), or the near-zero floor | test_indep.py::test_time_step<br>test_indep.py::test_long_window | test_indep.py::test_time_step_agreement_just_inside_passes | test_indep.py::test_time_step_agreement_just_past_fails |
