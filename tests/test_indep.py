@@ -100,12 +100,17 @@ def test_calibration_against_the_foundry(measured):
 _HS_TEXT = []
 
 
+def _hs_name(name):
+    return "sky130_fd_sc_hs__" + name[3:]
+
+
 def _hs_cells_text():
     """The foundry's Liberty header and the two calibrated cells' groups alone (the
     whole file is large; the calibration reads nothing else)."""
     if not _HS_TEXT:
         text = B.hs_text()
-        spans = [F._cell(text, n) for n in calibration.HS]
+        spans = [F._groups(text, (0, len(text)), "cell", _hs_name(n))[0]
+                 for n in calibration.HS]
         first = re.search(r"\n\s*cell\s*\(", text).start()
         _HS_TEXT.append(text[:first] + "".join("\n" + text[a:b] for a, b in spans) + "\n}\n")
     return _HS_TEXT[0]
@@ -120,8 +125,16 @@ def _foundry_planted(measured, k):
                (x[3], x[4]) == B.foundry_points(name)[1][:2])
     o, p, _, slew, load = key
     ours = m["timing"][key]["settled"]["delay"]
-    text = F._set_at(_hs_cells_text(), name, o, p, "cell_rise", slew, load,
-                     ours * (1 + k * calibration.CALIBRATION_TOL))
+    text = _hs_cells_text()
+    # the table's span and index found by the foundry's cell name (bench.dut, which the
+    # faults' helpers call, reads the whole foundry file each time)
+    cell = F._groups(text, (0, len(text)), "cell", _hs_name(name))[0]
+    g = next(g for g in F._groups(text, F._groups(text, cell, "pin", o)[0], "timing")
+             if F._has(text, g, "related_pin", p))
+    tab = C.libtables.CellView(text, _hs_name(name)).tables[(o, p, "cell_rise")]
+    want = ours * (1 + k * calibration.CALIBRATION_TOL)
+    text = F._edit_values(text, F._groups(text, g, "cell_rise")[0], lambda i, j, v: want if (
+        F._near(tab.index_1[i], slew) and F._near(tab.index_2[j], load)) else v)
     return f"{name} tt cell_rise {o}<-{p} at slew {slew} ns, load {load} pF", text
 
 
