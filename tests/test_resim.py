@@ -154,3 +154,12 @@ def test_an_entry_not_re_simulated_is_caught(resim):
     part = {k: v for k, v in resim.items() if k != (CELL, "cell_rise", "A", "X", *map(str, POINT))}
     (err,) = _check(part, _cell_text(), CELL)
     assert err == f"{_label(CELL, key)}: not re-simulated"
+
+
+def test_a_halved_liberty_delay_is_caught(resim):
+    """The brief's planted fault: one cell_rise of the committed Liberty halved."""
+    key = ("timing", "A", "X", "cell_rise")
+    text = _cell_text()
+    bad = _plant(text, key, _liberty(text, CELL)[key] / 2)
+    (err,) = _check(resim, bad, CELL)
+    assert err.startswith(_label(CELL, key) + ":"), err

@@ -63,7 +63,7 @@ exist, and every row must have both kinds of control.
 | A corner's Liberty holds the cells rated at its VDDL, no other | the cell's `VDDL_MIN` against the corner's VDDL (`engine.rated`) | test_char.py::test_cells_below_their_stated_vddl_are_left_out | test_char.py::test_a_cell_rated_at_exactly_a_corners_vddl_is_kept | test_char.py::test_a_cell_rated_one_sweep_step_above_a_corners_vddl_is_left_out |
 | OpenSTA times a path through every cell | path delay > 0 | test_char.py::test_sta_times_every_cell_in_the_committed_liberty | test_char.py::test_a_path_just_above_zero_is_timed | test_char.py::test_a_zero_or_missing_path_is_untimed |
 | Tap and filler pass no DC current | `DC_CURRENT_MAX` (tests/test_char.py) | test_char.py::test_cells_without_logic_pass_no_dc_current | test_char.py::test_dc_current_just_inside_the_limit_passes | test_char.py::test_dc_current_just_past_the_limit_fails |
-| Re-simulation from PEX at tt against the committed Liberty, each entry type it covers (cell_rise, cell_fall, rise_transition, fall_transition, leakage) | `REL` (tests/test_resim.py) of the re-simulated value | test_resim.py::test_one_point_per_cell_within_10_percent | test_resim.py::test_each_entry_type_just_inside_10_percent_passes | test_resim.py::test_each_entry_type_just_past_10_percent_is_caught<br>test_resim.py::test_an_entry_not_re_simulated_is_caught |
+| Re-simulation from PEX at tt against the committed Liberty, each entry type it covers (cell_rise, cell_fall, rise_transition, fall_transition, leakage) | `REL` (tests/test_resim.py) of the re-simulated value | test_resim.py::test_one_point_per_cell_within_10_percent | test_resim.py::test_each_entry_type_just_inside_10_percent_passes | test_resim.py::test_each_entry_type_just_past_10_percent_is_caught<br>test_resim.py::test_a_halved_liberty_delay_is_caught<br>test_resim.py::test_an_entry_not_re_simulated_is_caught |
 | Settled window: state nodes at their DC point | `settle.node_frac` of VPWR (char/corners.yaml) | test_settled.py::test_an_edge_that_never_settles_is_named_in_a_real_run | test_settled.py::test_node_tolerance_bites_on_each_side | test_settled.py::test_node_tolerance_bites_on_each_side |
 | Settled window: supply and input currents at their DC values | `settle.current_rel`, `settle.current_abs` (char/corners.yaml) | test_settled.py::test_an_edge_that_never_settles_is_named_in_a_real_run | test_settled.py::test_current_tolerances_bite_on_each_side | test_settled.py::test_current_tolerances_bite_on_each_side |
 | History rule: a file holds the recent history where it differs | `history.memory_rel` (char/corners.yaml) | test_char.py::test_files_hold_the_history_their_use_needs | test_settled.py::test_history_rule_bites_just_past_memory_rel | test_settled.py::test_history_rule_bites_just_past_memory_rel |
