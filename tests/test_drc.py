@@ -19,6 +19,25 @@ from ugdc.cells import all_cells
 GRID = tech.rules().grid          # the manufacturing grid (PDKMaster's, 0.005 um)
 
 
+@pytest.fixture(scope="module", autouse=True)
+def between_taps_all():
+    """Both decks on every cell between taps, in a pool of the usable cores (each deck
+    run is short and mostly one thread); the per-cell tests below read the results back
+    (drc keeps a result no older than its layout and deck) and name a failing cell."""
+    from concurrent.futures import ThreadPoolExecutor
+    from ugdc.char.engine import workers
+
+    def both(cell):
+        gds = benches.between_taps(cell)
+        try:
+            drc.magic(gds, f"drc_taps_{cell}")
+            drc.klayout(gds, f"drc_taps_{cell}")
+        except Exception:
+            pass                  # the cell's own test runs the deck again and reports it
+    with ThreadPoolExecutor(workers()) as pool:
+        list(pool.map(both, all_cells()))
+
+
 def test_between_taps_magic(cell):
     n, rules = drc.magic(benches.between_taps(cell), f"drc_taps_{cell}")
     assert n == 0, rules

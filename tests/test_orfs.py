@@ -27,15 +27,25 @@ CROSSING = re.compile(r"^\s*(ugdc__\w+)\s+(\w+)\s*\(", re.M)
 
 
 @pytest.fixture(scope="module")
-def user():
-    r = block.flow(design=USER)
+def flows():
+    """The two designs' flows side by side (each ORFS stage is mostly one thread; their
+    work folders are apart)."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        runs = {d.work: pool.submit(block.flow, design=d) for d in (USER, BARE)}
+        return {w: f.result() for w, f in runs.items()}
+
+
+@pytest.fixture(scope="module")
+def user(flows):
+    r = flows[USER.work]
     assert r.ok, f"ORFS flow failed (log {r.log}):\n{r.tail}"
     return r
 
 
 @pytest.fixture(scope="module")
-def bare():
-    r = block.flow(design=BARE)
+def bare(flows):
+    r = flows[BARE.work]
     assert r.ok, f"ORFS flow of the bare config failed (log {r.log}):\n{r.tail}"
     return r
 

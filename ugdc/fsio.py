@@ -10,6 +10,7 @@
   check each step makes before redoing work (as ORFS's make does per stage).
 """
 import os
+import threading
 from contextlib import contextmanager
 from datetime import datetime
 from pathlib import Path
@@ -19,7 +20,9 @@ GDS_TIMESTAMP = datetime(2000, 1, 1)
 
 
 def _tmp(path: Path) -> Path:
-    return path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    # one name per process and thread: concurrent writers of one file (a test's pool)
+    # each rename a whole file of their own
+    return path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
 
 
 @contextmanager
