@@ -1,13 +1,15 @@
-"""The minimum-VDDL table with driven inputs (ugdc.char.minvddl, char/minvddl.yaml): the
-committed report equals a fresh run, no shifter's minimum is above its stated VDDL_MIN,
-and the controls that make those checks mean something (a planted VDDL_MIN below the
-measured worst is caught; the bench is really driven; `option temp` really sets the
-temperature; the trimmed model library gives the full one's numbers at ff, sf, fs)."""
+"""The minimum-VDDL table with driven inputs (ugdc.char.minvddl, char/minvddl.yaml) and its
+report (ugdc.char.vddlreport): the committed report equals a fresh run (the mismatch
+trials read back from it and held to the fresh nominal minima), no shifter's nominal
+minimum is above its stated VDDL_MIN, and the controls that make those checks mean
+something (a planted VDDL_MIN below the measured worst is caught; the bench is really
+driven; `option temp` really sets the temperature; the trimmed model library gives the
+full one's numbers at ff, sf, fs). The mismatch samples themselves: tests/test_mismatch.py."""
 import re
 
 import pytest
 
-from ugdc.char import engine, minvddl, models
+from ugdc.char import engine, minvddl, models, vddlreport
 from ugdc.errors import UgdcError
 from ugdc.spec import spec
 
@@ -18,12 +20,13 @@ SHORT = [1.00, 0.96]
 
 @pytest.fixture(scope="module")
 def fresh():
-    """Every shifter measured now (jobs reused only while nothing they read changed)."""
-    return minvddl.collect()
+    """Every shifter measured now (jobs reused only while nothing they read changed); the
+    mismatch trials read from the committed report and checked against these minima."""
+    return vddlreport.collect(mc="report")
 
 
 def test_committed_report_equals_a_fresh_run(fresh):
-    assert minvddl.REPORT.read_text() == minvddl.report(fresh)
+    assert vddlreport.REPORT.read_text() == vddlreport.report(fresh)
 
 
 def test_every_shifter_is_in_the_table(fresh):
@@ -35,8 +38,8 @@ def test_every_shifter_is_in_the_table(fresh):
 @pytest.mark.parametrize("shifter", SHIFTERS)
 def test_no_minimum_is_above_the_stated_vddl_min(fresh, shifter):
     cell = shifter
-    assert spec(cell).vddl_min is not None, cell
-    assert minvddl.above_stated(fresh, cell) == [], (cell, minvddl.worst(cell, fresh))
+    assert spec(cell).vddl_min == fresh["stated"][cell]
+    assert vddlreport.above_stated(fresh, cell) == [], (cell, fresh["stated"][cell])
 
 
 @pytest.mark.parametrize("shifter", SHIFTERS)
@@ -44,11 +47,11 @@ def test_a_planted_vddl_min_below_the_worst_is_caught(fresh, shifter):
     """Negative control of the check above: a VDDL_MIN one step below the measured worst
     names the worst condition; at the worst itself, nothing."""
     cell = shifter
-    w = minvddl.worst(cell, fresh)
+    w = max(v for by in fresh["cells"][cell].values() for v in by.values())
     step = minvddl.table()["step"]
-    bad = minvddl.above_stated(fresh, cell, w - step)
+    bad = vddlreport.above_stated(fresh, cell, w - step)
     assert bad and all(v == w for _, _, v in bad)
-    assert minvddl.above_stated(fresh, cell, w) == []
+    assert vddlreport.above_stated(fresh, cell, w) == []
 
 
 def not_lower(ideal: dict, driven: dict) -> list:
@@ -157,12 +160,16 @@ def test_trimmed_library_gives_the_full_librarys_numbers(section):
     assert lines(a) and lines(a) == lines(b)
 
 
-def test_markdown_and_worst_for_the_datasheet(fresh):
+def test_datasheet_section_shows_every_condition(fresh):
+    """The cell's section (the datasheet's too): a row per condition with floor, bound,
+    minimum and both gaps; a cell that is not a shifter has none."""
     cell = "ls_lh_1"
-    lines = minvddl.markdown(cell, fresh)
-    w = minvddl.worst(cell, fresh)
-    assert w is not None and f"**{w:.2f}**" in "\n".join(lines)
-    assert minvddl.markdown("isoand_1", fresh) == [] and minvddl.worst("isoand_1", fresh) is None
+    lines = vddlreport.cell_lines(cell, fresh)
+    t = minvddl.table()
+    n = len(t["sections"]) * len(t["temps"]) * len(t["vpwr"])
+    rows = [l for l in lines if re.match(r"^\| (tt|ss|ff|sf|fs) \| ", l)]
+    assert len(rows) == n and all(l.count("|") == 9 for l in rows)
+    assert vddlreport.reported_section("isoand_1") == []
 
 
 def test_a_failing_start_is_an_error():

@@ -155,11 +155,11 @@ def render(cell: str, fig=None) -> str:
                     f"{conditions.table()['vddl_sweep']['settle_ns']} ns): "
                     f"{vddl_text(f['min_vddl_V'])} V; stated {s.vddl_min} V." if s.vddl_min else
                     f"Minimum VDDL at {corner}, ideal-source input: {vddl_text(f['min_vddl_V'])} V.", ""]
-    from .char.minvddl import reported_section
+    from .char.vddlreport import reported_section
     sect = reported_section(cell)
     if sect:
-        out += ["## Minimum VDDL at every corner, input driven by an hs inverter "
-                "(reports/minvddl.md)", ""] + sect + [""]
+        out += ["## Minimum VDDL at every condition beside the hs floor and the device "
+                "bound, input driven by an hs inverter (reports/minvddl.md)", ""] + sect + [""]
     if fig["tt"]["cells"][cell]["vs_vddl"]:
         out += [f"![delay and energy vs VDDL]({name}.vddl.png)", ""]
     out += _kit_table(cell, fig)

@@ -225,16 +225,18 @@ def _pg_pins(o, s):
 
 
 def _ranges(s, r):
-    """(input, output) voltage ranges of a shifter. The VDDL side: from VDDL_MIN (the
-    stated lowest VDDL it switches at) up to the corner's VPWR, since VDDL never exceeds
-    VPWR. The VPWR side: only the corner's VPWR, the one VPWR this library was
-    characterized at; a wider claim would be unmeasured."""
-    if s.vddl_min is None:
-        raise UgdcError(f"{cell_name(s.cell)}: a level shifter needs VDDL_MIN")
-    if r["vddl"] < s.vddl_min - 1e-9:
+    """(input, output) voltage ranges of a shifter. The VDDL side: from the cell's minimum
+    at this file's PVT (ugdc.char.points.cell_min: the worst over the minimum-VDDL
+    conditions the PVT covers, mismatch included) up to the corner's VPWR, since VDDL
+    never exceeds VPWR. The VPWR side: only the corner's VPWR, the one VPWR this library
+    was characterized at; a wider claim would be unmeasured."""
+    from .char import conditions
+    from .char.points import cell_min
+    low = cell_min(s.cell, conditions.corner(r["corner"]).pvt)
+    if r["vddl"] < low - 1e-9:
         raise UgdcError(f"{cell_name(s.cell)}: corner VDDL {fmt(r['vddl'])} V is below "
-                        f"its VDDL_MIN {fmt(s.vddl_min)} V")
-    rng = {"VDDL": (s.vddl_min, r["vpwr"]), "VPWR": (r["vpwr"], r["vpwr"])}
+                        f"its minimum {fmt(low)} V at {conditions.corner(r['corner']).pvt}")
+    rng = {"VDDL": (low, r["vpwr"]), "VPWR": (r["vpwr"], r["vpwr"])}
     lo, hi = ("VDDL", "VPWR") if s.kind == "level_shifter_lh" else ("VPWR", "VDDL")
     return rng[lo], rng[hi]
 

@@ -1,5 +1,5 @@
 """A cell's spec: the constants of its source module (SITES, PINS, KIND, FUNCTION,
-DOMAIN, VDDL_MIN, ...), checked; and the Liberty boolean functions it states."""
+DOMAIN, ...), checked, with the measured VDDL_MIN of a shifter; and the Liberty boolean functions it states."""
 import re
 from dataclasses import dataclass
 
@@ -22,7 +22,6 @@ class Spec:
     pins: dict
     function: dict
     domain: dict
-    vddl_min: float
     enable_pin: str
     clamp: int
     clock_pins: tuple
@@ -37,6 +36,17 @@ class Spec:
         return [p for p, d in self.pins.items() if d == "OUTPUT"]
 
     @property
+    def vddl_min(self):
+        """A shifter's stated lowest VDDL (V): measured, read from reports/minvddl.md
+        (ugdc.char.vddlreport; the worst nominal minimum over the table's conditions,
+        raised by the mismatch search for a low-to-high shifter). None for other cells
+        and for a shifter the report does not hold yet."""
+        if not self.kind.startswith("level_shifter"):
+            return None
+        from .char.vddlreport import reported_stated
+        return reported_stated(self.cell)
+
+    @property
     def area(self):
         t = template.load()
         return self.sites * t.site_w * t.height
@@ -48,11 +58,14 @@ def spec(cell: str) -> Spec:
     name = cell_name(cell)
     pins = dict(getattr(mod, "PINS", {}))
     s = Spec(cell, getattr(mod, "KIND", ""), mod.SITES, pins, dict(getattr(mod, "FUNCTION", {})),
-             dict(getattr(mod, "DOMAIN", {})), getattr(mod, "VDDL_MIN", None),
+             dict(getattr(mod, "DOMAIN", {})),
              getattr(mod, "ENABLE_PIN", None), getattr(mod, "CLAMP", None),
              tuple(getattr(mod, "CLOCK_PINS", ())),
              tuple(p for p in subckt_pins(paths.CELLS / cell / f"{name}.cdl", name)
                    if p not in pins))
+    if hasattr(mod, "VDDL_MIN"):
+        raise UgdcError(f"{name}: VDDL_MIN is measured (reports/minvddl.md), not typed in "
+                        "the cell's source")
     bad = [p for p in s.supplies if p not in SUPPLIES]
     if bad:
         raise UgdcError(f"{name}: CDL port(s) {', '.join(bad)} are neither in PINS nor supplies")

@@ -18,7 +18,8 @@ WORDS = {"area_vs_kit": "area / kit cell's", "area_vs_ref": "area / hs cell's",
          "clock_pin_cap": "clock pin capacitance, tt (fF)",
          "edge_balance": "|rise - fall| / slower edge (tt)",
          "duty": "duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points)",
-         "min_vddl": "lowest VDDL that switches at every corner, driven input (V)",
+         "min_vddl_gap": "minimum VDDL above the larger of hs floor and device bound, "
+                         "worst condition, driven input (V)",
          "leakage_vs_hs": "leakage / hs buffer's (tt)"}
 
 
@@ -81,11 +82,14 @@ def _measure(name, arg, cell, fig, period):
     if name == "duty":
         return max(abs(d - 50.0) for pts in duty_points(cell, fig, period).values()
                    for d in pts.values())
-    if name == "min_vddl":
-        # the worst of the driven corner table (reports/minvddl.md), not the ss sweep
-        from .char.minvddl import reported_worst
-        w = reported_worst(cell)
-        return w if w is not None else float("inf")
+    if name == "min_vddl_gap":
+        # per condition: the cell's nominal minimum less the larger of the hs floor and
+        # the device bound, the worst condition (reports/minvddl.md)
+        from .char.vddlreport import reported_gap
+        g = reported_gap(cell)
+        if g is None:
+            raise UgdcError(f"{cell}: no minimum-VDDL section in reports/minvddl.md")
+        return g
     if name == "leakage_vs_hs":
         ref = fig["tt"]["kit"].get(f"kit_hs_{arg}")
         if ref is None:

@@ -29,8 +29,8 @@ W/L (L 0.15 throughout): MN1 0.64, MP1 0.64 (A's capacitance: the datasheet); MN
 MP2 2 x 1.00; MU 2 x 0.64 (MU also lifts the slow tail: a wider MU beats a wider MP2 there).
 Output swing 0..VDDL (rail to rail at every VDDL). The post-layout ss sweep (10/90 % of
 the rail within 5 ns, down to the sweep floor 0.30 V) gives the lowest VDDL it switches at
-(datasheet, reports/summary.md); VDDL_MIN is stated at 0.80 V, the range it was designed
-and simulated for.
+(datasheet, reports/summary.md); VDDL_MIN is the worst of the minimum-VDDL table
+(reports/minvddl.md), the range it was measured over.
 
 Floorplan (ugdc.cellkit.clk.draw_hl), left to right: one nfet strip X|AB|VGND|A|AB (MN2,
 MN1) under MP2's two fingers X|AB|VDDL|AB|X; MP1 AB|A|VPWR right of them over MU's
@@ -44,7 +44,6 @@ PINS = {"A": "INPUT", "X": "OUTPUT"}
 KIND = "level_shifter_hl"
 FUNCTION = {"X": "A"}
 DOMAIN = {"A": "VPWR", "X": "VDDL"}
-VDDL_MIN = 0.80   # stated lowest VDDL (V) it switches at, at ss; measured by the tests
 
 NF, NU = 2, 2              # MP2 fingers (nf-1 of MN2 under them), MU fingers
 W_N = 0.64                 # MN1, MN2 (one strip)

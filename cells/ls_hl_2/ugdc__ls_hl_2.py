@@ -22,7 +22,6 @@ PINS = {"A": "INPUT", "X": "OUTPUT"}
 KIND = "level_shifter_hl"
 FUNCTION = {"X": "A"}
 DOMAIN = {"A": "VPWR", "X": "VDDL"}
-VDDL_MIN = 0.80   # stated lowest VDDL (V) it switches at, at ss; measured by the tests
 
 NF, NU = 4, 4              # MP2 fingers (nf-1 of MN2 under them), MU fingers
 W_N = 0.64                 # MN1, MN2 fingers (one strip)

@@ -26,7 +26,6 @@ PINS = {"A": "INPUT", "X": "OUTPUT"}   # signal pins; supplies are named by the 
 KIND = "level_shifter_lh"
 FUNCTION = {"X": "A"}                  # Liberty syntax, one entry per output
 DOMAIN = {"A": "VDDL", "X": "VPWR"}    # the supply each signal pin swings to
-VDDL_MIN = 0.98   # stated lowest VDDL (V): the worst of reports/minvddl.md (driven input, every corner)
 
 from ugdc import template
 from ugdc.canvas import PAD_OFF

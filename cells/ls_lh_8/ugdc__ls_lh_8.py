@@ -41,7 +41,6 @@ PINS = {"A": "INPUT", "X": "OUTPUT"}
 KIND = "level_shifter_lh"
 FUNCTION = {"X": "A"}
 DOMAIN = {"A": "VDDL", "X": "VPWR"}
-VDDL_MIN = 0.98   # stated lowest VDDL (V): the worst of reports/minvddl.md (driven input, every corner)
 
 
 def draw(cv):

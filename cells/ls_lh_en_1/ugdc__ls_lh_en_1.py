@@ -40,7 +40,6 @@ FUNCTION = {"X": "A&!SLEEP"}
 DOMAIN = {"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}
 ENABLE_PIN = "SLEEP"
 CLAMP = 0
-VDDL_MIN = 0.98   # stated lowest VDDL (V): the worst of reports/minvddl.md (driven input, every corner)
 
 def draw(cv):
     shifter.draw(cv, out_fingers=1, w_out_n=0.64, w_out_p=1.00,

@@ -43,7 +43,6 @@ FUNCTION = {"X": "A&!SLEEP"}
 DOMAIN = {"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}
 ENABLE_PIN = "SLEEP"
 CLAMP = 0
-VDDL_MIN = 1.02   # stated lowest VDDL (V): the worst of reports/minvddl.md (driven input, every corner)
 
 def draw(cv):
     shifter.draw(cv, out_fingers=2, w_out_n=0.64, w_out_p=1.00,

@@ -46,7 +46,6 @@ FUNCTION = {"X": "A&!SLEEP"}
 DOMAIN = {"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}
 ENABLE_PIN = "SLEEP"
 CLAMP = 0
-VDDL_MIN = 0.96   # stated lowest VDDL (V): the worst of reports/minvddl.md (driven input, every corner)
 
 
 def draw(cv):

@@ -43,7 +43,6 @@ KIND = "level_shifter_hl"
 FUNCTION = {"X": "A"}
 DOMAIN = {"A": "VPWR", "X": "VDDL"}
 CLOCK_PINS = ("A",)
-VDDL_MIN = 0.95   # stated lowest VDDL (V) it switches at, at ss (not 0.80: TARGET_NOTES)
 
 NF, NU = 2, 1
 W_N, W_N1 = 0.64, 0.42     # MN2 fingers; MN1

@@ -64,7 +64,6 @@ KIND = "level_shifter_lh"
 FUNCTION = {"X": "A"}
 DOMAIN = {"A": "VDDL", "X": "VPWR"}
 CLOCK_PINS = ("A",)
-VDDL_MIN = 0.96   # stated lowest VDDL (V): the worst of reports/minvddl.md (driven input, every corner)
 
 SIZES = dict(w_mn1=0.64, w_mn2=0.50, w_nb1=0.64, w_nb2=0.42, l_nb2=0.30, w_pb2=1.00,
              w_nb3=1.00, w_pb3=0.64, nf3=1)

@@ -40,7 +40,7 @@ def _all() -> dict:
     quoted = {(q["pvt"], float(q["vddl"])): n for n, q in t["quoted"].items()}
     out = {}
     for pvt, p in t["pvts"].items():
-        for v in p["vddl"]:
+        for v in vddl_points(pvt):
             lib = f"{pvt}_{lv(v)}"
             name = quoted.get((pvt, float(v)), lib)
             out[name] = Corner(name, p["models"], p["temp"], p["vpwr"], float(v), lib, pvt,
@@ -50,6 +50,23 @@ def _all() -> dict:
         raise UgdcError(f"{TABLE.name}: quoted corner {sorted(missing)[0]} is not a point "
                         "of its PVT")
     return out
+
+
+def vddl_points(pvt: str) -> list:
+    """The PVT's VDDL points, ascending: `floor` in its list is its lowest point, the
+    PVT's hs floor rounded up (ugdc.char.points, read from reports/minvddl.md); every
+    other point must lie at or above it (no Liberty point below what the kit's own VDDL
+    logic does at that PVT)."""
+    vals = table()["pvts"][pvt]["vddl"]
+    if "floor" not in vals:
+        raise UgdcError(f"{TABLE.name}: {pvt} has no `floor` point")
+    from .vddlreport import reported_point
+    low = reported_point(pvt)
+    below = [v for v in vals if v != "floor" and float(v) < low - 1e-9]
+    if below:
+        raise UgdcError(f"{TABLE.name}: {pvt} point {below[0]} V lies below its hs "
+                        f"floor point {low:.2f} V (reports/minvddl.md)")
+    return sorted({low} | {float(v) for v in vals if v != "floor"})
 
 
 def corner(name: str) -> Corner:

@@ -41,14 +41,17 @@ def char_cells(cells=None) -> list:
 
 
 def rated(cell: str, corner: str) -> bool:
-    """A cell is characterized at a corner whose VDDL is at or above its stated minimum
-    (VDDL_MIN): below it the library states no behaviour, and its Liberty file leaves
-    the cell out. Kit cells and cells without a VDDL_MIN: everywhere."""
+    """A cell is characterized at a corner whose VDDL is at or above its minimum at the
+    corner's PVT (ugdc.char.points.cell_min: the worst over the minimum-VDDL conditions
+    the PVT covers, mismatch included): below it the library states no behaviour, and
+    its Liberty file leaves the cell out. Kit cells and cells that are not shifters:
+    everywhere."""
     if is_kit(cell):
         return True
-    from ..spec import spec
-    low = spec(cell).vddl_min
-    return low is None or conditions.corner(corner).vddl >= low - 1e-9
+    from .points import cell_min
+    c = conditions.corner(corner)
+    low = cell_min(cell, c.pvt)
+    return low is None or c.vddl >= low - 1e-9
 
 
 def cells_at(corner: str, cells=None) -> list:

@@ -19,9 +19,11 @@ criterion of metrics.lowest_vddl and deck.switched). The minimum at a condition 
 lowest VDDL down to which every step passes.
 
     python -m ugdc.char.minvddl       # build/char/minvddl.json and reports/minvddl.md
+
+The report (ugdc.char.vddlreport) adds, per condition, the hs floor and the device bound
+(ugdc.char.floors) and the mismatch searches of the stated minima (ugdc.char.mismatch).
 """
 import itertools
-import json
 import re
 import sys
 from functools import lru_cache
@@ -37,12 +39,6 @@ from . import conditions, deck, engine
 from .dut import HS_PREFIX, dut, kit_table
 
 TABLE = paths.REPO / "char" / "minvddl.yaml"
-REPORT = paths.REPORTS / "minvddl.md"
-COMMAND = "python -m ugdc.char.minvddl"
-
-
-def result_path():
-    return paths.BUILD / "char" / "minvddl.json"
 
 
 @lru_cache(maxsize=None)
@@ -338,151 +334,16 @@ def check_start(res: dict):
                                     "or fix the cell)")
 
 
-def results() -> dict:
-    p = result_path()
-    if not p.is_file():
-        raise UgdcError(f"{p} missing: run `{COMMAND}`")
-    return json.loads(p.read_text())
-
-
-def worst(cell: str, res=None):
-    """The cell's highest minimum over the table's conditions (V); None for a cell that is
-    not a shifter."""
-    res = res or results()
-    by = res["cells"].get(cell)
-    if by is None:
-        return None
-    vals = [v for conds in by.values() for v in conds.values()]
-    if any(v is None for v in vals):
-        raise UgdcError(f"{cell}: a condition fails at the start VDDL")
-    return max(vals)
-
-
-def _worst_at(by):
-    w = max(v for conds in by.values() for v in conds.values())
-    return w, [(s, k) for s, conds in by.items() for k, v in conds.items() if v == w]
-
-
-def table_lines(cell: str, res=None) -> list:
-    """The cell's table: process x temperature rows, VPWR columns; the worst in bold."""
-    res = res or results()
-    by = res["cells"][cell]
-    t = table()
-    w, _ = _worst_at(by)
-    L = ["| process | T (C) | " + " | ".join(f"VPWR {v:.2f} V" for v in t["vpwr"]) + " |",
-         "|---|---|" + "---|" * len(t["vpwr"])]
-    for s in t["sections"]:
-        for tp in t["temps"]:
-            row = []
-            for vp in t["vpwr"]:
-                v = by[s][_cond_tag(tp, vp)]
-                row.append(f"**{v:.2f}**" if v == w else f"{v:.2f}")
-            L.append(f"| {s} | {tp:g} | " + " | ".join(row) + " |")
-    return L
-
-
-def _criterion() -> str:
-    t = table()
-    return (f"outputs within {t['rail_frac'] * 100:g} % of their rail "
-            f"({100 - t['rail_frac'] * 100:g} %/{t['rail_frac'] * 100:g} %) {t['settle_ns']:g} ns "
-            f"after the driver's input edge, both edges; VDDL from {t['start']:.2f} V down in "
-            f"{t['step']:.2f} V steps to {t['floor']:.2f} V, stopping at the first failing "
-            "step; minimum = the lowest VDDL down to which every step passes (the floor: "
-            "every step passed)")
-
-
-def markdown(cell: str, res=None) -> list:
-    """Datasheet lines for a shifter ([] for another cell)."""
-    res = res or results()
-    if cell not in res["cells"]:
-        return []
-    t = table()
-    w, where = _worst_at(res["cells"][cell])
-    drv = res["drivers"][cell]
-    return ([f"### Minimum VDDL, driven input ({TABLE.relative_to(paths.REPO)})", "",
-             f"Data input(s) driven by hs {drv} on their own rail (extracted from the kit "
-             f"GDS), PEX netlist, load {t['load_pf'] * 1000:g} fF; {_criterion()}. "
-             f"Worst: {w:.2f} V at " + ", ".join(f"{s} {k.split()[0]} C VPWR {k.split()[1]} V"
-                                                  for s, k in where) + ".", ""]
-            + table_lines(cell, res) + [""])
-
-
-def report(res: dict) -> str:
-    t = table()
-    L = ["# Minimum VDDL of the level shifters, driven inputs", "",
-         f"Written by `{COMMAND}` from `{TABLE.relative_to(paths.REPO)}` (PEX netlists; "
-         f"kit models, trimmed). Each data input is driven by an hs inverter on its own "
-         f"rail, extracted by Magic from the kit's hs GDS (inv_1 for drives 1 and 2, inv_4 "
-         f"for 4 and up, as the table states); enables held at the value that passes data; "
-         f"load {t['load_pf'] * 1000:g} fF. Criterion: {_criterion()}. "
-         "Bold: the cell's worst condition. Stated: the cell's VDDL_MIN.", ""]
-    for x in res["cells"]:
-        w, _ = _worst_at(res["cells"][x])
-        L += [f"## {x}", "",
-              f"Driver hs {res['drivers'][x]}; worst {w:.2f} V; stated VDDL_MIN "
-              + (f"{res['stated'][x]:.2f} V" if res["stated"][x] is not None else "none")
-              + ".", ""]
-        L += table_lines(x, res) + [""]
-    return "\n".join(L)
-
-
-def collect(cells=None, reuse=True) -> dict:
-    """Measure every shifter: the results as build/char/minvddl.json holds them."""
-    cells = shifters() if cells is None else cells
-    by = measure(cells, reuse=reuse)
-    check_start(by)
-    res = {"table": table(), "drivers": {x: driver_of(x) for x in cells},
-           "stated": {x: spec(x).vddl_min for x in cells}, "cells": by}
-    # as the JSON file reads back (keys as strings)
-    return json.loads(json.dumps(res, sort_keys=True))
-
-
-def above_stated(res: dict, cell: str, stated=None) -> list:
-    """The conditions (section, 'temp vpwr', minimum) whose minimum is above the cell's
-    stated VDDL_MIN (or the given value)."""
-    stated = res["stated"][cell] if stated is None else stated
-    if stated is None:
-        raise UgdcError(f"{cell}: no VDDL_MIN stated")
-    return [(s, k, v) for s, conds in res["cells"][cell].items() for k, v in conds.items()
-            if v > stated + 1e-9]
-
-
-def write(cells=None, reuse=True):
-    """Measure every shifter; write build/char/minvddl.json and reports/minvddl.md (only
-    once every job has succeeded and every start has passed)."""
-    res = collect(cells, reuse)
-    write_text_atomic(result_path(), json.dumps(res, indent=1, sort_keys=True))
-    write_text_atomic(REPORT, report(res))
-    return res
-
-
 def main(argv=None):
+    """Measure every shifter, its references and its mismatch searches; write
+    build/char/minvddl.json and reports/minvddl.md (ugdc.char.vddlreport)."""
+    from . import vddlreport
     try:
-        write()
+        vddlreport.write()
     except UgdcError as e:
         sys.exit(f"ugdc: error: {e}")
-    print(f"wrote {result_path()} and {REPORT}")
+    print(f"wrote {vddlreport.result_path()} and {vddlreport.REPORT}")
 
 
 if __name__ == "__main__":
     main()
-
-
-def reported_worst(cell: str):
-    """The worst minimum the committed report states for the cell (V), None if the
-    report has no table for it. The report equals a fresh run (tests/test_minvddl.py),
-    so the targets and the unmet list read it as they read reports/figures.json."""
-    import re
-    if not REPORT.is_file():
-        return None
-    m = re.search(rf"^## {re.escape(cell)}\n\n[^\n]*?worst ([0-9.]+) V", REPORT.read_text(), re.M)
-    return float(m.group(1)) if m else None
-
-
-def reported_section(cell: str) -> list:
-    """The cell's table from the committed report, for its datasheet ([] if none)."""
-    import re
-    if not REPORT.is_file():
-        return []
-    m = re.search(rf"^## {re.escape(cell)}\n\n(.*?)(?=^## |\Z)", REPORT.read_text(), re.M | re.S)
-    return m.group(1).rstrip("\n").splitlines() if m else []
