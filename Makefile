@@ -10,8 +10,8 @@ PYTHON ?= python3
 CELL   ?=
 
 .PHONY: all help venv build drc lvs extract audit char datasheets bench-char block block-upf \
-        upf-density summary unmet release minvddl test bench-ci clean
-all: build extract char minvddl datasheets summary unmet ## the library: GDS+LEF, netlists, Liberty+Verilog, datasheets, summary, unmet list
+        upf-density summary unmet release minvddl powerup test bench-ci clean
+all: build extract minvddl powerup char datasheets summary unmet ## the library: GDS+LEF, netlists, minimum VDDL and Liberty points, Liberty+Verilog, datasheets, summary, unmet list
 
 help: ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z-]+):.*## /\1\t/' \
@@ -46,8 +46,11 @@ audit: extract ## audit every extracted netlist and every CDL
 char: venv ## characterize (ngspice pool), write Liberty (every corner) and Verilog
 	$(UGDC) char
 
-minvddl: venv ## reports/minvddl.md: each shifter's minimum VDDL at every corner, driven input
+minvddl: venv ## reports/minvddl.md: minimum VDDL per condition beside the hs floor and device bound, mismatch searches, Liberty points
 	$(PY) -m ugdc.char.minvddl
+
+powerup: venv ## reports/powerup.md: each low-to-high shifter powered up at every condition
+	$(PY) -m ugdc.char.powerup
 
 datasheets: venv ## one-page datasheets and cells/INDEX.md
 	$(UGDC) datasheets

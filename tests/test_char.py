@@ -152,15 +152,15 @@ def test_swing_just_past_each_limit_fails():
         assert len(swing_faults(lo, hi, v)) == 1, (lo, hi)
 
 
-def _rated_with(vddl_min, monkeypatch):
-    """engine.rated for ls_lh_1 with its VDDL_MIN planted, at the corner of the lowest VDDL."""
-    import dataclasses
-    import ugdc.spec
-    real = ugdc.spec.spec
-    monkeypatch.setattr(ugdc.spec, "spec", lambda c: dataclasses.replace(
-        real(c), vddl_min=vddl_min) if c == "ls_lh_1" else real(c))
-    low = min(conditions.corners(), key=lambda n: conditions.corner(n).vddl)
-    return conditions.corner(low).vddl, lambda: engine.rated("ls_lh_1", low)
+def _rated_with(low, monkeypatch):
+    """engine.rated for ls_lh_1 with its minimum at the corner's PVT (points.cell_min)
+    planted, at the corner of the lowest VDDL."""
+    from ugdc.char import points
+    real = points.cell_min
+    monkeypatch.setattr(points, "cell_min",
+                        lambda c, p: low if c == "ls_lh_1" else real(c, p))
+    low_c = min(conditions.corners(), key=lambda n: conditions.corner(n).vddl)
+    return conditions.corner(low_c).vddl, lambda: engine.rated("ls_lh_1", low_c)
 
 
 def test_a_cell_rated_at_exactly_a_corners_vddl_is_kept(monkeypatch):

@@ -23,7 +23,7 @@ from indep import check as C
 from indep import faults as F
 from indep import measure as M
 from ugdc.cells import all_cells
-from ugdc.char import conditions
+from ugdc.char import conditions, points
 from ugdc.char.models import trimmed_lib
 from ugdc.paths import REPO
 from ugdc.spec import spec
@@ -43,7 +43,8 @@ def _pairs():
     for p in POINTS:
         for c in all_cells():
             s = spec(c)
-            if s.inputs and (s.vddl_min is None or s.vddl_min <= conditions.corner(p).vddl):
+            low = points.cell_min(c, conditions.corner(p).pvt)
+            if s.inputs and (low is None or low <= conditions.corner(p).vddl):
                 out.append((c, p))
     return out
 

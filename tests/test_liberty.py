@@ -10,6 +10,7 @@ import pytest
 
 from ugdc import liberty, libread, paths, spec
 from ugdc.cells import all_cells
+from ugdc.char import conditions, points
 from ugdc.errors import UgdcError
 
 from sample import (SAMPLE, SAMPLE_CELLS, SAMPLE_ENABLED, enabled_specs,  # noqa: E402
@@ -80,7 +81,8 @@ def test_level_shifter_attributes(lib):
     s = spec.spec("ls_lh_1")
     assert float(c.attr("area")) == pytest.approx(s.sites * 0.48 * 3.33)
     assert c.attr("is_level_shifter") == "true" and c.attr("level_shifter_type") == "LH"
-    assert complex_attr(c, "input_voltage_range") == [libread.fmt(s.vddl_min), "1.8"]
+    low = points.cell_min("ls_lh_1", conditions.corner("tt").pvt)
+    assert complex_attr(c, "input_voltage_range") == [libread.fmt(low), "1.8"]
     assert complex_attr(c, "output_voltage_range") == ["1.8", "1.8"]
     # mean over the two states of the rails' sum
     assert float(c.attr("cell_leakage_power")) == pytest.approx(
@@ -221,8 +223,7 @@ def iso_spec(clamp):
     return dataclasses.replace(
         spec.spec("ls_lh_1"), cell="iso_t", kind="isolation",
         pins={"A": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}, function={"X": "!SLEEP&A"},
-        domain={"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}, enable_pin="SLEEP", clamp=clamp,
-        vddl_min=None)
+        domain={"A": "VDDL", "SLEEP": "VPWR", "X": "VPWR"}, enable_pin="SLEEP", clamp=clamp)
 
 
 def test_isolation_cell(results):
@@ -369,8 +370,8 @@ def test_power_down_rails_of_every_kind():
     (lambda r: r["cells"]["ls_lh_1"]["pins"]["A"].update(rise_capacitance="0.1"),
      "finite number"),
     (lambda r: r.update(slews=[0.5, 0.1, 1, 2, 3]), "increasing"),
-    (lambda r: r.update(vddl=spec.spec("ls_lh_1").vddl_min - 0.05),
-     "below its VDDL_MIN"),
+    (lambda r: r.update(vddl=points.cell_min("ls_lh_1", conditions.corner("tt").pvt) - 0.05),
+     "below its minimum"),
 ])
 def test_bad_results_are_one_line_errors(results, plant, message):
     r = copy.deepcopy(results)

@@ -9,7 +9,7 @@ from ugdc import cell_name, paths
 from ugdc.extract import lvs_netlist
 
 TARGETS = ["all", "venv", "build", "drc", "lvs", "extract", "audit", "char", "minvddl",
-           "datasheets", "bench-char", "block", "block-upf", "upf-density", "summary", "unmet",
+           "powerup", "datasheets", "bench-char", "block", "block-upf", "upf-density", "summary", "unmet",
            "release", "test", "bench-ci", "clean", "help"]
 
 
@@ -33,9 +33,10 @@ def test_target_exists(target):
 
 def test_default_builds_the_library_after_venv():
     out = _make("-n")
-    cmds = [l for l in out.splitlines() if "ugdc " in l or "ugdc.char.minvddl" in l]
-    assert [c.split("ugdc ", 1)[1].split()[0] if "ugdc " in c else "minvddl" for c in cmds] == \
-        ["build", "extract", "char", "minvddl", "datasheets", "summary", "unmet"], out
+    cmds = [l for l in out.splitlines() if "ugdc " in l or "ugdc.char." in l]
+    assert [c.split("ugdc ", 1)[1].split()[0] if "ugdc " in c else c.split(".")[-1]
+            for c in cmds] == \
+        ["build", "extract", "minvddl", "powerup", "char", "datasheets", "summary", "unmet"], out
     fresh_reqs = _make("-n", "-W", "requirements.txt").splitlines()   # as after a pull
     assert "-m venv" in fresh_reqs[0] and "ugdc build" in "\n".join(fresh_reqs[1:]), fresh_reqs
     assert re.search(r"^\.venv/bin/ugdc char$", _make("-n", "char"), re.M)

@@ -34,13 +34,13 @@ def at_stated(nominal):
     return pts, mismatch.run(pts, CI_N)
 
 
-@pytest.mark.parametrize("cell", LH)
-def test_stated_minimum_holds_in_the_smaller_ci_sample(at_stated, cell):
+@pytest.mark.parametrize("shifter", LH)
+def test_stated_minimum_holds_in_the_smaller_ci_sample(at_stated, shifter):
     """A smaller sample than the report's (ci_samples, not samples): no failure at the
     stated VDDL_MIN at any near condition; the condition that sets it is among them."""
     pts, fails = at_stated
-    mine = {p: f for p, f in fails.items() if p[0] == cell}
-    assert mine, cell
+    mine = {p: f for p, f in fails.items() if p[0] == shifter}
+    assert mine, shifter
     assert {f for f in mine.values()} == {0}, {p: f for p, f in mine.items() if f}
 
 
@@ -176,8 +176,34 @@ def test_a_listed_point_below_the_floor_is_an_error(monkeypatch):
         conditions.vddl_points(pvt)
 
 
-@pytest.mark.parametrize("cell", LH)
-def test_stated_minimum_covers_every_pvt(cell):
+@pytest.mark.parametrize("shifter", LH)
+def test_stated_minimum_covers_every_pvt(shifter):
     """The stated VDDL_MIN is at or above the cell's minimum at every PVT (max, not min)."""
-    ms = [points.cell_min(cell, p) for p in conditions.table()["pvts"]]
-    assert spec(cell).vddl_min >= max(ms) - 1e-9
+    ms = [points.cell_min(shifter, p) for p in conditions.table()["pvts"]]
+    assert spec(shifter).vddl_min >= max(ms) - 1e-9
+
+
+def _hold_with(fails_at, monkeypatch):
+    """mismatch.hold with run() planted: fails_at(vddl, condition) failing samples."""
+    def run(pts, n=None, reuse=True):
+        return {p: fails_at(p[3], f"{p[1]} {p[2]}") for p in pts}
+    monkeypatch.setattr(mismatch, "run", run)
+    nom = {"sf": {"-40 1.95": 0.98, "25 1.95": 0.80}}
+    return mismatch.hold({"x": ("ls_lh_1", nom)}, 200)["x"]
+
+
+def test_no_failing_sample_stops_the_search(monkeypatch):
+    """Just inside the limit (0 failing samples): the stated minimum is the nominal
+    worst, one trial."""
+    got = _hold_with(lambda v, c: 0, monkeypatch)
+    assert got["vddl"] == 0.98 and len(got["trials"]) == 1
+
+
+def test_one_failing_sample_raises_the_minimum_one_step(monkeypatch):
+    """Just past it (1 failing sample at the nominal worst, at one near condition while
+    the rest pass): one step up."""
+    step = minvddl.table()["step"]
+    got = _hold_with(lambda v, c: 1 if v < 0.98 + step / 2 and c == "sf -40 1.95" else 0,
+                     monkeypatch)
+    assert got["vddl"] == round(0.98 + step, 4) and len(got["trials"]) == 2
+    assert got["trials"][0]["fails"] == {"sf -40 1.95": 1}

@@ -4,7 +4,8 @@ TARGET_NOTES strings (cells/<cell>/ugdc__<cell>.py, ugdc/cellkit/*.py) and READM
 scanned for numbers with a unit of delay, transition, capacitance, energy, power, current
 or voltage, percentages, "<number> x" ratios and "measured <number>"; a number is allowed
 only if it is a stated condition: it equals (in the tables' units) a number of
-char/corners.yaml, char/targets.yaml or template/sky130hs.yaml, or, in volts, the file's
+char/corners.yaml, char/minvddl.yaml, char/powerup.yaml, char/targets.yaml or
+template/sky130hs.yaml, or, in volts, the file's
 own VDDL_MIN constant. Figures belong in the datasheets and reports/summary.md, which a
 run writes. Runs in well under a second."""
 import ast
@@ -18,7 +19,8 @@ import yaml
 from ugdc import paths
 
 ROOT = paths.REPO
-TABLES = ("char/corners.yaml", "char/targets.yaml", "template/sky130hs.yaml")
+TABLES = ("char/corners.yaml", "char/targets.yaml", "char/minvddl.yaml", "char/powerup.yaml",
+          "template/sky130hs.yaml")
 
 _N = r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 NUM = r"(?<![\w.])" + _N

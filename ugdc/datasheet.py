@@ -160,6 +160,10 @@ def render(cell: str, fig=None) -> str:
     if sect:
         out += ["## Minimum VDDL at every condition beside the hs floor and the device "
                 "bound, input driven by an hs inverter (reports/minvddl.md)", ""] + sect + [""]
+    from .char import powerup
+    sect = reported_section(cell, powerup.REPORT)
+    if sect:
+        out += ["## Power-up, VDDL ramped from 0 (reports/powerup.md)", ""] + sect + [""]
     if fig["tt"]["cells"][cell]["vs_vddl"]:
         out += [f"![delay and energy vs VDDL]({name}.vddl.png)", ""]
     out += _kit_table(cell, fig)

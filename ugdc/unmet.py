@@ -39,8 +39,9 @@ def _times(path) -> dict:
     return bench.read(path)
 
 
-FLOW_WORDS = {"lib_cells_missing": "Liberty files x cells left out (a cell's stated "
-                                   "VDDL_MIN above the file's VDDL)",
+FLOW_WORDS = {"lib_cells_missing": "Liberty files x cells left out (a cell's minimum at "
+                                   "the file's PVT above the file's VDDL; every file at or "
+                                   "above its PVT's hs floor)",
               "char_wall_s": "`make char` wall time (s)",
               "ci_wall_s": "`make test` wall time (s)",
               "block_wall_s": "first block's flow and checks, tests/test_block.py (s)",

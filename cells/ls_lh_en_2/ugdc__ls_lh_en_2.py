@@ -56,4 +56,4 @@ def draw(cv):
 # the targets this cell misses, and why (char/targets.yaml; shown on the datasheet)
 from ugdc.cellkit.notes import LH_MIN_VDDL_NOTE  # noqa: E402
 
-TARGET_NOTES = {"min_vddl": LH_MIN_VDDL_NOTE}
+TARGET_NOTES = {"min_vddl_gap": LH_MIN_VDDL_NOTE}

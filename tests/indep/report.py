@@ -12,7 +12,7 @@ import re
 from pathlib import Path
 
 from ugdc.cells import all_cells
-from ugdc.char import conditions
+from ugdc.char import conditions, points
 from ugdc.paths import REPO
 from ugdc.spec import spec
 
@@ -25,7 +25,8 @@ LINE = re.compile(r"^(\S+) (\S+) (.+?)(?: (\S+<-\S+) at slew (\S+) ns, load (\S+
 
 def rows(points, lib: Path, figures: Path):
     pairs = [(c, p) for p in points for c in all_cells() if spec(c).inputs
-             and (spec(c).vddl_min or 0) <= conditions.corner(p).vddl]
+             and (points.cell_min(c, conditions.corner(p).pvt) or 0)
+             <= conditions.corner(p).vddl]
     v = check.vddl_plot_point()
     plot = [(c, f"{q}@{v:.1f}") for q in conditions.quoted() if q in points
             for c in all_cells() if spec(c).inputs and "VDDL" in spec(c).domain.values()]

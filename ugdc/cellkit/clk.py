@@ -298,7 +298,7 @@ def draw_lsclk(cv, p):
 from .notes import LH_MIN_VDDL_NOTE  # noqa: E402
 
 LSCLK_TARGET_NOTES = {
-    "min_vddl": LH_MIN_VDDL_NOTE,
+    "min_vddl_gap": LH_MIN_VDDL_NOTE,
     "clock_pin_cap": (
         "A drives MN1's and MP2S's gates and is also the source of MN2, the complement "
         "device (gate at VDDL) that pulls OUT low when A falls: OUT's charge returns "
@@ -346,13 +346,14 @@ LSCLK_HL_TARGET_NOTES = {
         "at ss with 100 fF. Narrower MP2 (drawn first) met the energy in the schematic "
         "study but left that Liberty point unmeasurable. Next step: a half latch (MP2 "
         "gated from X through a small VDDL inverter) so that AB carries only MN2."),
-    "min_vddl": (
-        "the sweep stops where X's last 10 % is too slow, not where the cell stops "
-        "switching: just under 1 V at ss -40 C MU (an nfet from VDDL gated by A) stops "
-        "at VPWR - Vt, a little under VDDL, and MP2 (VDDL pfets under reverse body bias "
-        "in the VPWR nwell) is near threshold, so X does not reach 90 % of VDDL within the "
-        "sweep's 5 ns; further down MU alone reaches VDDL again. The 50 % points (delay, "
+    "min_vddl_gap": (
+        "everywhere but ss -40 C the cell switches down to the table's lowest VDDL, far "
+        "below the hs floor; at ss -40 C the scan stops where X's last 10 % is too slow, "
+        "not where the cell stops switching: just under 1 V MU (an nfet from VDDL gated "
+        "by A) stops at VPWR - Vt, a little under VDDL, and MP2 (VDDL pfets under reverse "
+        "body bias in the VPWR nwell) is near threshold, so X does not reach 90 % of VDDL "
+        "within 5 ns; further down MU alone reaches VDDL again. The 50 % points (delay, "
         "duty) are MU's and fast throughout (the duty table). ls_hl_1/2 cross the same "
-        "gap with four times the pull-up width; the stated minimum is set above the "
-        "gap (VDDL_MIN). The half latch of the energy note would close it."),
+        "gap with four times the pull-up width. The half latch of the energy note would "
+        "close it."),
 }

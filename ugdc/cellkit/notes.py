@@ -1,18 +1,23 @@
 """Reasons for missed targets shared by a family of cells (TARGET_NOTES), printed on
 their datasheets and in reports/unmet.md."""
 
-# the minimum-VDDL target (0.80 V at every corner, input driven by an hs inverter on
-# VDDL; char/targets.yaml, issues 14 and 18), missed by every low-to-high shifter of this
-# family; the measured table is reports/minvddl.md
+# the minimum-VDDL target (char/targets.yaml min_vddl_gap: the cell's minimum VDDL within
+# a step of the larger of the hs floor and the device bound at every condition,
+# reports/minvddl.md), missed by every low-to-high shifter of this family
 LH_MIN_VDDL_NOTE = (
-    "driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and "
-    "ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and "
-    "it takes longer than the 5 ns criterion to lift A from half of VDDL to where an "
-    "nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an "
-    "nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the "
-    "latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. "
-    "The schematic study (studies/) found a latch with long hvt series pull-ups that "
-    "fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.")
+    "cold, the cell stops within a step or two of the kit's own VDDL logic (the hs "
+    "floor) and of the device bound; warm and at the higher VPWR (ff and fs, 125 C, "
+    "1.95 V: the table) it stops far above both. The difference is contention: the "
+    "latch's input nfet, with only VDDL of gate drive, must pull its node down against "
+    "the cross-coupled hvt pull-up that holds it, while the floor's and the bound's "
+    "stages have nothing fighting them. Warm and at high VPWR that pull-up is at its "
+    "strongest against the nfet (a fast pfet at fs, the whole VPWR of gate drive), and "
+    "the VDDL the nfet needs to win falls far less with the threshold than a "
+    "contention-free stage's does. The series pfet on each side (gate on that side's "
+    "input) weakens the pull-up only by VDDL's gate drive; closing the gap needs a "
+    "latch whose pull-up gives way while the input switches (a load cut off by the "
+    "input's edge, or a current-limited one). The schematic study's long hvt series "
+    "pull-ups (studies/) fix fs cold, not the warm corners.")
 
 # the energy target against the kit's lsbuf (char/targets.yaml energy_vs_kit), where a
 # drive of the ls_lh family misses it from settled starts

@@ -74,14 +74,16 @@ def check_trials(key, trials, nominal, n):
 
 def collect(cells=None, reuse=True, mc="run", n=None) -> dict:
     """Everything the report states. mc='run': the mismatch searches simulated (n
-    samples, default the table's); mc='report': their trials read from the committed
-    report and checked against the fresh nominal minima (check_trials)."""
+    samples, default the table's) and every reference stage of the width list;
+    mc='report': the trials read from the committed report and checked against the
+    fresh nominal minima (check_trials), and of the reference stages the floor and the
+    best width of each edge the report names, simulated again (reference())."""
     cells = minvddl.shifters() if cells is None else cells
     nominal = minvddl.measure(cells, reuse=reuse)
     minvddl.check_start(nominal)
     nominal = json.loads(json.dumps(nominal))
     drivers = {x: minvddl.driver_of(x) for x in cells}
-    ref = json.loads(json.dumps(floors.measure(sorted(set(drivers.values())), reuse=reuse)))
+    ref = json.loads(json.dumps(reference(sorted(set(drivers.values())), mc, reuse)))
     todo = searches(cells, nominal)
     n_mc = mismatch.table()["samples"] if n is None else n
     if mc == "run":
@@ -120,6 +122,46 @@ def collect(cells=None, reuse=True, mc="run", n=None) -> dict:
            "reference": ref, "search": search, "stated": stated, "pvt_min": pvt_min,
            "pvt_floor": pvt_floor, "samples": n_mc}
     return json.loads(json.dumps(res, sort_keys=True))
+
+
+def reference(drivers, mode="run", reuse=True) -> dict:
+    """The hs floor and device bound per driver, section and condition. mode='run': every
+    element of the width list (ugdc.char.floors.measure). mode='report': the floor and,
+    per condition, the rise stage and the fall stage at the best width (and way) the
+    committed report names, each its own job as in a full run, so each figure comes out
+    exactly as the full run gave it; that no other width is better is the full run's
+    (`make minvddl`), not re-run here."""
+    if mode == "run":
+        return floors.measure(drivers, reuse=reuse)
+    rows = reported_reference()
+    pick = {}
+    for d in drivers:
+        for s, by in rows.get(d, {}).items():
+            for tag, r in by.items():
+                pick[(d, s, tag)] = (floors.element("rise", r["width_rise"]),
+                                     floors.element(r["fall_way"], r["width_fall"]))
+    if not pick:
+        raise UgdcError(f"{REPORT.name}: no reference stages (run `{COMMAND}`)")
+    names = {}
+    for (d, s, _), es in pick.items():
+        names.setdefault((d, s), {floors.FLOOR}).update(es)
+    got = floors.run(drivers, names={k: sorted(v) for k, v in names.items()}, reuse=reuse)
+    out = {}
+    for (d, s, tag), (er, ef) in pick.items():
+        m = got[d][s][tag]
+        way, wf = ef.split(":")
+        out.setdefault(d, {}).setdefault(s, {})[tag] = {
+            "floor": m[floors.FLOOR], "bound": max(m[er], m[ef]), "bound_rise": m[er],
+            "bound_fall": m[ef], "fall_way": way, "width_rise": float(er.split(":")[1]),
+            "width_fall": float(wf)}
+    want = {(d, s, minvddl._cond_tag(tp, vp)) for d in drivers
+            for s in minvddl.table()["sections"] for tp in minvddl.table()["temps"]
+            for vp in minvddl.table()["vpwr"]}
+    if set(pick) != want:
+        miss = sorted(want - set(pick))
+        raise UgdcError(f"{REPORT.name}: no reference row for {' '.join(miss[0]) if miss else 'some'}"
+                        " condition")
+    return out
 
 
 # ---- per-condition figures ---------------------------------------------------------
@@ -333,6 +375,28 @@ def reported_point(pvt: str, path=None) -> float:
     if not m:
         raise UgdcError(f"{REPORT.name}: no lowest Liberty point of {pvt} (run `{COMMAND}`)")
     return float(m.group(1))
+
+
+_REF = re.compile(r"^\| (\w+) \| ([-0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| "
+                  r"([0-9.]+) \| (\w+), ([0-9.]+) \|$")
+
+
+def reported_reference(path=None) -> dict:
+    """{driver: {section: {'temp vpwr': {floor, bound, width_rise, fall_way,
+    width_fall}}}} from the report's reference tables."""
+    text = _text(path)
+    out = {}
+    for d in re.findall(r"^## Reference stages, driver hs (\S+)$", text, re.M):
+        sec = _section(f"Reference stages, driver hs {d}", text) or ""
+        for line in sec.splitlines():
+            m = _REF.match(line)
+            if m:
+                s, tp, vp, f, b, wr, way, wf = m.groups()
+                out.setdefault(d, {}).setdefault(s, {})[
+                    minvddl._cond_tag(float(tp), float(vp))] = {
+                    "floor": float(f), "bound": float(b), "width_rise": float(wr),
+                    "fall_way": way, "width_fall": float(wf)}
+    return out
 
 
 _TRIAL = re.compile(r"^\| (\S+) \| ([0-9.]+) \| (\w+) ([-0-9.]+) C VPWR ([0-9.]+) V \| "

@@ -200,8 +200,8 @@ their datasheets.
 1. `cells/<cell>/ugdc__<cell>.py`, the module contract: `SITES` (width in sites),
    `PINS` ({pin: "INPUT"|"OUTPUT"}), `KIND` (level_shifter_lh, level_shifter_hl,
    isolation, tap, fill), `FUNCTION` ({output: Liberty expression}), `DOMAIN` ({pin:
-   "VPWR"|"VDDL"}), and where they apply `ENABLE_PIN`, `CLAMP`, `CLOCK_PINS`, `VDDL_MIN`
-   (the stated lowest VDDL), `TARGET_NOTES` ({target: reason}, for a missed target of
+   "VPWR"|"VDDL"}), and where they apply `ENABLE_PIN`, `CLAMP`, `CLOCK_PINS`,
+   `TARGET_NOTES` ({target: reason}, for a missed target of
    char/targets.yaml), and `draw(cv)`, which calls the family's cellkit function with the
    cell's widths (a new drive of a family is a new set of parameters, not new code).
 2. `cells/<cell>/ugdc__<cell>.cdl`: the hand-written schematic, ports in the order
@@ -444,28 +444,59 @@ each a row of the unmet list, and the test holds the list to a fresh run.
 `cd tests && python -m indep.report` prints every disagreement between the committed
 Liberty and the bench.
 
-### Minimum VDDL at every corner, driven input (`make minvddl`)
+### Minimum VDDL at every condition, driven input (`make minvddl`)
 `char/minvddl.yaml` holds its own conditions: sections tt, ss, ff, sf, fs x -40, 25,
-125 C x VPWR 1.60, 1.95 V. Every level shifter's data input is driven by an hs inverter
-on its own rail (VDDL, or VPWR for ls_hl), Magic-extracted from the kit hs GDS (inv_1
-for drives 1-2, inv_4 for 4 and up); the inverter's input is an ideal edge, enables are
-held where the FUNCTION passes data, the bench is the PEX netlist with the smallest
-load. VDDL descends from the quoted ss VDDL in 0.02 V steps to 0.30 V and stops at the
-first step where an output is not at 10 %/90 % of its rail 5 ns after the driver's input
-edge; the minimum is the lowest VDDL down to which every step passes. One ngspice job
-per (cell, section) in the char pool; temperatures by `option temp` and supplies by
+125 C x VPWR 1.60, 1.95 V (30 conditions). Every level shifter's data input is driven by
+an hs inverter on its own rail (VDDL, or VPWR for ls_hl), Magic-extracted from the kit hs
+GDS (inv_1 for drives 1-2, inv_4 for 4 and up); the inverter's input is an ideal edge,
+enables are held where the FUNCTION passes data, the bench is the PEX netlist with the
+smallest load. VDDL descends from the quoted ss VDDL in 0.02 V steps to 0.30 V and stops
+at the first step where an output is not at 10 %/90 % of its rail 5 ns after the driver's
+input edge; the minimum is the lowest VDDL down to which every step passes. One ngspice
+job per (cell, section) in the char pool; temperatures by `option temp` and supplies by
 `alter`, never `reset` (which restores the netlist's `.temp` and values; a test checks
-this). `reports/minvddl.md` has one table per shifter, printed on its datasheet.
-**The stated minimum (`VDDL_MIN`, the Liberty's VDDL-side voltage range) is the worst of
-that table**, no longer the ss ideal-source figure: this raised every low-to-high
-shifter's stated minimum (the values are in the cell sources and on the datasheets), and
-a corner's Liberty file leaves out a cell whose stated minimum is above the corner's
-VDDL (`tests/test_char.py` checks both ways). `tests/test_minvddl.py`: the report equals
-a fresh run; no minimum is above the cell's VDDL_MIN (a planted lower VDDL_MIN is
-caught); ideal sources give a strictly lower minimum at ss -40 C (so the bench is really
-driven); the trimmed model library equals the full one at ff, sf and fs. The 0.80 V
-target (issues 14 and 18) is missed by every low-to-high shifter; the reason, from the
-studies, is in `reports/unmet.md`.
+this).
+
+**What the kit and our devices can do** (`ugdc.char.floors`, the table's `reference`):
+on the same bench, table and criterion, one job per (driver, section), the *hs floor*
+(the driver into an hs inv_1 on VDDL, loaded as the shifter is: where the kit's own VDDL
+logic stops) and the *device bound* (the best ideal contention-free stage of our devices
+behind the same driver: an nfet_01v8 of the best width of the table's list, 0.42 to
+4 um, discharging a node that nothing pulls up, then one VPWR inverter; A's fall through
+the better of a source-driven nfet and a VDDL inverter). `reports/minvddl.md` and every
+shifter's datasheet give per condition the floor, the bound, the cell's minimum and both
+gaps; the target (`min_vddl_gap` in `char/targets.yaml`) is a gap of at most 0.02 V to
+the larger of floor and bound at every condition, a row of the unmet list with the worst
+gap while missed.
+
+**The stated minimum holds under mismatch** (`ugdc.char.mismatch`, the table's
+`mismatch`): the kit's `<section>_mm` sections draw each device per instance, so a deck of
+50 copies of the bench is 50 samples, one fixed `.option seed` per deck (seeds 11-14).
+A low-to-high shifter's `VDDL_MIN` starts at its worst nominal minimum; at every
+condition whose nominal minimum lies within 0.06 V of it all 200 samples must pass; where
+one fails it rises one 0.02 V step and the near set is taken again. The same search over
+the conditions a Liberty PVT covers gives the cell's minimum at that PVT. A
+high-to-low shifter's VDDL is its output rail: its `VDDL_MIN` is its worst nominal minimum
+over the table's range. `make minvddl` runs the searches in full and writes every trial
+(VDDL, condition, failing samples) into the report; `VDDL_MIN` is read from there
+(`spec(cell).vddl_min`), never typed in a cell source. `make test` reads the trials back
+(each must be the search the fresh nominal minima give) and runs a smaller fixed sample
+(`ci_samples`, seed 11) at every stated minimum's near conditions
+(`tests/test_mismatch.py`); the committed report is the 200's.
+
+**Liberty points per PVT** (`ugdc.char.points`): a PVT covers the table's conditions of
+its section whose temperature and VPWR bracket its own (ss 100 C: 25 and 125 C; tt 1.80 V:
+1.60 and 1.95 V). Its hs floor is the highest over them; its lowest point is that floor
+rounded up to the next 0.05 V (`floor` in `char/corners.yaml`; a listed point below it is
+an error). A cell is in a file when its minimum at that PVT (mismatch included) is at or
+below the file's VDDL, and the file's voltage range for the cell starts there. The unmet
+list counts the (file, cell) pairs left out.
+
+**Power-up** (`ugdc.char.powerup`, `char/powerup.yaml`, `reports/powerup.md`): per
+low-to-high shifter and condition, VDDL ramps from 0 with A toggling from its driver;
+every edge after VDDL passes `VDDL_MIN` must end in the right state, and once settled the
+cell draws no more than its leakage; a lock is a named failure (control: a patched copy
+of ls_lh_1's schematic that locks, `tests/cases/plants/`).
 
 ## Kit comparison and datasheets (`make datasheets`)
 The kit's nearest cells (`char/kit.yaml`: hd lpflow_lsbuf_lh_isowell_4, inputiso0n_1,

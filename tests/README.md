@@ -67,8 +67,20 @@ exist, and every row must have both kinds of control.
 | Settled window: state nodes at their DC point | `settle.node_frac` of VPWR (char/corners.yaml) | test_settled.py::test_an_edge_that_never_settles_is_named_in_a_real_run | test_settled.py::test_node_tolerance_bites_on_each_side | test_settled.py::test_node_tolerance_bites_on_each_side |
 | Settled window: supply and input currents at their DC values | `settle.current_rel`, `settle.current_abs` (char/corners.yaml) | test_settled.py::test_an_edge_that_never_settles_is_named_in_a_real_run | test_settled.py::test_current_tolerances_bite_on_each_side | test_settled.py::test_current_tolerances_bite_on_each_side |
 | History rule: a file holds the recent history where it differs | `history.memory_rel` (char/corners.yaml) | test_char.py::test_files_hold_the_history_their_use_needs | test_settled.py::test_history_rule_bites_just_past_memory_rel | test_settled.py::test_history_rule_bites_just_past_memory_rel |
-| Driven minimum VDDL at every condition at or below VDDL_MIN | the cell's `VDDL_MIN`; one scan `step` (char/minvddl.yaml) | test_minvddl.py::test_no_minimum_is_above_the_stated_vddl_min | test_minvddl.py::test_a_planted_vddl_min_below_the_worst_is_caught | test_minvddl.py::test_a_planted_vddl_min_below_the_worst_is_caught |
+| Driven minimum VDDL at every condition at or below VDDL_MIN (measured, reports/minvddl.md) | the cell's `VDDL_MIN`; one scan `step` (char/minvddl.yaml) | test_minvddl.py::test_no_minimum_is_above_the_stated_vddl_min | test_minvddl.py::test_a_planted_vddl_min_below_the_worst_is_caught | test_minvddl.py::test_a_planted_vddl_min_below_the_worst_is_caught |
 | The minimum-VDDL bench is driven: the ideal-source minimum is strictly lower | strictly below; one scan `step` (char/minvddl.yaml) | test_minvddl.py::test_the_bench_is_really_driven | test_minvddl.py::test_an_ideal_minimum_one_step_lower_passes | test_minvddl.py::test_an_ideal_minimum_equal_to_the_driven_one_fails |
+| Mismatch: no failing sample at a stated minimum's near conditions (CI: the smaller sample) | 0 failing samples of `mismatch.ci_samples` (char/minvddl.yaml) | test_mismatch.py::test_stated_minimum_holds_in_the_smaller_ci_sample | test_mismatch.py::test_no_failing_sample_stops_the_search | test_mismatch.py::test_one_failing_sample_raises_the_minimum_one_step<br>test_mismatch.py::test_the_smaller_sample_catches_a_reported_failure |
+| Mismatch: the conditions searched are those within `near` of the minimum | `mismatch.near` (char/minvddl.yaml) | test_mismatch.py::test_stated_minimum_holds_in_the_smaller_ci_sample | test_mismatch.py::test_near_conditions_at_the_limit | test_mismatch.py::test_near_conditions_at_the_limit |
+| Mismatch: the report's trials are the search the nominal minima give | start at the worst, one `step` a trial, failures until the last | test_minvddl.py::test_committed_report_equals_a_fresh_run | test_mismatch.py::test_report_trials_must_be_the_search | test_mismatch.py::test_report_trials_must_be_the_search |
+| Mismatch: a sample without a readable verdict | a verdict of 0 or 1 per sample | test_mismatch.py::test_stated_minimum_holds_in_the_smaller_ci_sample | test_mismatch.py::test_a_missing_or_garbled_verdict_is_an_error | test_mismatch.py::test_a_missing_or_garbled_verdict_is_an_error |
+| Liberty points: none below its PVT's hs floor | the floor rounded up to `floor_point_step` (char/corners.yaml) | test_mismatch.py::test_no_liberty_point_below_its_pvt_floor | test_mismatch.py::test_point_above_the_floor<br>test_mismatch.py::test_a_listed_point_below_the_floor_is_an_error | test_mismatch.py::test_point_above_the_floor<br>test_mismatch.py::test_a_listed_point_below_the_floor_is_an_error |
+| A PVT's floor and a cell's minimum there: the highest over the conditions it covers | max over the covered conditions | test_mismatch.py::test_stated_minimum_covers_every_pvt | test_mismatch.py::test_pvt_floor_is_the_highest_covered | test_mismatch.py::test_pvt_floor_is_the_highest_covered<br>test_mismatch.py::test_coverage_outside_the_table_is_an_error |
+| hs floor: the floor element alone, really driven | one scan `step` (char/minvddl.yaml) | test_floors.py::test_the_floor_is_the_floor_element_alone<br>test_floors.py::test_the_floor_is_really_driven | test_floors.py::test_an_ideal_floor_one_step_lower_passes | test_floors.py::test_a_floor_one_step_off_is_caught<br>test_floors.py::test_an_ideal_floor_equal_to_the_driven_one_fails |
+| Device bound: the best width of the list | the lowest minimum over `reference.widths_um` | test_floors.py::test_one_width_is_never_below_the_bound<br>test_floors.py::test_the_best_width_alone_gives_the_bound | test_floors.py::test_one_width_at_the_bound_passes_one_step_below_fails | test_floors.py::test_one_width_at_the_bound_passes_one_step_below_fails |
+| Reference stages: a level is on its rail | `rail_frac` (char/minvddl.yaml) | test_floors.py::test_every_condition_has_both_figures | test_floors.py::test_levels_at_the_rail_fraction_pass_just_past_fail | test_floors.py::test_levels_at_the_rail_fraction_pass_just_past_fail<br>test_floors.py::test_an_unread_level_fails_its_step |
+| Power-up: every edge after VDDL_MIN on its rail, no lock | `rail_frac`, `settle_ns` (char/minvddl.yaml) | test_powerup.py::test_every_lh_cell_passes_power_up | test_powerup.py::test_lock_at_the_rail_fraction<br>test_powerup.py::test_unpatched_schematic_passes_the_same_path | test_powerup.py::test_lock_at_the_rail_fraction<br>test_powerup.py::test_planted_lock_is_named<br>test_powerup.py::test_a_wrong_edge_is_named_with_its_vddl |
+| Power-up: settled currents at leakage | `settle.current_rel`, `settle.current_abs` (char/corners.yaml) | test_powerup.py::test_every_lh_cell_passes_power_up | test_powerup.py::test_settled_current_exactly_at_the_limit_passes_just_past_fails | test_powerup.py::test_settled_current_exactly_at_the_limit_passes_just_past_fails<br>test_powerup.py::test_current_tolerance_bites_just_past_the_limit |
+| Power-up: a value not echoed or garbled | every echoed value read | test_powerup.py::test_every_lh_cell_passes_power_up | test_powerup.py::test_a_healthy_synthetic_condition_passes | test_powerup.py::test_a_garbled_or_missing_value_fails<br>test_powerup.py::test_a_condition_not_reported_fails |
 | No glitch entering or leaving isolation | `vddl_sweep.rail_frac` of the output's rail (char/corners.yaml) | test_glitch.py::test_no_glitch_entering_or_leaving_isolation | test_glitch.py::test_levels_just_inside_the_rail_fraction_pass | test_glitch.py::test_levels_just_past_the_rail_fraction_fail<br>test_glitch.py::test_a_glitch_is_caught |
 | Characterization time step against a fine fixed step | `ACCURACY` (tests/test_models.py) | test_models.py::test_char_settings_are_within_accuracy_of_a_fine_step | test_models.py::test_accuracy_just_inside_passes | test_models.py::test_accuracy_just_past_fails<br>test_models.py::test_a_coarse_fixed_step_is_caught |
 | Independent bench against the committed Liberty, each entry type (delay, transition, capacitance, arc and input-pin energy, leakage, max_capacitance) | `check.TOL` (tests/indep/check.py), relative to the measured value | test_indep.py::test_committed_liberty_agrees | test_indep.py::test_tolerance_just_inside_passes<br>test_indep.py::test_clean_baselines_agree | test_indep.py::test_tolerance_just_past_fails<br>test_indep.py::test_planted_fault_is_caught<br>test_indep.py::test_max_capacitance_from_the_faster_edge_is_caught<br>test_indep.py::test_ss_and_ff_files_swapped_are_caught<br>test_char_faults.py::test_a_fixed_10ns_slot_is_caught<br>test_char_faults.py::test_an_energy_window_cut_to_half_the_slot_is_caught |
