@@ -102,8 +102,14 @@ def cmd_char(a):
     from .char import memory
     print(memory.write({n: metrics.results(n) for n in conditions.corners()}
                        ).relative_to(paths.REPO))
-    for corner in conditions.corners():
-        print(liberty.write(corner).relative_to(paths.REPO))
+    written = {liberty.write(corner) for corner in conditions.corners()}
+    for w in sorted(written):
+        print(w.relative_to(paths.REPO))
+    # a point the table no longer has (a PVT's floor moved) leaves no stale file behind
+    for old in sorted((paths.REPO / "lib").glob("ugdc__*.lib")):
+        if old not in written:
+            old.unlink()
+            print(f"removed {old.relative_to(paths.REPO)} (not a point of char/corners.yaml)")
     for c in all_cells():
         print(verilog.write(c).relative_to(paths.REPO))
     wall, cores = time.monotonic() - t0, len(os.sched_getaffinity(0))

@@ -159,13 +159,15 @@ def near(nominal: dict, vddl: float) -> list:
             if v is not None and v >= vddl - w - 1e-9]
 
 
-def hold(searches: dict, n=None, reuse=True) -> dict:
+def hold(searches: dict, n=None, reuse=True, ahead=2) -> dict:
     """Searches of stated minima, run side by side: searches {key: (cell, nominal)},
     nominal {section: {'temp vpwr': V}} (all the table's conditions, or a PVT's). Each
     starts at its worst nominal minimum, runs n samples at every near condition and
-    rises one step while any sample fails; every search's next round goes into one pool.
-    Returns {key: {'vddl': V, 'nominal': worst, 'trials': [{'vddl', 'fails':
-    {'section temp vpwr': count}}]}}."""
+    rises one step while any sample fails. Each round also runs the next `ahead` steps
+    of every open search in the same pool (the jobs are cached; the trials recorded are
+    those the one-step search visits, in order), so a search that climbs several steps
+    does not wait a round per step. Returns {key: {'vddl': V, 'nominal': worst,
+    'trials': [{'vddl', 'fails': {'section temp vpwr': count}}]}}."""
     step = minvddl.table()["step"]
     top = max(minvddl.steps())
     state = {}
@@ -174,22 +176,31 @@ def hold(searches: dict, n=None, reuse=True) -> dict:
         if not vals or any(v is None for v in vals):
             raise UgdcError(f"{cell}: a nominal minimum is missing (the start VDDL fails)")
         state[key] = {"vddl": max(vals), "nominal": max(vals), "trials": []}
+
+    def level_points(key, v):
+        return [(searches[key][0], s, k, v) for s, k in near(searches[key][1], v)]
+
     open_ = set(searches)
     while open_:
-        pts = {key: [(searches[key][0], s, k, state[key]["vddl"])
-                     for s, k in near(searches[key][1], state[key]["vddl"])]
-               for key in open_}
-        fails = run(sorted({p for ps in pts.values() for p in ps}), n, reuse)
+        todo = set()
+        for key in open_:
+            for j in range(ahead + 1):
+                v = round(state[key]["vddl"] + j * step, 4)
+                if v <= top + 1e-9:
+                    todo.update(level_points(key, v))
+        fails = run(sorted(todo), n, reuse)
         for key in sorted(open_):
             st = state[key]
-            st["trials"].append({"vddl": st["vddl"],
-                                 "fails": {f"{s} {k}": fails[(x, s, k, v)]
-                                           for x, s, k, v in pts[key]}})
-            if not any(st["trials"][-1]["fails"].values()):
-                open_.discard(key)
-                continue
-            st["vddl"] = round(st["vddl"] + step, 4)
-            if st["vddl"] > top + 1e-9:
-                raise UgdcError(f"{searches[key][0]}: mismatch samples still fail at the "
-                                f"table's start {top:.2f} V")
+            for _ in range(ahead + 1):
+                pts = level_points(key, st["vddl"])
+                st["trials"].append({"vddl": st["vddl"],
+                                     "fails": {f"{s} {k}": fails[(x, s, k, v)]
+                                               for x, s, k, v in pts}})
+                if not any(st["trials"][-1]["fails"].values()):
+                    open_.discard(key)
+                    break
+                st["vddl"] = round(st["vddl"] + step, 4)
+                if st["vddl"] > top + 1e-9:
+                    raise UgdcError(f"{searches[key][0]}: mismatch samples still fail at "
+                                    f"the table's start {top:.2f} V")
     return state

@@ -197,6 +197,9 @@ def _criterion(t) -> str:
 
 
 def _where(ws) -> str:
+    t = minvddl.table()
+    if len(ws) == len(t["sections"]) * len(t["temps"]) * len(t["vpwr"]):
+        return "every condition"
     return ", ".join(f"{s} {tp:g} C VPWR {vp:.2f} V" for s, tp, vp in ws)
 
 
@@ -271,7 +274,8 @@ def report(res: dict) -> str:
          "drivers; its lowest Liberty point is the floor rounded up to the next "
          f"{conditions.table()['floor_point_step']:.2f} V.", "",
          "| PVT | covers | hs floor (V) | lowest point (V) |", "|---|---|---|---|"]
-    for pvt, f in res["pvt_floor"].items():
+    for pvt in conditions.table()["pvts"]:
+        f = res["pvt_floor"][pvt]
         cov = ", ".join(f"{s} {k.split()[0]} C {float(k.split()[1]):.2f} V"
                         for s, k in points.covered(pvt))
         L.append(f"| {pvt} | {cov} | {f['floor']:.2f} | {f['point']:.2f} |")
