@@ -9,6 +9,7 @@ trial below where the report shows failures fails in that smaller sample too; a 
 or garbled verdict is an error; the report's trials must be the search the nominal
 minima give."""
 import copy
+import re
 
 import pytest
 
@@ -25,19 +26,44 @@ def nominal():
     return minvddl.measure(LH)
 
 
+def ci_conditions(nominal: dict, trials: list, stated: float) -> list:
+    """Where the smaller CI sample runs at a cell's stated minimum: every condition whose
+    nominal minimum lies within `near` of the stated one, and the conditions that set it
+    (those failing in the search's last failing trial; with none, those at the worst
+    nominal minimum)."""
+    out = set(mismatch.near(nominal, stated))
+    failing = [t for t in trials if any(t["fails"].values())]
+    if failing:
+        out |= {tuple(c.split(" ", 1)) for c, f in failing[-1]["fails"].items() if f}
+    else:
+        w = max(v for by in nominal.values() for v in by.values())
+        out |= {(s, k) for s, by in nominal.items() for k, v in by.items() if v == w}
+    return sorted(out)
+
+
 @pytest.fixture(scope="module")
 def at_stated(nominal):
-    """The smaller CI sample at each cell's stated minimum, every near condition, one
+    """The smaller CI sample at each cell's stated minimum, at ci_conditions(), one
     pool."""
+    trials = vddlreport.reported_trials()
     pts = [(x, s, k, spec(x).vddl_min) for x in LH
-           for s, k in mismatch.near(nominal[x], spec(x).vddl_min)]
+           for s, k in ci_conditions(nominal[x], trials[(x, vddlreport.STATED)],
+                                     spec(x).vddl_min)]
     return pts, mismatch.run(pts, CI_N)
+
+
+def test_ci_conditions_hold_the_setting_and_the_near_ones():
+    nom = {"fs": {"-40 1.95": 0.92, "25 1.95": 0.86}, "ss": {"-40 1.60": 0.98}}
+    trials = [{"vddl": 0.98, "fails": {"fs -40 1.95": 3, "ss -40 1.60": 0}},
+              {"vddl": 1.00, "fails": {"fs -40 1.95": 0, "ss -40 1.60": 0}}]
+    assert ci_conditions(nom, trials, 1.00) == [("fs", "-40 1.95"), ("ss", "-40 1.60")]
+    assert ci_conditions(nom, trials[1:], 0.98) == [("fs", "-40 1.95"), ("ss", "-40 1.60")]
 
 
 @pytest.mark.parametrize("shifter", LH)
 def test_stated_minimum_holds_in_the_smaller_ci_sample(at_stated, shifter):
     """A smaller sample than the report's (ci_samples, not samples): no failure at the
-    stated VDDL_MIN at any near condition; the condition that sets it is among them."""
+    stated VDDL_MIN at the conditions near it and those that set it."""
     pts, fails = at_stated
     mine = {p: f for p, f in fails.items() if p[0] == shifter}
     assert mine, shifter
@@ -68,7 +94,8 @@ def test_the_smaller_sample_catches_a_reported_failure():
 
 def test_samples_differ_and_seeds_are_fixed():
     d = mismatch.render("ls_lh_1", "sf", -40, 1.95, 1.0, 11, 3)
-    assert "seed=11" in d and " sf_mm" in d and d.count(f" {mismatch.SUB}\n") == 3
+    assert "seed=11" in d and " sf_mm" in d
+    assert len(re.findall(rf"^Xmc\d+ vpwr vddl {mismatch.SUB}$", d, re.M)) == 3
     assert mismatch.decks() == [(s, mismatch.table()["per_deck"])
                                 for s in mismatch.table()["seeds"]]
     assert mismatch.decks(CI_N) == [(mismatch.table()["seeds"][0], CI_N)]

@@ -10,8 +10,9 @@ One deck per (cell, condition, VDDL, seed), through engine.run_jobs and its job 
 
 A stated minimum must hold for the parts, not the nominal device (hold()): the cell's
 VDDL_MIN starts at its worst nominal minimum over the table's conditions; at every
-condition whose nominal minimum lies within `near` of it, `samples` samples must pass;
-where any fails, it rises one scan step and the near set is taken again, until all pass.
+condition whose nominal minimum lies within `near` of that worst, `samples` samples must
+pass; where any fails, it rises one scan step and the same conditions run again, until
+all pass.
 The same search over the conditions a Liberty PVT covers gives the cell's minimum at
 that PVT (ugdc.char.points)."""
 import re
@@ -151,10 +152,15 @@ def run(points, n=None, reuse=True, pex=None) -> dict:
     return fails
 
 
-def near(nominal: dict, vddl: float) -> list:
+def near(nominal: dict, vddl: float = None) -> list:
     """(section, 'temp vpwr') of the conditions whose nominal minimum lies within the
-    table's `near` of vddl (at or above vddl - near), in table order."""
+    table's `near` of vddl (default: of the worst nominal minimum, where a search
+    starts), in table order. A search runs this set at the worst at every trial: a
+    stated minimum above the worst still covers every condition within `near` of it, and
+    a condition that failed lower down is never dropped as the minimum rises."""
     w = table()["near"]
+    if vddl is None:
+        vddl = max(v for by in nominal.values() for v in by.values() if v is not None)
     return [(s, k) for s, by in nominal.items() for k, v in by.items()
             if v is not None and v >= vddl - w - 1e-9]
 
@@ -162,8 +168,8 @@ def near(nominal: dict, vddl: float) -> list:
 def hold(searches: dict, n=None, reuse=True, ahead=2) -> dict:
     """Searches of stated minima, run side by side: searches {key: (cell, nominal)},
     nominal {section: {'temp vpwr': V}} (all the table's conditions, or a PVT's). Each
-    starts at its worst nominal minimum, runs n samples at every near condition and
-    rises one step while any sample fails. Each round also runs the next `ahead` steps
+    starts at its worst nominal minimum, runs n samples at every condition near that
+    worst (near()) and rises one step while any sample fails. Each round also runs the next `ahead` steps
     of every open search in the same pool (the jobs are cached; the trials recorded are
     those the one-step search visits, in order), so a search that climbs several steps
     does not wait a round per step. Returns {key: {'vddl': V, 'nominal': worst,
@@ -178,7 +184,7 @@ def hold(searches: dict, n=None, reuse=True, ahead=2) -> dict:
         state[key] = {"vddl": max(vals), "nominal": max(vals), "trials": []}
 
     def level_points(key, v):
-        return [(searches[key][0], s, k, v) for s, k in near(searches[key][1], v)]
+        return [(searches[key][0], s, k, v) for s, k in near(searches[key][1])]
 
     open_ = set(searches)
     while open_:

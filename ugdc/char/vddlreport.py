@@ -47,7 +47,7 @@ def searches(cells, nominal) -> dict:
 
 def check_trials(key, trials, nominal, n):
     """A search read back must be the search the nominal minima give: it starts at their
-    worst, each trial runs n samples at exactly the near conditions of its VDDL, one step
+    worst, each trial runs n samples at exactly the conditions near that worst, one step
     above the last, every trial but the last has a failing sample and the last none."""
     step = minvddl.table()["step"]
     worst = max(v for by in nominal.values() for v in by.values())
@@ -58,7 +58,7 @@ def check_trials(key, trials, nominal, n):
         if abs(tr["vddl"] - want_v) > 1e-9:
             raise UgdcError(f"{key}: trial {i} at {tr['vddl']:.2f} V, the search gives "
                             f"{want_v:.2f} V")
-        want = {f"{s} {k}" for s, k in mismatch.near(nominal, tr["vddl"])}
+        want = {f"{s} {k}" for s, k in mismatch.near(nominal)}
         if set(tr["fails"]) != want:
             raise UgdcError(f"{key}: trial at {tr['vddl']:.2f} V ran "
                             f"{sorted(tr['fails'])}, the near conditions are {sorted(want)}")
@@ -216,7 +216,7 @@ def cell_lines(cell: str, res: dict) -> list:
     stated = res["stated"][cell]
     how = (f"stated VDDL_MIN {stated:.2f} V: the worst nominal minimum, raised in "
            f"{t['step']:.2f} V steps until all {n} mismatch samples pass at every condition "
-           f"whose nominal minimum lies within {mismatch.table()['near']:.2f} V of it (kit "
+           f"whose nominal minimum lies within {mismatch.table()['near']:.2f} V of the worst (kit "
            f"`_mm` sections, seeds {', '.join(map(str, seeds))}, "
            f"{mismatch.table()['per_deck']} a deck) and at or above its minimum at every "
            "PVT" if low_to_high(cell) else

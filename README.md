@@ -265,15 +265,18 @@ device injected (audit names device and value), a pin label dropped (extraction 
 `char/corners.yaml` is the one table of conditions. The sign-off set is four PVTs, named
 like the kit's hd Liberty (models section, temperature, VPWR), each at its VDDL points;
 every (PVT, VDDL) point is one Liberty file, its second supply in the name, with the VDDL as
-`_lv<volts>`: `lib/ugdc__<pvt>_lv<VDDL>.lib` (tt_025C_1v80 at VDDL 0.90/1.00/1.20/1.50,
-ss_n40C_1v60 at 0.80/0.90/1.08/1.35, ff_n40C_1v95 at 1.00/1.32/1.65 for hold, and
-ss_100C_1v60 at 1.08, hot slow). Two points are *quoted* (`tt` = tt_025C_1v80 at VDDL
+`_lv<volts>`: `lib/ugdc__<pvt>_lv<VDDL>.lib` (tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 for
+hold, and ss_100C_1v60, hot slow; `ls lib/` lists the points). Each PVT's lowest point is
+its hs floor rounded up (`floor` in the table, read from `reports/minvddl.md`, see
+"Minimum VDDL" below); the others are listed in the table and must lie above it. A cell
+is in a file only at or above its own minimum at that PVT, so a low-to-high shifter is
+missing from the lowest points (counted in the unmet list). Two points are *quoted* (`tt` = tt_025C_1v80 at VDDL
 1.20, `ss` = ss_n40C_1v60 at 1.08): the datasheets, `reports/figures.json`, the kit
 comparison and the minimum-VDDL sweep use them. **File names changed:** the former
 `lib/ugdc__tt_025C_1v80.lib` and `lib/ugdc__ss_n40C_1v60.lib` are now
 `lib/ugdc__tt_025C_1v80_lv1v20.lib` and `lib/ugdc__ss_n40C_1v60_lv1v08.lib` (same points).
 5 x 5 NLDM index, thresholds 50 % / 20-80 %, the transition limit and the simulator's
-settings: all in that table. (The kit's hd lpflow cells use 7 x 7 tables; at twelve
+settings: all in that table. (The kit's hd lpflow cells use 7 x 7 tables; at fourteen
 points and 23 cells that would double the characterization and leave the 2-core budget,
 so the tables stay 5 x 5, each output's measured `max_capacitance` stated beside them.)
 
@@ -458,7 +461,7 @@ job per (cell, section) in the char pool; temperatures by `option temp` and supp
 this).
 
 **What the kit and our devices can do** (`ugdc.char.floors`, the table's `reference`):
-on the same bench, table and criterion, one job per (driver, section), the *hs floor*
+on the same bench, table and criterion, one job per (driver, section, element), the *hs floor*
 (the driver into an hs inv_1 on VDDL, loaded as the shifter is: where the kit's own VDDL
 logic stops) and the *device bound* (the best ideal contention-free stage of our devices
 behind the same driver: an nfet_01v8 of the best width of the table's list, 0.42 to
@@ -467,21 +470,26 @@ the better of a source-driven nfet and a VDDL inverter). `reports/minvddl.md` an
 shifter's datasheet give per condition the floor, the bound, the cell's minimum and both
 gaps; the target (`min_vddl_gap` in `char/targets.yaml`) is a gap of at most 0.02 V to
 the larger of floor and bound at every condition, a row of the unmet list with the worst
-gap while missed.
+gap while missed. `make minvddl` runs every width; `make test` runs the floor and, per
+condition, the best stage of each edge the report names, each its own job as in the full
+run, so it gives exactly the report's figures (`tests/test_floors.py`,
+`tests/test_minvddl.py`); that no other width is better rests on the full run.
 
 **The stated minimum holds under mismatch** (`ugdc.char.mismatch`, the table's
 `mismatch`): the kit's `<section>_mm` sections draw each device per instance, so a deck of
 50 copies of the bench is 50 samples, one fixed `.option seed` per deck (seeds 11-14).
 A low-to-high shifter's `VDDL_MIN` starts at its worst nominal minimum; at every
-condition whose nominal minimum lies within 0.06 V of it all 200 samples must pass; where
-one fails it rises one 0.02 V step and the near set is taken again. The same search over
+condition whose nominal minimum lies within 0.06 V of that worst all 200 samples must
+pass; where one fails it rises one 0.02 V step and the same conditions run again (so a
+condition that failed lower down is never dropped, and every condition within 0.06 V of
+the stated minimum is among them). The same search over
 the conditions a Liberty PVT covers gives the cell's minimum at that PVT. A
 high-to-low shifter's VDDL is its output rail: its `VDDL_MIN` is its worst nominal minimum
 over the table's range. `make minvddl` runs the searches in full and writes every trial
 (VDDL, condition, failing samples) into the report; `VDDL_MIN` is read from there
 (`spec(cell).vddl_min`), never typed in a cell source. `make test` reads the trials back
 (each must be the search the fresh nominal minima give) and runs a smaller fixed sample
-(`ci_samples`, seed 11) at every stated minimum's near conditions
+(`ci_samples`, seed 11) at every stated minimum, at the conditions of its search
 (`tests/test_mismatch.py`); the committed report is the 200's.
 
 **Liberty points per PVT** (`ugdc.char.points`): a PVT covers the table's conditions of

@@ -223,7 +223,7 @@ Minimum per Liberty PVT (the table's conditions it covers):
 
 ## ls_lh_1
 
-Driver hs inv_1; worst nominal 0.98 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.02 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
+Driver hs inv_1; worst nominal 0.98 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.02 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -269,12 +269,19 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 49/200 |
 | VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.98 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 25 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.00 | sf -40 C VPWR 1.60 V | 2/200 |
 | VDDL_MIN | 1.00 | sf -40 C VPWR 1.95 V | 4/200 |
 | VDDL_MIN | 1.00 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 25 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.02 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.02 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.02 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 25/200 |
 | tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 0/200 |
@@ -302,7 +309,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## ls_lh_2
 
-Driver hs inv_1; worst nominal 1.00 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.04 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
+Driver hs inv_1; worst nominal 1.00 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.04 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -351,10 +358,13 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 1.02 | ss -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.04 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.04 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.04 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.04 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 23/200 |
+| tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 1/200 |
+| tt_025C_1v80 | 0.88 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.88 | tt 25 C VPWR 1.95 V | 0/200 |
 | ss_n40C_1v60 | 0.96 | ss -40 C VPWR 1.60 V | 93/200 |
 | ss_n40C_1v60 | 0.98 | ss -40 C VPWR 1.60 V | 10/200 |
@@ -363,7 +373,9 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | ff_n40C_1v95 | 0.90 | ff -40 C VPWR 1.95 V | 0/200 |
 | ss_100C_1v60 | 0.84 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.84 | ss 25 C VPWR 1.60 V | 14/200 |
+| ss_100C_1v60 | 0.86 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.86 | ss 25 C VPWR 1.60 V | 1/200 |
+| ss_100C_1v60 | 0.88 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.88 | ss 25 C VPWR 1.60 V | 0/200 |
 
 Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch samples fail):
@@ -377,7 +389,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## ls_lh_4
 
-Driver hs inv_4; worst nominal 0.96 V at sf -40 C VPWR 1.95 V; stated VDDL_MIN 0.98 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.30 V at ff 125 C VPWR 1.95 V.
+Driver hs inv_4; worst nominal 0.96 V at sf -40 C VPWR 1.95 V; stated VDDL_MIN 0.98 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.30 V at ff 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -421,6 +433,7 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 0.96 | sf -40 C VPWR 1.95 V | 10/200 |
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.98 | fs -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
@@ -447,7 +460,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## ls_lh_8
 
-Driver hs inv_4; worst nominal 0.98 V at sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.00 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.30 V at ff 125 C VPWR 1.95 V.
+Driver hs inv_4; worst nominal 0.98 V at sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.00 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.30 V at ff 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -496,6 +509,7 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.82 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.82 | tt 25 C VPWR 1.95 V | 11/200 |
+| tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 0/200 |
 | ss_n40C_1v60 | 0.94 | ss -40 C VPWR 1.60 V | 10/200 |
 | ss_n40C_1v60 | 0.96 | ss -40 C VPWR 1.60 V | 0/200 |
@@ -503,6 +517,7 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | ff_n40C_1v95 | 0.86 | ff -40 C VPWR 1.95 V | 0/200 |
 | ss_100C_1v60 | 0.80 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.80 | ss 25 C VPWR 1.60 V | 21/200 |
+| ss_100C_1v60 | 0.82 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.82 | ss 25 C VPWR 1.60 V | 0/200 |
 
 Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch samples fail):
@@ -516,7 +531,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## ls_lh_en_1
 
-Driver hs inv_1; worst nominal 0.98 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.02 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
+Driver hs inv_1; worst nominal 0.98 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.02 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -562,10 +577,16 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 86/200 |
 | VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.98 | ss -40 C VPWR 1.95 V | 1/200 |
+| VDDL_MIN | 1.00 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 25 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.00 | sf -40 C VPWR 1.60 V | 3/200 |
 | VDDL_MIN | 1.00 | sf -40 C VPWR 1.95 V | 6/200 |
 | VDDL_MIN | 1.00 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 25 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.02 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.02 | sf -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.02 | ss -40 C VPWR 1.60 V | 0/200 |
@@ -594,7 +615,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## ls_lh_en_2
 
-Driver hs inv_1; worst nominal 1.02 V at sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.04 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
+Driver hs inv_1; worst nominal 1.02 V at sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.04 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -643,6 +664,7 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 1.04 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 33/200 |
+| tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 0/200 |
 | ss_n40C_1v60 | 0.98 | ss -40 C VPWR 1.60 V | 21/200 |
 | ss_n40C_1v60 | 1.00 | ss -40 C VPWR 1.60 V | 1/200 |
@@ -664,7 +686,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## ls_lh_en_4
 
-Driver hs inv_4; worst nominal 0.96 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 0.98 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.30 V at ff 125 C VPWR 1.95 V, fs 125 C VPWR 1.95 V.
+Driver hs inv_4; worst nominal 0.96 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 0.98 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.30 V at ff 125 C VPWR 1.95 V, fs 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -708,12 +730,14 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 0.96 | sf -40 C VPWR 1.95 V | 12/200 |
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.98 | fs -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.98 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.82 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.82 | tt 25 C VPWR 1.95 V | 35/200 |
+| tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.60 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 0/200 |
 | ss_n40C_1v60 | 0.92 | ss -40 C VPWR 1.60 V | 24/200 |
 | ss_n40C_1v60 | 0.94 | ss -40 C VPWR 1.60 V | 0/200 |
@@ -827,7 +851,7 @@ Minimum per Liberty PVT (the table's conditions it covers):
 
 ## lsclk_lh_2
 
-Driver hs inv_1; worst nominal 0.96 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.02 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V, fs 125 C VPWR 1.95 V.
+Driver hs inv_1; worst nominal 0.96 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.02 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V, fs 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -887,8 +911,13 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 1.00 | sf -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.00 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 25 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 1.02 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 1.02 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.02 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 56/200 |
 | tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 17/200 |
 | tt_025C_1v80 | 0.88 | tt 25 C VPWR 1.95 V | 4/200 |
@@ -902,7 +931,9 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | ff_n40C_1v95 | 0.90 | ff -40 C VPWR 1.95 V | 0/200 |
 | ss_100C_1v60 | 0.80 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.80 | ss 25 C VPWR 1.60 V | 67/200 |
+| ss_100C_1v60 | 0.82 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.82 | ss 25 C VPWR 1.60 V | 5/200 |
+| ss_100C_1v60 | 0.84 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.84 | ss 25 C VPWR 1.60 V | 0/200 |
 
 Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch samples fail):
@@ -916,7 +947,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## lsclk_lh_4
 
-Driver hs inv_4; worst nominal 0.92 V at fs -40 C VPWR 1.95 V, fs 25 C VPWR 1.95 V, sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.00 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.32 V at fs 125 C VPWR 1.95 V.
+Driver hs inv_4; worst nominal 0.92 V at fs -40 C VPWR 1.95 V, fs 25 C VPWR 1.95 V, sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.00 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.32 V at fs 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -977,9 +1008,19 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 0.98 | fs -40 C VPWR 1.95 V | 3/200 |
+| VDDL_MIN | 0.98 | fs 125 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 0.98 | fs 25 C VPWR 1.95 V | 1/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 25 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.82 | tt 25 C VPWR 1.95 V | 60/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 29/200 |
 | tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 5/200 |
@@ -990,11 +1031,14 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | ff_n40C_1v95 | 0.82 | ff -40 C VPWR 1.95 V | 49/200 |
 | ff_n40C_1v95 | 0.84 | ff -40 C VPWR 1.95 V | 18/200 |
 | ff_n40C_1v95 | 0.86 | ff -40 C VPWR 1.95 V | 2/200 |
+| ff_n40C_1v95 | 0.88 | ff -40 C VPWR 1.95 V | 0/200 |
 | ss_100C_1v60 | 0.76 | ss 125 C VPWR 1.60 V | 13/200 |
 | ss_100C_1v60 | 0.76 | ss 25 C VPWR 1.60 V | 54/200 |
 | ss_100C_1v60 | 0.78 | ss 125 C VPWR 1.60 V | 1/200 |
 | ss_100C_1v60 | 0.78 | ss 25 C VPWR 1.60 V | 13/200 |
+| ss_100C_1v60 | 0.80 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.80 | ss 25 C VPWR 1.60 V | 1/200 |
+| ss_100C_1v60 | 0.82 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.82 | ss 25 C VPWR 1.60 V | 0/200 |
 
 Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch samples fail):
@@ -1008,7 +1052,7 @@ Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch
 
 ## lsclk_lh_8
 
-Driver hs inv_4; worst nominal 0.92 V at fs -40 C VPWR 1.95 V, fs 25 C VPWR 1.95 V, sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.00 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of it (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.32 V at fs 125 C VPWR 1.95 V.
+Driver hs inv_4; worst nominal 0.92 V at fs -40 C VPWR 1.95 V, fs 25 C VPWR 1.95 V, sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.00 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.32 V at fs 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
 |---|---|---|---|---|---|---|---|
@@ -1069,23 +1113,36 @@ Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: t
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.96 | ss -40 C VPWR 1.95 V | 0/200 |
 | VDDL_MIN | 0.98 | fs -40 C VPWR 1.95 V | 3/200 |
+| VDDL_MIN | 0.98 | fs 125 C VPWR 1.95 V | 1/200 |
 | VDDL_MIN | 0.98 | fs 25 C VPWR 1.95 V | 1/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.60 V | 0/200 |
 | VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 25 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
 | tt_025C_1v80 | 0.82 | tt 25 C VPWR 1.95 V | 66/200 |
 | tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 21/200 |
 | tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 4/200 |
 | tt_025C_1v80 | 0.88 | tt 25 C VPWR 1.95 V | 1/200 |
+| tt_025C_1v80 | 0.90 | tt 25 C VPWR 1.95 V | 0/200 |
 | ss_n40C_1v60 | 0.90 | ss -40 C VPWR 1.60 V | 7/200 |
 | ss_n40C_1v60 | 0.92 | ss -40 C VPWR 1.60 V | 0/200 |
 | ff_n40C_1v95 | 0.80 | ff -40 C VPWR 1.95 V | 105/200 |
 | ff_n40C_1v95 | 0.82 | ff -40 C VPWR 1.95 V | 45/200 |
 | ff_n40C_1v95 | 0.84 | ff -40 C VPWR 1.95 V | 11/200 |
 | ff_n40C_1v95 | 0.86 | ff -40 C VPWR 1.95 V | 2/200 |
+| ff_n40C_1v95 | 0.88 | ff -40 C VPWR 1.95 V | 0/200 |
 | ss_100C_1v60 | 0.76 | ss 125 C VPWR 1.60 V | 10/200 |
 | ss_100C_1v60 | 0.76 | ss 25 C VPWR 1.60 V | 60/200 |
 | ss_100C_1v60 | 0.78 | ss 125 C VPWR 1.60 V | 1/200 |
 | ss_100C_1v60 | 0.78 | ss 25 C VPWR 1.60 V | 8/200 |
+| ss_100C_1v60 | 0.80 | ss 125 C VPWR 1.60 V | 0/200 |
 | ss_100C_1v60 | 0.80 | ss 25 C VPWR 1.60 V | 0/200 |
 
 Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch samples fail):
