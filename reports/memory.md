@@ -2,15 +2,27 @@
 
 Written by `ugdc char` (ugdc.char.memory). Every edge of the Liberty tables starts from the DC point of its pre-edge state (settled); in the recent history each edge starts 1 ns after the previous edge's output reached 90 % (10 %) of its rail and its ramp ended (char/corners.yaml `history`). Where the two differ by more than 2 % at a probe point, the whole table is measured both ways, and each entry that differs by more than that holds the larger value in the slow and typical files and the smaller in the fast ones (ff_n40C_1v95).
 
-Cells: ls_hl_1, ls_hl_2, ls_hl_4, ls_lh_1, ls_lh_2, ls_lh_4, ls_lh_8, ls_lh_en_1, ls_lh_en_2, ls_lh_en_4, lsclk_hl_2, lsclk_lh_2, lsclk_lh_4, lsclk_lh_8.
+Cells: ls_hl_1, ls_hl_2, ls_hl_4, ls_lh_1, ls_lh_2, ls_lh_4, ls_lh_8, ls_lh_en_1, ls_lh_en_2, ls_lh_en_4, lsclk_hl_2, lsclk_hl_4, lsclk_lh_2, lsclk_lh_4, lsclk_lh_8.
 
 | cell | file | largest difference | where (arc, entry [slew][load]) | the file holds |
 |---|---|---|---|---|
+| ls_lh_1 | tt_025C_1v80_lv0v90 | 10.1 % | A->X cell_fall [0][0] | larger |
+| ls_lh_2 | tt_025C_1v80_lv0v90 | 31.6 % | A->X cell_fall [0][0] | larger |
+| ls_lh_4 | tt_025C_1v80_lv0v90 | 42.6 % | A->X cell_fall [0][0] | larger |
+| ls_lh_8 | tt_025C_1v80_lv0v90 | 56.3 % | A->X cell_fall [0][0] | larger |
+| ls_lh_en_1 | tt_025C_1v80_lv0v90 | 12.8 % | A->X cell_fall [0][0] | larger |
+| ls_lh_en_2 | tt_025C_1v80_lv0v90 | 33.2 % | A->X cell_fall [0][0] | larger |
+| ls_lh_en_4 | tt_025C_1v80_lv0v90 | 43.6 % | A->X cell_fall [0][0] | larger |
+| lsclk_hl_2 | tt_025C_1v80_lv0v90 | 8.4 % | A->X cell_fall [0][4] | larger |
+| lsclk_lh_2 | tt_025C_1v80_lv0v90 | 29.3 % | A->X cell_fall [0][0] | larger |
+| lsclk_lh_4 | tt_025C_1v80_lv0v90 | 28.4 % | A->X cell_fall [0][0] | larger |
+| lsclk_lh_8 | tt_025C_1v80_lv0v90 | 26.3 % | A->X cell_fall [0][0] | larger |
 | ls_lh_1 | tt_025C_1v80_lv1v00 | 17.2 % | A->X cell_fall [0][0] | larger |
 | ls_lh_2 | tt_025C_1v80_lv1v00 | 35.5 % | A->X cell_fall [0][0] | larger |
 | ls_lh_4 | tt_025C_1v80_lv1v00 | 72.2 % | A->X fall_transition [3][0] | larger |
 | ls_lh_8 | tt_025C_1v80_lv1v00 | 799.0 % | A->X fall_transition [4][0] | larger |
 | ls_lh_en_1 | tt_025C_1v80_lv1v00 | 18.3 % | A->X cell_fall [0][0] | larger |
+| ls_lh_en_2 | tt_025C_1v80_lv1v00 | 34.8 % | A->X cell_fall [0][0] | larger |
 | ls_lh_en_4 | tt_025C_1v80_lv1v00 | 60.2 % | A->X fall_transition [3][0] | larger |
 | lsclk_hl_2 | tt_025C_1v80_lv1v00 | 7.5 % | A->X cell_fall [0][4] | larger |
 | lsclk_lh_2 | tt_025C_1v80_lv1v00 | 70.3 % | A->X cell_fall [4][0] | larger |
@@ -36,9 +48,6 @@ Cells: ls_hl_1, ls_hl_2, ls_hl_4, ls_lh_1, ls_lh_2, ls_lh_4, ls_lh_8, ls_lh_en_1
 | lsclk_lh_2 | tt_025C_1v80_lv1v50 | 12.5 % | A->X cell_fall [4][0] | larger |
 | lsclk_lh_4 | tt_025C_1v80_lv1v50 | 12.3 % | A->X cell_fall [4][0] | larger |
 | lsclk_lh_8 | tt_025C_1v80_lv1v50 | 12.0 % | A->X cell_fall [4][0] | larger |
-| ls_hl_1 | ss_n40C_1v60_lv0v80 | 241.0 % | A->X fall_transition [0][1] | larger |
-| ls_hl_2 | ss_n40C_1v60_lv0v80 | 323.7 % | A->X fall_transition [1][0] | larger |
-| ls_hl_4 | ss_n40C_1v60_lv0v80 | 339.8 % | A->X fall_transition [0][2] | larger |
 | ls_hl_1 | ss_n40C_1v60_lv0v90 | 275.4 % | A->X fall_transition [0][0] | larger |
 | ls_hl_2 | ss_n40C_1v60_lv0v90 | 348.1 % | A->X fall_transition [1][0] | larger |
 | ls_hl_4 | ss_n40C_1v60_lv0v90 | 427.9 % | A->X fall_transition [2][0] | larger |
@@ -69,6 +78,7 @@ Cells: ls_hl_1, ls_hl_2, ls_hl_4, ls_lh_1, ls_lh_2, ls_lh_4, ls_lh_8, ls_lh_en_1
 | ls_lh_4 | ff_n40C_1v95_lv1v00 | 24.7 % | A->X cell_fall [0][0] | smaller |
 | ls_lh_8 | ff_n40C_1v95_lv1v00 | 38.2 % | A->X cell_fall [0][0] | smaller |
 | ls_lh_en_1 | ff_n40C_1v95_lv1v00 | 5.4 % | A->X cell_fall [0][0] | smaller |
+| ls_lh_en_2 | ff_n40C_1v95_lv1v00 | 17.0 % | A->X cell_fall [0][0] | smaller |
 | ls_lh_en_4 | ff_n40C_1v95_lv1v00 | 25.1 % | A->X cell_fall [0][0] | smaller |
 | lsclk_lh_2 | ff_n40C_1v95_lv1v00 | 11.3 % | A->X cell_fall [0][0] | smaller |
 | lsclk_lh_4 | ff_n40C_1v95_lv1v00 | 10.9 % | A->X cell_fall [0][0] | smaller |
@@ -93,6 +103,9 @@ Cells: ls_hl_1, ls_hl_2, ls_hl_4, ls_lh_1, ls_lh_2, ls_lh_4, ls_lh_8, ls_lh_en_1
 | lsclk_lh_2 | ff_n40C_1v95_lv1v65 | 7.2 % | A->X cell_fall [4][0] | smaller |
 | lsclk_lh_4 | ff_n40C_1v95_lv1v65 | 7.1 % | A->X cell_fall [4][0] | smaller |
 | lsclk_lh_8 | ff_n40C_1v95_lv1v65 | 6.8 % | A->X cell_fall [4][0] | smaller |
+| ls_hl_1 | ss_100C_1v60_lv0v75 | 6.1 % | A->X cell_fall [0][4] | larger |
+| lsclk_hl_2 | ss_100C_1v60_lv0v75 | 11.5 % | A->X cell_fall [0][4] | larger |
+| lsclk_hl_4 | ss_100C_1v60_lv0v75 | 6.2 % | A->X cell_fall [0][4] | larger |
 | ls_lh_1 | ss_100C_1v60_lv1v08 | 25.6 % | A->X cell_fall [4][0] | larger |
 | ls_lh_2 | ss_100C_1v60_lv1v08 | 199.3 % | A->X fall_transition [4][0] | larger |
 | ls_lh_4 | ss_100C_1v60_lv1v08 | 166.5 % | A->X fall_transition [4][0] | larger |

@@ -14,7 +14,7 @@ high-to-low level shifter: X = A. 10 sites, 4.80 x 3.33 um = 15.98 um^2.
 | VPB | supply | - | met1 |
 | VPWR | supply | - | met1 |
 
-Stated VDDL range (output): 0.8 V to 1.8 V (ss: minimum VDDL measured below).
+Stated VDDL range (output): 0.3 V to 1.8 V (ss: minimum VDDL measured below).
 
 ## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
 
@@ -50,29 +50,53 @@ Input capacitance: A 4.88 fF. Leakage (mean over input states): 0.0189 nW.
 
 Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.080 V at VDDL 1.08 V.
 
-Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): <= 0.3 (sweep floor) V; stated 0.8 V.
+Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): <= 0.3 (sweep floor) V; stated 0.3 V.
 
-## Minimum VDDL at every corner, input driven by an hs inverter (reports/minvddl.md)
+## Minimum VDDL at every condition beside the hs floor and the device bound, input driven by an hs inverter (reports/minvddl.md)
 
-Driver hs inv_1; worst 0.30 V; stated VDDL_MIN 0.80 V.
+Driver hs inv_1; worst nominal 0.30 V at every condition; stated VDDL_MIN 0.30 V: the worst nominal minimum (a high-to-low shifter's VDDL is its output rail; measured from 1.08 V down to 0.30 V, the table's range); worst gap to the larger of hs floor and device bound -0.18 V at ff 125 C VPWR 1.60 V, ff 125 C VPWR 1.95 V.
 
-| process | T (C) | VPWR 1.60 V | VPWR 1.95 V |
-|---|---|---|---|
-| tt | -40 | **0.30** | **0.30** |
-| tt | 25 | **0.30** | **0.30** |
-| tt | 125 | **0.30** | **0.30** |
-| ss | -40 | **0.30** | **0.30** |
-| ss | 25 | **0.30** | **0.30** |
-| ss | 125 | **0.30** | **0.30** |
-| ff | -40 | **0.30** | **0.30** |
-| ff | 25 | **0.30** | **0.30** |
-| ff | 125 | **0.30** | **0.30** |
-| sf | -40 | **0.30** | **0.30** |
-| sf | 25 | **0.30** | **0.30** |
-| sf | 125 | **0.30** | **0.30** |
-| fs | -40 | **0.30** | **0.30** |
-| fs | 25 | **0.30** | **0.30** |
-| fs | 125 | **0.30** | **0.30** |
+| process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.60 | 0.84 | 0.84 | **0.30** | -0.54 | -0.54 |
+| tt | -40 | 1.95 | 0.84 | 0.84 | **0.30** | -0.54 | -0.54 |
+| tt | 25 | 1.60 | 0.68 | 0.68 | **0.30** | -0.38 | -0.38 |
+| tt | 25 | 1.95 | 0.68 | 0.70 | **0.30** | -0.38 | -0.40 |
+| tt | 125 | 1.60 | 0.50 | 0.54 | **0.30** | -0.20 | -0.24 |
+| tt | 125 | 1.95 | 0.50 | 0.56 | **0.30** | -0.20 | -0.26 |
+| ss | -40 | 1.60 | 0.90 | 0.90 | **0.30** | -0.60 | -0.60 |
+| ss | -40 | 1.95 | 0.90 | 0.90 | **0.30** | -0.60 | -0.60 |
+| ss | 25 | 1.60 | 0.74 | 0.74 | **0.30** | -0.44 | -0.44 |
+| ss | 25 | 1.95 | 0.74 | 0.74 | **0.30** | -0.44 | -0.44 |
+| ss | 125 | 1.60 | 0.58 | 0.60 | **0.30** | -0.28 | -0.30 |
+| ss | 125 | 1.95 | 0.58 | 0.62 | **0.30** | -0.28 | -0.32 |
+| ff | -40 | 1.60 | 0.76 | 0.76 | **0.30** | -0.46 | -0.46 |
+| ff | -40 | 1.95 | 0.76 | 0.76 | **0.30** | -0.46 | -0.46 |
+| ff | 25 | 1.60 | 0.60 | 0.62 | **0.30** | -0.30 | -0.32 |
+| ff | 25 | 1.95 | 0.60 | 0.64 | **0.30** | -0.30 | -0.34 |
+| ff | 125 | 1.60 | 0.42 | 0.48 | **0.30** | -0.12 | -0.18 |
+| ff | 125 | 1.95 | 0.42 | 0.48 | **0.30** | -0.12 | -0.18 |
+| sf | -40 | 1.60 | 0.92 | 0.90 | **0.30** | -0.62 | -0.60 |
+| sf | -40 | 1.95 | 0.92 | 0.90 | **0.30** | -0.62 | -0.60 |
+| sf | 25 | 1.60 | 0.76 | 0.74 | **0.30** | -0.46 | -0.44 |
+| sf | 25 | 1.95 | 0.76 | 0.74 | **0.30** | -0.46 | -0.44 |
+| sf | 125 | 1.60 | 0.50 | 0.52 | **0.30** | -0.20 | -0.22 |
+| sf | 125 | 1.95 | 0.50 | 0.52 | **0.30** | -0.20 | -0.22 |
+| fs | -40 | 1.60 | 0.76 | 0.76 | **0.30** | -0.46 | -0.46 |
+| fs | -40 | 1.95 | 0.76 | 0.78 | **0.30** | -0.46 | -0.48 |
+| fs | 25 | 1.60 | 0.68 | 0.70 | **0.30** | -0.38 | -0.40 |
+| fs | 25 | 1.95 | 0.68 | 0.70 | **0.30** | -0.38 | -0.40 |
+| fs | 125 | 1.60 | 0.56 | 0.60 | **0.30** | -0.26 | -0.30 |
+| fs | 125 | 1.95 | 0.56 | 0.60 | **0.30** | -0.26 | -0.30 |
+
+Minimum per Liberty PVT (the table's conditions it covers):
+
+| PVT | covers | minimum |
+|---|---|---|
+| tt_025C_1v80 | tt 25 C 1.60 V, tt 25 C 1.95 V | 0.30 |
+| ss_n40C_1v60 | ss -40 C 1.60 V | 0.30 |
+| ff_n40C_1v95 | ff -40 C 1.95 V | 0.30 |
+| ss_100C_1v60 | ss 25 C 1.60 V, ss 125 C 1.60 V | 0.30 |
 
 ![delay and energy vs VDDL](ugdc__ls_hl_2.vddl.png)
 

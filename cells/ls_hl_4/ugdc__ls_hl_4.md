@@ -14,7 +14,7 @@ high-to-low level shifter: X = A. 17 sites, 8.16 x 3.33 um = 27.17 um^2.
 | VPB | supply | - | met1 |
 | VPWR | supply | - | met1 |
 
-Stated VDDL range (output): 0.8 V to 1.8 V (ss: minimum VDDL measured below).
+Stated VDDL range (output): 0.3 V to 1.8 V (ss: minimum VDDL measured below).
 
 ## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
 
@@ -50,29 +50,53 @@ Input capacitance: A 7.01 fF. Leakage (mean over input states): 0.0356 nW.
 
 Output swing of X (stated: 0 to VDDL; operating points): 0.000 V to 1.080 V at VDDL 1.08 V.
 
-Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): <= 0.3 (sweep floor) V; stated 0.8 V.
+Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): <= 0.3 (sweep floor) V; stated 0.3 V.
 
-## Minimum VDDL at every corner, input driven by an hs inverter (reports/minvddl.md)
+## Minimum VDDL at every condition beside the hs floor and the device bound, input driven by an hs inverter (reports/minvddl.md)
 
-Driver hs inv_4; worst 0.30 V; stated VDDL_MIN 0.80 V.
+Driver hs inv_4; worst nominal 0.30 V at every condition; stated VDDL_MIN 0.30 V: the worst nominal minimum (a high-to-low shifter's VDDL is its output rail; measured from 1.08 V down to 0.30 V, the table's range); worst gap to the larger of hs floor and device bound -0.16 V at ff 125 C VPWR 1.60 V.
 
-| process | T (C) | VPWR 1.60 V | VPWR 1.95 V |
-|---|---|---|---|
-| tt | -40 | **0.30** | **0.30** |
-| tt | 25 | **0.30** | **0.30** |
-| tt | 125 | **0.30** | **0.30** |
-| ss | -40 | **0.30** | **0.30** |
-| ss | 25 | **0.30** | **0.30** |
-| ss | 125 | **0.30** | **0.30** |
-| ff | -40 | **0.30** | **0.30** |
-| ff | 25 | **0.30** | **0.30** |
-| ff | 125 | **0.30** | **0.30** |
-| sf | -40 | **0.30** | **0.30** |
-| sf | 25 | **0.30** | **0.30** |
-| sf | 125 | **0.30** | **0.30** |
-| fs | -40 | **0.30** | **0.30** |
-| fs | 25 | **0.30** | **0.30** |
-| fs | 125 | **0.30** | **0.30** |
+| process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.60 | 0.82 | 0.80 | **0.30** | -0.52 | -0.50 |
+| tt | -40 | 1.95 | 0.82 | 0.80 | **0.30** | -0.52 | -0.50 |
+| tt | 25 | 1.60 | 0.64 | 0.66 | **0.30** | -0.34 | -0.36 |
+| tt | 25 | 1.95 | 0.64 | 0.66 | **0.30** | -0.34 | -0.36 |
+| tt | 125 | 1.60 | 0.48 | 0.52 | **0.30** | -0.18 | -0.22 |
+| tt | 125 | 1.95 | 0.48 | 0.54 | **0.30** | -0.18 | -0.24 |
+| ss | -40 | 1.60 | 0.88 | 0.86 | **0.30** | -0.58 | -0.56 |
+| ss | -40 | 1.95 | 0.88 | 0.86 | **0.30** | -0.58 | -0.56 |
+| ss | 25 | 1.60 | 0.72 | 0.72 | **0.30** | -0.42 | -0.42 |
+| ss | 25 | 1.95 | 0.72 | 0.72 | **0.30** | -0.42 | -0.42 |
+| ss | 125 | 1.60 | 0.56 | 0.58 | **0.30** | -0.26 | -0.28 |
+| ss | 125 | 1.95 | 0.56 | 0.58 | **0.30** | -0.26 | -0.28 |
+| ff | -40 | 1.60 | 0.74 | 0.74 | **0.30** | -0.44 | -0.44 |
+| ff | -40 | 1.95 | 0.74 | 0.74 | **0.30** | -0.44 | -0.44 |
+| ff | 25 | 1.60 | 0.56 | 0.60 | **0.30** | -0.26 | -0.30 |
+| ff | 25 | 1.95 | 0.56 | 0.60 | **0.30** | -0.26 | -0.30 |
+| ff | 125 | 1.60 | 0.40 | 0.46 | **0.30** | -0.10 | -0.16 |
+| ff | 125 | 1.95 | 0.40 | 0.48 | **0.30** | -0.10 | -0.18 |
+| sf | -40 | 1.60 | 0.92 | 0.88 | **0.30** | -0.62 | -0.58 |
+| sf | -40 | 1.95 | 0.92 | 0.88 | **0.30** | -0.62 | -0.58 |
+| sf | 25 | 1.60 | 0.74 | 0.72 | **0.30** | -0.44 | -0.42 |
+| sf | 25 | 1.95 | 0.74 | 0.72 | **0.30** | -0.44 | -0.42 |
+| sf | 125 | 1.60 | 0.46 | 0.50 | **0.30** | -0.16 | -0.20 |
+| sf | 125 | 1.95 | 0.46 | 0.50 | **0.30** | -0.16 | -0.20 |
+| fs | -40 | 1.60 | 0.74 | 0.74 | **0.30** | -0.44 | -0.44 |
+| fs | -40 | 1.95 | 0.74 | 0.74 | **0.30** | -0.44 | -0.44 |
+| fs | 25 | 1.60 | 0.66 | 0.68 | **0.30** | -0.36 | -0.38 |
+| fs | 25 | 1.95 | 0.66 | 0.68 | **0.30** | -0.36 | -0.38 |
+| fs | 125 | 1.60 | 0.56 | 0.58 | **0.30** | -0.26 | -0.28 |
+| fs | 125 | 1.95 | 0.56 | 0.58 | **0.30** | -0.26 | -0.28 |
+
+Minimum per Liberty PVT (the table's conditions it covers):
+
+| PVT | covers | minimum |
+|---|---|---|
+| tt_025C_1v80 | tt 25 C 1.60 V, tt 25 C 1.95 V | 0.30 |
+| ss_n40C_1v60 | ss -40 C 1.60 V | 0.30 |
+| ff_n40C_1v95 | ff -40 C 1.95 V | 0.30 |
+| ss_100C_1v60 | ss 25 C 1.60 V, ss 125 C 1.60 V | 0.30 |
 
 ![delay and energy vs VDDL](ugdc__ls_hl_4.vddl.png)
 
@@ -91,7 +115,7 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 
 | target | measured | limit | verdict |
 |---|---|---|---|
-| lowest VDDL that switches at every corner, driven input (V) | 0.3 | 0.8 | met |
+| minimum VDDL above the larger of hs floor and device bound, worst condition, driven input (V) | -0.16 | 0.02 | met |
 
 ## Devices (from the CDL)
 

@@ -14,7 +14,7 @@ low-to-high level shifter: X = A. 12 sites, 5.76 x 3.33 um = 19.18 um^2.
 | VPB | supply | - | met1 |
 | VPWR | supply | - | met1 |
 
-Stated VDDL range (input): 0.96 V to 1.8 V (ss: minimum VDDL measured below).
+Stated VDDL range (input): 0.9 V to 1.8 V (ss: minimum VDDL measured below).
 
 ## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
 
@@ -46,29 +46,125 @@ Input capacitance: A 5.42 fF. Leakage (mean over input states): 0.381 nW.
 
 Input capacitance: A 4.77 fF. Leakage (mean over input states): 0.0135 nW.
 
-Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.96 V.
+Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 1.02 V.
 
-## Minimum VDDL at every corner, input driven by an hs inverter (reports/minvddl.md)
+## Minimum VDDL at every condition beside the hs floor and the device bound, input driven by an hs inverter (reports/minvddl.md)
 
-Driver hs inv_1; worst 0.96 V; stated VDDL_MIN 0.96 V.
+Driver hs inv_1; worst nominal 0.96 V at sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.02 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.34 V at ff 125 C VPWR 1.95 V, fs 125 C VPWR 1.95 V.
+
+| process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.60 | 0.84 | 0.84 | 0.88 | +0.04 | +0.04 |
+| tt | -40 | 1.95 | 0.84 | 0.84 | 0.88 | +0.04 | +0.04 |
+| tt | 25 | 1.60 | 0.68 | 0.68 | 0.74 | +0.06 | +0.06 |
+| tt | 25 | 1.95 | 0.68 | 0.70 | 0.84 | +0.16 | +0.14 |
+| tt | 125 | 1.60 | 0.50 | 0.54 | 0.74 | +0.24 | +0.20 |
+| tt | 125 | 1.95 | 0.50 | 0.56 | 0.84 | +0.34 | +0.28 |
+| ss | -40 | 1.60 | 0.90 | 0.90 | 0.94 | +0.04 | +0.04 |
+| ss | -40 | 1.95 | 0.90 | 0.90 | 0.94 | +0.04 | +0.04 |
+| ss | 25 | 1.60 | 0.74 | 0.74 | 0.80 | +0.06 | +0.06 |
+| ss | 25 | 1.95 | 0.74 | 0.74 | 0.84 | +0.10 | +0.10 |
+| ss | 125 | 1.60 | 0.58 | 0.60 | 0.74 | +0.16 | +0.14 |
+| ss | 125 | 1.95 | 0.58 | 0.62 | 0.84 | +0.26 | +0.22 |
+| ff | -40 | 1.60 | 0.76 | 0.76 | 0.82 | +0.06 | +0.06 |
+| ff | -40 | 1.95 | 0.76 | 0.76 | 0.84 | +0.08 | +0.08 |
+| ff | 25 | 1.60 | 0.60 | 0.62 | 0.72 | +0.12 | +0.10 |
+| ff | 25 | 1.95 | 0.60 | 0.64 | 0.82 | +0.22 | +0.18 |
+| ff | 125 | 1.60 | 0.42 | 0.48 | 0.72 | +0.30 | +0.24 |
+| ff | 125 | 1.95 | 0.42 | 0.48 | 0.82 | +0.40 | +0.34 |
+| sf | -40 | 1.60 | 0.92 | 0.90 | **0.96** | +0.04 | +0.06 |
+| sf | -40 | 1.95 | 0.92 | 0.90 | **0.96** | +0.04 | +0.06 |
+| sf | 25 | 1.60 | 0.76 | 0.74 | 0.82 | +0.06 | +0.08 |
+| sf | 25 | 1.95 | 0.76 | 0.74 | 0.82 | +0.06 | +0.08 |
+| sf | 125 | 1.60 | 0.50 | 0.52 | 0.64 | +0.14 | +0.12 |
+| sf | 125 | 1.95 | 0.50 | 0.52 | 0.74 | +0.24 | +0.22 |
+| fs | -40 | 1.60 | 0.76 | 0.76 | 0.84 | +0.08 | +0.08 |
+| fs | -40 | 1.95 | 0.76 | 0.78 | 0.94 | +0.18 | +0.16 |
+| fs | 25 | 1.60 | 0.68 | 0.70 | 0.84 | +0.16 | +0.14 |
+| fs | 25 | 1.95 | 0.68 | 0.70 | 0.94 | +0.26 | +0.24 |
+| fs | 125 | 1.60 | 0.56 | 0.60 | 0.84 | +0.28 | +0.24 |
+| fs | 125 | 1.95 | 0.56 | 0.60 | 0.94 | +0.38 | +0.34 |
+
+Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: the cell's minimum there):
+
+| search | VDDL (V) | condition | failing samples |
+|---|---|---|---|
+| VDDL_MIN | 0.96 | fs -40 C VPWR 1.95 V | 36/200 |
+| VDDL_MIN | 0.96 | fs 125 C VPWR 1.95 V | 35/200 |
+| VDDL_MIN | 0.96 | fs 25 C VPWR 1.95 V | 32/200 |
+| VDDL_MIN | 0.96 | sf -40 C VPWR 1.60 V | 83/200 |
+| VDDL_MIN | 0.96 | sf -40 C VPWR 1.95 V | 103/200 |
+| VDDL_MIN | 0.96 | ss -40 C VPWR 1.60 V | 2/200 |
+| VDDL_MIN | 0.96 | ss -40 C VPWR 1.95 V | 3/200 |
+| VDDL_MIN | 0.98 | fs -40 C VPWR 1.95 V | 11/200 |
+| VDDL_MIN | 0.98 | fs 125 C VPWR 1.95 V | 12/200 |
+| VDDL_MIN | 0.98 | fs 25 C VPWR 1.95 V | 10/200 |
+| VDDL_MIN | 0.98 | sf -40 C VPWR 1.60 V | 5/200 |
+| VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 6/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs -40 C VPWR 1.95 V | 2/200 |
+| VDDL_MIN | 1.00 | fs 125 C VPWR 1.95 V | 2/200 |
+| VDDL_MIN | 1.00 | fs 25 C VPWR 1.95 V | 2/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | fs 25 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.02 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.02 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.02 | ss -40 C VPWR 1.95 V | 0/200 |
+| tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 56/200 |
+| tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 17/200 |
+| tt_025C_1v80 | 0.88 | tt 25 C VPWR 1.95 V | 4/200 |
+| tt_025C_1v80 | 0.90 | tt 25 C VPWR 1.95 V | 0/200 |
+| ss_n40C_1v60 | 0.94 | ss -40 C VPWR 1.60 V | 46/200 |
+| ss_n40C_1v60 | 0.96 | ss -40 C VPWR 1.60 V | 2/200 |
+| ss_n40C_1v60 | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
+| ff_n40C_1v95 | 0.84 | ff -40 C VPWR 1.95 V | 43/200 |
+| ff_n40C_1v95 | 0.86 | ff -40 C VPWR 1.95 V | 10/200 |
+| ff_n40C_1v95 | 0.88 | ff -40 C VPWR 1.95 V | 2/200 |
+| ff_n40C_1v95 | 0.90 | ff -40 C VPWR 1.95 V | 0/200 |
+| ss_100C_1v60 | 0.80 | ss 125 C VPWR 1.60 V | 0/200 |
+| ss_100C_1v60 | 0.80 | ss 25 C VPWR 1.60 V | 67/200 |
+| ss_100C_1v60 | 0.82 | ss 125 C VPWR 1.60 V | 0/200 |
+| ss_100C_1v60 | 0.82 | ss 25 C VPWR 1.60 V | 5/200 |
+| ss_100C_1v60 | 0.84 | ss 125 C VPWR 1.60 V | 0/200 |
+| ss_100C_1v60 | 0.84 | ss 25 C VPWR 1.60 V | 0/200 |
+
+Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch samples fail):
+
+| PVT | covers | minimum |
+|---|---|---|
+| tt_025C_1v80 | tt 25 C 1.60 V, tt 25 C 1.95 V | 0.90 |
+| ss_n40C_1v60 | ss -40 C 1.60 V | 0.98 |
+| ff_n40C_1v95 | ff -40 C 1.95 V | 0.90 |
+| ss_100C_1v60 | ss 25 C 1.60 V, ss 125 C 1.60 V | 0.84 |
+
+## Power-up, VDDL ramped from 0 (reports/powerup.md)
+
+Driver hs inv_1; stated VDDL_MIN 1.02 V; 30 of 30 conditions pass; settled by 100000 ns after the last edge everywhere it settled; highest settled current against leakage: 4.351e-09 A vs 4.351e-09 A (x1.0000) at ss 125 C VPWR 1.95 V.
 
 | process | T (C) | VPWR 1.60 V | VPWR 1.95 V |
 |---|---|---|---|
-| tt | -40 | 0.88 | 0.88 |
-| tt | 25 | 0.74 | 0.84 |
-| tt | 125 | 0.74 | 0.84 |
-| ss | -40 | 0.94 | 0.94 |
-| ss | 25 | 0.80 | 0.84 |
-| ss | 125 | 0.74 | 0.84 |
-| ff | -40 | 0.82 | 0.84 |
-| ff | 25 | 0.72 | 0.82 |
-| ff | 125 | 0.72 | 0.82 |
-| sf | -40 | **0.96** | **0.96** |
-| sf | 25 | 0.82 | 0.82 |
-| sf | 125 | 0.64 | 0.74 |
-| fs | -40 | 0.84 | 0.94 |
-| fs | 25 | 0.84 | 0.94 |
-| fs | 125 | 0.84 | 0.94 |
+| tt | -40 | pass (100000 ns) | pass (100000 ns) |
+| tt | 25 | pass (100000 ns) | pass (10000 ns) |
+| tt | 125 | pass (1000 ns) | pass (1000 ns) |
+| ss | -40 | pass (100000 ns) | pass (100000 ns) |
+| ss | 25 | pass (100000 ns) | pass (100000 ns) |
+| ss | 125 | pass (1000 ns) | pass (1000 ns) |
+| ff | -40 | pass (100000 ns) | pass (100000 ns) |
+| ff | 25 | pass (10000 ns) | pass (10000 ns) |
+| ff | 125 | pass (1000 ns) | pass (100 ns) |
+| sf | -40 | pass (100000 ns) | pass (100000 ns) |
+| sf | 25 | pass (100000 ns) | pass (100000 ns) |
+| sf | 125 | pass (10000 ns) | pass (10000 ns) |
+| fs | -40 | pass (100000 ns) | pass (100000 ns) |
+| fs | 25 | pass (10000 ns) | pass (1000 ns) |
+| fs | 125 | pass (100 ns) | pass (100 ns) |
 
 ![delay and energy vs VDDL](ugdc__lsclk_lh_2.vddl.png)
 
@@ -89,7 +185,7 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 
 | target | measured | limit | verdict |
 |---|---|---|---|
-| lowest VDDL that switches at every corner, driven input (V) | 0.96 | 0.8 | missed by 0.16 |
+| minimum VDDL above the larger of hs floor and device bound, worst condition, driven input (V) | 0.34 | 0.02 | missed by 0.32 |
 | clock pin capacitance, tt (fF) | 5.42 | 2 | missed by 3.42 |
 | energy per cycle / kit cell's (tt) | 0.629 | 0.5 | missed by 0.129 |
 | |rise - fall| / slower edge (tt) | 0.135 | 0.05 | missed by 0.0846 |
@@ -103,7 +199,7 @@ Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
 | tt | 49.8 | 49.9 | 50.3 | 50.5 | 50.5 | 50.6 |
 | ss | 53.6 | 51.2 | 51.6 | 51.3 | 51.5 | 51.6 |
 
-- min_vddl: driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.
+- min_vddl_gap: cold, the cell stops within a step or two of the kit's own VDDL logic (the hs floor) and of the device bound; warm and at the higher VPWR (ff and fs, 125 C, 1.95 V: the table) it stops far above both. The difference is contention: the latch's input nfet, with only VDDL of gate drive, must pull its node down against the cross-coupled hvt pull-up that holds it, while the floor's and the bound's stages have nothing fighting them. Warm and at high VPWR that pull-up is at its strongest against the nfet (a fast pfet at fs, the whole VPWR of gate drive), and the VDDL the nfet needs to win falls far less with the threshold than a contention-free stage's does. The series pfet on each side (gate on that side's input) weakens the pull-up only by VDDL's gate drive; closing the gap needs a latch whose pull-up gives way while the input switches (a load cut off by the input's edge, or a current-limited one). The schematic study's long hvt series pull-ups (studies/) fix fs cold, not the warm corners.
 - clock_pin_cap: A drives MN1's and MP2S's gates and is also the source of MN2, the complement device (gate at VDDL) that pulls OUT low when A falls: OUT's charge returns through the A pin, and that charge is most of the pin's capacitance. The alternative, a VDDL inverter for the complement, puts a pfet on VDDL's gate drive, which does not switch at ss -40 C near 0.8 V, and a VDDL nwell island for it does not fit the hs row beside the VPWR nwell (see ls_hl_1). Missed rather than give up the 0.8 V minimum.
 - energy_vs_kit: at the quoted load the load's own C V^2 is about a third of the cycle's energy; the rest is the latch (OUT swings to VPWR at low VDDL) and the three-stage output buffer that balances the edges.
 - edge_balance: the edges were balanced for a clock, whose input was high only a few nanoseconds before it falls; the Liberty now states each edge from a settled start, and after A has been high that long OUT has crept on up to VPWR through MP1S (gate at VDDL, barely on), so the latch has more to pull down and the fall is the slower edge. With a recent previous edge the two are still balanced (reports/memory.md). Balancing both needs a latch without the slow node.

@@ -14,7 +14,7 @@ low-to-high level shifter: X = A. 13 sites, 6.24 x 3.33 um = 20.78 um^2.
 | VPB | supply | - | met1 |
 | VPWR | supply | - | met1 |
 
-Stated VDDL range (input): 0.92 V to 1.8 V (ss: minimum VDDL measured below).
+Stated VDDL range (input): 0.88 V to 1.8 V (ss: minimum VDDL measured below).
 
 ## tt: 25 C, VPWR 1.8 V, VDDL 1.2 V, input transition 0.04 ns
 
@@ -46,29 +46,134 @@ Input capacitance: A 5.43 fF. Leakage (mean over input states): 0.489 nW.
 
 Input capacitance: A 4.77 fF. Leakage (mean over input states): 0.0163 nW.
 
-Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 0.92 V.
+Minimum VDDL at ss, ideal-source input (outputs at their rails within 5 ns): 0.76 V; stated 1.0 V.
 
-## Minimum VDDL at every corner, input driven by an hs inverter (reports/minvddl.md)
+## Minimum VDDL at every condition beside the hs floor and the device bound, input driven by an hs inverter (reports/minvddl.md)
 
-Driver hs inv_4; worst 0.92 V; stated VDDL_MIN 0.92 V.
+Driver hs inv_4; worst nominal 0.92 V at fs -40 C VPWR 1.95 V, fs 25 C VPWR 1.95 V, sf -40 C VPWR 1.60 V, sf -40 C VPWR 1.95 V; stated VDDL_MIN 1.00 V: the worst nominal minimum, raised in 0.02 V steps until all 200 mismatch samples pass at every condition whose nominal minimum lies within 0.06 V of the worst (kit `_mm` sections, seeds 11, 12, 13, 14, 50 a deck) and at or above its minimum at every PVT; worst gap to the larger of hs floor and device bound +0.32 V at fs 125 C VPWR 1.95 V.
+
+| process | T (C) | VPWR (V) | hs floor | device bound | cell | cell - floor | cell - bound |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.60 | 0.82 | 0.80 | 0.84 | +0.02 | +0.04 |
+| tt | -40 | 1.95 | 0.82 | 0.80 | 0.84 | +0.02 | +0.04 |
+| tt | 25 | 1.60 | 0.64 | 0.66 | 0.72 | +0.08 | +0.06 |
+| tt | 25 | 1.95 | 0.64 | 0.66 | 0.82 | +0.18 | +0.16 |
+| tt | 125 | 1.60 | 0.48 | 0.52 | 0.72 | +0.24 | +0.20 |
+| tt | 125 | 1.95 | 0.48 | 0.54 | 0.80 | +0.32 | +0.26 |
+| ss | -40 | 1.60 | 0.88 | 0.86 | 0.90 | +0.02 | +0.04 |
+| ss | -40 | 1.95 | 0.88 | 0.86 | 0.90 | +0.02 | +0.04 |
+| ss | 25 | 1.60 | 0.72 | 0.72 | 0.76 | +0.04 | +0.04 |
+| ss | 25 | 1.95 | 0.72 | 0.72 | 0.82 | +0.10 | +0.10 |
+| ss | 125 | 1.60 | 0.56 | 0.58 | 0.72 | +0.16 | +0.14 |
+| ss | 125 | 1.95 | 0.56 | 0.58 | 0.82 | +0.26 | +0.24 |
+| ff | -40 | 1.60 | 0.74 | 0.74 | 0.78 | +0.04 | +0.04 |
+| ff | -40 | 1.95 | 0.74 | 0.74 | 0.80 | +0.06 | +0.06 |
+| ff | 25 | 1.60 | 0.56 | 0.60 | 0.70 | +0.14 | +0.10 |
+| ff | 25 | 1.95 | 0.56 | 0.60 | 0.78 | +0.22 | +0.18 |
+| ff | 125 | 1.60 | 0.40 | 0.46 | 0.70 | +0.30 | +0.24 |
+| ff | 125 | 1.95 | 0.40 | 0.48 | 0.78 | +0.38 | +0.30 |
+| sf | -40 | 1.60 | 0.92 | 0.88 | **0.92** | +0.00 | +0.04 |
+| sf | -40 | 1.95 | 0.92 | 0.88 | **0.92** | +0.00 | +0.04 |
+| sf | 25 | 1.60 | 0.74 | 0.72 | 0.76 | +0.02 | +0.04 |
+| sf | 25 | 1.95 | 0.74 | 0.72 | 0.76 | +0.02 | +0.04 |
+| sf | 125 | 1.60 | 0.46 | 0.50 | 0.62 | +0.16 | +0.12 |
+| sf | 125 | 1.95 | 0.46 | 0.50 | 0.70 | +0.24 | +0.20 |
+| fs | -40 | 1.60 | 0.74 | 0.74 | 0.82 | +0.08 | +0.08 |
+| fs | -40 | 1.95 | 0.74 | 0.74 | **0.92** | +0.18 | +0.18 |
+| fs | 25 | 1.60 | 0.66 | 0.68 | 0.82 | +0.16 | +0.14 |
+| fs | 25 | 1.95 | 0.66 | 0.68 | **0.92** | +0.26 | +0.24 |
+| fs | 125 | 1.60 | 0.56 | 0.58 | 0.82 | +0.26 | +0.24 |
+| fs | 125 | 1.95 | 0.56 | 0.58 | 0.90 | +0.34 | +0.32 |
+
+Mismatch trials (200 samples each; search VDDL_MIN: the stated minimum, a PVT: the cell's minimum there):
+
+| search | VDDL (V) | condition | failing samples |
+|---|---|---|---|
+| VDDL_MIN | 0.92 | fs -40 C VPWR 1.95 V | 95/200 |
+| VDDL_MIN | 0.92 | fs 125 C VPWR 1.95 V | 56/200 |
+| VDDL_MIN | 0.92 | fs 25 C VPWR 1.95 V | 74/200 |
+| VDDL_MIN | 0.92 | sf -40 C VPWR 1.60 V | 6/200 |
+| VDDL_MIN | 0.92 | sf -40 C VPWR 1.95 V | 9/200 |
+| VDDL_MIN | 0.92 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.92 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.94 | fs -40 C VPWR 1.95 V | 57/200 |
+| VDDL_MIN | 0.94 | fs 125 C VPWR 1.95 V | 28/200 |
+| VDDL_MIN | 0.94 | fs 25 C VPWR 1.95 V | 39/200 |
+| VDDL_MIN | 0.94 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.94 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.94 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.94 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.96 | fs -40 C VPWR 1.95 V | 26/200 |
+| VDDL_MIN | 0.96 | fs 125 C VPWR 1.95 V | 5/200 |
+| VDDL_MIN | 0.96 | fs 25 C VPWR 1.95 V | 13/200 |
+| VDDL_MIN | 0.96 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.96 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.96 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.96 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.98 | fs -40 C VPWR 1.95 V | 3/200 |
+| VDDL_MIN | 0.98 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.98 | fs 25 C VPWR 1.95 V | 1/200 |
+| VDDL_MIN | 0.98 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.98 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 0.98 | ss -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 125 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | fs 25 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | sf -40 C VPWR 1.95 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.60 V | 0/200 |
+| VDDL_MIN | 1.00 | ss -40 C VPWR 1.95 V | 0/200 |
+| tt_025C_1v80 | 0.82 | tt 25 C VPWR 1.95 V | 60/200 |
+| tt_025C_1v80 | 0.84 | tt 25 C VPWR 1.95 V | 29/200 |
+| tt_025C_1v80 | 0.86 | tt 25 C VPWR 1.95 V | 5/200 |
+| tt_025C_1v80 | 0.88 | tt 25 C VPWR 1.95 V | 0/200 |
+| ss_n40C_1v60 | 0.90 | ss -40 C VPWR 1.60 V | 5/200 |
+| ss_n40C_1v60 | 0.92 | ss -40 C VPWR 1.60 V | 0/200 |
+| ff_n40C_1v95 | 0.80 | ff -40 C VPWR 1.95 V | 102/200 |
+| ff_n40C_1v95 | 0.82 | ff -40 C VPWR 1.95 V | 49/200 |
+| ff_n40C_1v95 | 0.84 | ff -40 C VPWR 1.95 V | 18/200 |
+| ff_n40C_1v95 | 0.86 | ff -40 C VPWR 1.95 V | 2/200 |
+| ff_n40C_1v95 | 0.88 | ff -40 C VPWR 1.95 V | 0/200 |
+| ss_100C_1v60 | 0.76 | ss 125 C VPWR 1.60 V | 13/200 |
+| ss_100C_1v60 | 0.76 | ss 25 C VPWR 1.60 V | 54/200 |
+| ss_100C_1v60 | 0.78 | ss 125 C VPWR 1.60 V | 1/200 |
+| ss_100C_1v60 | 0.78 | ss 25 C VPWR 1.60 V | 13/200 |
+| ss_100C_1v60 | 0.80 | ss 125 C VPWR 1.60 V | 0/200 |
+| ss_100C_1v60 | 0.80 | ss 25 C VPWR 1.60 V | 1/200 |
+| ss_100C_1v60 | 0.82 | ss 125 C VPWR 1.60 V | 0/200 |
+| ss_100C_1v60 | 0.82 | ss 25 C VPWR 1.60 V | 0/200 |
+
+Minimum per Liberty PVT (the table's conditions it covers; raised where mismatch samples fail):
+
+| PVT | covers | minimum |
+|---|---|---|
+| tt_025C_1v80 | tt 25 C 1.60 V, tt 25 C 1.95 V | 0.88 |
+| ss_n40C_1v60 | ss -40 C 1.60 V | 0.92 |
+| ff_n40C_1v95 | ff -40 C 1.95 V | 0.88 |
+| ss_100C_1v60 | ss 25 C 1.60 V, ss 125 C 1.60 V | 0.82 |
+
+## Power-up, VDDL ramped from 0 (reports/powerup.md)
+
+Driver hs inv_4; stated VDDL_MIN 1.00 V; 30 of 30 conditions pass; settled by 100000 ns after the last edge everywhere it settled; highest settled current against leakage: 2.7e-09 A vs 2.7e-09 A (x1.0000) at fs 25 C VPWR 1.95 V.
 
 | process | T (C) | VPWR 1.60 V | VPWR 1.95 V |
 |---|---|---|---|
-| tt | -40 | 0.84 | 0.84 |
-| tt | 25 | 0.72 | 0.82 |
-| tt | 125 | 0.72 | 0.80 |
-| ss | -40 | 0.90 | 0.90 |
-| ss | 25 | 0.76 | 0.82 |
-| ss | 125 | 0.72 | 0.82 |
-| ff | -40 | 0.78 | 0.80 |
-| ff | 25 | 0.70 | 0.78 |
-| ff | 125 | 0.70 | 0.78 |
-| sf | -40 | **0.92** | **0.92** |
-| sf | 25 | 0.76 | 0.76 |
-| sf | 125 | 0.62 | 0.70 |
-| fs | -40 | 0.82 | **0.92** |
-| fs | 25 | 0.82 | **0.92** |
-| fs | 125 | 0.82 | 0.90 |
+| tt | -40 | pass (100000 ns) | pass (100000 ns) |
+| tt | 25 | pass (100000 ns) | pass (10000 ns) |
+| tt | 125 | pass (1000 ns) | pass (1000 ns) |
+| ss | -40 | pass (100000 ns) | pass (100000 ns) |
+| ss | 25 | pass (100000 ns) | pass (100000 ns) |
+| ss | 125 | pass (1000 ns) | pass (1000 ns) |
+| ff | -40 | pass (100000 ns) | pass (100000 ns) |
+| ff | 25 | pass (10000 ns) | pass (10000 ns) |
+| ff | 125 | pass (1000 ns) | pass (100 ns) |
+| sf | -40 | pass (100000 ns) | pass (100000 ns) |
+| sf | 25 | pass (100000 ns) | pass (100000 ns) |
+| sf | 125 | pass (10000 ns) | pass (10000 ns) |
+| fs | -40 | pass (100000 ns) | pass (100000 ns) |
+| fs | 25 | pass (10000 ns) | pass (1000 ns) |
+| fs | 125 | pass (100 ns) | pass (100 ns) |
 
 ![delay and energy vs VDDL](ugdc__lsclk_lh_4.vddl.png)
 
@@ -89,7 +194,7 @@ The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell
 
 | target | measured | limit | verdict |
 |---|---|---|---|
-| lowest VDDL that switches at every corner, driven input (V) | 0.92 | 0.8 | missed by 0.12 |
+| minimum VDDL above the larger of hs floor and device bound, worst condition, driven input (V) | 0.32 | 0.02 | missed by 0.3 |
 | |rise - fall| / slower edge (tt) | 0.169 | 0.05 | missed by 0.119 |
 | duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 3.89 | 2 | missed by 1.89 |
 | leakage / hs buffer's (tt) clkbuf_4 | 0.368 | 1 | met |
@@ -101,7 +206,7 @@ Duty cycle (%) of a 50 % clock at 100 MHz, quoted slew and load:
 | tt | 49.8 | 50.0 | 50.4 | 50.6 | 50.7 | 50.7 |
 | ss | 53.9 | 51.6 | 52.0 | 51.8 | 51.9 | 52.1 |
 
-- min_vddl: driven by an hs inverter on VDDL, two corners stop the cell above 0.80 V. At sf and ss -40 C the driver itself is the limit: its pfet has only VDDL of gate drive, and it takes longer than the 5 ns criterion to lift A from half of VDDL to where an nfet_01v8 input turns on (studies/results/driverfloor.md), so no shifter with an nfet input meets 0.80 V there with that driver. At fs (nfet slow, pfet fast) the latch does not flip on A's fall: A is the source of MN2 and the VPWR pull-up wins. The schematic study (studies/) found a latch with long hvt series pull-ups that fixes fs but not the driver limit; the stated VDDL_MIN is the table's worst.
+- min_vddl_gap: cold, the cell stops within a step or two of the kit's own VDDL logic (the hs floor) and of the device bound; warm and at the higher VPWR (ff and fs, 125 C, 1.95 V: the table) it stops far above both. The difference is contention: the latch's input nfet, with only VDDL of gate drive, must pull its node down against the cross-coupled hvt pull-up that holds it, while the floor's and the bound's stages have nothing fighting them. Warm and at high VPWR that pull-up is at its strongest against the nfet (a fast pfet at fs, the whole VPWR of gate drive), and the VDDL the nfet needs to win falls far less with the threshold than a contention-free stage's does. The series pfet on each side (gate on that side's input) weakens the pull-up only by VDDL's gate drive; closing the gap needs a latch whose pull-up gives way while the input switches (a load cut off by the input's edge, or a current-limited one). The schematic study's long hvt series pull-ups (studies/) fix fs cold, not the warm corners.
 - edge_balance: the edges were balanced for a clock, whose input was high only a few nanoseconds before it falls; the Liberty now states each edge from a settled start, and after A has been high that long OUT has crept on up to VPWR through MP1S (gate at VDDL, barely on), so the latch has more to pull down and the fall is the slower edge. With a recent previous edge the two are still balanced (reports/memory.md). Balancing both needs a latch without the slow node.
 - duty: the duty error is the rising edge at the low end of VDDL at ss (see the table above and the plot): there MN1 is in weak inversion and the rise delay grows several-fold while the falling edge (MN2, then VPWR-only stages) does not. Within 2 points wherever the table shows it; a user needing a 50 % clock at ss should keep VDDL where it does.
 
