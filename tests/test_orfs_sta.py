@@ -317,9 +317,22 @@ def test_openroad(tmp_path):
     lo = passing_lowest(pts, masters)
     code, out, ours = run(tmp_path, lo, lo, tool="openroad")
     assert code != 0 and len(ours) == 1 and "read the tech LEF" in ours[0]
-    bad = expected(lo, lo, masters, pts, openroad=True)[1]
-    assert any("the block does not use it" in b for b in bad)    # a gap sta never sees
-    assert_refused(*run(tmp_path, lo, lo, tool="openroad", before=LEFS), bad)
+    # a gap sta never sees: a chosen file without a cell the block does not use. The
+    # committed files may have none at this VDDL; a copy of them with one unused cell
+    # renamed away in one chosen file has one
+    chosen = expected(lo, lo, masters, pts, openroad=True)[0]
+    pvt0 = sorted(chosen)[0]
+    gone = sorted(cells(chosen[pvt0][2]) - set(masters))[0]
+    root = tmp_path / "planted"
+    (root / "lib").mkdir(parents=True)
+    for p in LIB.glob("ugdc__*.lib"):
+        shutil.copy(p, root / "lib")
+    f = root / "lib" / chosen[pvt0][2].name
+    f.write_text(f.read_text().replace(f'cell ("{gone}")', 'cell ("ugdc__planted_gap")'))
+    bad = expected(lo, lo, masters, points(root / "lib"), openroad=True)[1]
+    assert any(f"{gone} is not in {f.name}" in b and "the block does not use it" in b
+               for b in bad), bad
+    assert_refused(*run(tmp_path, lo, lo, tool="openroad", before=LEFS, root=root), bad)
     lo = passing_lowest(pts, masters, openroad=True)
     chosen = expected(lo, lo, masters, pts, openroad=True)[0]
     after = "\n".join(["create_clock -name clk -period 10 [get_ports clk_l]",

@@ -636,9 +636,18 @@ MAX_CAP_REL = 0.01
 
 def _shared_name(pvt: str) -> str:
     """The corner a VDDL-independent bench of a PVT is simulated at, once for all its
-    VDDL points: the quoted one if the PVT has one, else its first."""
+    VDDL points: the quoted one if the PVT has one, else its lowest listed point above
+    the floor point (the floor point follows the kit's logic as it is measured; a shared
+    bench keeps its point where the table lists it)."""
     names = conditions.pvts()[pvt]
-    return next((n for n in names if conditions.corner(n).quoted), names[0])
+    q = next((n for n in names if conditions.corner(n).quoted), None)
+    if q:
+        return q
+    listed = [float(v) for v in conditions.table()["pvts"][pvt]["vddl"] if v != "floor"]
+    if not listed:
+        return names[0]
+    low = min(listed)
+    return next(n for n in names if abs(conditions.corner(n).vddl - low) < 1e-9)
 
 
 def kit_points() -> list:

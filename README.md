@@ -56,10 +56,10 @@ at the ss corners, hold at the ff one; `$ugdc_corners` lists them). Where a chos
 lacks a ugdc cell the netlist uses, it prints one line per cell and corner naming the
 nearest point that has it, and where a PVT has no point on the rule's side, a line with
 the points there are; then it exits 1 before reading any Liberty
-(`tests/test_orfs_sta.py`). The hot slow PVT has one point (see above), so a block whose
-lowest VDDL lies below it stops there: the library has no hot slow figures for it yet. Prefer `sta`: OpenROAD's `link_design` wants every cell of
+(`tests/test_orfs_sta.py`). Prefer `sta`: OpenROAD's `link_design` wants every cell of
 every file in every corner, used or not, and our files at the lower VDDL points leave some
-cells out, so in OpenROAD it links blocks only from 1.20 V (it says so, one line a cell).
+cells out, so in OpenROAD a block links only where every chosen file has every cell (it
+says so, one line a cell).
 
 ## Set-up, build, test (a fresh machine of this kind)
 
