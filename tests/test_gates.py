@@ -1,6 +1,7 @@
 """tests/README.md's tables of gates: every test a row names exists, and every row has a
-control just inside its limit and one just past it. The reader is checked on planted
-tables too (a missing test, a row without a just-past control)."""
+control just inside its limit, one just past it, and one that removes or garbles the
+gate's input (a check that cannot run must fail). The reader is checked on planted
+tables too (a missing test, a row without one of its controls)."""
 import re
 from pathlib import Path
 
@@ -8,7 +9,9 @@ import pytest
 
 TESTS = Path(__file__).parent
 README = TESTS / "README.md"
-COLUMNS = ["gate", "limit", "test", "passes just inside", "fails just past"]
+COLUMNS = ["gate", "limit", "test", "passes just inside", "fails just past",
+           "fails on garbled input"]
+CONTROLS = COLUMNS[2:]
 
 
 def rows(text):
@@ -34,11 +37,14 @@ def refs(cell):
 
 
 def problems(text, tests=TESTS):
-    out = []
+    out = [f"a gate table headed by other columns: {line.strip()}"
+           for line in text.splitlines()
+           if line.startswith("| gate |") and
+           [c.strip() for c in line.strip().strip("|").split("|")] != COLUMNS]
     defined = {}
     for section, row in rows(text):
         where = f"{section}: {row.get('gate', '?')}"
-        for col in ("test", "passes just inside", "fails just past"):
+        for col in CONTROLS:
             names = refs(row.get(col, ""))
             if not names:
                 out.append(f"{where}: no {col}")
@@ -59,17 +65,29 @@ def test_every_gate_has_both_controls():
     assert problems(text) == []
 
 
-HEAD = "## s\n\n| " + " | ".join(COLUMNS) + " |\n|---|---|---|---|---|\n"
+HEAD = "## s\n\n| " + " | ".join(COLUMNS) + " |\n" + "|---" * len(COLUMNS) + "|\n"
 GOOD = "| g | 1 | test_gates.py::test_every_gate_has_both_controls | " \
-       "test_gates.py::test_planted_tables | test_gates.py::test_planted_tables |\n"
+       "test_gates.py::test_planted_tables | test_gates.py::test_planted_tables | " \
+       "test_gates.py::test_a_table_of_the_old_columns_is_no_table |\n"
 
 
 @pytest.mark.parametrize("row, why", [
     (GOOD, None),
-    (GOOD.replace("| test_gates.py::test_planted_tables |\n", "|  |\n"), "no fails just past"),
+    (GOOD.replace("| test_gates.py::test_a_table_of_the_old_columns_is_no_table |\n",
+                  "|  |\n"), "no fails on garbled input"),
+    (GOOD.replace("| test_gates.py::test_planted_tables | test_gates.py::test_a",
+                  "|  | test_gates.py::test_a"), "no fails just past"),
     (GOOD.replace("| test_gates.py::test_planted_tables |", "|  |", 1), "no passes just inside"),
     (GOOD.replace("test_every_gate_has_both_controls", "test_nowhere"), "does not exist"),
     (GOOD.replace("test_gates.py::test_every", "test_nofile.py::test_every"), "does not exist")])
 def test_planted_tables(row, why):
     got = problems(HEAD + row)
     assert (got == []) if why is None else (len(got) == 1 and why in got[0]), got
+
+
+def test_a_table_of_the_old_columns_is_no_table():
+    """A table still headed by the five old columns is named, never passed over."""
+    old = HEAD.replace(" | fails on garbled input", "").replace("|---|\n", "\n", 1)
+    got = problems(old + GOOD)
+    assert len(got) == 1 and "headed by other columns" in got[0], got
+    assert problems(HEAD + GOOD) == []

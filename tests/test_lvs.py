@@ -83,48 +83,69 @@ def setup_tolerance(device: str) -> dict:
     raise AssertionError(f"{device}: no tolerance in {paths.netgen_setup()}")
 
 
-def _sized(tmp_path, edits):
-    """LVS of ls_lh_1's real layout against its CDL with each (device, property, factor)
-    of edits: that device's W or L times factor."""
-    text = cdl("ls_lh_1").read_text()
+def devices(cell):
+    """[(name, class, {W, L})] of the cell's CDL in order, and the names of those with no
+    parallel twin (same class, gate, body and source/drain pair): netgen merges parallel
+    devices and sums their W, so one of a group edited alone moves the sum by a share of
+    the edit only."""
+    from ugdc.netlist import logical_lines
+    out, groups = [], {}
+    for _, s in logical_lines(cdl(cell)):
+        f = s.split()
+        if f[0][0].upper() not in "XM" or f[0].startswith("."):
+            continue
+        sizes = {k.upper(): float(v) for k, v in (x.split("=") for x in f if "=" in x)}
+        out.append((f[0], f[5], sizes))
+        groups.setdefault((f[5], f[2], f[4], frozenset((f[1], f[3]))), []).append(f[0])
+    lone = [d for d, *_ in out if any(g == [d] for g in groups.values())]
+    return out, lone
+
+
+def _sized(tmp_path, cell, edits):
+    """LVS of the cell's real layout against its CDL with each (device, property,
+    factor) of edits: that device's W or L times factor."""
+    text = cdl(cell).read_text()
     for dev, prop, factor in edits:
         m = re.search(rf"^({dev} .* {prop}=)([\d.]+)", text, re.M)
         assert m, (dev, prop)
-        text = text.replace(m.group(0), f"{m.group(1)}{float(m.group(2)) * factor:.6g}")
-    fake = tmp_path / cdl("ls_lh_1").name
+        text = text.replace(m.group(0), f"{m.group(1)}{float(m.group(2)) * factor:.6g}", 1)
+    fake = tmp_path / cdl(cell).name
     fake.write_text(text)
-    return lvs.run("ls_lh_1", schematic=fake)
+    return lvs.run(cell, schematic=fake)
 
 
-def _tol(prop):
-    """netgen's tolerance of one property, the same for both device classes edited."""
-    tols = {setup_tolerance(d)[prop.lower()] for d in ("sky130_fd_pr__nfet_01v8",
-                                                      "sky130_fd_pr__pfet_01v8_hvt")}
-    assert len(tols) == 1, tols
-    return tols.pop()
+def _scaled(cell, prop, sign, past=None):
+    """Every device's prop 0.9 of its class's tolerance off (sign), and device past, if
+    named, 1.1 tolerances off instead: one item just past, the rest just inside."""
+    devs, _ = devices(cell)
+    return [(d, prop, 1 + sign * (1.1 if d == past else 0.9) * setup_tolerance(cls)[prop.lower()])
+            for d, cls, _ in devs]
 
 
-def test_sizes_just_past_the_tolerance_fail(tmp_path):
-    """W and L 1.1 tolerances over and under (each on a device of its own, one netgen
-    run): each is a property error naming its device, and the result a mismatch; the
-    devices 0.9 tolerances off in the same run are named in none."""
-    w, l = _tol("W"), _tol("L")
-    r = _sized(tmp_path, [("XMN1", "W", 1 + 1.1 * w), ("XMN2", "W", 1 - 1.1 * w),
-                          ("XMP1", "L", 1 + 1.1 * l), ("XMP2", "L", 1 - 1.1 * l),
-                          ("XMN3", "W", 1 + 0.9 * w), ("XMP3", "L", 1 - 0.9 * l)])
+SIDES = [("W", 1), ("W", -1), ("L", 1), ("L", -1)]
+
+
+@pytest.mark.parametrize("prop, sign", SIDES)
+def test_sizes_just_past_the_tolerance_fail(tmp_path, cell, prop, sign):
+    """One device's W or L 1.1 tolerances over or under (W: the first device with no
+    parallel twin, L: the last), every other device 0.9 tolerances off the same way in
+    the same run: a mismatch with exactly one property error, naming that device."""
+    from test_faults import sited
+    _, lone = devices(cell)
+    if not sited(cell, "device size just past the tolerance", lone or None):
+        return
+    dev = lone[0] if prop == "W" else lone[-1]
+    r = _sized(tmp_path, cell, _scaled(cell, prop, sign, past=dev))
     assert not r.match
     _no_match_line(r)
     errs = [m for m in r.messages if m.startswith("property error:")]
-    for dev, prop in (("MN1", "w"), ("MN2", "w"), ("MP1", "l"), ("MP2", "l")):
-        assert [e for e in errs if f":{dev}: {prop} circuit1:" in e], (dev, prop, errs)
-    assert not [e for e in errs if ":MN3:" in e or ":MP3:" in e], errs
-    assert len(errs) == 4, errs
+    assert len(errs) == 1 and f":{dev[1:]}: {prop.lower()} circuit1:" in errs[0], (dev, errs)
 
 
-def test_sizes_just_inside_the_tolerance_match(tmp_path):
-    w, l = _tol("W"), _tol("L")
-    r = _sized(tmp_path, [("XMN1", "W", 1 + 0.9 * w), ("XMN2", "W", 1 - 0.9 * w),
-                          ("XMP1", "L", 1 + 0.9 * l), ("XMP2", "L", 1 - 0.9 * l)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sizes_just_inside_the_tolerance_match(tmp_path, cell, sign):
+    """Every device's W and L 0.9 tolerances off, over or under: a match."""
+    r = _sized(tmp_path, cell, _scaled(cell, "W", sign) + _scaled(cell, "L", sign))
     assert r.match, r.messages
 
 
@@ -181,3 +202,73 @@ def test_cli_prints_report_path_and_reuses_current_report(capsys):
     os.utime(rep, ns=(t0, net.stat().st_mtime_ns - 10**9))   # older than the netlist
     assert cli.main(["lvs", "tap_vddl"]) == 0
     assert rep.stat().st_mtime_ns > net.stat().st_mtime_ns - 10**9, "a stale report was read"
+
+
+# ------------------------------------------------ a check that cannot run fails
+
+def test_netgen_missing_from_path_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(UgdcError, match="tool 'netgen' not found on PATH"):
+        lvs.run("isoand_1", schematic=_copy_cdl(tmp_path, "isoand_1"))
+
+
+def test_kit_setup_missing_is_an_error(tmp_path, monkeypatch):
+    """Under PDK_ROOT=nokit the kit's netgen setup is not there: one line naming it."""
+    monkeypatch.setenv("PDK_ROOT", "nokit")
+    with pytest.raises(UgdcError) as e:
+        lvs.run("isoand_1", schematic=_copy_cdl(tmp_path, "isoand_1"))
+    assert "\n" not in str(e.value) and "sky130A_setup.tcl" in str(e.value), e.value
+
+
+def _copy_cdl(tmp_path, cell):
+    dest = tmp_path / "cdl" / cdl(cell).name
+    dest.parent.mkdir(exist_ok=True)
+    dest.write_text(cdl(cell).read_text())
+    return dest
+
+
+def _fake_netgen(tmp_path, monkeypatch, report: str, status=0):
+    """netgen replaced on PATH by a script that writes report as its output (its last
+    argument) and exits with status: a netgen that stopped half-way or wrote garbage."""
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    (tmp_path / "report.txt").write_text(report)
+    script = bin_ / "netgen"
+    script.write_text(f'#!/bin/sh\ncp "{tmp_path / "report.txt"}" "$6"\nexit {status}\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("report", ["", "Subcircuit summary:\nCircuit 1 contains 6 devices\n",
+                                    "Netlists match uniquely.\n"])
+def test_a_report_without_its_verdict_is_an_error(tmp_path, monkeypatch, report):
+    """An empty report, one cut before netgen's final verdict and one with a match line
+    but no verdict: an error naming the report, never a match or a mismatch."""
+    _fake_netgen(tmp_path, monkeypatch, report)
+    with pytest.raises(UgdcError, match="netgen's report has no verdict"):
+        lvs.run("isoand_1", schematic=_copy_cdl(tmp_path, "isoand_1"))
+
+
+def test_a_current_report_truncated_is_an_error_not_reused(tmp_path, monkeypatch):
+    """A report read back because it is current is held to its verdict too: cut before
+    the verdict, it is an error (the cell's own netlists, copied, as `ugdc lvs` reads)."""
+    import shutil
+    lay = tmp_path / lvs_netlist("isoand_1").name
+    shutil.copy2(lvs_netlist("isoand_1"), lay)
+    sch = _copy_cdl(tmp_path, "isoand_1")
+    monkeypatch.setattr(lvs, "lvs_netlist", lambda cell: lay)
+    monkeypatch.setattr(lvs, "cdl", lambda cell: sch)
+    r = lvs.run("isoand_1")
+    assert r.match and r.path.parent == tmp_path
+    text = r.path.read_text()
+    r.path.write_text(text[:text.index("Final result")])
+    assert os.stat(r.path).st_mtime_ns >= os.stat(lay).st_mtime_ns   # still current
+    with pytest.raises(UgdcError, match="netgen's report has no verdict"):
+        lvs.run("isoand_1")
+
+
+def test_netgen_that_crashes_after_a_whole_report_is_an_error(tmp_path, monkeypatch):
+    """A report with a match verdict from a netgen that exits non-zero: an error."""
+    _fake_netgen(tmp_path, monkeypatch, "Final result: Circuits match uniquely.\n", status=139)
+    with pytest.raises(UgdcError, match="netgen exit 139"):
+        lvs.run("isoand_1", schematic=_copy_cdl(tmp_path, "isoand_1"))

@@ -5,7 +5,9 @@ LVS in one line. netgen's report is written beside the layout netlist (whole or 
 all) and read back while it is no older than both netlists and the kit's setup. The
 messages of a mismatch name netgen's property errors with both values (netgen prints
 them only as `w circuit1: 1.12 circuit2: 4.48`) and its device-class mismatches (only
-in its summary table); they never include a line saying the circuits match."""
+in its summary table); they never include a line saying the circuits match. netgen
+matches pins by name, so the `.subckt` port order of the two netlists is compared here
+(a cell is placed by position in a netlist)."""
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -102,20 +104,40 @@ def _deviceless_match(layout, schematic, name) -> bool:
     from .netlist import logical_lines, subckt_pins
     devices = [s for f in (layout, schematic) for _, s in logical_lines(f)
                if s[0].upper() in "XMRCD" and not s.startswith(".")]
-    return not devices and sorted(subckt_pins(layout, name)) == sorted(subckt_pins(schematic, name))
+    return not devices and subckt_pins(layout, name) == subckt_pins(schematic, name)
+
+
+def port_order(layout, schematic, name) -> list:
+    """netgen matches pins by name, so a `.subckt` line with two ports swapped passes it;
+    a block that places the cell by position is then wired wrong. The two orders must be
+    equal: [] or one message naming both."""
+    from .netlist import subckt_pins
+    lay, sch = subckt_pins(layout, name), subckt_pins(schematic, name)
+    if lay == sch:
+        return []
+    return [f"port order differs: layout .subckt {name} {' '.join(lay)}; "
+            f"schematic {' '.join(sch)}"]
 
 
 def _netgen(cell, name, layout, schematic, out):
     with atomic(out) as tmp:      # a netgen that stops half-way leaves no report
         cmd = [paths.tool("netgen"), "-batch", "lvs", f"{layout} {name}",
                f"{schematic} {name}", str(paths.netgen_setup()), str(tmp)]
-        subprocess.run(cmd, cwd=layout.parent, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+        p = subprocess.run(cmd, cwd=layout.parent, capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL)
+        if p.returncode != 0:     # a crash after a whole report is still no verdict
+            raise UgdcError(f"{cell}: netgen exit {p.returncode}: "
+                            f"{(p.stderr or p.stdout).strip().splitlines()[-1:]}")
         if not tmp.is_file():
             raise UgdcError(f"{cell}: netgen wrote no report")
-        text = tmp.read_text()
-        if "Final result" not in text and "has no elements and/or nodes" not in text:
-            raise UgdcError(f"{cell}: netgen's report has no verdict ({out.name})")
+        verdict(cell, tmp.read_text(), out)
+
+
+def verdict(cell, text, out):
+    """A report without netgen's verdict (a netgen stopped half-way, a truncated or
+    garbled file) is an error, never a mismatch or a match."""
+    if "Final result" not in text and "has no elements and/or nodes" not in text:
+        raise UgdcError(f"{cell}: netgen's report has no verdict ({out})")
 
 
 def run(cell: str, layout=None, schematic=None) -> LvsResult:
@@ -134,13 +156,15 @@ def run(cell: str, layout=None, schematic=None) -> LvsResult:
         out.unlink(missing_ok=True)
         _netgen(cell, name, layout, schematic, out)
     rep = out.read_text()
+    verdict(cell, rep, out)          # a report read back is held to the same
+    order = port_order(layout, schematic, name)
     if "has no elements and/or nodes" in rep:
         # netgen does not compare device-less cells (a tap): compare pins and devices here
         ok = _deviceless_match(layout, schematic, name)
-        return LvsResult(ok, rep, ["device-less cell: pin lists and zero devices compared"
-                                   + ("" if ok else ": they differ")], out)
+        return LvsResult(ok, rep, order + ["device-less cell: pin lists and zero devices "
+                                           "compared" + ("" if ok else ": they differ")], out)
     ok = "Final result: Circuits match uniquely." in rep and "property error" not in rep.lower()
-    msgs = netgen_messages(rep, ok)
+    msgs = netgen_messages(rep, ok and not order)
     if not ok and not msgs:
         msgs = [f"netgen did not report a unique match; see {out}"]
-    return LvsResult(ok, rep, msgs, out)
+    return LvsResult(ok and not order, rep, order + msgs, out)
