@@ -20,6 +20,21 @@ foreach cell $::env(UGDC_CELLS) {
     select top cell
     if {[lsearch [split [expr {[info exists ::env(UGDC_MAKEPORTS)] ? $::env(UGDC_MAKEPORTS) : ""}]] $cell] >= 0} {
         port makeall
+        # the schematic's port order, where the caller wrote it (UGDC_OUT/<cell>.ports):
+        # the .subckt line then follows it; the caller compares the two orders itself
+        set order [file join $out $cell.ports]
+        if {[file exists $order]} {
+            set f [open $order]
+            set names [read $f]
+            close $f
+            set i 1
+            foreach name $names {
+                if {[catch {port $name index $i} err]} {
+                    puts stderr "UGDC-ERROR: no port '$name' in $cell: $err"
+                }
+                incr i
+            }
+        }
     }
     cd $ext
     extract path $ext

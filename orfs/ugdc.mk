@@ -45,6 +45,11 @@ export ADDITIONAL_GDS  += $(UGDC_GDS)
 export DONT_USE_CELLS  += ugdc__*
 
 export GDS_LAYER_MAP ?= $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/klayout/tech/sky130A.map
+# without it the merge writes the routing on layers no sky130 deck reads: stop here
+ifeq ($(wildcard $(GDS_LAYER_MAP)),)
+$(error ugdc: no GDS layer map $(GDS_LAYER_MAP) (PDK_ROOT=$(PDK_ROOT)): set PDK_ROOT (and \
+  PDK) to the kit's install)
+endif
 
 # the hooks: the design's own value kept for ours to source first (never ours again,
 # should a make run hand the variable down)

@@ -39,6 +39,11 @@ proc ugdc_vddl_level_pins {} {
     }
   }
   close $f
+  # a file cut short or of another shape would leave every net unread, never a pass
+  if { $cell eq "" || [dict size $out] == 0 } {
+    error "ugdc: $::env(UGDC_LIB) holds no ugdc cell with a VDDL-level pin: not our\
+      Liberty, or cut short"
+  }
   set ::ugdc_level_pins $out
   return $out
 }

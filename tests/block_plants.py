@@ -2,12 +2,14 @@
 test_block_upf, test_orfs): the router's log and DRC report with one violation, and the
 final GDS with shapes just past and just inside two rules. Every copy goes under the
 test's tmp_path; the design's own results are only read."""
+import os
 import re
-import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import gdstk
 
-from ugdc import drc, tech
+from garble import path_without
+from ugdc import drc, paths, tech
 from ugdc.block.common import Design
 
 # A DRC report entry as the detailed router writes it (one violation)
@@ -60,36 +62,42 @@ def router_controls(design: Design, tmp_path):
 
 # (rule as the decks name it: Magic's text ends "(met1.2)", KLayout's category "m1.2")
 PLANTED_RULES = {"met1 spacing": r"\bm(et)?1\.2\b", "met2 spacing": r"\bm(et)?2\.2\b"}
+# the cases: both layers' pairs just past together, and each layer's alone
+CASES = (tuple(PLANTED_RULES),) + tuple((n,) for n in PLANTED_RULES)
 
 
-def _plant(cell, x, y, inside=True):
-    """Into cell at (x, y), 20 um apart: for met1 and for met2, two 1 um squares one grid
-    step closer than the layer's spacing rule and (inside) two exactly at the rule (rules
-    and grid from ugdc.tech, PDKMaster's sky130)."""
+def _plant(cell, x, y, past=tuple(PLANTED_RULES), at=True):
+    """Into cell at (x, y), 20 um apart: for each layer's rule in `past`, two 1 um squares
+    one grid step closer than the layer's spacing rule, and (at) for met1 and met2 both,
+    two exactly at the rule (rules and grid from ugdc.tech, PDKMaster's sky130)."""
     r, lay = tech.rules(), tech.layers()
     g = r.grid
-    for j, (layer, space) in enumerate(((lay["m1"], r.m1_sp), (lay["m2"], r.m2_sp))):
-        for k, s in enumerate((space - g, space)[:2 if inside else 1]):
+    layers = (("met1 spacing", lay["m1"], r.m1_sp), ("met2 spacing", lay["m2"], r.m2_sp))
+    for j, (rule, layer, space) in enumerate(layers):
+        for k, s in enumerate((space - g, space)):
+            if (k == 0 and rule not in past) or (k == 1 and not at):
+                continue
             ax = x + 40 * j + 20 * k
             for bx in (ax, ax + 1.0 + s):
                 cell.add(gdstk.rectangle((bx, y), (bx + 1.0, y + 1.0), layer=layer[0],
                                          datatype=layer[1]))
 
 
-def gds_copy(design: Design, tmp_path):
+def gds_copy(design: Design, tmp_path, past=tuple(PLANTED_RULES)):
     """(a copy of design's 6_final.gds whose top cell also holds _plant()'s shapes, 20 um
-    below the block; a small GDS of the just-past shapes alone, cell "plant")."""
+    below the block: the just-past pairs of the rules in `past`, both layers' pairs at
+    their rules; a small GDS of those just-past pairs alone, cell "plant")."""
     g = tech.rules().grid
     lib = gdstk.read_gds(str(design.final("6_final.gds")))
     top = next(c for c in lib.top_level() if c.name == design.name)
     (x0, y0), _ = top.bounding_box()
-    _plant(top, round(x0 / g) * g, round((y0 - 20) / g) * g)
+    _plant(top, round(x0 / g) * g, round((y0 - 20) / g) * g, past)
     d = tmp_path / "planted_gds"
     d.mkdir(parents=True, exist_ok=True)
     out = d / f"{design.name}.gds"
     lib.write_gds(str(out))
     ref = gdstk.Library()
-    _plant(ref.new_cell("plant"), 0, 0, inside=False)
+    _plant(ref.new_cell("plant"), 0, 0, past, at=False)
     (d / "ref").mkdir(exist_ok=True)
     ref.write_gds(str(d / "ref" / "plant.gds"))
     return out, d / "ref" / "plant.gds"
@@ -100,17 +108,97 @@ def _counts(total, rules) -> tuple:
                    for name, rx in PLANTED_RULES.items()}
 
 
-def assert_planted_gds_caught(design: Design, tmp_path):
-    """In the copy of the routed GDS each deck finds each rule's just-past pair (so the
-    gate, count == 0, fails) and nothing else; the just-inside pairs add nothing: KLayout
-    counts one per violation, so exactly one a rule; Magic counts error boxes (two for
-    one spacing violation), so exactly what it counts in the just-past pairs alone (a
-    small GDS; Magic only, KLayout's start-up alone costs seconds)."""
-    gds, ref = gds_copy(design, tmp_path)
-    m_total, m_rules = drc.magic(gds, design.name)
-    k_total, k_rules = drc.klayout(gds, design.name)
-    alone = _counts(*drc.magic(ref, "plant"))
-    assert min(alone[1].values()) > 0 and alone[0] == sum(alone[1].values()), alone
-    assert _counts(m_total, m_rules) == alone, (m_rules, alone)
-    assert _counts(k_total, k_rules) == (len(PLANTED_RULES), {n: 1 for n in PLANTED_RULES}), \
-        k_rules
+def planted_gds_run(design: Design, tmp_path, past=tuple(PLANTED_RULES)) -> tuple:
+    """(Magic's and KLayout's counts on the copy of design's routed GDS planted with the
+    just-past pairs of the rules in `past`, Magic's on those pairs alone)."""
+    gds, ref = gds_copy(design, tmp_path, past)
+    return (_counts(*drc.magic(gds, design.name)), _counts(*drc.klayout(gds, design.name)),
+            _counts(*drc.magic(ref, "plant")))
+
+
+def planted_gds_runs(design: Design, tmp_path) -> dict:
+    """{case: planted_gds_run()} for every case of CASES, the cases run side by side on
+    the usable cores (each deck run is a process of its own)."""
+    def one(past):
+        return past, planted_gds_run(design, tmp_path / "_".join(p.split()[0] for p in past),
+                                     past)
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as ex:
+        return dict(ex.map(one, CASES))
+
+
+def assert_case_caught(run: tuple, past: tuple):
+    """In the copy of the routed GDS with the just-past pairs of the rules in `past`
+    (and both layers' pairs exactly at their rules), each deck finds each of those rules
+    (so the gate, count == 0, fails) and nothing else; the pairs at the rule add nothing:
+    KLayout counts one per violation, so exactly one for each rule past and none for the
+    other; Magic counts error boxes (two for one spacing violation), so exactly what it
+    counts in the just-past pairs alone (a small GDS; Magic only, KLayout's start-up
+    alone costs seconds)."""
+    magic, klayout, alone = run
+    want = {n: int(n in past) for n in PLANTED_RULES}
+    assert alone[0] == sum(alone[1].values()) and \
+        {n: c > 0 for n, c in alone[1].items()} == {n: bool(w) for n, w in want.items()}, alone
+    assert magic == alone, (magic, alone)
+    assert klayout == (len(past), want), klayout
+
+
+def assert_planted_gds_caught(design: Design, tmp_path, past=tuple(PLANTED_RULES)):
+    """assert_case_caught() on one case run here (both rules past by default)."""
+    assert_case_caught(planted_gds_run(design, tmp_path, past), past)
+
+
+# ---- the block's GDS DRC on garbled input ------------------------------------------------
+
+def garbled_gds_drc(design: Design, tmp_path, how: str, monkeypatch):
+    """block.gds_drc on a copy of design under tmp_path with one input garbled: the routed
+    GDS cut short; Magic's result or KLayout's report (the design's own, current, beside
+    an identical GDS copy, so it is read back, not run again) cut short; or Magic missing
+    from PATH. Returns what gds_drc returns (the test wants it to raise)."""
+    from ugdc.block import gds_drc
+    gds = design.final("6_final.gds").read_bytes()
+    dest = _where(design, tmp_path)
+    dest.results().mkdir(parents=True)
+    (dest.results() / "6_final.gds").write_bytes(gds[:len(gds) // 2] if how == "gds cut short"
+                                                 else gds)
+    if how in ("magic result cut short", "klayout report cut short"):
+        gds_drc(design)              # the design's own results, current (read back if so)
+        d = dest.out_dir() / "drc"
+        d.mkdir(parents=True)
+        (d / f"{design.name}.gds").write_bytes(gds)
+        for src in drc.reports(design.out_dir() / "drc" / f"{design.name}.gds"):
+            text = src.read_text()             # written after the GDS copy: current
+            cut = how.startswith("magic") == src.name.endswith(".magic_drc.txt")
+            (d / src.name).write_text(text[:len(text) // 2] if cut else text)
+    if how == "magic missing from PATH":
+        monkeypatch.setenv("PATH", path_without("magic", tmp_path))
+    return gds_drc(dest)
+
+
+# ---- a block check's own inputs garbled --------------------------------------------------
+
+def first_line(out: str, prefix: str) -> str:
+    return next(l for l in out.splitlines() if l.startswith(prefix))
+
+
+def cut_field(out: str, prefix: str) -> str:
+    """out with the first line starting with prefix one field shorter."""
+    line = first_line(out, prefix)
+    return out.replace(line, line.rsplit(" ", 1)[0], 1)
+
+
+def dropped(out: str, prefix: str, times: int = 0) -> str:
+    """out without the first line starting with prefix (times > 0: that line `times`
+    times more instead)."""
+    line = first_line(out, prefix) + "\n"
+    return out.replace(line, line * (1 + times), 1) if times else out.replace(line, "", 1)
+
+
+def odb_cut_short(design: Design, tmp_path, monkeypatch):
+    """design's 6_final.odb cut in half, where design reads it once paths.BUILD is
+    tmp_path (set here, so the check also writes there): its path."""
+    data = design.final("6_final.odb").read_bytes()
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    design.results().mkdir(parents=True)
+    odb = design.results() / "6_final.odb"
+    odb.write_bytes(data[:len(data) // 2])
+    return odb

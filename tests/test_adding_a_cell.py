@@ -1,8 +1,7 @@
 """README "Adding a cell", followed for a throw-away cell in a temporary cells folder: the
 module contract and a hand-written CDL, then build, both DRC decks between kit taps, LVS
-and extraction, as `make build|drc|lvs|extract CELL=...` run them."""
-import textwrap
-
+and extraction, as `make build|drc|lvs|extract CELL=...` run them. A recipe without its
+CDL stops extraction and LVS, naming it."""
 import pytest
 
 from ugdc import cells, paths
@@ -76,3 +75,15 @@ def test_a_recipe_cdl_that_disagrees_is_caught(recipe):
                                        "X Y VPWR VPB sky130_fd_pr__pfet_01v8 W=2.00"))
     cells.build_gds(CELL)
     assert not lvs.run(CELL).match
+
+
+def test_a_recipe_without_its_cdl_is_an_error(recipe):
+    """The recipe's CDL left out: extraction and LVS each stop naming the missing CDL,
+    never compare the layout with nothing."""
+    from ugdc import extract, lvs
+    from ugdc.errors import UgdcError
+    (recipe / f"ugdc__{CELL}.cdl").unlink()
+    cells.build_gds(CELL)
+    for step in (extract.extract, lvs.run):
+        with pytest.raises(UgdcError, match=f"{CELL}: no hand-written CDL at"):
+            step(CELL)

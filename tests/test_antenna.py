@@ -1,41 +1,38 @@
 """LEF antenna data (ugdc.antenna): the method that writes our ANTENNAGATEAREA /
 ANTENNADIFFAREA, run on kit cells' GDS, gives the hs LEF's numbers within its rounding
-(a damaged kit cell is caught); every input of ours states a gate area, every output a
-diffusion area; and OpenROAD check_antennas flags a long met3 net into every input of
-ours and into hs buf_1/A (control), but neither a short net nor the same long net into
-our LEFs with the antenna lines stripped (the state before antenna data)."""
+(each pin alone stated just past it is caught, every pin just inside passes; a damaged
+kit cell is caught; a garbled LEF line or an unlabelled pin is an error, never an area of
+0); every input of ours states a gate area, every output a diffusion area, each its
+GDS's own; and OpenROAD check_antennas flags a long met3 net into every input of ours
+and into hs buf_1/A (control), but neither a short net nor the same long net into our
+LEFs with the antenna lines stripped (the state before antenna data); an OpenROAD run
+that reports no counts is an error."""
+import os
 import re
 
-import gdstk
 import pytest
 
-from ugdc import antenna, cell_name, paths, spec, tech, template
+from ugdc import antenna, cell_name, lefread, paths, spec, tech, template
 from ugdc.benches import kit_lib
-from ugdc.cells import all_cells, build_gds
+from ugdc.cells import all_cells
+from ugdc.errors import UgdcError
 
 KIT_CELLS = ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__buf_1", "sky130_fd_sc_hs__nand2_1",
              "sky130_fd_sc_hs__mux2_1", "sky130_fd_sc_hs__xor2_1", "sky130_fd_sc_hs__dfxtp_1"]
-ROUND = antenna.LEF_ROUND + 1e-9     # the hs LEF's rounding (buf_1 A: 0.208)
+R = antenna.LEF_ROUND       # the hs LEF's rounding (buf_1 A: 0.208)
 
 
 @pytest.fixture(scope="module")
 def kit():
     lib = kit_lib()
-    lef = paths.kit_file("platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef").read_text()
+    lef = paths.kit_file(template.load().source["cell_lef"]).read_text()
     return {c.name: c for c in lib.cells}, lef
 
 
-def _mismatch(gds_cell, lef_text, macro):
-    got = antenna.areas(gds_cell)
-    bad = []
-    for pin, (direction, want) in antenna.lef_antenna(lef_text, macro).items():
-        if direction not in ("INPUT", "OUTPUT"):
-            continue
-        mine = antenna.as_lef(got.get(pin, {"gate": 0.0, "diff": 0.0}), direction)
-        for k in ("gate", "diff"):
-            if abs(mine[k] - want[k]) > ROUND:
-                bad.append(f"{macro}/{pin} {k}: ours {mine[k]:.4f} LEF {want[k]:.4f}")
-    return bad
+def _macro(lef, macro):
+    """MACRO macro of a LEF, alone (what the comparison reads of it)."""
+    m = re.search(rf"^MACRO {macro}\n.*?^END {macro}\n", lef, re.S | re.M)
+    return m.group(0)
 
 
 @pytest.mark.parametrize("macro", KIT_CELLS)
@@ -44,41 +41,60 @@ def test_method_gives_the_hs_lef_values(kit, macro):
     stated = antenna.lef_antenna(lef, macro)
     assert any(v["gate"] > 0 for _, v in stated.values())    # something to compare
     assert any(v["diff"] > 0 for _, v in stated.values())
-    assert _mismatch(cells[macro], lef, macro) == []
+    assert antenna.mismatches(cells[macro], lef, macro) == []
 
 
-def _stated_off(lef, macro, pin, kind, by):
-    """The LEF text with one pin's ANTENNAGATEAREA or ANTENNADIFFAREA moved by `by`."""
-    m = re.search(rf"\nMACRO {macro}\n.*?\n  PIN {pin}\n.*?ANTENNA{kind}AREA\s+([\d.]+) ;", lef,
-                  re.S)
-    return lef[:m.start(1)] + f"{float(m.group(1)) + by:.6f}" + lef[m.end(1):]
+def _restated(text, macro, values):
+    """The MACRO text with each stated area set: values {(pin, kind): um^2}, kind
+    'gate' or 'diff'."""
+    for (pin, kind), v in values.items():
+        m = re.search(rf"\n  PIN {pin}\n.*?ANTENNA{kind.upper()}AREA\s+([\d.]+) ;", text, re.S)
+        text = text[:m.start(1)] + f"{v:.6f}" + text[m.end(1):]
+    return text
 
 
-@pytest.mark.parametrize("factor", [1.1, -1.1])
-def test_a_value_just_past_the_rounding_is_caught(kit, factor):
-    """inv_1's stated A gate area and Y diffusion area moved 1.1 roundings up or down:
-    each is named."""
+def _ours(cells, lef, macro):
+    """{(pin, kind): our method's value} of every area the MACRO states for a signal pin."""
+    got = antenna.areas(cells[macro])
+    out = {}
+    for pin, p in lefread.pins(lef, macro).items():
+        if p.direction in ("INPUT", "OUTPUT"):
+            mine = antenna.as_lef(got[pin], p.direction)
+            out.update({(pin, k): mine[k] for k in p.areas})
+    return out
+
+
+SIDES = [(1, "too_large"), (-1, "too_small")]
+
+
+@pytest.mark.parametrize("side", [s for s, _ in SIDES], ids=[i for _, i in SIDES])
+@pytest.mark.parametrize("macro", KIT_CELLS)
+def test_a_value_just_inside_the_rounding_passes(kit, macro, side):
+    """Every area the MACRO states set 0.9 roundings from our method's value, above or
+    below: none is named."""
     cells, lef = kit
-    inv = "sky130_fd_sc_hs__inv_1"
-    bad = _stated_off(_stated_off(lef, inv, "A", "GATE", factor * antenna.LEF_ROUND),
-                      inv, "Y", "DIFF", factor * antenna.LEF_ROUND)
-    got = _mismatch(cells[inv], bad, inv)
-    assert [b.split(":")[0] for b in got] == [f"{inv}/A gate", f"{inv}/Y diff"], got
+    ours = _ours(cells, lef, macro)
+    inside = _restated(_macro(lef, macro), macro,
+                       {pk: v + side * 0.9 * R for pk, v in ours.items()})
+    assert antenna.mismatches(cells[macro], inside, macro) == []
 
 
-def test_a_value_just_inside_the_rounding_passes(kit):
-    """The same values moved by as much as our method's distance from them plus 0.9
-    roundings, away from our value: still within the rounding."""
+@pytest.mark.parametrize("side", [s for s, _ in SIDES], ids=[i for _, i in SIDES])
+@pytest.mark.parametrize("macro", KIT_CELLS)
+def test_a_value_just_past_the_rounding_is_caught(kit, macro, side):
+    """One case per signal pin: that pin's stated areas 1.1 roundings from our method's
+    value, every other pin's 0.9 roundings, the same way (above, or below): exactly that
+    pin's areas are named."""
     cells, lef = kit
-    inv = "sky130_fd_sc_hs__inv_1"
-    ours = antenna.areas(cells[inv])
-    stated = antenna.lef_antenna(lef, inv)
-    for pin, kind, k in (("A", "GATE", "gate"), ("Y", "DIFF", "diff")):
-        have, want = stated[pin][1][k], ours[pin][k]
-        step = 0.9 * antenna.LEF_ROUND - abs(have - want)
-        assert step > 0, (pin, have, want)
-        lef = _stated_off(lef, inv, pin, kind, step if have >= want else -step)
-    assert _mismatch(cells[inv], lef, inv) == []
+    ours = _ours(cells, lef, macro)
+    pins = sorted({pin for pin, _ in ours})
+    assert pins
+    for pin in pins:
+        past = _restated(_macro(lef, macro), macro, {
+            (p, k): v + side * (1.1 if p == pin else 0.9) * R for (p, k), v in ours.items()})
+        got = antenna.mismatches(cells[macro], past, macro)
+        assert sorted(g.split(":")[0] for g in got) == \
+            sorted(f"{macro}/{p} {k}" for p, k in ours if p == pin), (pin, got)
 
 
 def test_a_longer_gate_is_caught(kit):
@@ -89,25 +105,57 @@ def test_a_longer_gate_is_caught(kit):
     poly = [p for p in inv.polygons if (p.layer, p.datatype) == tech.layers()["poly"]]
     assert poly
     inv.add(*[p.copy().translate(0.05, 0) for p in poly])
-    bad = _mismatch(inv, lef, "sky130_fd_sc_hs__inv_1")
+    bad = antenna.mismatches(inv, lef, "sky130_fd_sc_hs__inv_1")
     assert any(b.startswith("sky130_fd_sc_hs__inv_1/A gate") for b in bad), bad
 
 
+INV = "sky130_fd_sc_hs__inv_1"
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ("ANTENNAGATEAREA  0.279000 ;", "ANTENNAGATEAREA  0.279O00 ;", "unparsed LEF line"),
+    ("ANTENNAGATEAREA  0.279000 ;", "ANTENNAGATEAREA  0.279000 LAYER li1 ;",
+     "unparsed LEF line"),
+    ("    DIRECTION INPUT ;\n", "", "PIN A: no DIRECTION"),
+    ("\n  END A\n", "\n", "PIN A has no END A"),
+    (f"\nEND {INV}\n", "\n", f"no MACRO {INV} with its END")])
+def test_a_garbled_kit_lef_or_gds_is_an_error(kit, old, new, why):
+    """hs inv_1's LEF with a line garbled or cut is an error naming it, never an area of
+    0; and inv_1's GDS without its labels names each pin, never compares it as 0."""
+    cells, lef = kit
+    text = _macro(lef, INV)
+    assert text.count(old) == 1, old
+    with pytest.raises(UgdcError, match=why) as e:
+        antenna.mismatches(cells[INV], text.replace(old, new), INV)
+    assert "\n" not in str(e.value)
+    bare = cells[INV].copy("inv_1_unlabelled", deep_copy=True)
+    bare.remove(*bare.labels)
+    assert antenna.mismatches(bare, text, INV) == [
+        f"{INV}/A: no labelled net in the GDS", f"{INV}/Y: no labelled net in the GDS"]
+
+
 def test_every_pin_has_its_antenna_area(cell):
-    s = spec.spec(cell)
-    lef = (paths.CELLS / cell / f"{cell_name(cell)}.lef").read_text()
-    stated = antenna.lef_antenna(lef, cell_name(cell))
-    for p in s.inputs:
-        assert stated[p][1]["gate"] > 0, f"{p}: no ANTENNAGATEAREA"
-    for p in s.outputs:
-        assert stated[p][1]["diff"] > 0, f"{p}: no ANTENNADIFFAREA"
-        assert stated[p][1]["gate"] == 0
-    # and they are the GDS's own areas (the LEF writer's input, recomputed here)
-    top = gdstk.read_gds(str(build_gds(cell))).top_level()[0]
-    got = antenna.areas(top)
-    for p, d in s.pins.items():
-        want = antenna.as_lef(got[p], d)
-        assert stated[p][1] == pytest.approx(want, abs=1e-6)
+    assert antenna.stated_problems(cell) == []
+
+
+def test_a_lef_pin_without_its_antenna_area_is_named(tmp_path):
+    """ls_lh_1's LEF with its input's gate area, or its output's diffusion area, or its
+    output pin taken out: each is named; no LEF is an error."""
+    name = cell_name("ls_lh_1")
+    text = (paths.CELLS / "ls_lh_1" / f"{name}.lef").read_text()
+    p = tmp_path / f"{name}.lef"
+    for old, want in [
+            (re.search(r"\n    ANTENNAGATEAREA [\d.]+ ;", text).group(0),
+             [f"{name}/A: input without an ANTENNAGATEAREA", f"{name}/A gate: LEF 0.000000"]),
+            (re.search(r"PIN X\n    ANTENNADIFFAREA [\d.]+ ;\n", text).group(0),
+             [f"{name}/X: output without an ANTENNADIFFAREA", f"{name}/X diff: LEF 0.000000"]),
+            (re.search(r"\n  PIN X\n.*?\n  END X", text, re.S).group(0),
+             [f"{name}: signal pin X is not in the LEF"])]:
+        p.write_text(text.replace(old, "PIN X\n" if old.startswith("PIN X") else ""))
+        got = antenna.stated_problems("ls_lh_1", p)
+        assert [g[:len(w)] for g, w in zip(got, want)] == want and len(got) == len(want), got
+    with pytest.raises(UgdcError, match="no LEF at"):
+        antenna.stated_problems("ls_lh_1", tmp_path / "none.lef")
 
 
 def _inputs():
@@ -210,3 +258,26 @@ def test_long_net_flagged_just_past_the_ratio_only(tmp_path, factor, flagged):
                                   length=[crit * factor for _, crit in targets])
     assert {t: n > 0 for t, n in got.items()} == {t: flagged for t, _ in targets}, \
         (got, targets)
+
+
+def test_an_openroad_run_without_its_counts_is_an_error(tmp_path, monkeypatch):
+    """An openroad on PATH that runs and reports nothing: the check fails naming
+    check_antennas, never counts zero violations."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "openroad"
+    fake.write_text("#!/bin/sh\necho OpenROAD\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(UgdcError, match="openroad check_antennas failed: OpenROAD$"):
+        antenna.check_long_nets([HS_BUF], _our_lefs(), tmp_path / "run")
+
+
+def test_a_pin_without_a_rect_is_an_error(tmp_path):
+    """The long net starts at the pin's first RECT: a LEF pin with none is an error."""
+    name = cell_name("ls_lh_1")
+    text = (paths.CELLS / "ls_lh_1" / f"{name}.lef").read_text()
+    block = re.search(r"\n  PIN A\n.*?\n  END A", text, re.S).group(0)
+    bare = text.replace(block, re.sub(r"\n *(LAYER|RECT) [^;]*;", "", block))
+    with pytest.raises(UgdcError, match=f"no pin A of {name} with a RECT in the LEF"):
+        antenna.long_net_def([(name, "A")], [bare])

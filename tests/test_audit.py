@@ -8,10 +8,9 @@ import gdstk
 import pytest
 
 from ugdc import audit, cell_name, extract, resistors, tech
-
-GRID = tech.rules().grid          # the manufacturing grid (PDKMaster's, 0.005 um)
 from ugdc.errors import UgdcError
 
+GRID = tech.rules().grid          # the manufacturing grid (PDKMaster's, 0.005 um)
 CASES = Path(__file__).parent / "cases" / "audit"
 _extracted = {}
 
@@ -54,18 +53,18 @@ def test_real_netlists_pass(cell, netlists, capsys):
         assert audit.audit_file(f, labels) == []
 
 
-def test_injected_zero_device_is_named(netlists, tmp_path, capsys):
-    lvs, pex = netlists("ls_lh_1")
-    for src in (lvs, pex):
+def test_injected_zero_device_is_named(cell, netlists, tmp_path, capsys):
+    """A w=0 device injected into a copy of the cell's extracted LVS and PEX netlist (a
+    device-less cell's too: injection works in any netlist) is named, and nothing else:
+    the rest of the copy is as clean as the netlist it came from."""
+    for src in netlists(cell):
         lines = src.read_text().splitlines()
         at = next(i for i, s in enumerate(lines) if s.lower().startswith(".ends"))
-        lines.insert(at, "X99 OUT A VGND VNB sky130_fd_pr__nfet_01v8 w=0u l=0u")
+        lines.insert(at, "X99 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0u l=0.15")
         bad = _copy(tmp_path, src, "\n".join(lines) + "\n")
         assert audit.main([str(bad)]) == 1
-        out = capsys.readouterr().out.splitlines()
-        n = at + 1
-        assert out == [f"{bad}:{n}: MOSFET X99 (sky130_fd_pr__nfet_01v8): l=0u is zero",
-                       f"{bad}:{n}: MOSFET X99 (sky130_fd_pr__nfet_01v8): w=0u is zero"]
+        assert capsys.readouterr().out.splitlines() == [
+            f"{bad}:{at + 1}: MOSFET X99 (sky130_fd_pr__nfet_01v8): w=0u is zero"]
 
 
 def _rename_net(text, old, new):
@@ -190,6 +189,20 @@ def _one_line_error(capsys, *want):
         assert w in lines[0]
 
 
+def test_label_checks_without_their_layout_exit_2(netlists, tmp_path, monkeypatch, capsys):
+    """An extracted netlist's label checks read the cell's GDS: with none built, or an
+    unreadable one, the audit exits 2 naming it, never passes without them."""
+    lvs, _ = netlists("ls_lh_1")
+    monkeypatch.setattr(audit.paths, "BUILD", tmp_path / "build")
+    assert audit.main([str(lvs)]) == 2
+    _one_line_error(capsys, "ls_lh_1: no layout at", "build and extract the cell first")
+    gds = tmp_path / "build" / "ls_lh_1" / f"{cell_name('ls_lh_1')}.gds"
+    gds.parent.mkdir(parents=True)
+    gds.write_bytes(b"not a GDS")
+    assert audit.main([str(lvs)]) == 2
+    _one_line_error(capsys, "unreadable GDS")
+
+
 def test_missing_file_exits_2(tmp_path, capsys):
     assert audit.main([str(tmp_path / "nope.cdl")]) == 2
     _one_line_error(capsys, "nope.cdl: no such file")
@@ -229,9 +242,10 @@ def test_other_bad_input(tmp_path, text, want):
 
 # ---------------------------------------------------------------- resistor report
 
-def _mini_layout(tmp_path, shapes, rnodes, resists, devices=(), labels=""):
+def _mini_files(tmp_path, shapes, rnodes, resists, devices=(), labels=""):
     """A hand-made GDS, res.ext, .nodes and pex netlist; coordinates in Magic units of
-    5 nm (the scale line says so through the tech file's extract lambda)."""
+    5 nm (the scale line says so through the tech file's extract lambda). Returns
+    (pex, res_ext, gds)."""
     L = tech.layers()
     cell = gdstk.Cell("mini")
     for layer, (x0, y0, x1, y1) in shapes:
@@ -251,13 +265,20 @@ def _mini_layout(tmp_path, shapes, rnodes, resists, devices=(), labels=""):
     pex = tmp_path / "mini.pex.spice"
     pex.write_text(".subckt mini\n" + "".join(f"R{i} {a} {b} {r}\n"
                                               for i, (a, b, r) in enumerate(resists)) + ".ends\n")
-    return resistors.resistor_rows(pex, res_ext, gds)
+    return pex, res_ext, gds
+
+
+def _mini_layout(tmp_path, *args, **kw):
+    return resistors.resistor_rows(*_mini_files(tmp_path, *args, **kw))
+
+
+# li1 0.17 wide, ends 1.70 apart: 10 squares
+STRAIGHT_LI = ([("li", (0, 0, 0.17, 2.0))], {"N.n0": (17, 20), "N.n1": (17, 360)},
+               [("N.n0", "N.n1", 128.0)])
 
 
 def test_report_squares_of_a_straight_li_run(tmp_path):
-    # li1 0.17 wide, ends 1.70 apart: 10 squares
-    rows = _mini_layout(tmp_path, [("li", (0, 0, 0.17, 2.0))],
-                        {"N.n0": (17, 20), "N.n1": (17, 360)}, [("N.n0", "N.n1", 128.0)])
+    rows = _mini_layout(tmp_path, *STRAIGHT_LI)
     (r,) = rows
     assert (r.layer, round(r.squares, 9)) == ("li1", 10.0)
     assert r.expected == pytest.approx(10 * resistors.MagicTech().sheet("li"))
@@ -323,3 +344,31 @@ def test_report_has_li_and_diffusion_rows(netlists, tmp_path):
     layers = {r.split("|")[3].strip() for r in text.splitlines() if r.startswith("| R")}
     assert "li1" in layers
     assert layers & {"ndiff", "pdiff", "nsd", "psd"}
+
+
+GARBLED = [   # (file, its text garbled, or None: the file removed; the error)
+    ("mini.res.ext", lambda t: t.split("\n", 1)[1], "no scale line"),
+    ("mini.res.ext", lambda t: t.replace("17 360 0", "17"), "unparsable res.ext line"),
+    ("mini.res.ext", lambda t: t.replace("128.0", "ohms"), "unparsable res.ext line"),
+    ("mini.res.ext", lambda t: t.replace("resist ", "resistor "), "unparsable res.ext line"),
+    ("mini.nodes", lambda t: t + "N 17 20\n", "unparsable .nodes line"),
+    ("mini.res.ext", None, "mini.res.ext: missing"),
+    ("mini.nodes", None, "mini.nodes: missing")]
+
+
+@pytest.mark.parametrize("name, garble, why", GARBLED)
+def test_report_on_a_garbled_extraction_is_an_error(tmp_path, name, garble, why):
+    """The straight li1 run of test_report_squares_of_a_straight_li_run with its res.ext or
+    .nodes garbled, cut or missing: an error naming the file, never a row without its
+    layer."""
+    files = _mini_files(tmp_path, *STRAIGHT_LI)
+    p = tmp_path / name
+    if garble is None:
+        p.unlink()
+    else:
+        text = p.read_text()
+        assert garble(text) != text
+        p.write_text(garble(text))
+    with pytest.raises(UgdcError, match=why) as e:
+        resistors.resistor_rows(*files)
+    assert "\n" not in str(e.value)

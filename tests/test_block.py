@@ -8,9 +8,13 @@ import re
 import gdstk
 import pytest
 
-from block_plants import assert_planted_gds_caught, grid_dbu, router_controls
+import patches
+from block_plants import (PLANTED_RULES, assert_case_caught, cut_field, dropped,
+                          garbled_gds_drc, grid_dbu, odb_cut_short, planted_gds_runs,
+                          router_controls)
+from garble import path_without
 from ugdc import block
-from ugdc.block import timing
+from ugdc.block import timing, vddl
 from ugdc.errors import UgdcError
 
 
@@ -48,10 +52,22 @@ def test_vddl_reaches_every_cell(built):
     assert taps and all(i.startswith("PHY_EDGE_") for i in taps), taps
 
 
-def test_vddl_check_catches_a_cell_off_the_chain(built):
-    """The clock shifter moved one site away from its chain loses VDDL."""
-    r = block.vddl_reach(shift={"u_ls_clk": 480})
-    assert not r.ok and "u_ls_clk" in r.off
+def _patched_reach(tmp_path, patch):
+    """The VDDL reach check of a copy of ugdc/ with `patch` (None: none) applied, on the
+    routed block (read through a link), writing under tmp_path: (off, problems)."""
+    root = patches.package_copy(tmp_path, patch)
+    build = patches.build_copy(tmp_path, "block/results")
+    return patches.run_copy(root, build, "from ugdc.block import vddl\n"
+                            "r = vddl.vddl_reach()\nresult = [r.off, r.problems]")
+
+
+def test_vddl_check_catches_a_cell_off_the_chain(built, tmp_path):
+    """The clock shifter moved one site away from its chain loses VDDL
+    (tests/patches/vddl_reach_off_chain.patch); the unpatched copy, the same path, finds
+    every cell on VDDL."""
+    assert _patched_reach(tmp_path / "control", None) == [[], []]
+    off, problems = _patched_reach(tmp_path / "planted", "vddl_reach_off_chain.patch")
+    assert off == ["u_ls_clk"] and [p.split()[0] for p in problems] == ["u_ls_clk"], problems
 
 
 def test_vddl_reach_verdict_at_its_limits(built):
@@ -68,14 +84,90 @@ def test_vddl_reach_verdict_at_its_limits(built):
         assert not dataclasses.replace(r, **change).ok, change
 
 
-def test_vddl_check_catches_a_cell_one_grid_step_off(built):
-    """Just past: the clock shifter moved one grid step (5 nm) to either side; away from
-    the strap it abuts, the strap no longer touches it and it is off VDDL (towards it,
-    the straps overlap: still on). Just inside is every placed cell, strap abutting
-    strap with no gap (test_vddl_reaches_every_cell)."""
+def test_vddl_check_catches_a_cell_one_grid_step_off(built, tmp_path):
+    """Just past: the clock shifter moved one grid step (5 nm) right, away from the strap
+    it abuts on its left: the strap no longer touches it and it is off VDDL
+    (tests/patches/vddl_reach_one_step_right.patch). Towards that strap, one grid step
+    left, the straps overlap: still on (..._one_step_left.patch). Just inside is every
+    placed cell, strap abutting strap with no gap (test_vddl_reaches_every_cell)."""
+    plants = {"right": "vddl_reach_one_step_right.patch",
+              "left": "vddl_reach_one_step_left.patch"}
+    steps = {side: int(re.search(r"^\+.*\[lindex \$loc 0\] \+ (-?\d+)",
+                                 patches.path(name).read_text(), re.M).group(1))
+             for side, name in plants.items()}
     step = grid_dbu(block.common.FIRST)
-    offs = [block.vddl_reach(shift={"u_ls_clk": d}).off for d in (step, -step)]
-    assert ["u_ls_clk"] in offs and all(o in ([], ["u_ls_clk"]) for o in offs), offs
+    assert steps == {"right": step, "left": -step}, steps
+    offs = {side: _patched_reach(tmp_path / side, name)[0] for side, name in plants.items()}
+    assert offs == {"right": ["u_ls_clk"], "left": []}, offs
+
+
+# ---- the VDDL reach check that cannot run fails ----------------------------------------
+
+@pytest.fixture(scope="module")
+def reach_out(built):
+    """(the check's result, OpenROAD's output it was read from): one real run."""
+    r = block.vddl_reach()
+    return r, (block.out_dir() / "vddl" / "vddl_reach.log").read_text()
+
+
+# each line the reader expects, garbled (a field lost or of the wrong form), or removed
+GARBLED_REACH = {
+    "cell line cut short": lambda o: cut_field(o, "UGDC-VDDL u_"),
+    "cell neither on nor off": lambda o: o.replace(" on VDDL\n", " maybe VDDL\n", 1),
+    "cell line removed": lambda o: dropped(o, "UGDC-VDDL u_"),
+    "cell line twice": lambda o: dropped(o, "UGDC-VDDL u_", times=1),
+    "stripes not a number": lambda o: re.sub(r"stripes=\d+", "stripes=many", o),
+    "net line removed": lambda o: dropped(o, "UGDC-VDDL-NET "),
+    "closing line removed": lambda o: re.sub(r"^UGDC-VDDL-DONE .*\n?", "", o, flags=re.M),
+    "closing count garbled": lambda o: re.sub(r"cells=(\d+)", "cells=x", o),
+    "problem line without text": lambda o: o.replace("UGDC-VDDL-DONE",
+                                                     "UGDC-VDDL-PROBLEM \nUGDC-VDDL-DONE"),
+    "a line of another kind": lambda o: o.replace("UGDC-VDDL-NET",
+                                                  "UGDC-VDDL-NOTE x\nUGDC-VDDL-NET"),
+    "cut in half": lambda o: o[:len(o) // 2],
+    "no output": lambda o: "",
+}
+
+
+def test_vddl_reach_reads_the_real_output(reach_out):
+    """Just inside: the real run's output, read again, gives the same result."""
+    r, out = reach_out
+    assert vddl.read(out, 0) == r and r.ok
+
+
+@pytest.mark.parametrize("how", sorted(GARBLED_REACH))
+def test_vddl_reach_fails_on_garbled_output(reach_out, how):
+    """Every line of ours in OpenROAD's output must parse and be counted: one garbled,
+    lost, doubled or foreign line, or the output cut short, is a one-line error."""
+    _, out = reach_out
+    bad = GARBLED_REACH[how](out)
+    assert bad != out, how
+    with pytest.raises(UgdcError, match="^vddl check: ") as e:
+        vddl.read(bad, 0)
+    assert "\n" not in str(e.value)
+
+
+def test_vddl_reach_fails_on_openroad_exit_code(reach_out):
+    """The whole output, but OpenROAD exiting non-zero: an error."""
+    _, out = reach_out
+    with pytest.raises(UgdcError, match="openroad exited 1"):
+        vddl.read(out, 1)
+
+
+def test_vddl_reach_fails_without_openroad(built, monkeypatch, tmp_path):
+    """openroad missing from PATH: a one-line error, before anything is written."""
+    monkeypatch.setenv("PATH", path_without("openroad", tmp_path))
+    with pytest.raises(UgdcError, match="tool 'openroad' not found on PATH"):
+        block.vddl_reach()
+
+
+def test_vddl_reach_fails_on_an_unreadable_odb(built, tmp_path, monkeypatch):
+    """6_final.odb cut short (a copy, in a build folder under tmp_path): OpenROAD cannot
+    read it, and the check fails with one line."""
+    odb_cut_short(block.common.FIRST, tmp_path, monkeypatch)
+    with pytest.raises(UgdcError, match="^vddl check: ") as e:
+        block.vddl_reach()
+    assert "\n" not in str(e.value)
 
 
 def test_sta_clock_through_shifter(timed):
@@ -157,10 +249,33 @@ def test_gds_drc_clean(built):
     assert r["klayout"][0] == 0, r["klayout"][1]
 
 
-def test_gds_drc_catches_one_grid_step(built, tmp_path):
+@pytest.fixture(scope="module")
+def planted_gds(built, tmp_path_factory):
+    """Both decks on each planted copy of 6_final.gds (block_plants.CASES), side by side."""
+    return planted_gds_runs(block.common.FIRST, tmp_path_factory.mktemp("planted_gds"))
+
+
+def test_gds_drc_catches_one_grid_step(planted_gds):
     """A copy of 6_final.gds with met1 and met2 squares one grid step inside their
     spacing rule (caught by both decks) and at exactly the rule (not caught)."""
-    assert_planted_gds_caught(block.common.FIRST, tmp_path)
+    assert_case_caught(planted_gds[tuple(PLANTED_RULES)], tuple(PLANTED_RULES))
+
+
+@pytest.mark.parametrize("rule", list(PLANTED_RULES))
+def test_gds_drc_catches_one_layer_alone(planted_gds, rule):
+    """One layer's pair one grid step inside its spacing rule, the other layer's pair
+    exactly at its rule: both decks find that rule alone."""
+    assert_case_caught(planted_gds[(rule,)], (rule,))
+
+
+@pytest.mark.parametrize("how", ["gds cut short", "magic result cut short",
+                                 "klayout report cut short", "magic missing from PATH"])
+def test_gds_drc_fails_on_garbled_input(built, tmp_path, monkeypatch, how):
+    """The routed GDS cut short, a deck's result cut short, or Magic missing: a one-line
+    error, never a count of 0 (copies under tmp_path; no deck runs)."""
+    with pytest.raises(UgdcError) as e:
+        garbled_gds_drc(block.common.FIRST, tmp_path, how, monkeypatch)
+    assert "\n" not in str(e.value), e.value
 
 
 def test_lvs_matches(built):

@@ -11,8 +11,13 @@ import re
 
 import pytest
 
-from block_plants import assert_planted_gds_caught, grid_dbu, router_controls
+import patches
+from block_plants import (PLANTED_RULES, assert_case_caught, cut_field, dropped,
+                          garbled_gds_drc, grid_dbu, odb_cut_short, planted_gds_runs,
+                          router_controls)
+from garble import path_without
 from ugdc import block, paths
+from ugdc.errors import UgdcError
 from ugdc.upfblock import BASE, DENSITY_MIN_CELLS, WIDTH
 from ugdc.upfblock import density, gatesim, insertion, layout
 from ugdc.upfblock.__main__ import TIMES, lvs_netlist
@@ -93,15 +98,25 @@ def test_domains(lay):
     assert layout.usage(lay).get("ugdc__lsclk_lh_4") == 1
 
 
-def test_domains_catch_a_cell_in_the_wrong_rows(built):
+def _patched_dump(tmp_path, patch):
+    """The layout dump of a copy of ugdc/ with `patch` (None: none) applied, on the routed
+    block (read through a link), writing under tmp_path: (domains' errors, the crossing
+    cells off VDDL)."""
+    root = patches.package_copy(tmp_path, patch)
+    build = patches.build_copy(tmp_path, f"{BASE.work}/results")
+    return patches.run_copy(root, build, "from ugdc.upfblock import layout, BASE\n"
+                            "lay = layout.dump(BASE)\n"
+                            "result = [layout.domains(lay), layout.vddl(lay).off]")
+
+
+def test_domains_catch_a_cell_in_the_wrong_rows(lay, tmp_path):
     """A u_h flip-flop moved down into PD_L's rows, a u_l one moved up out of them, and a
-    VPWR buffer hung on the VDDL clock: each is caught."""
-    lay = layout.dump(BASE)
+    VPWR buffer hung on the VDDL clock (tests/patches/upf_dump_cells_in_the_wrong_rows.patch):
+    each is caught. The unpatched copy, the same path, passes."""
     h = next(i for i in lay.insts.values() if i.group == "PD_H" and "dfxtp" in i.master)
     l = next(i for i in lay.insts.values() if i.group == "PD_L" and "dfxtp" in i.master)
-    rows = 4 * 3330
-    errs = layout.domains(layout.dump(BASE, move={h.name: -rows, l.name: rows},
-                                      buffer=["clk_l"]))
+    assert _patched_dump(tmp_path / "control", None) == [[], []]
+    errs, _ = _patched_dump(tmp_path / "planted", "upf_dump_cells_in_the_wrong_rows.patch")
     assert any(h.name in e and "not a cell of u_l" in e for e in errs), errs
     assert any(l.name in e and "outside PD_L" in e for e in errs), errs
     assert any("ugdc_planted_0/A" in e for e in errs), errs
@@ -175,9 +190,73 @@ def test_vddl_on_every_crossing_cell(lay):
     assert len(v.cells) == 2 * WIDTH["base"] + 3          # ls_lh, iso, 2 ls_hl, lsclk
 
 
-def test_vddl_check_catches_a_missing_via(built):
-    v = layout.vddl(layout.dump(BASE, unvia=["u_ls_clk"]))
-    assert v.off == ["u_ls_clk"]
+def test_vddl_check_catches_a_missing_via(built, tmp_path):
+    """The VDDL vias on the clock shifter's strap removed
+    (tests/patches/upf_dump_clock_shifter_without_via.patch): it alone is off VDDL."""
+    _, off = _patched_dump(tmp_path, "upf_dump_clock_shifter_without_via.patch")
+    assert off == ["u_ls_clk"]
+
+
+# ---- the layout dump that cannot run fails ---------------------------------------------
+
+# each kind of line the reader expects garbled, doubled or removed, and the output cut
+GARBLED_DUMP = {
+    "core line cut short": lambda o: cut_field(o, "UGDC-CORE "),
+    "core line removed": lambda o: dropped(o, "UGDC-CORE "),
+    "region line cut short": lambda o: cut_field(o, "UGDC-REGION "),
+    "region twice": lambda o: dropped(o, "UGDC-REGION ", times=1),
+    "instance box not a number": lambda o: re.sub(r"^(UGDC-INST (\S+ ){4})\d+", r"\g<1>1e3", o,
+                                                  1, flags=re.M),
+    "instance supply pin garbled": lambda o: o.replace("VGND=VSS", "VGND", 1),
+    "instance signal pin garbled": lambda o: re.sub(r",(\w+):[IO]=", r",\1=", o, 1),
+    "instance line removed": lambda o: dropped(o, "UGDC-INST "),
+    "strap line cut short": lambda o: cut_field(o, "UGDC-STRAP "),
+    "port of no direction": lambda o: re.sub(r"^(UGDC-PORT \S+ \S+) INPUT$", r"\1 SIDEWAYS",
+                                             o, 1, flags=re.M),
+    "via line cut short": lambda o: cut_field(o, "UGDC-VIA "),
+    "via line removed": lambda o: dropped(o, "UGDC-VIA "),
+    "met3 line cut short": lambda o: cut_field(o, "UGDC-M3 "),
+    "routed flag garbled": lambda o: o.replace("UGDC-VDDL-ROUTED 0", "UGDC-VDDL-ROUTED no"),
+    "closing line removed": lambda o: re.sub(r"^UGDC-DONE .*\n?", "", o, flags=re.M),
+    "a line of another kind": lambda o: o.replace("UGDC-DONE", "UGDC-NOTE x\nUGDC-DONE"),
+    "cut in half": lambda o: o[:len(o) // 2],
+    "no output": lambda o: "",
+}
+
+
+def test_dump_reads_the_real_output(lay):
+    """Just inside: the routed block's dump, read again, gives the same Layout."""
+    assert layout.read(lay.log, 0) == lay
+
+
+@pytest.mark.parametrize("how", sorted(GARBLED_DUMP))
+def test_dump_fails_on_garbled_output(lay, how):
+    """Every line of ours in OpenROAD's output must parse and be counted: one garbled,
+    lost, doubled or foreign line, or the output cut short, is a one-line error."""
+    bad = GARBLED_DUMP[how](lay.log)
+    assert bad != lay.log, how
+    with pytest.raises(UgdcError, match="^layout dump: ") as e:
+        layout.read(bad, 0)
+    assert "\n" not in str(e.value)
+
+
+def test_dump_fails_on_openroad_exit_code(lay):
+    with pytest.raises(UgdcError, match="openroad exited 1"):
+        layout.read(lay.log, 1)
+
+
+def test_dump_fails_without_openroad(built, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", path_without("openroad", tmp_path))
+    with pytest.raises(UgdcError, match="tool 'openroad' not found on PATH"):
+        layout.dump(BASE)
+
+
+def test_dump_fails_on_an_unreadable_odb(built, tmp_path, monkeypatch):
+    """6_final.odb cut short (a copy, in a build folder under tmp_path): one line."""
+    odb_cut_short(BASE, tmp_path, monkeypatch)
+    with pytest.raises(UgdcError, match="^layout dump: ") as e:
+        layout.dump(BASE)
+    assert "\n" not in str(e.value)
 
 
 def test_router_drc_clean(built):
@@ -196,10 +275,33 @@ def test_gds_drc_clean(built):
     assert r["klayout"][0] == 0, r["klayout"][1]
 
 
-def test_gds_drc_catches_one_grid_step(built, tmp_path):
+@pytest.fixture(scope="module")
+def planted_gds(built, tmp_path_factory):
+    """Both decks on each planted copy of 6_final.gds (block_plants.CASES), side by side."""
+    return planted_gds_runs(BASE, tmp_path_factory.mktemp("planted_gds"))
+
+
+def test_gds_drc_catches_one_grid_step(planted_gds):
     """A copy of 6_final.gds with met1 and met2 squares one grid step inside their
     spacing rule (caught by both decks) and at exactly the rule (not caught)."""
-    assert_planted_gds_caught(BASE, tmp_path)
+    assert_case_caught(planted_gds[tuple(PLANTED_RULES)], tuple(PLANTED_RULES))
+
+
+@pytest.mark.parametrize("rule", list(PLANTED_RULES))
+def test_gds_drc_catches_one_layer_alone(planted_gds, rule):
+    """One layer's pair one grid step inside its spacing rule, the other layer's pair
+    exactly at its rule: both decks find that rule alone."""
+    assert_case_caught(planted_gds[(rule,)], (rule,))
+
+
+@pytest.mark.parametrize("how", ["gds cut short", "magic result cut short",
+                                 "klayout report cut short", "magic missing from PATH"])
+def test_gds_drc_fails_on_garbled_input(built, tmp_path, monkeypatch, how):
+    """The routed GDS cut short, a deck's result cut short, or Magic missing: a one-line
+    error, never a count of 0 (copies under tmp_path; no deck runs)."""
+    with pytest.raises(UgdcError) as e:
+        garbled_gds_drc(BASE, tmp_path, how, monkeypatch)
+    assert "\n" not in str(e.value), e.value
 
 
 def test_lvs_matches(lay):
@@ -385,3 +487,18 @@ def test_fragment_vddl_check_catches_a_vpwr_load_on_pd_l(built, tmp_path, which,
     assert len(got) == 1 and re.fullmatch(
         rf"plant_load sky130_fd_sc_hs__buf_1: VPWR cell \(VPWR on VDD\) on VDDL-swing net "
         rf"{re.escape(net[0])} \({cause}\), its pin A", got[0]), got
+
+
+@pytest.mark.parametrize("how", ["odb missing", "odb cut short", "openroad missing from PATH"])
+def test_fragment_vddl_check_fails_on_garbled_input(built, tmp_path, monkeypatch, how):
+    """The fragment's check on a design database that is missing or cut short (a copy),
+    or with openroad missing from PATH: an error, never an empty list of problems."""
+    from ugdc import vddlcheck
+    odb = tmp_path / "6_final.odb"
+    if how == "odb cut short":
+        odb = odb_cut_short(BASE, tmp_path, monkeypatch)
+    elif how == "openroad missing from PATH":
+        odb.write_bytes(BASE.final("6_final.odb").read_bytes())
+        monkeypatch.setenv("PATH", path_without("openroad", tmp_path))
+    with pytest.raises(UgdcError):
+        vddlcheck.check_vddl(odb, work=tmp_path / "check")

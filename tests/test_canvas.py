@@ -1,5 +1,6 @@
 """The drawing core (ugdc.canvas): one strip for every cell, with its width steps;
-drawing functions that reject what they cannot draw; no shape outside the boundary."""
+drawing functions that reject what they cannot draw (a gate size that is no number, a
+layer the technology does not have); no shape outside the boundary."""
 import pytest
 
 from ugdc import damage, tech, template
@@ -69,6 +70,31 @@ def test_gate_size_limits_one_grid_step_either_side(cv):
     for l, w in ((r.poly_w - r.grid, r.min_w), (r.poly_w, r.min_w - r.grid)):
         with pytest.raises(UgdcError, match="under the minimum"):
             cv.plan(N, 0, ["S", ("A", round(l, 4)), "D"], y0=T.nfet_bottom, w=round(w, 4))
+
+
+SIZES = r"want \(net, l\[, w\]\[, kind\]\), l and w numbers"
+
+
+@pytest.mark.parametrize("kind, gate, match", [
+    (N, ("A", "0.15"), SIZES), (N, ("A", None), SIZES), (N, ("A", 0.15, None), SIZES),
+    (N, ("A", True), SIZES), (N, ("A",), SIZES), (N, ("A", 0.15, 0.5, 0.42), SIZES),
+    (N, ("A", 0.15, "0.42"), "kind '0.42' is not drawn in a nfet_01v8 strip"),
+    (N, ("A", 0.15, "pfet_01v8_hvt"), "kind 'pfet_01v8_hvt' is not drawn in a nfet_01v8"),
+    ("nfet_01v8_lvt", ("A", 0.15), "strip: kind 'nfet_01v8_lvt' unknown")])
+def test_a_gate_size_that_is_no_number_is_rejected(cv, kind, gate, match):
+    """A gate length or width that is missing or no number, a gate or strip kind the
+    canvas does not draw: rejected in one line, never compared or drawn."""
+    with pytest.raises(UgdcError, match=match):
+        cv.plan(kind, 0, ["S", gate, "D"], y0=T.nfet_bottom, w=0.5)
+
+
+def test_an_unknown_layer_is_rejected(cv):
+    """A shape or label on a layer the technology does not have: rejected naming it."""
+    with pytest.raises(UgdcError, match="no layer 'met9' in the technology"):
+        cv.rect("met9", 0, 0, 1, 1)
+    with pytest.raises(UgdcError, match="no layer 'met9.label' in the technology"):
+        cv.label("met9", "A", 0.5, 0.5)
+    assert cv.drawn == []
 
 
 W_AND = {"nn": 0.48, "pn": 0.64, "no": 0.74, "po": 1.12}

@@ -2,13 +2,15 @@
 against the Verilog model run by Icarus, the minimum VDDL at ss against the stated one,
 the committed Liberty against a fresh one, and OpenSTA timing a path through every cell."""
 import json
+import re
 
 import pytest
 
 from ugdc import liberty, libread, paths, sta, verilog
 from ugdc.char import conditions, engine, metrics
 from ugdc.cells import all_cells
-from ugdc.spec import spec
+from ugdc.errors import UgdcError
+from ugdc.spec import spec, spec_arcs
 
 # committed Liberty vs regenerated: table values, capacitances and leakage may differ by
 # this much (relative); everything else must be equal. Stated once, never raised.
@@ -31,7 +33,7 @@ def _truth(res, cell, corner, key="truth"):
     rows = []
     for row in res["cells"][cell][key]:
         outs = {o: metrics.logic(v, c.vddl if s.domain[o] == "VDDL" else c.vpwr, frac)
-                for o, v in row["volts"].items()}
+                for o, v in row.get("volts", {}).items()}
         rows.append((row["inputs"], outs))
     return rows
 
@@ -54,18 +56,62 @@ def test_logic_levels_just_past_the_rail_fraction():
     assert metrics.logic((1 - PAST * frac) * rail, rail) is None
 
 
+def truth_faults(res, cell, corner, key, model) -> list:
+    """What a cell's post-layout table (key 'truth': after every edge, 'dc': at every
+    operating point) misses of the Verilog model's: a row that differs (an unread level
+    is no logic value), and an input state without a row; [] when every state is there
+    and agrees."""
+    if cell not in res["cells"]:
+        return [f"{cell} ({corner}): not in the results"]
+    out, seen = [], set()
+    for ins, outs in _truth(res, cell, corner, key):
+        k = tuple(sorted(ins.items()))
+        seen.add(k)
+        if outs != model.get(k):
+            out.append(f"{cell} ({corner}) {key} {ins}: {outs}, the model gives {model.get(k)}")
+    out += [f"{cell} ({corner}) {key}: no row for inputs {dict(k)}"
+            for k in sorted(set(model) - seen)]
+    return out
+
+
 @pytest.mark.parametrize("corner", conditions.corners())
 def test_post_layout_truth_table_matches_verilog(results, corner):
-    checked = set()
+    checked = 0
     for cell in engine.cells_at(corner):
         model = {tuple(sorted(i.items())): o for i, o in verilog.truth_table(cell)}
         for key in ("truth", "dc"):       # after every edge, and at every operating point
-            for ins, outs in _truth(results[corner], cell, corner, key):
-                assert outs == model[tuple(sorted(ins.items()))], (cell, corner, key, ins, outs)
-                checked.add((cell, key))
-    # every cell rated there, both after its edges and at its operating points
-    assert checked == {(c, k) for c in engine.cells_at(corner) for k in ("truth", "dc")}, \
-        (corner, sorted(checked))
+            assert truth_faults(results[corner], cell, corner, key, model) == []
+            checked += 1
+    assert checked, corner
+
+
+def _synthetic_truth(cell="ls_lh_en_1", corner="tt"):
+    """(results, model) of one cell whose tables are the model's levels on their rails."""
+    c = conditions.corner(corner)
+    s = spec(cell)
+    model = {tuple(sorted(i.items())): o for i, o in verilog.truth_table(cell)}
+    rows = [{"inputs": dict(k), "volts": {o: v * (c.vddl if s.domain[o] == "VDDL" else c.vpwr)
+                                          for o, v in outs.items()}} for k, outs in model.items()]
+    res = {"corner": corner, "cells": {cell: {"truth": rows, "dc": json.loads(json.dumps(rows))}}}
+    return res, model
+
+
+def test_a_truth_table_row_missing_or_unread_is_caught():
+    """The table read from the results: a healthy synthetic one agrees; one row dropped,
+    one level not read (null), a row without its levels, and the cell missing from the
+    results are each named, never passed."""
+    res, model = _synthetic_truth()
+    assert truth_faults(res, "ls_lh_en_1", "tt", "truth", model) == []
+    for key in ("truth", "dc"):
+        for garble, word in ((lambda rows: rows.pop(), "no row for inputs"),
+                             (lambda rows: rows[0]["volts"].update(X=None), "the model gives"),
+                             (lambda rows: rows[1].pop("volts"), "the model gives")):
+            bad, _ = _synthetic_truth()
+            garble(bad["cells"]["ls_lh_en_1"][key])
+            (f,) = truth_faults(bad, "ls_lh_en_1", "tt", key, model)
+            assert word in f, (key, f)
+    assert truth_faults({"cells": {}}, "ls_lh_en_1", "tt", "truth", model) == \
+        ["ls_lh_en_1 (tt): not in the results"]
 
 
 def vddl_min_fault(low, stated):
@@ -102,6 +148,43 @@ def test_vddl_min_one_sweep_step_above_the_stated_value_fails():
     step = conditions.table()["vddl_sweep"]["step"]
     assert vddl_min_fault(stated + step, stated)
     assert vddl_min_fault(None, stated)
+
+
+def _sweep(cell="ls_lh_1"):
+    """Synthetic results at the sweep's corner: every output of every slot on its rail
+    from VDDL_MIN up, nothing below it."""
+    from ugdc.char.stimulus import plan
+    t = conditions.table()["vddl_sweep"]
+    c = conditions.corner(t["corner"])
+    s = spec(cell)
+    vectors, _ = plan(cell)
+    model = metrics.model_table(cell)
+    sweep = {}
+    for k in range(3):
+        vd = round(s.vddl_min + (k - 1) * t["step"], 4)
+        ok = vd >= s.vddl_min - 1e-9
+        sweep[str(vd)] = {o: {str(j): (model[tuple(sorted(v.items()))][o] if ok else 0.5)
+                              * (vd if s.domain[o] == "VDDL" else c.vpwr)
+                              for j, v in enumerate(vectors)} for o in s.outputs}
+    return {"corner": t["corner"], "cells": {cell: {"vddl_sweep": sweep}}}
+
+
+def test_a_sweep_missing_a_level_or_unread_is_not_a_pass():
+    """The sweep read from the results: a healthy one works down to VDDL_MIN; a level
+    not read (null) stops it there; a slot or the whole sweep missing is an error."""
+    stated = spec("ls_lh_1").vddl_min
+    res = _sweep()
+    assert metrics.lowest_vddl(res, "ls_lh_1") == pytest.approx(stated)
+    top = max(res["cells"]["ls_lh_1"]["vddl_sweep"], key=float)
+    res["cells"]["ls_lh_1"]["vddl_sweep"][top]["X"]["1"] = None
+    assert vddl_min_fault(metrics.lowest_vddl(res, "ls_lh_1"), stated)
+    res = _sweep()
+    res["cells"]["ls_lh_1"]["vddl_sweep"][top]["X"].pop("1")
+    with pytest.raises(UgdcError, match=f"sweep at {top} V has no level of X in slot 1"):
+        metrics.lowest_vddl(res, "ls_lh_1")
+    res["cells"]["ls_lh_1"]["vddl_sweep"] = {}
+    with pytest.raises(UgdcError, match="no VDDL sweep"):
+        metrics.lowest_vddl(res, "ls_lh_1")
 
 
 # a reduced-swing output's stated swing is 0 to VDDL; at the operating points it must
@@ -152,6 +235,24 @@ def test_swing_just_past_each_limit_fails():
         assert len(swing_faults(lo, hi, v)) == 1, (lo, hi)
 
 
+def test_an_operating_point_missing_or_unread_is_no_swing():
+    """The swing read from the results (ls_hl_1, X on VDDL): an operating point without
+    X's level, an unread (null) level, or no operating points at all is an error."""
+    v = conditions.corner("tt").vddl
+    dc = [{"inputs": {"A": 0}, "volts": {"X": 0.0}}, {"inputs": {"A": 1}, "volts": {"X": v}}]
+    res = {"corner": "tt", "cells": {"ls_hl_1": {"dc": dc}}}
+    assert metrics.vddl_swing(res, "ls_hl_1") == {"X": (0.0, v)}
+    for garble in (lambda d: d[1]["volts"].pop("X"), lambda d: d[0]["volts"].update(X=None),
+                   lambda d: d.clear()):
+        bad = json.loads(json.dumps(res))
+        garble(bad["cells"]["ls_hl_1"]["dc"])
+        with pytest.raises(UgdcError, match="no level of X at every operating point"):
+            metrics.vddl_swing(bad, "ls_hl_1")
+    del res["cells"]["ls_hl_1"]["dc"]
+    with pytest.raises(UgdcError, match="no level of X"):
+        metrics.vddl_swing(res, "ls_hl_1")
+
+
 def _rated_with(low, monkeypatch):
     """engine.rated for ls_lh_1 with its minimum at the corner's PVT (points.cell_min)
     planted, at the corner of the lowest VDDL."""
@@ -173,6 +274,26 @@ def test_a_cell_rated_one_sweep_step_above_a_corners_vddl_is_left_out(monkeypatc
     vddl, _ = _rated_with(None, monkeypatch)
     _, rated = _rated_with(vddl + conditions.table()["vddl_sweep"]["step"], monkeypatch)
     assert not rated()
+
+
+def test_a_report_without_a_cells_minimum_is_an_error(tmp_path, monkeypatch):
+    """Where a cell is rated comes from reports/minvddl.md: a copy without ls_lh_1's
+    minimum at the tt PVT, and no report at all, are one-line errors, never 'rated'."""
+    from ugdc.char import vddlreport
+    pvt = conditions.corner("tt").pvt
+    text = vddlreport.REPORT.read_text()
+    at = text.index("\n## ls_lh_1\n")
+    end = text.find("\n## ", at + 1)
+    row = re.compile(rf"^\| {pvt} \| [^|]* \| [0-9.]+ \|\n", re.M)    # its minimum there
+    assert row.search(text, at, end)
+    bad = tmp_path / "minvddl.md"
+    bad.write_text(text[:at] + row.sub("", text[at:end], 1) + text[end:])
+    monkeypatch.setattr(vddlreport, "REPORT", bad)
+    with pytest.raises(UgdcError, match=f"section ls_lh_1 has no minimum at {pvt}"):
+        engine.rated("ls_lh_1", "tt")
+    bad.unlink()
+    with pytest.raises(UgdcError, match="minvddl.md missing"):
+        engine.rated("ls_lh_1", "tt")
 
 
 @pytest.mark.parametrize("corner", conditions.corners())
@@ -251,9 +372,46 @@ def test_regenerated_liberty_just_past_the_tolerance_fails(kind, name, sign):
     assert libread.fmt(old) in d
 
 
+TIMED = [c for c in all_cells() if spec_arcs(spec(c))]
+
+
+@pytest.mark.parametrize("timed_cell", TIMED)
+def test_a_halved_delay_of_each_cell_is_caught(timed_cell):
+    """The specification's planted fault on every cell with a timing arc: the committed
+    tt file with one delay entry of that cell halved, every other entry untouched, fails
+    the comparison that holds the committed Liberty to the regenerated one, naming the
+    cell (tap_vddl and fill_vddl have no arc, so no delay to halve)."""
+    text = TT_LIB.read_text()
+    bad, old = plant(text, "cell_rise", 0.5, cell=timed_cell)
+    (d,) = libread.compare(text, bad, LIB_REL_TOL)
+    assert f"/cell(ugdc__{timed_cell})/" in d and "/cell_rise(" in d, d
+    assert f"{libread.fmt(old)} vs {libread.fmt(old / 2)}" in d, d
+
+
+def test_a_truncated_or_garbled_committed_liberty_is_an_error():
+    """The comparison cannot run on a committed file cut short, or one whose measured
+    number does not read: a one-line error, never a pass."""
+    text = _one_cell(TT_LIB.read_text())
+    cut = text[:text.rindex("}\n", 0, len(text) // 2) + 2]     # after a group's end
+    with pytest.raises(UgdcError, match="not closed") as e:
+        libread.compare(cut, text, LIB_REL_TOL)
+    assert "\n" not in str(e.value)
+    bad, old = plant(text, "cell_rise", 1.0)
+    at = bad.index(libread.fmt(old), bad.index("cell_rise"))
+    garbled = bad[:at] + "0.1x" + bad[at + len(libread.fmt(old)):]
+    for a, b in ((garbled, text), (text, garbled)):
+        with pytest.raises(UgdcError, match="'.*0.1x.*', not a number"):
+            libread.compare(a, b, LIB_REL_TOL)
+
+
 def untimed(got: dict, cells) -> list:
-    """The cells OpenSTA gave no positive path delay through (or none at all)."""
-    return [c for c in cells if not (got.get(c, {}).get("path_delay") or 0) > 0]
+    """The cells OpenSTA gave no positive path delay through (none at all, or a delay
+    that is no number)."""
+    def timed(c):
+        d = got.get(c)
+        x = d.get("path_delay") if isinstance(d, dict) else None
+        return isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0
+    return [c for c in cells if not timed(c)]
 
 
 def test_sta_times_every_cell_in_the_committed_liberty():
@@ -277,6 +435,14 @@ def test_a_zero_or_missing_path_is_untimed():
     assert untimed({"a": {"path_delay": 0.0}, "b": {}}, ["a", "b", "c"]) == ["a", "b", "c"]
 
 
+def test_an_unread_path_delay_is_untimed():
+    """A delay that did not read (null, NaN, text) or a cell's entry that is no record:
+    untimed, never timed."""
+    got = {"a": {"path_delay": None}, "b": {"path_delay": float("nan")},
+           "c": {"path_delay": "0.2x"}, "d": None, "e": {"path_delay": True}}
+    assert untimed(got, list(got)) == list(got)
+
+
 # a supply of a cell without logic "passes no DC current": below this (A), stated once
 DC_CURRENT_MAX = 1e-12
 
@@ -294,6 +460,59 @@ def test_dc_current_just_past_the_limit_fails():
     got = dc_faults({"VPWR": PAST * DC_CURRENT_MAX, "VDDL": -PAST * DC_CURRENT_MAX,
                      "VGND": 0.0})
     assert sorted(got) == ["VDDL", "VPWR"]
+
+
+# every supply of the cells without logic
+NO_LOGIC_SUPPLIES = sorted({p for x in all_cells() if spec(x).kind in ("tap", "fill")
+                            for p in spec(x).supplies})
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["sourced", "sunk"])
+@pytest.mark.parametrize("supply", NO_LOGIC_SUPPLIES)
+def test_one_supply_just_past_while_the_others_are_just_inside_fails(supply, sign):
+    """One item past, the rest inside: each supply in turn PAST x the limit (either
+    direction) while every other one is INSIDE x it (alternating directions) is named
+    alone."""
+    currents = {p: (-1) ** k * INSIDE * DC_CURRENT_MAX for k, p in enumerate(NO_LOGIC_SUPPLIES)}
+    assert dc_faults(currents) == {}
+    currents[supply] = sign * PAST * DC_CURRENT_MAX
+    assert dc_faults(currents) == {supply: sign * PAST * DC_CURRENT_MAX}
+
+
+def dc_currents(out: str, pins) -> dict:
+    """{supply: A} from a DC run's 'I <supply> <value>' lines; a supply without its line,
+    or a line that does not read as a finite number, is an error (a current not read is
+    never 'no current')."""
+    import math
+    got = {}
+    for line in out.splitlines():
+        if not line.startswith("I "):
+            continue
+        f = line.split()
+        try:
+            v = float(f[2]) if len(f) == 3 else None
+        except ValueError:
+            v = None
+        if v is None or not math.isfinite(v):
+            raise UgdcError(f"DC current: unreadable line {line.strip()!r}")
+        got[f[1]] = v
+    missing = [p for p in pins if p not in got]
+    if missing:
+        raise UgdcError(f"DC current: no current of {missing[0]} in the run's output")
+    return got
+
+
+def test_an_unread_or_missing_dc_current_is_an_error():
+    pins = ["VDDL", "VGND", "VPWR"]
+    out = "I VDDL 1e-15\nI VGND -2e-15\nI VPWR 3e-16\nUGDC-DONE\n"
+    assert dc_currents(out, pins) == {"VDDL": 1e-15, "VGND": -2e-15, "VPWR": 3e-16}
+    for bad, word in ((out.replace("I VGND -2e-15\n", ""), "no current of VGND"),
+                      (out.replace("3e-16", "$&i(vvpwr)"), "unreadable line 'I VPWR"),
+                      (out.replace("3e-16", "nan"), "unreadable line 'I VPWR"),
+                      (out.replace("I VDDL 1e-15", "I VDDL"), "unreadable line 'I VDDL'"),
+                      ("", "no current of VDDL")):
+        with pytest.raises(UgdcError, match=re.escape(word)):
+            dc_currents(bad, pins)
 
 
 def test_cells_without_logic_pass_no_dc_current():
@@ -318,8 +537,7 @@ def test_cells_without_logic_pass_no_dc_current():
                  ".control", "op"] + [f'echo "I {p} $&i(v{p.lower()})"' for p in pins] + [
                  "echo UGDC-DONE", "quit", ".endc", ".end"]
         out = engine._run_ngspice("\n".join(deck) + "\n", f"dc_current_{cell}")
-        currents = {l.split()[1]: float(l.split()[2]) for l in out.splitlines()
-                    if l.startswith("I ")}
+        currents = dc_currents(out, pins)
         assert set(currents) == set(pins), (cell, out[-500:])
         assert dc_faults(currents) == {}, (cell, currents)
         checked += 1
@@ -379,6 +597,35 @@ def test_figures_just_past_the_tolerance_fail(path, sign):
     assert d.startswith("/tt/cells/ls_lh_1/" + "/".join(path) + ":"), d
 
 
+def test_a_missing_or_truncated_figures_file_is_an_error(tmp_path):
+    """reports/figures.json that is missing, cut short or not an object: a one-line
+    error naming it, never an empty comparison."""
+    from ugdc.char import figures
+    text = figures.DEST.read_text()
+    p = tmp_path / "figures.json"
+    for content, word in ((None, "figures.json missing"),
+                          (text[:len(text) // 2], "figures.json: not valid JSON"),
+                          ("[1, 2]", "figures.json: not a JSON object")):
+        if content is not None:
+            p.write_text(content)
+        with pytest.raises(UgdcError, match=word) as e:
+            figures.load(p)
+        assert "\n" not in str(e.value)
+
+
+def test_a_garbled_figure_is_a_difference():
+    """A number that did not read (null, text) or a key dropped: a difference."""
+    for value in (None, "0.2x"):
+        a, b = _figure_planted(("leakage_nW",), factor=1.0)
+        b["tt"]["cells"]["ls_lh_1"]["arcs"]["A->X"]["cell_rise_ns"] = value
+        (d,) = _close_tree(a, b)
+        assert d.startswith("/tt/cells/ls_lh_1/arcs/A->X/cell_rise_ns:"), d
+    a, b = _figure_planted(("leakage_nW",), factor=1.0)
+    del b["tt"]["cells"]["ls_lh_1"]["leakage_nW"]
+    (d,) = _close_tree(a, b)
+    assert "keys ['leakage_nW']" in d, d
+
+
 def test_figures_near_zero_floor():
     """A number near zero is held to the absolute floor (the Liberty's last digit,
     libread.ABS_FLOOR): just inside passes, just past fails."""
@@ -397,9 +644,12 @@ def max_cap_fault(r: dict):
     """None if a cell's max_capacitance is positive and the transition simulated there
     within MAX_CAP_REL of max_transition, else why not."""
     lim = conditions.table()["max_transition_ns"]
-    if not r["max_capacitance"] > 0:
-        return f"max_capacitance {r['max_capacitance']}"
-    tr = r["transition_at_max_capacitance"]
+    num = lambda x: isinstance(x, (int, float)) and not isinstance(x, bool)   # noqa: E731
+    mc, tr = r.get("max_capacitance"), r.get("transition_at_max_capacitance")
+    if not (num(mc) and mc > 0):         # missing or unread: no max_capacitance
+        return f"max_capacitance {mc}"
+    if not num(tr) or tr != tr:
+        return f"no transition read at max_capacitance ({tr})"
     return None if abs(tr - lim) <= MAX_CAP_REL * lim else \
         f"transition {tr:.4g} ns there, limit {lim} ns"
 
@@ -430,6 +680,21 @@ def test_max_capacitance_just_past_the_tolerance_fails():
     assert max_cap_fault({"max_capacitance": 0.0, "transition_at_max_capacitance": 1.5})
 
 
+def test_a_missing_or_unread_max_capacitance_is_a_fault():
+    """A results entry without either number, or with one that did not read (null,
+    NaN, text), is a fault, never a pass."""
+    (good, _) = _at_max_cap(INSIDE)
+    assert max_cap_fault(good) is None
+    for key in ("max_capacitance", "transition_at_max_capacitance"):
+        for bad in (None, float("nan"), "0.1x", "drop"):
+            r = dict(good)
+            if bad == "drop":
+                r.pop(key)
+            else:
+                r[key] = bad
+            assert max_cap_fault(r), (key, bad)
+
+
 def test_committed_memory_report_equals_regenerated(results):
     """reports/memory.md names the cells with memory as a fresh run does, and the low-to-high
     latch (whose OUT creeps after A rises) is among them at the typical point."""
@@ -446,9 +711,29 @@ def test_files_hold_the_history_their_use_needs(results, corner):
     fast = conditions.corner(corner).pvt in conditions.table()["history"]["fast_pvts"]
     seen = 0
     for cell, d in results[corner]["cells"].items():
-        m = d.get("memory", {})
-        if m.get("holds") in ("larger", "smaller"):
-            seen += 1
-            assert m["holds"] == ("smaller" if fast else "larger"), (cell, corner, m)
+        assert history_fault(d, fast) is None, (cell, corner, d.get("memory"))
+        seen += d["memory"]["holds"] != "settled"
     if conditions.corner(corner).name == "tt":
         assert seen, "no cell with memory at tt: the recent history was not measured"
+
+
+def history_fault(d: dict, fast: bool):
+    """None if a cell's results record which history its file holds as the rule says
+    (a cell with memory: the smaller in a fast file, the larger in the others; without:
+    the settled one), else why not. A record missing or unread is a fault: the history
+    was then never compared."""
+    m = d.get("memory")
+    holds = m.get("holds") if isinstance(m, dict) else None
+    if holds not in ("larger", "smaller", "settled"):
+        return f"no history record ({m!r})"
+    if holds != "settled" and holds != ("smaller" if fast else "larger"):
+        return f"holds the {holds} history in a {'fast' if fast else 'slow or typical'} file"
+    return None
+
+
+def test_a_missing_or_garbled_history_record_is_a_fault():
+    assert history_fault({"memory": {"holds": "larger"}}, fast=False) is None
+    assert history_fault({"memory": {"holds": "settled"}}, fast=True) is None
+    assert history_fault({"memory": {"holds": "larger"}}, fast=True)
+    for d in ({}, {"memory": None}, {"memory": {}}, {"memory": {"holds": "larg"}}):
+        assert history_fault(d, fast=False).startswith("no history record"), d

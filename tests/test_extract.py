@@ -1,8 +1,10 @@
 """The Magic extractor: both netlists per cell, ports in the CDL's order, the parasitic one
 flat, and a failed extraction is an error with a reason, never a short netlist. The
 netlists every consumer reads (lvs_netlist / pex_netlist) are extracted again when the
-GDS is newer, and the GDS is drawn again when a source is newer."""
+GDS is newer, and the GDS is drawn again when a source is newer. A CDL without the
+cell's .subckt, or a missing input, is an error naming it."""
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -88,3 +90,33 @@ def test_parasitic_capacitors_come_out_in_one_order(tmp_path):
     bad.write_text(head + caps[0] + "\nR1 B B.t0 5\n" + caps[1] + "\n.ends\n")
     with pytest.raises(UgdcError, match="not in one block"):
         _canonical_caps(bad)
+
+
+
+def test_a_cdl_without_the_cells_subckt_is_an_error(tmp_path, monkeypatch):
+    """The ports come from the CDL: a CDL without the cell's .subckt (nothing but its
+    header, or another cell's) stops the extraction before Magic runs, naming it."""
+    gds = extract.build_gds("ls_lh_1", out=tmp_path / f"{cell_name('ls_lh_1')}.gds")
+    whole = extract.cdl("ls_lh_1").read_text()
+    cdl = tmp_path / "cut.cdl"
+    monkeypatch.setattr(extract, "cdl", lambda cell: cdl)
+    for text in (whole[:whole.index("\n") + 1], whole.replace("ugdc__ls_lh_1", "ugdc__other")):
+        cdl.write_text(text)
+        with pytest.raises(UgdcError, match=r"cut.cdl: no \.subckt ugdc__ls_lh_1$"):
+            extract.extract("ls_lh_1", gds)
+    assert not list(tmp_path.glob("*.spice"))
+
+
+def test_a_missing_input_is_named_not_passed(tmp_path, monkeypatch):
+    """fresh() reads a missing input as stale work; the work it then does names what is
+    missing: tap_vddl without its CDL, in a cells folder of its own, is no netlist read
+    from disk but an error."""
+    cells = tmp_path / "cells"
+    shutil.copytree(extract.paths.CELLS / "tap_vddl", cells / "tap_vddl")
+    (cells / "tap_vddl" / f"{cell_name('tap_vddl')}.cdl").unlink()
+    monkeypatch.setattr(extract.paths, "CELLS", cells)
+    monkeypatch.setattr(extract.paths, "BUILD", tmp_path / "build")
+    for read in (extract.netlists, extract.lvs_netlist, extract.pex_netlist):
+        with pytest.raises(UgdcError, match="tap_vddl: no hand-written CDL at"):
+            read("tap_vddl")
+    assert not list((tmp_path / "build").rglob("*.spice"))

@@ -184,6 +184,24 @@ def test_summary_takes_the_best_width_and_the_better_way():
     assert floors.summary(mins)["fall_way"] == "source"
 
 
+def test_summary_without_an_element_is_an_error():
+    """A condition's figures need the floor and every kind of stage with its minimum:
+    one missing from the job, or without a minimum, is a named error, never a bound
+    taken from the rest."""
+    w = floors.ref()["widths_um"]
+    mins = {n: 0.80 for n in floors.elements()}
+    assert floors.summary(mins)["bound"] == 0.80
+    for kind, word in ((floors.FLOOR, "no floor element"), ("rise", "no rise element"),
+                       ("source", "no source element"), ("inverter", "no inverter element")):
+        bad = {n: v for n, v in mins.items() if n != kind and not n.startswith(kind + ":")}
+        with pytest.raises(UgdcError, match=word):
+            floors.summary(bad)
+    with pytest.raises(UgdcError, match="a rise element without a minimum"):
+        floors.summary({**mins, floors.element("rise", w[0]): None})
+    with pytest.raises(UgdcError, match="no floor element"):
+        floors.summary({**mins, floors.FLOOR: None})
+
+
 # (iii) the parse: a level that cannot be read is never a pass
 
 def _text(levels=None):

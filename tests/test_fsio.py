@@ -5,6 +5,7 @@ import os
 import pytest
 
 from ugdc import fsio
+from ugdc.errors import UgdcError
 
 
 def test_failed_write_leaves_old_file_and_no_temp(tmp_path):
@@ -18,7 +19,8 @@ def test_failed_write_leaves_old_file_and_no_temp(tmp_path):
 
 
 def test_writer_that_wrote_nothing_is_an_error(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    """A writer that wrote no file: one line naming the target, and nothing left."""
+    with pytest.raises(UgdcError, match=r"y.txt: the writer wrote nothing$"):
         with fsio.atomic(tmp_path / "y.txt"):
             pass
     assert os.listdir(tmp_path) == []

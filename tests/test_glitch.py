@@ -1,16 +1,21 @@
-"""Entering and leaving isolation makes no glitch (issue 5, isoclk_2 above all): on the
-PEX netlist of every cell with an enable pin, for each state of its other inputs in which
-the output is the clamp value whether isolated or not (for isoclk_2: CLK low, the only
-time SLEEP may change), the enable is switched on and off again with a fast edge, and
-the output must stay within the rail fraction of its rail throughout. One ngspice
-session per corner, in its own folder holding the project's .spiceinit with HOME
-pointed there (ugdc.char.engine._run_ngspice). The limit (the rail fraction) has
-controls on planted levels just inside and just past it, on each rail and clamp value."""
+"""Entering and leaving isolation makes no glitch (the specification, isoclk_2 above all): on
+the PEX netlist of every cell with an enable pin, for each state of its other inputs in
+which the output is the clamp value whether isolated or not (for isoclk_2: CLK low, the only
+time SLEEP may change), the enable is switched on and off again with a fast edge, and the
+output must stay within the rail fraction of its rail throughout. One ngspice session per
+corner, in its own folder holding the project's .spiceinit with HOME pointed there
+(ugdc.char.engine._run_ngspice). The limit (the rail fraction) has controls on planted
+levels just inside and just past it, on each rail and clamp value, and each case past alone
+while the others are inside; levels that do not read fail."""
+import math
+import re
+
 import pytest
 
 from ugdc import cell_name
 from ugdc.cells import all_cells
 from ugdc.char import conditions, engine
+from ugdc.errors import UgdcError
 from ugdc.extract import pex_netlist
 from ugdc.netlist import subckt_pins
 from ugdc.spec import assignments, evaluate, parse_function, spec
@@ -77,12 +82,35 @@ def deck(corner):
     return "\n".join(lines + ["echo UGDC-DONE", "quit", ".endc", ".end"]) + "\n"
 
 
+def read_levels(out: str, n: int) -> dict:
+    """{case: (max, min) of its output} from a run's 'G <case> <max> <min>' lines. A line
+    that does not read (a failed meas echoes no number), a case echoed twice or unknown,
+    and a case without its line are errors: a level not read is never 'no glitch'."""
+    got = {}
+    for line in out.splitlines():
+        if not line.startswith("G "):
+            continue
+        f = line.split()
+        try:
+            if len(f) != 4:
+                raise ValueError
+            k, hi, lo = int(f[1]), float(f[2]), float(f[3])
+            if k in got or not 0 <= k < n or not (math.isfinite(hi) and math.isfinite(lo)):
+                raise ValueError
+        except ValueError:
+            raise UgdcError(f"glitch: unreadable line {line.strip()!r}") from None
+        got[k] = (hi, lo)
+    missing = [k for k in range(n) if k not in got]
+    if missing:
+        raise UgdcError(f"glitch: no levels of case {missing[0]} ({len(missing)} of {n} "
+                        "missing)")
+    return got
+
+
 def _run(text, name):
     """{case: (max, min) of its output} from one ngspice run of a deck() (in its own
     folder with the project's .spiceinit; reused while nothing it reads changed)."""
-    out = engine._run_ngspice(text, name)
-    return {int(l.split()[1]): (float(l.split()[2]), float(l.split()[3]))
-            for l in out.splitlines() if l.startswith("G ")}
+    return read_levels(engine._run_ngspice(text, name), len(cases()))
 
 
 def glitches(corner, got, cs):
@@ -140,6 +168,52 @@ def test_levels_just_inside_the_rail_fraction_pass():
 def test_levels_just_past_the_rail_fraction_fail():
     cs, got = _planted(PAST)
     assert len(glitches("tt", got, cs)) == len(cs) > 0
+
+
+def _level(case, k):
+    """(max, min) of a case's output k rail fractions from its clamp level, towards the
+    other rail (the other end at the level itself)."""
+    c = conditions.corner("tt")
+    frac = conditions.table()["vddl_sweep"]["rail_frac"]
+    cell, _, o, clamp = case
+    rail = c.vddl if spec(cell).domain[o] == "VDDL" else c.vpwr
+    return (k * frac * rail, 0.0) if clamp == 0 else (rail, (1 - k * frac) * rail)
+
+
+CASES = cases()
+
+
+@pytest.mark.parametrize("past", range(len(CASES)),
+                         ids=[f"{c[0]}-{'-'.join(f'{p}{v}' for p, v in c[1].items())}"
+                              for c in CASES])
+def test_one_case_just_past_while_the_others_are_just_inside_fails(past):
+    """One item past, the rest inside: every case of the real run's set INSIDE x the
+    rail fraction from its clamp level, one PAST x it: that case alone is named (the
+    check is one-sided per case: above the low rail's fraction for clamp 0, below the
+    high rail's for clamp 1)."""
+    got = {k: _level(c, INSIDE) for k, c in enumerate(CASES)}
+    assert glitches("tt", got, CASES) == []
+    got[past] = _level(CASES[past], PAST)
+    (bad,) = glitches("tt", got, CASES)
+    assert bad[:4] == CASES[past], bad
+
+
+def test_a_garbled_or_missing_level_is_an_error():
+    """The run's echoed levels: a healthy text reads; a case without its line, a line
+    that does not read (a failed meas: nothing or a name after the case), a case
+    echoed twice or out of range, and no lines at all are errors, never 'no glitch'."""
+    n = 3
+    good = "G 0 0.01 0.0\nG 1 1.8 1.79\nG 2 0.02 -0.01\nUGDC-DONE\n"
+    assert read_levels(good, n) == {0: (0.01, 0.0), 1: (1.8, 1.79), 2: (0.02, -0.01)}
+    for bad, word in ((good.replace("G 1 1.8 1.79\n", ""), "no levels of case 1"),
+                      (good.replace("G 1 1.8 1.79", "G 1"), "unreadable line 'G 1'"),
+                      (good.replace("G 1 1.8 1.79", "G 1 $&hi1 $&lo1"), "unreadable line"),
+                      (good.replace("0.02 -0.01", "nan -0.01"), "unreadable line 'G 2"),
+                      (good + "G 2 0.0 0.0\n", "unreadable line 'G 2 0.0 0.0'"),
+                      (good.replace("G 2 ", "G 3 "), "unreadable line 'G 3"),
+                      ("UGDC-DONE\n", "no levels of case 0 (3 of 3 missing)")):
+        with pytest.raises(UgdcError, match=re.escape(word)):
+            read_levels(bad, n)
 
 
 def test_a_glitch_is_caught():

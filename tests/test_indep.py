@@ -162,6 +162,27 @@ def _listed_moved(k):
     return fresh, listed
 
 
+@pytest.mark.parametrize("garble, word", [
+    (lambda t: t.replace(" | +17.5% |", " |"), "unreadable row"),
+    (lambda t: t.replace(" | +17.5% |", " | +17.5% | x |"), "unreadable row"),
+    (lambda t: t.replace("+17.5%", "17.5 percent"), "unreadable row"),
+    (lambda t: t.replace(calibration.HEADER, "| entry | deviation |"), "no table headed"),
+    (lambda t: "", "no table headed")],
+    ids=["narrow", "wide", "deviation", "header", "empty"])
+def test_a_garbled_calibration_report_is_an_error(tmp_path, garble, word):
+    """The list of calibration misses read back: a row of the wrong width or whose
+    deviation does not read, and a report without its table, are errors (never a row
+    dropped, never an empty list); so is no report at all."""
+    text = calibration.REPORT.read_text()
+    assert "+17.5%" in text and calibration.read()
+    bad = tmp_path / "calibration.md"
+    bad.write_text(garble(text))
+    with pytest.raises(ValueError, match=word):
+        calibration.read(bad)
+    with pytest.raises(ValueError, match="calibration.md missing"):
+        calibration.read(tmp_path / "none" / "calibration.md")
+
+
 def test_a_listed_deviation_moved_just_inside_passes():
     for s in (1, -1):
         assert calibration.stale(*_listed_moved(s * INSIDE)) == []
@@ -203,12 +224,17 @@ STEP_REL = 0.02
 
 
 def _close(a, b, what, rel=STEP_REL, floor=0.0):
+    assert C._numbers(a, b), (what, "not a number", a, b)
     assert abs(a - b) <= max(rel * abs(b), floor), (what, a, b)
 
 
 def _agree(a, b, j, rel=STEP_REL):
     """Two measurements of one job: timing, energies (within rel or the comparison's
-    near-zero floor), pin capacitances, input-pin energies."""
+    near-zero floor), pin capacitances, input-pin energies; an entry one of them lacks
+    fails (never compared on what the two share)."""
+    for part in ("timing", "energy", "cap", "pinpower"):
+        odd = sorted(set(a[part]) ^ set(b[part]), key=str)
+        assert not odd, (j, part, "entries of one run missing from the other", odd[:3])
     for k, e in a["timing"].items():
         for q in ("delay", "transition", "t90"):
             _close(e["settled"][q], b["timing"][k]["settled"][q], (j, k, q), rel)
@@ -291,6 +317,31 @@ def test_time_step_agreement_just_past_fails(measured, sign):
     for where, c in _one_changed(m, sign * PAST):
         with pytest.raises(AssertionError):
             _agree(c, m, where)
+
+
+def _one_job(delay=1e-10):
+    """A small synthetic measurement of one arc edge, one input's capacitance."""
+    k = ("X", "A", "rise", 0.04, 0.008)
+    return {"timing": {k: {"settled": {"delay": delay, "transition": 5e-11, "t90": 2e-10}}},
+            "energy": {k: {"VPWR": 3e-14, "VDDL": 2e-16}},
+            "cap": {"A": {"rise": {(0.04, 0.008): 2e-3}, "fall": {(0.04, 0.008): 2e-3}}},
+            "pinpower": {}}
+
+
+def test_time_step_agreement_with_an_entry_missing_or_unread_fails():
+    """The tighter run's measurement lacking an entry the main run has (or the other way
+    round), or holding one that did not read, fails: never a comparison of what the two
+    happen to share."""
+    a = _one_job()
+    _agree(a, _one_job(), "synthetic")
+    for part in ("timing", "energy", "cap"):
+        b = _one_job()
+        b[part].clear()
+        for x, y in ((a, b), (b, a)):
+            with pytest.raises(AssertionError, match="missing from the other"):
+                _agree(x, y, "synthetic")
+    with pytest.raises(AssertionError, match="not a number"):
+        _agree(a, _one_job(delay=None), "synthetic")
 
 
 @pytest.mark.parametrize("last", (1000.0, 1.0e4))
@@ -620,6 +671,64 @@ def test_figure_just_past_its_limit_fails(measured, clean_figures, what, path, f
     assert len(bad) == 1 and path[-1] in bad[0], bad
 
 
+def _quoted_figs(cells):
+    t = conditions.table()
+    si, li = B.quoted_index()
+    quote = {"slew_ns": t["slews"][si], "load_pF": t["loads"][li]}
+    return {q: {"quote": quote, "cells": dict(cells)} for q in conditions.quoted()}
+
+
+def _plot_job(cell):
+    """A synthetic bench measurement of a cell's arcs at a VDDL plot point (the quote;
+    VPWR 1.8 V at every point)."""
+    from ugdc.spec import spec as spec_of
+    s = spec_of(cell)
+    t = conditions.table()
+    si, li = B.quoted_index()
+    slew, load = t["slews"][si], t["loads"][li]
+    d = B.Dut(cell, f"ugdc__{cell}", "", None, (), tuple(s.inputs), tuple(s.outputs),
+              dict(s.function), dict(s.domain), (), ())
+    sense = {(a.out, a.pin): a.sense for a in B.arcs(d)}
+    keys = [(o, p, e, slew, load) for o, p in sense for e in ("rise", "fall")]
+    return {"libname": f"ugdc__{cell}", "sense": sense, "volts": {"VPWR": 1.8, "VDDL": 1.0},
+            "domain": dict(s.domain),
+            "timing": {k: {"settled": {"delay": 0.3}} for k in keys},
+            "energy": {k: {"VPWR": 0.01, "VDDL": 0.001} for k in keys}}
+
+
+def test_figures_without_the_checked_plot_point_or_unread_are_caught():
+    """compare_figures on a VDDL plot: the point the bench checks missing from a plot
+    that has others, an arc missing at it, a figure there that did not read (null), and
+    a swing whose DC levels or figures did not read: each a disagreement, never a
+    point left unchecked."""
+    v = f"{C.vddl_plot_point():.1f}"
+    texts = {q: _text(q) for q in conditions.quoted()}
+    measured = {(FAULTY, q): {"libname": f"ugdc__{FAULTY}"} for q in conditions.quoted()}
+    measured.update({(FAULTY, f"{q}@{v}"): _plot_job(FAULTY)
+                     for q in conditions.quoted()})
+    good = {a: {"cell_rise": 0.3, "cell_fall": 0.3, "energy": 0.022 + 0.008 * 1.8 ** 2}
+            for a in ("A->X", "SLEEP->X")}
+    assert C.compare_figures(_quoted_figs({FAULTY: {"vs_vddl": {v: good}}}), texts,
+                             measured) == []
+    other = f"{float(v) + 0.2:.1f}"
+    for plot, word in (({other: good}, f"no point at {v} V"),
+                       ({v: {"A->X": good["A->X"]}}, "arcs ['A->X'], the bench checks"),
+                       ({v: {**good, "A->X": {**good["A->X"], "cell_fall": None}}},
+                        "cell_fall: None, not a number"),
+                       ({v: {**good, "A->X": {"cell_rise": 0.3, "cell_fall": 0.3}}},
+                        "['cell_fall', 'cell_rise'], the bench checks")):
+        bad = C.compare_figures(_quoted_figs({FAULTY: {"vs_vddl": plot}}), texts, measured)
+        assert len(bad) == len(conditions.quoted()) and all(word in b for b in bad), bad
+    m = {"libname": "ugdc__ls_hl_1", "volts": {"VPWR": 1.8, "VDDL": 1.2},
+         "domain": {"A": "VPWR", "X": "VDDL"}, "dc": {}}
+    swing = {q: m for q in conditions.quoted()}
+    for lo, dc in ((0.0, {}), (None, {(("A", 0),): {"nodes": {"v(X)": 0.0}}})):
+        got = {k: {**x, "dc": dc} for k, x in swing.items()}
+        bad = C.compare_figures(_quoted_figs({"ls_hl_1": {"swing_V": {"X": [lo, 1.2]}}}),
+                                texts, {("ls_hl_1", q): x for q, x in got.items()})
+        assert len(bad) == 2 and all("no numbers to compare" in b for b in bad), bad
+
+
 SWING_CELL = "ls_hl_1"          # a reduced-swing output (X on VDDL)
 
 
@@ -657,6 +766,53 @@ def test_swing_just_past_its_limit_fails(measured, end, sign):
     figs, texts = _swing(measured, end, sign * PAST)
     bad = C.compare_figures(figs, texts, measured)
     assert len(bad) == 1 and "swing_V" in bad[0], bad
+
+
+def test_a_truncated_or_garbled_liberty_is_an_error():
+    """The bench's own Liberty reader: a file cut inside a cell, a table entry or an
+    attribute that does not read, a leakage group without its value, and an attribute
+    without a value are errors naming what; a cell not in the file is a disagreement."""
+    text = _text("tt")
+    name = f"ugdc__{FAULTY}"
+    assert C.libtables.CellView(text, name).tables
+    at = text.index(f'cell ("{name}")')
+    first = re.compile(r'values \([\s\\]*"(-?[0-9.]+)').search(text, text.index("cell_rise", at))
+    cap = re.compile(r"rise_capacitance : ([0-9.e-]+);").search(text, at)
+    leak = re.compile(r"\n\s*value : [^;]*;").search(text, at)
+    end = text.find('\n  cell ("', at)
+    plants = [(text[:(at + end) // 2], "is not closed by the end of the text"),
+              (text[:first.start(1)] + "0.1x" + text[first.end(1):], "does not read as numbers"),
+              (text[:cap.start(1)] + "2e-3f" + text[cap.end(1):],
+               "rise_capacitance '2e-3f' does not read as a number"),
+              (text[:leak.start()] + text[leak.end():], "leakage_power value None"),
+              (text[:cap.start(1)] + text[cap.end(1):], "no value of rise_capacitance")]
+    for bad, word in plants:
+        with pytest.raises(ValueError, match=re.escape(word)):
+            cv = C.libtables.CellView(bad, name)
+            cv.num("A", "rise_capacitance")
+    m = {"libname": "ugdc__nothing"}
+    assert B.compare(text, "nothing", "tt", m) == ["nothing tt: no cell ugdc__nothing in the "
+                                                   "Liberty"]
+
+
+def test_an_output_without_a_max_capacitance_curve_is_caught():
+    """A measurement that holds no transition curve for an output (the max_capacitance
+    probes missing): a disagreement naming it, never max_capacitance passed unchecked."""
+    text = _text("tt")
+    cv = C.libtables.CellView(text, f"ugdc__{FAULTY}")
+    m = {"libname": f"ugdc__{FAULTY}", "sense": dict(cv.sense), "timing": {}, "energy": {},
+         "cap": {}}
+    assert B.compare(text, FAULTY, "tt", m, skip=("leakage", "pin_power")) == \
+        [f"{FAULTY} tt X max_capacitance: no transition curve measured"]
+
+
+def test_bench_without_ngspice_is_an_error(tmp_path, monkeypatch):
+    """The bench's runs with no ngspice on PATH: an error naming the tool, before
+    anything is read back."""
+    from ugdc.errors import UgdcError
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(UgdcError, match="tool 'ngspice' not found on PATH"):
+        B.run(tmp_path / "job", "* nothing\n.end\n", (), ())
 
 
 # what the bench may not import: the characterization's stimulus and measurement code and

@@ -196,6 +196,21 @@ def test_compare_is_exact_outside_measured_numbers(text):
                                               'timing_sense : "negative_unate"'), 0.5)
 
 
+@pytest.mark.parametrize("garbled, word", [
+    ("", "no value for 'value'"), ("0.02285x", "holds '0.02285x', not a number"),
+    ("nan-ish", "holds 'nan-ish', not a number"), ('"0.02285"x', "after 'x'")])
+def test_compare_rejects_a_measured_value_that_is_no_number(text, garbled, word):
+    """A measured number that does not read (near zero too: a leakage value), in either
+    text, is a one-line error naming its line, never compared as text; a value cut off
+    or run into the next word is a syntax error."""
+    bad = text.replace("value : 0.02285;", f"value : {garbled};", 1)
+    assert bad != text
+    for a, b in ((text, bad), (bad, text), (bad, bad)):
+        with pytest.raises(UgdcError, match=r"line \d+.*" + re.escape(word)) as e:
+            libread.compare(a, b, 0.01)
+        assert "\n" not in str(e.value)
+
+
 def test_compare_rejects_a_broken_file(text):
     with pytest.raises(UgdcError, match="not closed"):
         libread.compare(text, text.rstrip().rstrip("}"), 0.01)

@@ -192,3 +192,68 @@ def test_a_bad_table_is_a_one_line_error(tmp_path, monkeypatch):
             minvddl.table()
     finally:
         minvddl.table.cache_clear()
+
+
+# ---- a check that cannot run fails ------------------------------------------------------
+
+def _echo(levels):
+    """A job's echo of one condition (ss -40 C, 1.60 V) of ls_lh_1: {vddl: X per slot}."""
+    lines = ["UGDC cond 0 = -40 1.6"]
+    for v, xs in levels.items():
+        lines += [f"UGDC lvl 0 {v} X {k} = {x}" for k, x in enumerate(xs, 1)]
+    return "\n".join(lines + ["UGDC-DONE"]) + "\n"
+
+
+def test_a_garbled_minvddl_line_is_an_error():
+    """A line whose fields do not read, or that names a condition the job did not
+    announce, is a one-line error; a level that does not read (a failed meas) fails its
+    step, so the minimum stops above it; never a pass."""
+    start, step = minvddl.table()["start"], minvddl.table()["step"]
+    low = round(start - step, 4)
+    ok = _echo({start: [1.6, 0.0], low: [1.6, 0.0]})
+    assert minvddl.minimum("ls_lh_1", minvddl.parse("ls_lh_1", ok)[(-40.0, 1.6)], 1.6) == low
+    unread = ok.replace(f"UGDC lvl 0 {low} X 2 = 0.0", f"UGDC lvl 0 {low} X 2 =")
+    assert minvddl.minimum("ls_lh_1", minvddl.parse("ls_lh_1", unread)[(-40.0, 1.6)],
+                           1.6) == start
+    for bad in (ok.replace(f"UGDC lvl 0 {low} X 2 =", f"UGDC lvl 0 {low} X ="),
+                ok.replace("UGDC cond 0 = -40 1.6", "UGDC cond 0 = -40"),
+                ok.replace(f"UGDC lvl 0 {low} X 2", f"UGDC lvl 1 {low} X 2"),
+                ok.replace(f"UGDC lvl 0 {low} X 2 = 0.0", f"UGDC lvel 0 {low} X 2 = 0.0"),
+                ok.replace(f"UGDC lvl 0 {low} X 2 = 0.0", f"UGDC lvl 0 {low} X 2 0.0")):
+        assert bad != ok
+        with pytest.raises(UgdcError, match="unreadable line in a job's output") as e:
+            minvddl.parse("ls_lh_1", bad)
+        assert "\n" not in str(e.value)
+
+
+def test_a_condition_not_reported_is_an_error():
+    """Every condition the deck ran must be in its output: one missing is named."""
+    got = minvddl.parse("ls_lh_1", _echo({minvddl.table()["start"]: [1.6, 0.0]}))
+    assert list(minvddl.reported("ls_lh_1", "ss", got, [-40], [1.60])) == [(-40.0, 1.6)]
+    with pytest.raises(UgdcError, match="ls_lh_1 ss: the job reported no condition 125 1.60"):
+        minvddl.reported("ls_lh_1", "ss", got, [-40, 125], [1.60])
+    with pytest.raises(UgdcError, match="no condition -40 1.60"):
+        minvddl.reported("ls_lh_1", "ss", {}, [-40], [1.60])
+
+
+def test_a_report_without_a_stated_minimum_is_an_error(tmp_path):
+    """The stated VDDL_MIN is read from reports/minvddl.md: a cell's section without it,
+    or no report at all, is a one-line error; a cell with no section (not a shifter)
+    has none."""
+    text = vddlreport.REPORT.read_text()
+    stated = vddlreport.reported_stated("ls_lh_1")
+    assert stated == spec("ls_lh_1").vddl_min
+    at = text.index("\n## ls_lh_1\n")
+    end = text.find("\n## ", at + 1)
+    sect = re.sub(r"stated VDDL_MIN [0-9.]+ V", "stated VDDL_MIN ? V", text[at:end])
+    bad = tmp_path / "minvddl.md"
+    bad.write_text(text[:at] + sect + text[end:])
+    with pytest.raises(UgdcError, match="section ls_lh_1 states no VDDL_MIN"):
+        vddlreport.reported_stated("ls_lh_1", bad)
+    assert vddlreport.reported_stated("isoand_1", bad) is None
+    with pytest.raises(UgdcError, match="missing: run"):
+        vddlreport.reported_stated("ls_lh_1", tmp_path / "none.md")
+    # the datasheet's section: no report is an error, never a page without it
+    assert vddlreport.reported_section("ls_lh_1", bad)
+    with pytest.raises(UgdcError, match="none.md missing"):
+        vddlreport.reported_section("ls_lh_1", tmp_path / "none.md")

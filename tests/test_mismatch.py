@@ -234,3 +234,84 @@ def test_one_failing_sample_raises_the_minimum_one_step(monkeypatch):
                      monkeypatch)
     assert got["vddl"] == round(0.98 + step, 4) and len(got["trials"]) == 2
     assert got["trials"][0]["fails"] == {"sf -40 1.95": 1}
+
+
+# ---- a check that cannot run fails ------------------------------------------------------
+
+def test_a_missing_nominal_minimum_is_an_error():
+    """A condition without a nominal minimum (its start failed, or it was not read) is
+    never left out of the near set: a named error; so is a cell with none at all."""
+    nom = {"ss": {"-40 1.60": 0.98, "25 1.60": None}}
+    with pytest.raises(UgdcError, match="no nominal minimum at ss 25 1.60"):
+        mismatch.near(nom, 1.0)
+    with pytest.raises(UgdcError, match="no nominal minimum at ss 25 1.60"):
+        mismatch.near(nom)
+    with pytest.raises(UgdcError, match="no nominal minimum at any condition"):
+        mismatch.near({"ss": {}})
+
+
+def _garbled_report(tmp_path, header, pick, edit):
+    """A copy of reports/minvddl.md with the first row of a table headed `header` that
+    `pick` selects changed by `edit`."""
+    text = vddlreport.REPORT.read_text()
+    lines = text.splitlines(keepends=True)
+    at = next(i for i, l in enumerate(lines) if l.rstrip("\n") == header)
+    k = next(i for i in range(at + 2, len(lines)) if pick(lines[i]))
+    lines[k] = edit(lines[k])
+    bad = tmp_path / "minvddl.md"
+    bad.write_text("".join(lines))
+    return bad
+
+
+@pytest.mark.parametrize("edit", [lambda l: l.replace("/", " of ", 1),
+                                  lambda l: l.replace(" C VPWR ", " C ", 1),
+                                  lambda l: l.replace(" |\n", "\n", 1)],
+                         ids=["count", "condition", "cut"])
+def test_a_garbled_trial_row_is_an_error(tmp_path, edit):
+    """The trials read back from the report: a row of the trial table that does not
+    read is named, never left out of the search it belongs to."""
+    assert vddlreport.reported_trials()
+    bad = _garbled_report(tmp_path, vddlreport._TRIAL_HEAD, lambda l: "/" in l, edit)
+    with pytest.raises(UgdcError,
+                       match=re.escape("unreadable mismatch trial row '| VDDL_MIN |")):
+        vddlreport.reported_trials(bad)
+
+
+def test_a_garbled_reference_row_is_an_error(tmp_path):
+    """The reference stages read back from the report (the floors and bounds a test run
+    re-simulates): a row that does not read is named."""
+    assert vddlreport.reported_reference()
+    bad = _garbled_report(tmp_path, vddlreport._REF_HEAD, lambda l: l.startswith("| ss "),
+                          lambda l: l.replace(" | ", " | x", 4))
+    with pytest.raises(UgdcError, match=re.escape("unreadable reference row '| ss |")):
+        vddlreport.reported_reference(bad)
+
+
+def test_a_report_without_a_pvts_point_is_an_error(tmp_path):
+    """Each PVT's lowest Liberty point comes from the report's Liberty points table: a
+    PVT's row garbled, and the section missing, are one-line errors."""
+    pvt = "ss_n40C_1v60"
+    header = "| PVT | covers | hs floor (V) | lowest point (V) |"
+    bad = _garbled_report(tmp_path, header, lambda l: l.startswith(f"| {pvt} |"),
+                          lambda l: l.replace(" |\n", " V |\n"))
+    with pytest.raises(UgdcError, match=f"no lowest Liberty point of {pvt}"):
+        vddlreport.reported_point(pvt, bad)
+    bad.write_text(vddlreport.REPORT.read_text().replace("## Liberty points", "## Points"))
+    with pytest.raises(UgdcError, match=f"no lowest Liberty point of {pvt}"):
+        vddlreport.reported_point(pvt, bad)
+
+
+def test_a_floor_or_minimum_missing_at_a_covered_condition_is_an_error():
+    """A PVT's floor and a cell's minimum there need every condition it covers: one
+    missing, or a floor not read, is a named error, never the highest of the rest."""
+    ref = {"inv_1": {"ss": {"25 1.60": {"floor": 0.60}, "125 1.60": {"floor": 0.72}}}}
+    assert points.floor_at("ss_100C_1v60", ref) == 0.72
+    for garble in (lambda r: r["inv_1"]["ss"].pop("125 1.60"),
+                   lambda r: r["inv_1"]["ss"]["25 1.60"].update(floor=None),
+                   lambda r: r["inv_1"].pop("ss")):
+        bad = copy.deepcopy(ref)
+        garble(bad)
+        with pytest.raises(UgdcError, match="ss_100C_1v60: an hs floor is missing"):
+            points.floor_at("ss_100C_1v60", bad)
+    with pytest.raises(UgdcError, match="ss_100C_1v60: no value at ss 125 1.60"):
+        points.restrict({"ss": {"25 1.60": 0.9}}, "ss_100C_1v60")

@@ -93,7 +93,8 @@ def reference():
 
 
 def _worst(got, ref):
-    assert set(ref) <= set(got) and ref
+    missing = sorted(set(ref) - set(got))
+    assert ref and not missing, f"no reference numbers, or missing from the run: {missing[:3]}"
     return max(abs(got[k] - ref[k]) / abs(ref[k]) for k in ref)
 
 
@@ -108,6 +109,22 @@ def _planted(k):
            ("x", "at", "q:VPWR"): -3e-14}
     return [({**ref, key: ref[key] * (1 + s * k * ACCURACY)}, ref) for key in ref
             for s in (1, -1)]
+
+
+def test_a_number_missing_or_unread_in_a_run_is_caught():
+    """Either run's echoed numbers: one the run echoed unread (a failed meas: nothing
+    after '=') stops the reading; one missing from the run compared, or no reference
+    numbers at all, stops the comparison; never a pass on what is left."""
+    out = ("UGDC ls_lh_1 cell_rise A X 1 2 = 1.2e-10\n"
+           "UGDC ls_lh_1 rise_transition A X 1 2 = 4e-11\nUGDC-DONE\n")
+    ref = _timing(out)
+    assert len(ref) == 2 and _worst(ref, ref) == 0
+    with pytest.raises(AssertionError, match="cell_rise"):
+        _timing(out.replace("1.2e-10", ""))
+    with pytest.raises(AssertionError, match="missing from the run"):
+        _worst(_timing(out.replace("UGDC ls_lh_1 cell_rise A X 1 2 = 1.2e-10\n", "")), ref)
+    with pytest.raises(AssertionError, match="no reference numbers"):
+        _worst(ref, {})
 
 
 def test_accuracy_just_inside_passes():

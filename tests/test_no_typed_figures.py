@@ -1,13 +1,12 @@
-"""No measured figure typed into prose (issue 17): measured numbers copied into docstrings
-drift from the reports they came from. The cell sources' docstrings, comments and
+"""No measured figure typed into prose (the specification): measured numbers copied into
+docstrings drift from the reports they came from. The cell sources' docstrings, comments and
 TARGET_NOTES strings (cells/<cell>/ugdc__<cell>.py, ugdc/cellkit/*.py) and README.md are
-scanned for numbers with a unit of delay, transition, capacitance, energy, power, current
-or voltage, percentages, "<number> x" ratios and "measured <number>"; a number is allowed
-only if it is a stated condition: it equals (in the tables' units) a number of
-char/corners.yaml, char/minvddl.yaml, char/powerup.yaml, char/targets.yaml or
-template/sky130hs.yaml, or, in volts, the file's
-own VDDL_MIN constant. Figures belong in the datasheets and reports/summary.md, which a
-run writes. Runs in well under a second."""
+scanned for numbers with a unit of delay, transition, capacitance, energy, power, current or
+voltage, percentages, "<number> x" ratios and "measured <number>"; a number is allowed only
+if it is a stated condition: it equals (in the tables' units) a number of char/corners.yaml,
+char/minvddl.yaml, char/powerup.yaml, char/targets.yaml or template/sky130hs.yaml, or, in
+volts, the file's own VDDL_MIN constant. Figures belong in the datasheets and
+reports/summary.md, which a run writes. Runs in well under a second."""
 import ast
 import io
 import re
@@ -108,15 +107,19 @@ def prose_lines(source):
 
 
 def markdown_lines(text):
-    """(line number, text) of a Markdown file's prose, fenced and indented code left out."""
-    out, fenced = [], False
+    """(line number, text) of a Markdown file's prose, fenced and indented code left out.
+    A fence never closed is an error: it would leave the rest of the file unscanned."""
+    out, fenced = [], 0
     for k, line in enumerate(text.splitlines(), 1):
         if line.lstrip().startswith("```"):
-            fenced = not fenced
+            fenced = 0 if fenced else k
             continue
         if fenced or line.startswith("    ") or line.startswith("\t"):
             continue
         out.append((k, line))
+    if fenced:
+        raise ValueError(f"line {fenced}: a code fence never closed hides the rest of the "
+                         "file from the scan")
     return out
 
 
@@ -223,3 +226,21 @@ def test_control_one_digit_off_a_stated_condition_is_caught(allowed):
     lies near a stated condition)."""
     slew = yaml.safe_load((ROOT / "char/corners.yaml").read_text())["slews"][1]
     assert scan_line(f"the quoted slew, {slew * 1.001:g} ns", allowed)
+
+
+def test_control_garbled_input_is_an_error(allowed):
+    """What the scan reads, garbled: a Markdown fence never closed (the rest of the file
+    would go unscanned), a cell source that does not parse, a table that is no YAML; each
+    an error, never a clean scan. Control: the same fence closed scans the figure after
+    it."""
+    text = "# x\n\n```\ncode 0.172 ns\n\nrise 0.376 ns at tt\n"
+    with pytest.raises(ValueError, match="line 3: a code fence never closed"):
+        scan_text(text, "README.md", allowed, kind="markdown")
+    closed = text.replace("\n\nrise", "\n```\nrise")
+    assert scan_text(closed, "README.md", allowed, kind="markdown") == \
+        ["README.md:6: '0.376 ns' (0.376 ns)"]
+    with pytest.raises(SyntaxError):
+        scan_text(PLANTED.replace('"""demo', '"""demo(', 1).replace('\n"""\n', "\n", 1),
+                  "ugdc__demo.py", allowed)
+    with pytest.raises(yaml.YAMLError):
+        table_numbers(["slews: [0.01, 0.04\nloads: 1\n"])

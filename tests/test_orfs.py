@@ -18,7 +18,9 @@ import pytest
 from block_plants import assert_planted_gds_caught, grid_dbu, router_controls
 from ugdc import block, paths, vddlcheck
 from ugdc.block.common import Design
+from ugdc.block.gdsdrc import read_top
 from ugdc.block.orfs import flow_env
+from ugdc.errors import UgdcError
 
 CASES = paths.REPO / "tests" / "cases" / "orfs_user"
 USER = Design("ugdc_user", CASES / "config.mk", "orfs_user")
@@ -67,11 +69,25 @@ def test_vddl_reaches_every_crossing_cell(user):
     assert "ugdc: VDDL check after the final report (6_final.odb): every VDDL pin reached" in log
 
 
+def vddl_input_problems(text) -> list:
+    """The shifters u_d0..u_d3 of a routed netlist whose A is not its port d_l[k] (a
+    buffer between, or the instance not there): empty when every one is."""
+    return [f"u_d{k}'s A is not d_l[{k}]" for k in range(4)
+            if not re.search(rf"u_d{k} \(\.A\(d_l\[{k}\]\)", text)]
+
+
 def test_no_buffer_on_the_vddl_inputs(user):
     """Port buffering stays on (the gcd config): dont_touch keeps it off the VDDL nets."""
-    text = USER.final("6_final.v").read_text()
-    for k in range(4):
-        assert re.search(rf"u_d{k} \(\.A\(d_l\[{k}\]\)", text), f"u_d{k}'s A is not d_l[{k}]"
+    assert vddl_input_problems(USER.final("6_final.v").read_text()) == []
+
+
+def test_vddl_inputs_of_a_netlist_cut_short_are_named():
+    """A routed netlist read as written passes; one shifter's instance gone, or the
+    netlist cut to nothing: each missing one named, never a pass."""
+    good = "".join(f"  ugdc__ls_lh_1 u_d{k} (.A(d_l[{k}]),\n    .X(d[{k}]));\n" for k in range(4))
+    assert vddl_input_problems(good) == []
+    assert vddl_input_problems(good.replace("u_d2 ", "")) == ["u_d2's A is not d_l[2]"]
+    assert len(vddl_input_problems("")) == 4
 
 
 def test_router_drc_clean(user):
@@ -89,9 +105,9 @@ MIN_ROUTING_SHAPES = 10          # at least this many shapes on each in the top 
 
 
 def routing_problems(gds, top=USER.name) -> list:
-    """The layers of MET12 with fewer than MIN_ROUTING_SHAPES shapes in gds's top cell."""
-    lib = gdstk.read_gds(str(gds))
-    cell = [c for c in lib.top_level() if c.name == top][0]
+    """The layers of MET12 with fewer than MIN_ROUTING_SHAPES shapes in gds's top cell
+    (a GDS that cannot be read, or without that top cell, is an error)."""
+    _, cell = read_top(gds, top)
     count = {ld: 0 for ld in MET12}
     for shape in list(cell.polygons) + list(cell.paths):
         ld = (shape.layer, shape.datatype) if hasattr(shape, "layer") else \
@@ -116,6 +132,26 @@ def test_routing_shape_count_at_its_limit(tmp_path):
     assert routing_problems(gds(n, n)) == []
     assert len(routing_problems(gds(n - 1, n))) == 1
     assert len(routing_problems(gds(n, n - 1))) == 1
+
+
+def test_routing_count_of_an_unreadable_gds_is_an_error(tmp_path):
+    """The count on a GDS cut short, not there, or without the design's top cell: an
+    error naming the file, never a count."""
+    lib = gdstk.Library()
+    c = lib.new_cell(USER.name)
+    for k in range(MIN_ROUTING_SHAPES):
+        for layer, dt in MET12:
+            c.add(gdstk.rectangle((k, 0), (k + 0.5, 0.5), layer=layer, datatype=dt))
+    good = tmp_path / "good.gds"
+    lib.write_gds(str(good))
+    assert routing_problems(good) == []
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(good.read_bytes()[:len(good.read_bytes()) // 2])
+    for gds in (cut, tmp_path / "none.gds"):
+        with pytest.raises(UgdcError, match="not a readable GDS"):
+            routing_problems(gds)
+    with pytest.raises(UgdcError, match="no top cell other"):
+        routing_problems(good, "other")
 
 
 def test_gds_drc_clean_on_sky130_layers(user):
@@ -147,6 +183,19 @@ def test_lvs_catches_swapped_inputs(user, tmp_path):
     lay = USER.out_dir() / "lvs" / "layout" / f"{USER.name}.spice"
     r = block.lvs(verilog=bad, layout=lay if lay.is_file() else None, design=USER)
     assert not r.match
+
+
+def test_lvs_catches_two_ports_swapped(user, tmp_path):
+    """The routed netlist's module header with its first two ports swapped: netgen
+    matches it by name, the port order check does not (tests/test_blocks_port_order.py)."""
+    from test_blocks_port_order import assert_swapped_ports_fail
+    good = USER.out_dir() / "lvs" / f"{USER.name}.pwr.v"
+    if not good.is_file():
+        block.power_netlist(USER)
+    lay = USER.out_dir() / "lvs" / "layout" / f"{USER.name}.spice"
+    if not lay.is_file():
+        block.layout_netlist(USER, block.verilog_ports(good, USER.name))
+    assert_swapped_ports_fail(USER, good, tmp_path)
 
 
 # ---- the check in the flow stops it -------------------------------------------------
@@ -226,6 +275,56 @@ def test_check_vddl_passes_the_fragment_build(user, capsys):
     assert vddlcheck.main(USER.final("6_final.odb")) == 0
 
 
+def _cut_liberty(tmp_path):
+    """Our Liberty cut before its first cell: no pin it can read."""
+    text = vddlcheck.LIB.read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:text.index('  cell ("ugdc__')])
+    return cut
+
+
+def test_check_vddl_refuses_an_unreadable_liberty_or_database(user, tmp_path):
+    """`ugdc check-vddl` with our Liberty cut short or not there (the check would read
+    no VDDL-level pin, so pass every VPWR load), or on a database cut to nothing: one
+    line, never a pass."""
+    odb = USER.final("6_final.odb")
+    for lib, why in ((_cut_liberty(tmp_path), "holds no ugdc cell with a VDDL-level pin"),
+                     (tmp_path / "nokit.lib", "UGDC_LIB .* is not set or not readable")):
+        with pytest.raises(UgdcError, match=f"check-vddl on .* failed: .*{why}") as e:
+            vddlcheck.check_vddl(odb, lib=lib, work=tmp_path / "lib")
+        assert "\n" not in str(e.value)
+    cut = tmp_path / "cut.odb"
+    cut.write_bytes(b"")
+    with pytest.raises(UgdcError, match="check-vddl on .* failed"):
+        vddlcheck.check_vddl(cut, work=tmp_path / "odb")
+    with pytest.raises(UgdcError, match="no such design database"):
+        vddlcheck.check_vddl(tmp_path / "none.odb")
+
+
+HOOK = """read_db {odb}
+source {hook}
+puts "UGDC-HOOK-DONE"
+"""
+
+
+@pytest.mark.parametrize("cut", [False, True], ids=["as-written", "liberty-cut-short"])
+def test_final_hook_with_a_liberty_cut_short_stops(user, tmp_path, cut):
+    """The fragment's final hook (orfs/final.tcl, as the flow sources it) on the routed
+    design: with the flow's Liberty it passes; with that Liberty cut short it stops the
+    run (exit 1), naming the file, instead of checking nothing."""
+    script = tmp_path / "hook.tcl"
+    script.write_text(HOOK.format(odb=USER.final("6_final.odb"),
+                                  hook=paths.REPO / "orfs" / "final.tcl"))
+    lib = _cut_liberty(tmp_path) if cut else vddlcheck.LIB
+    p = vddlcheck.openroad(script, tmp_path, dict(flow_env(), UGDC_LIB=str(lib)))
+    out = p.stdout + p.stderr
+    if cut:
+        assert p.returncode != 0 and "UGDC-HOOK-DONE" not in out, out[-1000:]
+        assert f"{lib} holds no ugdc cell with a VDDL-level pin" in out, out[-1000:]
+    else:
+        assert p.returncode == 0 and "every VDDL pin reached" in out, out[-1000:]
+
+
 MOVE_VIA = """read_db {src}
 source {lone}
 set block [ord::get_db_block]
@@ -302,6 +401,20 @@ def test_check_vddl_names_a_block_without_a_vddl_pin(user, tmp_path):
     vddlcheck.openroad(script, tmp_path)
     assert vddlcheck.check_vddl(dest, work=tmp_path / "check") == \
         ["VDDL: the block has no VDDL pin (nothing brings VDDL in)"]
+
+
+def test_fragment_names_a_missing_layer_map(tmp_path):
+    """Under PDK_ROOT=nokit the kit's GDS layer map is not there: make stops naming it
+    (the merge would otherwise write the routing on layers no sky130 deck reads); with
+    the kit it prints the map."""
+    for root, rc in ((flow_env()["PDK_ROOT"], 0), ("nokit", 2)):
+        p = subprocess.run(["make", "-f", str(paths.flow_home() / "Makefile"),
+                            f"DESIGN_CONFIG={USER.config}", f"WORK_HOME={tmp_path}",
+                            "print-GDS_LAYER_MAP"], capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL, cwd=tmp_path,
+                           env=dict(flow_env(), PDK_ROOT=root))
+        assert p.returncode == rc, p.stdout + p.stderr
+    assert "ugdc: no GDS layer map nokit/sky130A/libs.tech/klayout/tech/sky130A.map" in p.stderr
 
 
 def test_fragment_names_a_missing_point(tmp_path):

@@ -124,7 +124,8 @@ def assert_refused(code, out, ours, bad):
     assert bad and code != 0
     assert sorted(ours) == sorted(bad)
     # stopped before any Liberty was read: OpenSTA never got to say "not found"
-    assert "not found" not in out and "UGDC_DONE" not in out
+    tool = [ln for ln in out.splitlines() if not ln.startswith("ugdc: ")]
+    assert not [ln for ln in tool if "not found" in ln] and "UGDC_DONE" not in out
     assert not [ln for ln in out.splitlines() if re.match(r"(\[)?(Error|ERROR)", ln)]
 
 
@@ -218,14 +219,50 @@ def test_working_range_links_and_times(tmp_path):
     assert not [ln for ln in out.splitlines() if ln.startswith(("Warning", "Error"))]
     reports = out.split("Startpoint:")[1:]
     assert len(reports) == len(chosen)
-    arrival = {}
     for rep in reports:
-        corner = re.search(r"^Corner: (\S+)", rep, re.M).group(1)
-        assert re.search(r"u_ls_d/X \(ugdc__ls_lh_1\)", rep)
-        arrival[corner] = float(re.search(r"(-?\d+\.\d+)\s+data arrival time", rep).group(1))
-        assert "slack" in rep
+        assert re.search(r"u_ls_d/X \(ugdc__ls_lh_1\)", rep) and "slack" in rep
+    arrival = arrivals(out)
     assert sorted(arrival) == sorted(chosen)
     assert order_problems(arrival) == []
+
+
+def arrivals(out):
+    """{corner: data arrival} of the timing runs' reports, one per corner; a report
+    without its corner or its arrival line, or a corner twice, is an error naming it."""
+    got = {}
+    for rep in out.split("Startpoint:")[1:]:
+        corner = re.search(r"^Corner: (\S+)", rep, re.M)
+        arr = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", rep, re.M)
+        if not corner or not arr or corner.group(1) in got:
+            raise ValueError(f"a report without its corner or data arrival line, or a "
+                             f"corner twice: {rep[:120]!r}")
+        got[corner.group(1)] = float(arr.group(1))
+    return got
+
+
+def _timing_out(arrival):
+    return "".join(f"Startpoint: d_l[0]\nCorner: {c}\n  {a:.4f}   data arrival time\n"
+                   f"  9.0000   slack (MET)\n" for c, a in arrival.items())
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace("Corner: ss", "Corner ss"),
+    lambda t: t.replace("0.6000   data arrival time", "0.6000"),
+    lambda t: t.replace("0.6000", "x.6000"),
+    lambda t: t + t.split("Startpoint:")[1].join(["Startpoint:", ""])],
+    ids=["no-corner", "no-arrival", "unread-arrival", "corner-twice"])
+def test_a_report_without_a_corners_arrival_is_an_error(garble):
+    """The corner order's reader on the runs' reports: read, the order holds; a report
+    without its corner or arrival, one unread, or a corner twice: an error, never a
+    corner left out of the order (which would then be judged on the others alone)."""
+    ff, ss = (sorted(p for p in points() if p.startswith(k))[0] for k in ("ff", "ss"))
+    good = _timing_out({ss: 0.6, ff: 0.4})
+    assert order_problems(arrivals(good)) == []
+    bad = garble(good)
+    assert bad != good
+    with pytest.raises(ValueError, match="without its corner or data arrival"):
+        arrivals(bad)
+    assert order_problems({}) == ["no fast corner"]
 
 
 def test_full_set_gates(tmp_path):
@@ -283,7 +320,11 @@ def test_cell_no_file_has(tmp_path):
 
 def typed(text):
     """The PVT names and NvNN voltages a script's text types (the hs Liberty's default
-    file name aside)."""
+    file name aside). A text that is not the whole script (cut short, or empty: nothing
+    typed in it proves nothing) is an error."""
+    if not re.search(r"^proc ugdc_sta::run \{", text, re.M) or \
+            not re.search(r"^ugdc_sta::run\s*$", text, re.M):
+        raise ValueError("not the whole sign-off script: no ugdc_sta::run, or not its call")
     text = text.replace("sky130_fd_sc_hs__tt_025C_1v80.lib", "")
     return [p for p in points() if p in text] + re.findall(r"\d+v\d\d", text)
 
@@ -300,6 +341,18 @@ def test_typed_pvt_or_voltage_is_caught():
     pvt = sorted(points())[0]
     assert typed(text + f"\n# {pvt}\n")[:1] == [pvt]
     assert typed(text + "\n# lv1v20\n") == ["1v20"]
+
+
+@pytest.mark.parametrize("cut", [lambda t: "", lambda t: t[:len(t) // 2],
+                                 lambda t: t.replace("\nugdc_sta::run\n", "\n")],
+                         ids=["empty", "half", "no-call"])
+def test_a_script_cut_short_is_refused(cut):
+    """The check on the script emptied, cut in half, or without its closing call: an
+    error, never "nothing typed"."""
+    text = SCRIPT.read_text()
+    assert cut(text) != text
+    with pytest.raises(ValueError, match="not the whole sign-off script"):
+        typed(cut(text))
 
 
 LEFS = "\n".join([
@@ -341,3 +394,52 @@ def test_openroad(tmp_path):
     code, out, ours = run(tmp_path, lo, lo, tool="openroad", before=LEFS, after=after)
     assert_read(code, out, ours, chosen)
     assert "u_ls_d/X (ugdc__ls_lh_1)" in out and "data arrival time" in out
+
+
+def _cut_before_cells(path):
+    text = path.read_text()
+    path.write_text(text[:text.index('cell ("ugdc__')])
+
+
+@pytest.mark.parametrize("case", ["empty-lib", "unread-name", "no-netlist", "cut-short",
+                                  "openroad-no-lef"])
+def test_garbled_sign_off_inputs_are_refused(tmp_path, case):
+    """The sign-off script at the working range's lowest VDDL (where the committed files
+    pass: test_working_range_links_and_times), on a copy of lib/ with its input taken
+    away or garbled, each refused before any Liberty is read with exactly its lines:
+    lib/ empty;
+    a file whose name gives no PVT and VDDL; the netlist not there; a chosen file cut
+    before its first cell (every used cell named, never "nothing to check"); OpenROAD
+    without LEF."""
+    pts, masters = points(), used(CASE)
+    lo = passing_lowest(pts, masters)
+    root = tmp_path / "root"
+    (root / "lib").mkdir(parents=True)
+    for p in LIB.glob("ugdc__*.lib"):
+        shutil.copy(p, root / "lib")
+    kw, want = {"root": root}, None
+    if case == "empty-lib":
+        for p in (root / "lib").iterdir():
+            p.unlink()
+        want = [f"ugdc: no Liberty point lib/ugdc__<pvt>_lv<V>v<VV>.lib under {root} "
+                "(set ugdc_root to the checkout)"]
+    elif case == "unread-name":
+        odd = root / "lib" / "ugdc__tt_025C_1v80_lv1p20.lib"
+        shutil.copy(LIB / "ugdc__tt_025C_1v80_lv1v20.lib", odd)
+        want = [f"ugdc: cannot read a PVT and VDDL from the name {odd} (expected "
+                "ugdc__<pvt>_lv<V>v<VV>.lib)"]
+    elif case == "no-netlist":
+        kw["netlist"] = tmp_path / "none.v"
+        want = [f"ugdc: netlist (ugdc_netlist) not found: {tmp_path / 'none.v'}"]
+    elif case == "cut-short":
+        chosen = expected(lo, lo, masters, pts)[0]
+        _cut_before_cells(root / "lib" / chosen[sorted(chosen)[0]][2].name)
+        want = expected(lo, lo, masters, points(root / "lib"))[1]
+        assert len(want) == len(masters), want
+    else:
+        kw["tool"] = "openroad"
+    code, out, ours = run(tmp_path, lo, lo, **kw)
+    if want is None:
+        assert len(ours) == 1 and "OpenROAD links against LEF" in ours[0], ours
+        want = ours
+    assert_refused(code, out, ours, want)

@@ -1,7 +1,7 @@
 """The power-up check of the low-to-high shifters (ugdc.char.powerup, char/powerup.yaml):
 every one passes at every condition of char/minvddl.yaml, and the controls that make the
 check mean something: a planted lock in a copy of ls_lh_1's schematic
-(tests/cases/plants/powerup_lock_ls_lh_1.patch) is named, the unpatched schematic through
+(tests/patches/powerup_lock_ls_lh_1.patch) is named, the unpatched schematic through
 the same code path passes; a value the deck did not echo, or echoed garbled, fails its
 condition; each tolerance bites just past its limit and not at it (synthetic numbers on
 the evaluation function). One full run (a fixture, its jobs reused while nothing they
@@ -11,14 +11,14 @@ import re
 
 import pytest
 
-from ugdc import paths
+from patches import apply_patch, path
 from ugdc.char import conditions, engine, minvddl, powerup
 from ugdc.errors import UgdcError
 from ugdc.extract import cdl
 from ugdc.spec import spec
 
 LH = powerup.lh_cells()
-PLANT = paths.REPO / "tests" / "cases" / "plants" / "powerup_lock_ls_lh_1.patch"
+PLANT = path("powerup_lock_ls_lh_1.patch")
 # the control's condition: hot, where the planted latch holds its wrong state for good
 # (the patch's own comment says where it does); one section, one temperature, one VPWR
 CONTROL = ("ss", [125], [1.95])
@@ -61,23 +61,6 @@ def test_report_and_datasheet_lines(full):
 
 
 # ---- the planted lock and its control ---------------------------------------------------
-
-def apply_patch(patch: str, text: str) -> str:
-    """A unified diff applied to text, each hunk's context and removed lines matched
-    exactly where its header says (no fuzz): a patch that no longer fits is an error."""
-    lines = text.splitlines(keepends=True)
-    hunks = re.findall(r"^@@ -(\d+)(?:,\d+)? \+\d+(?:,\d+)? @@.*\n((?:[ +-].*\n)*)",
-                       patch, re.M)
-    assert hunks, "no hunk in the patch"
-    for start, body in reversed(hunks):
-        body = body.splitlines(keepends=True)
-        old = [l[1:] for l in body if l[0] in " -"]
-        new = [l[1:] for l in body if l[0] in " +"]
-        at = int(start) - 1
-        assert lines[at:at + len(old)] == old, f"hunk at line {start} does not fit"
-        lines[at:at + len(old)] = new
-    return "".join(lines)
-
 
 def _copy(tmp_path, planted: bool):
     src = cdl("ls_lh_1")

@@ -3,6 +3,7 @@ committed Liberty: every delay and transition table's entry there and every stat
 leakage within 10 %. The controls plant a number into a copy of the Liberty text, 11 %
 of the re-simulated value away on either side of it (caught) and 9 % (passes), on each
 entry type the re-simulation covers; one simulation serves them all."""
+import re
 from functools import lru_cache
 
 import pytest
@@ -11,8 +12,9 @@ from indep import faults as F
 from ugdc import cell_name, datasheet, libread
 from ugdc.char import conditions, deck, engine
 from ugdc.char.stimulus import inputs
+from ugdc.errors import UgdcError
 
-REL = 0.10          # the issue's bound, stated once
+REL = 0.10          # the specification's bound, stated once
 POINT = (2, 2)      # (slew, load) index re-simulated: a mid-table point
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # the controls: a planted number this fraction of REL from the re-simulated one
@@ -26,17 +28,22 @@ def _liberty(text, cell):
     """{entry: Liberty number}: ('timing', related pin, pin, table) at POINT (ns) and
     ('leakage', when) (nW)."""
     lib = _parse(text)
-    (g,) = [c for c in lib.groups("cell") if c.args[0] == cell_name(cell)]
+    gs = [c for c in lib.groups("cell") if c.args[0] == cell_name(cell)]
+    if len(gs) != 1:
+        raise UgdcError(f"{cell}: {len(gs)} groups in the Liberty, want one")
     out = {}
     i, j = POINT
-    for pin in g.groups("pin"):
+    for pin in gs[0].groups("pin"):
         for tm in pin.groups("timing"):
             for q in TIMING:
-                (tab,) = tm.groups(q)
+                tabs = tm.groups(q)
+                if len(tabs) != 1:
+                    raise UgdcError(f"{cell} {tm.attr('related_pin')}->{pin.args[0]}: "
+                                    f"{len(tabs)} {q} tables in the Liberty, want one")
                 out[("timing", tm.attr("related_pin"), pin.args[0], q)] = \
-                    datasheet._table(tab)[i][j]
-    for lk in g.groups("leakage_power"):
-        out[("leakage", lk.attr("when"))] = float(lk.attr("value"))
+                    datasheet._table(tabs[0])[i][j]
+    for lk in gs[0].groups("leakage_power"):
+        out[("leakage", lk.attr("when"))] = datasheet._number(lk.attr("value"))
     return out
 
 
@@ -163,3 +170,25 @@ def test_a_halved_liberty_delay_is_caught(resim):
     bad = _plant(text, key, _liberty(text, CELL)[key] / 2)
     (err,) = _check(resim, bad, CELL)
     assert err.startswith(_label(CELL, key) + ":"), err
+
+
+def test_a_garbled_liberty_is_an_error():
+    """The re-simulation's Liberty side: a file cut short, the cell's group missing, a
+    table missing, a number that does not read, a leakage without its value: each a
+    one-line error before any comparison, never a pass."""
+    text = _cell_text()
+    assert _liberty(text, CELL)
+    cut = text[:text.rindex("}\n", 0, len(text) // 2) + 2]
+    first = re.compile(r'values \([\s\\]*"(-?[0-9.]+)').search(text, text.index("cell_rise ("))
+    plants = [(cut, "not closed"),
+              (text.replace(f'cell ("{cell_name(CELL)}")', 'cell ("ugdc__other")'),
+               f"{CELL}: 0 groups in the Liberty"),
+              (text[:first.start(1)] + "0.1x" + text[first.end(1):],
+               "entry '0.1x' does not read as a number"),
+              (re.sub(r"\n\s*value : [^;]*;", "", text, count=1), "leakage value None"),
+              (re.sub(r"cell_fall \(", "cell_full (", text, count=1), "0 cell_fall tables")]
+    for bad, word in plants:
+        assert bad != text, word
+        with pytest.raises(UgdcError, match=re.escape(word)) as e:
+            _check({}, bad, CELL)
+        assert "\n" not in str(e.value)

@@ -177,3 +177,64 @@ def test_max_capacitance_search_must_end_at_the_limit(sign):
     bad[(CELL, "transition_at_max_capacitance")] = lim * (1 + sign * 1.01 * engine.MAX_CAP_REL) * 1e-9
     with pytest.raises(UgdcError, match="max_capacitance search ended"):
         engine._max_cap(CELL, c, t, bad)
+
+
+# ---- a check that cannot run fails ------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["dcnode", "leak", "dcin", "dc"])
+def test_a_missing_or_unread_dc_point_is_an_error(name):
+    """The window is judged against the post-edge DC point: a DC value the run did not
+    echo (absent) or echoed unread (None, as engine._values keeps it) is a named error,
+    never a window."""
+    e = _edge()
+    k_post = str(deck.states_of(CELL).index(e.post))
+    for unread in (False, True):
+        vals = _vals()
+        key = next(k for k in vals if k[1] == name and k[3] == k_post)
+        if unread:
+            vals[key] = None
+        else:
+            del vals[key]
+        with pytest.raises(UgdcError, match=rf"{CELL} \(tt\): no DC point of state"):
+            engine.settled(CELL, conditions.corner("tt"), vals, e, "0 0")
+
+
+def test_a_history_not_measured_is_an_error():
+    """The history rule compares two measurements of each entry: one the recent run did
+    not give (absent or unread) is a named error, never the settled value."""
+    t = _table()
+    c = conditions.corner("tt")
+    cell = {"arcs": [{q: [[1.0] * len(t["loads"]) for _ in t["slews"]]
+                      for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}]}
+    for unread in (False, True):
+        vals, recent = {}, {}
+        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for i in range(len(t["slews"])):
+                for j in range(len(t["loads"])):
+                    vals[(CELL, q, "A", "X", str(i), str(j))] = 1e-9
+                    recent[(CELL, "recent_" + q, "A", "X", str(i), str(j))] = 1e-9
+        key = (CELL, "recent_cell_fall", "A", "X", "2", "2")
+        if unread:
+            recent[key] = None
+        else:
+            del recent[key]
+        with pytest.raises(UgdcError, match="cell_fall A->X at 2 2 not measured in both"):
+            engine.apply_history(CELL, c, t, cell, vals, recent)
+
+
+@pytest.mark.parametrize("key", ["max_capacitance", "transition_at_max_capacitance"])
+def test_a_max_capacitance_search_not_measured_is_an_error(key):
+    """Either number of the search missing (or unread): a named error, never a limit."""
+    t = _table()
+    c = conditions.corner("tt")
+    lim = t["max_transition_ns"]
+    v = {(CELL, "max_capacitance"): 0.1e-12,
+         (CELL, "transition_at_max_capacitance"): lim * 1e-9}
+    for unread in (False, True):
+        bad = dict(v)
+        if unread:
+            bad[(CELL, key)] = None
+        else:
+            del bad[(CELL, key)]
+        with pytest.raises(UgdcError, match=rf"{CELL} \(tt\): max_capacitance not measured"):
+            engine._max_cap(CELL, c, t, bad)

@@ -147,7 +147,46 @@ def test_path_bounds_just_inside(delay):
 def test_path_bounds_just_past(delay):
     """On either bound (they are strict) or one step past it: caught."""
     got = sta.path_problems(_paths(round(delay, 6)), [PLANT])
-    assert len(got) == 1 and "worst path" in got[0], got
+    assert len(got) == 1 and "want inside" in got[0], got
+
+
+# two cells, three arcs: ls_lh_1's one and a two-arc isolation cell's
+PAIR = [PLANT, "isoand_1"]
+PAIR_ARCS = [(c, a) for c in PAIR for a in _arcs(c)]
+
+
+def _paths_of(delays: dict) -> dict:
+    """check()'s result for PAIR with {(cell, arc): delay}; the worst path its slowest arc."""
+    got = {c: {"arcs": {a: d for (cc, a), d in delays.items() if cc == c}} for c in PAIR}
+    for r in got.values():
+        r["path_delay"] = max(r["arcs"].values())
+    return got
+
+
+@pytest.mark.parametrize("past, inside", [
+    (sta.PATH_DELAY[0], sta.PATH_DELAY[0] + STEP),
+    (sta.PATH_DELAY[0] - STEP, sta.PATH_DELAY[0] + STEP),
+    (sta.PATH_DELAY[1], sta.PATH_DELAY[1] - STEP),
+    (sta.PATH_DELAY[1] + STEP, sta.PATH_DELAY[1] - STEP)],
+    ids=["low-at", "low-past", "high-at", "high-past"])
+def test_path_bounds_one_arc_past_the_rest_inside(past, inside):
+    """Every arc of two cells one report step inside a bound, then each arc alone on it
+    or one step past it: exactly that arc is named, whichever it is (a bound held on
+    the worst path alone would miss a fast arc below the lower one)."""
+    everything = {k: round(inside, 6) for k in PAIR_ARCS}
+    assert sta.path_problems(_paths_of(everything), PAIR) == []
+    for cell, arc in PAIR_ARCS:
+        got = sta.path_problems(_paths_of({**everything, (cell, arc): round(past, 6)}),
+                                PAIR)
+        assert len(got) == 1 and got[0].startswith(f"{cell} {arc}: path "), (cell, arc, got)
+
+
+def test_worst_path_other_than_the_slowest_arc_is_caught():
+    mid = round(sum(sta.PATH_DELAY) / 2, 6)
+    got = _paths_of({k: mid for k in PAIR_ARCS})
+    got[PLANT]["path_delay"] = round(mid + STEP, 6)
+    errs = sta.path_problems(got, PAIR)
+    assert len(errs) == 1 and "is not its slowest arc's" in errs[0], errs
 
 
 def test_path_arcs_and_cells_just_past():
@@ -187,6 +226,28 @@ def test_corner_order_just_past(slow, fast):
     assert len(got) == len(_arcs()) and all("want slow > fast > 0" in e for e in got), got
 
 
+def _corners_of(pairs: dict) -> dict:
+    """check_corners()'s result for PAIR with {(cell, arc): (slow, fast)}."""
+    return {c: {a: v for (cc, a), v in pairs.items() if cc == c} for c in PAIR}
+
+
+@pytest.mark.parametrize("term, slow, fast", [
+    ("slow > fast", 1.0, 1.0), ("slow > fast", round(1.0 - STEP, 6), 1.0),
+    ("fast > 0", STEP, 0.0), ("fast > 0", STEP, -STEP)],
+    ids=["slow-equal-fast", "slow-below-fast", "fast-at-zero", "fast-below-zero"])
+def test_corner_order_one_arc_past_the_rest_inside(term, slow, fast):
+    """Every arc of two cells one report step inside both terms (slow one step above
+    fast, fast one step above 0), then each arc alone just past one term: exactly that
+    arc is named."""
+    inside = {k: (round(2 * STEP, 6), round(STEP, 6)) for k in PAIR_ARCS}
+    assert sta.corner_problems(_corners_of(inside), PAIR) == []
+    for cell, arc in PAIR_ARCS:
+        got = sta.corner_problems(_corners_of({**inside, (cell, arc): (slow, fast)}),
+                                  PAIR)
+        assert len(got) == 1 and got[0].startswith(f"{cell} {arc}: slow {slow} ns, "
+                                                   f"fast {fast} ns"), (term, cell, arc, got)
+
+
 def test_corner_arcs_and_cells_just_past():
     good = _corners(1.0 + STEP, 1.0)
     assert sta.corner_problems(good, [PLANT]) == []
@@ -196,3 +257,56 @@ def test_corner_arcs_and_cells_just_past():
                              (good, [], "not asked for")):
         errs = sta.corner_problems(got, cells)
         assert len(errs) == 1 and what in errs[0], (what, errs)
+
+
+# ---- a run's output cut short or garbled (no OpenSTA run) ----------------------------
+
+def _report(arrival):
+    return ["Startpoint: x", f"             {arrival}   data arrival time", "slack (MET)"]
+
+
+ARCS = [(PLANT, "A", "X"), ("isoand_1", "A", "X")]
+GOOD = ([f"UGDC_ARC u_{PLANT} A X"] + _report("0.3478") + ["UGDC_ARC u_isoand_1 A X"]
+        + _report("0.3000") + ["UGDC_DONE"])
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda ls: ls[:-1], "cut short"),
+    (lambda ls: [l for l in ls if not l.startswith("UGDC_ARC u_isoand_1")], "no report for"),
+    (lambda ls: [l for l in ls if "data arrival time" not in l or "0.3000" not in l],
+     "no data arrival time for ugdc__isoand_1 A -> X"),
+    (lambda ls: [l.replace("0.3000", "x.3000") for l in ls], "no data arrival time"),
+    (lambda ls: ls[:1] + ["No paths found."] + ls[1:], "No paths found through ugdc__ls_lh_1")],
+    ids=["no-done", "no-arc-line", "no-arrival", "unread-arrival", "no-path"])
+def test_a_report_cut_short_is_an_error(garble, message):
+    """check()'s reader on its run's output: as written, both arcs' arrivals; cut
+    before UGDC_DONE, an arc's line or arrival gone or unread, or no path: an error."""
+    got = sta._delays(GOOD, ARCS)
+    assert got[PLANT]["arcs"] == {"A->X": 0.3478} and got["isoand_1"]["path_delay"] == 0.3
+    with pytest.raises(UgdcError, match=message):
+        sta._delays(garble(list(GOOD)), ARCS)
+
+
+CORNER_GOOD = ([f"UGDC_ARC u_{PLANT} A X"] + _report("0.5000") + ["UGDC_HOLD"]
+               + _report("0.2000") + ["UGDC_DONE"])
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda ls: [l for l in ls if l != "UGDC_HOLD"], "0 UGDC_HOLD lines"),
+    (lambda ls: ls[:-3] + ls[-2:], "no data arrival time for ugdc__ls_lh_1 A -> X \\(hold"),
+    (lambda ls: ls[:-1], "cut short")],
+    ids=["no-hold-mark", "no-hold-arrival", "no-done"])
+def test_a_corners_report_cut_short_is_an_error(garble, message):
+    """check_corners()'s reader: as written, (setup, hold) per arc; without the hold
+    mark, the hold arrival or UGDC_DONE: an error."""
+    arcs = ARCS[:1]
+    assert sta._corner_delays(CORNER_GOOD, arcs, "ss", "ff") == {PLANT: {"A->X": (0.5, 0.2)}}
+    with pytest.raises(UgdcError, match=message):
+        sta._corner_delays(garble(list(CORNER_GOOD)), arcs, "ss", "ff")
+
+
+def test_corners_without_the_setup_or_hold_corner_are_refused(tmp_path):
+    """No corner at all, or a setup corner not among those given: refused before sta."""
+    for libs in ({}, {"ff": tmp_path / "x.lib"}):
+        with pytest.raises(UgdcError, match="must be among the corners given"):
+            sta.check_corners(libs, "ss", "ff")

@@ -1,6 +1,7 @@
-"""Issue 5's targets (char/targets.yaml): measured from the committed figures; a miss
+"""The specification's targets (char/targets.yaml): measured from the committed figures; a miss
 without a stated reason stops the datasheet; the measures move with the figures."""
 import copy
+import re
 
 import pytest
 
@@ -70,3 +71,43 @@ def test_a_measure_just_past_its_limit_is_missed(target):
     """ls_lh_1 states no reason for either: a miss stops the datasheet."""
     with pytest.raises(UgdcError, match=f"ls_lh_1: target {target} missed"):
         targets.verdicts("ls_lh_1", _at(target, PAST))
+
+
+# ---- a check that cannot run fails ------------------------------------------------------
+
+@pytest.mark.parametrize("target, garble, word", [
+    ("area_vs_kit", lambda f: f["tt"]["kit"].pop("kit_lpflow_lsbuf_lh_isowell_4"),
+     "needs a kit cell"),
+    ("area_vs_kit", lambda f: f["tt"]["kit"]["kit_lpflow_lsbuf_lh_isowell_4"].update(
+        area_um2=None), "needs the kit cell's area_um2, figures.json holds None"),
+    ("area_vs_kit", lambda f: f["tt"]["cells"]["ls_lh_1"].pop("area_um2"),
+     "needs its area_um2, figures.json holds None"),
+    ("leakage_vs_hs", lambda f: f["tt"]["cells"]["ls_lh_1"].update(leakage_nW="0.2x"),
+     "needs its leakage_nW, figures.json holds '0.2x'"),
+    ("leakage_vs_hs", lambda f: f["tt"]["kit"].pop("kit_hs_buf_1"), "is not simulated"),
+    (None, lambda f: f["tt"]["cells"].pop("ls_lh_1"), "no figures")])
+def test_a_figure_missing_or_unread_is_an_error(target, garble, word):
+    """Each measure of ls_lh_1 from a garbled copy of the committed figures: a figure
+    missing or that did not read, the kit cell or the hs cell missing, the cell missing:
+    a one-line error naming what, never a verdict."""
+    fig = copy.deepcopy(figs.load())
+    assert targets.table()["cells"]["ls_lh_1"].get(target or "area_vs_kit")
+    assert fig["tt"]["cells"]["ls_lh_1"]["kit"] == "kit_lpflow_lsbuf_lh_isowell_4"
+    garble(fig)
+    with pytest.raises(UgdcError, match=re.escape(word)) as e:
+        targets.verdicts("ls_lh_1", fig)
+    assert "\n" not in str(e.value)
+
+
+def test_a_report_without_the_gap_is_an_error(tmp_path, monkeypatch):
+    """min_vddl_gap comes from reports/minvddl.md: a cell's section without its worst gap
+    is a one-line error."""
+    from ugdc.char import vddlreport
+    cell = next(c for c, t in targets.table()["cells"].items() if "min_vddl_gap" in t)
+    text = vddlreport.REPORT.read_text()
+    bad = tmp_path / "minvddl.md"
+    bad.write_text(text.replace("worst gap to the larger of hs floor and device bound",
+                                "worst gap"))
+    monkeypatch.setattr(vddlreport, "REPORT", bad)
+    with pytest.raises(UgdcError, match=f"section {cell} states no worst gap"):
+        targets.verdicts(cell)

@@ -3,6 +3,7 @@ import pytest
 
 from ugdc import paths, template
 from ugdc.cells import canvas, source
+from ugdc.errors import UgdcError
 from ugdc.template_check import disagreements
 from ugdc.tech import layers
 
@@ -28,6 +29,8 @@ def test_table_agrees_with_kit():
     ("nsdm: [-0.19, 1.655]", "nsdm: [-0.19, 1.66]", "fill nsdm"),
     ("boundary: [236, 0]", "boundary: [235, 4]", "boundary layer"),
     ("tap: [65, 44]", "tap: [65, 20]", "tap layer"),
+    ("li1_vgnd: [-0.085, 0.085]", "li1_vgnd: [-0.085, 0.09]", "fill li1 rails"),
+    ("li1_vpwr: [3.245, 3.415]", "li1_vpwr: [3.24, 3.415]", "fill li1 rails"),
 ])
 def test_table_check_catches_a_wrong_value(tmp_path, old, new, what):
     text = paths.TEMPLATE.read_text()
@@ -35,6 +38,47 @@ def test_table_check_catches_a_wrong_value(tmp_path, old, new, what):
     bad = tmp_path / "t.yaml"
     bad.write_text(text.replace(old, new))
     assert any(d.startswith(what) or what in d for d in disagreements(template.load(bad)))
+
+
+def _table(tmp_path, old, new):
+    """A copy of the template table with one text edit."""
+    text = paths.TEMPLATE.read_text()
+    assert old in text, old
+    p = tmp_path / "t.yaml"
+    p.write_text(text.replace(old, new, 1))
+    return p
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ("\nmet1:", "\nmetal1:", "the template table has no entry 'met1'"),
+    ("  tracks: 9", "  track: 9", "the template table has no entry 'tracks'"),
+    ("\nsite:", "\nsite: [", "cannot read the template table"),
+    ("tech_lef: ", "tech_lef: {garbled} #", "no SITE unit with its SIZE"),
+    ("tech_lef: ", "tech_lef: {nothing} #", "kit file missing: "),
+    ("tap_cell: ", "tap_cell: sky130_fd_sc_hs__no_such_tap #",
+     "no MACRO sky130_fd_sc_hs__no_such_tap"),
+    ("fill_cell: ", "fill_cell: sky130_fd_sc_hs__no_such_fill #",
+     "the kit's GDS has no cell sky130_fd_sc_hs__no_such_fill")])
+def test_a_garbled_kit_file_or_table_is_an_error(tmp_path, old, new, why):
+    """The table with an entry missing or unreadable, pointing at a tech LEF without its
+    SITE or at none, or naming a kit cell that is not there: an error naming it, never a
+    number left unchecked."""
+    tlef = paths.kit_file(T.source["tech_lef"]).read_text()
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text(tlef.replace(f"SITE {T.site_name}", "SITE other"))
+    new = new.format(garbled=garbled, nothing=tmp_path / "none.lef")
+    with pytest.raises(UgdcError, match=why) as e:
+        disagreements(template.load(_table(tmp_path, old, new)))
+    assert "\n" not in str(e.value)
+
+
+def test_a_missing_floorplan_row_is_an_error(tmp_path):
+    """A floorplan row the rules check reads, taken out of the table: an error naming
+    the row."""
+    from ugdc.template_check import floorplan_errors
+    t = template.load(_table(tmp_path, "  gate_contacts: 1.535", "  gate_contact: 1.535"))
+    with pytest.raises(UgdcError, match="no floorplan row 'gate_contacts'"):
+        floorplan_errors(t)
 
 
 def frame_errors(c, w) -> list:

@@ -43,7 +43,10 @@ FORBIDDEN = ("pytest." + "skip", "mark." + "skip", "x" + "fail", "importor" + "s
 
 
 def forbidden_uses(folder):
-    """file:line of every use of a skip or expected-failure marker in folder's tests."""
+    """file:line of every use of a skip or expected-failure marker in folder's tests; a
+    folder without a Python file is an error (nothing read is no proof)."""
+    if not list(folder.glob("*.py")):
+        raise UgdcError(f"{folder}: no Python file to read")
     bad = []
     for p in sorted(folder.glob("*.py")):
         for n, line in enumerate(p.read_text().splitlines(), 1):
@@ -55,6 +58,15 @@ def forbidden_uses(folder):
 def test_nothing_in_the_tests_is_skipped_or_expected_to_fail():
     assert forbidden_uses(paths.REPO / "tests") == []
     assert forbidden_uses(paths.REPO / "tests" / "indep") == []
+
+
+def test_a_folder_without_tests_is_an_error(tmp_path):
+    """The marker search on a folder with no Python file (gone, or the wrong one): an
+    error, never "no marker found"."""
+    (tmp_path / "README.md").write_text("x\n")
+    for folder in (tmp_path, tmp_path / "none"):
+        with pytest.raises(UgdcError, match="no Python file to read"):
+            forbidden_uses(folder)
 
 
 @pytest.mark.parametrize("word", FORBIDDEN)
@@ -258,3 +270,119 @@ def test_the_committed_list_has_rows_and_the_render_of_none_says_so():
     list without rows renders as 'None.', never as an empty table."""
     assert "| ls_lh_en_ret_1 |" in unmet.DEST.read_text()
     assert unmet.render([]).rstrip().endswith("None.")
+
+
+# ---- the list's inputs cut short or garbled --------------------------------------------
+
+BUDGET = {"flow": {"ci_wall_s": {"max": 1800, "cores": 2}}, "flow_notes": {}}
+
+
+@pytest.mark.parametrize("comment, want", [
+    ("<!-- total=1700.0 cores=2 -->", None),
+    ("", "not measured"),
+    ("<!-- total=1700.0 -->", "not measured on 2 cores"),
+    ("<!-- cores=2 -->", "not measured"),
+    ("<!-- total=17x0 cores=2 -->", UgdcError),
+    ("<!-- total=1700.0 cores=two -->", UgdcError)],
+    ids=["as-written", "no-figures-line", "no-cores", "no-total", "unread-total",
+         "unread-cores"])
+def test_a_garbled_times_report_is_a_row_or_an_error(tmp_path, monkeypatch, comment, want):
+    """A flow figure's report (reports/ci-times.md) with its figures line as written: met,
+    no row; the line gone, or without its total or cores: a row (not known to be met);
+    a figure that is not a number: an error naming it. Never a quiet pass."""
+    rep = tmp_path / "ci-times.md"
+    rep.write_text(f"| tests/test_block.py | 1.0 |\n\n{comment}\n")
+    monkeypatch.setattr(unmet, "CI_TIMES", rep)
+    if want is UgdcError:
+        with pytest.raises(UgdcError, match="ci_wall_s: its report states .* not a number"):
+            unmet.flow_rows(BUDGET)
+        return
+    rows = unmet.flow_rows(BUDGET)
+    assert (rows == []) if want is None else (len(rows) == 1 and want in
+                                              rows[0].measured + rows[0].reason), rows
+
+
+def test_a_garbled_density_report_is_a_row(tmp_path, monkeypatch):
+    """The density case's report without its figures line, or cut short: the ratio is
+    not measured, a row (the report as committed: as its ratio says)."""
+    from ugdc.upfblock import density
+    t = {"flow": {"density_ratio": {"max": 1e9, "cores": 2}}, "flow_notes": {}}
+    rep = tmp_path / "upf-density.md"
+    monkeypatch.setattr(density.read, "__defaults__", (rep,))
+    good = density.REPORT.read_text()
+    rep.write_text(good)
+    assert unmet.flow_rows(t) == []
+    for bad in (good.split("<!--")[0], good[:len(good) // 2], ""):
+        rep.write_text(bad)
+        (r,) = unmet.flow_rows(t)
+        assert r.measured == "not measured", r
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda t: t.replace("| x at y | 2 | 1 | +100% |", "| x at y | 2 | +100% |"),
+     "a table line of 3 cells"),
+    (lambda t: t.replace("| x at y | 2 | 1 | +100% |", "| x at y | 2 | 1 | +100% | extra |"),
+     "a table line of 5 cells"),
+    (lambda t: t.replace("| entry | foundry | bench | foundry of bench |\n|---|---|---|---|\n",
+                         ""), "no table headed"),
+    (lambda t: re.sub(r"within \d+ ?%", "within the goal", t), "no goal"),
+    (lambda t: t.replace("Why: none\n", ""), "without one 'Why: ' line")],
+    ids=["narrow-line", "wide-line", "no-table", "no-goal", "no-reason"])
+def test_a_garbled_calibration_report_is_an_error(tmp_path, garble, message):
+    """reports/calibration.md with one entry: one row. A table line of another width
+    (once dropped without a word), the table, the goal or the reason gone: an error."""
+    head = (paths.REPORTS / "calibration.md").read_text().split("| entry |")[0]
+    one = tmp_path / "calibration.md"
+    text = (head + "| entry | foundry | bench | foundry of bench |\n|---|---|---|---|\n"
+            "| x at y | 2 | 1 | +100% |\n\nWhy: none\n")
+    one.write_text(text)
+    (r,) = unmet.calibration_rows(one)
+    assert r.measured == "+100%"
+    one.write_text(garble(text))
+    assert one.read_text() != text
+    with pytest.raises(UgdcError, match=message):
+        unmet.calibration_rows(one)
+
+
+def test_release_refused_when_the_list_cannot_be_made(tmp_path, monkeypatch):
+    """A release checks the list made from the reports: one of them garbled (the
+    calibration report, a table line cut short), the list cannot be made and the
+    release stops with that error, never with an empty list."""
+    bad = tmp_path / "calibration.md"
+    bad.write_text(unmet.CALIBRATION.read_text().replace(" | +17.5% |", " |"))
+    monkeypatch.setattr(unmet, "CALIBRATION", bad)
+    with pytest.raises(UgdcError, match="calibration.md:.*a table line of 3 cells"):
+        release.check()
+
+
+@pytest.mark.parametrize("section", ["cells", "views", "liberty_corners", "faults"])
+def test_a_brief_without_a_section_is_an_error(tmp_path, section):
+    """brief.yaml without one of its sections (or cut to nothing): an error naming it,
+    never a list without that section's rows."""
+    import yaml
+    brief, cells, lib, b = _brief_tree(tmp_path)
+    kw = dict(brief=brief, cells_dir=cells, lib_dir=lib)
+    assert unmet.brief_rows(**kw) == []
+    brief.write_text(yaml.safe_dump({k: v for k, v in b.items() if k != section}))
+    with pytest.raises(UgdcError, match=f"brief.yaml: no {section}"):
+        unmet.brief_rows(**kw)
+    brief.write_text("")
+    with pytest.raises(UgdcError, match="brief.yaml: no cells, views"):
+        unmet.brief_rows(**kw)
+
+
+def test_a_times_report_without_its_figures_is_caught(tmp_path):
+    """The README's 2-core minutes against a report without its figures line, or cut
+    short: caught (no 2-core run known), never agreement; a README without the sentence
+    likewise."""
+    from ugdc.char import bench
+    readme = "on 2 cores (`taskset -c 0,1 bash .ci/run`, fresh clone): `make test` took 30 min"
+    rep = tmp_path / "ci-times.md"
+    rep.write_text("| total | 1800.0 |\n\n<!-- total=1800.0 cores=2 -->\n")
+    assert readme_minutes_problem(readme, bench.read(rep)) is None
+    for bad in ("| total | 1800.0 |\n", "| total | 1800.0 |\n\n<!-- total=1800.0 co", ""):
+        rep.write_text(bad)
+        assert readme_minutes_problem(readme, bench.read(rep)), bad
+    rep.write_text("| total | 1800.0 |\n\n<!-- total=1800.0 cores=2 -->\n")
+    assert "states no" in readme_minutes_problem(readme.replace("took", "needed"),
+                                                 bench.read(rep))

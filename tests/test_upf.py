@@ -6,7 +6,9 @@ import re
 
 import pytest
 
-from ugdc import cell_name, liberty, upf
+from garble import path_without
+from ugdc import cell_name, libread, liberty, upf
+from ugdc.errors import UgdcError
 from ugdc.spec import isolation_enable_value, spec
 
 from sample import SAMPLE_ENABLED, enabled_specs  # noqa: E402
@@ -132,9 +134,17 @@ def test_enabled_shifter_without_a_mark_is_not_inserted(tmp_path, drop):
 def marks_problems(text):
     """The cells of a Liberty text whose dont_use or is_clock_isolation_cell mark is
     wrong: dont_use on every cell with pins (the tap is physical only, as the kit's),
-    is_clock_isolation_cell on the clock isolation cell only."""
+    is_clock_isolation_cell on the clock isolation cell only. A text that is not a whole
+    Liberty, or holds no cell, is one problem (never a pass)."""
+    try:
+        libread.parse(text)
+    except UgdcError as e:
+        return [f"not a whole Liberty: {e}"]
+    bodies = re.split(r'^  cell \("', text, flags=re.M)[1:]
+    if not bodies:
+        return ["no cell"]
     out = []
-    for body in re.split(r'^  cell \("', text, flags=re.M)[1:]:
+    for body in bodies:
         name = body.split('"', 1)[0]
         s = spec(name[len("ugdc__"):])
         if ("dont_use : true;" in body) != bool(s.pins):
@@ -176,6 +186,18 @@ def test_liberty_marks_just_past():
         assert marks_problems(bad) == [want]
 
 
+@pytest.mark.parametrize("cut", [lambda t: "", lambda t: t[:len(t) // 2],
+                                 lambda t: t[:t.index('  cell ("ugdc__')] + "}\n"],
+                         ids=["empty", "half", "no-cell"])
+def test_marks_of_a_liberty_cut_short_are_caught(cut):
+    """The marks check on our Liberty emptied, cut in half, or without its cells: one
+    problem, never "every mark right"."""
+    text = upf.LIB.read_text()
+    assert marks_problems(text) == []
+    got = marks_problems(cut(text))
+    assert len(got) == 1 and ("not a whole Liberty" in got[0] or got == ["no cell"]), got
+
+
 def test_synthesis_never_maps_onto_ugdc_cells(tmp_path):
     got = upf.synth_cells()
     assert got and not [c for c in got if c.startswith("ugdc__")], got
@@ -200,3 +222,75 @@ def test_read_upf_commands():
     got = upf.upf_commands()
     assert [c for c in RECIPE if not got[c]] == []
     assert [c for c in REJECTED if got[c]] == []
+
+
+# ---- the readers on output cut short or garbled (no tool run) --------------------------
+
+DUMP = ("UGDC-BEFORE\n"
+        "UGDC-INST b0 sky130_fd_sc_hs__buf_1 A:I=ql[0],X:O=q[0]\n"
+        "UGDC-INST u_l/i0 sky130_fd_sc_hs__inv_1 A:I=ql[0],Y:O=u_l/n0\n")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace(",X:O=q[0]", ",X:O="),
+    lambda t: t.replace("A:I=ql[0],X", "A=ql[0],X"),
+    lambda t: t.replace("Y:O=u_l/n0", "Y:Z=u_l/n0"),
+    lambda t: t.replace("UGDC-INST b0 sky130_fd_sc_hs__buf_1 A:I=ql[0],X:O=q[0]", "UGDC-INST b0")],
+    ids=["pin-without-net", "pin-without-direction", "unknown-direction", "cut-short"])
+def test_a_garbled_instance_dump_is_an_error(garble):
+    """The insertion's instance dump as DUMP_TCL prints it: read, pins and outputs; a
+    line cut short or a pin of another shape: an error, never an instance read without
+    its connection (the check would take it for unconnected)."""
+    got = upf._dump(DUMP)
+    assert got["b0"] == ("sky130_fd_sc_hs__buf_1", {"A": "ql[0]", "X": "q[0]"}, {"X"})
+    with pytest.raises(UgdcError, match="openroad UPF: unread line"):
+        upf._dump(garble(DUMP))
+
+
+STAT = """\
+=== logic ===
+       25 cells
+        9   sky130_fd_sc_hs__clkinv_1
+       12   sky130_fd_sc_hs__nand2_1
+        4   sky130_fd_sc_hs__nor2_1
+"""
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.split("        4 ")[0], lambda t: t.replace("       25 cells\n", ""),
+    lambda t: t.replace("12   sky130", "12   sky 130"), lambda t: ""],
+    ids=["cut-short", "no-total", "unread-cell", "empty"])
+def test_a_yosys_stat_cut_short_is_an_error(tmp_path, garble):
+    """Yosys's stat as it writes it: read, the cells; cut short, without its total, with
+    a cell line it does not read, or empty: an error (an empty map would show no ugdc
+    cell, a pass)."""
+    stat = tmp_path / "synth.stat"
+    stat.write_text(STAT)
+    assert upf.stat_cells(stat) == {"sky130_fd_sc_hs__clkinv_1": 9,
+                                    "sky130_fd_sc_hs__nand2_1": 12, "sky130_fd_sc_hs__nor2_1": 4}
+    stat.write_text(garble(STAT))
+    with pytest.raises(UgdcError, match="yosys stat"):
+        upf.stat_cells(stat)
+    with pytest.raises(UgdcError, match="yosys stat"):
+        upf.stat_cells(tmp_path / "none.stat")
+
+
+def test_synthesis_without_yosys_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", path_without("yosys", tmp_path))
+    with pytest.raises(UgdcError, match="tool 'yosys' not found on PATH"):
+        upf.synth_cells(tag="synth_no_yosys")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace("UGDC-UPF set_scope rejected\n", ""),
+    lambda t: t + "UGDC-UPF set_scope rejected\n",
+    lambda t: t.replace("set_scope rejected", "set_scope refused")],
+    ids=["verdict-gone", "verdict-twice", "unread-verdict"])
+def test_probe_output_without_a_verdict_is_an_error(garble):
+    """read_upf's probe run: one verdict a probe read; one gone, twice, or unread: an
+    error (a probe without its line must not read as rejected)."""
+    probes = {c: upf.UPF_PROBES[c] for c in ("set_isolation", "set_scope")}
+    out = "UGDC-UPF set_isolation accepted\nUGDC-UPF set_scope rejected\n"
+    assert upf.probe_verdicts(out, probes) == {"set_isolation": True, "set_scope": False}
+    with pytest.raises(UgdcError, match="read_upf probes"):
+        upf.probe_verdicts(garble(out), probes)

@@ -89,6 +89,12 @@ def test_power_aware_model_follows_power_down_rails(cell):
     what FUNCTION gives whatever those inputs are, else x (an enabled shifter's clamp)."""
     s = spec.spec(cell)
     if not s.outputs:
+        # nothing to power down (the tap, the filler): the power-aware views are the
+        # CDL's supply ports and no logic, and stay so with any rail off
+        for view in ("functional.pp", "behavioral.pp", "blackbox.pp"):
+            assert no_logic_faults(cell, verilog.render_view(cell, view)) == [], view
+        for rail in s.supplies:
+            assert verilog.truth_table(cell, supplies={rail: 0}) == [({}, {})], rail
         return
     for rail in ("VDDL", "VPWR"):
         if rail not in s.supplies:
@@ -103,6 +109,45 @@ def test_power_aware_model_follows_power_down_rails(cell):
                 f = spec.parse_function(s.function[p], s.inputs)
                 vals = {spec.evaluate(f, {**env, **a}) for a in spec.assignments(unknown)}
                 assert out[p] == (vals.pop() if len(vals) == 1 else "x"), (rail, env)
+
+
+
+def no_logic_faults(cell, text) -> list:
+    """What a power-aware view of a cell without logic has that it must not, or lacks:
+    its ports and declarations are exactly the CDL's pins, each an input; no output, no
+    statement that drives anything."""
+    from ugdc.netlist import subckt_pins
+    pins = list(subckt_pins(paths.CELLS / cell / f"{cell_name(cell)}.cdl", cell_name(cell)))
+    m = re.search(rf"module {cell_name(cell)} \((.*?)\);", text, re.S)
+    ports = re.findall(r"\w+", m.group(1)) if m else None
+    decl = re.findall(r"^\s*(input|output|inout)\s+(\w+);", text, re.M)
+    out = []
+    if sorted(ports or []) != sorted(pins):
+        out.append(f"ports {ports}, the CDL's pins {pins}")
+    if sorted(decl) != sorted(("input", p) for p in pins):
+        out.append(f"declarations {decl}, the CDL's pins as inputs {pins}")
+    logic = re.findall(r"^\s*(assign|always|initial|reg|wire|specify)\b.*$", text, re.M)
+    if logic:
+        out.append(f"logic: {logic}")
+    return out
+
+
+@pytest.mark.parametrize("bare", ["tap_vddl", "fill_vddl"])
+def test_a_cell_without_logic_given_logic_or_a_wrong_port_is_caught(bare):
+    """Controls of the check of the tap and the filler's power-aware views: the view as
+    written passes; one logic statement, an output, a supply port dropped, a port too
+    many, each caught."""
+    text = verilog.render_view(bare, "functional.pp")
+    assert no_logic_faults(bare, text) == []
+    end = "endmodule"
+    for bad in (text.replace(end, "    wire Z;\n    assign Z = VPWR;\n" + end),
+                text.replace("    input  VPWR;", "    output VPWR;"),
+                text.replace("    input  VGND;\n", "").replace("    VGND,\n", ""),
+                text.replace("    VDDL,\n", "    VDDL,\n    VFOO,\n")
+                    .replace("    input  VDDL;\n", "    input  VDDL;\n    input  VFOO;\n")):
+        assert bad != text
+        assert no_logic_faults(bare, bad), bad
+
 
 EN_CELLS = ("ls_lh_en_1", "ls_lh_en_2", "ls_lh_en_4")
 BEFORE = Path(__file__).parent / "cases" / "verilog" / "ugdc__ls_lh_en_1.before.v"

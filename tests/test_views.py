@@ -1,28 +1,20 @@
-"""Committed views equal what the flow regenerates (the LEF written again into build/,
-compared with the file in cells/; a copy with one character changed is caught, the same
-copy unchanged passes); bad input gets a clear error."""
+"""Committed views equal what the flow regenerates (ugdc.lef.differences: the LEF written
+again into build/, compared with the file in cells/; a copy with one character changed
+is caught, the same copy unchanged passes; a copy cut short is caught and no committed
+LEF is an error); bad input gets a clear error."""
 import subprocess
 import sys
 
+import pytest
+
 from ugdc import cell_name, lef, paths
-
-
-def lef_differences(cell, committed) -> list:
-    """The lines where the LEF the flow writes now (into build/<cell>/, never cells/)
-    and the committed file differ: (line number, regenerated, committed)."""
-    tmp, dest = lef.write(cell)
-    assert tmp.parent != dest.parent
-    new, old = tmp.read_text().splitlines(), committed.read_text().splitlines()
-    out = [(i, a, b) for i, (a, b) in enumerate(zip(new, old), 1) if a != b]
-    if len(new) != len(old):
-        out.append((min(len(new), len(old)) + 1, f"{len(new)} lines", f"{len(old)} lines"))
-    return out
+from ugdc.errors import UgdcError
 
 
 def test_committed_lef_equals_regenerated(cell):
     dest = paths.CELLS / cell / f"{cell_name(cell)}.lef"
     assert dest.is_file(), f"{dest} not committed: run make"
-    assert lef_differences(cell, dest) == []
+    assert lef.differences(cell) == []
 
 
 def _copy(tmp_path, change):
@@ -37,12 +29,27 @@ def _copy(tmp_path, change):
 
 
 def test_an_unchanged_copy_of_a_committed_lef_passes(tmp_path):
-    assert lef_differences("tap_vddl", _copy(tmp_path, False)) == []
+    assert lef.differences("tap_vddl", _copy(tmp_path, False)) == []
 
 
 def test_one_character_changed_in_a_committed_lef_is_caught(tmp_path):
-    (diff,) = lef_differences("tap_vddl", _copy(tmp_path, True))
+    (diff,) = lef.differences("tap_vddl", _copy(tmp_path, True))
     assert diff[1] != diff[2] and diff[1].strip().startswith("RECT"), diff
+
+
+def test_a_missing_or_cut_short_committed_lef_is_caught(tmp_path):
+    """A committed LEF cut after its first half differs from its first cut line on (and
+    in length); no committed LEF at all is an error naming where it should be."""
+    text = _copy(tmp_path, False).read_text()
+    half = tmp_path / "half" / f"{cell_name('tap_vddl')}.lef"
+    half.parent.mkdir()
+    cut = text[:text.index("\n", len(text) // 2) + 1]
+    half.write_text(cut)
+    got = lef.differences("tap_vddl", half)
+    assert got and got[-1][1:] == (f"{text.count(chr(10))} lines",
+                                   f"{cut.count(chr(10))} lines"), got
+    with pytest.raises(UgdcError, match="no committed LEF at .*none.lef; run make build"):
+        lef.differences("tap_vddl", tmp_path / "none.lef")
 
 
 def test_bad_cell_name_is_a_clear_error():

@@ -4,13 +4,15 @@ four orientations). Controls, in one run: a copied hs inv_1 (equal size); an hd 
 inside a wider, taller frame (kit in ours, hd width 1.38 um is on no 0.48 um grid); an hs
 inv_1 mirrored and abutted to ls_lh_1 (kit in ours, MY); the left 1.92 um of hs dfxtp_1
 (ours in kit). And the other side of the limit, in the same run: hs inv_1 with one li1
-shape moved one manufacturing grid step is no match. About 20 s."""
+shape moved one manufacturing grid step is no match. A report cut short or garbled is an
+error (ugdc.xor.read_report). About 20 s."""
 import gdstk
 import pytest
 
 from ugdc import paths, tech, xor
 from ugdc.benches import kit_lib
 from ugdc.cells import all_cells, build_gds
+from ugdc.errors import UgdcError
 
 
 def test_no_cell_equals_a_kit_cell():
@@ -109,3 +111,36 @@ def test_part_of_a_kit_cell_is_found(controls):
 def test_a_kit_cell_one_grid_step_off_is_no_match(controls):
     matches, _ = controls
     assert not [m for m in matches if m[0] == "inv_1_li_moved"], matches
+
+
+REPORT = ["EQUAL copied_inv_1 sky130_fd_sc_hs__inv_1 R0 equal_size 0 0",
+          "NOINTERIOR sky130_fd_sc_hd__fill_1",
+          "STATS pairs=2 equal_size=1 kit_in_ours=0 ours_in_kit=0 neither_fits=1 "
+          "no_interior=0 placements=1", "COMPARED 2"]
+
+
+@pytest.mark.parametrize("lines, why", [
+    (REPORT, None),                                                 # control: read
+    (REPORT[:-1], "no STATS line with its COMPARED count"),
+    (REPORT[:-2], "no STATS line with its COMPARED count"),
+    (REPORT[:2] + ["STATS pairs=0", "COMPARED 0"], "no pair of cells compared"),
+    (REPORT[:-1] + ["COMPARED 3"], "no STATS line with its COMPARED count"),
+    (["EQUAL copied_inv_1 sky130_fd_sc_hs__inv_1 R0"] + REPORT[1:], "unparsed xor report line"),
+    (["NOMATCH copied_inv_1"] + REPORT[1:], "unparsed xor report line"),
+    (["ERROR copied_inv_1: no cell box"] + REPORT[1:], "klayout xor: ERROR"),
+    ([], "no STATS line"),
+    (None, "wrote no report")])
+def test_a_cut_short_or_garbled_report_is_an_error(tmp_path, lines, why):
+    """KLayout's report cut short, with a line of no known kind, an ERROR, no pair
+    compared, or not written: an error naming it, never read as no match."""
+    out = tmp_path / "xor_kit.txt"
+    if lines is not None:
+        out.write_text("".join(line + "\n" for line in lines))
+    if why is None:
+        matches, stats = xor.read_report(out)
+        assert matches == [("copied_inv_1", "sky130_fd_sc_hs__inv_1", "R0", "equal_size", 0, 0)]
+        assert stats["pairs"] == 2
+        return
+    with pytest.raises(UgdcError, match=why) as e:
+        xor.read_report(out)
+    assert "\n" not in str(e.value)

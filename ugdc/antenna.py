@@ -10,7 +10,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import paths, tech, template
+from . import cell_name, lefread, paths, tech, template
 from .errors import UgdcError
 
 # conductors in the order a net climbs them, and the cut joining each pair
@@ -116,18 +116,63 @@ def lef_lines(a: dict, direction: str) -> list:
 
 def lef_antenna(lef_text: str, macro: str) -> dict:
     """pin -> (direction, {'gate': um^2, 'diff': um^2}) as a LEF MACRO states them (an
-    absent statement is 0)."""
-    m = re.search(rf"\nMACRO {re.escape(macro)}\n(.*?)\nEND {re.escape(macro)}\n", lef_text, re.S)
-    if m is None:
-        raise UgdcError(f"no MACRO {macro} in the LEF")
+    absent statement is no area: 0). A pin without a DIRECTION, or a line the reader
+    cannot read (ugdc.lefread), is an error."""
     out = {}
-    for pm in re.finditer(r"\n  PIN (\w+)\n(.*?)\n  END \1", m.group(1), re.S):
-        body = pm.group(2)
-        d = re.search(r"DIRECTION (\w+)", body)
-        vals = dict(re.findall(r"ANTENNA(GATE|DIFF)AREA\s+([\d.]+)\s*;", body))
-        out[pm.group(1)] = (d.group(1) if d else "INOUT",
-                            {"gate": float(vals.get("GATE", 0)), "diff": float(vals.get("DIFF", 0))})
+    for pin, p in lefread.pins(lef_text, macro).items():
+        if p.direction is None:
+            raise UgdcError(f"{macro} PIN {pin}: no DIRECTION in the LEF")
+        out[pin] = (p.direction, {k: p.areas.get(k, 0.0) for k in ("gate", "diff")})
     return out
+
+
+def mismatches(gds_cell: gdstk.Cell, lef_text: str, macro: str) -> list:
+    """Every signal pin's area where our method on gds_cell and the LEF's statement differ
+    by more than the LEF's rounding, one line each; a signal pin of the LEF with no
+    labelled net in the GDS is named too (its areas would be unknown, not zero)."""
+    got = areas(gds_cell)
+    bad = []
+    for pin, (direction, want) in lef_antenna(lef_text, macro).items():
+        if direction not in ("INPUT", "OUTPUT"):
+            continue
+        if pin not in got:
+            bad.append(f"{macro}/{pin}: no labelled net in the GDS")
+            continue
+        mine = as_lef(got[pin], direction)
+        for k in ("gate", "diff"):
+            if abs(mine[k] - want[k]) > LEF_ROUND + 1e-9:
+                bad.append(f"{macro}/{pin} {k}: GDS {mine[k]:.4f} LEF {want[k]:.4f}")
+    return bad
+
+
+def stated_problems(cell: str, lef_path=None) -> list:
+    """Every way the cell's LEF (cells/<cell>/ by default) fails to state its own GDS's
+    antenna areas, one line each: each input a gate area above zero, each output a
+    diffusion area above zero and no gate area, every signal pin its GDS's areas (to the
+    LEF's 6 decimals); a signal pin missing from the LEF is named."""
+    from .cells import build_gds, source
+    name = cell_name(cell)
+    lef_path = Path(lef_path or paths.CELLS / cell / f"{name}.lef")
+    if not lef_path.is_file():
+        raise UgdcError(f"{name}: no LEF at {lef_path}")
+    stated = lef_antenna(lef_path.read_text(), name)
+    signal = source(cell).PINS
+    got = pin_antenna(gdstk.read_gds(str(build_gds(cell))).top_level()[0], signal)
+    bad = []
+    for pin, direction in signal.items():
+        if pin not in stated:
+            bad.append(f"{name}: signal pin {pin} is not in the LEF")
+            continue
+        a = stated[pin][1]
+        if direction == "INPUT" and not a["gate"] > 0:
+            bad.append(f"{name}/{pin}: input without an ANTENNAGATEAREA")
+        if direction == "OUTPUT" and not (a["diff"] > 0 and a["gate"] == 0):
+            bad.append(f"{name}/{pin}: output without an ANTENNADIFFAREA or with a gate area")
+        want = as_lef(got[pin], direction)
+        for k in ("gate", "diff"):
+            if abs(a[k] - want[k]) > 1e-6:
+                bad.append(f"{name}/{pin} {k}: LEF {a[k]:.6f}, GDS {want[k]:.6f}")
+    return bad
 
 
 def as_lef(a: dict, direction: str) -> dict:
@@ -144,12 +189,11 @@ ROUTE_UP = ("li1", "met1", "met2", "met3")
 
 
 def _pin_point(lef_text: str, macro: str, pin: str):
-    m = re.search(rf"\nMACRO {re.escape(macro)}\n(.*?)\nEND {re.escape(macro)}\n", lef_text, re.S)
-    pm = m and re.search(rf"\n  PIN {pin}\n(.*?)\n  END {pin}", m.group(1), re.S)
-    if not pm:
-        raise UgdcError(f"no pin {pin} of {macro} in the LEF")
-    layer = re.search(r"LAYER (\w+)", pm.group(1)).group(1)
-    x0, y0, x1, y1 = map(float, re.search(r"RECT ([-\d. ]+);", pm.group(1)).group(1).split())
+    """(layer, x, y) of the centre of the pin's first RECT."""
+    p = lefread.pins(lef_text, macro).get(pin)
+    if p is None or not p.rects:
+        raise UgdcError(f"no pin {pin} of {macro} with a RECT in the LEF")
+    layer, (x0, y0, x1, y1) = p.rects[0]
     return layer, (x0 + x1) / 2, (y0 + y1) / 2
 
 
@@ -230,15 +274,8 @@ def compare_kit() -> tuple:
     for c in sorted(lib.cells, key=lambda c: c.name):
         if f"\nMACRO {c.name}\n" not in lef:
             continue
-        got = areas(c)
-        for pin, (direction, want) in lef_antenna(lef, c.name).items():
-            if direction not in ("INPUT", "OUTPUT"):
-                continue
-            n += 1
-            mine = as_lef(got.get(pin, {"gate": 0.0, "diff": 0.0}), direction)
-            for k in ("gate", "diff"):
-                if abs(mine[k] - want[k]) > LEF_ROUND + 1e-9:
-                    bad.append(f"{c.name}/{pin} {k}: GDS {mine[k]:.4f} LEF {want[k]:.4f}")
+        n += sum(d in ("INPUT", "OUTPUT") for d, _ in lef_antenna(lef, c.name).values())
+        bad += mismatches(c, lef, c.name)
     return n, bad
 
 

@@ -273,8 +273,6 @@ def _check_mosfet(path, e, out):
             out.append(Problem(path, n, f"MOSFET {what}: {k}={raw} is zero"))
         elif v < 0:
             out.append(Problem(path, n, f"MOSFET {what}: {k}={raw} is negative"))
-        elif v < 0:
-            out.append(Problem(path, n, f"MOSFET {what}: {k}={raw} is negative"))
 
 
 def _check_ports(path, nl, out):

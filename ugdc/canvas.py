@@ -14,6 +14,12 @@ N_IMPL, P_IMPL = "nsdm", "psdm"
 PAD_OFF = 0.13      # a gate contact beside its gate: centre this far from the gate line,
                     # its licon clear of the next contact column
 RAIL_REACH = 0.2    # a supply column's li runs this far into the strip it ties to a rail
+# the strips the canvas draws, and the gates each holds (hvt pfets marked with hvtp)
+KINDS = {"nfet_01v8": ("nfet_01v8",), "pfet_01v8": ("pfet_01v8", "pfet_01v8_hvt")}
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
 
 
 def snap(v: float, grid: float = 0.005) -> float:
@@ -79,10 +85,15 @@ class Canvas:
             f = f.f_back
         return None
 
+    def _layer(self, name):
+        if name not in self.L:
+            raise UgdcError(f"no layer '{name}' in the technology")
+        return self.L[name]
+
     def rect(self, layer, x0, y0, x1, y1):
+        ln, dt = self._layer(layer)
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        ln, dt = self.L[layer]
         self.gds.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ln, datatype=dt))
         if not self._framing:
             self.drawn.append((layer, (x0, y0, x1, y1), self._origin()))
@@ -237,6 +248,8 @@ class Canvas:
         r = self.r
         if (y0 is None) == (top is None):
             raise UgdcError("a strip stands on y0 or hangs from top (one of them)")
+        if kind not in KINDS:
+            raise UgdcError(f"strip: kind '{kind}' unknown ({', '.join(KINDS)})")
         if contacts not in ("centred", "band") or step not in ("gate", "contact"):
             raise UgdcError(f"strip: contacts '{contacts}', step '{step}' unknown")
         terms, gates = seq[0::2], seq[1::2]
@@ -251,8 +264,10 @@ class Canvas:
             net, rest = g[0], list(g[1:])
             gk = rest.pop() if rest and isinstance(rest[-1], str) else kind
             gw = rest[1] if len(rest) > 1 else w
-            if not rest or gw is None or len(rest) > 2:
-                raise UgdcError(f"gate {g}: want (net, l[, w][, kind])")
+            if not rest or len(rest) > 2 or not all(_number(v) for v in (rest[0], gw)):
+                raise UgdcError(f"gate {g}: want (net, l[, w][, kind]), l and w numbers")
+            if gk not in KINDS[kind]:
+                raise UgdcError(f"gate {g}: kind '{gk}' is not drawn in a {kind} strip")
             if gw < r.min_w - 1e-9 or rest[0] < r.poly_w - 1e-9:
                 raise UgdcError(f"gate {net}: W {gw} / L {rest[0]} under the minimum "
                                 f"{r.min_w} / {r.poly_w}")
@@ -387,7 +402,7 @@ class Canvas:
 
     def label(self, layer, net, x, y):
         """Name an internal net (a label that is not a pin)."""
-        ln, dt = self.L[layer + ".label"]
+        ln, dt = self._layer(layer + ".label")
         self.gds.add(gdstk.Label(net, (snap(x), snap(y)), layer=ln, texttype=dt))
         if not self._framing:
             self.drawn.append((layer + ".label " + net, (snap(x), snap(y)) * 2, self._origin()))

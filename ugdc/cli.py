@@ -43,14 +43,15 @@ def cmd_build(a):
 
 
 def cmd_drc(a):
-    from . import drc
+    from . import benches, drc
     bad = 0
     for c in _cells(a.cells):
         (nm, rm), (nk, rk) = drc.between_taps(c)
-        m, k = drc.reports(paths.BUILD / "drc" / f"drc_taps_{c}.gds")
+        m, k = drc.reports(benches.layout_path(f"drc_taps_{c}"))
+        ok = drc.clean((nm, rm), (nk, rk))
         print(f"{c}: magic {nm} errors {rm or ''}; klayout {nk} errors {rk or ''}"
-              + (f"; reports {_rel(m)}, {_rel(k)}" if nm + nk else ""))
-        bad += nm + nk
+              + ("" if ok else f"; reports {_rel(m)}, {_rel(k)}"))
+        bad += 0 if ok else 1
     return 1 if bad else 0
 
 

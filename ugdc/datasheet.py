@@ -45,9 +45,21 @@ def _template_index(lib, name):
     raise UgdcError(f"Liberty template {name} missing")
 
 
+def _number(text, what="leakage value"):
+    """A Liberty number; one that does not read is a one-line error, never a guess."""
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise UgdcError(f"Liberty: {what} {text!r} does not read as a number") from None
+
+
 def _table(group):
-    (vals,) = [c for c in group.children if c.name == "values"]
-    return [[float(v) for v in row.split(",")] for row in vals.args]
+    vals = [c for c in group.children if c.name == "values"]
+    if len(vals) != 1:
+        raise UgdcError(f"Liberty line {group.line}: {group.name} has {len(vals)} values "
+                        "statements, want one")
+    return [[_number(v, f"{group.name} (line {group.line}) entry") for v in row.split(",")]
+            for row in vals[0].args]
 
 
 def _devices(cell):

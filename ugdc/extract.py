@@ -6,7 +6,6 @@ of build/<cell>/*.lvs.spice / *.pex.spice calls, bring the GDS up to date (gds()
 extract again only when the netlists are older than the GDS, the CDL or the extraction
 script; otherwise they return the netlists on disk. gds(cell) does the same for the GDS
 against its sources."""
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -35,12 +34,12 @@ def extract(cell: str, gds=None):
     out_dir = gds.parent
     outs = [out_dir / f"{name}.{k}.spice" for k in ("lvs", "pex")]
     pins = subckt_pins(cdl(cell), name)
+    rc, magic = paths.magicrc(), paths.tool("magic")    # named before any output goes
     for o in outs:
         o.unlink(missing_ok=True)
     env = paths.magic_env(UGDC_GDS=str(gds), UGDC_TOP=name, UGDC_OUT=str(out_dir),
                UGDC_PORTS=" ".join(pins))
-    p = subprocess.run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile",
-                        str(paths.magicrc()), str(SCRIPT)],
+    p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT)],
                        env=env, cwd=out_dir, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr

@@ -15,6 +15,8 @@ from contextlib import contextmanager
 from datetime import datetime
 from pathlib import Path
 
+from .errors import UgdcError
+
 # the time stamp written into every GDS we write: the same geometry gives the same bytes
 GDS_TIMESTAMP = datetime(2000, 1, 1)
 
@@ -36,7 +38,7 @@ def atomic(path, keep_if_same: bool = False):
     try:
         yield tmp
         if not tmp.is_file():
-            raise FileNotFoundError(f"{tmp}: the writer wrote nothing")
+            raise UgdcError(f"{path}: the writer wrote nothing")
         if keep_if_same and path.is_file() and same_bytes(tmp, path):
             tmp.unlink()
         else:

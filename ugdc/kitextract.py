@@ -1,6 +1,5 @@
 """Magic's hierarchical `ext2spice lvs` netlist of whole cells of a GDS read in place:
 the kit's hs cells (no hs schematic ships here) and the block's routed GDS."""
-import os
 import subprocess
 from pathlib import Path
 
@@ -13,13 +12,14 @@ SCRIPT = paths.FLOW / "magic_extract_kit.tcl"
 def extract(gds: Path, cells, out: Path, make_ports=()) -> list:
     """out/<cell>.spice for each cell (labels made ports in make_ports); a Magic error or a
     missing netlist fails naming it, and no stale netlist is left to be read."""
+    rc, magic = paths.magicrc(), paths.tool("magic")    # named before any output goes
     out.mkdir(parents=True, exist_ok=True)
     for c in cells:
         (out / f"{c}.spice").unlink(missing_ok=True)
     env = paths.magic_env(UGDC_GDS=str(gds), UGDC_CELLS=" ".join(cells), UGDC_OUT=str(out),
                UGDC_MAKEPORTS=" ".join(make_ports))
-    p = subprocess.run([paths.tool("magic"), "-dnull", "-noconsole", "-rcfile",
-                        str(paths.magicrc()), str(SCRIPT)], env=env, cwd=out,
+    p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT)],
+                       env=env, cwd=out,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (out / "magic.log").write_text(p.stdout + p.stderr)
     errs = [l for l in (p.stdout + p.stderr).splitlines() if "UGDC-ERROR" in l]

@@ -1,4 +1,6 @@
 """LEF of one cell, written from its GDS (pin shapes and their labels), never typed."""
+from pathlib import Path
+
 import gdstk
 
 from . import antenna, cell_name, paths, template
@@ -21,8 +23,8 @@ def _rect(b):
     return f"RECT {_f(x0)} {_f(y0)} {_f(x1)} {_f(y1)} ;"
 
 
-def pins_from_gds(cell_gds: gdstk.Cell) -> dict:
-    """net -> [(lef layer, bbox)] from pin-purpose shapes under a same-layer label."""
+def pin_shapes(cell_gds: gdstk.Cell) -> dict:
+    """net -> [(lef layer, polygon)]: the pin-purpose shapes under a same-layer label."""
     pins = {}
     shapes = [p for p in cell_gds.polygons if p.datatype == PIN_DT and p.layer in LEF_LAYER]
     for lab in cell_gds.labels:
@@ -30,8 +32,14 @@ def pins_from_gds(cell_gds: gdstk.Cell) -> dict:
             continue
         hit = [p for p in shapes if p.layer == lab.layer and p.contain(lab.origin)]
         for p in hit:   # a label on no pin shape names an internal net
-            pins.setdefault(lab.text, []).append((LEF_LAYER[p.layer], p.bounding_box()))
+            pins.setdefault(lab.text, []).append((LEF_LAYER[p.layer], p))
     return pins
+
+
+def pins_from_gds(cell_gds: gdstk.Cell) -> dict:
+    """net -> [(lef layer, bbox)] of its pin shapes (pin_shapes())."""
+    return {net: [(layer, p.bounding_box()) for layer, p in found]
+            for net, found in pin_shapes(cell_gds).items()}
 
 
 CUT = {67: (67, 44), 68: (68, 44)}   # the cut from a routing layer up to the next: mcon, via
@@ -131,3 +139,18 @@ def write(cell: str):
     tmp = paths.cell_build(cell) / f"{name}.lef"
     tmp.write_text(text)
     return tmp, dest
+
+
+def differences(cell: str, committed=None) -> list:
+    """The lines where the LEF written now (into build/<cell>/, never cells/) and the
+    committed one (cells/<cell>/ by default) differ: (line number, regenerated,
+    committed), a differing length as its own entry. No committed LEF is an error."""
+    tmp, dest = write(cell)
+    committed = Path(committed or dest)
+    if not committed.is_file():
+        raise UgdcError(f"{cell_name(cell)}: no committed LEF at {committed}; run make build")
+    new, old = tmp.read_text().splitlines(), committed.read_text().splitlines()
+    out = [(i, a, b) for i, (a, b) in enumerate(zip(new, old), 1) if a != b]
+    if len(new) != len(old):
+        out.append((min(len(new), len(old)) + 1, f"{len(new)} lines", f"{len(old)} lines"))
+    return out

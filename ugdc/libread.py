@@ -185,6 +185,16 @@ def _cmp_values(path, a, b, tol, diffs):
             diffs.append(path + (f"[{k}]" if len(a) > 1 else "") + f": {x!r} vs {y!r}")
 
 
+def _numbers(path, n: Node, which):
+    """A measured statement's arguments must read as numbers: a garbled one is an error,
+    never a text the other file might hold the same."""
+    for x in n.args:
+        v = _value(x)
+        if not isinstance(v, (float, tuple)):
+            raise UgdcError(f"Liberty ({which} text) line {n.line}: {path} holds "
+                            f"{x!r}, not a number")
+
+
 def _cmp(path, a: Node, b: Node, rel_tol, diffs):
     ka, kb = _keyed(a.children), _keyed(b.children)
     for k in ka:
@@ -205,6 +215,9 @@ def _cmp(path, a: Node, b: Node, rel_tol, diffs):
             else:
                 _cmp(f"{path}/{k}", x, y, rel_tol, diffs)
         else:
+            if x.name in MEASURED:
+                _numbers(f"{path}/{k}", x, "first")
+                _numbers(f"{path}/{k}", y, "second")
             _cmp_values(f"{path}/{k}", x.args, y.args,
                         rel_tol if x.name in MEASURED else None, diffs)
     common = [k for k in ka if k in kb]

@@ -112,11 +112,15 @@ def port_order(layout, schematic, name) -> list:
     a block that places the cell by position is then wired wrong. The two orders must be
     equal: [] or one message naming both."""
     from .netlist import subckt_pins
-    lay, sch = subckt_pins(layout, name), subckt_pins(schematic, name)
-    if lay == sch:
+    return order_differs(name, subckt_pins(layout, name), subckt_pins(schematic, name))
+
+
+def order_differs(name, layout_pins, schematic_pins) -> list:
+    """[] for equal pin orders, else one message naming both."""
+    if list(layout_pins) == list(schematic_pins):
         return []
-    return [f"port order differs: layout .subckt {name} {' '.join(lay)}; "
-            f"schematic {' '.join(sch)}"]
+    return [f"port order differs: layout .subckt {name} {' '.join(layout_pins)}; "
+            f"schematic {' '.join(schematic_pins)}"]
 
 
 def _netgen(cell, name, layout, schematic, out):

@@ -13,6 +13,10 @@ REPORTS = REPO / "reports"
 TEMPLATE = REPO / "template" / "sky130hs.yaml"
 
 
+# the kit's two roots: the environment variable naming each, and its default
+ROOTS = {"flow": ("FLOW_HOME", "/opt/orfs/flow"), "pdk": ("PDK_ROOT", "/opt/pdk")}
+
+
 def _env_dir(name: str, default: str) -> Path:
     p = Path(os.environ.get(name, default))
     if not p.is_dir():
@@ -21,17 +25,22 @@ def _env_dir(name: str, default: str) -> Path:
 
 
 def pdk_root() -> Path:
-    return _env_dir("PDK_ROOT", "/opt/pdk") / os.environ.get("PDK", "sky130A")
+    return _env_dir(*ROOTS["pdk"]) / os.environ.get("PDK", "sky130A")
 
 
 def flow_home() -> Path:
-    return _env_dir("FLOW_HOME", "/opt/orfs/flow")
+    return _env_dir(*ROOTS["flow"])
 
 
 def kit_file(rel: str, base: str = "flow") -> Path:
-    p = (flow_home() if base == "flow" else pdk_root()) / rel
+    """A file of the kit (base "flow": under $FLOW_HOME, "pdk": under $PDK_ROOT/$PDK);
+    a missing one is an error naming the file, and the root when that is missing too."""
+    name, default = ROOTS[base]
+    root = Path(os.environ.get(name, default))
+    p = (root if base == "flow" else root / os.environ.get("PDK", "sky130A")) / rel
     if not p.is_file():
-        raise UgdcError(f"kit file missing: {p}")
+        why = "" if root.is_dir() else f" (${name} {root} is not a directory)"
+        raise UgdcError(f"kit file missing: {p}{why}")
     return p
 
 

@@ -25,6 +25,7 @@ from pathlib import Path
 from . import cell_name, paths
 from .audit import _gds, _top, parse, spice_number
 from .errors import UgdcError
+from .fsio import write_text_atomic
 
 
 # --------------------------------------------------------------------------- Magic tech
@@ -267,7 +268,8 @@ def _classify(row, pa, pb, allowed, regions, cuts, gates, sheet_of):
 
 def _read_res_ext(path: Path, tech: MagicTech):
     """(rnode name -> (x, y) um, [(a, b, ohms)], terminal name -> 'body'|'gate'|'sd')
-    from a Magic .res.ext file."""
+    from a Magic .res.ext file: its scale line first, then rnode, resist and device
+    records; any other line, or a position before the scale, is an error."""
     if not path.is_file():
         raise UgdcError(f"{path}: missing; run extraction first")
     unit, nodes, res, roles = None, {}, [], {}
@@ -279,6 +281,8 @@ def _read_res_ext(path: Path, tech: MagicTech):
             if f[0] == "scale":
                 unit = float(f[3]) / (tech.lam * 100)   # lscale: centimicrons * lambda
             elif f[0] == "rnode":        # rnode "name" R C x y type
+                if unit is None:
+                    raise UgdcError(f"{path}:{n}: no scale line before this rnode")
                 nodes[f[1].strip('"')] = (int(f[4]) * unit, int(f[5]) * unit)
             elif f[0] == "resist":       # resist "a" "b" ohms
                 res.append((f[1].strip('"'), f[2].strip('"'), float(f[3])))
@@ -286,8 +290,12 @@ def _read_res_ext(path: Path, tech: MagicTech):
                 terms = [t.strip('"') for t in f if t.startswith('"')]
                 for i, t in enumerate(terms):
                     roles[t] = ("body", "gate")[i] if i < 2 else "sd"
-        except (IndexError, ValueError, TypeError):
-            raise UgdcError(f"{path}:{n}: unparsable res.ext line")
+            else:
+                raise ValueError
+        except (IndexError, ValueError):
+            raise UgdcError(f"{path}:{n}: unparsable res.ext line") from None
+    if unit is None:
+        raise UgdcError(f"{path}: no scale line")
     return nodes, res, roles
 
 
@@ -406,8 +414,4 @@ def write_resistor_report(cell: str, out_dir=None) -> Path:
     rows = resistor_rows(pex, d / "ext" / f"{name}.res.ext", _gds(cell), tech.path)
     out_dir = Path(out_dir) if out_dir else paths.REPORTS / "resistors"
     out_dir.mkdir(parents=True, exist_ok=True)
-    dest = out_dir / f"{cell}.md"
-    tmp = dest.with_suffix(".md.tmp")
-    tmp.write_text(format_report(cell, rows, tech))
-    tmp.replace(dest)
-    return dest
+    return write_text_atomic(out_dir / f"{cell}.md", format_report(cell, rows, tech))

@@ -71,6 +71,8 @@ def check(liberty_paths) -> dict:
     kit = paths.kit_file(KIT_LIB)
     sta = paths.tool("sta")
     cells = _cells(libs)
+    if not cells:
+        raise UgdcError(f"sta: no cell of ours with signal pins in {', '.join(map(str, libs))}")
     d = paths.BUILD / "sta"
     net = write_text_atomic(d / f"{TOP}.v", netlist(cells))
     arcs = [(c, rel, pin) for c in cells for rel, pin, _ in spec_arcs(spec(c))]
@@ -94,23 +96,44 @@ def check(liberty_paths) -> dict:
     return _delays(lines, arcs)
 
 
-def _delays(lines, arcs) -> dict:
-    result, k = {}, 0
+def _arc_reports(lines, arcs) -> list:
+    """[((cell, from, to), the lines of its report)] of a run's output: each arc's lines
+    between its UGDC_ARC line and the next marker. An arc without its line, or output
+    that stops before UGDC_DONE, is an error naming the arc."""
+    out, k = [], 0
     for c, rel, pin in arcs:
-        k = lines.index(f"UGDC_ARC u_{c} {rel} {pin}", k)
-        end = next(j for j in range(k + 1, len(lines))
-                   if lines[j].startswith(("UGDC_ARC", "UGDC_DONE")))
-        block = lines[k + 1:end]
-        if any("No paths found" in ln for ln in block):
-            raise UgdcError(f"sta: No paths found through {cell_name(c)} {rel} -> {pin}")
-        arr = [float(m.group(1)) for ln in block
-               if (m := re.match(r"\s+(-?\d+\.\d+)\s+data arrival time", ln))]
-        if not arr:
-            raise UgdcError(f"sta: no data arrival time for {cell_name(c)} {rel} -> {pin}")
-        r = result.setdefault(c, {"path_delay": 0.0, "arcs": {}})
-        r["arcs"][f"{rel}->{pin}"] = arr[0]
-        r["path_delay"] = max(r["path_delay"], arr[0])
+        what = f"{cell_name(c)} {rel} -> {pin}"
+        try:
+            k = lines.index(f"UGDC_ARC u_{c} {rel} {pin}", k)
+        except ValueError:
+            raise UgdcError(f"sta: no report for {what} (no UGDC_ARC line)") from None
+        end = next((j for j in range(k + 1, len(lines))
+                    if lines[j].startswith(("UGDC_ARC", "UGDC_DONE"))), None)
+        if end is None:
+            raise UgdcError(f"sta: the report of {what} is cut short (no UGDC_DONE after it)")
+        out.append(((c, rel, pin), lines[k + 1:end]))
         k = end
+    return out
+
+
+def _arrival(block, what) -> float:
+    """The data arrival time of one report_checks report (its first path)."""
+    if any("No paths found" in ln for ln in block):
+        raise UgdcError(f"sta: No paths found through {what}")
+    arr = [float(m.group(1)) for ln in block
+           if (m := re.match(r"\s+(-?\d+\.\d+)\s+data arrival time", ln))]
+    if not arr:
+        raise UgdcError(f"sta: no data arrival time for {what}")
+    return arr[0]
+
+
+def _delays(lines, arcs) -> dict:
+    result = {}
+    for (c, rel, pin), block in _arc_reports(lines, arcs):
+        a = _arrival(block, f"{cell_name(c)} {rel} -> {pin}")
+        r = result.setdefault(c, {"path_delay": 0.0, "arcs": {}})
+        r["arcs"][f"{rel}->{pin}"] = a
+        r["path_delay"] = max(r["path_delay"], a)
     return result
 
 
@@ -120,11 +143,16 @@ def check_corners(corner_libs: dict, setup: str, hold: str) -> dict:
     and the min-path arrival at `hold`: {cell: {"A->X": (setup ns, hold ns)}}. Warnings
     about our files, failed runs, and arcs with no path are errors."""
     libs = {k: Path(v).resolve() for k, v in corner_libs.items()}
+    if setup not in libs or hold not in libs:
+        raise UgdcError(f"sta: the setup corner {setup} and the hold corner {hold} must be "
+                        f"among the corners given ({', '.join(libs) or 'none'})")
     for lib in libs.values():
         if not lib.is_file():
             raise UgdcError(f"sta: Liberty file missing: {lib}")
     cells = sorted(set.intersection(*(set(_cells([l])) for l in libs.values())),
                    key=all_cells().index)
+    if not cells:
+        raise UgdcError(f"sta: no cell of ours with signal pins in all of {sorted(libs)}")
     d = paths.BUILD / "sta_corners"
     net = write_text_atomic(d / f"{TOP}.v", netlist(cells))
     arcs = [(c, rel, pin) for c in cells for rel, pin, _ in spec_arcs(spec(c))]
@@ -146,21 +174,20 @@ def check_corners(corner_libs: dict, setup: str, hold: str) -> dict:
         raise UgdcError(f"sta: {bad[0].strip()}")
     if run.returncode != 0 or "UGDC_DONE" not in lines:
         raise UgdcError(f"sta failed (exit {run.returncode}); see {d / 'sta.log'}")
-    result, k = {}, 0
-    for c, rel, pin in arcs:
-        k = lines.index(f"UGDC_ARC u_{c} {rel} {pin}", k)
-        h = lines.index("UGDC_HOLD", k)
-        end = next(j for j in range(h + 1, len(lines))
-                   if lines[j].startswith(("UGDC_ARC", "UGDC_DONE")))
-        got = []
-        for block in (lines[k + 1:h], lines[h + 1:end]):
-            arr = [float(m.group(1)) for ln in block
-                   if (m := re.match(r"\s+(-?\d+\.\d+)\s+data arrival time", ln))]
-            if not arr:
-                raise UgdcError(f"sta: no path through {cell_name(c)} {rel} -> {pin}")
-            got.append(arr[0])
-        result.setdefault(c, {})[f"{rel}->{pin}"] = tuple(got)
-        k = end
+    return _corner_delays(lines, arcs, setup, hold)
+
+
+def _corner_delays(lines, arcs, setup, hold) -> dict:
+    result = {}
+    for (c, rel, pin), block in _arc_reports(lines, arcs):
+        what = f"{cell_name(c)} {rel} -> {pin}"
+        if block.count("UGDC_HOLD") != 1:
+            raise UgdcError(f"sta: the report of {what} has {block.count('UGDC_HOLD')} "
+                            "UGDC_HOLD lines, want 1 (setup, then hold)")
+        h = block.index("UGDC_HOLD")
+        result.setdefault(c, {})[f"{rel}->{pin}"] = (
+            _arrival(block[:h], f"{what} (setup at {setup})"),
+            _arrival(block[h + 1:], f"{what} (hold at {hold})"))
     return result
 
 
@@ -170,8 +197,9 @@ def _arc_names(c) -> set:
 
 def path_problems(got: dict, cells) -> list:
     """What is wrong with check()'s result for cells (empty: right): a cell missing or
-    extra, an arc of a cell's spec with no path (or one it does not have), a worst path
-    not strictly inside PATH_DELAY."""
+    extra, an arc of a cell's spec with no path (or one it does not have), the path
+    through any arc not strictly inside PATH_DELAY, a worst path that is not the
+    slowest arc's."""
     lo, hi = PATH_DELAY
     out = [f"{c}: no result" for c in cells if c not in got]
     out += [f"{c}: not asked for" for c in got if c not in cells]
@@ -181,8 +209,11 @@ def path_problems(got: dict, cells) -> list:
         want = _arc_names(c)
         if set(r["arcs"]) != want:
             out.append(f"{c}: arcs {sorted(r['arcs'])}, want {sorted(want)}")
-        if not lo < r["path_delay"] < hi:
-            out.append(f"{c}: worst path {r['path_delay']} ns, want inside ({lo}, {hi})")
+        for a, d in sorted(r["arcs"].items()):
+            if not lo < d < hi:
+                out.append(f"{c} {a}: path {d} ns, want inside ({lo}, {hi})")
+        if r["arcs"] and r["path_delay"] != max(r["arcs"].values()):
+            out.append(f"{c}: worst path {r['path_delay']} ns is not its slowest arc's")
     return out
 
 

@@ -31,35 +31,61 @@ def resist_classes(tech: Path = None) -> list:
     """The names of the resistance classes of the ngspice extract style, in order: the
     layer list of each `resist (...)/plane value` line of its first (default) variant,
     which ends where the class list starts over."""
-    text = (tech or paths.magic_tech()).read_text()
-    sect = re.search(r"^extract\n(.*?)^end", text, re.S | re.M).group(1)
-    style = re.split(r"^\s*style\s", sect, flags=re.M)[1]
+    path = tech or paths.magic_tech()
+    sect = re.search(r"^extract\n(.*?)^end", path.read_text(), re.S | re.M)
+    styles = re.split(r"^\s*style\s", sect.group(1), flags=re.M) if sect else []
     names = []
-    for line in style.splitlines():
+    for line in (styles[1] if len(styles) > 1 else "").splitlines():
         m = re.match(r"\s*resist\s+\(?([^)\s/]+)\)?/\w+\s", line)
         if m:
             if m.group(1) in names:
                 break
             names.append(m.group(1))
+    if not names:
+        raise UgdcError(f"{path}: no extract style with resist classes")
     return names
 
 
+# the records of a Magic .ext file; any other line is one this reader cannot read
+EXT_RECORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "port",
+               "node", "substrate", "cap", "device", "fet", "parameters", "use", "merge",
+               "equiv", "attr", "killnode", "subcap", "resist", "distance", "abstract"}
+
+
 def read_ext(ext: Path) -> tuple:
-    """([Node], number of devices) from a Magic .ext file."""
+    """([Node], number of devices) from a Magic .ext file. A line of no known record, a
+    node before the resistance classes or without an area and perimeter per class, and a
+    file with no substrate node (Magic writes one for every cell it extracts) are
+    errors."""
+    if not ext.is_file():
+        raise UgdcError(f"{ext}: no Magic .ext file")
     classes = resist_classes()
-    nodes, devices = [], 0
-    for line in ext.read_text().splitlines():
+    nodes, devices, header = [], 0, False
+    for n, line in enumerate(ext.read_text().splitlines(), 1):
         f = line.split()
-        if f[:1] == ["resistclasses"] and len(f) - 1 != len(classes):
-            raise UgdcError(f"{ext.name}: {len(f) - 1} resistance classes, "
-                            f"the tech's extract style has {len(classes)}")
-        if f[:1] in (["node"], ["substrate"]):
-            name = f[1].strip('"')
-            pairs = list(map(int, f[7:]))
-            areas = {classes[i]: pairs[2 * i] for i in range(len(classes)) if pairs[2 * i] > 0}
-            nodes.append(Node(name, f[0] == "substrate", areas))
-        elif f[:1] in (["device"], ["fet"]):
+        if not f:
+            continue
+        if f[0] not in EXT_RECORDS:
+            raise UgdcError(f"{ext.name}:{n}: unparsed .ext line '{line[:60]}'")
+        if f[0] == "resistclasses":
+            if len(f) - 1 != len(classes):
+                raise UgdcError(f"{ext.name}: {len(f) - 1} resistance classes, "
+                                f"the tech's extract style has {len(classes)}")
+            header = True
+        elif f[0] in ("node", "substrate"):
+            areas = f[7:]
+            if not header or len(areas) != 2 * len(classes) or \
+                    not all(a.lstrip("-").isdigit() for a in areas):
+                raise UgdcError(f"{ext.name}:{n}: unparsed {f[0]} line (an area and a "
+                                f"perimeter for each of {len(classes)} resistance classes)")
+            pairs = list(map(int, areas))
+            nodes.append(Node(f[1].strip('"'), f[0] == "substrate",
+                              {classes[i]: pairs[2 * i] for i in range(len(classes))
+                               if pairs[2 * i] > 0}))
+        elif f[0] in ("device", "fet"):
             devices += 1
+    if not any(nd.substrate for nd in nodes):
+        raise UgdcError(f"{ext.name}: no substrate node (Magic writes one for every cell)")
     return nodes, devices
 
 
@@ -80,10 +106,7 @@ def check(cell: str, gds=None) -> list:
     gds: a (damaged) copy; the real cell's GDS by default."""
     want = statement(cell)
     lvs = extract(cell, gds)[0]
-    ext = lvs.parent / "ext" / f"{cell_name(cell)}.ext"
-    if not ext.is_file():
-        raise UgdcError(f"{cell_name(cell)}: no Magic .ext at {ext}")
-    nodes, devices = read_ext(ext)
+    nodes, devices = read_ext(lvs.parent / "ext" / f"{cell_name(cell)}.ext")
     bad = []
     if devices:
         bad.append(f"{devices} device(s) extracted, the tap has none")

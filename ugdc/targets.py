@@ -1,5 +1,5 @@
-"""Issue 5's targets (char/targets.yaml), measured: each a Verdict with the measured value,
-the limit, met or missed, and for a miss the reason the cell's source gives
+"""The specification's targets (char/targets.yaml), measured: each a Verdict with the measured
+value, the limit, met or missed, and for a miss the reason the cell's source gives
 (TARGET_NOTES). Read by the datasheets and reports/summary.md."""
 from dataclasses import dataclass
 
@@ -58,26 +58,37 @@ def duty_points(cell, fig, period) -> dict:
 
 
 def _measure(name, arg, cell, fig, period):
-    tt, ss = fig["tt"]["cells"][cell], fig["ss"]["cells"][cell]
+    tt = fig["tt"]["cells"][cell]
     kit = fig["tt"]["kit"].get(tt.get("kit")) if tt.get("kit") else None
     if name.endswith("_vs_kit") and kit is None:
         raise UgdcError(f"{cell}: target {name} needs a kit cell (char/kit.yaml)")
+
+    def num(d, key, whose="its"):
+        """A figure the target needs: one missing or unread is an error, never a guess."""
+        x = d.get(key) if isinstance(d, dict) else None
+        if not isinstance(x, (int, float)) or isinstance(x, bool) or not x == x:
+            raise UgdcError(f"{cell}: target {name} needs {whose} {key}, figures.json "
+                            f"holds {x!r}")
+        return x
+
     a = _arc(tt)
     if name == "area_vs_kit":
-        return tt["area_um2"] / kit["area_um2"]
+        return num(tt, "area_um2") / num(kit, "area_um2", "the kit cell's")
     if name == "area_vs_ref":
-        return tt["area_um2"] / tt["area_ref_um2"]
+        return num(tt, "area_um2") / num(tt, "area_ref_um2")
     if name == "delay_vs_kit":
         k = _arc(kit)
-        return (max(a["cell_rise_ns"], a["cell_fall_ns"])
-                / max(k["cell_rise_ns"], k["cell_fall_ns"]))
+        return (max(num(a, "cell_rise_ns"), num(a, "cell_fall_ns"))
+                / max(num(k, "cell_rise_ns", "the kit cell's"),
+                      num(k, "cell_fall_ns", "the kit cell's")))
     if name == "energy_vs_kit":
-        return a["energy_per_cycle_pJ"] / _arc(kit)["energy_per_cycle_pJ"]
+        return num(a, "energy_per_cycle_pJ") / num(_arc(kit), "energy_per_cycle_pJ",
+                                                   "the kit cell's")
     if name == "clock_pin_cap":
         (pin,) = source(cell).CLOCK_PINS
-        return tt["input_cap_pF"][pin] * 1000
+        return num(tt["input_cap_pF"], pin, "its input_cap_pF of") * 1000
     if name == "edge_balance":
-        r, f = a["cell_rise_ns"], a["cell_fall_ns"]
+        r, f = num(a, "cell_rise_ns"), num(a, "cell_fall_ns")
         return abs(r - f) / max(r, f)
     if name == "duty":
         return max(abs(d - 50.0) for pts in duty_points(cell, fig, period).values()
@@ -94,7 +105,7 @@ def _measure(name, arg, cell, fig, period):
         ref = fig["tt"]["kit"].get(f"kit_hs_{arg}")
         if ref is None:
             raise UgdcError(f"{cell}: hs cell {arg} is not simulated (char/kit.yaml hs cells)")
-        return tt["leakage_nW"] / ref["leakage_nW"]
+        return num(tt, "leakage_nW") / num(ref, "leakage_nW", f"hs {arg}'s")
     raise UgdcError(f"char/targets.yaml: unknown target '{name}'")
 
 

@@ -3,6 +3,7 @@ import re
 
 from . import paths
 from .benches import kit_lib
+from .errors import UgdcError
 from .tech import layers
 
 
@@ -13,7 +14,19 @@ def _boxes(cell, layer):
 
 
 def _kit_cell(name):
-    return next(c for c in kit_lib().cells if c.name == name)
+    found = [c for c in kit_lib().cells if c.name == name]
+    if not found:
+        raise UgdcError(f"the kit's GDS has no cell {name}")
+    return found[0]
+
+
+def _find(pattern, text, what, path):
+    """The match of pattern in a kit file's text; a file without it is an error, never
+    a value left unchecked."""
+    m = re.search(pattern, text, re.S)
+    if m is None:
+        raise UgdcError(f"{path}: no {what}")
+    return m
 
 
 def disagreements(T) -> list:
@@ -23,17 +36,21 @@ def disagreements(T) -> list:
         if got != table:
             bad.append(f"{what}: kit {got}, table {table}")
 
-    tl = paths.kit_file(T.source["tech_lef"]).read_text()
-    m = re.search(rf"SITE {T.site_name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", tl, re.S)
+    tlp = paths.kit_file(T.source["tech_lef"])
+    tl = tlp.read_text()
+    m = _find(rf"SITE {T.site_name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", tl,
+              f"SITE {T.site_name} with its SIZE", tlp)
     want("site", (float(m.group(1)), float(m.group(2))), (T.site_w, T.height))
-    want("met1 pitch", float(re.search(r"LAYER met1\b.*?PITCH\s+([\d.]+)", tl, re.S).group(1)),
-         T.m1_pitch)
+    want("met1 pitch", float(_find(r"LAYER met1\b.*?PITCH\s+([\d.]+)", tl,
+                                   "met1 PITCH", tlp).group(1)), T.m1_pitch)
     want("met1 tracks", round(T.height / T.m1_pitch, 6), T.m1_tracks)
-    cl = paths.kit_file(T.source["cell_lef"]).read_text()
+    clp = paths.kit_file(T.source["cell_lef"])
+    cl = clp.read_text()
     tap = T.source["tap_cell"]
-    macro = re.search(rf"MACRO {tap}\n(.*?)END {tap}", cl, re.S).group(1)
+    macro = _find(rf"MACRO {tap}\n(.*?)END {tap}", cl, f"MACRO {tap}", clp).group(1)
     for net, table in (("VGND", T.m1_vgnd), ("VPWR", T.m1_vpwr)):
-        r = re.search(rf"PIN {net}\n.*?LAYER met1 ;\s*RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+)", macro, re.S)
+        r = _find(rf"PIN {net}\n.*?LAYER met1 ;\s*RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+)",
+                  macro, f"met1 RECT of {tap} {net}", clp)
         want(f"met1 {net} rail", (float(r.group(1)), float(r.group(2))), table)
     tapc, fill = _kit_cell(tap), _kit_cell(T.source["fill_cell"])
     li = _boxes(tapc, "li")
@@ -41,8 +58,15 @@ def disagreements(T) -> list:
          else None, T.li_vgnd)
     want("li1 VPWR rail", (T.li_vpwr[0], T.li_vpwr[1]) if any(b[3] == T.li_vpwr[1] for b in li)
          else None, T.li_vpwr)
+    # the tap's li1 runs on into its ties; the fill's li1 is the two rails alone, so it
+    # holds both edges of each
+    want("fill li1 rails", sorted((b[1], b[3]) for b in _boxes(fill, "li")),
+         sorted([tuple(T.li_vgnd), tuple(T.li_vpwr)]))
     for cell in (tapc, fill):
-        (nw,) = _boxes(cell, "nwm")
+        nws = _boxes(cell, "nwm")
+        if len(nws) != 1:
+            raise UgdcError(f"the kit's {cell.name} has {len(nws)} nwell shapes, not one")
+        nw = nws[0]
         want(f"{cell.name} nwell rows", (nw[1], nw[3]), (T.nwell_bottom, T.nwell_top))
         want(f"{cell.name} nwell overhang", round(-nw[0], 3), T.nwell_overhang)
     # the layers the kit draws its boundary and taps on (not PDKMaster's)

@@ -70,7 +70,16 @@ def _missing_cells():
 
 
 def _flow_measure(name):
-    """(value or None, cores it was measured on or None; None cores: no machine figure)."""
+    """(value or None, cores it was measured on or None; None cores: no machine figure).
+    A figure a report states but not as a number is an error."""
+    value, cores = _flow_figure(name)
+    for what, v in (("figure", value), ("cores", cores)):
+        if v is not None and not isinstance(v, (int, float)):
+            raise UgdcError(f"{name}: its report states {what} {v!r}, not a number")
+    return value, cores
+
+
+def _flow_figure(name):
     from .char import bench
     if name == "lib_cells_missing":
         return float(_missing_cells()), None
@@ -106,7 +115,8 @@ def flow_rows(table=None) -> list:
         what = FLOW_WORDS[name] + (f", {cores} cores" if cores else "")
         if value is None or (cores and on != cores):
             rows.append(Row("flow", what, "not measured" if value is None else
-                            f"{value:.3g} on {on:g} cores", limit,
+                            f"{value:.3g} on {'unknown' if on is None else f'{on:g}'} cores",
+                            limit,
                             f"not measured on {cores} cores"))
             continue
         met = value <= conf["max"] if "max" in conf else value >= conf["min"]
@@ -126,24 +136,39 @@ def cell_rows(fig=None) -> list:
     return rows
 
 
+CALIBRATION = paths.REPORTS / "calibration.md"
+CALIBRATION_HEAD = ["entry", "foundry", "bench", "foundry of bench"]
+
+
 def calibration_rows(path=None) -> list:
     """The independent bench's calibration entries outside its goal, from
     reports/calibration.md (written by the bench, tests/indep/calibration.py; a test
-    holds it to a fresh run): a row each, with the report's reason."""
-    p = path or paths.REPORTS / "calibration.md"
+    holds it to a fresh run): a row each, with the report's reason. No report is a row;
+    a report without its goal, its table, or a reason for its entries, or with a table
+    line of another width, is an error (never fewer rows)."""
+    p = path or CALIBRATION
     if not p.is_file():
         return [Row("independent bench", "calibration against the hs Liberty",
                     "not measured", "within the stated tolerance", "no report")]
     text = p.read_text()
-    why = next((l[len("Why: "):] for l in text.splitlines() if l.startswith("Why: ")), "")
-    limit = next((m for m in (re.search(r"within (\d+) ?%", text),) if m), None)
+    why = [l[len("Why: "):].strip() for l in text.splitlines() if l.startswith("Why: ")]
+    limit = re.search(r"within (\d+) ?%", text)
+    table = [(k, [x.strip() for x in l.strip().strip("|").split("|")])
+             for k, l in enumerate(text.splitlines(), 1) if l.startswith("|")]
+    if not limit or not table or table[0][1] != CALIBRATION_HEAD:
+        raise UgdcError(f"{p}: no goal (within N %) or no table headed "
+                        f"| {' | '.join(CALIBRATION_HEAD)} |")
     out = []
-    for line in text.splitlines():
-        f = [x.strip() for x in line.strip("|").split("|")]
-        if line.startswith("| ") and len(f) == 4 and f[0] not in ("entry", "---"):
-            out.append(Row("independent bench", f"calibration: {f[0]} (foundry / bench)",
-                           f"{f[3]}", f"within {limit.group(1)} %" if limit else "",
-                           why))
+    for k, f in table[1:]:
+        if len(f) != len(CALIBRATION_HEAD):
+            raise UgdcError(f"{p}:{k}: a table line of {len(f)} cells, want "
+                            f"{len(CALIBRATION_HEAD)}")
+        if set("".join(f)) <= set("-: "):
+            continue                      # the header's rule
+        if len(why) != 1 or not why[0]:
+            raise UgdcError(f"{p}: entries outside the goal without one 'Why: ' line")
+        out.append(Row("independent bench", f"calibration: {f[0]} (foundry / bench)",
+                       f[3], f"within {limit.group(1)} %", why[0]))
     return out
 
 
@@ -156,7 +181,12 @@ def brief_rows(brief=None, cells_dir=None, lib_dir=None, tests_dir=None) -> list
     cell, a planted fault whose test is not in tests/. Folders are arguments so that a
     test can plant a missing item."""
     import yaml
-    b = yaml.safe_load((brief or BRIEF).read_text())
+    src = brief or BRIEF
+    b = yaml.safe_load(src.read_text())
+    lacking = [k for k in ("cells", "views", "liberty_corners", "faults")
+               if not isinstance(b, dict) or not isinstance(b.get(k), (dict, list))]
+    if lacking:
+        raise UgdcError(f"{src}: no {', '.join(lacking)} (the brief's items cannot be listed)")
     cells_dir = cells_dir or paths.CELLS
     lib_dir = lib_dir or paths.REPO / "lib"
     tests_dir = tests_dir or paths.REPO / "tests"

@@ -108,12 +108,21 @@ class Insertion:
         return {i: v for i, v in self.after.items() if i not in self.before}
 
 
+PIN = re.compile(r"([^:=,\s]+):([IO])=([^=,\s]+)")
+
+
 def _dump(out: str) -> dict:
+    """DUMP_TCL's lines as {instance: (master, {pin: net}, output pins)}; a line cut
+    short or of another shape is an error, never an instance without its pins."""
     insts = {}
-    for name, master, pins in re.findall(r"^UGDC-INST (\S+) (\S+) ?(.*)$", out, re.M):
-        pd = [(p.split("=", 1)[0].split(":"), p.split("=", 1)[1]) for p in pins.split(",") if p]
-        insts[name] = (master, {pn: n for (pn, d), n in pd},
-                       {pn for (pn, d), n in pd if d == "O"})
+    for line in re.findall(r"^UGDC-INST\b.*$", out, re.M):
+        m = re.fullmatch(r"UGDC-INST (\S+) (\S+) ?(.*)", line)
+        pins = m.group(3).split(",") if m and m.group(3) else []
+        pd = [PIN.fullmatch(p) for p in pins]
+        if not m or None in pd:
+            raise UgdcError(f"openroad UPF: unread line {line!r}")
+        insts[m.group(1)] = (m.group(2), {x.group(1): x.group(3) for x in pd},
+                             {x.group(1) for x in pd if x.group(2) == "O"})
     return insts
 
 
@@ -134,7 +143,8 @@ def insert(clamp: int, sense: str, cells=DATA_ISO, lib: Path = LIB) -> Insertion
     p = _run([paths.tool("openroad"), "-no_init", "-exit", str(script)], "openroad UPF")
     out = p.stdout + p.stderr
     (d / "insert.log").write_text(out)
-    if p.returncode != 0 or "UGDC-AFTER" not in out or "[ERROR" in out:
+    if p.returncode != 0 or "UGDC-BEFORE" not in out or "UGDC-AFTER" not in out \
+            or "[ERROR" in out:
         err = [l for l in out.splitlines() if "ERROR" in l] or out.strip().splitlines()[-1:]
         raise UgdcError(f"openroad UPF insertion (clamp {clamp}, {sense}): {err[0]}")
     before, after = out.split("UGDC-AFTER", 1)
@@ -230,9 +240,20 @@ def synth_cells(lib: Path = LIB, tag: str = "synth") -> dict:
     (d / f"{tag}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise UgdcError(f"yosys: {(p.stdout + p.stderr).strip().splitlines()[-1:]}")
-    stat = (d / f"{tag}.stat").read_text()
-    return {c: int(n) for n, c in re.findall(r"^\s+(\d+)\s+(?:\S+\s+)?((?:ugdc|sky130)\w+)\s*$",
-                                             stat, re.M)}
+    return stat_cells(d / f"{tag}.stat")
+
+
+def stat_cells(stat: Path) -> dict:
+    """{cell: count} of Yosys's stat report, whose cells must add up to its "N cells"
+    line (a report cut short, or a line of cells this does not read, is an error)."""
+    text = stat.read_text() if stat.is_file() else ""
+    total = re.findall(r"^\s+(\d+) cells$", text, re.M)
+    got = {c: int(n) for n, c in re.findall(r"^\s+(\d+)\s+(?:\S+\s+)?((?:ugdc|sky130)\w+)\s*$",
+                                          text, re.M)}
+    if len(total) != 1 or int(total[0]) == 0 or sum(got.values()) != int(total[0]):
+        raise UgdcError(f"yosys stat {stat}: {sum(got.values())} cells read, its total line "
+                        f"says {total or 'nothing'}")
+    return got
 
 
 # ---- which UPF commands read_upf takes ----------------------------------------------------
@@ -299,7 +320,15 @@ def upf_commands(probes: dict = None) -> dict:
     p = _run([paths.tool("openroad"), "-no_init", "-exit", str(script)], "openroad read_upf")
     out = p.stdout + p.stderr
     (d / "commands.log").write_text(out)
-    got = dict(re.findall(r"^UGDC-UPF (\S+) (accepted|rejected)$", out, re.M))
-    if set(got) != set(probes):
-        raise UgdcError(f"read_upf probes: no verdict for {sorted(set(probes) - set(got))[:3]}")
+    return probe_verdicts(out, probes)
+
+
+def probe_verdicts(out: str, probes) -> dict:
+    """{command: accepted} from the probe run's UGDC-UPF lines: one verdict for each
+    probe, none for another command (a run cut short is an error, never a rejection)."""
+    lines = re.findall(r"^UGDC-UPF (\S+) (accepted|rejected)$", out, re.M)
+    got = dict(lines)
+    if sorted(got) != sorted(probes) or len(lines) != len(probes):
+        raise UgdcError(f"read_upf probes: {len(lines)} verdicts for {len(probes)} probes; "
+                        f"none for {sorted(set(probes) - set(got))[:3]}")
     return {c: v == "accepted" for c, v in got.items()}

@@ -44,8 +44,10 @@ def check_vddl(odb, lib=None, work=None) -> list:
     out = p.stdout + p.stderr
     write_text_atomic(work / "check_vddl.log", out)
     if p.returncode != 0 or "UGDC-VDDL-DONE" not in out:
-        tail = "\n".join(out.strip().splitlines()[-3:])
-        raise UgdcError(f"check-vddl on {odb} failed (log {work / 'check_vddl.log'}):\n{tail}")
+        why = [l for l in out.splitlines() if l.startswith(("Error", "[ERROR"))] \
+            or out.strip().splitlines()[-1:] or [f"exit {p.returncode}, no output"]
+        raise UgdcError(f"check-vddl on {odb} failed: {why[0].strip()} "
+                        f"(log {work / 'check_vddl.log'})")
     return re.findall(r"^UGDC-VDDL-PROBLEM (.*)$", out, re.M)
 
 

@@ -468,8 +468,9 @@ def run(job: Path, text: str, opv, trv, dumpv=()) -> tuple:
         (job / f).unlink(missing_ok=True)
     env = {k: x for k, x in os.environ.items() if not k.startswith("SPICE")}
     env["HOME"] = str(job)                         # nothing from the user's home
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job, env=env, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
+    # a bench that cannot run is an error naming the tool, never a pass
+    p = subprocess.run([paths.tool("ngspice"), "-b", "deck.sp"], cwd=job, env=env,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (job / "ngspice.log").write_text(p.stdout + p.stderr)
     bad = [l for l in (p.stdout + p.stderr).splitlines()
            if re.search(r"\berror\b|timestep too small|singular|too many args", l, re.I)]

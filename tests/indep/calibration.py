@@ -14,7 +14,7 @@ from . import bench
 
 REPORT = REPORTS / "calibration.md"
 HS = ("hs_buf_1", "hs_clkbuf_2")
-# the calibration's tolerance (the issue's): delay, transition, internal energy, pin
+# the calibration's tolerance (the specification's): delay, transition, internal energy, pin
 # capacitance. Leakage is not compared: the hs Liberty's leakage comes from older models
 # (a pfet_01v8 of W 1 um alone leaks more in the open models than the Liberty gives
 # buf_1), so a disagreement there says nothing about the bench.
@@ -28,6 +28,9 @@ WHY = ("the foundry's clkbuf_2 pull-up is weaker, relative to its buf_1's, than 
        "resistance) changes the ratio of two cells' pull-ups: the foundry's tables "
        "came from other models and extraction.")
 LINE = re.compile(r"^(.*?): liberty (\S+), measured (\S+) \(liberty (\S+) of measured")
+# the report's table of misses, and a deviation as it writes one
+HEADER = "| entry | foundry | bench | foundry of bench |"
+DEVIATION = re.compile(r"^[-+]\d+(?:\.\d+)?%$")
 
 
 # a listed entry's deviation must stay within this many percentage points of the report's
@@ -62,7 +65,7 @@ def render(miss: dict) -> str:
         f"tables; goal: within {CALIBRATION_TOL:.0%} on delay, transition, internal "
         "energy and pin capacitance (leakage excepted: the hs Liberty's comes from older "
         "models). Every entry outside it:", "",
-        "| entry | foundry | bench | foundry of bench |", "|---|---|---|---|", *rows, "",
+        HEADER, "|---|---|---|---|", *rows, "",
         f"Why: {WHY}", ""])
 
 
@@ -80,12 +83,24 @@ def stale(fresh: dict, listed: dict) -> list:
 
 
 def read(path=None) -> dict:
-    """{entry: deviation text} of the committed report."""
+    """{entry: deviation text} of the committed report's table. The report missing, the
+    table missing, and a row of the wrong width or whose deviation does not read are
+    errors (a row left out would be an entry no longer held to its deviation)."""
+    p = path or REPORT
+    if not p.is_file():
+        raise ValueError(f"calibration: {p.name} missing (cd tests && python -m "
+                         "indep.calibration)")
+    lines = p.read_text().splitlines()
+    if HEADER not in lines or lines[lines.index(HEADER) + 1:][:1] != ["|---|---|---|---|"]:
+        raise ValueError(f"calibration: {p.name} has no table headed {HEADER!r}")
     out = {}
-    for line in (path or REPORT).read_text().splitlines():
-        f = [x.strip() for x in line.strip("|").split("|")]
-        if line.startswith("| ") and len(f) == 4 and f[0] not in ("entry", "---"):
-            out[f[0]] = f[3]
+    for line in lines[lines.index(HEADER) + 2:]:
+        if not line.startswith("|"):
+            break
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(f) != 4 or not f[0] or not DEVIATION.match(f[3]):
+            raise ValueError(f"calibration: unreadable row of {p.name}: {line.strip()!r}")
+        out[f[0]] = f[3]
     return out
 
 

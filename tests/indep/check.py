@@ -180,7 +180,11 @@ def compare(liberty_text: str, cell: str, point: str, measured: dict, tol=None,
     if "leakage" not in skip:
         out += _leakage(cv, cell, point, m, tol["leakage"])
     if "max_capacitance" not in skip:
-        for o, curves in bench.maxcap_curves(m).items():
+        curves_of = bench.maxcap_curves(m)
+        # an output the bench has no curve of is never passed unchecked
+        for o in sorted({o for o, _ in m["sense"]} - set(curves_of)):
+            out.append(f"{cell} {point} {o} max_capacitance: no transition curve measured")
+        for o, curves in curves_of.items():
             lib = cv.num(o, "max_capacitance")
             if lib is None:
                 out.append(f"{cell} {point} {o} max_capacitance: not in the Liberty")
@@ -202,7 +206,7 @@ def _pin_power(cv, cell, point, m, tol) -> list:
     an input's energy below it everywhere is left out), within the tolerance."""
     out = []
     measured = m.get("pinpower", {})
-    lead_floor = float(conditions.table().get("pin_power_floor_pJ", 0.0))
+    lead_floor = float(conditions.table()["pin_power_floor_pJ"])
     for (pin, side), pp in measured.items():
         floor = pin_power_floor(pp)
         state = dict(side)
@@ -267,8 +271,10 @@ def _leakage(cv, cell, point, m, tol):
     ours = sum(totals.values()) / len(totals)
     if lib is None:
         out.append(f"{cell} {point} cell_leakage_power: not in the Liberty")
-    elif _differs(float(lib), ours, tol, floor):
-        out.append(_fmt(cell, point, "cell_leakage_power", "", float(lib), ours, tol))
+        return out
+    lib = libtables._number(lib, f"{cell} cell_leakage_power")
+    if _differs(lib, ours, tol, floor):
+        out.append(_fmt(cell, point, "cell_leakage_power", "", lib, ours, tol))
     return out
 
 
@@ -386,13 +392,25 @@ def compare_figures(figs: dict, lib_texts: dict, measured: dict) -> list:
             for o, (lo, hi) in f.get("swing_V", {}).items():
                 rail = m["volts"][m["domain"][o]]
                 dc = [x["nodes"][f"v({o})"] for x in m["dc"].values()]
-                if abs(min(dc) - lo) > SWING_TOL * rail or abs(max(dc) - hi) > SWING_TOL * rail:
+                if not (dc and _numbers(lo, hi)):
+                    out.append(f"{where} swing_V {o}: [{lo}, {hi}], measured at DC {dc}: "
+                               "no numbers to compare")
+                elif abs(min(dc) - lo) > SWING_TOL * rail or abs(max(dc) - hi) > SWING_TOL * rail:
                     out.append(f"{where} swing_V {o}: [{lo}, {hi}], measured at DC "
                                f"[{min(dc):.4g}, {max(dc):.4g}] ({SWING_TOL:.0%} of {rail} V)")
-            for v, arcs in f.get("vs_vddl", {}).items():
+            plot = f.get("vs_vddl", {})
+            checked = f"{vddl_plot_point():.1f}"
+            if plot and checked not in plot and (cell, f"{q}@{checked}") in measured:
+                out.append(f"{where} vs_vddl: no point at {checked} V, the one the bench "
+                           "checks")
+            for v, arcs in plot.items():
                 mv = measured.get((cell, f"{q}@{v}"))
                 if mv is None:
                     continue              # a VDDL plot point the bench does not check
+                want = {f"{p}->{o}" for o, p in mv["sense"]}
+                if set(arcs) != want:
+                    out.append(f"{where} vs_vddl {v} V: arcs {sorted(arcs)}, the bench "
+                               f"checks {sorted(want)}")
                 for arc, nums in arcs.items():
                     pin, o = arc_of(arc)
                     keys = {e: (o, pin, e, slew, load) for e in ("rise", "fall")}
@@ -400,17 +418,29 @@ def compare_figures(figs: dict, lib_texts: dict, measured: dict) -> list:
                             "cell_fall": mv["timing"][keys["fall"]]["settled"]["delay"],
                             "energy": cycle_energy(mv["energy"], keys["rise"], keys["fall"],
                                                    load, mv["volts"][mv["domain"][o]])}
+                    if set(nums) != set(ours):
+                        out.append(f"{where} vs_vddl {v} V {arc}: {sorted(nums)}, the "
+                                   f"bench checks {sorted(ours)}")
                     for name, fig in nums.items():
                         tl = TOL["energy"] if name == "energy" else TOL["delay"]
                         if name not in ours:
                             out.append(f"{where} vs_vddl {v} {arc} {name}: a number this "
                                        f"check does not know")
+                        elif not _numbers(fig):
+                            out.append(f"{where} vs_vddl {v} V {arc} {name}: {fig!r}, "
+                                       "not a number")
                         elif _differs(fig, ours[name], tl):
                             out.append(f"{where} vs_vddl {v} V {arc} {name}: figure {fig:.5g}, "
                                        f"measured {ours[name]:.5g} (figure "
                                        f"{(fig - ours[name]) / abs(ours[name]):+.1%} of "
                                        f"measured; tolerance {tl:.0%})")
     return out
+
+
+def _numbers(*xs) -> bool:
+    """Every x a finite number (a figure that did not read is never compared)."""
+    return all(isinstance(x, (int, float)) and not isinstance(x, bool) and abs(x) < float("inf")
+               for x in xs)
 
 
 def vddl_plot_point() -> float:

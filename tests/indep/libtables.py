@@ -43,11 +43,19 @@ def parse(text: str) -> Group:
     toks = list(_tokens(text))
     i = 0
 
+    def tok(what):
+        """The next token; the text ending here is an error naming what was due."""
+        if i >= len(toks):
+            raise ValueError(f"Liberty: the text ends where {what} was due")
+        return toks[i]
+
     def body(g, closing):
         nonlocal i
         while i < len(toks):
             t = toks[i]
             if t == ("p", "}"):
+                if not closing:
+                    raise ValueError("Liberty: '}' closes no group")
                 i += 1
                 return
             if t == ("p", ";"):
@@ -55,15 +63,18 @@ def parse(text: str) -> Group:
                 continue
             name = t[1]
             i += 1
-            if toks[i] == ("p", ":"):                      # simple attribute
+            if tok(f"':' or '(' after {name}") == ("p", ":"):     # simple attribute
                 i += 1
+                if tok(f"the value of {name}")[0] == "p":
+                    raise ValueError(f"Liberty: no value of {name}")
                 g.attrs[name] = toks[i][1]
                 i += 1
                 continue
-            assert toks[i] == ("p", "("), f"Liberty: '(' expected after {name}"
+            if toks[i] != ("p", "("):
+                raise ValueError(f"Liberty: '(' expected after {name}, got {toks[i][1]!r}")
             i += 1
             args = []
-            while toks[i] != ("p", ")"):
+            while tok(f"')' closing {name}") != ("p", ")"):
                 if toks[i] != ("p", ","):
                     args.append(toks[i][1])
                 i += 1
@@ -84,8 +95,14 @@ def parse(text: str) -> Group:
 
 
 def _floats(args):
-    """'0.1, 0.2' strings (one per row) -> list of rows of floats."""
-    return [[float(x) for x in a.replace("\\", " ").split(",") if x.strip()] for a in args]
+    """'0.1, 0.2' strings (one per row) -> list of rows of floats; an entry that does not
+    read is an error naming it."""
+    try:
+        return [[float(x) for x in a.replace("\\", " ").split(",") if x.strip()]
+                for a in args]
+    except ValueError:
+        raise ValueError(f"Liberty: a table row that does not read as numbers: {args}") \
+            from None
 
 
 def library(text: str) -> Group:
@@ -102,12 +119,21 @@ def cell_text(text: str, name: str):
     if not m:
         return None
     depth, j = 0, m.end() - 1
-    while True:
+    while j < len(text):
         c = text[j]
         depth += (c == "{") - (c == "}")
         j += 1
         if depth == 0:
             return text[m.start():j]
+    raise ValueError(f"Liberty: cell {name} is not closed by the end of the text")
+
+
+def _number(v, what) -> float:
+    """An attribute's number; one missing or that does not read is an error naming it."""
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        raise ValueError(f"Liberty: {what} {v!r} does not read as a number") from None
 
 
 @dataclass
@@ -154,7 +180,8 @@ class CellView:
         g = parse(ct).groups[0]
         self.attrs = g.attrs
         self.leakage = [(lg.attrs.get("when"), lg.attrs.get("related_pg_pin"),
-                         float(lg.attrs["value"])) for lg in g.sub("leakage_power")]
+                         _number(lg.attrs.get("value"), f"{name} leakage_power value"))
+                        for lg in g.sub("leakage_power")]
         self.pins, self.tables, self.power, self.sense, self.pin_power = {}, {}, {}, {}, {}
         for p in g.sub("pin"):
             pin = p.args[0]
@@ -193,7 +220,7 @@ class CellView:
 
     def num(self, pin, attr):
         v = self.pins.get(pin, {}).get(attr)
-        return None if v is None else float(v)
+        return None if v is None else _number(v, f"{self.name} pin {pin} {attr}")
 
     def max_transition(self, pin):
         v = self.num(pin, "max_transition")

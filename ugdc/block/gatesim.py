@@ -187,19 +187,44 @@ def run_sim(netlist: Path, testbench: str, d: Path) -> str:
     r = _run([paths.tool("vvp"), "-n", str(vvp)], "vvp", cwd=d)
     log = r.stdout + r.stderr
     write_text_atomic(d / f"{netlist.stem}.sim.log", log)
+    if r.returncode != 0:
+        raise UgdcError(f"vvp exit {r.returncode}: {log.strip().splitlines()[-3:]}")
     return log
+
+
+def sim_counts(log: str, fields, kinds) -> tuple:
+    """({field: n}, {kind: n}) of a simulation log's two result lines, UGDC-SIM with
+    `fields` and UGDC-SIM-ERRORS with `kinds`, each in that order. A log without either
+    line (the simulation stopped short), with another shape of it, or whose errors by
+    kind do not add up to its errors is an error: never a count of 0."""
+    lines = {}
+    for tag, names in (("UGDC-SIM", fields), ("UGDC-SIM-ERRORS", kinds)):
+        got = re.findall(rf"^{tag} (.*)$", log, re.M)
+        m = re.fullmatch(" ".join(rf"{n}=(\d+)" for n in names), got[0].strip()) \
+            if len(got) == 1 else None
+        if not m:
+            raise UgdcError(f"simulation gave no readable {tag} line (want "
+                            f"{' '.join(n + '=N' for n in names)}): "
+                            f"{got or log.strip().splitlines()[-3:]}")
+        lines[tag] = dict(zip(names, map(int, m.groups())))
+    counts, by_kind = lines["UGDC-SIM"], lines["UGDC-SIM-ERRORS"]
+    if sum(by_kind.values()) != counts["errors"]:
+        raise UgdcError(f"simulation: errors={counts['errors']} but by kind {by_kind}")
+    return counts, by_kind
+
+
+FIELDS = ("checked", "errors", "clk_edges", "clamped", "fwd", "held", "slept")
+KINDS = ("q", "clamp", "q_l", "clk_o")
+
+
+def parse(log: str) -> SimResult:
+    """TESTBENCH's log as a SimResult (sim_counts: a log cut short is an error)."""
+    counts, kinds = sim_counts(log, FIELDS, KINDS)
+    return SimResult(log=log, kinds=kinds, **counts)
 
 
 def sim(netlist: Path = None) -> SimResult:
     """Icarus Verilog: the routed netlist (6_final.v), our cells' models (cells/*/ugdc__*.v)
     and Liberty-derived hs models, against TESTBENCH."""
     netlist = netlist or final("6_final.v")
-    log = run_sim(netlist, TESTBENCH, out_dir() / "sim")
-    m = re.search(r"UGDC-SIM checked=(\d+) errors=(\d+) clk_edges=(\d+) clamped=(\d+) "
-                  r"fwd=(\d+) held=(\d+) slept=(\d+)", log)
-    k = re.search(r"UGDC-SIM-ERRORS (.*)", log)
-    if not m or not k:
-        raise UgdcError(f"simulation gave no result: {log.strip().splitlines()[-3:]}")
-    kinds = {a: int(b) for a, b in re.findall(r"(\w+)=(\d+)", k.group(1))}
-    n = [int(g) for g in m.groups()]
-    return SimResult(n[0], n[1], n[2], log, n[3], n[4], n[5], n[6], kinds)
+    return parse(run_sim(netlist, TESTBENCH, out_dir() / "sim"))

@@ -1,5 +1,9 @@
 """netgen LVS of Magic's extraction of 6_final.gds against the routed netlist with
-supply pins, and swap_nets() for its planted faults."""
+supply pins, and swap_nets() for its planted faults. netgen matches a top cell's pins by
+name, so the top cell's port order is compared here: the extraction is asked for the
+schematic's order (the Verilog module's ports, a bus bit by bit in its declared range,
+as netgen reads it), and a layout `.subckt` line in another order is a mismatch naming
+both (a netlist that places the block by position would be wired wrong)."""
 import os
 import re
 from dataclasses import dataclass, field
@@ -9,6 +13,7 @@ from .. import kitextract, paths
 from ..errors import UgdcError
 from ..fsio import atomic, write_text_atomic
 from ..lvs import audit_schematic, netgen_messages
+from ..netlist import subckt_pins
 from .common import BLOCK, FIRST, HS_GDS, PHYSICAL, Design, _masters, _run
 
 def power_netlist(design: Design = None) -> Path:
@@ -34,11 +39,52 @@ def power_netlist(design: Design = None) -> Path:
     return out
 
 
-def layout_netlist(design: Design = None) -> Path:
-    """Magic's hierarchical extraction of 6_final.gds (<design's build folder>/lvs/layout/)."""
+def layout_netlist(design: Design = None, ports=()) -> Path:
+    """Magic's hierarchical extraction of 6_final.gds (<design's build folder>/lvs/layout/),
+    its top cell's ports in the order `ports` gives (Magic's own, if none)."""
     design = design or FIRST
-    return kitextract.extract(design.final("6_final.gds"), [design.name],
-                              design.out_dir() / "lvs" / "layout", make_ports=[design.name])[0]
+    out = design.out_dir() / "lvs" / "layout"
+    out.mkdir(parents=True, exist_ok=True)
+    order = out / f"{design.name}.ports"        # read by flow/magic_extract_kit.tcl
+    order.unlink(missing_ok=True)
+    if ports:
+        write_text_atomic(order, " ".join(ports) + "\n")
+    return kitextract.extract(design.final("6_final.gds"), [design.name], out,
+                              make_ports=[design.name])[0]
+
+
+def verilog_ports(verilog: Path, top: str) -> list:
+    """Module top's pins as netgen reads them: the header's order, a bus bit by bit in
+    its declared range ([7:0]: bit 7 first). A port without a direction is an error."""
+    text = re.sub(r"/\*.*?\*/", " ", Path(verilog).read_text(), flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    m = re.search(rf"^\s*module\s+{re.escape(top)}\s*\((.*?)\)\s*;(.*?)^\s*endmodule\b",
+                  text, re.S | re.M)
+    if not m:
+        raise UgdcError(f"{verilog}: no module {top}")
+    ranges = {}
+    for rng, names in re.findall(r"^\s*(?:input|output|inout)\s*(\[\s*\d+\s*:\s*\d+\s*\])?"
+                                 r"\s*([^;]+);", m.group(2), re.M):
+        for n in names.split(","):
+            ranges[n.strip()] = [int(b) for b in re.findall(r"\d+", rng)]
+    pins = []
+    for n in (x.strip() for x in m.group(1).split(",")):
+        if n not in ranges:
+            raise UgdcError(f"{verilog}: port {n!r} of {top} has no input, output or inout line")
+        if ranges[n]:
+            a, b = ranges[n]
+            step = 1 if b >= a else -1
+            pins += [f"{n}[{i}]" for i in range(a, b + step, step)]
+        else:
+            pins.append(n)
+    return pins
+
+
+def port_order(layout: Path, ports: list, top: str) -> list:
+    """[] when the layout's `.subckt top` line lists `ports` in that order, else one
+    message naming both orders."""
+    from ..lvs import order_differs
+    return order_differs(top, subckt_pins(layout, top), ports)
 
 
 def swap_nets(src: Path, a: str, b: str, dest: Path) -> Path:
@@ -51,6 +97,20 @@ def swap_nets(src: Path, a: str, b: str, dest: Path) -> Path:
     if text == src.read_text():
         raise UgdcError(f"no connection to {a} or {b} in {src.name}")
     write_text_atomic(dest, text)
+    return dest
+
+
+def swap_ports(src: Path, top: str, a: str, b: str, dest: Path) -> Path:
+    """A copy of a Verilog netlist with ports a and b exchanged in module top's header,
+    every connection as it was (a planted fault for the port order check)."""
+    text = src.read_text()
+    m = re.search(rf"^\s*module\s+{re.escape(top)}\s*\((.*?)\)\s*;", text, re.S | re.M)
+    names = [x.strip() for x in m.group(1).split(",")] if m else []
+    if a not in names or b not in names:
+        raise UgdcError(f"{src.name}: no ports {a} and {b} in module {top}'s header")
+    i, j = names.index(a), names.index(b)
+    names[i], names[j] = b, a
+    write_text_atomic(dest, text[:m.start(1)] + ", ".join(names) + text[m.end(1):])
     return dest
 
 
@@ -68,7 +128,8 @@ def lvs(verilog: Path = None, layout: Path = None, design: Design = None) -> Blo
     design = design or FIRST
     d = design.out_dir() / "lvs"
     verilog = verilog or power_netlist(design)
-    layout = layout or layout_netlist(design)
+    ports = verilog_ports(verilog, design.name)
+    layout = layout or layout_netlist(design, ports)
     masters = _masters(verilog)
     hs = [m for m in masters if m.startswith("sky130_fd_sc_hs__")]
     ours = [m for m in masters if m.startswith("ugdc__")]
@@ -91,10 +152,19 @@ def lvs(verilog: Path = None, layout: Path = None, design: Design = None) -> Blo
         if not tmp.is_file():
             raise UgdcError("netgen wrote no report: "
                             f"{(p.stdout + p.stderr).strip().splitlines()[-1:]}")
+    ok = verdict(report)
+    order = port_order(layout, ports, design.name)
+    msgs = netgen_messages(report.read_text(), ok and not order)  # no match line under a mismatch
+    return BlockLvs(ok and not order, report,
+                    msgs if ok and not order else order + msgs + [f"report: {report}"])
+
+
+def verdict(report: Path) -> bool:
+    """netgen's verdict on the top cell (the last one it prints): a unique match without
+    a property error. A report without a verdict is an error, never a mismatch alone."""
     rep = report.read_text()
-    # the top cell's verdict is the last one netgen prints
     finals = re.findall(r"Final result:\s*\n?\s*(.*)", rep)
-    ok = bool(finals) and "Circuits match uniquely" in finals[-1] \
-        and "property error" not in rep.lower()
-    msgs = netgen_messages(rep, ok)        # no match line under a mismatch
-    return BlockLvs(ok, report, msgs if ok else msgs + [f"report: {report}"])
+    if not finals:
+        raise UgdcError(f"{report}: netgen's report has no final result (netgen stopped "
+                        "before its verdict)")
+    return "Circuits match uniquely" in finals[-1] and "property error" not in rep.lower()

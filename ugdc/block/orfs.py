@@ -16,6 +16,8 @@ def lib_cells() -> list:
     """The ugdc cells the flow reads: those in the tt Liberty (a cell still being drawn
     has no Liberty entry). Each must have its LEF in cells/."""
     found = re.findall(r'^  cell \("ugdc__(\w+)"\)', LIB.read_text(), re.M)
+    if not found:
+        raise UgdcError(f"{LIB.name} holds no ugdc cell (cut short, or not our Liberty)")
     missing = [c for c in found if not (paths.CELLS / c / f"{cell_name(c)}.lef").is_file()]
     if missing:
         raise UgdcError(f"{LIB.name} has cells with no LEF in cells/: {', '.join(missing)}")

@@ -36,8 +36,8 @@ class StaResult:
 
 def sta(sdc=None, tag: str = "sta") -> StaResult:
     """OpenSTA on the routed netlist with its SPEF: worst setup and hold paths, clock
-    paths expanded, and the path from a VDDL data input through its shifter. sdc: other
-    constraints than 6_final.sdc (a planted fault); tag: the run's file names under
+    paths expanded, and the path from a VDDL data input through its shifter. sdc: the
+    constraints to check (default 6_final.sdc); tag: the run's file names under
     <block>/sta/."""
     script = out_dir() / "sta" / f"{tag}.tcl"
     script.parent.mkdir(parents=True, exist_ok=True)
@@ -73,8 +73,11 @@ def parse(rep: str) -> StaResult:
             raise UgdcError("sta: no slack in the report")
         return float(m.group(1))
 
-    # capture clock path of the data check: the lines after "data required"'s clock edge
+    # capture clock path of the data check: between the data arrival and the setup time
     data = sec["data"]
-    capture = data.split("data arrival time", 1)[1].split("library setup time")[0]
-    pins = re.findall(r"[v^] (\S+) \((\S+)\)", capture)
+    m = re.search(r"data arrival time(.*?)library setup time", data, re.S)
+    if not m:
+        raise UgdcError("sta: the data section has no capture clock path (no data arrival "
+                        "time, or no library setup time after it)")
+    pins = re.findall(r"[v^] (\S+) \((\S+)\)", m.group(1))
     return StaResult(rep, pins, slack(sec["setup"]), slack(sec["hold"]))

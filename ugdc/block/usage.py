@@ -8,12 +8,13 @@ from ..errors import UgdcError
 from ..fsio import write_text_atomic
 from .common import _run, final, out_dir
 
-def cell_usage() -> dict:
-    """Instances per ugdc master in 6_final.odb (physical cells included)."""
+def cell_usage(odb=None) -> dict:
+    """Instances per ugdc master in odb (the first block's 6_final.odb by default;
+    physical cells included). A database OpenROAD cannot read is an error."""
     d = out_dir() / "vddl"
     d.mkdir(parents=True, exist_ok=True)
     script = d / "usage.tcl"
-    write_text_atomic(script, f"read_db {final('6_final.odb')}\n"
+    write_text_atomic(script, f"read_db {odb or final('6_final.odb')}\n"
                       "foreach i [[ord::get_db_block] getInsts] "
                       "{ puts \"UGDC-INST [[$i getMaster] getName]\" }\n")
     p = _run([paths.tool("openroad"), "-no_init", "-exit", str(script)], "cell usage")

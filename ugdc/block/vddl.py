@@ -1,5 +1,7 @@
 """Every VDDL pin on pdngen's met2 VDDL stripes in 6_final.odb: the fragment's VDDL check
-(orfs/ugdc.tcl) per instance, with the stripes counted and VDDL's routed wire."""
+(orfs/ugdc.tcl) per instance, with the stripes counted and VDDL's routed wire. A check
+that cannot run fails: OpenROAD missing or exiting non-zero, a line of ours it does not
+parse, a count that disagrees with the lines read, or no closing line is an error."""
 import os
 import re
 from dataclasses import dataclass
@@ -15,25 +17,35 @@ source {ugdc_tcl}
 set block [ord::get_db_block]
 set net [$block findNet VDDL]
 if {{ $net eq "NULL" }} {{ puts "UGDC-VDDL-ERROR no net VDDL"; exit }}
-foreach {{name dx}} {{{shift}}} {{
-  set i [$block findInst $name]
-  if {{ $i eq "NULL" }} {{ puts "UGDC-VDDL-ERROR no instance $name to shift"; exit }}
-  set loc [$i getLocation]
-  $i setPlacementStatus PLACED
-  $i setLocation [expr {{[lindex $loc 0] + $dx}}] [lindex $loc 1]
-}}
 # the fragment's check (orfs/ugdc.tcl): a problem line starts with the instance's name
 set bad {{}}
-foreach p [ugdc_vddl_problems] {{ dict set bad [lindex $p 0] 1; puts "UGDC-VDDL-PROBLEM $p" }}
+set nprob 0
+foreach p [ugdc_vddl_problems] {{
+  dict set bad [lindex $p 0] 1
+  puts "UGDC-VDDL-PROBLEM $p"
+  incr nprob
+}}
 set nstripes [llength [ugdc_swire_rects $net met2]]
+set ncells 0
 foreach i [ugdc_vddl_insts] {{
   set v [expr {{[dict exists $bad [$i getName]] ? "off" : "on"}}]
   set it [$i findITerm VDDL]
   set lnet [expr {{[$it getNet] eq "NULL" ? "-" : [[$it getNet] getName]}}]
   puts "UGDC-VDDL [$i getName] [[$i getMaster] getName] $v $lnet"
+  incr ncells
 }}
 puts "UGDC-VDDL-NET stripes=$nstripes routed_wire=[expr {{[$net getWire] ne "NULL"}}]"
+puts "UGDC-VDDL-DONE cells=$ncells problems=$nprob"
 """
+
+# every line of ours the script prints, by its first word
+LINES = {
+    "UGDC-VDDL": re.compile(r"UGDC-VDDL (\S+) (\S+) (on|off) (\S+)"),
+    "UGDC-VDDL-PROBLEM": re.compile(r"UGDC-VDDL-PROBLEM (\S.*)"),
+    "UGDC-VDDL-NET": re.compile(r"UGDC-VDDL-NET stripes=(\d+) routed_wire=([01])"),
+    "UGDC-VDDL-DONE": re.compile(r"UGDC-VDDL-DONE cells=(\d+) problems=(\d+)"),
+    "UGDC-VDDL-ERROR": re.compile(r"UGDC-VDDL-ERROR (.*)"),
+}
 
 
 @dataclass
@@ -53,27 +65,68 @@ class VddlReach:
                 and not self.problems)
 
 
-def vddl_reach(shift: dict = None) -> VddlReach:
+def our_lines(out: str, exit_code: int, forms: dict, fail, once=()) -> dict:
+    """{first word: [fields of each such line]} of the lines of ours (starting UGDC-) in
+    an OpenROAD run's output, each whole by its form in `forms` (OpenROAD's own lines are
+    passed over). A line of no form, an ...-ERROR line (its text), an exit code other than
+    0, or a kind in `once` not there exactly once: fail(why), which raises."""
+    got = {k: [] for k in forms}
+    for line in out.splitlines():
+        if not line.startswith("UGDC-"):
+            continue
+        kind = line.split(" ", 1)[0]
+        m = forms[kind].fullmatch(line) if kind in forms else None
+        if not m:
+            fail(f"unparsed line {line[:120]!r}")
+        got[kind].append(m.groups())
+    errors = [g[0] for k, v in got.items() if k.endswith("-ERROR") for g in v]
+    if errors:
+        fail(errors[0])
+    if exit_code != 0:
+        last = [l.strip() for l in out.splitlines() if l.strip()][-1:] or ["no output"]
+        fail(f"openroad exited {exit_code}, its last line {last[0][:120]!r}")
+    for kind in once:
+        if len(got[kind]) != 1:
+            fail(f"{len(got[kind])} {kind} lines, want 1")
+    return got
+
+
+def read(out: str, exit_code: int, log="the log") -> VddlReach:
+    """The check's result from OpenROAD's output (our_lines): every line of ours one of
+    LINES, whole; NET and DONE once each, DONE's counts those of the cell and problem
+    lines read; exit code 0. Anything else is a one-line error."""
+    def fail(why):
+        raise UgdcError(f"vddl check: {why} ({log})")
+    got = our_lines(out, exit_code, LINES, fail, once=("UGDC-VDDL-NET", "UGDC-VDDL-DONE"))
+    cells = {}
+    for i, m, v, n in got["UGDC-VDDL"]:
+        if i in cells:
+            fail(f"instance {i} reported twice")
+        cells[i] = (m, v == "on", n)
+    problems = [p for (p,) in got["UGDC-VDDL-PROBLEM"]]
+    (ncells, nprob), = got["UGDC-VDDL-DONE"]
+    if (len(cells), len(problems)) != (int(ncells), int(nprob)):
+        fail(f"{len(cells)} cells and {len(problems)} problems read, the script printed "
+             f"{ncells} and {nprob}")
+    (stripes, routed), = got["UGDC-VDDL-NET"]
+    return VddlReach(cells, int(stripes), routed == "1", problems)
+
+
+def vddl_reach() -> VddlReach:
     """Which instances with a VDDL pin (shifters, isolation cells, tap_vddl, fill_vddl) pass
     the fragment's VDDL check in 6_final.odb (here: the pin's met2 strap joined to
     pdngen's met2 VDDL stripes through touching met2 alone, stripe on tap strap, strap on
     strap by abutment); and that VDDL has no router-drawn wire. LVS sees only cells with
-    devices; this sees the taps too. shift ({instance: dbu}) moves instances first, in memory (a planted fault)."""
+    devices; this sees the taps too."""
+    openroad = paths.tool("openroad")
     d = out_dir() / "vddl"
     d.mkdir(parents=True, exist_ok=True)
     script = d / "vddl_reach.tcl"
-    pairs = " ".join(f"{{{k}}} {int(v)}" for k, v in (shift or {}).items())
-    write_text_atomic(script, VDDL_TCL.format(odb=final("6_final.odb"), shift=pairs,
+    write_text_atomic(script, VDDL_TCL.format(odb=final("6_final.odb"),
                                               ugdc_tcl=vddlcheck.UGDC_TCL))
-    p = _run([paths.tool("openroad"), "-no_init", "-exit", str(script)], "vddl check",
+    p = _run([openroad, "-no_init", "-exit", str(script)], "vddl check",
              env=dict(os.environ, UGDC_LIB=str(vddlcheck.LIB)))
     out = p.stdout + p.stderr
-    write_text_atomic(d / "vddl_reach.log", out)
-    err = re.findall(r"UGDC-VDDL-ERROR (.*)", out)
-    net = re.search(r"UGDC-VDDL-NET stripes=(\d+) routed_wire=(\d)", out)
-    if err or not net:
-        raise UgdcError(f"vddl check: {err[0] if err else out.strip().splitlines()[-1:]}")
-    cells = {i: (m, v == "on", n) for i, m, v, n in
-             re.findall(r"^UGDC-VDDL (\S+) (\S+) (on|off) (\S+)$", out, re.M)}
-    return VddlReach(cells, int(net.group(1)), net.group(2) == "1",
-                     re.findall(r"^UGDC-VDDL-PROBLEM (.*)$", out, re.M))
+    log = d / "vddl_reach.log"
+    write_text_atomic(log, out)
+    return read(out, p.returncode, log)

@@ -236,24 +236,21 @@ def _t0():
 
 
 def settled_edges(caps, cells, c, i, j, vddl=None, arcs_only=False, tag=None,
-                  before=None, tail=False) -> list:
+                  tail=False) -> list:
     """Control lines: every cell's edges at slew i, load j, one transient per edge index
     (the k-th edge of every cell moves in the k-th transient), each from the DC point of
     its pre-edge state, run to the probe times up to `fast_ns`; `tag` keys the echoes
     (default 'i j'). With `tail`, the same edges run on to the last probe instead, with a
-    largest step to match, for the probes after `fast_ns` (ugdc.char.engine.settled).
-    `before` (s): the input makes the opposite edge that long before instead (an edge
-    with a history, not a settled start: the planted fault of a fixed slot)."""
+    largest step to match, for the probes after `fast_ns` (ugdc.char.engine.settled)."""
     t = conditions.table()
     st = t["settle"]
     ramp = ramp_of(t["slews"][i])
     volts = _volts(c, vddl)
     tag = tag or f"{i} {j}"
     t0 = _t0()
-    ts = t0 + (before or 0.0)
     pr = [(k, w) for k, w in enumerate(st["probes_ns"])
           if (w >= st["fast_ns"] if tail else w <= st["fast_ns"])]
-    stop = ts + pr[-1][1] * 1e-9 + 1e-9
+    stop = t0 + pr[-1][1] * 1e-9 + 1e-9
     out = _loads(cells, f"{t['loads'][j] * 1e-12:.6e}")
     todo = {x: [e for e in edges(x) if e.out or not arcs_only] for x in cells}
     for k in range(max(len(v) for v in todo.values())):
@@ -261,14 +258,11 @@ def settled_edges(caps, cells, c, i, j, vddl=None, arcs_only=False, tag=None,
         for x in cells:
             if k < len(todo[x]):
                 e = todo[x][k]
-                if before:
-                    out += _waves(x, [e.post, e.pre, e.post], [t0, ts], ramp, volts)
-                else:
-                    out += _waves(x, [e.pre, e.post], [t0], ramp, volts)
+                out += _waves(x, [e.pre, e.post], [t0], ramp, volts)
                 if tail:        # the held copy in the post-edge state
                     out += [f"alter @v{_hn(x, p)}[dc] = "
                             f"{volts[dut(x).domain[p]] * e.post[p]:.6g}" for p in inputs(x)]
-                moving.append((x, e, ts, tag))
+                moving.append((x, e, t0, tag))
             else:       # idle: held at its first state
                 out += _waves(x, [plan(x)[0][0]], [], ramp, volts)
         # a tail's largest step: the error control alone does not hold the charges of a

@@ -97,7 +97,13 @@ def write(results: dict, dest=None):
 
 
 def load(path=None) -> dict:
-    return json.loads((path or DEST).read_text())
-
-
-
+    p = path or DEST
+    if not p.is_file():
+        raise UgdcError(f"{p.name} missing: run make char")
+    try:
+        fig = json.loads(p.read_text())
+    except ValueError as e:
+        raise UgdcError(f"{p.name}: not valid JSON ({e})") from None
+    if not isinstance(fig, dict):
+        raise UgdcError(f"{p.name}: not a JSON object")
+    return fig

@@ -387,15 +387,18 @@ def check_start(driver, section, tag, mins: dict):
 def best(mins: dict, kind: str):
     """(lowest minimum, its width) of one stage kind over the widths it was run at (the
     narrower width on a tie)."""
-    got = sorted((v, _split(n)[1]) for n, v in mins.items()
-                 if n != FLOOR and _split(n)[0] == kind)
+    got = [(v, _split(n)[1]) for n, v in mins.items() if n != FLOOR and _split(n)[0] == kind]
     if not got:
         raise UgdcError(f"floors: no {kind} element in the job")
-    return got[0]
+    if any(v is None for v, _ in got):
+        raise UgdcError(f"floors: a {kind} element without a minimum")
+    return sorted(got)[0]
 
 
 def summary(mins: dict) -> dict:
     """A condition's figures from its elements' minima."""
+    if mins.get(FLOOR) is None:
+        raise UgdcError("floors: no floor element in the job")
     rise, w_rise = best(mins, "rise")
     fall, way, w_fall = _fall(mins)
     return {"floor": mins[FLOOR], "bound": max(rise, fall), "bound_rise": rise,

@@ -1,7 +1,9 @@
 """Figures read from the characterization results (build/char/<corner>.json), for the
 tests, the summary and the datasheets: one definition of each."""
 import json
+import math
 
+from ..errors import UgdcError
 from . import conditions, engine
 from .dut import dut
 from .stimulus import plan
@@ -46,9 +48,17 @@ def lowest_vddl(res: dict, key: str):
     d = dut(key)
     want = model_table(key)
     vectors, _ = plan(key)
-    sweep = entry(res, key)["vddl_sweep"]
+    sweep = entry(res, key).get("vddl_sweep")
+    if not sweep:
+        raise UgdcError(f"{key} ({res['corner']}): no VDDL sweep in the results")
     low = None
     for vd in sorted(sweep, key=float, reverse=True):
+        # every output in every slot: one the sweep did not echo is no pass
+        slots = {o: {int(k) for k in sweep[vd].get(o, {})} for o in d.outputs}
+        gone = [(o, k) for o in d.outputs for k in range(len(vectors)) if k not in slots[o]]
+        if gone:
+            raise UgdcError(f"{key} ({res['corner']}): VDDL sweep at {vd} V has no level "
+                            f"of {gone[0][0]} in slot {gone[0][1]}")
         for o, by_slot in sweep[vd].items():
             rail = float(vd) if d.domain[o] == "VDDL" else c.vpwr
             for k, v in by_slot.items():
@@ -97,6 +107,13 @@ def vddl_swing(res, key) -> dict:
     the VDDL domain (a reduced-swing output); {} for a cell without one."""
     d = dut(key)
     outs = [o for o in d.outputs if d.domain[o] == "VDDL"]
-    dc = entry(res, key).get("dc", [])
-    return {o: (min(r["volts"][o] for r in dc), max(r["volts"][o] for r in dc))
-            for o in outs if dc}
+    if not outs:
+        return {}
+    dc = entry(res, key).get("dc")
+    levels = {o: [r.get("volts", {}).get(o) for r in dc or []] for o in outs}
+    bad = [o for o, vs in levels.items()
+           if not vs or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vs)]
+    if bad:     # a missing or unread operating point is no swing
+        raise UgdcError(f"{key} ({res.get('corner')}): no level of {bad[0]} at every "
+                        "operating point in the results")
+    return {o: (min(vs), max(vs)) for o, vs in levels.items()}

@@ -24,6 +24,7 @@ The report (ugdc.char.vddlreport) adds, per condition, the hs floor and the devi
 (ugdc.char.floors) and the mismatch searches of the stated minima (ugdc.char.mismatch).
 """
 import itertools
+import math
 import re
 import sys
 from functools import lru_cache
@@ -256,23 +257,49 @@ def render(cell: str, section: str, pex=None, ideal=False, temps=None, vpwrs=Non
 
 
 def parse(cell: str, out: str, ideal=False) -> dict:
-    """{(temp, vpwr): {vddl: {(output, slot): volts}}} from a job's echoed lines."""
+    """{(temp, vpwr): {vddl: {(output, slot): volts}}} from a job's echoed lines. A level
+    that does not read as a number is None (its step fails: minimum()); a line whose
+    fields do not read, or that names a condition the job did not announce, is an error
+    (a check that cannot run is never a pass)."""
     conds, lv = {}, {}
     for line in out.splitlines():
         if not line.startswith("UGDC "):
             continue
-        left, _, right = line.partition(" = ")
-        f = left.split()
-        if f[1] == "cond":
-            tp, vp = right.split()
-            conds[int(f[2])] = (float(tp), float(vp))
-        elif f[1] == "lvl":
-            try:
-                val = float(right)
-            except ValueError:
-                val = None
-            lv.setdefault(int(f[2]), {}).setdefault(float(f[3]), {})[(f[4], int(f[5]))] = val
+        left, sep, right = line.partition(" =")
+        f, right = left.split(), right.strip()
+        try:
+            if not sep:
+                raise ValueError
+            if f[1] == "cond" and len(f) == 3:
+                tp, vp = right.split()
+                conds[int(f[2])] = (float(tp), float(vp))
+            elif f[1] == "lvl" and len(f) == 6:
+                i, v, o, k = int(f[2]), float(f[3]), f[4], int(f[5])
+                if i not in conds:
+                    raise ValueError
+                try:
+                    val = float(right)
+                except ValueError:
+                    val = None          # a failed meas: no level, the step fails
+                lv.setdefault(i, {}).setdefault(v, {})[(o, k)] = \
+                    val if val is not None and math.isfinite(val) else None
+            else:
+                raise ValueError
+        except ValueError:
+            raise UgdcError(f"minvddl {cell}: unreadable line in a job's output: "
+                            f"{line.strip()[:120]!r}") from None
     return {conds[i]: lv.get(i, {}) for i in conds}
+
+
+def reported(cell: str, section: str, got: dict, temps, vpwrs) -> dict:
+    """parse()'s conditions, each one the deck ran: a condition the job did not report
+    is an error, never left out."""
+    want = [(float(tp), float(vp)) for tp in temps for vp in vpwrs]
+    missing = [w for w in want if w not in got]
+    if missing:
+        raise UgdcError(f"minvddl {cell} {section}: the job reported no condition "
+                        f"{_cond_tag(*missing[0])}")
+    return {w: got[w] for w in want}
 
 
 def minimum(cell: str, levels: dict, vpwr: float):
@@ -317,8 +344,11 @@ def measure(cells=None, sections=None, ideal=False, temps=None, vpwrs=None, pex=
             for x in cells for s in sections}
     outs = engine.run_jobs(jobs, reuse=reuse)
     res = {}
+    t = table()
     for (x, s), out in outs.items():
-        for (tp, vp), lv in parse(x, out, ideal).items():
+        got = reported(x, s, parse(x, out, ideal), t["temps"] if temps is None else temps,
+                       t["vpwr"] if vpwrs is None else vpwrs)
+        for (tp, vp), lv in got.items():
             res.setdefault(x, {}).setdefault(s, {})[_cond_tag(tp, vp)] = minimum(x, lv, vp)
     return {x: {s: res[x][s] for s in sections} for x in cells}
 

@@ -159,10 +159,16 @@ def near(nominal: dict, vddl: float = None) -> list:
     stated minimum above the worst still covers every condition within `near` of it, and
     a condition that failed lower down is never dropped as the minimum rises."""
     w = table()["near"]
+    gone = [(s, k) for s, by in nominal.items() for k, v in by.items()
+            if not isinstance(v, (int, float))]
+    if gone or not any(nominal.values()):
+        # a condition without a minimum is never left out of the search
+        raise UgdcError("mismatch: no nominal minimum at "
+                        + (" ".join(gone[0]) if gone else "any condition"))
     if vddl is None:
-        vddl = max(v for by in nominal.values() for v in by.values() if v is not None)
+        vddl = max(v for by in nominal.values() for v in by.values())
     return [(s, k) for s, by in nominal.items() for k, v in by.items()
-            if v is not None and v >= vddl - w - 1e-9]
+            if v >= vddl - w - 1e-9]
 
 
 def hold(searches: dict, n=None, reuse=True, ahead=2) -> dict:

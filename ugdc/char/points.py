@@ -62,8 +62,9 @@ def restrict(by_section: dict, pvt: str) -> dict:
 def floor_at(pvt: str, reference: dict) -> float:
     """The PVT's hs floor: the highest floor over the covered conditions and the drivers
     (reference: ugdc.char.floors.measure's {driver: {section: {tag: {'floor': V}}}})."""
-    vals = [reference[d][s][k]["floor"] for d in reference for s, k in covered(pvt)]
-    if not vals or any(v is None for v in vals):
+    vals = [reference[d].get(s, {}).get(k, {}).get("floor") for d in reference
+            for s, k in covered(pvt)]
+    if not vals or not all(isinstance(v, (int, float)) for v in vals):
         raise UgdcError(f"{pvt}: an hs floor is missing")
     return max(vals)
 

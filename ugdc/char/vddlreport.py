@@ -237,7 +237,7 @@ def cell_lines(cell: str, res: dict) -> list:
     if search:
         L += [f"Mismatch trials ({n} samples each; search {STATED}: the stated minimum, "
               "a PVT: the cell's minimum there):", "",
-              "| search | VDDL (V) | condition | failing samples |", "|---|---|---|---|"]
+              _TRIAL_HEAD, "|---|---|---|---|"]
         for k in [STATED] + [p for p in conditions.table()["pvts"] if p in search]:
             for tr in search[k]:
                 for c, f in sorted(tr["fails"].items()):
@@ -281,9 +281,8 @@ def report(res: dict) -> str:
         L.append(f"| {pvt} | {cov} | {f['floor']:.2f} | {f['point']:.2f} |")
     L.append("")
     for d in sorted(res["reference"]):
-        L += [f"## Reference stages, driver hs {d}", "",
-              "| process | T (C) | VPWR (V) | hs floor | device bound | rise: best W (um) | "
-              "fall: way, best W (um) |", "|---|---|---|---|---|---|---|"]
+        L += [f"## Reference stages, driver hs {d}", "", _REF_HEAD,
+              "|---|---|---|---|---|---|---|"]
         for s in t["sections"]:
             for tp in t["temps"]:
                 for vp in t["vpwr"]:
@@ -331,10 +330,11 @@ def _section(cell, text):
 
 
 def reported_section(cell: str, path=None) -> list:
-    """The cell's section of the committed report, for its datasheet ([] if none)."""
+    """The cell's section of the committed report, for its datasheet ([] for a cell the
+    report has no section of; the report itself missing is an error, never no section)."""
     p = path or REPORT
     if not p.is_file():
-        return []
+        raise UgdcError(f"{p} missing: the datasheets read it")
     s = _section(cell, p.read_text())
     return s.rstrip("\n").splitlines() if s else []
 
@@ -381,6 +381,25 @@ def reported_point(pvt: str, path=None) -> float:
     return float(m.group(1))
 
 
+def _rows(text: str, header: str, row: re.Pattern, what: str) -> list:
+    """The matches of every row of each table headed `header` in text: a row that does
+    not read is an error naming it (a garbled row is never left out)."""
+    out, lines = [], text.splitlines()
+    for i, line in enumerate(lines):
+        if line != header:
+            continue
+        for r in lines[i + 2:]:
+            if not r.startswith("|"):
+                break
+            m = row.match(r)
+            if not m:
+                raise UgdcError(f"{REPORT.name}: unreadable {what} row {r.strip()[:120]!r}")
+            out.append(m)
+    return out
+
+
+_REF_HEAD = ("| process | T (C) | VPWR (V) | hs floor | device bound | rise: best W (um) | "
+             "fall: way, best W (um) |")
 _REF = re.compile(r"^\| (\w+) \| ([-0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| "
                   r"([0-9.]+) \| (\w+), ([0-9.]+) \|$")
 
@@ -392,17 +411,16 @@ def reported_reference(path=None) -> dict:
     out = {}
     for d in re.findall(r"^## Reference stages, driver hs (\S+)$", text, re.M):
         sec = _section(f"Reference stages, driver hs {d}", text) or ""
-        for line in sec.splitlines():
-            m = _REF.match(line)
-            if m:
-                s, tp, vp, f, b, wr, way, wf = m.groups()
-                out.setdefault(d, {}).setdefault(s, {})[
-                    minvddl._cond_tag(float(tp), float(vp))] = {
-                    "floor": float(f), "bound": float(b), "width_rise": float(wr),
-                    "fall_way": way, "width_fall": float(wf)}
+        for m in _rows(sec, _REF_HEAD, _REF, "reference"):
+            s, tp, vp, f, b, wr, way, wf = m.groups()
+            out.setdefault(d, {}).setdefault(s, {})[
+                minvddl._cond_tag(float(tp), float(vp))] = {
+                "floor": float(f), "bound": float(b), "width_rise": float(wr),
+                "fall_way": way, "width_fall": float(wf)}
     return out
 
 
+_TRIAL_HEAD = "| search | VDDL (V) | condition | failing samples |"
 _TRIAL = re.compile(r"^\| (\S+) \| ([0-9.]+) \| (\w+) ([-0-9.]+) C VPWR ([0-9.]+) V \| "
                     r"(\d+)/(\d+) \|$")
 
@@ -414,10 +432,7 @@ def reported_trials(path=None) -> dict:
     out = {}
     for cell in re.findall(r"^## (\S+)$", text, re.M):
         s = _section(cell, text)
-        for line in s.splitlines():
-            m = _TRIAL.match(line)
-            if not m:
-                continue
+        for m in _rows(s, _TRIAL_HEAD, _TRIAL, "mismatch trial"):
             k, v, sec, tp, vp, f, n = m.groups()
             trs = out.setdefault((cell, k), [])
             if not trs or abs(trs[-1]["vddl"] - float(v)) > 1e-9:

@@ -60,17 +60,32 @@ def ratio_goal() -> float:
     return targets.table()["flow"]["density_ratio"]["max"]
 
 
+def _log(design, name) -> str:
+    log = design.logs() / name
+    if not log.is_file():
+        raise UgdcError(f"{log} missing: run the flow first")
+    return log.read_text()
+
+
 def router_seconds(design) -> float:
-    log = design.logs() / "5_2_route.log"
-    m = re.findall(r"^Took (\d+(?:\.\d+)?) seconds: detailed_route", log.read_text(), re.M)
+    m = re.findall(r"^Took (\d+(?:\.\d+)?) seconds: detailed_route",
+                   _log(design, "5_2_route.log"), re.M)
     if not m:
-        raise UgdcError(f"{log}: no detailed_route time")
+        raise UgdcError(f"{design.logs() / '5_2_route.log'}: no detailed_route time")
     return float(m[-1])
 
 
 def crossing_cells(design) -> int:
-    text = (design.logs() / "2_1_floorplan.log").read_text()
-    return len(CROSSING.findall(text))
+    return len(CROSSING.findall(_log(design, "2_1_floorplan.log")))
+
+
+def standins(design) -> int:
+    """The crossing cells block/upf/standin.tcl replaced: its line in the stand-in run's
+    floorplan log (a stand-in run without it is an error), 0 in any other run."""
+    m = STANDINS.findall(_log(design, "2_1_floorplan.log"))
+    if design.make_vars == STANDIN.make_vars and len(m) != 1:
+        raise UgdcError(f"{design.logs() / '2_1_floorplan.log'}: {len(m)} stand-in lines, want 1")
+    return int(m[0]) if m else 0
 
 
 def run(design) -> dict:
@@ -78,11 +93,9 @@ def run(design) -> dict:
     if not r.ok:
         raise UgdcError(f"density flow {design.work} failed after {r.seconds:.0f} s "
                         f"(log {r.log}):\n{r.tail}")
-    text = (design.logs() / "2_1_floorplan.log").read_text()
-    m = STANDINS.search(text)
     return {"flow_s": r.seconds, "router_s": router_seconds(design),
             "violations": router_drc(design), "crossing": crossing_cells(design),
-            "standins": int(m.group(1)) if m else 0}
+            "standins": standins(design)}
 
 
 def report() -> dict:

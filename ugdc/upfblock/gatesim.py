@@ -6,12 +6,10 @@ clock shifter and the clock tree), q follows the model (data through the inserte
 low-to-high shifters, hold back through the inserted high-to-low shifters), and q is 0
 wherever the top register took u_h's outputs while iso was 1 (the inserted isoandb
 cells). The runner is the first block's (ugdc.block.gatesim.run_sim)."""
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..block.gatesim import run_sim
-from ..errors import UgdcError
+from ..block.gatesim import run_sim, sim_counts
 from .common import BASE, WIDTH
 
 TESTBENCH = """\
@@ -120,12 +118,12 @@ def sim(netlist: Path = None, design=BASE, width: int = None) -> SimResult:
     """The test bench on netlist (default: flat_netlist(design))."""
     netlist = netlist or flat_netlist(design)
     width = width or WIDTH[design.work.rsplit("/", 1)[-1]]
-    log = run_sim(netlist, TESTBENCH.replace("__W__", str(width)), design.out_dir() / "sim")
-    m = re.search(r"UGDC-SIM checked=(\d+) errors=(\d+) clk_edges=(\d+) isolated=(\d+) "
-                  r"held=(\d+) changes=(\d+)", log)
-    k = re.search(r"UGDC-SIM-ERRORS (.*)", log)
-    if not m or not k:
-        raise UgdcError(f"simulation gave no result: {log.strip().splitlines()[-3:]}")
-    kinds = {a: int(b) for a, b in re.findall(r"(\w+)=(\d+)", k.group(1))}
-    n = [int(g) for g in m.groups()]
-    return SimResult(*n, log, kinds)
+    return parse(run_sim(netlist, TESTBENCH.replace("__W__", str(width)),
+                         design.out_dir() / "sim"))
+
+
+def parse(log: str) -> SimResult:
+    """TESTBENCH's log as a SimResult (a log cut short is an error: sim_counts)."""
+    counts, kinds = sim_counts(log, ("checked", "errors", "clk_edges", "isolated", "held",
+                                     "changes"), ("q", "clamp", "clk_o"))
+    return SimResult(log=log, kinds=kinds, **counts)

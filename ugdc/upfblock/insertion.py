@@ -21,8 +21,12 @@ def inserted(design=BASE) -> list:
     if not log.is_file():
         raise UgdcError(f"{log} missing: run the flow first")
     out = []
-    for inst, master, dom, pins in re.findall(
-            r"^ugdc-inserted (\S+) (\S+) (\S+) (\S*)$", log.read_text(), re.M):
+    for line in re.findall(r"^ugdc-inserted\b.*$", log.read_text(), re.M):
+        # "ugdc-inserted inst master domain pin=net,..." (a line cut short is no cell)
+        m = re.fullmatch(r"ugdc-inserted (\S+) (\S+) (\S+) ((?:[^=,\s]+=[^=,\s]+,?)*)", line)
+        if not m:
+            raise UgdcError(f"{log.name}: unread line {line!r}")
+        inst, master, dom, pins = m.groups()
         out.append(Inserted(inst, master, dom, dict(p.split("=", 1) for p in pins.split(",") if p)))
     if not out:
         raise UgdcError(f"{log.name}: no ugdc-inserted lines (block/upf/inserted.tcl did not run)")

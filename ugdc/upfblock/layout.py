@@ -1,27 +1,21 @@
 """The routed second block as data (one OpenROAD run over 6_final.odb), and two checks on
-it: the power domains (domains()) and VDDL on every crossing cell (vddl())."""
+it: the power domains (domains()) and VDDL on every crossing cell (vddl()). A dump that
+cannot be read fails: OpenROAD missing or exiting non-zero, a line of ours it does not
+parse, a count that disagrees with the lines read, or no closing line is an error."""
 import re
 from dataclasses import dataclass, field
 
 from .. import paths
 from ..block.common import _run
+from ..block.vddl import our_lines
 from ..errors import UgdcError
 from ..fsio import write_text_atomic
 from .common import BASE, DESIGN as DESIGN_NAME
 
-# Planted faults, in memory before the dump: move {inst: dy dbu}; unvia [inst]: the VDDL
-# vias on its strap removed; buffer [net]: an hs buf_1 in the top row reading net.
+# the dump: one line per record, UGDC-<kind> first; the closing line counts each kind
 DUMP_TCL = r"""
 read_db {odb}
 set block [ord::get_db_block]
-set dbu [$block getDbUnitsPerMicron]
-foreach {{name dy}} {{{move}}} {{
-  set i [$block findInst $name]
-  if {{ $i eq "NULL" }} {{ puts "UGDC-ERROR no instance $name"; exit }}
-  set loc [$i getLocation]
-  $i setPlacementStatus PLACED
-  $i setLocation [lindex $loc 0] [expr {{[lindex $loc 1] + $dy}}]
-}}
 proc strap {{i}} {{
   set m [$i getMaster]
   set out {{}}
@@ -42,39 +36,15 @@ proc strap {{i}} {{
   return $out
 }}
 set vddl [$block findNet VDDL]
-foreach name {{{unvia}}} {{
-  set i [$block findInst $name]
-  if {{ $i eq "NULL" }} {{ puts "UGDC-ERROR no instance $name"; exit }}
-  foreach s [strap $i] {{
-    foreach sw [$vddl getSWires] {{
-      foreach w [$sw getWires] {{
-        if {{ [$w isVia] && [$w xMin] < [lindex $s 2] && [$w xMax] > [lindex $s 0]
-             && [$w yMin] < [lindex $s 3] && [$w yMax] > [lindex $s 1] }} {{
-          odb::dbSBox_destroy $w
-        }}
-      }}
-    }}
-  }}
-}}
-set k 0
-foreach name {{{buffer}}} {{
-  set net [$block findNet $name]
-  if {{ $net eq "NULL" }} {{ puts "UGDC-ERROR no net $name"; exit }}
-  set b [odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hs__buf_1] ugdc_planted_$k]
-  set rows [$block getRows]
-  set top [lindex [lsort -integer -decreasing [lmap r $rows {{expr {{[[$r getBBox] yMin]}}}}]] 0]
-  $b setLocation [[$block getCoreArea] xMin] $top
-  $b setPlacementStatus PLACED
-  [$b findITerm A] connect $net
-  [$b findITerm VPWR] connect [$block findNet VDD]
-  incr k
-}}
+if {{ $vddl eq "NULL" }} {{ puts "UGDC-ERROR no net VDDL"; exit }}
+foreach k {{region inst strap port via m3}} {{ set n($k) 0 }}
 set core [$block getCoreArea]
 set h [[[lindex [$block getRows] 0] getSite] getHeight]
 puts "UGDC-CORE [$core xMin] [$core yMin] [$core xMax] [$core yMax] $h"
 foreach r [$block getRegions] {{
   foreach b [$r getBoundaries] {{
     puts "UGDC-REGION [$r getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax]"
+    incr n(region)
   }}
 }}
 foreach i [$block getInsts] {{
@@ -84,8 +54,8 @@ foreach i [$block getInsts] {{
   set sup {{}}
   set sig {{}}
   foreach it [$i getITerms] {{
-    set n [$it getNet]
-    set nn [expr {{$n eq "NULL" ? "-" : [$n getName]}}]
+    set net [$it getNet]
+    set nn [expr {{$net eq "NULL" ? "-" : [$net getName]}}]
     if {{ [$it getSigType] in {{POWER GROUND}} }} {{
       lappend sup "[[$it getMTerm] getName]=$nn"
     }} else {{
@@ -94,29 +64,35 @@ foreach i [$block getInsts] {{
   }}
   puts "UGDC-INST [$i getName] [$m getName] [$m getType] [expr {{$g eq "NULL" ? "-" : [$g getName]}}]\
  [$bb xMin] [$bb yMin] [$bb xMax] [$bb yMax] [join $sup ,] [join $sig ,]"
-  foreach s [strap $i] {{ puts "UGDC-STRAP [$i getName] $s" }}
+  incr n(inst)
+  foreach s [strap $i] {{ puts "UGDC-STRAP [$i getName] $s"; incr n(strap) }}
 }}
 foreach bt [$block getBTerms] {{
-  set n [$bt getNet]
-  puts "UGDC-PORT [$bt getName] [expr {{$n eq "NULL" ? "-" : [$n getName]}}] [$bt getIoType]"
+  set net [$bt getNet]
+  puts "UGDC-PORT [$bt getName] [expr {{$net eq "NULL" ? "-" : [$net getName]}}] [$bt getIoType]"
+  incr n(port)
 }}
 foreach sw [$vddl getSWires] {{
   foreach w [$sw getWires] {{
     if {{ [$w isVia] }} {{
-      set tv [$w getTechVia]
-      if {{ $tv eq "NULL" }} {{ continue }}
+      # a via of the kit's tech or one pdngen generated (a block via): both have boxes
+      set v [$w getTechVia]
+      if {{ $v eq "NULL" }} {{ set v [$w getBlockVia] }}
+      if {{ $v eq "NULL" }} {{ puts "UGDC-ERROR a VDDL via of no via definition"; exit }}
       lassign [$w getViaXY] vx vy
-      foreach b [$tv getBoxes] {{
-        puts "UGDC-VIA [$tv getName] [[$b getTechLayer] getName] [expr {{$vx + [$b xMin]}}]\
+      foreach b [$v getBoxes] {{
+        puts "UGDC-VIA [$v getName] [[$b getTechLayer] getName] [expr {{$vx + [$b xMin]}}]\
  [expr {{$vy + [$b yMin]}}] [expr {{$vx + [$b xMax]}}] [expr {{$vy + [$b yMax]}}] $vx $vy"
+        incr n(via)
       }}
     }} elseif {{ [[$w getTechLayer] getName] eq "met3" }} {{
       puts "UGDC-M3 [$w xMin] [$w yMin] [$w xMax] [$w yMax]"
+      incr n(m3)
     }}
   }}
 }}
 puts "UGDC-VDDL-ROUTED [expr {{[$vddl getWire] ne "NULL"}}]"
-puts "UGDC-DONE"
+puts "UGDC-DONE region=$n(region) inst=$n(inst) strap=$n(strap) port=$n(port) via=$n(via) m3=$n(m3)"
 """
 
 
@@ -206,55 +182,95 @@ def flat_verilog(lay: "Layout", power: bool = False) -> str:
                       + assigns + body + ["endmodule", ""])
 
 
-def dump(design=BASE, move: dict = None, unvia=(), buffer=()) -> Layout:
-    """6_final.odb of design as a Layout, after the planted faults (see DUMP_TCL)."""
-    d = design.out_dir() / "checks"
-    d.mkdir(parents=True, exist_ok=True)
-    script = d / "dump.tcl"
-    q = lambda xs: " ".join("{" + x + "}" for x in xs)
-    write_text_atomic(script, DUMP_TCL.format(
-        odb=design.final("6_final.odb"),
-        move=" ".join(f"{{{k}}} {int(v)}" for k, v in (move or {}).items()),
-        unvia=q(unvia), buffer=q(buffer)))
-    p = _run([paths.tool("openroad"), "-no_init", "-exit", str(script)], "layout dump")
-    out = p.stdout + p.stderr
-    write_text_atomic(d / "dump.log", out)
-    err = re.findall(r"UGDC-ERROR (.*)", out)
-    if err or "UGDC-DONE" not in out:
-        raise UgdcError(f"layout dump: {err[0] if err else out.strip().splitlines()[-1:]}")
-    regions = {n: tuple(map(int, r)) for n, *r in
-               re.findall(r"^UGDC-REGION (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", out, re.M)}
+_INT = r"(-?\d+)"
+_RECT = " ".join([_INT] * 4)
+# every line of ours the dump prints, by its first word
+LINES = {
+    "UGDC-CORE": re.compile(rf"UGDC-CORE {_RECT} (\d+)"),
+    "UGDC-REGION": re.compile(rf"UGDC-REGION (\S+) {_RECT}"),
+    "UGDC-INST": re.compile(rf"UGDC-INST (\S+) (\S+) (\S+) (\S+) {_RECT} (\S*) (\S*)"),
+    "UGDC-STRAP": re.compile(rf"UGDC-STRAP (\S+) {_RECT}"),
+    "UGDC-PORT": re.compile(r"UGDC-PORT (\S+) (\S+) (INPUT|OUTPUT|INOUT)"),
+    "UGDC-VIA": re.compile(rf"UGDC-VIA (\S+) (\S+) {_RECT} {_INT} {_INT}"),
+    "UGDC-M3": re.compile(rf"UGDC-M3 {_RECT}"),
+    "UGDC-VDDL-ROUTED": re.compile(r"UGDC-VDDL-ROUTED ([01])"),
+    "UGDC-DONE": re.compile(r"UGDC-DONE region=(\d+) inst=(\d+) strap=(\d+) port=(\d+) "
+                            r"via=(\d+) m3=(\d+)"),
+    "UGDC-ERROR": re.compile(r"UGDC-ERROR (.*)"),
+}
+# the kinds the closing line counts, in its order
+COUNTED = ("UGDC-REGION", "UGDC-INST", "UGDC-STRAP", "UGDC-PORT", "UGDC-VIA", "UGDC-M3")
+_SUPPLY = re.compile(r"([^=,\s]+)=([^,\s]+)")
+_PIN = re.compile(r"([^:=,\s]+):([IO])=([^,\s]+)")
+
+
+def _items(text: str, rx, fail) -> list:
+    """The comma-separated items of an INST field, each whole by rx (empty: none)."""
+    out = []
+    for x in text.split(",") if text else []:
+        m = rx.fullmatch(x)
+        if not m:
+            fail(f"unparsed pin {x!r}")
+        out.append(m.groups())
+    return out
+
+
+def read(out: str, exit_code: int, log="the log") -> Layout:
+    """The Layout in the dump's output (our_lines): every line of ours one of LINES,
+    whole; CORE, VDDL-ROUTED and DONE once each, DONE's counts those of the lines read;
+    exit code 0. Anything else is a one-line error."""
+    def fail(why):
+        raise UgdcError(f"layout dump: {why} ({log})")
+    got = our_lines(out, exit_code, LINES, fail,
+                    once=("UGDC-CORE", "UGDC-VDDL-ROUTED", "UGDC-DONE"))
+    for kind, printed in zip(COUNTED, map(int, got["UGDC-DONE"][0])):
+        if len(got[kind]) != printed:
+            fail(f"{len(got[kind])} {kind} lines read, the dump printed {printed}")
+    regions = {}
+    for n, *r in got["UGDC-REGION"]:
+        if n in regions:
+            fail(f"region {n} of more than one rectangle")
+        regions[n] = tuple(map(int, r))
     insts, nets = {}, {}
-    for line in re.findall(r"^UGDC-INST (.*)$", out, re.M):
-        f = line.split(" ")
-        name, master, mtype, group = f[:4]
-        box = tuple(int(v) for v in f[4:8])
-        sup = dict(x.split("=", 1) for x in f[8].split(",") if x) if len(f) > 8 else {}
+    for name, master, mtype, group, *f in got["UGDC-INST"]:
+        if name in insts:
+            fail(f"instance {name} dumped twice")
+        box = tuple(int(v) for v in f[:4])
+        sup = dict(_items(f[4], _SUPPLY, fail))
         pins = {}
-        for x in (f[9].split(",") if len(f) > 9 else []):
-            if not x:
-                continue
-            pd, net = x.split("=", 1)
-            pin, dr = pd.rsplit(":", 1)
+        for pin, dr, net in _items(f[5], _PIN, fail):
             pins[pin] = (dr, net)
             if net != "-":
                 nets.setdefault(net, []).append((name, pin, dr))
         insts[name] = Inst(name, master, mtype, group, box, sup, pins)
     straps = {}
-    for name, *r in re.findall(r"^UGDC-STRAP (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", out, re.M):
+    for name, *r in got["UGDC-STRAP"]:
+        if name not in insts:
+            fail(f"a strap of {name}, no instance dumped")
         straps.setdefault(name, []).append(tuple(map(int, r)))
-    port_io = {p: (n, io) for p, n, io in re.findall(r"^UGDC-PORT (\S+) (\S+) (\S+)$", out, re.M)}
+    port_io = {p: (n, io) for p, n, io in got["UGDC-PORT"]}
     ports = {p: n for p, (n, io) in port_io.items()}
-    vias = [(v, l, tuple(map(int, r[:4])), (int(r[4]), int(r[5]))) for v, l, *r in
-            re.findall(r"^UGDC-VIA (\S+) (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$",
-                       out, re.M)]
-    m3 = [tuple(map(int, r)) for r in
-          re.findall(r"^UGDC-M3 (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", out, re.M)]
-    routed = re.search(r"UGDC-VDDL-ROUTED (\d)", out).group(1) == "1"
-    core = tuple(map(int, re.search(r"^UGDC-CORE (-?\d+) (-?\d+) (-?\d+) (-?\d+) (\d+)$",
-                                    out, re.M).groups()))
-    return Layout(regions, insts, straps, ports, vias, m3, routed, out, core, nets,
+    vias = [(v, l, tuple(map(int, r[:4])), (int(r[4]), int(r[5])))
+            for v, l, *r in got["UGDC-VIA"]]
+    m3 = [tuple(map(int, r)) for r in got["UGDC-M3"]]
+    (routed,), = got["UGDC-VDDL-ROUTED"]
+    core = tuple(map(int, got["UGDC-CORE"][0]))
+    return Layout(regions, insts, straps, ports, vias, m3, routed == "1", out, core, nets,
                   {p: io for p, (n, io) in port_io.items()})
+
+
+def dump(design=BASE) -> Layout:
+    """6_final.odb of design as a Layout (DUMP_TCL, read())."""
+    openroad = paths.tool("openroad")
+    d = design.out_dir() / "checks"
+    d.mkdir(parents=True, exist_ok=True)
+    script = d / "dump.tcl"
+    write_text_atomic(script, DUMP_TCL.format(odb=design.final("6_final.odb")))
+    p = _run([openroad, "-no_init", "-exit", str(script)], "layout dump")
+    out = p.stdout + p.stderr
+    log = d / "dump.log"
+    write_text_atomic(log, out)
+    return read(out, p.returncode, log)
 
 
 # ---- the power domains ------------------------------------------------------------------

@@ -15,6 +15,10 @@ export PLACE_DENSITY_LB_ADDON = 0.1
 export TNS_END_PERCENT        = 100
 export EQUIVALENCE_CHECK     ?=   0
 
+# the router's seed and iteration limit as config.mk states them
+export OR_SEED                      = 42
+export DETAILED_ROUTE_END_ITERATION = 64
+
 UGDC_ROOT  := $(abspath $(HERE)../../..)
 UGDC_CELLS := $(shell sed -n 's/^  cell ("ugdc__\(.*\)") {/\1/p' $(UGDC_ROOT)/lib/ugdc__tt_025C_1v80_lv1v20.lib)
 export ADDITIONAL_LEFS = $(foreach c,$(UGDC_CELLS),$(UGDC_ROOT)/cells/$(c)/ugdc__$(c).lef)

@@ -220,14 +220,22 @@ cells folder: it builds, passes both DRC decks and LVS, and extracts.
 ## Checks (`make test`)
 - Magic `drc(full)` counted with `drc listall why`, and the kit deck `sky130A_mr.drc` with
   `feol`, `beol`, `offgrid` and an absolute report path, each on the cell between two
-  `sky130_fd_sc_hs__tapvpwrvgnd_1` and on a two-row abutment array (second row MX; every cell of the
-  library with itself, flipped MY, with the others, and with hs inv_1 and dfxtp_1). A planted li1 spacing cut must be
-  reported by both decks.
+  `sky130_fd_sc_hs__tapvpwrvgnd_1` and on the abutment array: every pair of cell edges of the
+  library once (each cell beside every cell, itself included, on both sides, MY and not),
+  each cell between hs inv_1 and dfxtp_1, kit taps where the flow's tapcell puts them, every
+  row also as its MX twin sharing VPWR; each layout in its own folder under build/drc/. The
+  four planted faults (li.1, li.3, via.4a, via.2) one grid step past their rules are caught
+  together and each alone; every cell gets one li1 spacing between its own shapes cut one
+  grid step below li.3, caught per instance by li.3 alone in both decks. A result cut short
+  or garbled, or a missing tool or kit, is an error.
 - netgen LVS (kit `sky130A_setup.tcl`) of Magic's hierarchical extraction, ports in the
   CDL's order, against the hand-written CDL; edited copies of the CDL (swapped pair input,
   hvt load drawn as a plain pfet) must fail, the latter with the line
   `device class mismatch: layout ... vs schematic ...` parsed from netgen's summary table.
-  Device-less cells (the tap) are compared by pins and zero devices, as netgen skips them.
+  netgen matches pins by name, so `ugdc.lvs` compares the two `.subckt` port orders itself
+  (a block places a cell by position) and fails naming both. Device-less cells (the tap)
+  are compared by their pin lists in order and zero devices, as netgen skips them. A
+  netgen report without its verdict, or a netgen exit other than 0, is an error.
 - Committed LEF equals the LEF regenerated from the GDS pin shapes; committed Verilog models
   equal the regenerated ones.
 - No glitch entering or leaving isolation (`tests/test_glitch.py`): on the PEX netlist of
@@ -255,11 +263,20 @@ and a flattened LVS netlist; bad input is a one-line error, exit 2. `ugdc.resist
 `.res.ext` node positions and the GDS), squares, and squares x sheet resistance read from
 `sky130A.tech`; report-only, '?' where the layer cannot be told.
 
-Planted faults (`tests/test_faults.py`, `test_lvs.py`, `test_audit.py`, `test_extract.py`),
-each from a copy (`ugdc.damage`): true and complement inputs swapped in a copy of the layout
-source (LVS fails and the post-layout truth table is wrong), OUT's li column slit (LVS fails
-naming OUT), hvtp cut off one pull-up (LVS names the device-class mismatch), a `w=0u l=0u`
-device injected (audit names device and value), a pin label dropped (extraction fails).
+Planted faults, each from a copy (`ugdc.damage`), on every cell (`tests/test_faults.py`,
+`test_lvs.py`, `test_audit.py`, `test_lefcheck.py`, `test_drc.py`, `test_char.py`; the site
+of each chosen by a fixed geometric rule, never by trying until a check fails): the only
+contact of a node removed and an inner node cut (a slit as wide as the layer's spacing,
+so the copy stays DRC-clean) fail LVS; two inputs swapped at their pin labels fail LVS;
+two ports swapped in the CDL's or the extracted netlist's `.subckt` line fail LVS; one
+device's W or L 1.1 of netgen's tolerance off (each side), every other device 0.9 off,
+fails LVS naming that device alone; a `w=0u` device injected into every cell's LVS and
+PEX netlist (audit names device and value); a LEF pin moved one grid step; an li1 spacing
+cut below li.3; a Liberty delay halved. A cell where a fault has no site is a row of
+tests/README.md's table "Faults without a site", which the tests read. On ls_lh_1 also:
+true and complement inputs swapped in a copy of the layout source and OUT's li column
+slit (LVS fails and the post-layout truth table is wrong), hvtp cut off one pull-up (LVS
+names the device-class mismatch), a pin label dropped (extraction fails).
 
 ## Characterization (`make char`)
 `char/corners.yaml` is the one table of conditions. The sign-off set is four PVTs, named
@@ -504,7 +521,7 @@ list counts the (file, cell) pairs left out.
 low-to-high shifter and condition, VDDL ramps from 0 with A toggling from its driver;
 every edge after VDDL passes `VDDL_MIN` must end in the right state, and once settled the
 cell draws no more than its leakage; a lock is a named failure (control: a patched copy
-of ls_lh_1's schematic that locks, `tests/cases/plants/`).
+of ls_lh_1's schematic that locks, `tests/patches/`).
 
 ## Kit comparison and datasheets (`make datasheets`)
 The kit's nearest cells (`char/kit.yaml`: hd lpflow_lsbuf_lh_isowell_4, inputiso0n_1,
@@ -535,8 +552,10 @@ on a page comes from the committed Liberty, figures.json, CDL or LEF; a test reg
 each page and compares.
 
 ## More checks
-- `ugdc.lefcheck`: every LEF port lies on a labelled GDS pin shape (VPB/VNB: the kit's
-  corner square, and a labelled body pin in the GDS); a pin moved off its shape is named.
+- `ugdc.lefcheck`: every pin of the cell's CDL and GDS is a PIN of the LEF, and every LEF
+  port lies on a labelled GDS pin shape (VPB/VNB: the kit's corner square, and a labelled
+  body pin in the GDS); on every cell, a pin moved off its shape is named; a LEF line it
+  cannot read is an error.
 - LEF antenna data: `ugdc.antenna` computes each pin's gate area and source/drain area
   from the GDS (through poly, li1, met1, met2 and their contacts), written in the hs LEF's
   form (`ANTENNAGATEAREA` on inputs, `ANTENNADIFFAREA` on any pin touching source/drain).
