@@ -372,15 +372,15 @@ def test_regenerated_liberty_just_past_the_tolerance_fails(kind, name, sign):
     assert libread.fmt(old) in d
 
 
-TIMED = [c for c in all_cells() if spec_arcs(spec(c))]
-
-
-@pytest.mark.parametrize("timed_cell", TIMED)
-def test_a_halved_delay_of_each_cell_is_caught(timed_cell):
-    """The specification's planted fault on every cell with a timing arc: the committed
-    tt file with one delay entry of that cell halved, every other entry untouched, fails
-    the comparison that holds the committed Liberty to the regenerated one, naming the
-    cell (tap_vddl and fill_vddl have no arc, so no delay to halve)."""
+def test_a_halved_delay_of_each_cell_is_caught(cell):
+    """The specification's planted fault on every cell: the committed tt file with one
+    delay entry of that cell halved, every other entry untouched, fails the comparison
+    that holds the committed Liberty to the regenerated one, naming the cell (a cell
+    without a timing arc is a row of tests/README.md's faults without a site)."""
+    from test_faults import sited
+    if not sited(cell, "Liberty delay halved", spec_arcs(spec(cell)) or None):
+        return
+    timed_cell = cell
     text = TT_LIB.read_text()
     bad, old = plant(text, "cell_rise", 0.5, cell=timed_cell)
     (d,) = libread.compare(text, bad, LIB_REL_TOL)

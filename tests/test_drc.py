@@ -397,38 +397,33 @@ KLAYOUT_GARBLES = {
 }
 
 
-@pytest.mark.parametrize("garble", MAGIC_GARBLES)
-def test_garbled_magic_result_is_an_error(planted, tmp_path, garble):
-    """A current Magic result (of the layout with all four faults) cut short or garbled:
-    an error of one line naming the file, never a count."""
-    src, _, _ = planted("between_taps", "past")
+def _garbled_is_an_error(planted, tmp_path, case, deck, garble):
+    """The current result of deck (0 Magic, 1 KLayout) of a planted layout, garbled and
+    kept as old as the GDS (so it is read back): an error of one line naming the file,
+    never a count."""
+    src, _, _ = planted("between_taps", case)
     g = current_copy(tmp_path, src)
-    rep = drc.reports(g)[0]
+    rep = drc.reports(g)[deck]
     t = rep.stat().st_mtime_ns
     text = rep.read_text()
-    rep.write_text(MAGIC_GARBLES[garble](text))
+    rep.write_text(garble(text))
     assert rep.read_text() != text
     os.utime(rep, ns=(t, t))
     with pytest.raises(UgdcError) as e:
-        drc.magic(g, "drc_taps_tap_vddl")
+        (drc.magic, drc.klayout)[deck](g, "drc_taps_tap_vddl")
     assert str(rep) in str(e.value) and "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("garble", MAGIC_GARBLES)
+def test_garbled_magic_result_is_an_error(planted, tmp_path, garble):
+    """Magic's result of the layout with all four faults, cut short or garbled."""
+    _garbled_is_an_error(planted, tmp_path, "past", 0, MAGIC_GARBLES[garble])
 
 
 @pytest.mark.parametrize("garble", KLAYOUT_GARBLES)
 def test_garbled_klayout_report_is_an_error(planted, tmp_path, garble):
-    """A current KLayout report (of the layout with the li.3 fault alone) cut short or
-    garbled: an error of one line naming the file, never a count."""
-    src, _, _ = planted("between_taps", "li.3")
-    g = current_copy(tmp_path, src)
-    rep = drc.reports(g)[1]
-    t = rep.stat().st_mtime_ns
-    text = rep.read_text()
-    rep.write_text(KLAYOUT_GARBLES[garble](text))
-    assert rep.read_text() != text
-    os.utime(rep, ns=(t, t))
-    with pytest.raises(UgdcError) as e:
-        drc.klayout(g, "drc_taps_tap_vddl")
-    assert str(rep) in str(e.value) and "\n" not in str(e.value)
+    """KLayout's report of the layout with the li.3 fault alone, cut short or garbled."""
+    _garbled_is_an_error(planted, tmp_path, "li.3", 1, KLAYOUT_GARBLES[garble])
 
 
 @pytest.mark.parametrize("tool", ["magic", "klayout"])

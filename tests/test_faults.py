@@ -24,10 +24,10 @@ from ugdc.spec import spec
 README = Path(__file__).parent / "README.md"
 
 
-def no_site(cell: str, fault: str):
+def no_site(cell: str, fault: str, readme=None):
     """The reason tests/README.md's table of faults without a site gives for (cell,
     fault), or None when the table has no such row."""
-    text = README.read_text()
+    text = (readme or README).read_text()
     sect = text.split("## Faults without a site", 1)
     assert len(sect) == 2, "tests/README.md has no section 'Faults without a site'"
     for line in sect[1].split("\n## ", 1)[0].splitlines():
@@ -37,15 +37,41 @@ def no_site(cell: str, fault: str):
     return None
 
 
-def sited(cell, fault, site):
+def sited(cell, fault, site, readme=None):
     """site (what the fault finder returned) is None exactly where the table says the
     cell has no site for fault."""
-    why = no_site(cell, fault)
+    why = no_site(cell, fault, readme)
     if site is None:
         assert why, f"{cell}: no site for '{fault}' and no row in tests/README.md saying why"
         return False
     assert not why, f"{cell}: tests/README.md says '{fault}' has no site ({why}), but it has"
     return True
+
+
+TABLE = ("## Faults without a site\n\n| cells | fault | why it has no site |\n|---|---|---|\n"
+         "| a, b | cut | no wire |\n")
+
+
+@pytest.mark.parametrize("name, site, ok", [("a", None, True), ("c", "x", True),
+                                             ("c", None, False), ("a", "x", False)])
+def test_the_site_table_both_ways(tmp_path, name, site, ok):
+    """A cell without a site passes only with a row, a cell with one only without."""
+    (tmp_path / "README.md").write_text(TABLE)
+    if ok:
+        assert sited(name, "cut", site, tmp_path / "README.md") == (site is not None)
+    else:
+        with pytest.raises(AssertionError):
+            sited(name, "cut", site, tmp_path / "README.md")
+
+
+@pytest.mark.parametrize("text", ["", TABLE.replace("## Faults without a site", "## Other"),
+                                  TABLE.replace("| a, b | cut | no wire |", "| a, b | cut |")])
+def test_a_site_table_missing_or_garbled_is_no_row(tmp_path, text):
+    """No section is an error; a row cut short is no row, so a cell without a site
+    fails."""
+    (tmp_path / "README.md").write_text(text)
+    with pytest.raises(AssertionError):
+        sited("a", "cut", None, tmp_path / "README.md")
 
 
 def ports(cell):

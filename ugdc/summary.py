@@ -107,7 +107,7 @@ def write(cells):
         f"input transition {q['slew_ns']} ns and load {q['load_pF'] * 1000:g} fF; 'vs kit' "
         "are ratios ours / kit (area, worse edge delay, energy per cycle) against the kit "
         "cell simulated in the same tt session (schematic netlist; ours PEX); 'targets "
-        "missed': issue 5's targets (char/targets.yaml) this cell misses, with the reason "
+        "missed': the library's targets (char/targets.yaml) this cell misses, with the reason "
         "on its datasheet.\n\n"
         + "\n".join(table) + "\n"))
     return out

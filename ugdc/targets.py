@@ -138,7 +138,7 @@ def markdown(cell: str, fig=None) -> list:
     vs = verdicts(cell, fig)
     if not vs:
         return []
-    out = ["## Targets (issue 5; char/targets.yaml)", "",
+    out = ["## Targets (the library's; char/targets.yaml)", "",
            "| target | measured | limit | verdict |", "|---|---|---|---|"]
     for v in vs:
         verdict = "met" if v.met else f"missed by {v.measured - v.limit:.3g}"

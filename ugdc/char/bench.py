@@ -16,6 +16,7 @@ import time
 
 from .. import paths
 from ..fsio import write_text_atomic
+from ..errors import UgdcError
 from . import conditions, deck, engine
 
 DEST = paths.REPORTS / "bench-char.md"
@@ -107,6 +108,8 @@ def read(path=None) -> dict:
     m = re.search(r"<!-- (.*) -->", p.read_text())
     out = {}
     for kv in (m.group(1).split() if m else []):
+        if "=" not in kv:
+            raise UgdcError(f"{p.name}: its figures line holds '{kv}', not key=value")
         k, v = kv.split("=", 1)
         try:
             out[k] = float(v)

@@ -230,6 +230,10 @@ def _dc_key(x, q, name, k, vtag=None):
     return (x, q, name, str(k)) + ((vtag,) if vtag else ())
 
 
+class NotSettled(UgdcError):
+    """An edge measured at every probe that never came within the settle limits."""
+
+
 def settled(x, c, vals, e, tag: str, vtag=None) -> tuple:
     """(window s, {rail or moving input: charge delivered over the window less the
     settled current's share (C, as ngspice's source current)}, {output: volts at the
@@ -270,8 +274,8 @@ def settled(x, c, vals, e, tag: str, vtag=None) -> tuple:
                 q = {s: vals[fa + (f"q:{s}",)] - cur[s] * st["fast_ns"] * 1e-9
                      + vals[pk + (f"d:{s}",)] - vals[fb + (f"d:{s}",)] for s in cur}
             return win, q, {o: v[o] for o in outputs(x)}
-    raise UgdcError(f"{x} ({c.name}): edge {e.id} at {tag} not settled "
-                    f"{st['probes_ns'][-1]:g} ns after it (corners.yaml settle)")
+    raise NotSettled(f"{x} ({c.name}): edge {e.id} at {tag} not settled "
+                     f"{st['probes_ns'][-1]:g} ns after it (corners.yaml settle)")
 
 
 def _arc_edges(x, a):
@@ -422,8 +426,8 @@ def _vs_vddl(x, c, t, vals, arcs):
             try:
                 ws = [settled(x, c, vals, e, f"vddl={vd} _", f"vddl={vd}")
                       for e in _arc_edges(x, a).values()]
-            except UgdcError:
-                ws = [None]          # switched but never settled there: not a point
+            except NotSettled:       # switched but never settled there: not a point
+                ws = [None]          # (any other error, a missing DC point, is raised)
             ok = None not in ws and None not in d.values()
             row[f"{a.related}->{a.pin}"] = {
                 "cell_rise": d["cell_rise"] * 1e9 if ok else None,

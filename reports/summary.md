@@ -1,6 +1,6 @@
 # ugdomaincross cell summary
 
-Written by `make` (ugdc summary). DRC 'taps': the cell between two sky130_fd_sc_hs__tapvpwrvgnd_1; 'array': the two-row abutment array with itself, flipped, and kit cells. Figures from reports/figures.json at input transition 0.04 ns and load 8 fF; 'vs kit' are ratios ours / kit (area, worse edge delay, energy per cycle) against the kit cell simulated in the same tt session (schematic netlist; ours PEX); 'targets missed': issue 5's targets (char/targets.yaml) this cell misses, with the reason on its datasheet.
+Written by `make` (ugdc summary). DRC 'taps': the cell between two sky130_fd_sc_hs__tapvpwrvgnd_1; 'array': the two-row abutment array with itself, flipped, and kit cells. Figures from reports/figures.json at input transition 0.04 ns and load 8 fF; 'vs kit' are ratios ours / kit (area, worse edge delay, energy per cycle) against the kit cell simulated in the same tt session (schematic netlist; ours PEX); 'targets missed': the library's targets (char/targets.yaml) this cell misses, with the reason on its datasheet.
 
 | cell | area um^2 | Magic DRC taps / array | KLayout DRC taps / array | LVS | audit | tt rise / fall ns | ss rise / fall ns | input cap fF (tt) | energy / cycle fJ (tt) | min VDDL V (ss) | vs kit: area, delay, energy | targets missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

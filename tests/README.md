@@ -156,6 +156,8 @@ exist, and every row must have both kinds of control.
 | no release while the list has a row | zero rows | test_unmet.py::test_release_refused_while_rows_remain | test_unmet.py::test_release_refused_while_rows_remain | test_unmet.py::test_release_refused_while_rows_remain | test_unmet.py::test_release_refused_when_the_list_cannot_be_made |
 | nothing skipped or expected to fail | zero markers, zero skipped reports | test_unmet.py::test_nothing_in_the_tests_is_skipped_or_expected_to_fail | test_unmet.py::test_each_forbidden_marker_is_found<br>test_unmet.py::test_a_skipped_test_fails_the_run | test_unmet.py::test_each_forbidden_marker_is_found<br>test_unmet.py::test_a_skipped_test_fails_the_run | test_unmet.py::test_a_folder_without_tests_is_an_error |
 | the README's 2-core `make test` minutes are the CI benchmark's | the report's minutes, rounded | test_unmet.py::test_readme_states_the_two_core_test_time | test_unmet.py::test_readme_minutes_one_off_either_way_are_caught | test_unmet.py::test_readme_minutes_one_off_either_way_are_caught | test_unmet.py::test_a_times_report_without_its_figures_is_caught |
+| no product switch plants a fault; every planted code bug a patch file | the listed (module, function, parameter) switches absent; no product parameter, variable, docstring clause or comment speaks of planting (the scan of tests/test_patches.py); every patch starts with its deliberate-test-bug lines, is applied by a test, to a copy, and fits the checkout exactly (no fuzz) | test_patches.py::test_no_listed_switch_exists<br>test_patches.py::test_no_product_switch_plants_a_fault<br>test_patches.py::test_every_patch_says_it_is_a_deliberate_test_bug<br>test_patches.py::test_every_patch_is_applied_by_a_test | test_patches.py::test_the_scan_passes_what_is_no_switch<br>test_patches.py::test_the_applier_at_its_limits | test_patches.py::test_the_scan_finds_each_switch_form<br>test_patches.py::test_the_applier_at_its_limits | test_patches.py::test_every_patch_fits_the_checkout<br>test_patches.py::test_the_applier_at_its_limits |
+| a fault without a site on a cell is a row of "Faults without a site" | a cell without a site has a row, a cell with one has none | test_faults.py::test_only_contact_of_a_node_removed_fails_lvs<br>test_faults.py::test_inner_node_cut_fails_lvs<br>test_faults.py::test_two_inputs_swapped_fail_lvs | test_faults.py::test_the_site_table_both_ways | test_faults.py::test_the_site_table_both_ways | test_faults.py::test_a_site_table_missing_or_garbled_is_no_row |
 | this table: every test named exists, every row has both controls | zero problems | test_gates.py::test_every_gate_has_both_controls | test_gates.py::test_planted_tables | test_gates.py::test_planted_tables | test_gates.py::test_a_table_of_the_old_columns_is_no_table<br>test_gates.py::test_planted_tables |
 
 ## Faults without a site
@@ -173,3 +175,4 @@ could be planted there.
 | tap_vddl, fill_vddl | two inputs swapped | no input pin |
 | ls_hl_1, ls_hl_2, ls_hl_4, ls_lh_1, ls_lh_2, ls_lh_4, ls_lh_8, lsclk_hl_2, lsclk_hl_4, lsclk_lh_2, lsclk_lh_4, lsclk_lh_8 | two inputs swapped | one input pin (A): the inner node cut is this cell's case of the specification's "two inputs of an asymmetric cell swapped or an inner node cut" |
 | tap_vddl | device size just past the tolerance | no device |
+| tap_vddl, fill_vddl | Liberty delay halved | no timing arc: no signal pin, the Liberty group holds area and pg_pins only |

@@ -76,7 +76,7 @@ In our own row, sky130_fd_sc_hs__or2_4 is 14.39 um^2.
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
-## Targets (issue 5; char/targets.yaml)
+## Targets (the library's; char/targets.yaml)
 
 | target | measured | limit | verdict |
 |---|---|---|---|

@@ -111,7 +111,7 @@ Minimum per Liberty PVT (the table's conditions it covers):
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
-## Targets (issue 5; char/targets.yaml)
+## Targets (the library's; char/targets.yaml)
 
 | target | measured | limit | verdict |
 |---|---|---|---|

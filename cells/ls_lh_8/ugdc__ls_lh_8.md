@@ -154,7 +154,7 @@ Driver hs inv_4; stated VDDL_MIN 1.00 V; 30 of 30 conditions pass; settled by 10
 
 The kit's netlists are schematic (no parasitics); ours are Magic PEX. A kit cell may be outside its own rated supply range here (see its Liberty); '-' is a figure it did not reach.
 
-## Targets (issue 5; char/targets.yaml)
+## Targets (the library's; char/targets.yaml)
 
 | target | measured | limit | verdict |
 |---|---|---|---|
