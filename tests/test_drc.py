@@ -40,14 +40,20 @@ def both_decks(gds, top):
     return drc.magic(gds, top), drc.klayout(gds, top)
 
 
+def taps_layout():
+    """Every cell between two kit taps, apart from each other, in one layout: (its GDS,
+    {cell's GDS name: its box}); one run of each deck, read per cell (per_instance)."""
+    return benches.each_between_taps([benches._own(c) for c in all_cells()], "drc_taps_all")
+
+
 @pytest.fixture(scope="module", autouse=True)
 def decks_in_a_pool():
-    """Both decks on the abutment array's layouts (the longest runs, first) and on every
-    cell between taps, in a pool of the usable cores, one layout a job; the tests below
-    read the results back (drc keeps a result no older than its layout and deck) and name
-    a failing layout."""
+    """Both decks on the abutment array's layouts and on the layout of every cell between
+    taps, in a pool of the usable cores, one layout a job; the tests below read the
+    results back (drc keeps a result no older than its layout and deck) and name a
+    failing layout."""
     jobs = [(g, g.stem) for g in all_cells_array()]
-    jobs += [(benches.between_taps(c), f"drc_taps_{c}") for c in all_cells()]
+    jobs.append((taps_layout()[0], "drc_taps_all"))
 
     def run(job):
         try:
@@ -58,14 +64,25 @@ def decks_in_a_pool():
         list(pool.map(run, jobs))
 
 
-def test_between_taps_magic(cell):
-    n, rules = drc.magic(benches.between_taps(cell), f"drc_taps_{cell}")
-    assert n == 0, rules
+@pytest.fixture(scope="module")
+def between_taps():
+    """({cell's GDS name: box}, Magic's errors, KLayout's errors) of the layout of every
+    cell between taps."""
+    g, boxes = taps_layout()
+    return (boxes, *drc.located(g, g.stem))
 
 
-def test_between_taps_klayout(cell):
-    n, rules = drc.klayout(benches.between_taps(cell), f"drc_taps_{cell}")
-    assert n == 0, rules
+def test_between_taps_magic(cell, between_taps):
+    """No Magic error in the cell's place, nor outside every cell's place."""
+    boxes, magic, _ = between_taps
+    got = per_instance(boxes, magic)
+    assert not got.get(cell_name(cell)) and None not in got, got
+
+
+def test_between_taps_klayout(cell, between_taps):
+    boxes, _, klayout = between_taps
+    got = per_instance(boxes, klayout)
+    assert not got.get(cell_name(cell)) and None not in got, got
 
 
 def test_array_of_all_cells():
@@ -465,8 +482,6 @@ def test_missing_kit_is_an_error(tmp_path, monkeypatch, tool, missing, kit):
 # the layers a spacing fault may be cut on, in order: the width rule its facing edges
 # must overlap by, the spacing rule (the deck's name), Magic's name of that rule
 SPACING = {"li": ("li.1", "li.3", "li.3"), "m1": ("m1.1", "m1.2", "met1.2")}
-# cells without a site on any layer of SPACING: cell -> why (none today)
-NO_SITE = {}
 
 
 def _shapes(cell, layer) -> list:
@@ -580,10 +595,13 @@ def per_instance(boxes, errors) -> dict:
 
 
 def test_every_cell_has_a_site_for_the_spacing_fault(spacing_cut):
-    """Every cell has a site on a layer of SPACING, but those NO_SITE names with the
-    reason; a cell without one is named here, never left out of the fault quietly."""
+    """Every cell has a site on a layer of SPACING, but those tests/README.md's table of
+    faults without a site names with the reason; a cell without one is named here, never
+    left out of the fault quietly."""
+    from test_faults import sited
     sites, _ = spacing_cut
-    assert {c for c, s in sites.items() if s is None} == set(NO_SITE), sites
+    for c, s in sites.items():
+        sited(c, "spacing cut below the rule", s)
 
 
 def test_every_cell_with_a_spacing_cut_below_the_rule_is_caught(spacing_cut):

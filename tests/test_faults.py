@@ -83,26 +83,50 @@ def _lvs_of(cell, gds):
     return lvs.run(cell, layout=lay)
 
 
-def test_only_contact_of_a_node_removed_fails_lvs(cell, tmp_path):
-    site = damage.only_contact(cell, ports(cell), tmp_path)
-    if sited(cell, "only contact of a node removed", site):
-        r = _lvs_of(cell, site[0])
-        assert not r.match, (site[1], r.messages)
+LAYOUT_FAULTS = {
+    "only contact of a node removed": lambda c, d: damage.only_contact(c, ports(c), d),
+    "inner node cut": lambda c, d: damage.inner_cut(c, ports(c), d),
+    # the labels of a cell's first two inputs trade places in a copy of its layout
+    "two inputs swapped": lambda c, d: (damage.swap_labels(c, *spec(c).inputs[:2], d),
+                                        spec(c).inputs[:2]) if len(spec(c).inputs) >= 2
+    else None}
 
 
-def test_inner_node_cut_fails_lvs(cell, tmp_path):
-    site = damage.inner_cut(cell, ports(cell), tmp_path)
-    if sited(cell, "inner node cut", site):
-        r = _lvs_of(cell, site[0])
-        assert not r.match, (site[1], r.messages)
+@pytest.fixture(scope="module")
+def damaged(tmp_path_factory):
+    """{(cell, fault): None (no site) or (site, LVS result of the damaged copy)}: each
+    copy drawn, extracted and compared in a pool of the usable cores."""
+    from concurrent.futures import ThreadPoolExecutor
+    from ugdc.cells import all_cells
+    from ugdc.char.engine import workers
+    root = tmp_path_factory.mktemp("damaged")
+
+    def one(job):
+        cell, fault = job
+        site = LAYOUT_FAULTS[fault](cell, root / cell / fault.replace(" ", "_"))
+        return job, site and (site[1], _lvs_of(cell, site[0]))
+    jobs = [(c, f) for c in all_cells() for f in LAYOUT_FAULTS]
+    with ThreadPoolExecutor(workers()) as pool:
+        return dict(pool.map(one, jobs))
 
 
-def test_two_inputs_swapped_fail_lvs(cell, tmp_path):
-    """The labels of a cell's first two inputs trade places in a copy of its layout."""
-    ins = spec(cell).inputs
-    if sited(cell, "two inputs swapped", ins[:2] if len(ins) >= 2 else None):
-        r = _lvs_of(cell, damage.swap_labels(cell, ins[0], ins[1], tmp_path))
-        assert not r.match, r.messages
+def _caught(damaged, cell, fault):
+    got = damaged[cell, fault]
+    if sited(cell, fault, got):
+        site, r = got
+        assert not r.match, (site, r.messages)
+
+
+def test_only_contact_of_a_node_removed_fails_lvs(cell, damaged):
+    _caught(damaged, cell, "only contact of a node removed")
+
+
+def test_inner_node_cut_fails_lvs(cell, damaged):
+    _caught(damaged, cell, "inner node cut")
+
+
+def test_two_inputs_swapped_fail_lvs(cell, damaged):
+    _caught(damaged, cell, "two inputs swapped")
 
 
 def _swapped_subckt(src: Path, name: str, dest: Path) -> Path:
