@@ -97,11 +97,13 @@ counts; a hang is CI's to catch). Speed figures are benchmarks, whose misses are
 the unmet list: `make bench-ci` clones HEAD, runs `.ci/run` there on two cores with an
 empty HOME and writes the time of each test file to `reports/ci-times.md`; of the last
 `make char`: `reports/char-times.md`. The last benchmark, on 2 cores (`taskset -c 0,1 bash
-.ci/run`, fresh clone): `make test` took 40 min (`.ci/run` adds the venv set-up); a test holds this
+.ci/run`, fresh clone): `make test` took 49 min (`.ci/run` adds the venv set-up); a test holds this
 figure to the report. Seeds are fixed everywhere: the detailed router's (`OR_SEED` in
-both block configs), the gate-level testbenches' `$random(seed)`, and `.option seed=N` for
+both block configs and in the user design's of tests/cases/orfs_user/, with the router's
+iteration limit), the gate-level testbenches' `$random(seed)`, and `.option seed=N` for
 any Monte Carlo deck (studies/mc.py; `set rndseed` does not repeat in ngspice 45). The
-tests' gates and their controls just inside and just past each limit: `tests/README.md`.
+tests' gates and their controls just inside and just past each limit, and on garbled
+input: `tests/README.md`.
 `UGDC_JOBS=N` sets the characterization pool's size (default: the usable cores).
 
 ## Layout: why not the flexcell canvas

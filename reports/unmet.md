@@ -33,7 +33,7 @@ Every item of the brief not built yet (brief.yaml) and every stated goal (char/t
 | lsclk_lh_8 | duty-cycle error of a 50 % clock, VDDL points at tt and ss (% points) | 3.92 | <= 2 | the duty error is the rising edge at the low end of VDDL at ss (see the table above and the plot): there MN1 is in weak inversion and the rise delay grows several-fold while the falling edge (MN2, then VPWR-only stages) does not. Within 2 points wherever the table shows it; a user needing a 50 % clock at ss should keep VDDL where it does. |
 | flow | Liberty files x cells left out (a cell's minimum at the file's PVT above the file's VDDL; every file at or above its PVT's hs floor) | 42 | <= 0 | every PVT now has a point at its hs floor (the kit's own VDDL logic, rounded up), and a cell is in a file only at or above its own minimum at that PVT (mismatch included): the low-to-high shifters stop above the floor (reports/minvddl.md gives the gap at every condition; below the device bound no shifter of our devices can switch), so the floor points and some points above them leave them out. A cell cannot be stated where it does not work; this closes only with shifters that reach the floor. |
 | flow | `make char` wall time (s), 2 cores | 726 | <= 360 | the 6-minute figure was set for two corners (tt, ss) and 16 cells; make char now characterizes twelve (PVT, VDDL) points (issue 14) and more cells, the pin power and the max-capacitance probe included; the engine got faster (no reset between transients, transients cut after the last arc, the model library trimmed to each deck's bins) but not by as much as the work grew. |
-| flow | `make test` wall time (s), 2 cores | 2.41e+03 | <= 1800 | the suite characterizes twelve points of 30 cells from scratch (test_char's fixture), sweeps every shifter's minimum VDDL over 30 conditions (test_minvddl), measures every cell again on the independent bench at three points (test_indep), runs two blocks through the whole flow (every cell; the UPF block) and a user's design through the ORFS fragment with and without it (test_orfs); on two cores those are most of the time (reports/ci-times.md, per stage), and they keep both cores busy; the DRC decks and the user design's two flows now run side by side. The same machine, with no other load, has given 2-core runs of nearly the same commit that differ by half the shortest, most of it in the ngspice stages: the machine counts as much as the suite. |
+| flow | `make test` wall time (s), 2 cores | 2.92e+03 | <= 1800 | the suite characterizes twelve points of 30 cells from scratch (test_char's fixture), sweeps every shifter's minimum VDDL over 30 conditions (test_minvddl), measures every cell again on the independent bench at three points (test_indep), runs two blocks through the whole flow (every cell; the UPF block) and a user's design through the ORFS fragment with and without it (test_orfs); on two cores those are most of the time (reports/ci-times.md, per stage), and they keep both cores busy; the DRC decks and the user design's two flows now run side by side. The same machine, with no other load, has given 2-core runs of nearly the same commit that differ by half the shortest, most of it in the ngspice stages: the machine counts as much as the suite. |
 | flow | bench-char: pool faster than one process per point by, 2 cores | 5.63 | >= 30 | the baseline, one ngspice process per (cell, point), loads the same model library as the pool, trimmed to the bins of the deck's transistors: a process now starts and loads its models in a fraction of a second (the report states it), so the per-process overhead the 30x was set against (a full library load per point) is gone from both sides, and one process per point costs little more than the pool. |
 | independent bench | calibration: hs_clkbuf_2 tt rise_transition X<-A at slew 0.13172 ns, load 0.05657 pF (foundry / bench) | +17.5% | within 15 % | the foundry's clkbuf_2 pull-up is weaker, relative to its buf_1's, than its own layout allows: its GDS holds two of buf_1's output pfets and the models give twice buf_1's drive, while the foundry's rise-transition slopes at large loads give about one and a half; the fall edges, buf_1, and every other entry agree. No condition of the bench (input ramp, load, extraction with or without resistance) changes the ratio of two cells' pull-ups: the foundry's tables came from other models and extraction. |
 | independent bench | calibration: hs_clkbuf_2 tt rise_transition X<-A at slew 1.5 ns, load 0.35025 pF (foundry / bench) | +17.2% | within 15 % | the foundry's clkbuf_2 pull-up is weaker, relative to its buf_1's, than its own layout allows: its GDS holds two of buf_1's output pfets and the models give twice buf_1's drive, while the foundry's rise-transition slopes at large loads give about one and a half; the fall edges, buf_1, and every other entry agree. No condition of the bench (input ramp, load, extraction with or without resistance) changes the ratio of two cells' pull-ups: the foundry's tables came from other models and extraction. |

@@ -4,13 +4,19 @@ Every pass/fail limit the tests hold (a gate) has controls: a case just inside t
 that must pass, and a case just past it, on each side and of each kind, that must fail. A
 gate with only a far-past case (a spacing of 0.10 against a rule of 0.17) is not enough:
 the just-past case proves the check bites at the limit itself, the just-inside one that it
-does not bite early.
+does not bite early. A check over several items (rules, decks, layers, devices, pins,
+arcs, supplies, cases) also has a case with one item just past and every other just
+inside, for each side of the limit. And a check that cannot run fails: each gate has a
+case that removes or garbles its input (a missing file, a report cut short or without its
+verdict or section, an unparsed line, a tool missing from PATH, a kit file missing under
+`PDK_ROOT=nokit`), which must be an error, never a pass, a zero or a skip.
 
 One row per gate: what is held, its limit (where the number comes from: a rule by name, a
 table, a tolerance in the code), the test that holds the product to it, and the tests
 that are its controls (`file::test`, a parametrized test by its function name; several
-separated by `<br>`). `tests/test_gates.py` reads these tables: every test named must
-exist, and every row must have both kinds of control.
+separated by `<br>`): just inside, just past, and on garbled input. `tests/test_gates.py`
+reads these tables: every test named must exist, and every row must have all three kinds
+of control.
 
 ## Layout: DRC, LVS, LEF, taps, antenna, XOR, extraction, audit
 
