@@ -149,6 +149,21 @@ def assert_planted_gds_caught(design: Design, tmp_path, past=tuple(PLANTED_RULES
 
 # ---- the block's GDS DRC on garbled input ------------------------------------------------
 
+GARBLES = ["gds cut short", "magic result cut short", "klayout report cut short",
+           "magic missing from PATH"]
+
+
+def assert_garbled_gds_drc_fails(design: Design, tmp_path, how: str, monkeypatch):
+    """garbled_gds_drc(): a one-line error, never a count of 0."""
+    from ugdc.errors import UgdcError
+    try:
+        garbled_gds_drc(design, tmp_path, how, monkeypatch)
+    except UgdcError as e:
+        assert "\n" not in str(e), e
+        return
+    raise AssertionError(f"{how}: the block's GDS DRC gave a result")
+
+
 def garbled_gds_drc(design: Design, tmp_path, how: str, monkeypatch):
     """block.gds_drc on a copy of design under tmp_path with one input garbled: the routed
     GDS cut short; Magic's result or KLayout's report (the design's own, current, beside

@@ -10,8 +10,8 @@ import pytest
 
 import patches
 from block_plants import (PLANTED_RULES, assert_case_caught, cut_field, dropped,
-                          garbled_gds_drc, grid_dbu, odb_cut_short, planted_gds_runs,
-                          router_controls)
+                          GARBLES, assert_garbled_gds_drc_fails, grid_dbu, odb_cut_short,
+                          planted_gds_runs, router_controls)
 from garble import path_without
 from ugdc import block
 from ugdc.block import timing, vddl
@@ -268,14 +268,11 @@ def test_gds_drc_catches_one_layer_alone(planted_gds, rule):
     assert_case_caught(planted_gds[(rule,)], (rule,))
 
 
-@pytest.mark.parametrize("how", ["gds cut short", "magic result cut short",
-                                 "klayout report cut short", "magic missing from PATH"])
+@pytest.mark.parametrize("how", GARBLES)
 def test_gds_drc_fails_on_garbled_input(built, tmp_path, monkeypatch, how):
-    """The routed GDS cut short, a deck's result cut short, or Magic missing: a one-line
-    error, never a count of 0 (copies under tmp_path; no deck runs)."""
-    with pytest.raises(UgdcError) as e:
-        garbled_gds_drc(block.common.FIRST, tmp_path, how, monkeypatch)
-    assert "\n" not in str(e.value), e.value
+    """The routed GDS cut short, a deck's result cut short, or Magic missing (copies
+    under tmp_path; no deck runs)."""
+    assert_garbled_gds_drc_fails(block.common.FIRST, tmp_path, how, monkeypatch)
 
 
 def test_lvs_matches(built):

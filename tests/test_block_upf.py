@@ -13,8 +13,8 @@ import pytest
 
 import patches
 from block_plants import (PLANTED_RULES, assert_case_caught, cut_field, dropped,
-                          garbled_gds_drc, grid_dbu, odb_cut_short, planted_gds_runs,
-                          router_controls)
+                          GARBLES, assert_garbled_gds_drc_fails, grid_dbu, odb_cut_short,
+                          planted_gds_runs, router_controls)
 from garble import path_without
 from ugdc import block, paths
 from ugdc.errors import UgdcError
@@ -282,26 +282,21 @@ def planted_gds(built, tmp_path_factory):
 
 
 def test_gds_drc_catches_one_grid_step(planted_gds):
-    """A copy of 6_final.gds with met1 and met2 squares one grid step inside their
-    spacing rule (caught by both decks) and at exactly the rule (not caught)."""
+    """As the first block's (tests/test_block.py), on this block's GDS."""
     assert_case_caught(planted_gds[tuple(PLANTED_RULES)], tuple(PLANTED_RULES))
 
 
 @pytest.mark.parametrize("rule", list(PLANTED_RULES))
 def test_gds_drc_catches_one_layer_alone(planted_gds, rule):
-    """One layer's pair one grid step inside its spacing rule, the other layer's pair
-    exactly at its rule: both decks find that rule alone."""
+    """As the first block's, on this block's GDS."""
     assert_case_caught(planted_gds[(rule,)], (rule,))
 
 
-@pytest.mark.parametrize("how", ["gds cut short", "magic result cut short",
-                                 "klayout report cut short", "magic missing from PATH"])
+@pytest.mark.parametrize("how", GARBLES)
 def test_gds_drc_fails_on_garbled_input(built, tmp_path, monkeypatch, how):
-    """The routed GDS cut short, a deck's result cut short, or Magic missing: a one-line
-    error, never a count of 0 (copies under tmp_path; no deck runs)."""
-    with pytest.raises(UgdcError) as e:
-        garbled_gds_drc(BASE, tmp_path, how, monkeypatch)
-    assert "\n" not in str(e.value), e.value
+    """The routed GDS cut short, a deck's result cut short, or Magic missing (copies
+    under tmp_path; no deck runs)."""
+    assert_garbled_gds_drc_fails(BASE, tmp_path, how, monkeypatch)
 
 
 def test_lvs_matches(lay):
