@@ -1,16 +1,21 @@
 """Planted copies of a routed design's results, shared by the block tests (test_block,
 test_block_upf, test_orfs): the router's log and DRC report with one violation, and the
-final GDS with shapes just past and just inside two rules. Every copy goes under the
+final GDS with shapes just past and just inside two rules; a netlist with two nets or two
+ports swapped. Every copy goes under the
 test's tmp_path; the design's own results are only read."""
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import gdstk
 
 from garble import path_without
+
 from ugdc import drc, paths, tech
 from ugdc.block.common import Design
+from ugdc.errors import UgdcError
+from ugdc.fsio import write_text_atomic
 
 # A DRC report entry as the detailed router writes it (one violation)
 DRC_ENTRY = ("violation type: Short\n"
@@ -217,3 +222,32 @@ def odb_cut_short(design: Design, tmp_path, monkeypatch):
     odb = design.results() / "6_final.odb"
     odb.write_bytes(data[:len(data) // 2])
     return odb
+
+
+# ---- damaged copies of a block's netlist ------------------------------------------------
+
+def swap_nets(src: Path, a: str, b: str, dest: Path) -> Path:
+    """A copy of a Verilog netlist with every connection to nets a and b exchanged: the
+    LVS and simulation checks must fail it."""
+    text = src.read_text()
+    tok = "\0UGDC\0"
+    for x, y in ((a, tok), (b, a), (tok, b)):
+        text = text.replace(f"({x})", f"({y})")
+    if text == src.read_text():
+        raise UgdcError(f"no connection to {a} or {b} in {src.name}")
+    write_text_atomic(dest, text)
+    return dest
+
+
+def swap_ports(src: Path, top: str, a: str, b: str, dest: Path) -> Path:
+    """A copy of a Verilog netlist with ports a and b exchanged in module top's header,
+    every connection as it was: the port order check must fail it."""
+    text = src.read_text()
+    m = re.search(rf"^\s*module\s+{re.escape(top)}\s*\((.*?)\)\s*;", text, re.S | re.M)
+    names = [x.strip() for x in m.group(1).split(",")] if m else []
+    if a not in names or b not in names:
+        raise UgdcError(f"{src.name}: no ports {a} and {b} in module {top}'s header")
+    i, j = names.index(a), names.index(b)
+    names[i], names[j] = b, a
+    write_text_atomic(dest, text[:m.start(1)] + ", ".join(names) + text[m.end(1):])
+    return dest

@@ -11,7 +11,7 @@ import pytest
 import patches
 from block_plants import (PLANTED_RULES, assert_case_caught, cut_field, dropped,
                           GARBLES, assert_garbled_gds_drc_fails, grid_dbu, odb_cut_short,
-                          planted_gds_runs, router_controls)
+                          planted_gds_runs, router_controls, swap_nets)
 from garble import path_without
 from ugdc import block
 from ugdc.block import timing, vddl
@@ -281,7 +281,7 @@ def test_lvs_matches(built):
 
 
 def test_lvs_catches_swapped_inputs(built, tmp_path):
-    bad = block.swap_nets(block.power_netlist(), "d_l[0]", "d_l[1]", tmp_path / "swapped.v")
+    bad = swap_nets(block.power_netlist(), "d_l[0]", "d_l[1]", tmp_path / "swapped.v")
     lay = block.out_dir() / "lvs" / "layout" / f"{block.DESIGN}.spice"
     r = block.lvs(verilog=bad, layout=lay if lay.is_file() else None)
     assert not r.match
@@ -309,20 +309,20 @@ def test_sim_verdict_at_its_limits(simmed):
 
 
 def test_sim_catches_swapped_inputs(built, tmp_path):
-    bad = block.swap_nets(block.final("6_final.v"), "d_l[0]", "d_l[1]", tmp_path / "swapped.v")
+    bad = swap_nets(block.final("6_final.v"), "d_l[0]", "d_l[1]", tmp_path / "swapped.v")
     assert block.sim(bad).kinds["q"] > 0
 
 
 def test_sim_catches_swapped_isolation_enables(built, tmp_path):
     """isoand on SLEEP and isoor/isoclk on SLEEP_B: the clamps and clk_o go wrong."""
-    bad = block.swap_nets(block.final("6_final.v"), "iso_sleep", "iso_sleep_b",
+    bad = swap_nets(block.final("6_final.v"), "iso_sleep", "iso_sleep_b",
                           tmp_path / "swapped.v")
     r = block.sim(bad)
     assert r.kinds["clamp"] > 0 and r.kinds["clk_o"] > 0, r.kinds
 
 
 def test_sim_catches_swapped_vddl_outputs(built, tmp_path):
-    bad = block.swap_nets(block.final("6_final.v"), "q_l[0]", "q_l[1]", tmp_path / "swapped.v")
+    bad = swap_nets(block.final("6_final.v"), "q_l[0]", "q_l[1]", tmp_path / "swapped.v")
     assert block.sim(bad).kinds["q_l"] > 0
 
 

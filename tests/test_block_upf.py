@@ -14,7 +14,7 @@ import pytest
 import patches
 from block_plants import (PLANTED_RULES, assert_case_caught, cut_field, dropped,
                           GARBLES, assert_garbled_gds_drc_fails, grid_dbu, odb_cut_short,
-                          planted_gds_runs, router_controls)
+                          planted_gds_runs, router_controls, swap_nets)
 from garble import path_without
 from ugdc import block, paths
 from ugdc.errors import UgdcError
@@ -305,7 +305,7 @@ def test_lvs_matches(lay):
 
 
 def test_lvs_catches_swapped_inputs(lay, tmp_path):
-    bad = block.swap_nets(lvs_netlist(lay), "rst", "hold_in", tmp_path / "swapped.v")
+    bad = swap_nets(lvs_netlist(lay), "rst", "hold_in", tmp_path / "swapped.v")
     extracted = BASE.out_dir() / "lvs" / "layout" / f"{BASE.name}.spice"
     r = block.lvs(verilog=bad, layout=extracted if extracted.is_file() else None, design=BASE)
     assert not r.match
@@ -338,13 +338,13 @@ def test_sim_verdict_at_its_limits(simmed):
 def test_sim_catches_swapped_controls(lay, tmp_path):
     """iso and hold_in exchanged: the clamps land on the wrong cycles and the LFSR stops
     on others."""
-    bad = block.swap_nets(gatesim.flat_netlist(BASE, lay), "iso", "hold_in", tmp_path / "x.v")
+    bad = swap_nets(gatesim.flat_netlist(BASE, lay), "iso", "hold_in", tmp_path / "x.v")
     r = gatesim.sim(bad)
     assert r.kinds["q"] + r.kinds["clamp"] > 0, r.kinds
 
 
 def test_sim_catches_swapped_outputs(lay, tmp_path):
-    bad = block.swap_nets(gatesim.flat_netlist(BASE, lay), "q[0]", "q[1]", tmp_path / "x.v")
+    bad = swap_nets(gatesim.flat_netlist(BASE, lay), "q[0]", "q[1]", tmp_path / "x.v")
     assert gatesim.sim(bad).kinds["q"] > 0
 
 

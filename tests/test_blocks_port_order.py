@@ -7,6 +7,7 @@ file runs after tests/test_block.py and tests/test_block_upf.py); orfs_user's ca
 tests/test_orfs.py. No flow and no extraction runs: netgen on a copy of the schematic."""
 from pathlib import Path
 
+from block_plants import swap_ports
 from ugdc import block
 from ugdc.block.common import FIRST, Design
 from ugdc.errors import UgdcError
@@ -24,7 +25,7 @@ def assert_swapped_ports_fail(design: Design, schematic: Path, tmp_path):
     ports = block.verilog_ports(schematic, design.name)
     assert block.port_order(lay, ports, design.name) == [], "the extraction's own order"
     first, second = ports[0], next(p for p in ports if p.split("[")[0] != ports[0])
-    bad = block.swap_ports(schematic, design.name, first.split("[")[0],
+    bad = swap_ports(schematic, design.name, first.split("[")[0],
                            second.split("[")[0], tmp_path / "ports_swapped.v")
     swapped = block.verilog_ports(bad, design.name)
     assert sorted(swapped) == sorted(ports) and swapped != ports

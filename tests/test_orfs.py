@@ -15,7 +15,7 @@ import subprocess
 import gdstk
 import pytest
 
-from block_plants import assert_planted_gds_caught, grid_dbu, router_controls
+from block_plants import assert_planted_gds_caught, grid_dbu, router_controls, swap_nets
 from ugdc import block, paths, vddlcheck
 from ugdc.block.common import Design
 from ugdc.block.gdsdrc import read_top
@@ -178,7 +178,7 @@ def test_lvs_catches_swapped_inputs(user, tmp_path):
     """One swapped pair of connections (d_l[0] and d_l[1]) in the routed netlist, against
     the same extraction: no match."""
     good = USER.out_dir() / "lvs" / f"{USER.name}.pwr.v"
-    bad = block.swap_nets(good if good.is_file() else block.power_netlist(USER),
+    bad = swap_nets(good if good.is_file() else block.power_netlist(USER),
                           "d_l[0]", "d_l[1]", tmp_path / "swapped.v")
     lay = USER.out_dir() / "lvs" / "layout" / f"{USER.name}.spice"
     r = block.lvs(verilog=bad, layout=lay if lay.is_file() else None, design=USER)

@@ -8,7 +8,7 @@ describes one of a function's parameters as a plant (a clause naming the paramet
 `name:`, `name (` or `name =`, that speaks of planting); no script template (a string
 constant of several lines that is no docstring, as the Tcl the switches fed) and no
 comment in ugdc/ speaks of planting. It does not judge a function whose whole purpose is
-a damaged copy of its input data (ugdc.damage, block.swap_nets): that is no switch in a
+a damaged copy of its input data (ugdc.damage): that is no switch in a
 check, which reads the copy as it would any input. And every patch: its first lines say
 it is a deliberate test bug and which test plants it, that test names the patch, and it
 still fits the file it changes."""
@@ -120,12 +120,12 @@ def test_the_scan_finds_each_switch_form(source, what):
 @pytest.mark.parametrize("source", [
     'def f(sdc=None):\n    """STA. sdc: the constraints to check (default 6_final.sdc)."""\n',
     'def f(a, b):\n    """A copy with nets a and b exchanged (a planted fault for LVS)."""\n',
-    '"""Module. Planted faults of the brief are listed."""\nX = "planted fault"\n',
+    '"""Module. Planted faults of the specification are listed."""\nX = "planted fault"\n',
     "# the implant bands\nX = 1\n",
     'def f(default=None):\n    """default: what is used when nothing is given."""\n'])
 def test_the_scan_passes_what_is_no_switch(source):
     """Just inside: a parameter described without planting, a function whose purpose is
-    a damaged copy of its data, a docstring or one-line string of the brief's vocabulary,
+    a damaged copy of its data, a docstring or one-line string of the specification's vocabulary,
     an implant."""
     assert switch_problems(source, "ok.py") == []
 

@@ -89,7 +89,7 @@ def klayout(gds: Path, top: str) -> tuple:
 def _klayout(gds: Path, top: str) -> tuple:
     report = reports(gds)[1].resolve()
     if fresh([report], [gds, paths.klayout_deck()]):
-        return parse_lyrdb(report, located=True)
+        return parse_lyrdb(report)
     report.unlink(missing_ok=True)
     with atomic(report) as tmp:        # a deck that stops half-way leaves no report
         cmd = [paths.tool("klayout"), "-b", "-r", str(paths.klayout_deck()),
@@ -100,7 +100,7 @@ def _klayout(gds: Path, top: str) -> tuple:
         if p.returncode != 0 or not tmp.is_file():
             raise UgdcError(f"klayout drc on {gds.name} failed (exit {p.returncode}): "
                             f"{_last_line(p)}")
-    return parse_lyrdb(report, located=True)
+    return parse_lyrdb(report)
 
 
 def clean(magic_result: tuple, klayout_result: tuple) -> bool:
@@ -167,10 +167,10 @@ def _trans(text: str):
     return lambda x, y: (mag * (c * x + s * y) + dx, mag * (s * x - c * y) + dy)
 
 
-def parse_lyrdb(report: Path, located: bool = False) -> tuple:
-    """(count, {rule: count}) of a KLayout report database, and with located=True also
-    [(rule, box)] with each error's box in the top cell (an error KLayout reports in a
-    subcell once for each placement of that cell). A report that is no whole report
+def parse_lyrdb(report: Path) -> tuple:
+    """(count, {rule: count}, [(rule, box)]) of a KLayout report database, each error's
+    box in the top cell (an error KLayout reports in a subcell once for each placement
+    of that cell). A report that is no whole report
     database (unreadable XML, no categories, cells or items section, an item of an
     undeclared rule or without a location) is an error."""
     def bad(why):
@@ -206,12 +206,10 @@ def parse_lyrdb(report: Path, located: bool = False) -> tuple:
         if rule not in declared:
             raise bad(f"an error of an undeclared rule {rule!r}")
         rules[rule] = rules.get(rule, 0) + 1
-        if located:
-            pts = _points(" ".join(v.text or "" for v in it.iter("value")))
-            if not pts:
-                raise bad(f"an error of {rule} without a location")
-            for q in in_top(it.findtext("cell"), pts):
-                xs, ys = [p[0] for p in q], [p[1] for p in q]
-                boxes.append((rule, (min(xs), min(ys), max(xs), max(ys))))
-    count = sum(rules.values())
-    return (count, rules, boxes) if located else (count, rules)
+        pts = _points(" ".join(v.text or "" for v in it.iter("value")))
+        if not pts:
+            raise bad(f"an error of {rule} without a location")
+        for q in in_top(it.findtext("cell"), pts):
+            xs, ys = [p[0] for p in q], [p[1] for p in q]
+            boxes.append((rule, (min(xs), min(ys), max(xs), max(ys))))
+    return sum(rules.values()), rules, boxes

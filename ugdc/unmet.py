@@ -186,7 +186,7 @@ def brief_rows(brief=None, cells_dir=None, lib_dir=None, tests_dir=None) -> list
     lacking = [k for k in ("cells", "views", "liberty_corners", "faults")
                if not isinstance(b, dict) or not isinstance(b.get(k), (dict, list))]
     if lacking:
-        raise UgdcError(f"{src}: no {', '.join(lacking)} (the brief's items cannot be listed)")
+        raise UgdcError(f"{src}: no {', '.join(lacking)} (the specification's items cannot be listed)")
     cells_dir = cells_dir or paths.CELLS
     lib_dir = lib_dir or paths.REPO / "lib"
     tests_dir = tests_dir or paths.REPO / "tests"

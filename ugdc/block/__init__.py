@@ -22,8 +22,7 @@ from .common import (BLOCK, CONFIG, DESIGN, HS_GDS, HS_LIB, LIB,
                      NUM_CORES, PHYSICAL, final, logs, out_dir, reports, results)
 from .gatesim import TESTBENCH, SimResult, _vexpr, liberty_models, sim
 from .gdsdrc import ROUTING, check_layers, gds_drc, gds_layers, router_drc
-from .netlvs import (BlockLvs, layout_netlist, lvs, port_order, power_netlist, swap_nets,
-                     swap_ports, verilog_ports)
+from .netlvs import BlockLvs, layout_netlist, lvs, port_order, power_netlist, verilog_ports
 from .orfs import FlowResult, flow, lefs, lib_cells
 from .timing import CLOCK_SHIFTER, StaResult, sta
 from .usage import cell_usage, unused_cells
@@ -33,7 +32,7 @@ __all__ = ["BLOCK", "CONFIG", "DESIGN", "HS_GDS", "HS_LIB", "LIB",
            "NUM_CORES", "PHYSICAL", "final", "logs", "out_dir", "reports", "results",
            "TESTBENCH", "SimResult", "liberty_models", "sim", "ROUTING", "check_layers",
            "gds_drc", "gds_layers", "router_drc", "BlockLvs", "layout_netlist", "lvs",
-           "port_order", "power_netlist", "swap_nets", "swap_ports", "verilog_ports",
+           "port_order", "power_netlist", "verilog_ports",
            "FlowResult", "flow", "lefs", "lib_cells",
            "CLOCK_SHIFTER", "StaResult", "sta", "cell_usage", "unused_cells", "VDDL_TCL",
            "VddlReach", "vddl_reach", "paths"]

@@ -87,3 +87,29 @@ def final(name: str) -> Path:
 def _masters(verilog: Path) -> list:
     return sorted(set(re.findall(r"^\s*((?:sky130_fd_sc_hs|ugdc)__\w+)\s", verilog.read_text(),
                                  re.M)))
+
+
+def our_lines(out: str, exit_code: int, forms: dict, fail, once=()) -> dict:
+    """{first word: [fields of each such line]} of the lines of ours (starting UGDC-) in
+    an OpenROAD run's output, each whole by its form in `forms` (OpenROAD's own lines are
+    passed over). A line of no form, an ...-ERROR line (its text), an exit code other than
+    0, or a kind in `once` not there exactly once: fail(why), which raises."""
+    got = {k: [] for k in forms}
+    for line in out.splitlines():
+        if not line.startswith("UGDC-"):
+            continue
+        kind = line.split(" ", 1)[0]
+        m = forms[kind].fullmatch(line) if kind in forms else None
+        if not m:
+            fail(f"unparsed line {line[:120]!r}")
+        got[kind].append(m.groups())
+    errors = [g[0] for k, v in got.items() if k.endswith("-ERROR") for g in v]
+    if errors:
+        fail(errors[0])
+    if exit_code != 0:
+        last = [l.strip() for l in out.splitlines() if l.strip()][-1:] or ["no output"]
+        fail(f"openroad exited {exit_code}, its last line {last[0][:120]!r}")
+    for kind in once:
+        if len(got[kind]) != 1:
+            fail(f"{len(got[kind])} {kind} lines, want 1")
+    return got

@@ -1,9 +1,9 @@
 """netgen LVS of Magic's extraction of 6_final.gds against the routed netlist with
-supply pins, and swap_nets() for its planted faults. netgen matches a top cell's pins by
-name, so the top cell's port order is compared here: the extraction is asked for the
-schematic's order (the Verilog module's ports, a bus bit by bit in its declared range,
-as netgen reads it), and a layout `.subckt` line in another order is a mismatch naming
-both (a netlist that places the block by position would be wired wrong)."""
+supply pins. netgen matches a top cell's pins by name, so the top cell's port order is
+compared here: the extraction is asked for the schematic's order (the Verilog module's
+ports, a bus bit by bit in its declared range, as netgen reads it), and a layout
+`.subckt` line in another order is a mismatch naming both (a netlist that places the
+block by position would be wired wrong)."""
 import os
 import re
 from dataclasses import dataclass, field
@@ -85,33 +85,6 @@ def port_order(layout: Path, ports: list, top: str) -> list:
     message naming both orders."""
     from ..lvs import order_differs
     return order_differs(top, subckt_pins(layout, top), ports)
-
-
-def swap_nets(src: Path, a: str, b: str, dest: Path) -> Path:
-    """A copy of a Verilog netlist with every connection to nets a and b exchanged (a
-    planted fault for the LVS and simulation checks)."""
-    text = src.read_text()
-    tok = "\0UGDC\0"
-    for x, y in ((a, tok), (b, a), (tok, b)):
-        text = text.replace(f"({x})", f"({y})")
-    if text == src.read_text():
-        raise UgdcError(f"no connection to {a} or {b} in {src.name}")
-    write_text_atomic(dest, text)
-    return dest
-
-
-def swap_ports(src: Path, top: str, a: str, b: str, dest: Path) -> Path:
-    """A copy of a Verilog netlist with ports a and b exchanged in module top's header,
-    every connection as it was (a planted fault for the port order check)."""
-    text = src.read_text()
-    m = re.search(rf"^\s*module\s+{re.escape(top)}\s*\((.*?)\)\s*;", text, re.S | re.M)
-    names = [x.strip() for x in m.group(1).split(",")] if m else []
-    if a not in names or b not in names:
-        raise UgdcError(f"{src.name}: no ports {a} and {b} in module {top}'s header")
-    i, j = names.index(a), names.index(b)
-    names[i], names[j] = b, a
-    write_text_atomic(dest, text[:m.start(1)] + ", ".join(names) + text[m.end(1):])
-    return dest
 
 
 @dataclass

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from .. import paths, vddlcheck
 from ..errors import UgdcError
 from ..fsio import write_text_atomic
-from .common import _run, final, out_dir
+from .common import _run, final, our_lines, out_dir
 
 VDDL_TCL = r"""
 read_db {odb}
@@ -63,32 +63,6 @@ class VddlReach:
     def ok(self) -> bool:
         return (self.stripes > 0 and not self.routed and bool(self.cells) and not self.off
                 and not self.problems)
-
-
-def our_lines(out: str, exit_code: int, forms: dict, fail, once=()) -> dict:
-    """{first word: [fields of each such line]} of the lines of ours (starting UGDC-) in
-    an OpenROAD run's output, each whole by its form in `forms` (OpenROAD's own lines are
-    passed over). A line of no form, an ...-ERROR line (its text), an exit code other than
-    0, or a kind in `once` not there exactly once: fail(why), which raises."""
-    got = {k: [] for k in forms}
-    for line in out.splitlines():
-        if not line.startswith("UGDC-"):
-            continue
-        kind = line.split(" ", 1)[0]
-        m = forms[kind].fullmatch(line) if kind in forms else None
-        if not m:
-            fail(f"unparsed line {line[:120]!r}")
-        got[kind].append(m.groups())
-    errors = [g[0] for k, v in got.items() if k.endswith("-ERROR") for g in v]
-    if errors:
-        fail(errors[0])
-    if exit_code != 0:
-        last = [l.strip() for l in out.splitlines() if l.strip()][-1:] or ["no output"]
-        fail(f"openroad exited {exit_code}, its last line {last[0][:120]!r}")
-    for kind in once:
-        if len(got[kind]) != 1:
-            fail(f"{len(got[kind])} {kind} lines, want 1")
-    return got
 
 
 def read(out: str, exit_code: int, log="the log") -> VddlReach:

@@ -6,8 +6,7 @@ import re
 from dataclasses import dataclass, field
 
 from .. import paths
-from ..block.common import _run
-from ..block.vddl import our_lines
+from ..block.common import _run, our_lines
 from ..errors import UgdcError
 from ..fsio import write_text_atomic
 from .common import BASE, DESIGN as DESIGN_NAME
